@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, tests, benches and sign-off of coufrac
+# ------------------------------------------------------------------------------
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+PYTHON  ?= python3
+BUILD   := build
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+RTL          := rtl/mash2.sv rtl/dac_code.sv
+LOOP_LOGIC   := $(BUILD)/cosim/loop_logic.vvp
+PATTERN      := $(BUILD)/cosim/divider_pattern.vvp
+
+.PHONY: all rtl test loop loop-corners dev-loop signoff clean
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+all: rtl
+
+rtl: $(LOOP_LOGIC) $(PATTERN) $(BUILD)/rtl/synth.ok
+
+$(LOOP_LOGIC): benches/loop_logic.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -s loop_logic -o $@ benches/loop_logic.sv $(RTL)
+
+$(PATTERN): benches/divider_pattern.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ benches/divider_pattern.sv
+
+# Yosys must map the product logic, so a construct it cannot synthesise fails here.
+$(BUILD)/rtl/synth.ok: $(RTL)
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/mash2.log -p "read_slang $(RTL); synth -top mash2; stat" > /dev/null
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/dac_code.log -p "read_slang $(RTL); synth -top dac_code; stat" > /dev/null
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+# Transistor loop at one corner, with the lock transient plot.
+loop: rtl
+	mkdir -p $(BUILD)/loop doc/plots
+	$(PYTHON) benches/loop.py --corner $(CORNER) --out $(BUILD)/loop/$(CORNER) | tee $(BUILD)/loop/$(CORNER).txt
+	$(PYTHON) tools/plot_lock.py $(BUILD)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
+
+loop-corners:
+	$(MAKE) loop CORNER=ss
+	$(MAKE) loop CORNER=ff
+
+# Development loop with stand-ins, STAGE as in doc/loop.rst.
+STAGE ?= all
+dev-loop: rtl
+	mkdir -p $(BUILD)/loop doc/plots
+	$(PYTHON) benches/loop.py --corner $(CORNER) --out $(BUILD)/dev/$(subst $(comma),_,$(STAGE)) --behavioural $(STAGE)
+
+comma := ,
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+signoff: rtl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

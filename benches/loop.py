@@ -1,0 +1,591 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# loop.py    closed-loop bench with the co-simulated modulator
+# ------------------------------------------------------------------------------
+"""Closed-loop bench of coufrac.
+
+Three forms of the run, all in cancelled mode at N = 19 + 1/1024:
+
+  full      every block as transistors, 4 us from the preset start
+  settle    the same start and length with the oscillator and divider as
+            stand-ins fitted to their benches at the corner
+  lock      every block as transistors, ten reference cycles from the lock
+            control voltage, judged for the fb count and the sign of each
+            correction
+
+The full run takes longer than 30 minutes a corner, so signoff runs
+`--form two-run` (settle, then lock) and the full run is a make target.
+Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_CORNER; by hand it loads the kit itself:
+
+    python3 benches/loop.py --corner tt --out build/loop/tt --form full
+    python3 benches/loop.py --corner tt --out build/dev --behavioural all
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import residual  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+F_REF          = 40e6
+N_INT          = 19
+FRAC           = 16384                  # 1/1024 in units of 2^-24
+N_TOTAL        = N_INT + FRAC / 2**24
+RUN_NS         = 4000.0
+STEP_NS        = 2800.0                 # reference phase step
+STEP_PS        = 100.0
+FIRST_REF_NS   = 24.5                   # 0.5 ns ahead of the first nominal fb edge
+RESET_NS       = 60.0                   # mash2 resets on fb, so this spans two fb edges
+LOCK_RUN_NS    = 360.0                  # ten reference cycles after the reset
+SETTLE_TMAX_PS = 100.0                  # stand-in oscillator: edges are breakpoints
+SIGN_FLOOR_PS  = 30.0                   # smaller errors are not judged for sign
+VCTRL_OFFSET   = 0.050                  # start 50 mV from the lock value
+STEPS_PER_VCO  = 50
+KIT            = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+STD_CELLS      = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MODELS         = KIT / "libs.tech/combined/sky130.lib.spice"
+CORNERS        = {"tt": (1.80, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
+
+BLOCKS = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "divider", "buffer"]
+
+# Development variants: blocks that may run behavioural, in swap order.
+SWAPPABLE = ["loop_filter", "vco", "divider", "pfd"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner and presets
+# ------------------------------------------------------------------------------
+
+def presets(corner):
+    table = tomllib.loads((ROOT / "benches/loop_presets.toml").read_text())
+    if corner not in table:
+        raise BenchError(f"benches/loop_presets.toml has no corner {corner}")
+    entry = table[corner]
+    for key in ("band", "vctrl_lock", "icp_code", "trim_src", "trim_snk",
+                "vco_vctrl", "vco_mhz", "fb_delay_ps", "pre_delay_ps"):
+        if key not in entry:
+            raise BenchError(f"benches/loop_presets.toml [{corner}] has no {key}")
+    for key, top in (("band", 15), ("icp_code", 15), ("trim_src", 63), ("trim_snk", 63)):
+        if not 0 <= int(entry[key]) <= top:
+            raise BenchError(f"preset {key} = {entry[key]} at {corner} is outside 0 to {top}")
+    curve_v, curve_f = entry["vco_vctrl"], entry["vco_mhz"]
+    if len(curve_v) != len(curve_f) or len(curve_v) < 2 or sorted(curve_v) != list(curve_v):
+        raise BenchError(f"preset vco curve at {corner} must be two equal, rising lists")
+    return entry
+
+
+def bits(value, width):
+    return [(int(value) >> i) & 1 for i in range(width)]
+
+
+# ------------------------------------------------------------------------------
+# Forms of the run
+# ------------------------------------------------------------------------------
+
+class Form:
+    def __init__(self, name, behavioural, run_ns, step_ns, vctrl_offset, tmax_ps):
+        self.name = name
+        self.behavioural = set(behavioural)
+        self.run_ns = run_ns
+        self.step_ns = step_ns
+        self.vctrl_offset = vctrl_offset
+        self.tmax_ps = tmax_ps
+
+    @property
+    def development(self):
+        return bool(self.behavioural)
+
+
+def form(name, behavioural=()):
+    t_vco_ps = 1e12 / (F_REF * N_TOTAL)
+    if name == "full":
+        tmax = t_vco_ps / STEPS_PER_VCO
+        if set(behavioural) & {"vco", "divider"} == {"vco", "divider"}:
+            tmax = SETTLE_TMAX_PS
+        return Form("full", behavioural, RUN_NS, STEP_NS, VCTRL_OFFSET, tmax)
+    if name == "settle":
+        return Form("settle", {"vco", "divider"}, RUN_NS, STEP_NS, VCTRL_OFFSET, SETTLE_TMAX_PS)
+    if name == "lock":
+        return Form("lock", (), LOCK_RUN_NS, None, 0.0, t_vco_ps / STEPS_PER_VCO)
+    raise BenchError(f"unknown form {name}")
+
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
+
+def reference_pwl(vdd, run_ns, step_ns, step_ps, edge_ps=100.0):
+    """40 MHz reference with 100 ps edges and a phase step at step_ns."""
+    period = 1e9 / F_REF
+    points = [(0.0, 0.0)]
+    t = FIRST_REF_NS
+    while t < run_ns:
+        shift = step_ps * 1e-3 if step_ns is not None and t >= step_ns else 0.0
+        rise = t + shift
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + edge_ps * 1e-3, vdd),
+                   (fall, vdd), (fall + edge_ps * 1e-3, 0.0)]
+        t += period
+    body = " ".join(f"{tp:.4f}n {v:.4f}" for tp, v in points)
+    return f"pwl({body})"
+
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+def compile_logic(run_dir, run, preset):
+    sources = [ROOT / "benches/loop_logic.sv", ROOT / "rtl/mash2.sv", ROOT / "rtl/dac_code.sv"]
+    top = "loop_logic"
+    params = []
+    if run.development:
+        sources.insert(0, ROOT / "benches/dev/dev_logic.sv")
+        top = "dev_logic"
+        params = [f"-Pdev_logic.BEH_DIVIDER={int('divider' in run.behavioural)}",
+                  f"-Pdev_logic.BEH_PFD={int('pfd' in run.behavioural)}",
+                  f"-Pdev_logic.FB_DELAY_PS={int(preset['fb_delay_ps'])}",
+                  f"-Pdev_logic.PRE_DELAY_PS={int(preset['pre_delay_ps'])}"]
+    output = run_dir / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, *params, "-o", str(output), *map(str, sources)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+    return output
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def bridge_models(vdd):
+    # An unknown logic output drives 0 V, not mid-rail, before the first reset.
+    return [
+        f".model to_logic   adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p",
+    ]
+
+
+def preset_nets(preset):
+    """Net of each preset code line: a kit tie cell's high or low output."""
+    values = ([("en", 1), ("hold", 0)]
+              + [(f"icp{i}", b) for i, b in enumerate(bits(preset["icp_code"], 4))]
+              + [(f"b{i}", b) for i, b in enumerate(bits(preset["band"], 4))]
+              + [(f"ts{i}", b) for i, b in enumerate(bits(preset["trim_src"], 6))]
+              + [(f"tk{i}", b) for i, b in enumerate(bits(preset["trim_snk"], 6))])
+    return {name: ("tie_hi" if value else "tie_lo") for name, value in values}
+
+
+WAVES = ["ref", "fb", "vctrl", "tap", "c1"]
+C1_NOMINAL = 44e-12
+C2_NOMINAL = 3e-12
+TIE_CELL = "xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1"
+LOGIC_OUTPUTS = [f"p{i}" for i in range(5)] + ["sign", "dac_en"] + [f"th{i}" for i in range(48)]
+
+
+def serializer_load(net):
+    lines = [f"cw_{net} {net} 0 50f"]
+    for i in range(4):
+        lines.append(f"xff_{net}_{i} {net} ser_d vss vss vdd_ser vdd_ser ser_q_{net}_{i} sky130_fd_sc_hd__dfxtp_1")
+    return lines
+
+
+def core_ports(nets=None):
+    nets = nets or {}
+    names = ("ref_in en icp0 icp1 icp2 icp3 b0 b1 b2 b3 hold dac_en sign "
+             + " ".join(f"th{i}" for i in range(48)) + " "
+             + " ".join(f"ts{i}" for i in range(6)) + " "
+             + " ".join(f"tk{i}" for i in range(6)) + " "
+             + " ".join(f"p{i}" for i in range(5))
+             + " ref_out fb_out early_out clk_p clk_n vctrl vdd vss").split()
+    return " ".join(nets.get(name, name) for name in names)
+
+
+def transistor_body(preset):
+    """The whole transistor loop: coufrac_core, its logic and its loads."""
+    lines = [
+        "* ------------------------------------------------------------------------------",
+        "* Loop",
+        "* ------------------------------------------------------------------------------",
+        f".include {ROOT / 'cells/coufrac_core.spice'}",
+        "xcore " + core_ports(preset_nets(preset)),
+        "+ coufrac_core",
+        TIE_CELL,
+        "",
+        "* logic, co-simulated",
+        "areset_in [reset_src] [reset_d] to_logic",
+        "aref_in   [ref_out]   [ref_d]   to_logic",
+        "afb_in    [fb_out]    [fb_d]    to_logic",
+        "alogic [reset_d fb_d ref_d] [" + " ".join(f"{n}_d" for n in reversed(LOGIC_OUTPUTS)) + "] logic",
+        "aout [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] [" + " ".join(LOGIC_OUTPUTS) + "] from_logic",
+        "",
+        "* serializer",
+        *serializer_load("clk_p"),
+        *serializer_load("clk_n"),
+    ]
+    probes = {"ref": "xcore.ref", "fb": "xcore.fb", "vctrl": "vctrl", "tap": "xcore.tap",
+              "c1": "xcore.xfilter.zero", "ring": "xcore.xvco.ring_a1"}
+    return lines, probes
+
+
+def development_body(vdd, preset, behavioural):
+    """Loop with the blocks in `behavioural` as stand-ins.
+
+    Mirrors coufrac_core's topology block by block, so that blocks can be
+    swapped for transistors one at a time.
+    """
+    icp = 12.5e-6 * preset["icp_code"]
+    lines = [
+        "* ------------------------------------------------------------------------------",
+        "* Loop with stand-ins",
+        "* ------------------------------------------------------------------------------",
+        "xbuf_ref    ref_in vss vss vdd vdd ref     sky130_fd_sc_hd__buf_2",
+        "xbuf_refout ref    vss vss vdd vdd ref_out sky130_fd_sc_hd__buf_2",
+        "areset_in [reset_src] [reset_d] to_logic",
+        "aref_in   [ref_out]   [ref_d]   to_logic",
+    ]
+    model_outputs = ["fb_model", "pre_model", "up_model", "dn_model", "source_on", "sink_on"] + [f"m{i}" for i in range(6)]
+    need_bias = False
+    probes = {"ref": "ref", "fb": "fb", "vctrl": "vctrl", "tap": "tap"}
+
+    # oscillator, fitted to the vco bench at the corner
+    if "vco" in behavioural:
+        control = " ".join(f"{v:.4f}" for v in preset["vco_vctrl"])
+        frequency = " ".join(f"{f * 1e6:.6e}" for f in preset["vco_mhz"])
+        lines += [
+            "avco vctrl tap_d vco_model",
+            f".model vco_model d_osc cntl_array=[{control}] freq_array=[{frequency}] "
+            "duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
+            "atap_out [tap_d] [tap] from_logic",
+        ]
+    else:
+        need_bias = True
+        probes["ring"] = "xvco.ring_a1"
+        lines += [
+            "xvco vctrl b0_b b1_b b2_b b3_b en_b i_vco rp rn tap vdd vss vco",
+            "xbuffer rp rn i_buf clk_p clk_n vdd vss buffer",
+            "atap_in [tap] [tap_d] to_logic",
+            *serializer_load("clk_p"),
+            *serializer_load("clk_n"),
+        ]
+
+    # divider, fitted to the divider bench at the corner
+    if "divider" in behavioural:
+        lines += ["afb_out [fb_model_d pre_model_d] [fb pre] from_logic",
+                  "afb_in [fb] [fb_d] to_logic",
+                  "apre_in [pre] [pre_d] to_logic"]
+    else:
+        lines += ["xdivider tap p0_b p1_b p2_b p3_b p4_b fb pre vdd vss divider",
+                  "xbuf_fb fb vss vss vdd vdd fb_out sky130_fd_sc_hd__buf_2",
+                  "afb_in [fb_out] [fb_d] to_logic",
+                  "apre_in [pre] [pre_d] to_logic"]
+
+    # phase detector, pump and DAC
+    if "pfd" in behavioural:
+        lines += [
+            "apump_bits [up_model_d dn_model_d source_on_d sink_on_d "
+            + " ".join(f"m{i}_d" for i in range(6)) + "] [up dn source_on sink_on "
+            + " ".join(f"m{i}" for i in range(6)) + "] from_logic",
+            f"bpump 0 vctrl i = {icp:.6e} * (v(up) - v(dn)) / {vdd:.4f}"
+            f" + {icp / 128:.6e} * ({' + '.join(f'{2 ** i} * v(m{i})' for i in range(6))}) / {vdd:.4f}"
+            f" * (v(source_on) - v(sink_on)) / {vdd:.4f}",
+        ]
+    else:
+        need_bias = True
+        lines += [
+            "xpfd ref fb up upb dn dnb vdd vss pfd",
+            "xearly ref fb early vdd vss early_late",
+            "xpump up upb dn dnb pre tap dac_en_b sign_b "
+            + " ".join(f"th{i}_b" for i in range(48)) + " "
+            + " ".join(f"ts{i}_b" for i in range(6)) + " "
+            + " ".join(f"tk{i}_b" for i in range(6)) + " hold_b vmid i_pd vctrl vdd vss pump_dac",
+        ]
+
+    # loop filter
+    if "loop_filter" in behavioural:
+        lines += ["rfilter vctrl filter_mid 11k", "cfilter1 filter_mid 0 44p", "cfilter2 vctrl 0 3p"]
+        probes["c1"] = "filter_mid"
+    else:
+        lines += ["xfilter vctrl vss loop_filter"]
+        probes["c1"] = "xfilter.zero"
+
+    if need_bias:
+        lines += ["xbias en_b icp0_b icp1_b icp2_b icp3_b i_pd i_vco i_buf vmid vdd vss bias"]
+
+    # buffered codes, as coufrac_core has them
+    buffered = (["en", "hold", "dac_en", "sign"] + [f"icp{i}" for i in range(4)] + [f"b{i}" for i in range(4)]
+                + [f"th{i}" for i in range(48)] + [f"ts{i}" for i in range(6)] + [f"tk{i}" for i in range(6)]
+                + [f"p{i}" for i in range(5)])
+    nets = preset_nets(preset)
+    lines += [f"xbuf_{n} {nets.get(n, n)} vss vss vdd vdd {n}_b sky130_fd_sc_hd__buf_1" for n in buffered]
+    lines += [TIE_CELL]
+    outputs = LOGIC_OUTPUTS + model_outputs
+    lines += [
+        "alogic [pre_d tap_d reset_d fb_d ref_d] ["
+        + " ".join(f"{n}_d" for n in reversed(LOGIC_OUTPUTS)) + " "
+        + " ".join(f"{n}_d" for n in reversed(model_outputs)) + "] logic",
+        "aout [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] [" + " ".join(LOGIC_OUTPUTS) + "] from_logic",
+    ]
+    return lines, probes
+
+
+def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
+    if run.development:
+        body, probes = development_body(vdd, preset, run.behavioural)
+    else:
+        body, probes = transistor_body(preset)
+    saved = [probes[name] for name in WAVES]
+    window_end = run.step_ns if run.step_ns is not None else run.run_ns
+    initial = [f"v({probes['vctrl']})={preset['vctrl_lock'] + run.vctrl_offset:.4f}"]
+    if "ring" in probes:
+        # The symmetric operating point of the ring is metastable, so one node starts low.
+        initial.append(f"v({probes['ring']})=0")
+    lines = [
+        f"coufrac closed loop at {corner}, N = 19 + 1/1024, cancelled mode, {run.name} form",
+        *header,
+        # reltol 3e-3 halves the rejected steps of the loop at an edge error
+        # well under a picosecond (doc/loop.rst).
+        ".option method=trap klu reltol=3e-3",
+        "",
+        "* ------------------------------------------------------------------------------",
+        "* Supplies and reference",
+        "* ------------------------------------------------------------------------------",
+        f"vdd     vdd     0 {vdd:.4f}",
+        "vss     vss     0 0",
+        f"vdd_ser vdd_ser 0 {vdd:.4f}",
+        "vser_d  ser_d   0 0",
+        f"vref    ref_src 0 {reference_pwl(vdd, run.run_ns, run.step_ns, STEP_PS)}",
+        "rref    ref_src ref_in 100",
+        f"vreset  reset_src 0 pwl(0 {vdd:.4f} {RESET_NS}n {vdd:.4f} {RESET_NS + 0.1}n 0)",
+        "",
+        *bridge_models(vdd),
+        f'.model logic d_cosim delay=10p simulation="ivlng" sim_args=["{vvp}"]',
+        "",
+        *body,
+        "",
+        ".ic " + " ".join(initial),
+        f".tran {run.tmax_ps:.2f}p {run.run_ns:.0f}n 0 {run.tmax_ps:.2f}p",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "run",
+        "wrdata edges.txt " + " ".join(f"v({n})" for n in saved),
+        f"meas tran supply_avg avg i(vdd) from={window_end - min(500, window_end / 3):.0f}n to={window_end:.0f}n",
+        f"let power_mw = -supply_avg * {vdd:.4f} * 1000",
+        "let points = length(time)",
+        'echo "power_mw = $&power_mw"',
+        'echo "time_points = $&points"',
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    deck = run_dir / "loop.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# ------------------------------------------------------------------------------
+# Run and measure
+# ------------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_ngspice(run_dir, deck):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(run_dir / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=log,
+                                stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = (run_dir / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {run_dir / 'ngspice.log'}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}'; see {run_dir / 'ngspice.log'}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for name in ("power_mw", "time_points"):
+        if name not in figures:
+            raise BenchError(f"ngspice printed no {name}; see {run_dir / 'ngspice.log'}")
+    return figures, cpu
+
+
+def edges_after_reset(run_dir, vdd):
+    data = residual.read_wrdata(run_dir / "edges.txt", WAVES)
+    ref_edges = residual.rising_edges(data["time"], data["ref"], vdd / 2)
+    fb_edges = residual.rising_edges(data["time"], data["fb"], vdd / 2)
+    release = (RESET_NS + 0.1) * 1e-9
+    return data, ref_edges, fb_edges[fb_edges > release]
+
+
+def measure_settling(run_dir, vdd, run):
+    """settle_ns and residual_pp_ps, and the residual of every edge in residual.txt."""
+    _, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
+    _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
+    times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
+    result = residual.summary(times, values, run.run_ns * 1e-9,
+                              run.step_ns * 1e-9 if run.step_ns is not None else None)
+    mean = result["mean_ps"] * 1e-12
+    with open(run_dir / "residual.txt", "w") as out:
+        out.write("# fb edge time (ns), residual less its mean (ps)\n")
+        for t, r in zip(times, values):
+            out.write(f"{t * 1e9:.4f} {(r - mean) * 1e12:.3f}\n")
+    return result
+
+
+def measure_lock(run_dir, vdd):
+    """fb counts against the logged ratios, and the sign of each cycle's correction.
+
+    The count of tap edges between fb edges must equal the ratio logged for
+    that interval. Each reference cycle's net charge into the loop filter
+    (C1 and C2, read before and after the pulses) must have the sign of the
+    residual plus half a VCO cycle, because the DAC code carries a constant
+    half cycle: fb late beyond that must add charge and raise the frequency.
+    """
+    data, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
+    tap_edges = residual.rising_edges(data["time"], data["tap"], vdd / 2)
+    _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
+    if len(fb_edges) < 11:
+        raise BenchError(f"lock run gave {len(fb_edges)} fb edges after reset, fewer than 11")
+    count_errors = 0
+    for k in range(1, min(len(fb_edges), len(ratios))):
+        inside = np.count_nonzero((tap_edges > fb_edges[k - 1] + 1e-12) & (tap_edges <= fb_edges[k] + 1e-12))
+        count_errors += int(inside != ratios[k - 1])
+    times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
+    t_vco = float(np.median(np.diff(tap_edges)))
+    sign_errors, judged = 0, 0
+    for t, r in zip(times, values):
+        error = r + t_vco / 2
+        if abs(error) < SIGN_FLOOR_PS * 1e-12:
+            continue
+        reference = ref_edges[np.argmin(np.abs(ref_edges - t))]
+        if reference + 8e-9 > data["time"][-1]:
+            continue
+        before, after = (C1_NOMINAL * np.interp(reference + shift, data["time"], data["c1"])
+                         + C2_NOMINAL * np.interp(reference + shift, data["time"], data["vctrl"])
+                         for shift in (-8e-9, 8e-9))
+        judged += 1
+        sign_errors += int(np.sign(after - before) != np.sign(error))
+    if judged == 0:
+        raise BenchError("lock run gave no cycle with an error large enough to judge its sign")
+    return {"count_errors": count_errors, "sign_errors": sign_errors, "sign_cycles": judged,
+            "count_cycles": min(len(fb_edges), len(ratios)) - 1}
+
+
+def run_form(run_dir, corner, vdd, preset, run, header):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vvp = compile_logic(run_dir, run, preset)
+    deck = write_deck(run_dir, corner, vdd, preset, run, vvp, header)
+    figures, cpu = run_ngspice(run_dir, deck)
+    steps = figures["time_points"] / (run.run_ns * 1e-9 * F_REF * N_TOTAL)
+    return figures, cpu, steps
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def corner_setup(args, development_blocks):
+    """Run folder, corner, supply and deck header, from signoff or by hand."""
+    if "SIGNOFF_DIR" in os.environ:
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
+        missing = [b for b in BLOCKS if b not in defined]
+        if missing:
+            raise BenchError(f"$SIGNOFF_NETLIST defines no {', '.join(missing)}")
+        header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
+        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+                float(os.environ["SIGNOFF_VDD"]), header)
+    if not args.corner or not args.out:
+        raise BenchError("--corner and --out are needed outside signoff")
+    vdd, temp = CORNERS[args.corner]
+    header = [f".lib {MODELS} {args.corner}", f".temp {temp}", f".param vdd={vdd}", f".include {STD_CELLS}"]
+    # A stand-in takes the place of its block, so its cell stays out.
+    replaced = {"pfd": ["pfd", "early_late", "pump_dac"], "vco": ["vco", "buffer"]}
+    left_out = {name for block in development_blocks for name in replaced.get(block, [block])}
+    header += [f".include {ROOT / 'cells' / (b + '.spice')}" for b in BLOCKS if b not in left_out]
+    return args.out, args.corner, vdd, header
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--form", choices=["full", "settle", "lock", "two-run"], default="full")
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
+    parser.add_argument("--behavioural", default="",
+                        help="with --form full: comma-separated blocks to replace, or 'all': " + ", ".join(SWAPPABLE))
+    args = parser.parse_args()
+
+    behavioural = set(SWAPPABLE if args.behavioural == "all" else filter(None, args.behavioural.split(",")))
+    unknown = behavioural - set(SWAPPABLE)
+    if unknown:
+        raise BenchError(f"cannot replace {sorted(unknown)}; choose from {SWAPPABLE}")
+    if behavioural and args.form != "full":
+        raise BenchError("--behavioural goes with --form full")
+    if behavioural and "SIGNOFF_DIR" in os.environ:
+        raise BenchError("development variants never run under signoff")
+
+    names = ["settle", "lock"] if args.form == "two-run" else [args.form]
+    runs = [form(name, behavioural) for name in names]
+    blocks_out = set().union(*(run.behavioural for run in runs))
+    base, corner, vdd, header = corner_setup(args, blocks_out)
+    preset = presets(corner)
+
+    for run in runs:
+        folder = base / run.name if len(runs) > 1 else base
+        figures, cpu, steps = run_form(folder, corner, vdd, preset, run, header)
+        label = {"full": "full transistor run", "lock": "lock run on transistors",
+                 "settle": "settling run, oscillator and divider as fitted stand-ins"}[run.name]
+        if run.behavioural and run.name == "full":
+            label = "development run, stand-ins for " + ", ".join(sorted(run.behavioural))
+        (folder / "label.txt").write_text(f"{label}, {corner}\n")
+        print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, folder {folder}")
+        if run.name in ("full", "settle"):
+            result = measure_settling(folder, vdd, run)
+            print(f"settle_ns = {result['settle_ns']:.1f}")
+            print(f"residual_pp_ps = {result['residual_pp_ps']:.2f}")
+            print(f"{run.name}_cpu_s = {cpu:.1f}")
+            print(f"{run.name}_steps_per_vco_cycle = {steps:.1f}")
+            if run.name == "full":
+                print(f"power_mw = {figures['power_mw']:.3f}")
+        else:
+            result = measure_lock(folder, vdd)
+            print(f"power_mw = {figures['power_mw']:.3f}")
+            print(f"count_errors = {result['count_errors']}")
+            print(f"sign_errors = {result['sign_errors']}")
+            print(f"lock_cpu_s = {cpu:.1f}")
+            print(f"lock_steps_per_vco_cycle = {steps:.1f}")
+            print(f"# {result['count_cycles']} intervals counted, {result['sign_cycles']} corrections judged")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,173 @@
+vco bench: band range, band overlap, Kvco and power
+* ------------------------------------------------------------------------------
+* vco.sp    frequency of all 16 bands across the control window
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies and inputs
+* ------------------------------------------------------------------------------
+
+vdd       vdd    0      {vdd}
+vddload   vddl   0      {vdd}
+vss       vss    0      0
+
+venable   en_src 0      {vdd}
+renable   en_src en     1k
+vcontrol  vc_src 0      0.9
+rcontrol  vc_src vctrl  100
+vband0    b0     0      0
+vband1    b1     0      0
+vband2    b2     0      0
+vband3    b3     0      0
+
+* Bias block output, a 20 uA sink
+ibias     i_vco  0      20u
+
+* ------------------------------------------------------------------------------
+* Oscillator and its loads
+* ------------------------------------------------------------------------------
+
+xdut vctrl b0 b1 b2 b3 en i_vco rp rn tap vdd vss vco
+
+* Divider and counter clock inputs with 5 um of wire on tap
+xtapload1 tap    vss    vss    vddl   vddl   tapout1  sky130_fd_sc_hd__inv_2
+xtapload2 tap    vss    vss    vddl   vddl   tapout2  sky130_fd_sc_hd__inv_2
+ctapwire  tap    0      5f
+
+* Output buffer, with the serializer's clock pins and wire on each phase
+ibuffer   i_buf  0      20u
+xbuffer   rp     rn     i_buf  clk_p  clk_n  vddl   vss    buffer
+cclkpwire clk_p  0      50f
+cclknwire clk_n  0      50f
+vserial   ser_d  0      0
+xserp0    clk_p  ser_d  vss vss vddl vddl serq_p0 sky130_fd_sc_hd__dfxtp_1
+xserp1    clk_p  ser_d  vss vss vddl vddl serq_p1 sky130_fd_sc_hd__dfxtp_1
+xserp2    clk_p  ser_d  vss vss vddl vddl serq_p2 sky130_fd_sc_hd__dfxtp_1
+xserp3    clk_p  ser_d  vss vss vddl vddl serq_p3 sky130_fd_sc_hd__dfxtp_1
+xsern0    clk_n  ser_d  vss vss vddl vddl serq_n0 sky130_fd_sc_hd__dfxtp_1
+xsern1    clk_n  ser_d  vss vss vddl vddl serq_n1 sky130_fd_sc_hd__dfxtp_1
+xsern2    clk_n  ser_d  vss vss vddl vddl serq_n2 sky130_fd_sc_hd__dfxtp_1
+xsern3    clk_n  ser_d  vss vss vddl vddl serq_n3 sky130_fd_sc_hd__dfxtp_1
+
+* Start every run with ring_a1 held low. The symmetric operating point is
+* metastable and can take many cycles to leave.
+.ic v(xdut.ring_a1)=0
+
+.options method=trap
+
+* ------------------------------------------------------------------------------
+* Sweep
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+op
+setplot const
+let supply = op1.v(vdd)
+let window = supply - 1
+let half = supply / 2
+let fmin = vector(16)
+let fmax = vector(16)
+let kvco = vector(16)
+let freq = vector(5)
+let power = vector(5)
+let failures = 0
+let best_error = 1e12
+let best_power = 0
+let first = -1
+let last = -1
+destroy op1
+
+let band = 0
+while band < 16
+  let bit0 = band % 2
+  let bit1 = floor(band / 2) % 2
+  let bit2 = floor(band / 4) % 2
+  let bit3 = floor(band / 8) % 2
+  let level0 = bit0 * supply
+  let level1 = bit1 * supply
+  let level2 = bit2 * supply
+  let level3 = bit3 * supply
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  alter vband2 dc = $&level2
+  alter vband3 dc = $&level3
+
+  * Time steps from an estimate of the band's period. The skip and stop
+  * times leave room for a corner 30% slower.
+  let period = 1 / (480e6 * 1.07^band)
+  let step = period / 50
+  let skip = 3 * period
+  let stop = skip + 8 * 1.3 * period
+
+  let point = 0
+  while point < 5
+    let control = 0.5 + point * window / 4
+    alter vcontrol dc = $&control
+    tran $&step $&stop 0 $&step
+
+    * A failed measure leaves first and last at -1 from the constant plot.
+    meas tran first when v(tap)=$&half rise=1 td=$&skip
+    meas tran last  when v(tap)=$&half rise=7 td=$&skip
+    if (first > 0) & (last > first)
+      meas tran current avg i(vdd) from=$&first to=$&last
+      let freq[point] = 6 / (last - first) / 1e6
+      let power[point] = -current * supply * 1e3
+    else
+      let freq[point] = 0
+      let power[point] = 0
+      let failures = failures + 1
+      echo "vco bench: no oscillation in band $&band at $&control V"
+    end
+    setplot const
+    destroy all
+
+    let error = abs(freq[point] - 800)
+    if error < best_error
+      let best_error = error
+      let best_power = power[point]
+    end
+    let point = point + 1
+  end
+
+  let fmin[band] = vecmin(freq)
+  let fmax[band] = vecmax(freq)
+  let kvco[band] = (freq[3] - freq[1]) / (window / 2)
+  let band = band + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+* The window runs from 0.5 V to vdd - 0.5 V in five equal steps.
+*   low_mhz         lowest frequency of any band inside the window
+*   high_mhz        highest frequency of any band inside the window
+*   overlap_pct     100 * (fmax of band k - fmin of band k+1) / fmin of band k+1,
+*                   one value for each adjacent pair, band 0 first
+*   kvco_mhz_per_v  slope of each band between the second and fourth control
+*                   points, band 0 first
+*   vco_mw          supply power of the cell at the point nearest 800 MHz
+
+if failures = 0
+  let low = vecmin(fmin)
+  let high = vecmax(fmax)
+  echo "low_mhz = $&low"
+  echo "high_mhz = $&high"
+  let pair = 0
+  while pair < 15
+    let overlap = 100 * (fmax[pair] - fmin[pair + 1]) / fmin[pair + 1]
+    echo "overlap_pct = $&overlap"
+    let pair = pair + 1
+  end
+  let band = 0
+  while band < 16
+    let slope = kvco[band]
+    echo "kvco_mhz_per_v = $&slope"
+    let band = band + 1
+  end
+  echo "vco_mw = $&best_power"
+end
+.endc
+
+.end

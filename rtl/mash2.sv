@@ -1,0 +1,83 @@
+// -----------------------------------------------------------------------------
+// mash2.sv    MASH 1-1 modulator with dither and phase accumulator
+// -----------------------------------------------------------------------------
+
+module mash2 (
+  input  logic               fb,
+  input  logic               reset,
+  input  logic               modulator_en,
+  input  logic               dither_en,
+  input  logic        [4:0]  n_int,
+  input  logic        [23:0] frac,
+  output logic        [4:0]  ratio,
+  output logic signed [26:0] d,
+  output logic signed [26:0] d_mash,
+  output logic               p
+);
+
+  localparam logic [14:0] LFSR_SEED = 15'h2B6D;
+
+  // ---------------------------------------------------------------------------
+  // Accumulators
+  // ---------------------------------------------------------------------------
+
+  logic [23:0] first_sum;
+  logic [23:0] second_sum;
+  logic        second_carry;
+  logic [14:0] lfsr;
+
+  logic [24:0] first_total;
+  logic [24:0] second_total;
+  logic        dither_next;
+
+  assign first_total  = {1'b0, first_sum}  + {1'b0, frac};
+  assign second_total = {1'b0, second_sum} + {1'b0, first_total[23:0]};
+  assign dither_next  = dither_en & lfsr[14];
+
+  // ---------------------------------------------------------------------------
+  // Ratio offset and phase step
+  // ---------------------------------------------------------------------------
+
+  // c1[n] + c2[n] - c2[n-1] + p[n] - p[n-1], from -2 to +3
+  logic signed [3:0]  offset;
+  logic signed [26:0] phase_step;
+
+  assign offset     = 4'(first_total[24]) + 4'(second_total[24]) - 4'(second_carry)
+                    + 4'(dither_next) - 4'(p);
+  assign phase_step = $signed({offset[2:0], 24'd0}) - $signed({3'b000, frac});
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
+
+  // The ratio and D leave on the same fb edge, so D predicts the edge that
+  // this ratio ends.
+  always_ff @(posedge fb) begin
+    if (reset || !modulator_en) begin
+      first_sum    <= '0;
+      second_sum   <= '0;
+      second_carry <= 1'b0;
+      p            <= 1'b0;
+      d            <= '0;
+      ratio        <= n_int;
+    end else begin
+      first_sum    <= first_total[23:0];
+      second_sum   <= second_total[23:0];
+      second_carry <= second_total[24];
+      p            <= dither_next;
+      d            <= d + phase_step;
+      ratio        <= n_int + 5'(offset);
+    end
+  end
+
+  // x^15 + x^14 + 1
+  always_ff @(posedge fb) begin
+    if (reset)
+      lfsr <= LFSR_SEED;
+    else if (modulator_en && dither_en)
+      lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+  end
+
+  assign d_mash = d - $signed({2'b00, p, 24'd0});
+
+endmodule

@@ -1,0 +1,57 @@
+# coufrac
+
+coufrac is a fractional-N transmit clock IP for the serializer of a 1.6 Gb/s
+half-rate serial link, on SKY130 at 1.8 V. It multiplies a 40 MHz crystal clock
+to 640 to 800 MHz and delivers it as complementary phases. A second-order MASH
+modulator steps the divider between 14 and 23 around N = 16 to 20, and its
+phase-error accumulator predicts the error of every feedback edge. A unit-element
+charge DAC beside the charge pump removes that predicted error in the same
+reference cycle (quantization-error cancellation).
+
+```
+ ref 40 MHz ──┬────────────► PFD ── up/dn ──► PUMP ─┐
+              │               ▲                     ├─► vctrl ─► LOOP FILTER
+              └► EARLY/LATE   │     DAC ◄── code ───┤              │
+                   │ early    │      ▲ 4-cycle TSPC │              ▼
+                   ▼          │      │ pulse (pre)  │     VCO (3-stage ring, 16 bands)
+   host ──► LOGIC ─ ratio ──► DIVIDER 8..31 ◄─ tap ─┴──────────┤
+            (MASH + dither + accumulator,                      ▼
+             DAC code)                              BUFFER ─► clk_p, clk_n
+```
+
+## 1 Results
+
+RESULTS_TABLE
+
+## 2 Set-up and use
+
+The project needs these tools on the PATH: ngspice 45 (with its d_cosim model
+and the Icarus shim), Icarus Verilog 13, Yosys with read_slang, Python 3.11 with
+the packages in requirements.txt, the SKY130 kit under `$PDK_ROOT` (sky130A), and
+`signoff`, the sign-off command that judges every row of the specification. Only
+a run whose last line reads SIGNOFF PASS is signed off. Until then the last line
+reads SIGNOFF OPEN, and signoff/pending lists every item that is not met yet.
+
+Two commands do all the work:
+
+| command | what it does |
+|---|---|
+| `make loop` | Runs the whole transistor loop at the typical corner (N = 19 + 1/1024, cancelled mode, 4 us) and writes doc/plots/lock_transient_tt.png. `make loop CORNER=ss` runs another corner. |
+| `make test` | Builds the logic and runs the tests (pytest). This is the command that CI runs. |
+
+`make signoff` runs `signoff run` on every configuration in signoff/, as CI
+does. `signoff sim signoff/coufrac.toml BENCH --corner tt` runs one bench at one
+corner while designing. `make dev-loop STAGE=...` runs the development loop with
+behavioural stand-ins (doc/loop.rst).
+
+## 3 Layout of the tree
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and coufrac_core.spice, which ties them together |
+| rtl/ | synthesisable SystemVerilog of the logic |
+| benches/ | ngspice benches of the blocks, the loop bench and its co-simulation wrapper |
+| tools/ | measurements used by the benches, and plots |
+| tests/ | pytest tests, with inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | datasheet sections, the design review table and the design failures |

@@ -7,8 +7,9 @@
 Three forms of the run, all in cancelled mode at N = 19 + 1/1024:
 
   full      every block as transistors, 4 us from the preset start
-  settle    the same start and length with the oscillator and divider as
-            stand-ins fitted to their benches at the corner
+  settle    the same start, 3.2 us without the phase step, with the
+            oscillator and divider as stand-ins fitted to their benches at
+            the corner
   lock      every block as transistors, ten reference cycles from the lock
             control voltage, judged for the fb count and the sign of each
             correction
@@ -26,7 +27,6 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -36,6 +36,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import lock_checks  # noqa: E402
 import residual  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -48,12 +49,12 @@ FRAC           = 16384                  # 1/1024 in units of 2^-24
 N_TOTAL        = N_INT + FRAC / 2**24
 RUN_NS         = 4000.0
 STEP_NS        = 2800.0                 # reference phase step
+SETTLE_RUN_NS  = 3200.0                 # longer than the 3000 ns row, so a loop that never settles fails
 STEP_PS        = 100.0
 FIRST_REF_NS   = 24.5                   # 0.5 ns ahead of the first nominal fb edge
 RESET_NS       = 60.0                   # mash2 resets on fb, so this spans two fb edges
 LOCK_RUN_NS    = 360.0                  # ten reference cycles after the reset
 SETTLE_TMAX_PS = 100.0                  # stand-in oscillator: edges are breakpoints
-SIGN_FLOOR_PS  = 30.0                   # smaller errors are not judged for sign
 VCTRL_OFFSET   = 0.050                  # start 50 mV from the lock value
 STEPS_PER_VCO  = 50
 KIT            = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -123,7 +124,8 @@ def form(name, behavioural=()):
             tmax = SETTLE_TMAX_PS
         return Form("full", behavioural, RUN_NS, STEP_NS, VCTRL_OFFSET, tmax)
     if name == "settle":
-        return Form("settle", {"vco", "divider"}, RUN_NS, STEP_NS, VCTRL_OFFSET, SETTLE_TMAX_PS)
+        # No phase step: it serves the comparison with the model, not yet built.
+        return Form("settle", {"vco", "divider"}, SETTLE_RUN_NS, None, VCTRL_OFFSET, SETTLE_TMAX_PS)
     if name == "lock":
         return Form("lock", (), LOCK_RUN_NS, None, 0.0, t_vco_ps / STEPS_PER_VCO)
     raise BenchError(f"unknown form {name}")
@@ -410,17 +412,36 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
 
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# The Icarus shim cannot step back when ngspice rejects a time step, and says
+# so as an error. The logic then keeps events up to a step late; the count and
+# residual checks see any that matter, so these lines are counted, not fatal.
+REVERSAL = re.compile(r"Error: time reversal \(\S+\) in Icarus Shim VPI!")
 
-def run_ngspice(run_dir, deck):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(run_dir / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+def start_ngspice(run_dir, deck):
+    log = open(run_dir / "ngspice.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=log,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    log.close()
+    return process
+
+
+def finish_ngspice(run_dir, process):
+    """Wait for one ngspice run; its figures and its own CPU seconds."""
+    _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code}; see {run_dir / 'ngspice.log'}")
+    figures, _ = read_log(run_dir)
+    return figures, usage.ru_utime + usage.ru_stime
+
+
+def read_log(run_dir):
+    """Figures printed by the deck, and the count of co-simulation time reversals."""
     text = (run_dir / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {run_dir / 'ngspice.log'}")
+    reversals = len(REVERSAL.findall(text))
+    text = REVERSAL.sub("", text)
     for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}'; see {run_dir / 'ngspice.log'}")
@@ -432,7 +453,8 @@ def run_ngspice(run_dir, deck):
     for name in ("power_mw", "time_points"):
         if name not in figures:
             raise BenchError(f"ngspice printed no {name}; see {run_dir / 'ngspice.log'}")
-    return figures, cpu
+    figures["cosim_reversals"] = reversals
+    return figures, reversals
 
 
 def edges_after_reset(run_dir, vdd):
@@ -461,49 +483,31 @@ def measure_settling(run_dir, vdd, run):
 def measure_lock(run_dir, vdd):
     """fb counts against the logged ratios, and the sign of each cycle's correction.
 
-    The count of tap edges between fb edges must equal the ratio logged for
-    that interval. Each reference cycle's net charge into the loop filter
-    (C1 and C2, read before and after the pulses) must have the sign of the
-    residual plus half a VCO cycle, because the DAC code carries a constant
-    half cycle: fb late beyond that must add charge and raise the frequency.
+    The error that the pump and DAC act on is the residual plus half a VCO
+    cycle, because the DAC code carries a constant half cycle.
     """
     data, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
     tap_edges = residual.rising_edges(data["time"], data["tap"], vdd / 2)
     _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
     if len(fb_edges) < 11:
         raise BenchError(f"lock run gave {len(fb_edges)} fb edges after reset, fewer than 11")
-    count_errors = 0
-    for k in range(1, min(len(fb_edges), len(ratios))):
-        inside = np.count_nonzero((tap_edges > fb_edges[k - 1] + 1e-12) & (tap_edges <= fb_edges[k] + 1e-12))
-        count_errors += int(inside != ratios[k - 1])
+    counted_errors, intervals = lock_checks.count_errors(fb_edges, tap_edges, ratios)
     times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
     t_vco = float(np.median(np.diff(tap_edges)))
-    sign_errors, judged = 0, 0
-    for t, r in zip(times, values):
-        error = r + t_vco / 2
-        if abs(error) < SIGN_FLOOR_PS * 1e-12:
-            continue
-        reference = ref_edges[np.argmin(np.abs(ref_edges - t))]
-        if reference + 8e-9 > data["time"][-1]:
-            continue
-        before, after = (C1_NOMINAL * np.interp(reference + shift, data["time"], data["c1"])
-                         + C2_NOMINAL * np.interp(reference + shift, data["time"], data["vctrl"])
-                         for shift in (-8e-9, 8e-9))
-        judged += 1
-        sign_errors += int(np.sign(after - before) != np.sign(error))
-    if judged == 0:
-        raise BenchError("lock run gave no cycle with an error large enough to judge its sign")
-    return {"count_errors": count_errors, "sign_errors": sign_errors, "sign_cycles": judged,
-            "count_cycles": min(len(fb_edges), len(ratios)) - 1}
+    charge = lock_checks.filter_charge(data["time"], data["c1"], data["vctrl"], C1_NOMINAL, C2_NOMINAL)
+    wrong, judged = lock_checks.sign_errors(times, values + t_vco / 2, ref_edges, data["time"], charge)
+    return {"count_errors": counted_errors, "sign_errors": wrong, "sign_cycles": judged,
+            "count_cycles": intervals}
 
 
-def run_form(run_dir, corner, vdd, preset, run, header):
+def prepare(run_dir, corner, vdd, preset, run, header):
     run_dir.mkdir(parents=True, exist_ok=True)
     vvp = compile_logic(run_dir, run, preset)
-    deck = write_deck(run_dir, corner, vdd, preset, run, vvp, header)
-    figures, cpu = run_ngspice(run_dir, deck)
-    steps = figures["time_points"] / (run.run_ns * 1e-9 * F_REF * N_TOTAL)
-    return figures, cpu, steps
+    return write_deck(run_dir, corner, vdd, preset, run, vvp, header)
+
+
+def steps_per_cycle(figures, run):
+    return figures["time_points"] / (run.run_ns * 1e-9 * F_REF * N_TOTAL)
 
 
 # ------------------------------------------------------------------------------
@@ -537,6 +541,8 @@ def main():
     parser.add_argument("--form", choices=["full", "settle", "lock", "two-run"], default="full")
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure a finished run in --out again, without simulating")
     parser.add_argument("--behavioural", default="",
                         help="with --form full: comma-separated blocks to replace, or 'all': " + ", ".join(SWAPPABLE))
     args = parser.parse_args()
@@ -556,15 +562,42 @@ def main():
     base, corner, vdd, header = corner_setup(args, blocks_out)
     preset = presets(corner)
 
+    folders = {run.name: base / run.name if len(runs) > 1 else base for run in runs}
+
+    # The runs of the two-run form are independent, so they run side by side.
+    results = {}
+    if args.measure_only:
+        for run in runs:
+            figures, _ = read_log(folders[run.name])
+            cpu_file = folders[run.name] / "cpu_s.txt"
+            results[run.name] = (figures, float(cpu_file.read_text()) if cpu_file.exists() else float("nan"))
+    else:
+        started = {}
+        for run in runs:
+            deck = prepare(folders[run.name], corner, vdd, preset, run, header)
+            started[run.name] = start_ngspice(folders[run.name], deck)
+        failures = []
+        for run in runs:
+            try:
+                figures, cpu = finish_ngspice(folders[run.name], started[run.name])
+                (folders[run.name] / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
+                results[run.name] = (figures, cpu)
+            except BenchError as error:
+                failures.append(str(error))
+        if failures:
+            raise BenchError("; ".join(failures))
+
     for run in runs:
-        folder = base / run.name if len(runs) > 1 else base
-        figures, cpu, steps = run_form(folder, corner, vdd, preset, run, header)
+        folder = folders[run.name]
+        figures, cpu = results[run.name]
+        steps = steps_per_cycle(figures, run)
         label = {"full": "full transistor run", "lock": "lock run on transistors",
                  "settle": "settling run, oscillator and divider as fitted stand-ins"}[run.name]
         if run.behavioural and run.name == "full":
             label = "development run, stand-ins for " + ", ".join(sorted(run.behavioural))
         (folder / "label.txt").write_text(f"{label}, {corner}\n")
-        print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, folder {folder}")
+        print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, "
+              f"{figures['cosim_reversals']:.0f} co-simulation time reversals, folder {folder}")
         if run.name in ("full", "settle"):
             result = measure_settling(folder, vdd, run)
             print(f"settle_ns = {result['settle_ns']:.1f}")

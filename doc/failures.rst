@@ -5,20 +5,139 @@ coufrac design failures
 1 Notes
 =======
 
-Each note gives a failure met while the blocks and the loop were built, its
-cause and its fix. Figures are from the schematic unless a note says
-otherwise.
+Each note gives a failure met while the blocks and the loop were built, with
+its cause and its fix. Figures are from the schematic. The table is grouped by
+block.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 42 42
+   :widths: 14 43 43
 
    * - Block
      - Failure and cause
      - Fix
+   * - vco
+     - The fastest band reached only 420 MHz. The ring inverters were 0.3 um
+       long with standard PMOS, and the starving devices were small.
+     - Ring inverters at 0.15 um, starving devices 8.75 times wider.
+   * - vco
+     - i_vco sat at 0.43 V and the tuning device entered triode above 1.1 V.
+       The standard PMOS threshold is near 1 V.
+     - Low-threshold PMOS for the reference and bias diodes.
+   * - vco
+     - Ring nets named b1 and b2 clashed with the band ports, so a band source
+       drove a ring node and band 2 stopped.
+     - Ring nets renamed ring_a1 to ring_b2.
+   * - vco
+     - The steps between band groups were 0 to 3%. The coarse capacitors were
+       undersized.
+     - Resized from the measured 0.17 of node capacitance per um.
+   * - vco
+     - The fixed share of the starving current came out at 37 uA, not 60 uA,
+       because of a 67 mV drop across a 2 um enable switch.
+     - Switch widened to 8 um.
+   * - vco bench
+     - Fast bands read up to 25% low, because the measured cycles included
+       5 ns of bias slewing, and the sweep's vectors vanished after each run
+       because ngspice makes a new plot.
+     - Each run starts from the operating point with ring_a1 held low and
+       skips three periods. The vectors live in the const plot.
+   * - loop presets
+     - The ring ran 6% slower in coufrac_core than on the vco bench, whose
+       rp and rn loads were kit inverters. The output buffer loads each ring
+       node with two 4 um PMOS gates, and the core adds tap and ring wire.
+     - The vco bench now loads rp and rn with the buffer cell and its
+       serializer load, and the loop presets were fitted with every load of
+       the core.
+   * - divider
+     - Counts were off by one at ss and 1.1 GHz. pre was decoded from the
+       settled cell outputs, so p0 arrived with under one tap cycle to spare.
+     - The period start is decoded from the next-state nodes one tap cycle
+       ahead, which leaves three tap cycles of margin.
+   * - divider bench
+     - The first co-simulation counted 9 for 18, because the Icarus shim
+       lists a vector's nodes most significant bit first.
+     - The bridge nodes are listed from bit 4 down to bit 0.
+   * - pfd
+     - The first minimum pulse was about 660 ps. A NAND, two delay inverters
+       and the state inverter in the reset loop each cost 70 to 100 ps.
+     - The reset is a NOR taken straight from the active-low state nodes.
+   * - pfd
+     - upb lagged up by 140 ps, then up stopped switching. The pass gate was
+       driven from a weak node, and a strong cross-coupled pair latched the
+       middle nodes.
+     - A separate inverter drives the pass gate, and a weak pair sits at the
+       outputs.
+   * - pfd
+     - The gain error at 100 ps was 8 to 15%, because the later input's output
+       chain had not settled when the reset returned.
+     - A longer output chain brought it to 2 to 9%. The rest is listed in
+       doc/cells/pfd.rst.
+   * - early_late
+     - The decision threshold was 5 to 10 ps off at ss. A dummy device on the
+       output side of a tied-off transistor shared charge with the ref
+       request.
+     - The dummy moved to the supply side (threshold within 0.5 ps).
+   * - early_late
+     - Minimum-width paths gave thresholds up to 15 ps off under mismatch.
+     - Input, request and arbiter devices twice as wide (5 ps or less at tt).
+   * - bias
+     - The PMOS mirrors had no headroom. Long-channel pfet_01v8 has a
+       threshold near 1.0 V in the kit.
+     - Every PMOS mirror and the vmid load use pfet_01v8_lvt.
+   * - bias
+     - vmid took 985 ns to settle at tt through a small hold switch with a
+       125 uA tail.
+     - 200 uA tail and a wider input pair.
+   * - bias bench
+     - Trap integration rang by 2% from step to step on the diode loads.
+     - Gear integration in that bench, currents read at each load's source.
+   * - buffer
+     - A driver P/N ratio of 2 gave 48.5% duty on both phases, and a latch
+       between the middle nodes dominated mismatch.
+     - Driver ratio 8/3, latch removed (duty sigma 0.27%).
+   * - pump_dac
+     - pre arrives 150 ps after tap and raced the buffered clock into the
+       first counter flop, so the window was one cycle short.
+     - pre is sampled on the falling tap edge, with a fifth flop.
+   * - pump_dac
+     - The cascode biases formed a loop that could rest at zero current, and
+       switched-off trim branches floated.
+     - Both cascode biases come from i_pd, and an off branch dumps its
+       current to a rail.
+   * - pump_dac
+     - A diode drawn as one device with 8 fingers carried 12% more current
+       than 8 unit devices in the model.
+     - The diodes are 8 unit instances.
+   * - pump_dac
+     - Short 200 ps pulses lost charge, which put code 8 off by 8% before
+       mismatch. The make-before-break drive was too slow.
+     - Balanced drivers and short cascodes (about 0.5 fC lost a pulse).
+   * - pump_dac
+     - charge_match is still missed at vctrl 0.5 V (worst 15.9%, 2 samples a
+       corner). A leftover charge of about 5 fC does not scale with the code.
+     - Open, listed in signoff/pending. The dummy follower sits 20 to 38 mV
+       off vctrl at 0.5 V and the pump loses charge on short pulses, and
+       either may be the cause.
    * - co-simulation
      - A second d_cosim instance in one deck stops with "This VVP simulation
        has already run and can not be reused". ngspice loads one Icarus
        engine a run.
-     - Every digital stand-in of the development loop shares the logic's one
-       instance (benches/dev/dev_logic.sv).
+     - The stand-ins of the development loop share the logic's instance
+       (benches/dev/dev_logic.sv).
+   * - co-simulation
+     - A 55-bit output port came out as 23 bits on the wrong nodes. The shim
+       handles 32 bits a port.
+     - The wrapper's output is split into ports of at most 32 bits.
+   * - co-simulation
+     - The first loop run logged one fb edge with an unknown ratio and then
+       none. mash2 resets on fb, and the reset ended before the first fb
+       edge, so the ratio stayed unknown and the stand-in divider stopped.
+     - The reset spans the first two fb edges, unknown logic outputs drive
+       0 V, and edges under reset are not logged.
+   * - loop bench
+     - The loop runs took about 25 ms a time point at first. A quarter of the
+       steps were rejected at the default relative tolerance.
+     - reltol 3e-3 with the KLU solver halved the rejected steps
+       (doc/loop.rst). The full transistor run still takes over 30 minutes a
+       corner, so CI runs the two-run form.

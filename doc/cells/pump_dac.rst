@@ -7,9 +7,9 @@ pump_dac
 The pump_dac cell holds the charge pump, the quantization-error cancellation
 DAC and the mirror that feeds both from the bias output i_pd. The i_pd port is
 the gate of a cascoded PMOS diode, so the bias sees a diode and the port sits
-near 0.67 V at typical. Icp is four times the i_pd current (100 uA at pump code
-8) and each DAC unit is Icp/128, so the pump code from the register table
-scales pump and DAC together.
+near 0.67 V at typical (schematic operating point). Icp is four times the i_pd
+current (100 uA at pump code 8) and each DAC unit is Icp/128, so the pump code
+from the register table scales pump and DAC together.
 
 The pump is current steering. The up and down sources are low-voltage cascode
 mirrors that always conduct, and a switch pair sends each current either to
@@ -36,7 +36,7 @@ the falling tap edge, so pre may arrive at any time in the first half cycle
 without a hold race against the buffered clock. The tap pin sees one small
 inverter. sign selects the sink half (1) or the source half (0), dac_en gates
 both, and hold stops pump and DAC and ties vctrl to vmid through a
-transmission gate of about 400 Ohm.
+transmission gate sized for about 400 Ohm.
 
 The cell has 549 transistors, 288 of which are the DAC units, their switches
 and the thermometer inverters.
@@ -82,16 +82,37 @@ up_down_pct compares the static up and down currents at the same three vctrl
 points, and pump_dac_uw is the static supply power with all 48 units of both
 halves on.
 
-The table gives the schematic figures. Mismatch columns give the worst of the
-samples run, and the number of samples is stated in each column header.
+Each corner was run with ``signoff sim signoff/coufrac.toml pump_dac --corner
+X --samples 2`` on the schematic. The table gives the schematic figures as the
+worst of those two mismatch samples, not of the eight that the specification
+row asks for.
 
-RESULTS_TABLE
+======================================  ==============  ==============  ==============
+Figure (schematic, 2 mismatch samples)  tt              ss              ff
+======================================  ==============  ==============  ==============
+trim_snk, found code                    18, 20          18, 21          19, 20
+trim_src, found code                    31, 33          31, 35          24, 30
+charge_error_pct, worst at 0.5 V        15.2            15.9            14.2
+charge_error_pct, worst at vmid         3.9             5.2             3.1
+charge_error_pct, worst at vdd - 0.5 V  4.1             4.9             4.9
+up_down_pct, worst of 6                 3.8             2.5             6.1
+pump_dac_uw, all units on               451 to 452      430 to 432      522 to 538
+======================================  ==============  ==============  ==============
+
+The charge_match row of the specification (at most 5% at every corner) is not
+met. The worst case at every corner is vctrl 0.5 V with code +8, that is the
+sink half against a long up pulse, where the residual is a code-independent
+charge of about 5 fC (10% to 16% of the pump charge). Its source has not been
+found yet. Away from 0.5 V the worst case is 5.2% (ss, vmid, code +8). The up
+against down mismatch under mismatch exceeds the 2% of the loop design at tt
+and ff.
 
 4 Notes
 -------
 
-The pump charge is not quite linear in the phase error at small errors. A
-pulse of the 200 ps minimum width loses about 0.5 fC against a long one, so the
+The pump charge is not quite linear in the phase error at small errors. In
+scratch runs of the schematic at tt with the pump alone at vmid, a pulse of the
+200 ps minimum width lost about 0.5 fC against a long one, so the
 step between a phase error just above zero and one just below it is about
 1 fC, or 10 ps at 100 uA. The DAC is linear, so this step stays in the residual
 and is the largest term at code 8. The pfd minimum pulse falls to about 150 ps

@@ -21,7 +21,30 @@ reference cycle (quantization-error cancellation).
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), at the
+typical corner unless the row says otherwise, and names the run that made it.
+`signoff run signoff/coufrac.toml` runs every one of these benches at tt, ss and
+ff, and signoff/pending lists what is not met yet.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| lowest band frequency | RANGE_LOW | at most 640 MHz | schematic, `signoff sim signoff/coufrac.toml vco --corner tt` |
+| highest band frequency | RANGE_HIGH | at least 800 MHz | same run |
+| adjacent band overlap | OVERLAP | at least 3% | same run |
+| settling of the residual | SETTLE | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins), `python3 benches/loop.py --form settle --corner tt` |
+| residual peak to peak, 20 cycles | RESIDUAL | at most 150 ps | same run |
+| power of the locked loop | POWER | at most 32 mW | schematic, lock run of the loop bench (all transistors), `python3 benches/loop.py --form lock --corner tt` |
+| fb count and correction sign | COUNTSIGN | 0 errors | same run |
+| pump against DAC charge after trim | CHARGE | at most 5% | schematic, `signoff sim signoff/coufrac.toml pump_dac --corner X --samples 2`, worst of tt, ss and ff |
+| output duty cycle | DUTY | 47 to 53% | schematic, `signoff sim signoff/coufrac.toml buffer --corner X`, 8 samples at tt, ss and ff |
+| divider count over 14 to 23 | DIVIDER | 0 errors | schematic, `signoff sim signoff/coufrac.toml divider --corner X` at tt, ss and ff |
+
+The full transistor run of the loop (`make loop`) takes longer than 30 minutes
+a corner, so CI runs the specification's two-run form in its place
+(doc/loop.rst). Loop bandwidth, phase margin, jitter, spur, lock time and the
+model's agreement need the loop model, which is not built yet. The same holds
+for the logic bench, the reset test and the flow.
+
 
 ## 2 Set-up and use
 

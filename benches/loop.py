@@ -363,8 +363,8 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
     lines = [
         f"coufrac closed loop at {corner}, N = 19 + 1/1024, cancelled mode, {run.name} form",
         *header,
-        # reltol 3e-3 halves the rejected steps of the loop at an edge error
-        # well under a picosecond (doc/loop.rst).
+        # reltol 3e-3 cuts the rejected steps of the loop by two thirds
+        # (doc/loop.rst).
         ".option method=trap klu reltol=3e-3",
         "",
         "* ------------------------------------------------------------------------------",

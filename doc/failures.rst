@@ -135,6 +135,13 @@ block.
        edge, so the ratio stayed unknown and the stand-in divider stopped.
      - The reset spans the first two fb edges, unknown logic outputs drive
        0 V, and edges under reset are not logged.
+   * - loop
+     - The settling run never stays within 75 ps (251 ps peak to peak at tt).
+       Each fb edge with a predicted error near 1.9 cycles (code +45, +46)
+       is followed by a 40 mV rise of vctrl and fb edges 150 to 280 ps early.
+     - Open, listed in signoff/pending. The net charge of those cycles is
+       positive, so the DAC sink half and the pump's long up pulse do not
+       match there (doc/loop.rst).
    * - loop bench
      - The loop runs took about 25 ms a time point at first. A quarter of the
        steps were rejected at the default relative tolerance.

@@ -67,7 +67,8 @@ The testbench sets each of the 16 bands and steps vctrl from 0.5 V to
 vdd - 0.5 V in five equal steps, through a 100 Ohm series resistor. The band
 bits come from static sources and i_vco from a 20 uA sink that stands for the
 bias block. Tap drives two sky130_fd_sc_hd__inv_2 inputs and 5 fF of wire, and
-rp and rn each drive one sky130_fd_sc_hd__inv_1 input and 2 fF of wire. Each
+rp and rn drive the output buffer cell, whose outputs each drive four
+sky130_fd_sc_hd__dfxtp_1 clock pins and 50 fF of wire. Each
 run starts from the operating point with one ring node held low, skips three
 periods, and takes the frequency from six tap periods at half the supply. The
 power is that of the cell's own supply, including the 20 uA of i_vco, at the
@@ -76,7 +77,14 @@ fourth control points. The figures below come from the schematic with
 estimated wire loads, each from ``signoff sim signoff/coufrac.toml vco --corner tt``
 (and ``ss``, ``ff``).
 
-The summary figures at each corner are given in the next table.
+The summary figures at each corner are given in the next table. They were
+read with kit inverters on rp and rn instead of the buffer. With the buffer as
+load the same bench gave, at tt, ss and ff, low_mhz of 370.6, 366.2 and
+380.3 MHz, high_mhz of 1179.6, 958.3 and 1461.6 MHz, overlap_pct of 19.8 to
+26.5, 10.3 to 16.1 and 28.5 to 44.4%, kvco_mhz_per_v of 184 to 355, 117 to 221
+and 249 to 528, and vco_mw of 1.39, 1.10 and 1.47 (schematic, ``signoff run
+signoff/coufrac.toml`` in a clean clone). The loop presets come from a third
+reading with every load of coufrac_core (doc/loop.rst).
 
 =======================================  ===========  ===========  ===========
 Figure                                   tt           ss           ff

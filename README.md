@@ -23,25 +23,28 @@ reference cycle (quantization-error cancellation).
 
 Every figure below is from the schematic (no block is drawn yet), at the
 typical corner unless the row says otherwise, and names the run that made it.
-`signoff run signoff/coufrac.toml` runs every one of these benches at tt, ss and
-ff, and signoff/pending lists what is not met yet.
+All come from one `signoff run signoff/coufrac.toml` in a clean clone, which
+runs every bench at tt, ss and ff. signoff/pending lists what is not met yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lowest band frequency | RANGE_LOW | at most 640 MHz | schematic, `signoff sim signoff/coufrac.toml vco --corner tt` |
-| highest band frequency | RANGE_HIGH | at least 800 MHz | same run |
-| adjacent band overlap | OVERLAP | at least 3% | same run |
-| settling of the residual | SETTLE | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins), `python3 benches/loop.py --form settle --corner tt` |
-| residual peak to peak, 20 cycles | RESIDUAL | at most 150 ps | same run |
-| power of the locked loop | POWER | at most 32 mW | schematic, lock run of the loop bench (all transistors), `python3 benches/loop.py --form lock --corner tt` |
-| fb count and correction sign | COUNTSIGN | 0 errors | same run |
-| pump against DAC charge after trim | CHARGE | at most 5% | schematic, `signoff sim signoff/coufrac.toml pump_dac --corner X --samples 2`, worst of tt, ss and ff |
-| output duty cycle | DUTY | 47 to 53% | schematic, `signoff sim signoff/coufrac.toml buffer --corner X`, 8 samples at tt, ss and ff |
-| divider count over 14 to 23 | DIVIDER | 0 errors | schematic, `signoff sim signoff/coufrac.toml divider --corner X` at tt, ss and ff |
+| lowest band frequency | 370.6 MHz (366.2 at ss, 380.3 at ff) | at most 640 MHz | schematic, vco bench, `signoff run signoff/coufrac.toml` |
+| highest band frequency | 1179.6 MHz (958.3 at ss, 1461.6 at ff) | at least 800 MHz | same run |
+| adjacent band overlap | 19.8% least (10.3% at ss) | at least 3% | same run |
+| settling of the residual | not met: 3200 ns, the run's length (also at ss and ff) | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins), `signoff run signoff/coufrac.toml` |
+| residual peak to peak, 20 cycles | not met: 251 ps (268 at ss, 225 at ff) | at most 150 ps | same run |
+| power of the loop | 3.86 mW | at most 32 mW | schematic, lock run of the loop bench (all transistors), same command |
+| fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same run |
+| pump against DAC charge after trim | not met: 15.9% worst (ss), 15.2% (tt), 14.2% (ff) | at most 5% | schematic, pump_dac bench, 8 samples a corner, same command |
+| output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, same command |
+| divider count over 14 to 23 | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench, same command |
 
-The full transistor run of the loop (`make loop`) takes longer than 30 minutes
-a corner, so CI runs the specification's two-run form in its place
-(doc/loop.rst). Loop bandwidth, phase margin, jitter, spur, lock time and the
+The loop pulls in within about 0.3 us at every corner, but each fb edge whose
+predicted error is near 1.9 cycles (DAC code +45 or +46) leaves a kick of 150
+to 280 ps, so the residual never stays within 75 ps and the two lock rows are
+open (doc/plots/lock_settle_tt.png, doc/failures.rst). The full transistor run
+of the loop (`make loop`) takes longer than 30 minutes a corner, so CI runs the
+specification's two-run form in its place (doc/loop.rst). Loop bandwidth, phase margin, jitter, spur, lock time and the
 model's agreement need the loop model, which is not built yet. The same holds
 for the logic bench, the reset test and the flow.
 

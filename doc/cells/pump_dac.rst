@@ -107,6 +107,11 @@ found yet. Away from 0.5 V the worst case is 5.2% (ss, vmid, code +8). The up
 against down mismatch under mismatch exceeds the 2% of the loop design at tt
 and ff.
 
+The full 8 samples a corner of ``signoff run signoff/coufrac.toml`` in a clean
+clone (schematic) gave a worst charge_error_pct of 15.2 at tt, 15.9 at ss and
+14.2 at ff, up_down_pct of 0.96 to 3.99 at tt, 0.12 to 2.60 at ss and 2.34 to
+6.38 at ff, and trims of 28 to 39 (source half) and 18 to 23 (sink half).
+
 4 Notes
 -------
 

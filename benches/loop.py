@@ -15,7 +15,8 @@ Three forms of the run, all in cancelled mode at N = 19 + 1/1024:
             correction
 
 The full run takes longer than 30 minutes a corner, so signoff runs
-`--form two-run` (settle, then lock) and the full run is a make target.
+`--form two-run` (settle and lock side by side) and the full run is a make
+target.
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CORNER; by hand it loads the kit itself:
 

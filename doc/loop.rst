@@ -183,6 +183,16 @@ positive where it should be near zero: either the sink half of the DAC removes
 less than the pump's long up pulse adds, or the pump adds more. The cause is
 not found yet. Both lock rows stay open.
 
+Around the kick at 1.66 us at tt, vctrl rises by 40 mV during the pump's up
+pulse and shows no dip from a 46-unit sink pulse after it, as if most of the
+sink units stayed off. Every code that the logic gave in the settling runs lies
+within -20 to +18, or within +44 to +46, so every code above +25 comes with a
+kick. Codes up to 25 use only the lower output port of the co-simulated logic
+(th0 to th24), and codes above 25 also use its upper port (th25 to th47). The
+first check for the next round is therefore whether th25 to th47 reach the
+DAC in the loop, with those lines saved around a large code; the pump_dac
+bench drives them from sources and met codes of 48.
+
 The sign test of the lock run counts a cycle as wrong when its net charge has
 the opposite sign to the residual plus half a cycle. The loop carries a static
 charge offset of about 45 fC a cycle at tt while it pulls in (read off the

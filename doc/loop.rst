@@ -187,11 +187,13 @@ Around the kick at 1.66 us at tt, vctrl rises by 40 mV during the pump's up
 pulse and shows no dip from a 46-unit sink pulse after it, as if most of the
 sink units stayed off. Every code that the logic gave in the settling runs lies
 within -20 to +18, or within +44 to +46, so every code above +25 comes with a
-kick. Codes up to 25 use only the lower output port of the co-simulated logic
-(th0 to th24), and codes above 25 also use its upper port (th25 to th47). The
-first check for the next round is therefore whether th25 to th47 reach the
-DAC in the loop, with those lines saved around a large code; the pump_dac
-bench drives them from sources and met codes of 48.
+kick. Codes above 25 also use the upper output port of the co-simulated logic
+(th25 to th47). A digital-only run of the same wrapper with ideal clocks
+(2 us, 78 reference cycles, not part of any bench) showed th30 and th40 rising
+for its one code of 46, so the lines do leave the logic. The next check is
+inside the loop: th25 to th47 after their kit buffers, and the DAC window,
+saved around a large code. The pump_dac bench drives those lines from sources
+and met codes of 48.
 
 The sign test of the lock run counts a cycle as wrong when its net charge has
 the opposite sign to the residual plus half a cycle. The loop carries a static

@@ -172,7 +172,8 @@ The figures of that run are these.
      - 0 of 10
      - 1 of 9
 
-The loop pulls in within about 0.3 us at every corner (doc/plots/lock_settle_tt.png).
+The loop pulls in within about 0.3 us at tt and ss and 1 us at ff
+(doc/plots/lock_settle_tt.png).
 After that, each fb edge whose predicted error D is near 1.9 cycles, so that
 the DAC code is +45 or +46, is followed by a rise of vctrl of about 40 mV and
 by fb edges 150 to 280 ps early, which then decay over about 0.2 us. The kicks

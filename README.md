@@ -39,14 +39,15 @@ runs every bench at tt, ss and ff. signoff/pending lists what is not met yet.
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, same command |
 | divider count over 14 to 23 | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench, same command |
 
-The loop pulls in within about 0.3 us at every corner, but each fb edge whose
-predicted error is near 1.9 cycles (DAC code +45 or +46) leaves a kick of 150
-to 280 ps, so the residual never stays within 75 ps and the two lock rows are
-open (doc/plots/lock_settle_tt.png, doc/failures.rst). The full transistor run
-of the loop (`make loop`) takes longer than 30 minutes a corner, so CI runs the
-specification's two-run form in its place (doc/loop.rst). Loop bandwidth, phase margin, jitter, spur, lock time and the
-model's agreement need the loop model, which is not built yet. The same holds
-for the logic bench, the reset test and the flow.
+The loop pulls in within about 0.3 us at tt and ss and 1 us at ff, but each
+fb edge whose predicted error is near 1.9 cycles (DAC code +45 or +46) leaves
+a kick of 150 to 280 ps, so the residual never stays within 75 ps and the lock
+rows are open (doc/plots/lock_settle_tt.png, doc/loop.rst). The full
+transistor run of the loop (`make loop`) takes longer than 30 minutes a
+corner, so CI runs the specification's two-run form in its place. Loop
+bandwidth, phase margin, jitter, spur, lock time and the model's agreement
+need the loop model, which is not built yet. The same holds for the logic
+bench, the reset test and the flow.
 
 
 ## 2 Set-up and use

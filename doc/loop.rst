@@ -191,10 +191,16 @@ within -20 to +18, or within +44 to +46, so every code above +25 comes with a
 kick. Codes above 25 also use the upper output port of the co-simulated logic
 (th25 to th47). A digital-only run of the same wrapper with ideal clocks
 (2 us, 78 reference cycles, not part of any bench) showed th30 and th40 rising
-for its one code of 46, so the lines do leave the logic. The next check is
-inside the loop: th25 to th47 after their kit buffers, and the DAC window,
-saved around a large code. The pump_dac bench drives those lines from sources
-and met codes of 48.
+for its one code of 46. A diagnostic rerun of the tt settling deck to 1.72 us
+with more nodes saved (not part of any bench) showed th10, th30, th40, sign and
+dac_en high after their kit buffers and the DAC window open from pre at
+1674.3 ns for 5 ns. vctrl still rose by 21 mV/ns during the 2 ns up pulse,
+which on C2 is a net current of about 63 uA against the 48 uA expected from a
+75 uA pump less a 46-unit sink. So in the loop the sink half delivers well
+under its nominal current at that code, or the pump more than its own. The
+pump_dac bench, which met codes of 48, feeds i_pd from a source, while the
+loop feeds it from the bias cell. The next check is the sink units and their
+bias inside the loop.
 
 The sign test of the lock run counts a cycle as wrong when its net charge has
 the opposite sign to the residual plus half a cycle. The loop carries a static

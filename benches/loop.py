@@ -434,8 +434,7 @@ def finish_ngspice(run_dir, process):
     process.returncode = code
     if code != 0:
         raise BenchError(f"ngspice exited with {code}; see {run_dir / 'ngspice.log'}")
-    figures, _ = read_log(run_dir)
-    return figures, usage.ru_utime + usage.ru_stime
+    return read_log(run_dir), usage.ru_utime + usage.ru_stime
 
 
 def read_log(run_dir):
@@ -455,7 +454,7 @@ def read_log(run_dir):
         if name not in figures:
             raise BenchError(f"ngspice printed no {name}; see {run_dir / 'ngspice.log'}")
     figures["cosim_reversals"] = reversals
-    return figures, reversals
+    return figures
 
 
 def edges_after_reset(run_dir, vdd):
@@ -569,7 +568,7 @@ def main():
     results = {}
     if args.measure_only:
         for run in runs:
-            figures, _ = read_log(folders[run.name])
+            figures = read_log(folders[run.name])
             cpu_file = folders[run.name] / "cpu_s.txt"
             results[run.name] = (figures, float(cpu_file.read_text()) if cpu_file.exists() else float("nan"))
     else:

@@ -80,7 +80,7 @@ def sign_errors(edge_times, errors, ref_edges, time, charge, floor=SIGN_FLOOR):
     wrong = judged = 0
     nearest = ref_edges[np.argmin(np.abs(ref_edges[None, :] - edge_times[:, None]), axis=1)]
     paired = np.abs(edge_times - nearest) < PULSE_CLEARANCE
-    for k, (t, error) in enumerate(zip(edge_times, errors)):
+    for k, error in enumerate(errors):
         if k == 0 or not (paired[k] and paired[k - 1]) or abs(error) < floor:
             continue
         reference = nearest[k]

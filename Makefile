@@ -14,7 +14,7 @@ RTL          := rtl/mash2.sv rtl/dac_code.sv
 LOOP_LOGIC   := $(BUILD)/cosim/loop_logic.vvp
 PATTERN      := $(BUILD)/cosim/divider_pattern.vvp
 
-.PHONY: all rtl test loop loop-corners dev-loop signoff clean
+.PHONY: all rtl test loop loop-corners loop-full dev-loop signoff clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -50,15 +50,23 @@ test: rtl
 # Closed loop
 # ------------------------------------------------------------------------------
 
-# Transistor loop at one corner, with the lock transient plot.
+# Loop at one corner in the form that CI runs, with the lock transient plot.
+# LOOP_FLAGS=--smoke only shows that the decks start.
+LOOP_FLAGS ?=
 loop: rtl
 	mkdir -p $(BUILD)/loop doc/plots
-	$(PYTHON) benches/loop.py --corner $(CORNER) --out $(BUILD)/loop/$(CORNER) | tee $(BUILD)/loop/$(CORNER).txt
-	$(PYTHON) tools/plot_lock.py $(BUILD)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
+	$(PYTHON) benches/loop.py --form two-run --corner $(CORNER) --out $(BUILD)/loop/$(CORNER) $(LOOP_FLAGS) | tee $(BUILD)/loop/$(CORNER).txt
+	$(if $(LOOP_FLAGS),,$(PYTHON) tools/plot_lock.py $(BUILD)/loop/$(CORNER)/settle doc/plots/lock_transient_$(CORNER).png)
 
 loop-corners:
 	$(MAKE) loop CORNER=ss
 	$(MAKE) loop CORNER=ff
+
+# Whole transistor loop, 4 us, about 2.3 CPU hours a corner.
+loop-full: rtl
+	mkdir -p $(BUILD)/loop-full doc/plots
+	$(PYTHON) benches/loop.py --form full --corner $(CORNER) --out $(BUILD)/loop-full/$(CORNER) $(LOOP_FLAGS) | tee $(BUILD)/loop-full/$(CORNER).txt
+	$(if $(LOOP_FLAGS),,$(PYTHON) tools/plot_lock.py $(BUILD)/loop-full/$(CORNER) doc/plots/lock_full_$(CORNER).png)
 
 # Development loop with stand-ins, STAGE as in doc/loop.rst.
 STAGE ?= all

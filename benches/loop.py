@@ -15,8 +15,9 @@ Three forms of the run, all in cancelled mode at N = 19 + 1/1024:
             correction
 
 The full run takes longer than 30 minutes a corner, so signoff runs
-`--form two-run` (settle and lock side by side) and the full run is a make
-target.
+`--form two-run` (settle and lock side by side), as `make loop` does, and the
+full run is `make loop-full`. --smoke runs each deck of the form for a few
+nanoseconds and measures nothing, to show that the decks start.
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CORNER; by hand it loads the kit itself:
 
@@ -50,11 +51,12 @@ FRAC           = 16384                  # 1/1024 in units of 2^-24
 N_TOTAL        = N_INT + FRAC / 2**24
 RUN_NS         = 4000.0
 STEP_NS        = 2800.0                 # reference phase step
-SETTLE_RUN_NS  = 3200.0                 # longer than the 3000 ns row, so a loop that never settles fails
+SETTLE_RUN_NS  = 2400.0                 # 25 CPU minutes at most; unsettled ends report above the limit
 STEP_PS        = 100.0
 FIRST_REF_NS   = 24.5                   # 0.5 ns ahead of the first nominal fb edge
 RESET_NS       = 60.0                   # mash2 resets on fb, so this spans two fb edges
 LOCK_RUN_NS    = 360.0                  # ten reference cycles after the reset
+SMOKE_RUN_NS   = 5.0
 SETTLE_TMAX_PS = 100.0                  # stand-in oscillator: edges are breakpoints
 VCTRL_OFFSET   = 0.050                  # start 50 mV from the lock value
 STEPS_PER_VCO  = 50
@@ -104,6 +106,8 @@ def bits(value, width):
 # ------------------------------------------------------------------------------
 
 class Form:
+    smoke = False
+
     def __init__(self, name, behavioural, run_ns, step_ns, vctrl_offset, tmax_ps):
         self.name = name
         self.behavioural = set(behavioural)
@@ -356,6 +360,7 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
     else:
         body, probes = transistor_body(preset)
     saved = [probes[name] for name in WAVES]
+    run_ns = SMOKE_RUN_NS if run.smoke else run.run_ns
     window_end = run.step_ns if run.step_ns is not None else run.run_ns
     initial = [f"v({probes['vctrl']})={preset['vctrl_lock'] + run.vctrl_offset:.4f}"]
     if "ring" in probes:
@@ -385,7 +390,9 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
         *body,
         "",
         ".ic " + " ".join(initial),
-        f".tran {run.tmax_ps:.2f}p {run.run_ns:.0f}n 0 {run.tmax_ps:.2f}p",
+        # Only what the bench reads is kept.
+        ".save " + " ".join(f"v({n})" for n in saved) + " i(vdd)",
+        f".tran {run.tmax_ps:.2f}p {run_ns:.0f}n 0 {run.tmax_ps:.2f}p",
         "",
         ".control",
         "set num_threads=1",
@@ -393,7 +400,8 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
         "set wr_singlescale",
         "run",
         "wrdata edges.txt " + " ".join(f"v({n})" for n in saved),
-        f"meas tran supply_avg avg i(vdd) from={window_end - min(500, window_end / 3):.0f}n to={window_end:.0f}n",
+        f"meas tran supply_avg avg i(vdd) from={0 if run.smoke else window_end - min(500, window_end / 3):.0f}n "
+        f"to={run_ns if run.smoke else window_end:.0f}n",
         f"let power_mw = -supply_avg * {vdd:.4f} * 1000",
         "let points = length(time)",
         'echo "power_mw = $&power_mw"',
@@ -402,7 +410,7 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
         ".endc",
         ".end",
     ]
-    deck = run_dir / "loop.sp"
+    deck = run_dir.resolve() / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -527,6 +535,8 @@ def corner_setup(args, development_blocks):
                 float(os.environ["SIGNOFF_VDD"]), header)
     if not args.corner or not args.out:
         raise BenchError("--corner and --out are needed outside signoff")
+    # ngspice runs inside the run folder, so every path it sees is absolute.
+    args.out = args.out.resolve()
     vdd, temp = CORNERS[args.corner]
     header = [f".lib {MODELS} {args.corner}", f".temp {temp}", f".param vdd={vdd}", f".include {STD_CELLS}"]
     # A stand-in takes the place of its block, so its cell stays out.
@@ -543,6 +553,8 @@ def main():
     parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
     parser.add_argument("--measure-only", action="store_true",
                         help="measure a finished run in --out again, without simulating")
+    parser.add_argument("--smoke", action="store_true",
+                        help=f"run each deck for {SMOKE_RUN_NS:g} ns and measure nothing")
     parser.add_argument("--behavioural", default="",
                         help="with --form full: comma-separated blocks to replace, or 'all': " + ", ".join(SWAPPABLE))
     args = parser.parse_args()
@@ -558,6 +570,10 @@ def main():
 
     names = ["settle", "lock"] if args.form == "two-run" else [args.form]
     runs = [form(name, behavioural) for name in names]
+    for run in runs:
+        run.smoke = args.smoke
+    if args.smoke and (args.measure_only or "SIGNOFF_DIR" in os.environ):
+        raise BenchError("--smoke goes with a run by hand")
     blocks_out = set().union(*(run.behavioural for run in runs))
     base, corner, vdd, header = corner_setup(args, blocks_out)
     preset = presets(corner)
@@ -586,6 +602,13 @@ def main():
                 failures.append(str(error))
         if failures:
             raise BenchError("; ".join(failures))
+
+    if args.smoke:
+        for run in runs:
+            figures, cpu = results[run.name]
+            print(f"# smoke run of the {run.name} deck at {corner}: {SMOKE_RUN_NS:g} ns, "
+                  f"{figures['time_points']:.0f} time points, {cpu:.0f} CPU s, folder {folders[run.name]}")
+        return
 
     for run in runs:
         folder = folders[run.name]

@@ -37,7 +37,7 @@ The mean and both figures are taken over a window of the last 20 fb edges before
      - mean residual over the window (returned by summary, not printed)
      - none
 
-A loop that is still outside the band at the last edge before the step reports the run's length as settle_ns. A residual that never leaves the band reports 0 ns. Edges after the step are left out of every figure, so the step response does not count against settling. The step should fall between reference edges, because an fb edge just before the step time would otherwise be paired with a stepped reference edge.
+A loop that is still outside the band at the last edge before the step has not settled within the run, which says nothing of when it would, so it reports 10,000 ns as settle_ns, above the settling limit and above any run's length. A residual that never leaves the band reports 0 ns. Edges after the step are left out of every figure, so the step response does not count against settling. The step should fall between reference edges, because an fb edge just before the step time would otherwise be paired with a stepped reference edge.
 
 3 Inputs
 --------
@@ -119,4 +119,4 @@ tests/test_residual.py runs without a simulator. Its main case is a synthetic lo
      - 42 ps
      - 0.1 ps
 
-These tolerances catch a factor of 2 in the residual or the settling time, a falling edge taken for a rising one, the sign of fb against the reference, and the predicted error or the ratio paired with the wrong edge. The same case with a 100 ps step at 2800 ns shows that edges after the step are left out. Short hand-made sequences check the last excursion and the peak to peak with unequal values in both orders, the run's length for a loop that never settles, the interpolated crossing on a sampled ramp, and every stop listed in section 4.
+These tolerances catch a factor of 2 in the residual or the settling time, a falling edge taken for a rising one, the sign of fb against the reference, and the predicted error or the ratio paired with the wrong edge. The same case with a 100 ps step at 2800 ns shows that edges after the step are left out. Short hand-made sequences check the last excursion and the peak to peak with unequal values in both orders, the figure of 10,000 ns for a loop still outside the band at its end (with and without a step), the interpolated crossing on a sampled ramp, and every stop listed in section 4.

@@ -101,13 +101,45 @@ def test_sign_catches_swapped_pump():
 
 
 def test_sign_counts_each_wrong_cycle_in_either_order():
-    refs = 25e-9 * np.arange(1, 6)
-    errors = np.array([100, 100, -100, 100, -100]) * 1e-12
-    kicks = np.array([1, 1, 1, 1, -1]) * 1e-15
+    refs = 25e-9 * np.arange(1, 8)
+    errors = np.array([100, 100, -100, 100, -100, 100, -100]) * 1e-12
+    kicks = np.array([0, 1, -1, 1, -1, 1, 1]) * 1e-15
     time, charge = charge_record(refs, kicks)
-    assert lock_checks.sign_errors(refs, errors, refs, time, charge) == (1, 4)
+    assert lock_checks.sign_errors(refs, errors, refs, time, charge) == (1, 6)
     time, charge = charge_record(refs, kicks[::-1])
-    assert lock_checks.sign_errors(refs, errors, refs, time, charge) == (2, 4)
+    assert lock_checks.sign_errors(refs, errors, refs, time, charge) == (0, 6)
+
+
+def test_sign_allows_for_static_offset():
+    refs = 25e-9 * np.arange(1, 8)
+    errors = np.array([0, 200, -50, 80, -40, 300, -60]) * 1e-12
+    gain = 1e-17 / 1e-12
+    time, charge = charge_record(refs, gain * errors + 0.5e-15)
+    assert lock_checks.sign_errors(refs, errors, refs, time, charge) == (0, 6)
+    gain_fit, offset = lock_checks.static_offset(errors[1:], gain * errors[1:] + 0.5e-15)
+    assert gain_fit == pytest.approx(gain, rel=1e-6)
+    assert offset == pytest.approx(0.5e-15, rel=1e-6)
+
+
+def test_sign_offset_does_not_hide_swapped_pump():
+    refs = 25e-9 * np.arange(1, 8)
+    errors = np.array([0, 200, -50, 80, -40, 300, -60]) * 1e-12
+    time, charge = charge_record(refs, -1e-17 / 1e-12 * errors + 0.5e-15)
+    assert lock_checks.sign_errors(refs, errors, refs, time, charge) == (6, 6)
+
+
+def test_sign_constant_charge_is_no_correction():
+    refs = 25e-9 * np.arange(1, 8)
+    errors = np.array([0, 200, -150, 80, -60, 300, -90]) * 1e-12
+    time, charge = charge_record(refs, [1e-15] * 7)
+    assert lock_checks.sign_errors(refs, errors, refs, time, charge) == (6, 6)
+
+
+def test_offset_needs_spread_errors():
+    with pytest.raises(ValueError):
+        lock_checks.static_offset(np.array([100, 101, 99]) * 1e-12, [1e-15, 2e-15, 0.5e-15])
+    with pytest.raises(ValueError):
+        lock_checks.static_offset(np.array([100, -100]) * 1e-12, [1e-15, -1e-15])
 
 
 def test_sign_skips_small_errors_and_needs_one():
@@ -122,7 +154,7 @@ def test_sign_skips_small_errors_and_needs_one():
 def test_sign_skips_cycles_after_a_slip():
     refs = 25e-9 * np.arange(1, 7)
     fb = refs + np.array([0.3, 0.3, 12.0, 0.3, 0.3, 0.3]) * 1e-9
-    errors = np.array([100, 100, 100, 100, 100, 100]) * 1e-12
+    errors = np.array([100, 150, 100, 200, 120, 180]) * 1e-12
     time, charge = charge_record(refs, [-1e-15] * 6)
     assert lock_checks.sign_errors(fb, errors, refs, time, charge) == (3, 3)
 

@@ -202,9 +202,15 @@ def test_peak_to_peak_both_orders(first, last):
     assert figures["mean_ps"] == pytest.approx(-1.0)
 
 
-def test_unsettled_reports_run_length():
+def test_unsettled_reports_above_any_limit():
     times, residual = sequence({29: 100})
-    assert tool.summary(times, residual, 1000e-9)["settle_ns"] == pytest.approx(1000.0)
+    assert tool.summary(times, residual, 1000e-9)["settle_ns"] == pytest.approx(10000.0)
+
+
+def test_unsettled_before_step_reports_above_any_limit():
+    times, residual = sequence({24: -100})
+    figures = tool.summary(times, residual, 1000e-9, step_time=25.5 * 25e-9)
+    assert figures["settle_ns"] == pytest.approx(10000.0)
 
 
 def test_settled_throughout_reports_zero():

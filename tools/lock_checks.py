@@ -58,16 +58,39 @@ def filter_charge(time, c1_volts, c2_volts, c1_farads, c2_farads):
     return c1_farads * np.asarray(c1_volts) + c2_farads * np.asarray(c2_volts)
 
 
+def static_offset(errors, charges, floor=SIGN_FLOOR):
+    """Gain and static charge offset of the loop's corrections.
+
+    A cycle's net filter charge is taken as gain * error + offset, fitted by
+    least squares. The offset is the charge that the loop delivers at zero
+    error (leakage, pump and DAC imbalance, and the static phase offset that
+    they set), so a correction is judged against it rather than against zero.
+    The errors must span at least twice floor, or the two cannot be told apart.
+    """
+    errors = _array("fit errors", errors, 3)
+    charges = _array("fit charges", charges, len(errors))
+    if len(charges) != len(errors):
+        raise ValueError("fit errors and charges differ in length")
+    if np.ptp(errors) < 2 * floor:
+        raise ValueError(f"errors span {np.ptp(errors) * 1e12:.1f} ps, too little to "
+                         "separate the static charge offset from the gain")
+    gain, offset = np.polyfit(errors, charges, 1)
+    return gain, offset
+
+
 def sign_errors(edge_times, errors, ref_edges, time, charge, floor=SIGN_FLOOR):
-    """Reference cycles whose net filter charge has the wrong sign.
+    """Reference cycles whose correction has the wrong sign.
 
     errors[k] is the phase error that the pump and DAC act on at fb edge k,
     positive when fb is late, which must add charge. The charge is read
     PULSE_CLEARANCE before and after the nearest reference edge. A cycle is
-    judged only when this fb edge and the one before it each lie within
+    used only when this fb edge and the one before it each lie within
     PULSE_CLEARANCE of their reference edges, so that no pulse of a slipped
-    cycle crosses the window; the first edge has no edge before it. Cycles
-    with a smaller error than floor, or too near the end, are not judged.
+    cycle crosses the window; the first edge has no edge before it. Every
+    used cycle enters the fit of the static charge offset (static_offset), and
+    a cycle is judged when its error is at least floor: it is wrong when its
+    charge less the offset does not have the sign of its error, so a loop
+    whose fitted gain is not positive gets every judged cycle wrong.
     Returns (wrong, judged).
     """
     edge_times = _array("edge times", edge_times, 1)
@@ -77,19 +100,29 @@ def sign_errors(edge_times, errors, ref_edges, time, charge, floor=SIGN_FLOOR):
     charge = _array("charge", charge, len(time))
     if len(errors) != len(edge_times):
         raise ValueError("edge times and errors differ in length")
-    wrong = judged = 0
     nearest = ref_edges[np.argmin(np.abs(ref_edges[None, :] - edge_times[:, None]), axis=1)]
     paired = np.abs(edge_times - nearest) < PULSE_CLEARANCE
-    for k, error in enumerate(errors):
-        if k == 0 or not (paired[k] and paired[k - 1]) or abs(error) < floor:
-            continue
+
+    # net charge of each usable cycle
+    used, steps = [], []
+    for k in range(1, len(errors)):
         reference = nearest[k]
+        if not (paired[k] and paired[k - 1]):
+            continue
         if reference - PULSE_CLEARANCE < time[0] or reference + PULSE_CLEARANCE > time[-1]:
             continue
         before = np.interp(reference - PULSE_CLEARANCE, time, charge)
         after = np.interp(reference + PULSE_CLEARANCE, time, charge)
-        judged += 1
-        wrong += int(np.sign(after - before) != np.sign(error))
-    if judged == 0:
+        used.append(k)
+        steps.append(after - before)
+    used = np.array(used, dtype=int)
+    steps = np.array(steps)
+    judged = np.abs(errors[used]) >= floor if used.size else np.array([], dtype=bool)
+    if not judged.any():
         raise ValueError("no cycle with an error large enough to judge its sign")
-    return wrong, judged
+
+    gain, offset = static_offset(errors[used], steps, floor)
+    if gain <= 0:
+        return int(judged.sum()), int(judged.sum())
+    wrong = np.sign(steps[judged] - offset) != np.sign(errors[used][judged])
+    return int(wrong.sum()), int(judged.sum())

@@ -19,6 +19,7 @@ RATIO_MIN      = 8        # divider range
 RATIO_MAX      = 31
 REFERENCE_SPAN = 0.10     # allowed spread of reference intervals
 RUN_TOLERANCE  = 1e-9     # waveform end against the run's length, s
+UNSETTLED      = 10e-6    # settle time of a loop still outside the band at its end, s
 
 
 # ------------------------------------------------------------------------------
@@ -307,12 +308,14 @@ def summary(times, residual, run_length, step_time=None):
     mean = window.mean()
     centred = residual[before] - mean
 
-    # last edge outside the band
+    # Last edge outside the band. A loop still outside at the end of the
+    # window has not settled within the run, which says nothing of when it
+    # would, so it gets a figure above any settling limit and any run length.
     outside = np.flatnonzero(np.abs(centred) > BAND)
     if outside.size == 0:
         settle = 0.0
     elif outside[-1] == times.size - 1:
-        settle = run_length
+        settle = UNSETTLED
     else:
         settle = times[outside[-1]]
 

@@ -38,8 +38,8 @@ module dev_logic #(
   // ---------------------------------------------------------------------------
   // Behavioural divider
   // ---------------------------------------------------------------------------
-  // Counts down from ratio - 1. fb is high in states 5 to 0 and pre in states 7
-  // to 2, so pre leads fb by two tap cycles and the ratio loaded six cycles
+  // Counts down from ratio - 1. fb is high in states 5 to 0 and pre in states 8
+  // to 3, so pre leads fb by three tap cycles and the ratio loaded six cycles
   // after an fb edge sets the interval that started at that edge.
 
   logic [54:0] logic_out;
@@ -56,7 +56,7 @@ module dev_logic #(
 
   // Delays from tap to fb and pre, fitted to the divider bench at the corner.
   assign #(FB_DELAY_PS * 1ps)  fb_model  = state <= 5'd5;
-  assign #(PRE_DELAY_PS * 1ps) pre_model = state <= 5'd7 && state >= 5'd2;
+  assign #(PRE_DELAY_PS * 1ps) pre_model = state <= 5'd8 && state >= 5'd3;
 
   logic fb, pre;
   assign fb  = BEH_DIVIDER ? fb_model  : fb_analog;
@@ -92,22 +92,12 @@ module dev_logic #(
     else           dn <= BEH_PFD != 0;
 
   // ---------------------------------------------------------------------------
-  // DAC pulse, four tap cycles from pre
+  // DAC pulse, four tap cycles centred on fb
   // ---------------------------------------------------------------------------
+  // States 7 to 4 with fb's own delay, as the window's retiming flops give it.
 
-  logic   pulse = 1'b0;
-  integer count = 0;
-
-  always @(posedge pre) begin
-    pulse = 1'b1;
-    count = 0;
-  end
-
-  always @(posedge tap)
-    if (pulse) begin
-      count = count + 1;
-      if (count == 4) pulse = 1'b0;
-    end
+  logic pulse;
+  assign #(FB_DELAY_PS * 1ps) pulse = state <= 5'd7 && state >= 5'd4;
 
   // ---------------------------------------------------------------------------
   // DAC magnitude from the thermometer code

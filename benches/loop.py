@@ -522,8 +522,8 @@ def steps_per_cycle(figures, run):
 # Main
 # ------------------------------------------------------------------------------
 
-def corner_setup(args, development_blocks):
-    """Run folder, corner, supply and deck header, from signoff or by hand."""
+def corner_setup(args):
+    """Run folder, corner, supply and a deck header for each run, from signoff or by hand."""
     if "SIGNOFF_DIR" in os.environ:
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
@@ -532,18 +532,21 @@ def corner_setup(args, development_blocks):
             raise BenchError(f"$SIGNOFF_NETLIST defines no {', '.join(missing)}")
         header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
         return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
-                float(os.environ["SIGNOFF_VDD"]), header)
+                float(os.environ["SIGNOFF_VDD"]), lambda run: header)
     if not args.corner or not args.out:
         raise BenchError("--corner and --out are needed outside signoff")
     # ngspice runs inside the run folder, so every path it sees is absolute.
     args.out = args.out.resolve()
     vdd, temp = CORNERS[args.corner]
     header = [f".lib {MODELS} {args.corner}", f".temp {temp}", f".param vdd={vdd}", f".include {STD_CELLS}"]
+
     # A stand-in takes the place of its block, so its cell stays out.
-    replaced = {"pfd": ["pfd", "early_late", "pump_dac"], "vco": ["vco", "buffer"]}
-    left_out = {name for block in development_blocks for name in replaced.get(block, [block])}
-    header += [f".include {ROOT / 'cells' / (b + '.spice')}" for b in BLOCKS if b not in left_out]
-    return args.out, args.corner, vdd, header
+    def header_for(run):
+        replaced = {"pfd": ["pfd", "early_late", "pump_dac"], "vco": ["vco", "buffer"]}
+        left_out = {name for block in run.behavioural for name in replaced.get(block, [block])}
+        return header + [f".include {ROOT / 'cells' / (b + '.spice')}" for b in BLOCKS if b not in left_out]
+
+    return args.out, args.corner, vdd, header_for
 
 
 def main():
@@ -574,8 +577,7 @@ def main():
         run.smoke = args.smoke
     if args.smoke and (args.measure_only or "SIGNOFF_DIR" in os.environ):
         raise BenchError("--smoke goes with a run by hand")
-    blocks_out = set().union(*(run.behavioural for run in runs))
-    base, corner, vdd, header = corner_setup(args, blocks_out)
+    base, corner, vdd, header_for = corner_setup(args)
     preset = presets(corner)
 
     folders = {run.name: base / run.name if len(runs) > 1 else base for run in runs}
@@ -590,7 +592,7 @@ def main():
     else:
         started = {}
         for run in runs:
-            deck = prepare(folders[run.name], corner, vdd, preset, run, header)
+            deck = prepare(folders[run.name], corner, vdd, preset, run, header_for(run))
             started[run.name] = start_ngspice(folders[run.name], deck)
         failures = []
         for run in runs:

@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# lms_cycle_model.py    reference-cycle model of the DAC gain trim
+# ------------------------------------------------------------------------------
+# The modulator, dither and code follow rtl/mash2.sv and rtl/dac_code.sv bit
+# for bit. The loop is a type-II reference-cycle model with the gains of the
+# design review (0.217 and 0.0105 a cycle) and a random walk of VCO phase.
+# Phases are in VCO cycles, positive when fb is late.
+
+import argparse
+import sys
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+ONE          = 1 << 24         # D units a VCO cycle
+HALF         = ONE // 2
+DAC_UNIT     = 1 << 19         # D units a code step
+LFSR_SEED    = 0x2B6D
+CODE_LIMIT   = 48
+
+PROPORTIONAL = 0.217           # loop gains a reference cycle
+INTEGRAL     = 0.0105
+NOISE_PS     = 1.5             # VCO phase noise a reference cycle, rms
+F_REF        = 40e6
+
+TRIM_STEP    = 1.0 / 160.0     # gain a trim code, pump_dac's binary trim
+TRIM_NOMINAL = 32
+TRIM_MAX     = 63
+
+SPILL        = ONE // 32       # other half's share of one unit, at most
+SUM_SPAN     = ONE // 4        # D_mash span of two-half samples
+CANDIDATE    = ONE // 16       # D_mash distance from 1/2 that can qualify
+FAST_SAMPLES = 8               # samples a step, first FAST_STEPS steps
+SLOW_SAMPLES = 64
+FAST_STEPS   = 64
+RAIL_STEPS   = 256             # steps at a rail before the alarm
+SILENT_SPAN  = 4096            # reference cycles without a sample
+CARRY_SHARE  = 0.10            # share of cycles carrying code
+
+# Native gain errors of the halves at trim 32, unequal so that the halves can
+# be told apart.
+NATIVE_SOURCE = -0.04
+NATIVE_SINK   = +0.06
+
+WORDS = [
+    ("19 + 1/1024",      19, 1 << 14),
+    ("19.5",             19, 1 << 23),
+    ("19.3719",          19, round(0.3719 * ONE)),
+    ("16 + 2^-24",       16, 1),
+    ("19 + 1 - 2^-24",   19, ONE - 1),
+    ("20",               20, 0),
+]
+
+# ------------------------------------------------------------------------------
+# Modulator, dither and code
+# ------------------------------------------------------------------------------
+
+def modulator(fraction, cycles, dither):
+    """D, D_mash, p and code c of each edge, as the RTL issues them."""
+    first = second = carry_two = previous_p = d = 0
+    lfsr = LFSR_SEED
+    error = 0
+    d_out = np.empty(cycles, dtype=np.int64)
+    p_out = np.empty(cycles, dtype=np.int64)
+    c_out = np.empty(cycles, dtype=np.int64)
+    for n in range(cycles):
+        first_total = first + fraction
+        carry_one, first = first_total >> 24, first_total & (ONE - 1)
+        second_total = second + first
+        carry_new, second = second_total >> 24, second_total & (ONE - 1)
+        p = (lfsr >> 14) & 1 if dither else 0
+        offset = carry_one + carry_new - carry_two + p - previous_p
+        carry_two, previous_p = carry_new, p
+        if dither:
+            lfsr = ((lfsr << 1) & 0x7FFF) | (((lfsr >> 14) ^ (lfsr >> 13)) & 1)
+        d += offset * ONE - fraction
+
+        # first-order error feedback, units of 2^-19
+        value = d - 16 * DAC_UNIT + error
+        code = min(max((value + DAC_UNIT // 2) >> 19, -CODE_LIMIT), CODE_LIMIT)
+        error = min(max(value - code * DAC_UNIT, -DAC_UNIT // 2), DAC_UNIT // 2 - 1)
+
+        d_out[n], p_out[n], c_out[n] = d, p, code
+    return d_out, p_out, c_out
+
+
+def sample_class(d_mash):
+    """Which accumulator a sample whose previous edge had this D_mash feeds.
+
+    Near D_mash = +1/2 the dither moves the previous code between about 0
+    and +32, so the sink half alone carries it (the source half at most one
+    unit), and near -1/2 the source half. Near 0 it moves the code from about
+    -16 to +16, so the sample sees both halves at nearly equal weights.
+    """
+    if d_mash >= HALF - SPILL:
+        return "sink"
+    if d_mash <= -HALF + SPILL:
+        return "source"
+    if -SUM_SPAN <= d_mash <= SUM_SPAN:
+        return "sum"
+    return None
+
+
+def candidate(d_mash):
+    """An edge at which some dither value gives abs(c) <= 1."""
+    return abs(abs(d_mash) - HALF) <= CANDIDATE
+
+# ------------------------------------------------------------------------------
+# Sign-sign accumulator
+# ------------------------------------------------------------------------------
+
+class Accumulator:
+    def __init__(self):
+        self.total = 0
+        self.samples = 0
+        self.steps = 0
+
+    def take(self, product):
+        """Add one sign product, return the step (-1, 0, +1) when one is due."""
+        self.total += product
+        self.samples += 1
+        due = FAST_SAMPLES if self.steps < FAST_STEPS else SLOW_SAMPLES
+        if self.samples < due:
+            return None
+        step = (self.total > 0) - (self.total < 0)
+        self.total = self.samples = 0
+        self.steps += 1
+        return step
+
+# ------------------------------------------------------------------------------
+# Loop with trim
+# ------------------------------------------------------------------------------
+
+def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_errors=None):
+    """Run the loop in cancelled mode, return the trims and statistics."""
+    f_vco = f_vco or F_REF * (integer + fraction / ONE)
+    noise = NOISE_PS * 1e-12 * f_vco
+
+    # Dither only where some edge can qualify.
+    d_plain, _, _ = modulator(fraction, min(cycles, 1 << 16), False)
+    dither = any(candidate(int(value)) for value in d_plain)
+    d, p, code = modulator(fraction, cycles, dither)
+    d_mash = d - p * ONE
+
+    rng = np.random.default_rng(seed)
+    walk = rng.standard_normal(cycles) * noise
+
+    trim = {"source": trims[0], "sink": trims[1]}
+    accumulators = {name: Accumulator() for name in ("source", "sink", "sum")}
+    rail_steps = {"source": 0, "sink": 0}
+    silent = {"source": 0, "sink": 0}
+    carried = {"source": 0, "sink": 0}
+    window = 0
+    alarm = False
+    counts = {"source": 0, "sink": 0, "sum": 0, "qualifying": 0}
+    products = {name: [] for name in ("source", "sink", "sum")}
+    history = []
+
+    def gain_error(half):
+        if fixed_errors is not None:
+            return fixed_errors[half]
+        native = NATIVE_SOURCE if half == "source" else NATIVE_SINK
+        return (1 + native) * (1 + (trim[half] - TRIM_NOMINAL) * TRIM_STEP) - 1
+
+    theta = integral = 0.0
+    for n in range(cycles):
+        offset = d[n] / ONE - 0.5
+        c = int(code[n])
+        early = theta + offset < 0
+
+        # sample and step
+        if lms and dither and n > 0 and abs(c) <= 1:
+            counts["qualifying"] += 1
+            kind = sample_class(int(d_mash[n - 1]))
+            if kind is not None:
+                counts[kind] += 1
+                product = (1 if early else -1) * (1 if p[n - 1] else -1)
+                products[kind].append(product)
+                step = accumulators[kind].take(product)
+                halves = ("source", "sink") if kind == "sum" else (kind,)
+                for half in halves:
+                    silent[half] = 0
+                if step is not None:
+                    for half in halves:
+                        trim[half] = min(max(trim[half] + step, 0), TRIM_MAX)
+                        at_rail = trim[half] in (0, TRIM_MAX)
+                        rail_steps[half] = rail_steps[half] + 1 if at_rail else 0
+                        alarm |= rail_steps[half] >= RAIL_STEPS
+
+        # no-sample alarm, only for a half that carries code
+        if lms and dither:
+            window += 1
+            carried["sink"] += c > 0
+            carried["source"] += c < 0
+            for half in silent:
+                silent[half] += 1
+            if window == SILENT_SPAN:
+                for half in silent:
+                    if carried[half] > CARRY_SHARE * SILENT_SPAN and silent[half] >= SILENT_SPAN:
+                        alarm = True
+                    carried[half] = 0
+                window = 0
+
+        # loop
+        half = "sink" if c > 0 else "source"
+        charge = theta + offset - (1 + gain_error(half)) * c / 32 if c else theta + offset
+        theta += -PROPORTIONAL * charge - integral + walk[n]
+        integral += INTEGRAL * charge
+
+        if n % 1024 == 1023:
+            history.append((n + 1, gain_error("source"), gain_error("sink")))
+
+    return {
+        "dither": dither,
+        "trim": trim,
+        "errors": (gain_error("source"), gain_error("sink")),
+        "counts": counts,
+        "alarm": alarm,
+        "history": history,
+        "correlation": {name: (float(np.mean(values)) if values else None)
+                        for name, values in products.items()},
+    }
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def converged(result, observable):
+    """Observable error within 1.5% after the run."""
+    source, sink = result["errors"]
+    if observable == "none":
+        return True
+    if observable == "sum":
+        return abs(source + sink) / 2 <= 0.015
+    return abs(source) <= 0.015 and abs(sink) <= 0.015
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=400_000)
+    parser.add_argument("--seed", type=int, default=20261220)
+    parser.add_argument("--words", default="all", help="comma-separated word indices")
+    args = parser.parse_args(argv)
+    if args.cycles < 1:
+        parser.error("--cycles must be positive")
+
+    chosen = range(len(WORDS)) if args.words == "all" else [int(i) for i in args.words.split(",")]
+    failures = 0
+    print(f"# {args.cycles} reference cycles a run, seed {args.seed}, native errors "
+          f"source {NATIVE_SOURCE:+.1%}, sink {NATIVE_SINK:+.1%}")
+    print(f"{'word':<16} {'start':>7} {'dither':>6} {'qual':>6} {'src':>5} {'snk':>5} {'sum':>5} "
+          f"{'trim src':>8} {'trim snk':>8} {'err src':>8} {'err snk':>8} {'alarm':>5} {'result':>6}")
+    for index in chosen:
+        label, integer, fraction = WORDS[index]
+        for start in ((0, 0), (TRIM_MAX, TRIM_MAX), (0, TRIM_MAX), (TRIM_MAX, 0)):
+            result = run(integer, fraction, args.cycles, start, args.seed)
+            counts = result["counts"]
+            if not result["dither"]:
+                observable = "none"
+            elif counts["source"] == 0 and counts["sink"] == 0:
+                observable = "sum"
+            else:
+                observable = "both"
+            if observable == "none":
+                ok = result["trim"] == {"source": start[0], "sink": start[1]} and not result["alarm"]
+            else:
+                ok = converged(result, observable) and not result["alarm"]
+            failures += not ok
+            source, sink = result["errors"]
+            print(f"{label:<16} {str(start):>7} {str(result['dither']):>6} {counts['qualifying']:>6} "
+                  f"{counts['source']:>5} {counts['sink']:>5} {counts['sum']:>5} "
+                  f"{result['trim']['source']:>8} {result['trim']['sink']:>8} "
+                  f"{source:>+8.2%} {sink:>+8.2%} {str(result['alarm']):>5} "
+                  f"{('pass ' + observable) if ok else 'FAIL ' + observable:>6}")
+    print(f"failures = {failures}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -26,9 +26,9 @@ module early_late_model
   always @(posedge fb) fb_rise_ps = $realtime;
 
   always @(posedge ref_clock) begin
-    real ref_ps = $realtime;
-    real offset = loaded ? get("early_offset_ps") : 0.0;
-    logic decision;
+    automatic real  ref_ps = $realtime;
+    automatic real  offset = loaded ? get("early_offset_ps") : 0.0;
+    automatic logic decision;
     // fb within the offset after ref counts as early when the offset is negative
     if (offset < 0.0) #(-offset);
     decision = (fb_rise_ps + offset < ref_ps) && (ref_ps - fb_rise_ps - offset < 12500.0);

@@ -44,9 +44,9 @@ module pump_dac_model
   end
 
   always @(posedge pre) begin
-    real fb_ps;
-    real open_ps;
-    real close_ps;
+    automatic real fb_ps;
+    automatic real open_ps;
+    automatic real close_ps;
     if (tap_period_ps <= 0.0)
       flag($sformatf("pump_dac: pre at %.0f ps before any tap period", $realtime));
     else begin

@@ -11,6 +11,8 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL          := rtl/mash2.sv rtl/dac_code.sv
+CTRL_RTL     := rtl/coufrac_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv \
+                rtl/lock_detect.sv rtl/lms_trim.sv $(RTL)
 LOOP_LOGIC   := $(BUILD)/cosim/loop_logic.vvp
 PATTERN      := $(BUILD)/cosim/divider_pattern.vvp
 
@@ -32,11 +34,13 @@ $(PATTERN): benches/divider_pattern.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ benches/divider_pattern.sv
 
-# Yosys must map the product logic, so a construct it cannot synthesise fails here.
-$(BUILD)/rtl/synth.ok: $(RTL)
+# Yosys must map the product logic with no latch, so a construct it cannot
+# synthesise fails here.
+$(BUILD)/rtl/synth.ok: $(CTRL_RTL) rtl/icp_table.svh
 	mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/mash2.log -p "read_slang $(RTL); synth -top mash2; stat" > /dev/null
-	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/dac_code.log -p "read_slang $(RTL); synth -top dac_code; stat" > /dev/null
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/coufrac_ctrl.log -p "read_slang -I rtl $(CTRL_RTL) \
+	  --top coufrac_ctrl; synth -top coufrac_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH*; \
+	  tee -o $(BUILD)/rtl/coufrac_ctrl.stat stat" > /dev/null
 	touch $@
 
 # ------------------------------------------------------------------------------

@@ -148,3 +148,17 @@ block.
      - reltol 3e-3 with the KLU solver halved the rejected steps
        (doc/loop.rst). The full transistor run still takes over 30 minutes a
        corner, so CI runs the two-run form.
+   * - lms_trim cycle model
+     - With samples taken only where D_mash of the edge before lay 1/32
+       outside plus or minus 1/2, the qualifying edges were those with an
+       offset of 0 to 1.5/32 cycle, the early bit followed that offset, and
+       the trims stopped 3% to 7% from their targets at 19 + 1/1024.
+     - Samples now take the edges beside plus and minus 1/2 for one half and
+       abs(D_mash) <= 1/4 for both (doc/logic.rst). Convergence from opposite
+       rails and of the sum at 19.5 stays open: a difference of the halves
+       sets a static phase offset that holds the early bit constant.
+   * - icp_table.svh in Icarus
+     - Icarus 13 takes no array parameter, packed or unpacked, so regs did
+       not compile there.
+     - Icarus builds include a flat copy written by
+       benches/reset/icp_table_flat.py from the same table.

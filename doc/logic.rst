@@ -1,8 +1,239 @@
-Modulator and DAC code logic
-============================
+Control logic
+=============
 
 1 Design
 --------
+
+The control logic (coufrac_ctrl) sequences start-up, holds the host
+registers, runs the modulator and the DAC code, detects lock and trims the
+two DAC halves. It has three clock domains. The registers and the sequencer
+run on the rising edge of ref. The DAC code, lock detection and trim run on
+the falling edge of ref, half a reference period from the edges that move
+the early bit, D and the code. The modulator and the band counter run on fb.
+Reset is asynchronous and is released by a two-flop synchronizer in each of
+the three domains.
+
+The modulator's setting (the integer part in use, the fraction, and the
+modulator and dither enables) crosses to fb by a request and acknowledge
+handshake. The reference side holds the word still until fb has taken it,
+so a multi-bit word never crosses while it changes. D and D_mash cross the
+other way without synchronizers, as the architecture intends. They are read
+on the falling edge of ref, which lies half a reference period from the fb
+edges in lock. Out of lock the DAC is off and a torn read only disturbs a
+lock test that is failing already.
+
+2 Vectors
+---------
+
+The co-simulation vectors are listed below. The top has no other port.
+
+==============  =====================================================================
+bits            content
+==============  =====================================================================
+in[0]           ref, 40 MHz
+in[1]           fb from the divider
+in[2]           early, 1 when fb rose before ref, read on the falling ref edge
+in[3]           reset, asynchronous, active high
+in[4]           host write strobe, sampled on the rising ref edge
+in[9:5]         host address
+in[33:10]       host data, 24 bits
+out[4:0]        divider ratio p0..p4, changes on the fb edge
+out[5]          sign, 1 selects the sink half (positive code)
+out[6]          dac_en
+out[54:7]       th0..th47, registered on the falling ref edge
+out[60:55]      ts0..ts5, source trim in use
+out[66:61]      tk0..tk5, sink trim in use
+out[70:67]      band b0..b3 (band 15 fastest)
+out[74:71]      pump code of the band in use
+out[75]         en, bias and oscillator enable
+out[76]         hold, vctrl held at vmid in BAND
+out[100:77]     read data of the host address, registered one ref edge after it
+out[108:101]    status
+out[109]        dither bit p now applied
+==============  =====================================================================
+
+3 Registers
+-----------
+
+The host writes on the rising ref edge while the strobe is high. The read
+data shows the register at the host address one rising edge later. The
+registers are listed below.
+
+=========  =======  ======  ===========  ==============================================
+address    name     width   reset        content
+=========  =======  ======  ===========  ==============================================
+0          ctrl     4       0            [1:0] mode (0 integer, 1 fractional,
+                                         2 cancelled), [2] start, [3] trim hold
+1          n_int    5       19           integer part of N, 16 to 20
+2          frac     24      0            fraction of N in units of 2^-24
+3          trim_src 6       32           source trim preset; reads the trim in use
+4          trim_snk 6       32           sink trim preset; reads the trim in use
+5          band     5       0            [4] override enable, [3:0] band
+6          status   8       0            read only
+16 to 31   icp      4 each  ICP_TABLE    pump code of band (address - 16)
+=========  =======  ======  ===========  ==============================================
+
+A write is refused, and the range error bit set, for mode 3, for n_int
+outside 16 to 20, for n_int 20 while frac is not zero and for a nonzero frac
+while n_int is 20, for any bit set above the register's width, for a write to
+status and for the unused addresses 7 to 15. A refused write changes no
+register. An accepted write of n_int or frac, and a write of ctrl that
+changes the mode, restarts the sequencer from BAND. A write of a trim loads
+that trim at once, also while the trim runs. Start is a level: clearing it
+returns the sequencer to IDLE with en low. Setting it clears the sticky
+status bits and the trim alarm.
+
+The status bits are these.
+
+=====  ================================================================
+bit    meaning
+=====  ================================================================
+0      lock, in the mode's running state
+1      loss of lock since the last start (sticky)
+2      trim alarm (sticky)
+3      range error, a refused write since the last start (sticky)
+4      time-out error, the sequence stopped after three time-outs
+7:5    sequencer state
+=====  ================================================================
+
+Icarus accepts no array parameter, so under Icarus regs includes a flat copy
+of the pump code table (icp_table_flat.svh), which
+benches/reset/icp_table_flat.py writes from rtl/icp_table.svh. Yosys and
+Verilator include the table itself.
+
+4 Sequencer
+-----------
+
+The sequencer's states are listed below with what each drives. The running
+state of a mode is INTEGER for mode 0, FRACTION for mode 1 and CANCEL for
+mode 2.
+
+=========  =====  ================================================================
+state      code   action
+=========  =====  ================================================================
+IDLE       0      en low, ratio round(N)
+BIAS       1      en high for 40 ref cycles
+BAND       2      hold high, modulator at the full N without dither, band search
+INTEGER    3      modulator off, ratio round(N), wait for lock
+FRACTION   4      modulator on, wait for lock
+CANCEL     5      modulator, DAC, dither and LMS on at the stored trims, wait for lock
+STOPPED    7      after the third time-out, ratio round(N), until a start or restart
+=========  =====  ================================================================
+
+Lock in a state short of the running state moves on to the next one. Lock
+in the running state sets the lock bit and clears the time-out count. Each
+waiting state times out after 320 ref cycles (8 us) and returns to BAND; the
+third time-out since the last start, restart or lock stops the sequence in
+STOPPED with the time-out bit. CANCEL also times out, which the architecture
+does not ask for, so that a cancelled loop that never settles cannot wait
+for ever. Loss of lock after lock sets the sticky loss bit and returns to
+BAND.
+
+With the band override set, start goes straight to the mode's running state
+with the override band, the stored pump code and the stored trims, and every
+later return to BAND goes to the running state instead.
+
+5 Band search
+-------------
+
+BAND holds vctrl at vmid and runs the modulator at the full N, so the fb
+rate of a band at the target frequency equals the reference rate. Each step
+waits 4 ref cycles and then counts fb edges over a window of 32 ref cycles
+(64 for the last two steps). Steps 0 to 3 set the band bits from the top,
+keeping a bit while its count is below the window length (too slow). Step 4
+measures the other band of the bracket left by step 3 and keeps the band
+whose count is nearer the window length, the step-3 band on a tie.
+
+The counter runs on fb inside a window synchronized from ref (two flops),
+because a ref-clocked count of fb aliases. It hands the count back through
+a synchronized toggle, and the count is stable from the window's close until
+the next window opens. An fb that never answers within 15 ref cycles reads
+as a count of 0.
+
+6 Lock detection
+----------------
+
+An 8-bit Gray counter on fb is sampled on the falling ref edge through two
+flops. Every 32 ref cycles the fb edges of the window are compared with 32.
+Lock needs two consecutive exact windows. After lock, a window that differs
+by two or more is loss of lock, and so is a change of two in the running fb
+minus ref count, which is never cleared while the state runs.
+
+In FRACTION and CANCEL the predicted error e of each edge is D less 0 or
+1/2 cycle. On edges with abs(e) >= 1/8 the early bit must equal the sign of
+e (early when e is negative). Lock needs at least 60 agreements in a block
+of 64 such edges, and a block with fewer than 48 after lock is loss of lock.
+A 64-cycle frame with fewer than 16 such edges marks the next frame as
+sparse, and there lock and loss come from the counts alone. The detector is
+cleared for one ref cycle at every state entry.
+
+7 Gain trim
+-----------
+
+lms_trim runs on the falling ref edge in CANCEL. A sample is an edge whose
+code is within -1 to +1. Its early bit is multiplied (as plus and minus one)
+by the dither p of the edge before, and the edge before also decides the
+accumulator by its D_mash (m) in the table below.
+
+======================  ===========  ===========================================
+m of the edge before    accumulator  reason
+======================  ===========  ===========================================
+m >= 1/2 - 1/32         sink         p moves that code between about 0 and +32
+m <= -1/2 + 1/32        source       p moves that code between about -32 and 0
+abs(m) <= 1/4           both         p moves the code across zero, both halves
+otherwise               none         p mixes the halves at unequal weights
+======================  ===========  ===========================================
+
+Each accumulator steps its trim (both trims for the middle class) by the sign
+of the sum of its products, every 8 samples for the first 64 steps and every
+64 samples after that. Trim hold freezes the trims and the accumulators. The
+trims clamp at 0 and 63. The dither runs only in CANCEL, and only while an
+edge within 1/16 cycle of abs(D_mash) = 1/2 has been seen in the last 4096
+ref cycles, because no other edge can qualify. Near an integer N the dither
+therefore stays off and the trims hold. The alarm is raised for a trim that
+takes 256 steps at a rail, or for a half that carries code in more than 409
+of 4096 ref cycles and gets no sample in them.
+
+The class rule comes from tools/lms_cycle_model.py, a reference-cycle model
+of the modulator, dither and code (bit for bit as the RTL) in a type-II loop
+(gains 0.217 and 0.0105 a cycle, 1.5 ps of VCO phase noise a cycle) with
+native gain errors of -4% (source) and +6% (sink) at trim 32. A first rule
+with a guard band of 1/32 outside plus and minus 1/2 left the edges whose D
+sits right beside the window (0 to 1.5/32 cycle), where the early bit follows
+that offset rather than the loop, and the trims stopped 3% to 7% from their
+targets. The table gives the result of the rule above after 400,000 reference
+cycles (10 ms) from each pair of rails, seed 20261220 (model run, 48 and 39 s
+of CPU for the two halves of the table). Errors are the gain errors left.
+
+=================  ==============  ==============  ==============  ==============
+word               from (0, 0)     from (63, 63)   from (0, 63)    from (63, 0)
+=================  ==============  ==============  ==============  ==============
+19 + 1/1024        +1.4%, -0.6%    +1.4%, -0.6%    -17.2%, +24.6%  +1.4%, -0.6%
+19.5 (sum)         -8.2%, +1.4%    -8.2%, +1.4%    -18.4%, +1.4%   +11.6%, -0.6%
+19.3719            -1.6%, -2.0%    -1.6%, -1.3%    -23.2%, +8.7%   +3.2%, -4.6%
+16 + 2^-24         held            held            held            held
+19 + 1 - 2^-24     held            held            held            held
+20                 held            held            held            held
+=================  ==============  ==============  ==============  ==============
+
+The model therefore does not show the convergence that the architecture
+asks for at every word. At 19 + 1/1024 both halves converge within 1.5%
+from three of the four starts. From opposite rails the halves differ by
+about 40%, which sets a static phase offset of several hundredths of a cycle
+at the sampled edges. The early bit is then constant, the products carry no
+gain information, and the trims stay near the rails. At 19.5 every sample
+has D exactly 1/2 and only the sum is observable. The difference of the
+halves (10% from the native errors) sets the same kind of offset, and the
+sum stops at -3.4%. At 19.3719 the sink half gets its own samples and the
+source half only the middle class, and the errors end within 2% from equal
+rails but not from opposite ones. Near an integer no edge qualifies, the
+dither stays off, the trims hold and no alarm is raised, as intended. The
+rule in lms_trim is the one above; a window that follows the static offset
+was tried in the model and lost every sample at 19.5, where the codes fall
+on multiples of 16, so it was not kept. The convergence rows stay open.
+
+8 Modulator and DAC code
+-----------------------
 
 The modulator (mash2) runs on the rising edge of fb. It is a MASH 1-1 on a
 24-bit fraction F. The first accumulator adds F and gives the carry c1, the
@@ -38,8 +269,8 @@ code leaves as a sign (1 for c > 0, which selects the sink half) and a
 thermometer th0..th47 of the magnitude of c with th0 first. With the DAC
 disabled the code, the thermometer and the error are cleared.
 
-2 Timing
---------
+9 Modulator timing
+------------------
 
 The ratio and D leave on the same fb edge. The divider counts the ratio
 presented after fb edge n from edge n to edge n+1, so D taken at edge n
@@ -50,8 +281,8 @@ DAC pulse around edge n+1. Out of lock the two clocks are unrelated and a
 code can be taken from a D in transition, so the DAC is enabled only in
 cancelled mode.
 
-3 Ports
--------
+10 Modulator and code ports
+---------------------------
 
 The modulator has the following ports.
 
@@ -85,8 +316,8 @@ th            out        48      thermometer of abs(c), th[0] first
 dac_en        out        1       enable, registered with the code
 ============  =========  ======  ==================================================
 
-4 Registers
------------
+11 Modulator and code registers
+-------------------------------
 
 Every register below is cleared by reset. The modulator's registers other
 than the LFSR are also cleared while modulator_en is low.
@@ -108,8 +339,8 @@ th             48      0             thermometer lines
 dac_en         1       0             DAC enable
 =============  ======  ============  =============================================
 
-5 Co-simulation wrapper
------------------------
+12 Loop co-simulation wrapper
+----------------------------
 
 The bench module loop_logic in benches/loop_logic.sv puts both blocks behind
 one input and one output vector for the d_cosim model of ngspice with Icarus.
@@ -147,8 +378,8 @@ gives a line ``fb <index> <ratio> <D>``, where D is the prediction for the
 next fb edge in VCO cycles with 12 decimals, and each falling ref edge gives
 a line ``code <index> <c>``. Both indices count from 0.
 
-6 Verification
---------------
+13 Modulator verification
+-------------------------
 
 tests/rtl/tb_mash2_dac_code.sv is a self-checking Icarus testbench, run by
 ``python3 -m pytest tests/test_rtl.py``. It checks a known ratio and D
@@ -175,3 +406,35 @@ code range                                            -47 to +47
 largest abs(c - 32 (D - 1/2))                         0.969
 output change after the fb or ref edge                16 to 41 ps
 ====================================================  ==========================
+
+14 Control logic verification
+-----------------------------
+
+The following runs were made on the RTL (Icarus 13, Yosys 0.69); none of
+them is a circuit figure.
+
+* tests/rtl/tb_coufrac_ctrl.sv drives coufrac_ctrl around a stub loop whose
+  band b runs at 500 MHz times 1.07^b and whose fb follows ref by 1 ns once
+  released. It checks the reset values, eight refused writes, the frac and
+  n_int cross-checks, start through BIAS (40 cycles), BAND (band 6 of the
+  stub at 760 MHz), INTEGER, FRACTION and CANCEL with lock 583 ref cycles
+  (14.6 us) after start, the dither in CANCEL, loss of lock at 1% in 140
+  cycles with its sticky flag and relock, a restart on a write of n_int, the
+  third time-out into STOPPED, a manual start with the band override, and
+  round(N) in integer mode (33 of 33 checks pass).
+* tests/rtl/tb_lms_trim.sv drives lms_trim alone. It checks each class, the
+  step every 8 samples, the gear shift to 64 samples after 64 steps, hold,
+  the rail alarm after 256 steps, the alarm for a half that carries code
+  without samples and none below 10%, the dither request and the preset
+  loads (22 of 22 checks pass).
+* benches/reset/reset.py compiles coufrac_ctrl alone with
+  benches/reset/reset_tb.sv. Reset rises while every other input is
+  unknown, ref and fb then run for four cycles under reset and eight after
+  it, and the test prints the number of out_vec bits that are x or z. It
+  prints unknown_outputs = 0, and 35 when reset is never applied.
+* Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
+  latch: 3946 cells, of which 781 are flip-flops.
+
+The stub loop's early bit is ideal, so these runs check the logic's
+sequences only. The loop behaviour of the band search, lock detection and
+trim is left to the logic bench around the block models.

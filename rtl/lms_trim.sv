@@ -227,7 +227,13 @@ module lms_trim (
         rail_sink <= (trim_sink == 6'd0 || trim_sink == 6'd63) ? rail_sink + 9'd1 : '0;
 
       // Half carrying code without samples
-      if (!frozen && dithered) begin
+      if (!enable) begin
+        span_cycle     <= '0;
+        carried_source <= '0;
+        carried_sink   <= '0;
+        heard_source   <= 1'b0;
+        heard_sink     <= 1'b0;
+      end else if (!hold && dithered) begin
         span_cycle     <= span_cycle + 12'd1;
         carried_source <= carried_source + 12'(code < 0);
         carried_sink   <= carried_sink + 12'(code > 0);

@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# test_logic_cycle_model.py    cycle model of the DAC gain trim
+# ------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("lms_cycle_model",
+                                               ROOT / "tools" / "lms_cycle_model.py")
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
+
+ONE = model.ONE
+
+
+def test_modulator_known_sequence():
+    # the RTL testbench's sequence at 19 + 1/2
+    d, p, code = model.modulator(ONE // 2, 4, False)
+    assert list(d) == [-ONE // 2, 0, ONE // 2, 0]
+    assert list(p) == [0, 0, 0, 0]
+    assert list(code) == [-32, -16, 0, -16]
+
+
+def test_sample_classes():
+    assert model.sample_class(int(0.6 * ONE)) == "sink"
+    assert model.sample_class(int(-0.6 * ONE)) == "source"
+    assert model.sample_class(0) == "sum"
+    assert model.sample_class(int(0.35 * ONE)) is None
+    assert model.sample_class(int(-0.35 * ONE)) is None
+
+
+def test_near_integer_holds_without_dither():
+    result = model.run(16, 1, 20_000, (5, 60), 1)
+    assert not result["dither"]
+    assert result["trim"] == {"source": 5, "sink": 60}
+    assert not result["alarm"]
+
+
+def test_trims_leave_the_rails_toward_the_native_errors():
+    # native errors -4% source, +6% sink: source trim ends above 32, sink below
+    result = model.run(19, 1 << 14, 150_000, (0, 0), 20261220)
+    assert result["dither"]
+    assert result["trim"]["source"] > 32 > result["trim"]["sink"] > 5
+    source, sink = result["errors"]
+    assert abs(source) < 0.04 and abs(sink) < 0.04

@@ -127,11 +127,11 @@ while k <= last
     end
   end
 
-  let window   = fb_now - 3*tap_cycle
+  let window   = fb_now - 4*tap_cycle
   let pre_rise = -1
   meas tran pre_rise when v(pre)=half rise=1 td=$&window
   let lead = (fb_now - pre_rise)/tap_cycle
-  if abs(lead - 2) > 0.5
+  if abs(lead - 3) > 0.5
     let pre_errors = pre_errors + 1
     echo fb edge $&k pre leads by $&lead cycles
   end

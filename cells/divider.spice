@@ -195,9 +195,10 @@ xm143 pre                         pre_b                       vdd               
 xm144 pre                         pre_b                       vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives pre load
 
 * ------------------------------------------------------------------------------
-* fb, two tap cycles after pre
+* fb, three tap cycles after pre
 * ------------------------------------------------------------------------------
 
+* Three flops of one kind, each inverting, so fb_state is fb inverted.
 xm145 pre_late_b_next             clock                       pre_late_b_clocked        vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
 xm146 pre_late_b_clocked          pre                         vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
 xm147 pre_late_b_next             pre                         vss                       vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ tap rate
@@ -210,22 +211,36 @@ xm153 pre_late_b_next_b           pre_late_b_next             vss               
 xm154 pre_late_b                  clock                       pre_late_b_output1        vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flop
 xm155 pre_late_b_output1          pre_late_b_precharged       pre_late_b_output2        vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flop
 xm156 pre_late_b_output2          pre_late_b_next_b           vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops precharge glitch
-xm157 fb_state_next               clock                       fb_state_clocked          vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
-xm158 fb_state_clocked            pre_late_b                  vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
-xm159 fb_state_next               pre_late_b                  vss                       vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ tap rate
-xm160 fb_state_precharged         clock                       vdd                       vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ precharge, tap rate
-xm161 fb_state_precharged         fb_state_next               fb_state_evaluate         vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate, short glitch
-xm162 fb_state_evaluate           clock                       vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate, short glitch
-xm163 fb_state                    fb_state_precharged         vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives output buffer
-xm164 fb_state_next_b             fb_state_next               vdd                       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, next-state copy
-xm165 fb_state_next_b             fb_state_next               vss                       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, next-state copy
-xm166 fb_state                    clock                       fb_state_output1          vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives output buffer
-xm167 fb_state_output1            fb_state_precharged         fb_state_output2          vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives output buffer
-xm168 fb_state_output2            fb_state_next_b             vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops precharge glitch
-xm169 fb_b                        fb_state                    vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.30 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ output buffer
-xm170 fb_b                        fb_state                    vss                       vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ output buffer
-xm171 fb                          fb_b                        vdd                       vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives fb load
-xm172 fb                          fb_b                        vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives fb load
+xm157 pre_late_next               clock                       pre_late_clocked          vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
+xm158 pre_late_clocked            pre_late_b                  vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
+xm159 pre_late_next               pre_late_b                  vss                       vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ tap rate
+xm160 pre_late_precharged         clock                       vdd                       vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ precharge, tap rate
+xm161 pre_late_precharged         pre_late_next               pre_late_evaluate         vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate, short glitch
+xm162 pre_late_evaluate           clock                       vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate, short glitch
+xm163 pre_late                    pre_late_precharged         vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives one flop
+xm164 pre_late_next_b             pre_late_next               vdd                       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, next-state copy
+xm165 pre_late_next_b             pre_late_next               vss                       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, next-state copy
+xm166 pre_late                    clock                       pre_late_output1          vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flop
+xm167 pre_late_output1            pre_late_precharged         pre_late_output2          vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flop
+xm168 pre_late_output2            pre_late_next_b             vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops precharge glitch
+xm169 fb_state_next               clock                       fb_state_clocked          vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
+xm170 fb_state_clocked            pre_late                    vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack, tap rate
+xm171 fb_state_next               pre_late                    vss                       vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ tap rate
+xm172 fb_state_precharged         clock                       vdd                       vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ precharge, tap rate
+xm173 fb_state_precharged         fb_state_next               fb_state_evaluate         vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate, short glitch
+xm174 fb_state_evaluate           clock                       vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast evaluate, short glitch
+xm175 fb_state                    fb_state_precharged         vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives one flop
+xm176 fb_state_next_b             fb_state_next               vdd                       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, next-state copy
+xm177 fb_state_next_b             fb_state_next               vss                       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, next-state copy
+xm178 fb_state                    clock                       fb_state_output1          vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flop
+xm179 fb_state_output1            fb_state_precharged         fb_state_output2          vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one flop
+xm180 fb_state_output2            fb_state_next_b             vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops precharge glitch
+xm181 fb_early                    fb_state                    vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer
+xm182 fb_early                    fb_state                    vss                       vss sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 nf=1 ad=0.14 as=0.14 pd=1.58 ps=1.58 $ first buffer
+xm183 fb_b                        fb_early                    vdd                       vdd sky130_fd_pr__pfet_01v8 w=1.30 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ output buffer
+xm184 fb_b                        fb_early                    vss                       vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ output buffer
+xm185 fb                          fb_b                        vdd                       vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives fb load
+xm186 fb                          fb_b                        vss                       vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives fb load
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, 2 fF a fan-out and 1 fF a um of route
@@ -245,6 +260,8 @@ cwire_start_b          start_b          vss 4f  $ estimated wire
 cwire_pre_state        pre_state        vss 3f  $ estimated wire
 cwire_pre_b            pre_b            vss 6f  $ estimated wire
 cwire_pre_late_b       pre_late_b       vss 4f  $ estimated wire
+cwire_pre_late         pre_late         vss 4f  $ estimated wire
 cwire_fb_state         fb_state         vss 3f  $ estimated wire
+cwire_fb_early         fb_early         vss 3f  $ estimated wire
 
 .ends divider

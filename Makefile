@@ -26,9 +26,12 @@ all: rtl
 
 rtl: $(LOOP_LOGIC) $(PATTERN) $(BUILD)/rtl/synth.ok
 
-$(LOOP_LOGIC): benches/loop_logic.sv $(RTL)
+# The loop's two co-simulation wrappers, as benches/loop.py builds them.
+$(LOOP_LOGIC): benches/loop_logic.sv benches/lock_logic.sv $(CTRL_RTL) rtl/icp_table.svh
 	mkdir -p $(@D)
-	iverilog -g2012 -s loop_logic -o $@ benches/loop_logic.sv $(RTL)
+	$(PYTHON) benches/reset/icp_table_flat.py rtl/icp_table.svh $(@D)/icp_table_flat.svh
+	iverilog -g2012 -I $(@D) -s loop_logic -o $@ benches/loop_logic.sv $(CTRL_RTL)
+	iverilog -g2012 -s lock_logic -o $(@D)/lock_logic.vvp benches/lock_logic.sv $(RTL)
 
 $(PATTERN): benches/divider_pattern.sv
 	mkdir -p $(@D)

@@ -14,6 +14,13 @@ Three forms of the run, all in cancelled mode at N = 19 + 1/1024:
             control voltage, judged for the fb count and the sign of each
             correction
 
+The full and settling runs co-simulate the control logic, coufrac_ctrl,
+which the host presets through its registers (band override, the band's pump
+code, both trims, the word) before a manual start in cancelled mode. The lock
+run starts in lock, so it runs the parts of the logic that act within ten
+reference cycles, the modulator and the DAC code, with the presets on kit tie
+cells: coufrac_ctrl holds the oscillator off while the host writes.
+
 The full run takes longer than 30 minutes a corner, so signoff runs
 `--form two-run` (settle and lock side by side), as `make loop` does, and the
 full run is `make loop-full`. --smoke runs each deck of the form for a few
@@ -110,6 +117,7 @@ class Form:
 
     def __init__(self, name, behavioural, run_ns, step_ns, vctrl_offset, tmax_ps):
         self.name = name
+        self.controller = name != "lock"
         self.behavioural = set(behavioural)
         self.run_ns = run_ns
         self.step_ns = step_ns
@@ -160,19 +168,36 @@ def reference_pwl(vdd, run_ns, step_ns, step_ps, edge_ps=100.0):
 # Logic
 # ------------------------------------------------------------------------------
 
+CTRL_RTL = ["coufrac_ctrl", "regs", "sequencer", "band_search", "lock_detect", "lms_trim", "mash2", "dac_code"]
+
+
 def compile_logic(run_dir, run, preset):
-    sources = [ROOT / "benches/loop_logic.sv", ROOT / "rtl/mash2.sv", ROOT / "rtl/dac_code.sv"]
-    top = "loop_logic"
-    params = []
-    if run.development:
-        sources.insert(0, ROOT / "benches/dev/dev_logic.sv")
-        top = "dev_logic"
-        params = [f"-Pdev_logic.BEH_DIVIDER={int('divider' in run.behavioural)}",
-                  f"-Pdev_logic.BEH_PFD={int('pfd' in run.behavioural)}",
-                  f"-Pdev_logic.FB_DELAY_PS={int(preset['fb_delay_ps'])}",
-                  f"-Pdev_logic.PRE_DELAY_PS={int(preset['pre_delay_ps'])}"]
+    if not run.controller:
+        sources = [ROOT / "benches/lock_logic.sv", ROOT / "rtl/mash2.sv", ROOT / "rtl/dac_code.sv"]
+        top, params, includes = "lock_logic", [], []
+    else:
+        # Icarus takes no array parameter, so it reads a flat copy of the
+        # pump code table (benches/reset/icp_table_flat.py).
+        flat = subprocess.run([sys.executable, str(ROOT / "benches/reset/icp_table_flat.py"),
+                               str(ROOT / "rtl/icp_table.svh"), str(run_dir / "icp_table_flat.svh")],
+                              capture_output=True, text=True)
+        if flat.returncode != 0:
+            raise BenchError("icp_table_flat.py failed:\n" + flat.stdout + flat.stderr)
+        sources = [ROOT / "benches/loop_logic.sv"] + [ROOT / "rtl" / f"{name}.sv" for name in CTRL_RTL]
+        top, includes = "loop_logic", ["-I", str(run_dir)]
+        values = {"N_INT": N_INT, "FRAC": FRAC, "MODE": 2, "BAND": preset["band"],
+                  "ICP_CODE": preset["icp_code"], "TRIM_SRC": preset["trim_src"],
+                  "TRIM_SNK": preset["trim_snk"]}
+        if run.development:
+            sources.insert(0, ROOT / "benches/dev/dev_logic.sv")
+            top = "dev_logic"
+            values |= {"BEH_DIVIDER": int("divider" in run.behavioural),
+                       "BEH_PFD": int("pfd" in run.behavioural),
+                       "FB_DELAY_PS": int(preset["fb_delay_ps"]),
+                       "PRE_DELAY_PS": int(preset["pre_delay_ps"])}
+        params = [f"-P{top}.{name}={int(value)}" for name, value in values.items()]
     output = run_dir / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, *params, "-o", str(output), *map(str, sources)]
+    command = ["iverilog", "-g2012", *includes, "-s", top, *params, "-o", str(output), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
@@ -192,7 +217,7 @@ def bridge_models(vdd):
 
 
 def preset_nets(preset):
-    """Net of each preset code line: a kit tie cell's high or low output."""
+    """Net of each preset code line of the lock run: a kit tie cell's high or low output."""
     values = ([("en", 1), ("hold", 0)]
               + [(f"icp{i}", b) for i, b in enumerate(bits(preset["icp_code"], 4))]
               + [(f"b{i}", b) for i, b in enumerate(bits(preset["band"], 4))]
@@ -205,7 +230,10 @@ WAVES = ["ref", "fb", "vctrl", "tap", "c1"]
 C1_NOMINAL = 44e-12
 C2_NOMINAL = 3e-12
 TIE_CELL = "xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1"
-LOGIC_OUTPUTS = [f"p{i}" for i in range(5)] + ["sign", "dac_en"] + [f"th{i}" for i in range(48)]
+MODULATOR_OUTPUTS = [f"p{i}" for i in range(5)] + ["sign", "dac_en"] + [f"th{i}" for i in range(48)]
+# coufrac_ctrl's out_vec up to hold, LSB first
+LOGIC_OUTPUTS = (MODULATOR_OUTPUTS + [f"ts{i}" for i in range(6)] + [f"tk{i}" for i in range(6)]
+                 + [f"b{i}" for i in range(4)] + [f"icp{i}" for i in range(4)] + ["en", "hold"])
 
 
 def serializer_load(net):
@@ -226,23 +254,32 @@ def core_ports(nets=None):
     return " ".join(nets.get(name, name) for name in names)
 
 
-def transistor_body(preset):
+def transistor_body(preset, controller):
     """The whole transistor loop: coufrac_core, its logic and its loads."""
+    if controller:
+        ports, outputs = core_ports(), LOGIC_OUTPUTS
+        logic_lines = ["aearly_in [early_out] [early_d] to_logic",
+                       "alogic [early_d reset_d fb_d ref_d] ["
+                       + " ".join(f"{n}_d" for n in reversed(outputs)) + "] logic"]
+    else:
+        ports, outputs = core_ports(preset_nets(preset)), MODULATOR_OUTPUTS
+        logic_lines = [TIE_CELL,
+                       "alogic [reset_d fb_d ref_d] ["
+                       + " ".join(f"{n}_d" for n in reversed(outputs)) + "] logic"]
     lines = [
         "* ------------------------------------------------------------------------------",
         "* Loop",
         "* ------------------------------------------------------------------------------",
         f".include {ROOT / 'cells/coufrac_core.spice'}",
-        "xcore " + core_ports(preset_nets(preset)),
+        "xcore " + ports,
         "+ coufrac_core",
-        TIE_CELL,
         "",
         "* logic, co-simulated",
         "areset_in [reset_src] [reset_d] to_logic",
         "aref_in   [ref_out]   [ref_d]   to_logic",
         "afb_in    [fb_out]    [fb_d]    to_logic",
-        "alogic [reset_d fb_d ref_d] [" + " ".join(f"{n}_d" for n in reversed(LOGIC_OUTPUTS)) + "] logic",
-        "aout [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] [" + " ".join(LOGIC_OUTPUTS) + "] from_logic",
+        *logic_lines,
+        "aout [" + " ".join(f"{n}_d" for n in outputs) + "] [" + " ".join(outputs) + "] from_logic",
         "",
         "* serializer",
         *serializer_load("clk_p"),
@@ -338,15 +375,13 @@ def development_body(vdd, preset, behavioural):
         lines += ["xbias en_b icp0_b icp1_b icp2_b icp3_b i_pd i_vco i_buf vmid vdd vss bias"]
 
     # buffered codes, as coufrac_core has them
-    buffered = (["en", "hold", "dac_en", "sign"] + [f"icp{i}" for i in range(4)] + [f"b{i}" for i in range(4)]
-                + [f"th{i}" for i in range(48)] + [f"ts{i}" for i in range(6)] + [f"tk{i}" for i in range(6)]
-                + [f"p{i}" for i in range(5)])
-    nets = preset_nets(preset)
-    lines += [f"xbuf_{n} {nets.get(n, n)} vss vss vdd vdd {n}_b sky130_fd_sc_hd__buf_1" for n in buffered]
-    lines += [TIE_CELL]
+    lines += [f"xbuf_{n} {n} vss vss vdd vdd {n}_b sky130_fd_sc_hd__buf_1" for n in LOGIC_OUTPUTS]
+    if "pfd" in behavioural:
+        lines += ["vearly early 0 0"]
+    lines += ["aearly_in [early] [early_d] to_logic"]
     outputs = LOGIC_OUTPUTS + model_outputs
     lines += [
-        "alogic [pre_d tap_d reset_d fb_d ref_d] ["
+        "alogic [early_d pre_d tap_d reset_d fb_d ref_d] ["
         + " ".join(f"{n}_d" for n in reversed(LOGIC_OUTPUTS)) + " "
         + " ".join(f"{n}_d" for n in reversed(model_outputs)) + "] logic",
         "aout [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] [" + " ".join(LOGIC_OUTPUTS) + "] from_logic",
@@ -358,7 +393,7 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
     if run.development:
         body, probes = development_body(vdd, preset, run.behavioural)
     else:
-        body, probes = transistor_body(preset)
+        body, probes = transistor_body(preset, run.controller)
     saved = [probes[name] for name in WAVES]
     run_ns = SMOKE_RUN_NS if run.smoke else run.run_ns
     window_end = run.step_ns if run.step_ns is not None else run.run_ns

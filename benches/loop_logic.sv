@@ -1,35 +1,37 @@
 // -----------------------------------------------------------------------------
-// loop_logic.sv    modulator and DAC code for the loop co-simulation
+// loop_logic.sv    coufrac_ctrl with its host writes for the loop co-simulation
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module loop_logic #(
-  parameter int N_INT = 19,
-  parameter int FRAC  = 16384,
-  parameter int MODE  = 2
+  parameter int N_INT    = 19,
+  parameter int FRAC     = 16384,
+  parameter int MODE     = 2,
+  parameter int BAND     = 10,
+  parameter int ICP_CODE = 8,
+  parameter int TRIM_SRC = 32,
+  parameter int TRIM_SNK = 32
 ) (
-  input  logic [2:0]   in,
-  output logic [54:32] out_high,
+  input  logic [3:0]   in,
+  output logic [76:64] out_high,
+  output logic [63:32] out_middle,
   output logic [31:0]  out_low
 );
 
   // ---------------------------------------------------------------------------
-  // Inputs and mode
+  // Inputs
   // ---------------------------------------------------------------------------
 
   logic ref_clock;
   logic fb;
   logic reset;
+  logic early;
 
   assign ref_clock = in[0];
   assign fb        = in[1];
   assign reset     = in[2];
-
-  // 0 integer, 1 fractional, 2 cancelled
-  localparam logic MODULATOR_EN = MODE != 0;
-  localparam logic DITHER_EN    = MODE == 2;
-  localparam logic DAC_EN       = MODE == 2;
+  assign early     = in[3];
 
   // ---------------------------------------------------------------------------
   // Parameter checks
@@ -43,53 +45,75 @@ module loop_logic #(
     $error("N_INT + FRAC / 2^24 must lie within 16 to 20");
   end
 
-  if (FRAC < 0 || FRAC > 16777215) begin : fraction_check
-    $error("FRAC must lie within 0 to 2^24 - 1");
+  if (BAND < 0 || BAND > 15 || ICP_CODE < 0 || ICP_CODE > 15) begin : band_check
+    $error("BAND and ICP_CODE must lie within 0 to 15");
+  end
+
+  if (TRIM_SRC < 0 || TRIM_SRC > 63 || TRIM_SNK < 0 || TRIM_SNK > 63) begin : trim_check
+    $error("TRIM_SRC and TRIM_SNK must lie within 0 to 63");
+  end
+
+  // ---------------------------------------------------------------------------
+  // Host writes
+  // ---------------------------------------------------------------------------
+  // The host presets the band override, the band's pump code, both trims and
+  // the word, then starts in the mode: a manual start, which skips band
+  // search. Writes leave on the falling ref edge, so each is sampled on the
+  // rising edge after it, and begin a few cycles after reset, once the
+  // logic's own reset synchronizer has let go.
+
+  localparam int WRITES     = 8;
+  localparam int WAIT_EDGES = 4;
+
+  logic [4:0]  address [WRITES];
+  logic [23:0] value   [WRITES];
+
+  assign address[0] = 5'd5;   assign value[0] = 24'(16 + BAND);
+  assign address[1] = 5'(16 + BAND); assign value[1] = 24'(ICP_CODE);
+  assign address[2] = 5'd3;   assign value[2] = 24'(TRIM_SRC);
+  assign address[3] = 5'd4;   assign value[3] = 24'(TRIM_SNK);
+  assign address[4] = 5'd1;   assign value[4] = 24'(N_INT);
+  assign address[5] = 5'd2;   assign value[5] = 24'(FRAC);
+  assign address[6] = 5'd0;   assign value[6] = 24'(MODE);
+  assign address[7] = 5'd0;   assign value[7] = 24'(MODE + 4);
+
+  logic        host_write   = 1'b0;
+  logic [4:0]  host_address = '0;
+  logic [23:0] host_data    = '0;
+  integer      write_index  = 0;
+  integer      wait_count   = 0;
+
+  always @(negedge ref_clock) begin
+    if (reset !== 1'b0) begin
+      host_write <= 1'b0;
+      wait_count <= 0;
+    end else if (wait_count < WAIT_EDGES) begin
+      wait_count <= wait_count + 1;
+    end else if (write_index >= WRITES) begin
+      host_write <= 1'b0;
+    end else begin
+      host_write   <= 1'b1;
+      host_address <= address[write_index];
+      host_data    <= value[write_index];
+      write_index  <= write_index + 1;
+    end
   end
 
   // ---------------------------------------------------------------------------
   // Logic under test
   // ---------------------------------------------------------------------------
 
-  logic        [4:0]  ratio;
-  logic signed [26:0] d;
-  logic signed [26:0] d_mash;
-  logic               p;
-  logic signed [6:0]  code;
-  logic               sign;
-  logic        [47:0] th;
-  logic               dac_en;
+  logic [109:0] out_vec;
 
-  mash2 modulator (
-    .fb           (fb),
-    .reset        (reset),
-    .modulator_en (MODULATOR_EN),
-    .dither_en    (DITHER_EN),
-    .n_int        (5'(N_INT)),
-    .frac         (24'(FRAC)),
-    .ratio        (ratio),
-    .d            (d),
-    .d_mash       (d_mash),
-    .p            (p)
+  coufrac_ctrl control (
+    .in_vec  ({host_data, host_address, host_write, reset, early, fb, ref_clock}),
+    .out_vec (out_vec)
   );
 
-  dac_code requantizer (
-    .ref_clock (ref_clock),
-    .reset     (reset),
-    .enable    (DAC_EN),
-    .d         (d),
-    .code      (code),
-    .sign      (sign),
-    .th        (th),
-    .dac_en    (dac_en)
-  );
-
-  // The Icarus shim of d_cosim handles at most 32 bits a port, so out leaves
-  // as two ports. Their node lists join into one list of 55, out[54] first.
-  logic [54:0] out;
-
-  assign out                 = {th, dac_en, sign, ratio};
-  assign {out_high, out_low} = out;
+  // The Icarus shim of d_cosim handles at most 32 bits a port, so the 77
+  // outputs that reach the blocks leave as three ports. Their node lists join
+  // into one list, out_vec[76] first.
+  assign {out_high, out_middle, out_low} = out_vec[76:0];
 
   // ---------------------------------------------------------------------------
   // Log
@@ -102,7 +126,7 @@ module loop_logic #(
   integer code_index;
   real    d_cycles;
 
-  assign d_cycles = real'(d) / 16777216.0;
+  assign d_cycles = real'(control.d) / 16777216.0;
 
   initial log_file = $fopen("logic.log", "w");
 
@@ -113,7 +137,7 @@ module loop_logic #(
     if (reset === 1'b0) begin
       fb_index = fb_count;
       fb_count = fb_count + 1;
-      $fstrobe(log_file, "fb %0d %0d %.12f", fb_index, ratio, d_cycles);
+      $fstrobe(log_file, "fb %0d %0d %.12f", fb_index, control.ratio, d_cycles);
     end
   end
 
@@ -123,7 +147,7 @@ module loop_logic #(
     if ($realtime > 0 && reset === 1'b0) begin
       code_index = code_count;
       code_count = code_count + 1;
-      $fstrobe(log_file, "code %0d %0d", code_index, code);
+      $fstrobe(log_file, "code %0d %0d", code_index, control.code);
     end
   end
 

@@ -12,13 +12,18 @@ module dev_logic #(
   parameter int N_INT        = 19,
   parameter int FRAC         = 16384,
   parameter int MODE         = 2,
+  parameter int BAND         = 10,
+  parameter int ICP_CODE     = 8,
+  parameter int TRIM_SRC     = 32,
+  parameter int TRIM_SNK     = 32,
   parameter int BEH_DIVIDER  = 1,
   parameter int BEH_PFD      = 1,
   parameter int FB_DELAY_PS  = 0,
   parameter int PRE_DELAY_PS = 0
 ) (
-  input  logic [4:0]  in,
-  output logic [54:32] out_high,
+  input  logic [5:0]   in,
+  output logic [76:64] out_high,
+  output logic [63:32] out_middle,
   output logic [31:0]  out_low,
   output logic [11:0]  out_model
 );
@@ -27,13 +32,14 @@ module dev_logic #(
   // Inputs
   // ---------------------------------------------------------------------------
 
-  logic reference, fb_analog, reset, tap, pre_analog;
+  logic reference, fb_analog, reset, tap, pre_analog, early;
 
   assign reference  = in[0];
   assign fb_analog  = in[1];
   assign reset      = in[2];
   assign tap        = in[3];
   assign pre_analog = in[4];
+  assign early      = in[5];
 
   // ---------------------------------------------------------------------------
   // Behavioural divider
@@ -42,7 +48,7 @@ module dev_logic #(
   // to 3, so pre leads fb by three tap cycles and the ratio loaded six cycles
   // after an fb edge sets the interval that started at that edge.
 
-  logic [54:0] logic_out;
+  logic [76:0] logic_out;
   logic [4:0]  ratio;
   logic [4:0]  state = 5'd18;
   logic        fb_model, pre_model;
@@ -66,14 +72,15 @@ module dev_logic #(
   // Logic under test
   // ---------------------------------------------------------------------------
 
-  loop_logic #(.N_INT(N_INT), .FRAC(FRAC), .MODE(MODE)) logic_core (
-    .in       ({reset, fb, reference}),
-    .out_high (logic_out[54:32]),
-    .out_low  (logic_out[31:0])
+  loop_logic #(.N_INT(N_INT), .FRAC(FRAC), .MODE(MODE), .BAND(BAND), .ICP_CODE(ICP_CODE),
+               .TRIM_SRC(TRIM_SRC), .TRIM_SNK(TRIM_SNK)) logic_core (
+    .in         ({early, reset, fb, reference}),
+    .out_high   (logic_out[76:64]),
+    .out_middle (logic_out[63:32]),
+    .out_low    (logic_out[31:0])
   );
 
-  assign out_high = logic_out[54:32];
-  assign out_low  = logic_out[31:0];
+  assign {out_high, out_middle, out_low} = logic_out;
 
   // ---------------------------------------------------------------------------
   // Behavioural PFD

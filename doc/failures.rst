@@ -154,9 +154,15 @@ block.
        offset of 0 to 1.5/32 cycle, the early bit followed that offset, and
        the trims stopped 3% to 7% from their targets at 19 + 1/1024.
      - Samples now take the edges beside plus and minus 1/2 for one half and
-       abs(D_mash) <= 1/4 for both (doc/logic.rst). Convergence from opposite
-       rails and of the sum at 19.5 stays open: a difference of the halves
-       sets a static phase offset that holds the early bit constant.
+       abs(D_mash) <= 1/4 for both (doc/logic.rst).
+   * - lms_trim cycle model
+     - From opposite rails at 19 + 1/1024, and at 19.5 from any rails, the
+       trims did not converge. The difference of the halves sets a static
+       phase offset at the sampled edges, the early bit is then constant,
+       and the products carry no gain information.
+     - A one-sided early bit (60 of 64 samples) now steps the difference of
+       the halves. 23 of 24 starts converge in the model; 19.3719 from
+       (63, 0) stays open (doc/logic.rst).
    * - icp_table.svh in Icarus
      - Icarus 13 takes no array parameter, packed or unpacked, so regs did
        not compile there.

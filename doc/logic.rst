@@ -186,51 +186,72 @@ otherwise               none         p mixes the halves at unequal weights
 
 Each accumulator steps its trim (both trims for the middle class) by the sign
 of the sum of its products, every 8 samples for the first 64 steps and every
-64 samples after that. Trim hold freezes the trims and the accumulators. The
-trims clamp at 0 and 63. The dither runs only in CANCEL, and only while an
-edge within 1/16 cycle of abs(D_mash) = 1/2 has been seen in the last 4096
-ref cycles, because no other edge can qualify. Near an integer N the dither
-therefore stays off and the trims hold. The alarm is raised for a trim that
-takes 256 steps at a rail, or for a half that carries code in more than 409
-of 4096 ref cycles and gets no sample in them.
+64 samples after that.
 
-The class rule comes from tools/lms_cycle_model.py, a reference-cycle model
-of the modulator, dither and code (bit for bit as the RTL) in a type-II loop
-(gains 0.217 and 0.0105 a cycle, 1.5 ps of VCO phase noise a cycle) with
-native gain errors of -4% (source) and +6% (sink) at trim 32. A first rule
-with a guard band of 1/32 outside plus and minus 1/2 left the edges whose D
-sits right beside the window (0 to 1.5/32 cycle), where the early bit follows
-that offset rather than the loop, and the trims stopped 3% to 7% from their
-targets. The table gives the result of the rule above after 400,000 reference
-cycles (10 ms) from each pair of rails, seed 20261220 (model run, 48 and 39 s
-of CPU for the two halves of the table). Errors are the gain errors left.
+A one-sided early bit carries no gain information. The difference of the two
+halves' errors sets a static phase offset at the sampled edges (about a
+quarter of the difference, in cycles, at 19.5), and where that offset exceeds
+the spread of the edges' own requantization offset (0 at 19.5, up to 1.5/32
+cycle elsewhere) the early bit is constant and the products only add noise.
+Every 64 samples of any class therefore also step the difference of the
+halves: 60 or more early samples raise the sink trim and lower the source
+trim by one, 4 or fewer do the opposite. Near the optimum the early bit is
+balanced and this step is idle.
 
-=================  ==============  ==============  ==============  ==============
-word               from (0, 0)     from (63, 63)   from (0, 63)    from (63, 0)
-=================  ==============  ==============  ==============  ==============
-19 + 1/1024        +1.4%, -0.6%    +1.4%, -0.6%    -17.2%, +24.6%  +1.4%, -0.6%
-19.5 (sum)         -8.2%, +1.4%    -8.2%, +1.4%    -18.4%, +1.4%   +11.6%, -0.6%
-19.3719            -1.6%, -2.0%    -1.6%, -1.3%    -23.2%, +8.7%   +3.2%, -4.6%
-16 + 2^-24         held            held            held            held
-19 + 1 - 2^-24     held            held            held            held
-20                 held            held            held            held
-=================  ==============  ==============  ==============  ==============
+Trim hold freezes the trims and the accumulators. The trims clamp at 0 and
+63. The dither runs only in CANCEL, and only while an edge within 1/16 cycle
+of abs(D_mash) = 1/2 has been seen in the last 4096 ref cycles, because no
+other edge can qualify. Near an integer N the dither therefore stays off and
+the trims hold. The alarm is raised for a trim that takes 256 steps at a
+rail, or for a half that carries code in more than 409 of 4096 ref cycles
+and gets no sample in them (the middle class counts for both halves).
 
-The model therefore does not show the convergence that the architecture
-asks for at every word. At 19 + 1/1024 both halves converge within 1.5%
-from three of the four starts. From opposite rails the halves differ by
-about 40%, which sets a static phase offset of several hundredths of a cycle
-at the sampled edges. The early bit is then constant, the products carry no
-gain information, and the trims stay near the rails. At 19.5 every sample
-has D exactly 1/2 and only the sum is observable. The difference of the
-halves (10% from the native errors) sets the same kind of offset, and the
-sum stops at -3.4%. At 19.3719 the sink half gets its own samples and the
-source half only the middle class, and the errors end within 2% from equal
-rails but not from opposite ones. Near an integer no edge qualifies, the
-dither stays off, the trims hold and no alarm is raised, as intended. The
-rule in lms_trim is the one above; a window that follows the static offset
-was tried in the model and lost every sample at 19.5, where the codes fall
-on multiples of 16, so it was not kept. The convergence rows stay open.
+7.1 Cycle model
+~~~~~~~~~~~~~~~
+
+The rules come from tools/lms_cycle_model.py, a reference-cycle model of the
+modulator, dither and code (bit for bit as the RTL) in a type-II loop (gains
+0.217 and 0.0105 a cycle, 1.5 ps of VCO phase noise a cycle) with native gain
+errors of -4% (source) and +6% (sink) at trim 32. Two rules were tried
+first and dropped. A guard band of 1/32 outside plus and minus 1/2 kept only
+the edges whose own offset was 0 to 1.5/32 cycle, the early bit followed that
+offset, and the trims stopped 3% to 7% from their targets. Without the
+difference step, the halves stayed near the rails from opposite rails at
+19 + 1/1024 and the sum stopped at -3.4% at 19.5 (runs of the same length).
+
+The table gives the mean gain error of the source and sink halves, in
+percent, over the last quarter of 400,000 reference cycles (10 ms) from each
+pair of starting trims, and in brackets the worst error of that quarter,
+with seed 20261220 and no flop offset (model run, 50 and 41 s of CPU for the
+two halves of the table). A start passes when both means are within 1.5% and
+the worst within 4% (the sum alone at 19.5).
+
+===============  ==================  ==================  ==================  ===================
+word             from (0, 0)         from (63, 63)       from (0, 63)        from (63, 0)
+===============  ==================  ==================  ==================  ===================
+19 + 1/1024      +1.2, -0.9 (3.3)    +1.2, -0.9 (3.3)    +1.2, -0.9 (3.3)    +1.2, -0.9 (3.3)
+19.5 (sum)       +0.1, -0.1 (1.3)    +0.1, -0.1 (1.3)    +0.1, -0.1 (1.3)    +0.1, -0.1 (1.3)
+19.3719          0.0, +0.2 (3.4)     +0.5, +0.1 (3.4)    -1.1, -0.4 (2.8)    +2.5, -1.5 (5.6)
+16 + 2^-24       held, dither off    held, dither off    held, dither off    held, dither off
+19 + 1 - 2^-24   held, dither off    held, dither off    held, dither off    held, dither off
+20               held, dither off    held, dither off    held, dither off    held, dither off
+===============  ==================  ==================  ==================  ===================
+
+The starts that converge reach the same trims (41 and 22 at 19 + 1/1024), so
+their rows agree. 19.3719 from (63, 0) fails.
+
+The same runs with a 10 ps flop offset, and with seed 7, give the same
+picture (23 of 24 starts pass, 19.3719 from (63, 0) fails with means of
++2.7% and -2.3%, and of +2.1% and -1.3%). At 19.3719 the source half gets
+only middle-class samples, which weigh the halves 0.37 to 0.63, and over
+800,000 cycles from (63, 0) its error wanders by up to 4.6% about a mean
+near zero. At 19.5, where the difference of the halves is not observable,
+the difference step drives the static phase offset at the sampled edges to
+zero, so with a flop offset the difference settles where it cancels that
+offset (+1.3% and -1.4% at 10 ps). The correlation changing sign with VCO
+noise inside plus and minus 20% was not run as a separate sweep. The
+convergence row at 19.3719 and the wander stay open against the 1% that the
+jitter budget assumes.
 
 8 Modulator and DAC code
 -----------------------
@@ -418,7 +439,7 @@ them is a circuit figure.
   released. It checks the reset values, eight refused writes, the frac and
   n_int cross-checks, start through BIAS (40 cycles), BAND (band 6 of the
   stub at 760 MHz), INTEGER, FRACTION and CANCEL with lock 583 ref cycles
-  (14.6 us) after start, the dither in CANCEL, loss of lock at 1% in 140
+  (14.6 us) after start, the dither in CANCEL, loss of lock at 1% in 119
   cycles with its sticky flag and relock, a restart on a write of n_int, the
   third time-out into STOPPED, a manual start with the band override, and
   round(N) in integer mode (33 of 33 checks pass).
@@ -426,14 +447,15 @@ them is a circuit figure.
   step every 8 samples, the gear shift to 64 samples after 64 steps, hold,
   the rail alarm after 256 steps, the alarm for a half that carries code
   without samples and none below 10%, the dither request and the preset
-  loads (22 of 22 checks pass).
+  loads, the step of the difference on a one-sided early bit and the clamp at
+  63 (25 of 25 checks pass).
 * benches/reset/reset.py compiles coufrac_ctrl alone with
   benches/reset/reset_tb.sv. Reset rises while every other input is
   unknown, ref and fb then run for four cycles under reset and eight after
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 3946 cells, of which 781 are flip-flops.
+  latch: 4082 cells, of which 796 are flip-flops (make build/rtl/synth.ok).
 
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and

@@ -28,6 +28,8 @@ module lms_trim (
   localparam logic signed [26:0] SUM_SPAN   = 27'sd4194304;   // 1/4 cycle
   localparam logic signed [26:0] CANDIDATE  = 27'sd1048576;   // 1/16 cycle
 
+  localparam int BALANCE_SPAN = 64;
+  localparam int BALANCE_SIDE = 60;    // early or late in this many is one-sided
   localparam int RAIL_STEPS   = 256;
   localparam int SILENT_SPAN  = 4096;
   localparam int CARRY_LIMIT  = 409;   // 10% of SILENT_SPAN
@@ -146,19 +148,54 @@ module lms_trim (
   // Trims
   // ---------------------------------------------------------------------------
 
+  // A one-sided early bit carries no gain information. It means a static
+  // phase offset at the sampled edges, which the difference of the halves
+  // sets, so the difference is stepped: sink up and source down when the
+  // sampled edges are early.
+  logic        [5:0] balance_samples;
+  logic        [6:0] balance_early;
+  logic        [6:0] balance_total;
+  logic signed [1:0] shift;
+
+  assign balance_total = balance_early + 7'(early);
+
+  always_ff @(negedge ref_clock or posedge reset) begin
+    if (reset) begin
+      balance_samples <= '0;
+      balance_early   <= '0;
+      shift           <= '0;
+    end else begin
+      shift <= '0;
+      if (!enable) begin
+        balance_samples <= '0;
+        balance_early   <= '0;
+      end else if (sampled != 3'b000 && !hold) begin
+        if (balance_samples == 6'(BALANCE_SPAN - 1)) begin
+          shift <= (balance_total >= 7'(BALANCE_SIDE)) ? 2'sd1
+                 : (balance_total <= 7'(BALANCE_SPAN - BALANCE_SIDE)) ? -2'sd1 : 2'sd0;
+          balance_samples <= '0;
+          balance_early   <= '0;
+        end else begin
+          balance_samples <= balance_samples + 6'd1;
+          balance_early   <= balance_total;
+        end
+      end
+    end
+  end
+
   logic signed [2:0] move_source;
   logic signed [2:0] move_sink;
   logic              stepped_source;
   logic              stepped_sink;
-  logic        [6:0] next_source;
-  logic        [6:0] next_sink;
+  logic signed [7:0] next_source;
+  logic signed [7:0] next_sink;
 
-  assign move_source    = 3'(step_source) + 3'(step_sum);
-  assign move_sink      = 3'(step_sink) + 3'(step_sum);
-  assign stepped_source = step_source != 0 || step_sum != 0;
-  assign stepped_sink   = step_sink != 0 || step_sum != 0;
-  assign next_source    = 7'(trim_source) + 7'(move_source);
-  assign next_sink      = 7'(trim_sink) + 7'(move_sink);
+  assign move_source    = 3'(step_source) + 3'(step_sum) - 3'(shift);
+  assign move_sink      = 3'(step_sink) + 3'(step_sum) + 3'(shift);
+  assign stepped_source = move_source != 0;
+  assign stepped_sink   = move_sink != 0;
+  assign next_source    = $signed({2'b00, trim_source}) + 8'(move_source);
+  assign next_sink      = $signed({2'b00, trim_sink}) + 8'(move_sink);
 
   // ---------------------------------------------------------------------------
   // Alarm bookkeeping
@@ -213,12 +250,12 @@ module lms_trim (
       if (load_source)
         trim_source <= preset;
       else if (!frozen && stepped_source)
-        trim_source <= next_source[6] ? 6'd0 : next_source > 7'd63 ? 6'd63 : next_source[5:0];
+        trim_source <= (next_source < 0) ? 6'd0 : (next_source > 8'sd63) ? 6'd63 : next_source[5:0];
 
       if (load_sink)
         trim_sink <= preset;
       else if (!frozen && stepped_sink)
-        trim_sink <= next_sink[6] ? 6'd0 : next_sink > 7'd63 ? 6'd63 : next_sink[5:0];
+        trim_sink <= (next_sink < 0) ? 6'd0 : (next_sink > 8'sd63) ? 6'd63 : next_sink[5:0];
 
       // Trim held at a rail
       if (!frozen && stepped_source)

@@ -37,6 +37,8 @@ CANDIDATE    = ONE // 16       # D_mash distance from 1/2 that can qualify
 FAST_SAMPLES = 8               # samples a step, first FAST_STEPS steps
 SLOW_SAMPLES = 64
 FAST_STEPS   = 64
+BALANCE_SPAN = 64              # samples a balance decision
+BALANCE_SIDE = 60              # early or late in this many is one-sided
 RAIL_STEPS   = 256             # steps at a rail before the alarm
 SILENT_SPAN  = 4096            # reference cycles without a sample
 CARRY_SHARE  = 0.10            # share of cycles carrying code
@@ -45,6 +47,9 @@ CARRY_SHARE  = 0.10            # share of cycles carrying code
 # be told apart.
 NATIVE_SOURCE = -0.04
 NATIVE_SINK   = +0.06
+
+MEAN_LIMIT  = 0.015            # settled error, mean of the last quarter
+WORST_LIMIT = 0.04             # and its worst
 
 WORDS = [
     ("19 + 1/1024",      19, 1 << 14),
@@ -135,7 +140,8 @@ class Accumulator:
 # Loop with trim
 # ------------------------------------------------------------------------------
 
-def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_errors=None):
+def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_errors=None,
+        balance=True, flop_offset_ps=0.0):
     """Run the loop in cancelled mode, return the trims and statistics."""
     f_vco = f_vco or F_REF * (integer + fraction / ONE)
     noise = NOISE_PS * 1e-12 * f_vco
@@ -166,11 +172,13 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
         native = NATIVE_SOURCE if half == "source" else NATIVE_SINK
         return (1 + native) * (1 + (trim[half] - TRIM_NOMINAL) * TRIM_STEP) - 1
 
+    balance_samples = balance_early = 0
+    flop_offset = flop_offset_ps * 1e-12 * f_vco
     theta = integral = 0.0
     for n in range(cycles):
         offset = d[n] / ONE - 0.5
         c = int(code[n])
-        early = theta + offset < 0
+        early = theta + offset + flop_offset < 0
 
         # sample and step
         if lms and dither and n > 0 and abs(c) <= 1:
@@ -190,6 +198,22 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
                         at_rail = trim[half] in (0, TRIM_MAX)
                         rail_steps[half] = rail_steps[half] + 1 if at_rail else 0
                         alarm |= rail_steps[half] >= RAIL_STEPS
+
+                # A one-sided early bit carries no gain information. It
+                # means a static phase offset at the sampled edges, which
+                # the halves' difference sets, so the difference is stepped.
+                balance_samples += 1
+                balance_early += early
+                if balance and balance_samples == BALANCE_SPAN:
+                    if balance_early >= BALANCE_SIDE:
+                        shift = 1
+                    elif balance_early <= BALANCE_SPAN - BALANCE_SIDE:
+                        shift = -1
+                    else:
+                        shift = 0
+                    trim["sink"] = min(max(trim["sink"] + shift, 0), TRIM_MAX)
+                    trim["source"] = min(max(trim["source"] - shift, 0), TRIM_MAX)
+                    balance_samples = balance_early = 0
 
         # no-sample alarm, only for a half that carries code
         if lms and dither:
@@ -229,14 +253,25 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
 # Report
 # ------------------------------------------------------------------------------
 
+def settled(result):
+    """Mean and worst error of each half over the last quarter of the run."""
+    tail = result["history"][-max(len(result["history"]) // 4, 1):]
+    source = np.array([entry[1] for entry in tail])
+    sink = np.array([entry[2] for entry in tail])
+    return (float(source.mean()), float(sink.mean()),
+            float(np.abs(source).max()), float(np.abs(sink).max()))
+
+
 def converged(result, observable):
-    """Observable error within 1.5% after the run."""
-    source, sink = result["errors"]
+    """Observable error within 1.5% on average and 4% at worst, last quarter."""
     if observable == "none":
         return True
+    source_mean, sink_mean, source_worst, sink_worst = settled(result)
     if observable == "sum":
-        return abs(source + sink) / 2 <= 0.015
-    return abs(source) <= 0.015 and abs(sink) <= 0.015
+        sums = [(entry[1] + entry[2]) / 2 for entry in result["history"][-len(result["history"]) // 4:]]
+        return abs(float(np.mean(sums))) <= MEAN_LIMIT and max(abs(value) for value in sums) <= WORST_LIMIT
+    return (abs(source_mean) <= MEAN_LIMIT and abs(sink_mean) <= MEAN_LIMIT
+            and source_worst <= WORST_LIMIT and sink_worst <= WORST_LIMIT)
 
 
 def main(argv=None):
@@ -244,6 +279,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=400_000)
     parser.add_argument("--seed", type=int, default=20261220)
     parser.add_argument("--words", default="all", help="comma-separated word indices")
+    parser.add_argument("--flop-offset-ps", type=float, default=0.0)
+    parser.add_argument("--no-balance", action="store_true")
     args = parser.parse_args(argv)
     if args.cycles < 1:
         parser.error("--cycles must be positive")
@@ -251,13 +288,17 @@ def main(argv=None):
     chosen = range(len(WORDS)) if args.words == "all" else [int(i) for i in args.words.split(",")]
     failures = 0
     print(f"# {args.cycles} reference cycles a run, seed {args.seed}, native errors "
-          f"source {NATIVE_SOURCE:+.1%}, sink {NATIVE_SINK:+.1%}")
+          f"source {NATIVE_SOURCE:+.1%}, sink {NATIVE_SINK:+.1%}, flop offset "
+          f"{args.flop_offset_ps} ps, balance {'off' if args.no_balance else 'on'}; mean errors "
+          f"over the last quarter")
     print(f"{'word':<16} {'start':>7} {'dither':>6} {'qual':>6} {'src':>5} {'snk':>5} {'sum':>5} "
-          f"{'trim src':>8} {'trim snk':>8} {'err src':>8} {'err snk':>8} {'alarm':>5} {'result':>6}")
+          f"{'trim src':>8} {'trim snk':>8} {'mean src':>8} {'mean snk':>8} {'worst':>6} {'alarm':>5} "
+          f"{'result':>6}")
     for index in chosen:
         label, integer, fraction = WORDS[index]
         for start in ((0, 0), (TRIM_MAX, TRIM_MAX), (0, TRIM_MAX), (TRIM_MAX, 0)):
-            result = run(integer, fraction, args.cycles, start, args.seed)
+            result = run(integer, fraction, args.cycles, start, args.seed,
+                         balance=not args.no_balance, flop_offset_ps=args.flop_offset_ps)
             counts = result["counts"]
             if not result["dither"]:
                 observable = "none"
@@ -270,11 +311,12 @@ def main(argv=None):
             else:
                 ok = converged(result, observable) and not result["alarm"]
             failures += not ok
-            source, sink = result["errors"]
+            source, sink, source_worst, sink_worst = settled(result)
             print(f"{label:<16} {str(start):>7} {str(result['dither']):>6} {counts['qualifying']:>6} "
                   f"{counts['source']:>5} {counts['sink']:>5} {counts['sum']:>5} "
                   f"{result['trim']['source']:>8} {result['trim']['sink']:>8} "
-                  f"{source:>+8.2%} {sink:>+8.2%} {str(result['alarm']):>5} "
+                  f"{source:>+8.2%} {sink:>+8.2%} {max(source_worst, sink_worst):>6.2%} "
+                  f"{str(result['alarm']):>5} "
                   f"{('pass ' + observable) if ok else 'FAIL ' + observable:>6}")
     print(f"failures = {failures}")
     return 1 if failures else 0

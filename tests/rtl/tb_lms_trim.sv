@@ -57,6 +57,7 @@ module tb_lms_trim;
   // agree 1 makes every product +1 (early equals the dither two edges back),
   // agree 0 makes every product -1.
   int  seed = 7;
+  int  forced = -1;   // 0 or 1 holds the early bit
   bit  agree;
   logic [1:0] p_line;
 
@@ -67,7 +68,7 @@ module tb_lms_trim;
       p_line = {p_line[0], p};
       p      = $urandom(seed) & 1;
       seed   = seed + 1;
-      early  = agree ? p_line[1] : !p_line[1];
+      early  = (forced >= 0) ? forced[0] : agree ? p_line[1] : !p_line[1];
     end
   endtask
 
@@ -194,6 +195,30 @@ module tb_lms_trim;
     gap = -1;
     wait_move(130, gap);
     check("after 64 steps a step takes 64 samples", gap == 64, $sformatf("gap %0d samples", gap));
+
+    // One-sided early bit steps the difference: sink up, source down
+    load(6'd32, 6'd32);
+    d_mash = SINK_SIDE;
+    forced = 1;
+    cycles(4);
+    before_source = trim_source;
+    cycles(64 * 4 + 8);
+    check("early on every sample lowers the source trim every 64 samples",
+          before_source - trim_source == 4, $sformatf("source %0d to %0d", before_source, trim_source));
+    forced = 0;
+    before_source = trim_source;
+    cycles(64 * 3 + 8);
+    check("late on every sample raises it",
+          trim_source - before_source >= 2 && trim_source - before_source <= 3,
+          $sformatf("source %0d to %0d", before_source, trim_source));
+    forced = -1;
+
+    // Upper rail holds
+    agree = 1'b1;
+    load(6'd32, 6'd62);
+    cycles(64 * 3 + 4);
+    check("sink trim clamps at 63", trim_sink == 63, $sformatf("sink %0d", trim_sink));
+    agree = 1'b0;
 
     // Rail alarm after 256 steps at a rail
     load(6'd32, 6'd0);

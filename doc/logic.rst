@@ -150,6 +150,11 @@ a synchronized toggle, and the count is stable from the window's close until
 the next window opens. An fb that never answers within 15 ref cycles reads
 as a count of 0.
 
+Each step also spends about 8 ref cycles on the request, the fb
+synchronizer and the reply, so BAND took 284 ref cycles (7.1 us) in the
+stub-loop testbench (RTL in Icarus), against 244 cycles (6.1 us) in the
+architecture's lock-time budget.
+
 6 Lock detection
 ----------------
 
@@ -166,6 +171,11 @@ of 64 such edges, and a block with fewer than 48 after lock is loss of lock.
 A 64-cycle frame with fewer than 16 such edges marks the next frame as
 sparse, and there lock and loss come from the counts alone. The detector is
 cleared for one ref cycle at every state entry.
+
+The Gray count is sampled safely only while fb runs no faster than ref, so
+that it changes by at most one code between falling edges. Faster fb occurs
+only out of lock, where a torn sample can only spoil a window that fails
+anyway.
 
 7 Gain trim
 -----------

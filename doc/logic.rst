@@ -174,8 +174,8 @@ cleared for one ref cycle at every state entry.
 
 The Gray count is sampled safely only while fb runs no faster than ref, so
 that it changes by at most one code between falling edges. Faster fb occurs
-only out of lock, where a torn sample can only spoil a window that fails
-anyway.
+only out of lock, where a torn sample can make one window read wrong, and
+lock still needs two exact windows in a row.
 
 7 Gain trim
 -----------

@@ -258,10 +258,28 @@ only middle-class samples, which weigh the halves 0.37 to 0.63, and over
 near zero. At 19.5, where the difference of the halves is not observable,
 the difference step drives the static phase offset at the sampled edges to
 zero, so with a flop offset the difference settles where it cancels that
-offset (+1.3% and -1.4% at 10 ps). The correlation changing sign with VCO
-noise inside plus and minus 20% was not run as a separate sweep. The
-convergence row at 19.3719 and the wander stay open against the 1% that the
-jitter budget assumes.
+offset (+1.3% and -1.4% at 10 ps).
+
+The mean product of each class against a fixed gain error of one half, the
+other at 0%, is given below for 19 + 1/1024 (100,000 cycles a point, same
+seed, ``lms_cycle_model.py --correlation``, 19 s of CPU). It changes sign at
+zero error for the half's own class, the other class stays within 0.05, and
+it falls again at 20% because the difference of the halves then holds the
+early bit nearly constant, which the difference step removes first.
+
+=========  ====================  ====================
+error      source half in error  sink half in error
+           (source samples)      (sink samples)
+=========  ====================  ====================
+-20%       +0.218                +0.194
+-10%       +0.262                +0.258
+0%         +0.001                -0.017
++10%       -0.172                -0.200
++20%       -0.092                -0.098
+=========  ====================  ====================
+
+The convergence at 19.3719 from (63, 0) and the wander of up to 3% to 5%
+stay open against the 1% that the jitter budget assumes for the trim.
 
 8 Modulator and DAC code
 -----------------------

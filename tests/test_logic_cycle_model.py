@@ -44,3 +44,14 @@ def test_trims_leave_the_rails_toward_the_native_errors():
     assert result["trim"]["source"] > 32 > result["trim"]["sink"] > 5
     source, sink = result["errors"]
     assert abs(source) < 0.04 and abs(sink) < 0.04
+
+
+def test_correlation_sign_follows_the_half_in_error():
+    # sink 10% strong gives negative products on sink samples, weak positive,
+    # and the source samples see neither
+    strong = model.run(19, 1 << 14, 40_000, (32, 32), 3, fixed_errors={"source": 0.0, "sink": 0.10})
+    weak = model.run(19, 1 << 14, 40_000, (32, 32), 3, fixed_errors={"source": 0.0, "sink": -0.10})
+    assert strong["correlation"]["sink"] < -0.1
+    assert weak["correlation"]["sink"] > 0.1
+    assert abs(strong["correlation"]["source"]) < 0.08
+    assert abs(weak["correlation"]["source"]) < 0.08

@@ -274,6 +274,25 @@ def converged(result, observable):
             and source_worst <= WORST_LIMIT and sink_worst <= WORST_LIMIT)
 
 
+def correlation(chosen, args):
+    """Mean sign product of each class against the gain error of one half."""
+    print(f"# {args.cycles} reference cycles a run, seed {args.seed}, the other half at 0%")
+    print(f"{'word':<16} {'half':>6} {'error':>6} {'source':>7} {'sink':>7} {'sum':>7}")
+    for index in chosen:
+        label, integer, fraction = WORDS[index]
+        for half in ("source", "sink"):
+            for error in (-0.20, -0.10, 0.0, 0.10, 0.20):
+                errors = {"source": 0.0, "sink": 0.0}
+                errors[half] = error
+                result = run(integer, fraction, args.cycles, (32, 32), args.seed,
+                             fixed_errors=errors, flop_offset_ps=args.flop_offset_ps)
+                means = [result["correlation"][name] for name in ("source", "sink", "sum")]
+                cells = " ".join(f"{value:>+7.3f}" if value is not None else f"{'none':>7}"
+                                 for value in means)
+                print(f"{label:<16} {half:>6} {error:>+6.0%} {cells}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=400_000)
@@ -281,11 +300,15 @@ def main(argv=None):
     parser.add_argument("--words", default="all", help="comma-separated word indices")
     parser.add_argument("--flop-offset-ps", type=float, default=0.0)
     parser.add_argument("--no-balance", action="store_true")
+    parser.add_argument("--correlation", action="store_true",
+                        help="mean products at fixed gain errors of one half instead")
     args = parser.parse_args(argv)
     if args.cycles < 1:
         parser.error("--cycles must be positive")
 
     chosen = range(len(WORDS)) if args.words == "all" else [int(i) for i in args.words.split(",")]
+    if args.correlation:
+        return correlation(chosen, args)
     failures = 0
     print(f"# {args.cycles} reference cycles a run, seed {args.seed}, native errors "
           f"source {NATIVE_SOURCE:+.1%}, sink {NATIVE_SINK:+.1%}, flop offset "

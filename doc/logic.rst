@@ -59,19 +59,19 @@ The host writes on the rising ref edge while the strobe is high. The read
 data shows the register at the host address one rising edge later. The
 registers are listed below.
 
-=========  =======  ======  ===========  ==============================================
-address    name     width   reset        content
-=========  =======  ======  ===========  ==============================================
-0          ctrl     4       0            [1:0] mode (0 integer, 1 fractional,
-                                         2 cancelled), [2] start, [3] trim hold
-1          n_int    5       19           integer part of N, 16 to 20
-2          frac     24      0            fraction of N in units of 2^-24
-3          trim_src 6       32           source trim preset; reads the trim in use
-4          trim_snk 6       32           sink trim preset; reads the trim in use
-5          band     5       0            [4] override enable, [3:0] band
-6          status   8       0            read only
-16 to 31   icp      4 each  ICP_TABLE    pump code of band (address - 16)
-=========  =======  ======  ===========  ==============================================
+=========  =========  ======  ===========  ==============================================
+address    name       width   reset        content
+=========  =========  ======  ===========  ==============================================
+0          ctrl       4       0            [1:0] mode (0 integer, 1 fractional,
+                                           2 cancelled), [2] start, [3] trim hold
+1          n_int      5       19           integer part of N, 16 to 20
+2          frac       24      0            fraction of N in units of 2^-24
+3          trim_src   6       32           source trim preset, reads the trim in use
+4          trim_snk   6       32           sink trim preset, reads the trim in use
+5          band       5       0            [4] override enable, [3:0] band
+6          status     8       0            read only
+16 to 31   icp        4 each  ICP_TABLE    pump code of band (address - 16)
+=========  =========  ======  ===========  ==============================================
 
 A write is refused, and the range error bit set, for mode 3, for n_int
 outside 16 to 20, for n_int 20 while frac is not zero and for a nonzero frac
@@ -282,7 +282,7 @@ The convergence at 19.3719 from (63, 0) and the wander of up to 3% to 5%
 stay open against the 1% that the jitter budget assumes for the trim.
 
 8 Modulator and DAC code
------------------------
+------------------------
 
 The modulator (mash2) runs on the rising edge of fb. It is a MASH 1-1 on a
 24-bit fraction F. The first accumulator adds F and gives the carry c1, the
@@ -389,7 +389,7 @@ dac_en         1       0             DAC enable
 =============  ======  ============  =============================================
 
 12 Loop co-simulation wrapper
-----------------------------
+-----------------------------
 
 The bench module loop_logic in benches/loop_logic.sv puts both blocks behind
 one input and one output vector for the d_cosim model of ngspice with Icarus.

@@ -211,8 +211,10 @@ balanced and this step is idle.
 Trim hold freezes the trims and the accumulators. The trims clamp at 0 and
 63. The dither runs only in CANCEL, and only while an edge within 1/16 cycle
 of abs(D_mash) = 1/2 has been seen in the last 4096 ref cycles, because no
-other edge can qualify. Near an integer N the dither therefore stays off and
-the trims hold. The alarm is raised for a trim that takes 256 steps at a
+other edge can qualify. The record of edges starts afresh whenever the
+modulator is off (INTEGER comes between every band search and FRACTION), so
+that a candidate of an earlier word does not count. Near an integer N the
+dither therefore stays off and the trims hold. The alarm is raised for a trim that takes 256 steps at a
 rail, or for a half that carries code in more than 409 of 4096 ref cycles
 and gets no sample in them (the middle class counts for both halves).
 
@@ -469,21 +471,25 @@ them is a circuit figure.
   stub at 760 MHz), INTEGER, FRACTION and CANCEL with lock 583 ref cycles
   (14.6 us) after start, the dither in CANCEL, loss of lock at 1% in 119
   cycles with its sticky flag and relock, a restart on a write of n_int, the
-  third time-out into STOPPED, a manual start with the band override, and
-  round(N) in integer mode (33 of 33 checks pass).
+  third time-out into STOPPED, a manual start with the band override,
+  round(N) in integer mode, loss of lock when the early bit disagrees with
+  the predicted error at 19 + 1/1024, and lock on the counts alone at
+  16 + 2^-24 in cancelled mode with the dither off and no alarm (38 of 38
+  checks pass).
 * tests/rtl/tb_lms_trim.sv drives lms_trim alone. It checks each class, the
   step every 8 samples, the gear shift to 64 samples after 64 steps, hold,
   the rail alarm after 256 steps, the alarm for a half that carries code
   without samples and none below 10%, the dither request and the preset
-  loads, the step of the difference on a one-sided early bit and the clamp at
-  63 (25 of 25 checks pass).
+  loads, the step of the difference on a one-sided early bit, the clamp at
+  63 and the request dropped when the modulator stops (26 of 26 checks
+  pass).
 * benches/reset/reset.py compiles coufrac_ctrl alone with
   benches/reset/reset_tb.sv. Reset rises while every other input is
   unknown, ref and fb then run for four cycles under reset and eight after
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4082 cells, of which 796 are flip-flops (make build/rtl/synth.ok).
+  latch: 4071 cells, of which 796 are flip-flops (make build/rtl/synth.ok).
 
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and

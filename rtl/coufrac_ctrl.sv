@@ -285,6 +285,7 @@ module coufrac_ctrl (
     .enable         (lms_enable),
     .hold           (trim_hold),
     .clear_alarm    (start_rise),
+    .modulator_on   (modulator_en),
     .d_mash         (d_mash),
     .p              (p),
     .dither_on      (dither_en),

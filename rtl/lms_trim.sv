@@ -8,6 +8,7 @@ module lms_trim (
   input  logic               enable,
   input  logic               hold,
   input  logic               clear_alarm,
+  input  logic               modulator_on,
   input  logic signed [26:0] d_mash,
   input  logic               p,
   input  logic               dither_on,
@@ -236,8 +237,12 @@ module lms_trim (
       p_before      <= p_next;
       dither_age    <= !dither_on ? '0 : dithered ? dither_age : dither_age + 3'd1;
 
-      // Dither only where some edge can qualify
-      if (candidate) begin
+      // Dither only where some edge can qualify. The modulator restarts
+      // from zero after it has been off, so earlier candidates no longer count.
+      if (!modulator_on) begin
+        quiet_cycles   <= 12'(DITHER_SPAN - 1);
+        dither_request <= 1'b0;
+      end else if (candidate) begin
         quiet_cycles   <= '0;
         dither_request <= 1'b1;
       end else if (quiet_cycles == 12'(DITHER_SPAN - 1)) begin

@@ -28,6 +28,7 @@ module tb_coufrac_ctrl;
   logic [23:0]  host_data = '0;
   logic [109:0] out_vec;
   bit           locked_mode = 1'b1;
+  bit           invert_early = 1'b0;
   real          skew = 1.0;
 
   always #(PERIOD / 2) ref_clock = !ref_clock;
@@ -48,9 +49,9 @@ module tb_coufrac_ctrl;
   always @(posedge ref_clock) begin
     #0.5;
     if (logic_under_test.state == 3'd5)
-      early <= logic_under_test.d - 27'sd8388608 < 0;
+      early <= (logic_under_test.d - 27'sd8388608 < 0) ^ invert_early;
     else
-      early <= logic_under_test.d < 0;
+      early <= (logic_under_test.d < 0) ^ invert_early;
   end
 
   coufrac_ctrl logic_under_test (
@@ -287,6 +288,44 @@ module tb_coufrac_ctrl;
     check("integer mode locks and stays in INTEGER", taken > 0 && state == 3,
           $sformatf("%0d cycles", taken));
     check("no dither and no DAC in integer mode", !out_vec[109] && !out_vec[6], "");
+
+    // Early bit against the predicted error
+    write(0, 0);
+    write(2, 16384);
+    invert_early = 1'b1;
+    write(0, 4 + 1);
+    wait_state(4, 2000, taken);
+    check("fractional mode reaches FRACTION", taken > 0, $sformatf("%0d cycles", taken));
+    // D stays near 0 for the first few hundred cycles at this word, so lock
+    // may come from the counts alone; the first dense block must lose it.
+    taken = -1;
+    for (int cycle = 1; cycle <= 2000; cycle++) begin
+      @(posedge ref_clock);
+      if (status[1]) begin
+        taken = cycle;
+        break;
+      end
+    end
+    check("early bit against the predicted error is loss of lock", taken > 0,
+          $sformatf("after %0d cycles, state %0d", taken, state));
+    invert_early = 1'b0;
+
+    // Near an integer the counts alone decide
+    write(0, 0);
+    write(1, 16);
+    write(2, 1);
+    write(0, 4 + 2);
+    wait_state(5, 3000, taken);
+    wait_lock(400, taken);
+    check("16 + 2^-24 locks in CANCEL on the counts", taken > 0 && state == 5,
+          $sformatf("%0d cycles", taken));
+    dither_ones = 0;
+    repeat (1000) begin
+      @(posedge ref_clock);
+      dither_ones += out_vec[109];
+    end
+    check("no dither at 16 + 2^-24", dither_ones == 0, $sformatf("%0d ones", dither_ones));
+    check("no trim alarm at 16 + 2^-24", !status[2] && status[0], $sformatf("status %b", status));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -20,6 +20,7 @@ module tb_lms_trim;
   logic               enable      = 1'b0;
   logic               hold        = 1'b0;
   logic               clear_alarm = 1'b0;
+  logic               modulator_on = 1'b1;
   logic signed [26:0] d_mash      = '0;
   logic               p           = 1'b0;
   logic               dither_on   = 1'b0;
@@ -263,6 +264,14 @@ module tb_lms_trim;
     check("request held for 4096 cycles", dither_request, "");
     cycles(200);
     check("request dropped without candidates", !dither_request, "");
+    d_mash = CANDIDATE;
+    cycles(3);
+    modulator_on = 1'b0;
+    d_mash = MIDDLE;
+    cycles(2);
+    modulator_on = 1'b1;
+    cycles(3);
+    check("modulator off drops the request at once", !dither_request, "");
 
     // Disabled: no steps
     enable = 1'b0;

@@ -36,10 +36,10 @@ reference cycle. The charges balance when
 
     dPhi x tVCO x Icp = tDAC x D x Iref,
 
-and the design ties each term to its counterpart. Each DAC unit is Icp/128 from the
-pump's own mirror, so a change of the pump code scales both together. The
-DAC pulse lasts exactly four VCO cycles, counted by a TSPC counter on the
-oscillator tap, so tDAC follows tVCO. The code is D requantized to 1/32 of
+and the design ties each term to its counterpart. Each DAC unit is Icp/128
+from the pump's own mirror, so a change of the pump code scales both
+together. The DAC pulse lasts exactly four VCO cycles, counted by a TSPC
+counter on the oscillator tap, so tDAC follows tVCO. The code is D requantized to 1/32 of
 a cycle with first-order error feedback, less a constant half cycle that
 keeps it within the 48 units of each half.
 
@@ -284,9 +284,10 @@ charge offset of about 45 fC a cycle, so its row is open as well.
 
 The control logic's figures are from the RTL, not from a circuit. The reset
 test (benches/reset/reset.py, Icarus) printed no unknown output after reset
-when it was run for the logic datasheet. The modulator and code testbench passes 61 of 61 checks,
-the sequencer testbench 38 of 38 and the trim testbench 26 of 26 (Icarus 13),
-and Yosys maps coufrac_ctrl to 4071 cells with no latch.
+when it was run for the logic datasheet. The modulator and code testbench
+passes 61 of 61 checks, the sequencer testbench 38 of 38 and the trim
+testbench 26 of 26 (Icarus 13), and Yosys maps coufrac_ctrl to 4071 cells
+with no latch.
 
 6.2 Rows to be filled from the sign-off run
 -------------------------------------------
@@ -295,13 +296,14 @@ The pump_dac, divider and bias cells are being changed and the model bench
 is being added as this datasheet is written. The rows in the next table are
 **to be filled from the sign-off run** that follows those changes. Each row
 names the figure and the bench that prints it. None of them has a figure
-yet.
+yet, and where a row repeats one of section 6.1, its new figure will replace
+the earlier one.
 
 ==================================  ==============================  ================  ===============  =========================================
 Figure                              Bench and figure name           Corners           Limit            Value
 ==================================  ==============================  ================  ===============  =========================================
 Pump against DAC charge (%)         pump_dac, charge_error_pct      tt, ss, ff        at most 5        to be filled from the sign-off run
-Pump up against down (%)            pump_dac, up_down_pct           tt, ss, ff        2 (loop design)  to be filled from the sign-off run
+Pump up against down (%)            pump_dac, up_down_pct           tt, ss, ff        2, design only   to be filled from the sign-off run
 DAC window width and centre         pump_dac                        tt, ss, ff        none             to be filled from the sign-off run
 Pump and DAC static power (uW)      pump_dac, pump_dac_uw           tt, ss, ff        none             to be filled from the sign-off run
 Divider count and pre lead errors   divider, count and pre errors   tt, ss, ff        0                to be filled from the sign-off run
@@ -313,7 +315,7 @@ Phase margin (degrees)              model, phase_margin_deg         tt, ss, ff  
 Lock time from power-up (us)        model, lock_us                  tt, ss, ff        at most 20       to be filled from the sign-off run
 Integrated jitter (ps rms)          model, jitter_ps                ss                at most 15       to be filled from the sign-off run
 Fractional spur (dBc)               model, spur_dbc                 tt, ss, ff        at most -35      to be filled from the sign-off run
-Cancellation at 10 MHz (dB)         model, cancellation_db          tt, ss, ff        16 (stretch)     to be filled from the sign-off run
+Cancellation at 10 MHz (dB)         model, cancellation_db          tt, ss, ff        at least 16      to be filled from the sign-off run
 Model against transistors (%)       loop, step_error_pct            tt, ss, ff        at most 20       to be filled from the sign-off run
 ==================================  ==============================  ================  ===============  =========================================
 
@@ -321,7 +323,8 @@ The jitter will be an estimate from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The jitter row is judged on the extracted layout of
 the pump_dac cell, which is not drawn yet. The specification's stretch goal
-for jitter is 11 ps.
+for jitter is 11 ps, and the cancellation row (at least 16 dB lower
+modulator noise at 10 MHz offset) is a stretch goal too.
 
 6.3 Figures not measured yet
 ----------------------------
@@ -349,7 +352,10 @@ The power of each block at the typical corner is given in the next table,
 from each block's own bench (schematic) and against the architecture's
 budget. The block benches run their blocks alone, at their own settings
 (the vco near 800 MHz, the bias and the pump at pump code 8, the pump with
-all DAC units on), so their sum is a guide and not the loop's figure.
+all DAC units on), so their sum is a guide and not the loop's figure. The
+vco and whole-loop lines come from the clean-clone sign-off run of section
+6.1, and the others from ``signoff sim`` of each bench alone, as each
+block's datasheet records it.
 
 ==========================  ==================  ================  ============================================
 Block                       Power (mW)          Budget (mW)       Run

@@ -115,6 +115,16 @@ package coufrac_model_pkg;
   real filter_c1;
   real filter_c2;
   real filter_vdd;
+  real dac_unit_ratio;
+  real trim_step_pct;
+  real pfd_reset_ps;
+  real pfd_min_pulse_ps;
+  real div_fb_delay_ps;
+  real div_pre_delay_ps;
+  real window_cycles;
+  real window_centre_cycles;
+  real early_offset_ps;
+  real vco_noise_linear;
 
   // Every name the models read is checked here, so that a missing one fails
   // at load and not in the middle of a run.
@@ -146,16 +156,16 @@ package coufrac_model_pkg;
     filter_c1 = get("c1_f");
     filter_c2  = get("c2_f");
     filter_vdd = get("vdd_v");
-    void'(positive("dac_unit_ratio"));
-    void'(positive("trim_step_pct"));
-    void'(positive("pfd_reset_ps"));
-    void'(positive("pfd_min_pulse_ps"));
-    void'(positive("div_fb_delay_ps"));
-    void'(positive("div_pre_delay_ps"));
-    void'(positive("window_cycles"));
-    void'(get("window_centre_cycles"));
-    void'(get("early_offset_ps"));
-    void'(get("vco_noise_dbc_1mhz"));
+    dac_unit_ratio       = positive("dac_unit_ratio");
+    trim_step_pct        = positive("trim_step_pct");
+    pfd_reset_ps         = positive("pfd_reset_ps");
+    pfd_min_pulse_ps     = positive("pfd_min_pulse_ps");
+    div_fb_delay_ps      = positive("div_fb_delay_ps");
+    div_pre_delay_ps     = positive("div_pre_delay_ps");
+    window_cycles        = positive("window_cycles");
+    window_centre_cycles = get("window_centre_cycles");
+    early_offset_ps      = get("early_offset_ps");
+    vco_noise_linear     = $pow(10.0, get("vco_noise_dbc_1mhz") / 10.0);
     void'(positive("vco_flicker_corner_hz"));
     void'(positive("icp_noise_a_rthz"));
   endfunction
@@ -238,8 +248,7 @@ package coufrac_model_pkg;
   // White frequency noise: L(df) = c f0^2 / df^2, so the period jitter
   // variance grows as c per second of run.
   function automatic real jitter_sigma_s(real f_hz, real interval_s);
-    real l_1mhz = $pow(10.0, get("vco_noise_dbc_1mhz") / 10.0);
-    real c      = l_1mhz * 1.0e12 / (f_hz * f_hz);
+    real c = vco_noise_linear * 1.0e12 / (f_hz * f_hz);
     return $sqrt(c * interval_s);
   endfunction
 
@@ -259,7 +268,7 @@ package coufrac_model_pkg;
 
   function automatic real trim_gain(int trim);
     if (trim < 0 || trim > 63) $fatal(1, "dac: trim %0d outside 0..63", trim);
-    return 1.0 + (trim - 32) * get("trim_step_pct") / 100.0;
+    return 1.0 + (trim - 32) * trim_step_pct / 100.0;
   endfunction
 
   // ---------------------------------------------------------------------------

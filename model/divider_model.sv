@@ -25,6 +25,7 @@ module divider_model
   localparam int HIGH       = 7;
 
   logic [4:0] ratio_read;
+  bit         fb_seen = 0;
 
   initial begin
     fb          = 1'b0;
@@ -45,8 +46,11 @@ module divider_model
         $fatal(1, "divider: ratio unknown at %.0f ps", $realtime);
       ratio_read  = ratio;
       ratio_taken = int'(ratio);
+      // Before the first fb edge the logic has not yet taken its reset, so
+      // a low word there is counted as 8 without a flag.
       if (ratio < 8) begin
-        flag($sformatf("divider: ratio %0d below 8 at %.0f ps", ratio, $realtime));
+        if (fb_seen)
+          flag($sformatf("divider: ratio %0d below 8 at %.0f ps", ratio, $realtime));
         ratio_taken = 8;
       end
     end else if (count > RATIO_READ && ratio !== ratio_read) begin
@@ -61,6 +65,7 @@ module divider_model
     if (count == ratio_taken) begin
       count = 0;
       launch_fb(1'b1);
+      fb_seen = 1;
     end
   end
 
@@ -71,7 +76,7 @@ module divider_model
   task automatic launch_fb(logic level);
     fork
       begin
-        #(get("div_fb_delay_ps"));
+        #(div_fb_delay_ps);
         fb = level;
       end
     join_none
@@ -80,7 +85,7 @@ module divider_model
   task automatic launch_pre(logic level);
     fork
       begin
-        #(get("div_pre_delay_ps"));
+        #(div_pre_delay_ps);
         pre = level;
       end
     join_none

@@ -27,7 +27,7 @@ module early_late_model
 
   always @(posedge ref_clock) begin
     automatic real  ref_ps = $realtime;
-    automatic real  offset = loaded ? get("early_offset_ps") : 0.0;
+    automatic real  offset = loaded ? early_offset_ps : 0.0;
     automatic logic decision;
     // fb within the offset after ref counts as early when the offset is negative
     if (offset < 0.0) #(-offset);

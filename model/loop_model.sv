@@ -22,6 +22,7 @@ module loop_model;
   int    noise         = 0;
   int    hold_cycles   = 256;
   int    measure_edges = 64;
+  real   trace_us      = 0.0;
   real   run_us        = 30.0;
   real   step_ps       = 0.0;
   real   step_us       = -1.0;
@@ -46,7 +47,7 @@ module loop_model;
   // ---------------------------------------------------------------------------
 
   logic         ref_clock = 1'b0;
-  logic         reset     = 1'b1;
+  logic         reset     = 1'b0;
   logic         host_write = 1'b0;
   logic [4:0]   host_address = '0;
   logic [23:0]  host_data = '0;
@@ -58,7 +59,7 @@ module loop_model;
   real          icp_up, icp_dn, vmid, current;
   real          v1, v2, held_current, since_ps, vctrl, f_hz;
   logic         held_hold;
-  int           divider_count, ratio_taken;
+  int           divider_count, ratio_taken, code_moves;
   real          vco_scale_now, icp_scale_now, vco_force_hz;
   logic         noise_on;
 
@@ -103,7 +104,8 @@ module loop_model;
   pump_dac_model pump_dac (
     .up(up), .dn(dn), .pre(pre), .tap(tap), .dac_en(dac_en), .sign(sign), .th(th),
     .ts(ts), .tk(tk), .hold(hold), .icp_up(icp_up), .icp_dn(icp_dn),
-    .gain_src(gain_src), .gain_snk(gain_snk), .current(current), .window(window)
+    .gain_src(gain_src), .gain_snk(gain_snk), .current(current), .window(window),
+    .code_moves(code_moves)
   );
 
   loop_filter_model loop_filter (
@@ -128,6 +130,7 @@ module loop_model;
     void'($value$plusargs("hold_cycles=%d", hold_cycles));
     void'($value$plusargs("measure_edges=%d", measure_edges));
     void'($value$plusargs("run_us=%f", run_us));
+    void'($value$plusargs("trace_us=%f", trace_us));
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("step_us=%f", step_us));
     void'($value$plusargs("vco_scale=%f", vco_scale));
@@ -220,6 +223,7 @@ module loop_model;
   initial begin
     #1;
     read_commands();
+    reset = 1'b1;
     #(RESET_PS);
     @(negedge ref_clock);
     reset = 1'b0;
@@ -249,10 +253,26 @@ module loop_model;
     #1;
     if (fault_us >= 0.0) begin
       #(fault_us * 1.0e6);
+      fault_applied = 1;
       vco_scale_now = vco_scale * (1.0 + fault_vco_pct / 100.0);
       if (vco_force_hz > 0.0) vco_force_hz = vco_force_hz * (1.0 + fault_vco_pct / 100.0);
       if (fault_open != 0) icp_scale_now = 0.0;
     end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Trace
+  // ---------------------------------------------------------------------------
+  // +trace_us=T prints the trims, band, state and vctrl every T us.
+
+  initial begin
+    #1;
+    if (trace_us > 0.0)
+      forever begin
+        #(trace_us * 1.0e6);
+        $display("trace %.3f us: trim_src %0d trim_snk %0d band %0d state %0d lock %0d vctrl %.4f",
+                 $realtime * 1.0e-6, ts, tk, band, status[7:5], status[0], vctrl);
+      end
   end
 
   // ---------------------------------------------------------------------------
@@ -268,6 +288,11 @@ module loop_model;
   real range_ps         = -1.0;
   int  lock_rises       = 0;
   int  lock_held        = 0;
+  int  lock_longest     = 0;
+  int  moves_in_lock    = 0;
+  real trim_src_sum     = 0.0;
+  real trim_snk_sum     = 0.0;
+  int  trim_samples     = 0;
   int  band_at_lock     = -1;
   logic [7:0] last_status = '0;
 
@@ -285,11 +310,27 @@ module loop_model;
         end
       end
       if (status[0]) lock_held++;
+      if ($realtime >= 0.75 * run_us * 1.0e6) begin
+        trim_src_sum += real'(ts);
+        trim_snk_sum += real'(tk);
+        trim_samples++;
+      end
+      if (lock_held > lock_longest) lock_longest = lock_held;
       if (status[1] && loss_ps < 0.0)    loss_ps    = $realtime;
       if (status[2] && alarm_ps < 0.0)   alarm_ps   = $realtime;
       if (status[4] && timeout_ps < 0.0) timeout_ps = $realtime;
       if (status[3] && range_ps < 0.0)   range_ps   = $realtime;
       last_status = status;
+    end
+  end
+
+  // A code that moves inside the DAC window breaks the pump_dac's timing.
+  bit fault_applied = 0;
+
+  always @(code_moves) begin
+    if (status[0] && !fault_applied) begin
+      moves_in_lock++;
+      flag($sformatf("pump_dac: code moved inside the window in lock at %.0f ps", $realtime));
     end
   end
 
@@ -309,13 +350,18 @@ module loop_model;
   real residual_ps   [$];
   bit  residual_lock [$];
 
+  // +residual=none writes no file, for long runs.
   initial begin
     #1;
-    residual_file = $fopen(residual_path, "w");
-    if (residual_file == 0) $fatal(1, "harness: cannot write %s", residual_path);
-    $fdisplay(residual_file, "# N = %.9f, mode %0d; D rebuilt from the counts, in VCO cycles", n_mean,
+    if (residual_path == "none") begin
+      residual_file = 0;
+    end else begin
+      residual_file = $fopen(residual_path, "w");
+      if (residual_file == 0) $fatal(1, "harness: cannot write %s", residual_path);
+      $fdisplay(residual_file, "# N = %.9f, mode %0d; D rebuilt from the counts, in VCO cycles", n_mean,
               mode);
-    $fdisplay(residual_file, "# edge t_fb_ps t_ref_ps ratio d_cycles tvco_ps residual_ps state lock");
+      $fdisplay(residual_file, "# edge t_fb_ps t_ref_ps ratio d_cycles tvco_ps residual_ps state lock");
+    end
   end
 
   always @(posedge fb) begin
@@ -331,7 +377,8 @@ module loop_model;
       tvco_ps    = ($realtime - fb_rise_ps) / real'(ratio_taken);
       t_ref      = ($realtime - ref_rise_ps < ref_next_ps - $realtime) ? ref_rise_ps : ref_next_ps;
       residual   = ($realtime - t_ref) - d_rebuilt * tvco_ps;
-      $fdisplay(residual_file, "%0d %.3f %.3f %0d %.9f %.4f %.4f %0d %0d", fb_edges, $realtime,
+      if (residual_file != 0)
+        $fdisplay(residual_file, "%0d %.3f %.3f %0d %.9f %.4f %.4f %0d %0d", fb_edges, $realtime,
                 t_ref, ratio_taken, d_rebuilt, tvco_ps, residual, status[7:5], status[0]);
       residual_ps.push_back(residual);
       residual_lock.push_back(status[0]);
@@ -387,6 +434,7 @@ module loop_model;
     $display("first_lock_us = %s", us(first_lock_ps));
     $display("lock_rises = %0d", lock_rises);
     $display("lock_held_cycles = %0d", status[0] ? lock_held : 0);
+    $display("lock_longest_cycles = %0d", lock_longest);
     $display("band_at_lock = %0d", band_at_lock);
     $display("loss_us = %s", us(loss_ps));
     $display("alarm_us = %s", us(alarm_ps));
@@ -398,6 +446,8 @@ module loop_model;
     $display("icp_code = %0d", icp_code);
     $display("trim_src = %0d", ts);
     $display("trim_snk = %0d", tk);
+    $display("trim_src_mean = %.3f", trim_src_sum / trim_samples);
+    $display("trim_snk_mean = %.3f", trim_snk_sum / trim_samples);
     $display("vctrl_v = %.4f", vctrl);
     $display("f_vco_mhz = %.4f", f_hz * 1.0e-6);
     $display("fb_edges = %0d", fb_edges);
@@ -405,8 +455,10 @@ module loop_model;
     $display("residual_locked = %0d", all_locked);
     $display("residual_pp_ps = %.3f", (residual_ps.size() > 0) ? high - low : 1.0e6);
     $display("residual_rms_ps = %.3f", (residual_ps.size() > 0) ? $sqrt(square) : 1.0e6);
+    $display("window_code_moves = %0d", code_moves);
+    $display("window_code_moves_in_lock = %0d", moves_in_lock);
     $display("assertion_failures = %0d", assertion_failures);
-    $fclose(residual_file);
+    if (residual_file != 0) $fclose(residual_file);
     read_back();
     $finish;
   end

@@ -64,10 +64,12 @@ module model_unit_tb;
 
   real  current;
   logic window;
+  int   code_moves;
   pump_dac_model pump_dac (
     .up(up_source), .dn(dn_source), .pre(pre), .tap(tap_source), .dac_en(dac_en),
     .sign(sign), .th(th), .ts(ts), .tk(tk), .hold(hold), .icp_up(icp), .icp_dn(icp),
-    .gain_src(1.0), .gain_snk(1.0), .current(current), .window(window)
+    .gain_src(1.0), .gain_snk(1.0), .current(current), .window(window),
+    .code_moves(code_moves)
   );
 
   // ---------------------------------------------------------------------------

@@ -47,8 +47,8 @@ module pfd_model
   // ---------------------------------------------------------------------------
 
   task automatic clear();
-    real reset_ps    = $realtime + get("pfd_reset_ps");
-    real min_pulse   = get("pfd_min_pulse_ps");
+    real reset_ps    = $realtime + pfd_reset_ps;
+    real min_pulse   = pfd_min_pulse_ps;
     real up_fall_ps  = (up_rise_ps + min_pulse > reset_ps) ? up_rise_ps + min_pulse : reset_ps;
     real dn_fall_ps  = (dn_rise_ps + min_pulse > reset_ps) ? dn_rise_ps + min_pulse : reset_ps;
     resetting = 1;

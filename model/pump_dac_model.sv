@@ -22,7 +22,8 @@ module pump_dac_model
   input  real         gain_src,
   input  real         gain_snk,
   output real         current,
-  output logic        window
+  output logic        window,
+  output int          code_moves
 );
 
   // ---------------------------------------------------------------------------
@@ -50,9 +51,9 @@ module pump_dac_model
     if (tap_period_ps <= 0.0)
       flag($sformatf("pump_dac: pre at %.0f ps before any tap period", $realtime));
     else begin
-      fb_ps    = $realtime - get("div_pre_delay_ps") + 3.0 * tap_period_ps + get("div_fb_delay_ps");
-      open_ps  = fb_ps + (get("window_centre_cycles") - 0.5 * get("window_cycles")) * tap_period_ps;
-      close_ps = fb_ps + (get("window_centre_cycles") + 0.5 * get("window_cycles")) * tap_period_ps;
+      fb_ps    = $realtime - div_pre_delay_ps + 3.0 * tap_period_ps + div_fb_delay_ps;
+      open_ps  = fb_ps + (window_centre_cycles - 0.5 * window_cycles) * tap_period_ps;
+      close_ps = fb_ps + (window_centre_cycles + 0.5 * window_cycles) * tap_period_ps;
       if (open_ps < $realtime) open_ps = $realtime;
       fork
         begin
@@ -67,19 +68,12 @@ module pump_dac_model
   // Code checks
   // ---------------------------------------------------------------------------
 
-  logic [47:0] th_window;
-  logic        sign_window;
-  logic        dac_en_window;
-
-  always @(posedge window) begin
-    th_window     = th;
-    sign_window   = sign;
-    dac_en_window = dac_en;
-  end
+  // Out of lock ref and fb drift apart and the code may move inside the
+  // window, so moves are counted here and judged by the harness.
+  initial code_moves = 0;
 
   always @(th or sign or dac_en) begin
-    if (window)
-      flag($sformatf("pump_dac: code moved inside the window at %.0f ps", $realtime));
+    if (window) code_moves++;
     if ($isunknown({th, sign, dac_en}))
       flag($sformatf("pump_dac: code unknown at %.0f ps", $realtime));
     else if ((th & (th + 48'd1)) != 48'd0)
@@ -104,7 +98,7 @@ module pump_dac_model
       if (dn === 1'b1) pump -= icp_dn;
       if (window && dac_en === 1'b1) begin
         units = $countones(th);
-        unit  = get("dac_unit_ratio") * 0.5 * (icp_up + icp_dn);
+        unit  = dac_unit_ratio * 0.5 * (icp_up + icp_dn);
         if (sign === 1'b1)
           pump -= units * unit * gain_snk * trim_gain(int'(tk));
         else

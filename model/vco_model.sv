@@ -47,7 +47,7 @@ module vco_model
       if ($isunknown(band))
         $fatal(1, "vco: band unknown at %.0f ps", $realtime);
       vctrl = vctrl_at(v1, v2, held_current, held_hold, vmid, ($realtime - since_ps) * PS);
-      if (vctrl != vctrl || vctrl < -0.1 || vctrl > get("vdd_v") + 0.1)
+      if (vctrl != vctrl || vctrl < -0.1 || vctrl > filter_vdd + 0.1)
         $fatal(1, "vco: vctrl %g V outside the supply at %.0f ps", vctrl, $realtime);
       f_hz = (force_hz > 0.0) ? force_hz : scale * vco_hz(int'(band), vctrl);
       if (!(f_hz > 1.0e6))

@@ -98,7 +98,7 @@ Port          Direction  Function
 ============  =========  ==================================================================
 ref_in        input      40 MHz reference clock, rising edge used, through a kit buf_2
 en            input      1 runs the bias and the oscillator, 0 turns both off
-icp0..icp3    input      pump code of the band in use, Icp is 12.5 uA times the code
+icp0..icp3    input      pump code of the band in use, Icp is 3.125 uA times (10 + code)
 b0..b3        input      oscillator band, band 15 is the fastest
 hold          input      1 stops the pump and the DAC and ties vctrl to vmid (band search)
 dac_en        input      1 enables the DAC
@@ -166,9 +166,10 @@ Bit    Meaning
 7:5    sequencer state (codes in section 5)
 =====  ================================================================
 
-The pump code table resets to code 8 in every band. This is a placeholder
-until the model gives each band the code that holds Icp times Kvco within
-15% of its nominal value.
+The pump code table resets to codes of 5 to 9, one for each band, chosen
+from the typical corner's Kvco so that Icp times Kvco over N lies nearest
+15,000 uA MHz/V at N = 19 (tools/icp_table.py). The table is indexed by band
+only and cannot follow the spread of Kvco between corners.
 
 5 Operating modes and start-up
 ==============================
@@ -235,7 +236,9 @@ ff      ff       1.89        -40          low
 6.1 Measured figures
 --------------------
 
-The figures below stand as the project's records give them. Each is from
+The figures below stand as the project's records give them. Every one of
+them predates the flat-voltage bias and the band table of commit 3e89bb8,
+which the next sign-off run will include. Each is from
 the schematic with estimated wire loads (no block is drawn, so no figure is
 from an extracted layout) and from one ``signoff run signoff/coufrac.toml``
 in a clean clone, which ran every bench at the three corners. A row marked
@@ -257,7 +260,7 @@ PFD minimum pulse (ps)              193               247               147     
 Output duty cycle (%)               48.69 to 50.55    48.81 to 51.38    48.84 to 50.31    47 to 53         buffer bench, 8 samples, schematic
 Pump against DAC charge (%)         not met, 15.2     not met, 15.9     not met, 14.2     at most 5        pump_dac bench, 8 samples, schematic
 Pump up against down (%)            0.96 to 3.99      0.12 to 2.60      2.34 to 6.38      2, design only   pump_dac bench, 8 samples, schematic
-Pump current at code 8 (uA)         25.00             24.91             25.44             none             bias bench, signoff sim, schematic
+i_pd at code 8, earlier bias (uA)   25.00             24.91             25.44             none             bias bench, signoff sim, schematic
 Settling of the residual (ns)       not met, 3200     not met, 3200     not met, 3200     at most 3000     loop bench, settling run, schematic
 Residual, 20 cycles p-p (ps)        not met, 251.3    not met, 268.2    not met, 224.6    at most 150      loop bench, settling run, schematic
 Loop fb count errors                0                 0                 0                 0                loop bench, lock run, schematic
@@ -265,8 +268,9 @@ Loop correction sign errors         3 of 10           0 of 10           1 of 9  
 Power of the loop (mW)              3.864             3.352             4.228             at most 32 (tt)  loop bench, lock run, schematic
 ==================================  ================  ================  ================  ===============  ==========================================
 
-The pump current is the pump code times 3.125 uA at the bias output, and
-Icp is four times that. The up against down figure has no row of its own,
+The pump current row is i_pd of the earlier beta-multiplier bias, which
+gave 3.125 uA a code step, and Icp is four times i_pd. The up against down
+figure has no row of its own,
 and its 2% is the loop design's. In the settling run of
 the loop bench the oscillator and the divider are behavioural stand-ins
 fitted to their benches at the corner, and every other block is
@@ -353,6 +357,7 @@ from each block's own bench (schematic) and against the architecture's
 budget. The block benches run their blocks alone, at their own settings
 (the vco near 800 MHz, the bias and the pump at pump code 8, the pump with
 all DAC units on), so their sum is a guide and not the loop's figure. The
+bias line is of the earlier beta-multiplier bias. The
 vco and whole-loop lines come from the clean-clone sign-off run of section
 6.1, and the others from ``signoff sim`` of each bench alone, as each
 block's datasheet records it.
@@ -419,37 +424,38 @@ without an area rule and on a missing file.
 ----------------
 
 The next table gives the result of the command on the cells as of commit
-7a931e9. Areas are in um2, and the tool took under 1 s of CPU. No cell of that
-commit holds a bipolar, so the table leaves out that column. The
-coufrac_core row counts only its kit buffers, and the last row adds every
-block.
+3e89bb8, which holds the flat-voltage bias. Areas are in um2, and the tool
+took under 1 s of CPU. The coufrac_core row counts only its kit buffers, and
+the last row adds every block.
 
-==========================  =======  ===========  ==========  ==========  ===========  ============
-Cell                        Devices  MOS          MIM         Resistor    Std cells    Estimate
-==========================  =======  ===========  ==========  ==========  ===========  ============
-bias                        179      587.6        900.0       119.2       0            3,171
-buffer                      53       263.8        0           0           0            791
-divider                     186      102.8        0           0           0            308
-early_late                  56       62.5         0           0           0            188
-loop_filter                 28       0            23,269.8    15.3        0            30,281
-pfd                         60       83.9         0           0           0            252
-pump_dac                    549      8,556.4      0           0           0            25,669
-vco                         84       371.6        0           8.4         0            1,132
-coufrac_core, buffers       81       0            0           0           309.0        386
-coufrac_core with blocks    1,276    10,028.6     24,169.8    143.0       309.0        62,179
-==========================  =======  ===========  ==========  ==========  ===========  ============
+==========================  =======  ========  ========  ========  ========  ========  ========
+Cell                        Devices  MOS       MIM       Resistor  Bipolar   Std cell  Estimate
+==========================  =======  ========  ========  ========  ========  ========  ========
+bias                        220      1,226.3   1,300.0   370.0     404.0     0         6,594
+buffer                      53       263.8     0         0         0         0         791
+divider                     186      102.8     0         0         0         0         308
+early_late                  56       62.5      0         0         0         0         188
+loop_filter                 28       0         23,269.8  15.3      0         0         30,281
+pfd                         60       83.9      0         0         0         0         252
+pump_dac                    549      8,556.4   0         0         0         0         25,669
+vco                         84       371.6     0         8.4       0         0         1,132
+coufrac_core, buffers       81       0         0         0         0         309.0     386
+coufrac_core with blocks    1,317    10,667.2  24,569.8  393.7     404.0     309.0     65,601
+==========================  =======  ========  ========  ========  ========  ========  ========
 
-The device area of the whole IP is 34,650 um2 and the estimate is about
-62,200 um2, or 0.062 mm2. The loop filter's MIM (49% of the estimate) and
-the pump_dac (41%) dominate. The pump_dac's share comes from its long
+The device area of the whole IP is 36,344 um2 and the estimate is about
+65,600 um2, or 0.066 mm2. The loop filter's MIM (46% of the estimate) and
+the pump_dac (39%) dominate. The pump_dac's share comes from its long
 mirror devices (the up source alone is 400 um by 2 um and the down sink
-160 um by 2 um), which are sized for matching and flicker noise.
-MIM capacitors sit between metal 3 and metal 4, so part of the filter could
-be placed over the transistors. The estimate does not assume this, because
-the filter node would then couple to the circuits under it.
+160 um by 2 um), which are sized for matching and flicker noise. The
+bias's share comes from its nine pnp devices of the kit's fixed 6.7 um
+square layout, its MIM compensation and its long resistors. MIM capacitors
+sit between metal 3 and metal 4, so part of the filter could be placed over
+the transistors. The estimate does not assume this, because the filter node
+would then couple to the circuits under it.
 
-The pump_dac and bias cells are being reworked, and their rows will change.
-A rerun of the command after those changes gives the current figures.
+The pump_dac cell is being reworked, and its row will change. A rerun of
+the command after that change gives the current figures.
 
 9 Limitations
 =============
@@ -465,14 +471,15 @@ The limitations below hold for the schematic as it stands.
   5% limit, from a code-independent leftover of about 5 fC a pulse. The
   pump's up and down currents differ by up to 6.4% at the fast corner under
   mismatch, against the 2% of the loop design.
-* The committed bias block is a beta multiplier. It holds the pump current
-  within 2% at the three sign-off corners, but over the full supply and
-  temperature ranges the current moves from -34% to +68%, which alone
-  leaves the bandwidth row. The architecture replaces it with a flat voltage
-  across a res_high_po resistor, which is not committed yet.
+* The bias block now takes its master current from a flat 1.2 V across a
+  res_high_po resistor, so that Icp times the filter's R holds over the
+  ranges. Its figures at the corners and crossings are not measured yet.
+  The beta multiplier it replaces moved the pump current by -34% to +68%
+  over the full supply and temperature ranges, which alone left the
+  bandwidth row, and every loop figure in section 6.1 was taken with it.
 * Kvco at the lock frequency is 288 to 332 MHz/V at tt and ff against the
   150 to 250 MHz/V first planned, and the pump code table must hold Icp
-  times Kvco instead. The table is still flat at code 8.
+  times Kvco instead. The table is set from the typical corner alone.
 * The PFD's later output pulse shortens by 15 to 25 ps as the phase
   difference grows from zero to 100 ps, a kink of 1 to 9 ps near zero. Its
   minimum pulse (147 to 262 ps over the corners and crossings) leaves the

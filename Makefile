@@ -92,3 +92,30 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Model and logic bench
+# ------------------------------------------------------------------------------
+
+MODEL_SOURCES := model/coufrac_model_pkg.sv model/bias_model.sv model/loop_filter_model.sv \
+                 model/vco_model.sv model/divider_model.sv model/pfd_model.sv \
+                 model/early_late_model.sv model/pump_dac_model.sv
+LOOP_MODEL    := $(BUILD)/model/loop_model
+
+.PHONY: model logic-bench
+
+# Real-number loop around the logic (doc/model.rst), for example
+#   build/model/loop_model +params=model/typical_params.txt +n_int=19 +frac=16384 +mode=2 +run_us=30
+model: $(LOOP_MODEL)
+
+$(LOOP_MODEL): $(MODEL_SOURCES) model/loop_model.sv $(wildcard rtl/*.sv rtl/*.svh)
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing -O3 --x-assign fast --x-initial fast -CFLAGS -O2 \
+	  -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY -j 2 -Irtl --top-module loop_model \
+	  -Mdir $(BUILD)/model/obj -o loop_model $(MODEL_SOURCES) $(wildcard rtl/*.sv) model/loop_model.sv \
+	  > $(BUILD)/model/build.log 2>&1 || (tail -40 $(BUILD)/model/build.log; exit 1)
+	cp $(BUILD)/model/obj/loop_model $@
+
+# Self-checking cases of the logic around the models, about 2.5 CPU minutes.
+logic-bench:
+	$(PYTHON) benches/logic/run.py

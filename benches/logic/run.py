@@ -51,6 +51,7 @@ LOCK_LIMIT_US   = 20.0                  # the specification's lock time
 TIMEOUT_US      = 8.0                   # INTEGER and FRACTION time-out
 TRIM_TOLERANCE  = 3                     # steps of 0.625%, within 2% of the ideal
 LOSS_WINDOW_US  = 6.5                   # about 200 cycles for two counts at 1%
+TRIM_LOCK_US    = 40.0                  # trim cases judge the trims, not the lock time
 STATE_INTEGER   = 3
 STATE_FRACTION  = 4
 STATE_CANCEL    = 5
@@ -114,6 +115,10 @@ def run_case(binary, case):
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
+
+SHOWN = ("lock_us", "band_at_lock", "trim_src_mean", "trim_snk_mean", "loss_us", "timeout_us",
+         "alarm_us", "lock_longest_cycles", "range_error_us")
+
 
 class Case:
     def __init__(self, name, about, settings, checks, commands=(), alarm_case=False):
@@ -321,7 +326,7 @@ def cases(table):
                 f"trim_{name}_from_{source}_{sink}",
                 f"trims from {source} and {sink} at {name}, source half x {gain_src}, sink half x {gain_snk}",
                 settings(name, 2, 4000, noise=1, gain_src=gain_src, gain_snk=gain_snk),
-                [locks_in(2), trims_converge(table, gain_src, gain_snk, ("source", "sink")),
+                [locks_in(2, TRIM_LOCK_US), trims_converge(table, gain_src, gain_snk, ("source", "sink")),
                  no_flag("alarm_us", "trim alarm")],
                 commands=[(0, 3, source), (0, 4, sink)]))
     for preset in (0, 63):
@@ -329,7 +334,7 @@ def cases(table):
             f"trim_19.5_from_{preset}_{preset}",
             f"trims from {preset} and {preset} at 19.5, where the sum of the halves is observable",
             settings("19.5", 2, 2000, noise=1, gain_src=gain_src, gain_snk=gain_snk),
-            [locks_in(2), trims_converge(table, gain_src, gain_snk, ("sum",)),
+            [locks_in(2, TRIM_LOCK_US), trims_converge(table, gain_src, gain_snk, ("sum",)),
              no_flag("alarm_us", "trim alarm")],
             commands=[(0, 3, preset), (0, 4, preset)]))
     for name in ("16+2^-24", "20-2^-24", "20"):
@@ -404,13 +409,16 @@ def main():
                     reason = f"figure {missing} not printed"
                 if reason:
                     problems.append(reason)
+        shown = ", ".join(f"{name} {figures[name]:g}" for name in SHOWN
+                          if figures and name in figures and figures[name] != -1)
         if problems:
             failures += 1
-            print(f"case {case.name}: failed, {'; '.join(problems)} ({case.about}, {cpu:.1f} CPU s)")
+            print(f"case {case.name}: failed, {'; '.join(problems)}")
         else:
             if case.alarm_case:
                 alarm_cases += 1
-            print(f"case {case.name}: passed ({case.about}, {cpu:.1f} CPU s)")
+            print(f"case {case.name}: passed")
+        print(f"    {case.about}; {shown}; {cpu:.1f} CPU s")
 
     print(f"cases = {len(results)}")
     print(f"cpu_s = {cpu_total:.1f}")

@@ -16,7 +16,7 @@ CTRL_RTL     := rtl/coufrac_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search
 LOOP_LOGIC   := $(BUILD)/cosim/loop_logic.vvp
 PATTERN      := $(BUILD)/cosim/divider_pattern.vvp
 
-.PHONY: all rtl test loop loop-corners loop-full dev-loop signoff clean
+.PHONY: all rtl test loop loop-corners loop-full dev-loop signoff area clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -89,6 +89,10 @@ comma := ,
 
 signoff: rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Device-area estimate of every cell (doc/datasheet.rst).
+area:
+	$(PYTHON) tools/area.py
 
 clean:
 	rm -rf $(BUILD)

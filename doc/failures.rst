@@ -168,3 +168,23 @@ block.
        not compile there.
      - Icarus builds include a flat copy written by
        benches/reset/icp_table_flat.py from the same table.
+   * - loop model
+     - The early/late model read every decision against time zero. A
+       variable declared with an initial value inside an always block is
+       static, so it took the time of the first edge only.
+     - Declarations in event blocks are automatic (doc/model.rst).
+   * - loop model
+     - The ratio stayed 0 until the first setting hand-over, because reset
+       was high from time zero without an edge and the logic's reset
+       synchronizers never saw it.
+     - The harness raises reset after time zero and holds it for 100 ns.
+   * - loop model, lms_trim
+     - A DAC half at 1.4 or 0.7, outside the trim, raised no alarm in 10 ms
+       (80 ms in one run). The trim steps off the rail for a step every
+       0.07 to 0.95 ms, which clears the rail count.
+     - Open, cases trim_alarm_* of the logic bench (doc/model.rst).
+   * - loop model, lms_trim
+     - The trims settle 2 to 6 steps from the charge match at 19 + 1/1024
+       and up to 11 steps from it at 19.3719. The pump charge rests on C2
+       before the DAC's, which biases the early bit after dithered edges.
+     - Open, cases trim_19+1/1024_* and trim_19.3719_* of the logic bench.

@@ -1,0 +1,424 @@
+Real-number model and logic bench
+=================================
+
+1 Design
+--------
+
+The model closes the coufrac loop around the real control logic
+(rtl/coufrac_ctrl.sv and its modules) with one event-driven SystemVerilog
+module for each analog block. Currents, voltages and times are real values,
+and every module reads its figures from one parameter file, so the same
+harness runs with the typical set (model/typical_params.txt) or with a set
+that the block benches measured at a corner. The time unit is 1 ps with a
+resolution of 1 fs. The harness (model/loop_model.sv) runs in Verilator and
+needs no simulator other than the one that builds the logic.
+
+The block models are given in the next table.
+
+==========================  ==================================================
+file                        block
+==========================  ==================================================
+model/coufrac_model_pkg.sv  parameter file, equations shared by the blocks,
+                            assertion count, seeded normal deviates
+model/bias_model.sv         bias start-up, pump current of the code, vmid
+model/vco_model.sv          16-band oscillator and its tap
+model/divider_model.sv      divider of 8 to 31, fb and pre
+model/pfd_model.sv          tri-state PFD
+model/pump_dac_model.sv     pump currents, DAC window and units, trims
+model/loop_filter_model.sv  R, C1 and C2, hold to vmid
+model/early_late_model.sv   early/late flop
+model/loop_model.sv         harness: reference, host writes, figures
+model/model_unit_tb.sv      known-answer runs of single models (tests only)
+==========================  ==================================================
+
+2 Block models
+--------------
+
+2.1 Oscillator
+~~~~~~~~~~~~~~
+
+The frequency of band k at a control voltage v is linear between the five
+points of that band's tuning curve and flat outside them, where the tuning
+device leaves its range. The tap toggles after half a period taken from the
+frequency at the present vctrl, so a change of vctrl or band acts on the next
+half period. The harness can scale every curve (``+vco_scale``) or hold the
+frequency at a fixed value (``+vco_force_mhz``) for fault cases.
+
+With ``+noise=1`` every half period T/2 carries a normal deviate of standard
+deviation sqrt(c T/2), where c = 10^(L/10) (1 MHz)^2 / f^2 and L is
+vco_noise_dbc_1mhz. This is white frequency noise with the given phase noise
+at 1 MHz offset. The flicker corner is read but not modelled, so phase noise
+below it is low by the flicker part. The deviates come from a seeded
+xorshift generator (``+seed``), so a run repeats exactly.
+
+2.2 Divider
+~~~~~~~~~~~
+
+A period starts on the tap edge that raises fb and lasts exactly the ratio in
+tap cycles. The ratio is read on the third tap edge of the period, after the
+logic has moved it on fb, and must then hold until the period ends. fb rises
+div_fb_delay_ps after its tap edge, and pre rises div_pre_delay_ps after the
+tap edge three cycles earlier. Each stays high for 7 tap cycles. A word below
+8 is counted as 8, and after the first fb edge it is also flagged.
+
+2.3 PFD
+~~~~~~~
+
+up rises on ref and dn on fb. Once both are high, both fall pfd_reset_ps
+after the later edge, and neither falls before it has been high for
+pfd_min_pulse_ps. An edge that arrives while the reset is pending is lost.
+
+2.4 Pump and DAC
+~~~~~~~~~~~~~~~~
+
+The current into vctrl is
+
+    i = Iup(code) up - Idn(code) dn + s n u g(t) w,
+
+with Iup and Idn from the pump code in use, n the number of thermometer lines
+that are set, s = +1 for the source half (sign 0) and -1 for the sink half
+(sign 1), and w = 1 inside the DAC window with dac_en set. One unit is
+u = dac_unit_ratio (Iup + Idn)/2, and its half's trim gives
+g(t) = 1 + (t - 32) trim_step_pct/100. The harness can multiply either half
+by a gain outside the trim (``+gain_src``, ``+gain_snk``) to stand for a
+mismatched DAC. The window opens (window_centre_cycles - window_cycles/2) tap
+periods after fb and closes (window_centre_cycles + window_cycles/2) after it,
+where fb is placed three tap periods after pre's tap edge and the tap period
+is the one measured over the last cycle. Hold stops pump and DAC.
+
+2.5 Loop filter
+~~~~~~~~~~~~~~~
+
+vctrl (v2) lies on C2, and R in series with C1 (v1) hangs from the same node.
+The state is advanced exactly over each interval of constant current i, of
+length t:
+
+    vm(t) = vm(0) + i t / (C1 + C2),   vm = (C1 v1 + C2 v2)/(C1 + C2)
+
+    x(t) = x_inf + (x(0) - x_inf) exp(-t/tau),   x = v2 - v1,
+    x_inf = i R C1/(C1 + C2),   tau = R C1 C2/(C1 + C2)
+
+    v2 = vm + C1 x/(C1 + C2),   v1 = vm - C2 x/(C1 + C2).
+
+The state is committed at every change of the current or of hold, and the
+oscillator evaluates the same closed form at the instant of each tap edge.
+Both voltages are held within 0 V and vdd_v, which stands for the pump's
+compliance at the rails. While hold is set, vctrl sits at vmid and C1 relaxes
+to vmid through R with time constant R C1. The start voltage is ``+vctrl0``
+(0.9 V unless given).
+
+2.6 Early/late flop
+~~~~~~~~~~~~~~~~~~~
+
+early is 1 when fb rose before ref, with fb taken early_offset_ps late, and
+when that rise lies within half a reference period. The decision leaves
+0.6 ns after ref (typical early_late datasheet figure) and holds until the
+next rising ref edge, so the logic reads it on the falling edge.
+
+2.7 Bias and hold
+~~~~~~~~~~~~~~~~~
+
+The bias is ready 100 ns after en rises (91 ns in the typical bias datasheet),
+and the oscillator's first tap edge follows 5.7 ns later (vco datasheet).
+Until then the pump currents are zero. vmid is vmid_v while en is high.
+
+2.8 Assertions
+~~~~~~~~~~~~~~
+
+An unknown input, an impossible parameter or a filter voltage that is not a
+number stops the run with an error. A broken timing rule is counted in
+assertion_failures and the run goes on, so that a bench can report it as a
+figure. The counted rules are a ratio that moves inside its period, a ratio
+below 8 after the first fb edge, a thermometer code that is unknown or not
+contiguous from th0, pre before any tap period, an unknown logic output while
+reset is low, and a DAC code that moves inside the window while the logic
+reports lock. Out of lock ref and fb drift apart and the code may move inside
+the window, so such moves are counted separately (window_code_moves).
+
+3 Parameters
+------------
+
+The parameter file holds one ``name = value`` a line, and ``#`` starts a
+comment. A missing or repeated name, a line without an equals sign, or a value
+that is not a number stops the run before any figure is printed. The names
+are those of the parameter file format of the model bench and are listed in
+the next table.
+
+==================================  ====================================================
+name                                meaning
+==================================  ====================================================
+vdd_v, f_ref_hz                     supply, reference frequency
+r_ohm, c1_f, c2_f                   loop filter
+vmid_v                              hold voltage from the bias
+vco_vctrl_v0 .. v4                  control voltages of the tuning curves, rising
+vco_mhz_bK_vJ                       frequency of band K at point J
+icp_up_ua_cC, icp_dn_ua_cC          pump currents at each code, at vmid
+dac_unit_ratio                      one DAC unit over Icp at trim 32
+trim_step_pct                       gain change of one step of a half's trim
+pfd_reset_ps, pfd_min_pulse_ps      PFD reset delay and shortest pulse
+div_fb_delay_ps, div_pre_delay_ps   tap edge to fb and to pre
+window_cycles                       DAC window width in tap cycles
+window_centre_cycles                window centre after fb in tap cycles
+early_offset_ps                     early/late decision offset
+vco_noise_dbc_1mhz                  phase noise at 1 MHz offset (estimate)
+vco_flicker_corner_hz               flicker corner (read, not modelled)
+icp_noise_a_rthz                    pump noise density (read, not modelled)
+==================================  ====================================================
+
+model/typical_params.txt is typed from the typical schematic figures of the
+block datasheets and the loop record, and each group in it says where it comes
+from. Band 10's tuning curve with every load of coufrac_core comes from the
+loop record (664.9 to 860.8 MHz over 0.5 to 1.3 V), and every other band is
+that curve scaled by its mid-window frequency in the vco datasheet. The pump
+currents are the bias cell's design values, 3.125 (10 + code) uA, because its
+datasheet has no figures of the present cell yet. The window, the noise
+figures and the equal up and down currents are design values or estimates,
+not measurements, and the file says so line by line.
+
+4 Loop harness
+--------------
+
+4.1 Run
+~~~~~~~
+
+``make model`` builds build/model/loop_model. A run from power-up at
+N = 19 + 1/1024 in cancelled mode is
+
+::
+
+    build/model/loop_model +params=model/typical_params.txt +n_int=19 +frac=16384 +mode=2 +run_us=30 +step_ps=0
+
+The reference is an ideal 40 MHz clock whose first edge lies at 12.5 ns.
+Reset is held for 100 ns from time zero, which is power-up. The harness then
+writes the command file's writes at time 0, then n_int, frac (modes 1 and 2)
+and ctrl with the mode and start, and then the command file's later writes at
+their times. Each write is set up on a falling ref edge and held for one
+reference cycle. After the run it reads back registers 0 to 6. The settings
+are given in the next table.
+
+====================  ============  ==========================================================
+setting               default       meaning
+====================  ============  ==========================================================
++params=FILE          typical       parameter file, model/typical_params.txt unless given
++n_int, +frac, +mode  19, 16384, 2  word and mode written at start
++start                1             0 writes nothing and never starts
++run_us               30            length of the run
++step_ps, +step_us    0, none       reference phase step (positive delays ref) from step_us on
++commands=FILE        none          host writes, one ``time_us address data`` a line
++noise, +seed         0, 1          oscillator phase noise and its seed
++vco_scale            1             scale of every tuning curve
++vco_force_mhz        0             fixed oscillator frequency when above 0
++icp_scale            1             scale of the pump and DAC currents
++gain_src, +gain_snk  1, 1          gain of each DAC half outside its trim
++fault_us             none          time at which the fault below is applied
++fault_vco_pct        0             oscillator step at the fault, in percent
++fault_open           0             1 stops the pump at the fault (open loop)
++vctrl0               0.9           start voltage of both filter nodes
++hold_cycles          256           held lock cycles that lock_us requires
++measure_edges        64            fb edges in the residual figures
++residual=FILE        residual.txt  residual file, ``none`` for no file
++trace_us             0             prints trims, band, state and vctrl every trace_us
+====================  ============  ==========================================================
+
+4.2 Figures
+~~~~~~~~~~~
+
+Every figure is printed as ``name = number``. lock_us is the time from
+power-up at which status lock rose for the last time, provided that lock then
+holds to the end of the run and for at least hold_cycles reference cycles
+(256, which is 6.4 us, unless set). A run that does not hold lock in that way
+prints lock_us = 1000, above any limit, and locked = 0, never the run's
+length. Status is read on the falling ref edges. The other figures are given
+in the next table.
+
+============================  ===========================================================
+figure                        meaning
+============================  ===========================================================
+locked                        1 when lock_us is a lock time
+first_lock_us, lock_rises     first rise of lock and the number of rises
+lock_held_cycles              cycles of the present lock at the end
+lock_longest_cycles           longest lock held in the run
+band_at_lock                  band in use at the first rise of lock
+loss_us, alarm_us             first loss-of-lock flag and trim alarm (-1 for none)
+timeout_us, range_error_us    first time-out error and range error (-1 for none)
+status, state, band           status byte, sequencer state and band at the end
+icp_code                      pump code in use at the end
+trim_src, trim_snk            trims in use at the end
+trim_src_mean, trim_snk_mean  mean trims over the last quarter of the run
+vctrl_v, f_vco_mhz            control voltage and frequency at the end
+residual_pp_ps, _rms_ps       residual less its mean over the last measure_edges fb edges
+residual_locked               1 when lock was set on every one of those edges
+window_code_moves             DAC code changes inside the window, and those in lock
+assertion_failures            broken timing rules (section 2.8)
+register_NAME                 registers read back after the run
+============================  ===========================================================
+
+4.3 Residual
+~~~~~~~~~~~~
+
+The residual of fb edge k is (t_fb,k - t_ref,k) - D_k tVCO,k, where t_ref,k is
+the rising reference edge nearest to the fb edge, tVCO,k is the interval since
+the previous fb edge over its ratio, and D_k is the phase error that the
+logic's accumulator predicts for that edge. The harness rebuilds D from the
+counts: each fb edge adds the ratio of the interval it ends less N, which is
+the accumulator's own sum, and the sum restarts at each change of sequencer
+state. The rebuilt D therefore differs from the logic's by a constant within a
+state, and the figures take the residual less its mean. Every fb edge is
+written to residual.txt with its edge time, reference edge, ratio, D, tVCO,
+residual, state and lock bit, and the file's first line gives the N used.
+
+4.4 CPU time
+~~~~~~~~~~~~
+
+The 30 us run above takes 0.08 CPU s (typical parameters, Verilator 5.046,
+-O3). Runs with the trim cover milliseconds and take about 2.7 CPU s a
+millisecond. The build takes about 40 CPU s.
+
+5 Logic bench
+-------------
+
+``python3 benches/logic/run.py`` builds the harness with the logic under rtl/
+into build/logic and runs every case with the typical parameters, two at a
+time. Each case prints a line that says passed or failed with its reasons,
+and a line of its figures. The bench ends with ``failures = N``, which counts
+the failed cases (a listed miss included), and ``trim_alarm_cases = N``, which
+counts the cases whose DAC half lies outside the trim range and whose alarm
+was raised. Every case also requires assertion_failures = 0. The cases and
+their results in the run of this section are given in the next table (model,
+typical parameters, logic at the state of this section's commit, 156 CPU s
+for the cases and about 40 CPU s for the build).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 24
+
+   * - Case
+     - Checks
+     - Result
+   * - lock_19+1/1024
+     - lock from power-up in cancelled mode within 20 us
+     - passed, 14.93 us
+   * - lock_16+1023/1024
+     - the same at 16 + 1023/1024
+     - passed, 14.90 us
+   * - lock_19.5
+     - the same at 19.5
+     - failed, 20.58 us
+   * - lock_16, lock_20
+     - the same at 640 and 800 MHz, no alarm in 150 us
+     - passed, 14.93 and 14.98 us
+   * - lock_fraction_19+1/1024
+     - lock in fractional mode
+     - passed, 12.50 us
+   * - lock_integer_19
+     - lock in integer mode
+     - passed, 10.03 us
+   * - band_fb_fast, band_fb_slow
+     - fb 40% fast or slow at band 8, the band kept at lock is the nearest at
+       vmid (within 2%), lock within 20 us
+     - passed, bands 2 and 15
+   * - timeout_after_three
+     - oscillator held at 600 MHz, time-out error after at least three 8 us
+       waits, no lock
+     - passed, error at 46.9 us
+   * - lock_held_2048
+     - lock held 2048 cycles with one rise and no loss
+     - passed
+   * - loss_1pct_cancelled
+     - oscillator 1% fast with the pump open at 30 us, loss of lock within 6.5
+       us
+     - passed, 31.40 us
+   * - loss_1pct_integer
+     - the same in integer mode at 19
+     - passed, 33.88 us
+   * - integer_1pct_off
+     - oscillator held 1% fast at 19, no lock held over 260 cycles
+     - passed, longest 133 cycles
+   * - near_integer_*
+     - lock at 19 + 2^-24 (modes 1 and 2), 20 - 2^-24 and 16 + 2^-24, trims
+       held, no alarm in 150 us
+     - passed
+   * - trim_19+1/1024_from_0_63
+     - trims from the rails with the source half 0.96 and the sink half 1.05,
+       means of the last 1 ms within 3 steps of ideal
+     - failed, 32.5 and 27.9 (ideal 38.7 and 24.4)
+   * - trim_19+1/1024_from_63_0
+     - the same from the other rails
+     - passed, 41.0 and 26.1
+   * - trim_19.3719_from_0_63
+     - the same at 19.3719
+     - failed, 29.9 and 35.2
+   * - trim_19.3719_from_63_0
+     - the same from the other rails
+     - failed, 41.4 and 17.7
+   * - trim_19.5_from_0_0, _63_63
+     - sum of the trims within 6 steps of the ideal sum
+     - passed, 38.9 and 24.9 from both
+   * - trim_hold_*
+     - trims preset to 20 and 44 hold at 16 + 2^-24, 20 - 2^-24 and 20, no
+       alarm in 200 us
+     - passed
+   * - trim_alarm_sink_strong
+     - sink half 1.4, outside the trim, alarm within 10 ms
+     - failed, no alarm, sink trim at 0
+   * - trim_alarm_source_weak
+     - source half 0.7, outside the trim, alarm within 10 ms
+     - failed, no alarm, source trim at 63
+   * - refused_writes
+     - n_int 21, 15, mode 3 and n_int 20 with a fraction refused in lock,
+       setting kept, no restart
+     - passed, range error at 25.03 us
+   * - refused_fraction_at_20
+     - a fraction written at 20 refused
+     - passed
+
+The bench printed failures = 6 and trim_alarm_cases = 0.
+
+6 Findings
+----------
+
+The model shows three faults of the present design, and the bench keeps each
+as a failed case.
+
+The trim alarm is never raised for a DAC half outside the trim range. With the
+sink half at 1.4 the sink trim reaches 0 after about 2.2 ms, but it steps back
+to 1 for a step or more every 0.07 to 0.95 ms, and each such step clears the
+count of steps at the rail (model, typical parameters, 19 + 1/1024, with
+noise, a 10 ms run traced every 10 us). Even without those steps, 256 steps at
+the rail at one step per 64 samples would take about 60 ms at 19 + 1/1024,
+where the model finds about one qualifying sample in 160 reference cycles. An
+80 ms run of the earlier pump current (100 uA) raised no alarm either.
+
+The trims settle away from the charge match at 19 + 1/1024 and 19.3719. The
+pump pulse is centred about (D - 1/2) T/2 ahead of fb and the DAC window on
+fb, so after a dithered edge the pump's charge rests on C2 before the DAC's
+and advances the oscillator's phase whichever half acted. The early bit of
+the next edge is then biased, so the sign-sign trim moves the sink half up
+and the source half down from the charge match. At 19 + 1/1024 the sink trim
+sat 1.7 and 3.5 steps above its ideal in the two runs, and 4.7 and 6.1 steps
+above it with the earlier pump current of 100 uA. The trims also wander by 4 to
+6 steps at the slow gear, so the two runs from opposite rails end 8 steps
+apart on the source half.
+
+Lock from power-up at 19.5 takes 20.58 us in cancelled mode at typical,
+against 14.9 us at the other words. The slow corner's parameters will add to
+it.
+
+7 Tests
+-------
+
+tests/test_model_blocks.py builds model/model_unit_tb.sv and checks a known
+answer of each model with round parameters (tests/cases/model/unit_params.txt):
+the oscillator's frequency on a point, between points and outside the curve,
+the divider's period at 8, 19, 23 and 31 and pre's lead of 3 tap cycles, the
+filter's step response against a fourth-order Runge-Kutta solution of its node
+equations, the PFD's pulse widths for fb late and early, the early bit for
+leads and lags of 20 ps and 1 ns, the DAC's window charge for both signs, and a
+missing name, a garbled value, a garbled line, a repeated name, an empty file
+and a missing file, each of which must stop the run. tests/test_model_loop.py
+builds the harness with the logic and checks that a run that never starts
+reports no lock, that lock_us needs its held cycles, that the residual removes
+D tVCO, that a reference step of +100 ps or -60 ps moves the residual by
+minus the step, and that bad parameter or command files stop the run. It also
+tests the bench's parameter reader and its trim checks. All 48 tests passed in
+the run of this section.

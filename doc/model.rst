@@ -413,12 +413,13 @@ the oscillator's frequency on a point, between points and outside the curve,
 the divider's period at 8, 19, 23 and 31 and pre's lead of 3 tap cycles, the
 filter's step response against a fourth-order Runge-Kutta solution of its node
 equations, the PFD's pulse widths for fb late and early, the early bit for
-leads and lags of 20 ps and 1 ns, the DAC's window charge for both signs, and a
-missing name, a garbled value, a garbled line, a repeated name, an empty file
-and a missing file, each of which must stop the run. tests/test_model_loop.py
+leads and lags of 20 ps and 1 ns, the DAC's window charge for both signs, and
+a ratio moved inside its period and a broken thermometer code, each counted
+once. A missing name, a garbled value, a garbled line, a repeated name, an
+empty file and a missing file must each stop the run. tests/test_model_loop.py
 builds the harness with the logic and checks that a run that never starts
 reports no lock, that lock_us needs its held cycles, that the residual removes
 D tVCO, that a reference step of +100 ps or -60 ps moves the residual by
 minus the step, and that bad parameter or command files stop the run. It also
-tests the bench's parameter reader and its trim checks. All 48 tests passed in
+tests the bench's parameter reader and its trim checks. All 49 tests passed in
 the run of this section.

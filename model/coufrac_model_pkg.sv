@@ -130,11 +130,7 @@ package coufrac_model_pkg;
   // at load and not in the middle of a run.
   function automatic void check_complete();
     real last_vctrl = -1.0;
-    void'(positive("vdd_v"));
     void'(positive("f_ref_hz"));
-    void'(positive("r_ohm"));
-    void'(positive("c1_f"));
-    void'(positive("c2_f"));
     void'(positive("vmid_v"));
     for (int point = 0; point < POINTS; point++) begin
       real vctrl = get($sformatf("vco_vctrl_v%0d", point));
@@ -152,10 +148,10 @@ package coufrac_model_pkg;
       if (icp_up_ua[code] < 0.0 || icp_dn_ua[code] < 0.0)
         $fatal(1, "params: pump current of code %0d is negative", code);
     end
-    filter_r  = get("r_ohm");
-    filter_c1 = get("c1_f");
-    filter_c2  = get("c2_f");
-    filter_vdd = get("vdd_v");
+    filter_r             = positive("r_ohm");
+    filter_c1            = positive("c1_f");
+    filter_c2            = positive("c2_f");
+    filter_vdd           = positive("vdd_v");
     dac_unit_ratio       = positive("dac_unit_ratio");
     trim_step_pct        = positive("trim_step_pct");
     pfd_reset_ps         = positive("pfd_reset_ps");
@@ -182,11 +178,11 @@ package coufrac_model_pkg;
   function automatic void filter_advance(input real v1, input real v2, input real current,
                                          input bit hold, input real vmid, input real dt_s,
                                          output real v1_next, output real v2_next);
-    real r     = filter_r;
-    real c1    = filter_c1;
-    real c2    = filter_c2;
-    real total = c1 + c2;
-    real tau   = r * c1 * c2 / total;
+    real r      = filter_r;
+    real c1     = filter_c1;
+    real c2     = filter_c2;
+    real total  = c1 + c2;
+    real tau    = r * c1 * c2 / total;
     real supply = filter_vdd;
     real mean;
     real difference;

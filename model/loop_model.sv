@@ -46,11 +46,11 @@ module loop_model;
   // Nets
   // ---------------------------------------------------------------------------
 
-  logic         ref_clock = 1'b0;
-  logic         reset     = 1'b0;
-  logic         host_write = 1'b0;
+  logic         ref_clock    = 1'b0;
+  logic         reset        = 1'b0;
+  logic         host_write   = 1'b0;
   logic [4:0]   host_address = '0;
-  logic [23:0]  host_data = '0;
+  logic [23:0]  host_data    = '0;
   logic [33:0]  in_vec;
   logic [109:0] out_vec;
 
@@ -358,8 +358,8 @@ module loop_model;
     end else begin
       residual_file = $fopen(residual_path, "w");
       if (residual_file == 0) $fatal(1, "harness: cannot write %s", residual_path);
-      $fdisplay(residual_file, "# N = %.9f, mode %0d; D rebuilt from the counts, in VCO cycles", n_mean,
-              mode);
+      $fdisplay(residual_file, "# N = %.9f, mode %0d; D rebuilt from the counts, in VCO cycles",
+                n_mean, mode);
       $fdisplay(residual_file, "# edge t_fb_ps t_ref_ps ratio d_cycles tvco_ps residual_ps state lock");
     end
   end
@@ -378,8 +378,9 @@ module loop_model;
       t_ref      = ($realtime - ref_rise_ps < ref_next_ps - $realtime) ? ref_rise_ps : ref_next_ps;
       residual   = ($realtime - t_ref) - d_rebuilt * tvco_ps;
       if (residual_file != 0)
-        $fdisplay(residual_file, "%0d %.3f %.3f %0d %.9f %.4f %.4f %0d %0d", fb_edges, $realtime,
-                t_ref, ratio_taken, d_rebuilt, tvco_ps, residual, status[7:5], status[0]);
+        $fdisplay(residual_file, "%0d %.3f %.3f %0d %.9f %.4f %.4f %0d %0d", fb_edges,
+                  $realtime, t_ref, ratio_taken, d_rebuilt, tvco_ps, residual, status[7:5],
+                  status[0]);
       residual_ps.push_back(residual);
       residual_lock.push_back(status[0]);
       if (residual_ps.size() > measure_edges) begin

@@ -87,6 +87,7 @@ module model_unit_tb;
       "pfd":         run_pfd();
       "early_late":  run_early_late();
       "dac":         run_dac();
+      "rules":       run_rules();
       "load":        $display("loaded = 1");
       default:       $fatal(1, "unit: unknown test %s", test);
     endcase
@@ -196,6 +197,19 @@ module model_unit_tb;
       if (!window && charge != 0.0) break;
     end
     $display("charge_fc = %.6f", charge * 1.0e15);
+    $display("assertion_failures = %0d", assertion_failures);
+  endtask
+
+  // A ratio moved inside its period and a broken thermometer, one flag each
+  task automatic run_rules();
+    fork
+      forever #500 tap_source = ~tap_source;
+    join_none
+    @(posedge fb);
+    #(5000.0) ratio = 5'd20;
+    @(posedge fb);
+    #(1000.0) th = 48'b101;
+    #(1000.0);
     $display("assertion_failures = %0d", assertion_failures);
   endtask
 

@@ -173,6 +173,13 @@ def test_dac_window_charge(unit_tb, units, sign, charge_fc):
     assert found["assertion_failures"] == 0
 
 
+def test_timing_rules_are_counted(unit_tb):
+    found, log = figures(unit_tb, "rules")
+    assert found["assertion_failures"] == 2
+    assert "ratio moved from 19 to 20" in log
+    assert "not contiguous" in log
+
+
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------

@@ -184,7 +184,32 @@ block.
        0.07 to 0.95 ms, which clears the rail count.
      - Open, cases trim_alarm_* of the logic bench (doc/model.rst).
    * - loop model, lms_trim
-     - The trims settle 2 to 6 steps from the charge match at 19 + 1/1024
-       and up to 11 steps from it at 19.3719. The pump charge rests on C2
-       before the DAC's, which biases the early bit after dithered edges.
+     - The trims settle up to 6 steps from the charge match at 19 + 1/1024
+       and up to 11 steps from it at 19.3719. Halving or doubling C2 and
+       moving the DAC window by half a tap cycle left the bias in place, so
+       its cause is not found yet.
      - Open, cases trim_19+1/1024_* and trim_19.3719_* of the logic bench.
+   * - bias
+     - With an NMOS input pair of standard or low Vt, the flat-voltage
+       reference settled at 2 uA instead of 12.5 uA in an operating-point run
+       at ss with low resistors, 1.71 V and -40 C. Both core nodes sat near
+       0.19 V, below the input pair's threshold, so the amplifier had no
+       current and the start-up sense had already released.
+     - Native NMOS input pair (nfet_03v3_nvt), which keeps gain with its
+       inputs near 0 V, and node b's resistor 4% shorter than node a's, so
+       the amplifier raises the current everywhere below the PNP turn-on.
+   * - bias
+     - A start-up sense on the PNP node itself did not release at 125 C,
+       where VEB falls to 0.55 V, and Icp x R rose by 20% to 27%.
+     - The sense is back on the master current's NMOS diode, which the
+       native input pair makes safe.
+   * - bias
+     - Pump steps of a quarter unit built as four unit devices in series gave
+       90% of a quarter, so the step from code 3 to 4 was 8.4% at 43 uA.
+     - Every step and the base are whole unit devices of 0.78 uA, so each code
+       step is one device.
+   * - bias bench
+     - A dc sweep of the compliance copy did not converge within minutes once
+       the real pump_dac, vco and buffer were the loads, because of their
+       floating dynamic nodes.
+     - The compliance ports are ramped over 9 us in the transient run.

@@ -39,12 +39,15 @@ model/model_unit_tb.sv      known-answer runs of single models (tests only)
 
 The frequency of band k at a control voltage v is linear between the five
 points of that band's tuning curve and flat outside them, where the tuning
-device leaves its range. The tap toggles after half a period taken from the
-frequency at the present vctrl, so a change of vctrl or band acts on the next
-half period. The harness can scale every curve (``+vco_scale``) or hold the
+device leaves its range. The oscillator's phase is the integral of the
+frequency at the present vctrl, taken by the trapezoid rule between its own
+tap edges and every change of the filter's current, and the tap toggles each
+time the phase passes half a cycle. A pump or DAC pulse shorter than a half
+period therefore acts at its own time, and a change of band acts from the
+next update. The harness can scale every curve (``+vco_scale``) or hold the
 frequency at a fixed value (``+vco_force_mhz``) for fault cases.
 
-With ``+noise=1`` every half period T/2 carries a normal deviate of standard
+With ``+noise=1`` every half period T/2 carries a timing deviate of standard
 deviation sqrt(c T/2), where c = 10^(L/10) (1 MHz)^2 / f^2 and L is
 vco_noise_dbc_1mhz. This is white frequency noise with the given phase noise
 at 1 MHz offset. The flicker corner is read but not modelled, so phase noise
@@ -101,7 +104,7 @@ length t:
     v2 = vm + C1 x/(C1 + C2),   v1 = vm - C2 x/(C1 + C2).
 
 The state is committed at every change of the current or of hold, and the
-oscillator evaluates the same closed form at the instant of each tap edge.
+oscillator evaluates the same closed form at each of its phase updates.
 Both voltages are held within 0 V and vdd_v, which stands for the pump's
 compliance at the rails. While hold is set, vctrl sits at vmid and C1 relaxes
 to vmid through R with time constant R C1. The start voltage is ``+vctrl0``
@@ -270,8 +273,8 @@ residual, state and lock bit, and the file's first line gives the N used.
 4.4 CPU time
 ~~~~~~~~~~~~
 
-The 30 us run above takes 0.08 CPU s (typical parameters, Verilator 5.046,
--O3). Runs with the trim cover milliseconds and take about 2.7 CPU s a
+The 30 us run above takes 0.09 CPU s (typical parameters, Verilator 5.046,
+-O3). Runs with the trim cover milliseconds and take about 3.3 CPU s a
 millisecond. The build takes about 40 CPU s.
 
 5 Logic bench
@@ -285,8 +288,9 @@ the failed cases (a listed miss included), and ``trim_alarm_cases = N``, which
 counts the cases whose DAC half lies outside the trim range and whose alarm
 was raised. Every case also requires assertion_failures = 0. The cases and
 their results in the run of this section are given in the next table (model,
-typical parameters, logic at the state of this section's commit, 156 CPU s
-for the cases and about 40 CPU s for the build).
+typical parameters, logic at the state of this section's commit, 239 CPU s
+for the cases with two at a time on a shared machine, and about 40 CPU s for
+the build).
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +345,7 @@ for the cases and about 40 CPU s for the build).
    * - trim_19+1/1024_from_0_63
      - trims from the rails with the source half 0.96 and the sink half 1.05,
        means of the last 1 ms within 3 steps of ideal
-     - failed, 32.5 and 27.9 (ideal 38.7 and 24.4)
+     - failed, 32.0 and 27.0 (ideal 38.7 and 24.4)
    * - trim_19+1/1024_from_63_0
      - the same from the other rails
      - passed, 41.0 and 26.1
@@ -350,10 +354,10 @@ for the cases and about 40 CPU s for the build).
      - failed, 29.9 and 35.2
    * - trim_19.3719_from_63_0
      - the same from the other rails
-     - failed, 41.4 and 17.7
+     - failed, 41.8 and 18.1
    * - trim_19.5_from_0_0, _63_63
      - sum of the trims within 6 steps of the ideal sum
-     - passed, 38.9 and 24.9 from both
+     - passed, 39.1 and 25.1 from both
    * - trim_hold_*
      - trims preset to 20 and 44 hold at 16 + 2^-24, 20 - 2^-24 and 20, no
        alarm in 200 us
@@ -387,18 +391,23 @@ count of steps at the rail (model, typical parameters, 19 + 1/1024, with
 noise, a 10 ms run traced every 10 us). Even without those steps, 256 steps at
 the rail at one step per 64 samples would take about 60 ms at 19 + 1/1024,
 where the model finds about one qualifying sample in 160 reference cycles. An
-80 ms run of the earlier pump current (100 uA) raised no alarm either.
+80 ms run with the earlier pump current (100 uA) and the earlier oscillator
+model, which took each half period from vctrl at its start, raised no alarm
+either.
 
-The trims settle away from the charge match at 19 + 1/1024 and 19.3719. The
-pump pulse is centred about (D - 1/2) T/2 ahead of fb and the DAC window on
-fb, so after a dithered edge the pump's charge rests on C2 before the DAC's
-and advances the oscillator's phase whichever half acted. The early bit of
-the next edge is then biased, so the sign-sign trim moves the sink half up
-and the source half down from the charge match. At 19 + 1/1024 the sink trim
-sat 1.7 and 3.5 steps above its ideal in the two runs, and 4.7 and 6.1 steps
-above it with the earlier pump current of 100 uA. The trims also wander by 4 to
-6 steps at the slow gear, so the two runs from opposite rails end 8 steps
-apart on the source half.
+The trims settle away from the charge match at 19 + 1/1024 and 19.3719. With
+both halves at their nominal gain, where the ideal trims are 32, the last
+millisecond of a 4 ms run averaged 26.3 on the source half and 34.6 on the
+sink half at 19 + 1/1024 (model, typical parameters, with noise). Halving or
+doubling C2 left the sink half 2.6 to 6.2 steps high and the source half 1.1
+to 5.7 steps low. A DAC window centred half a tap cycle before or after fb
+left the sink half 3.2 and 8.8 steps high and the source half 4.7 and 3.8
+steps low. The charge of the pump resting on C2 before the DAC's is therefore
+not the main cause. The cause is not found yet. The trims also wander by 4 to 6 steps
+at the slow gear, so the two runs from opposite rails end 9 steps apart on the
+source half at 19 + 1/1024, and the halves end up to 11 steps from the charge
+match at 19.3719. At 19.5 both halves reach their own ideal within one step
+from either rail.
 
 Lock from power-up at 19.5 takes 20.58 us in cancelled mode at typical,
 against 14.9 us at the other words. The slow corner's parameters will add to

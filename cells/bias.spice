@@ -23,17 +23,18 @@ xmcode3_n  icp3_bar  icp3      vss      vss  sky130_fd_pr__nfet_01v8      w=0.5 
 * Reference core, 12.5 uA a branch
 * ------------------------------------------------------------------------------
 
-* Each branch carries VEB/R + VT ln(8)/R1, which is a flat 1.2 V over a
-* res_high_po resistor of the loop filter's width, so Icp x R holds. Branch b's
-* resistor is shorter than branch a's: below the diodes' turn-on the amplifier
-* then sees b low and raises the current, so no low state holds.
+* The amplifier holds node_a and node_b equal, so each branch carries
+* VEB/R2 + VT ln(8)/R1, a flat 1.2 V over a res_high_po resistor of the loop
+* filter's width, and Icp x R holds. Node b's R2 is 4% shorter: below the PNP
+* turn-on node b then sits lower and the amplifier raises the current, so no
+* operating point lies between zero and the intended one.
 xmsrc_a    node_a    bias_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58                  $ as xmref_p
 xmsrc_b    node_b    bias_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
 xq_a       vss       vss       node_a        sky130_fd_pr__pnp_05v5_W3p40L3p40                                                             $ one emitter
 xq_b       vss       vss       ptat          sky130_fd_pr__pnp_05v5_W3p40L3p40                                           m=8  mult=8     $ eight emitters
-xr_ptat    node_b    ptat      vss           sky130_fd_pr__res_high_po    w=0.69  l=19.49                                                         $ VT ln(8) over it
-xr_flat_a  node_a    vss       vss           sky130_fd_pr__res_high_po    w=0.69  l=211.9                                                         $ VEB over it
-xr_flat_b  node_b    vss       vss           sky130_fd_pr__res_high_po    w=0.69  l=204.0                                                         $ start-up offset
+xr_ptat    node_b    ptat      vss           sky130_fd_pr__res_high_po    w=0.69  l=19.49                                                         $ R1, 9.6 kOhm, sets R2/R1 for zero TC
+xr_flat_a  node_a    vss       vss           sky130_fd_pr__res_high_po    w=0.69  l=211.9                                                         $ R2, 105 kOhm
+xr_flat_b  node_b    vss       vss           sky130_fd_pr__res_high_po    w=0.69  l=204.0                                                         $ R2 less 4%
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -50,10 +51,10 @@ xccomp     bias_p    vdd                     sky130_fd_pr__cap_mim_m3_1   w=20  
 * Start-up
 * ------------------------------------------------------------------------------
 
-* kick pulls bias_p low until bias_n carries current, then rests at vss with
-* about 1 uA through xmkick_p.
+* kick pulls bias_p low until bias_n carries about a fifth of its current,
+* then rests near vss with about 2 uA through xmkick_p.
 xmkick_p   kick      disable   vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42                   $ weak pull-up
-xmkick_n   kick      bias_n    vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58                   $ 12 uA sense, releases near 20%
+xmkick_n   kick      bias_n    vss      vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58                   $ 12 uA sense at nominal
 xmkick     bias_p    kick      vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58                   $ kick device
 
 * ------------------------------------------------------------------------------
@@ -72,7 +73,7 @@ xmoff_s    cascode   disable   vss      vss  sky130_fd_pr__nfet_01v8      w=1   
 xmref_p    bias_n    bias_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58                  $ 12.5 uA
 xmref_c    bias_n    cascode   ref_s    vss  sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   m=4  mult=4     $ as the output cascodes
 xmref_n    ref_s     bias_n    vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58   m=16 mult=16    $ sixteen 0.78 uA units
-xmcas_p    cascode   bias_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ 3.125 uA
+xmcas_p    cascode   bias_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ 3.125 uA, cascode bias
 xmcas_n    cascode   cascode   vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=7     ad=0.29   as=0.29   pd=2.58   ps=2.58                   $ mirror Vds near 0.3 V
 
 * ------------------------------------------------------------------------------
@@ -107,7 +108,7 @@ xmpd3_n    pd3       bias_n    vss      vss  sky130_fd_pr__nfet_01v8      w=1   
 
 
 * ------------------------------------------------------------------------------
-* Oscillator and buffer currents, 20 uA each
+* Oscillator and buffer currents, 20 uA each at typical
 * ------------------------------------------------------------------------------
 
 xmvco_c    i_vco     cascode   vco_s    vss  sky130_fd_pr__nfet_01v8      w=3     l=1     ad=0.87   as=0.87   pd=6.58   ps=6.58   m=4  mult=4
@@ -135,11 +136,16 @@ xcmid      vmid      vss                     sky130_fd_pr__cap_mim_m3_1   w=30  
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-cwire_bp   bias_p    vss  28f    $ wire, 4 fan-outs and 20 um
-cwire_bn   bias_n    vss  44f    $ wire, 7 fan-outs and 30 um
+cwire_bp   bias_p    vss  36f    $ wire, 8 fan-outs and 20 um
+cwire_bn   bias_n    vss  54f    $ wire, 12 fan-outs and 30 um
 cwire_cs   cascode   vss  44f    $ wire, 7 fan-outs and 30 um
 cwire_mr   mirror    vss  9f     $ wire, 2 fan-outs and 5 um
 cwire_hf   half      vss  7f     $ wire, 1 fan-out and 5 um
 cwire_tl   tail      vss  11f    $ wire, 3 fan-outs and 5 um
+cwire_na   node_a    vss  12f    $ wire, 4 fan-outs and 4 um
+cwire_nb   node_b    vss  12f    $ wire, 4 fan-outs and 4 um
+cwire_ad   amp_d     vss  9f     $ wire, 2 fan-outs and 5 um
+cwire_at   amp_tail  vss  9f     $ wire, 3 fan-outs and 3 um
+cwire_kk   kick      vss  7f     $ wire, 2 fan-outs and 3 um
 
 .ends bias

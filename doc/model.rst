@@ -288,9 +288,8 @@ the failed cases (a listed miss included), and ``trim_alarm_cases = N``, which
 counts the cases whose DAC half lies outside the trim range and whose alarm
 was raised. Every case also requires assertion_failures = 0. The cases and
 their results in the run of this section are given in the next table (model,
-typical parameters, logic at the state of this section's commit, 239 CPU s
-for the cases with two at a time on a shared machine, and about 40 CPU s for
-the build).
+typical parameters, logic at the state of this section's commit, 186 CPU s
+for the cases and about 40 CPU s for the build).
 
 .. list-table::
    :header-rows: 1
@@ -344,17 +343,18 @@ the build).
      - passed
    * - trim_19+1/1024_from_0_63
      - trims from the rails with the source half 0.96 and the sink half 1.05,
-       means of the last 1 ms within 3 steps of ideal
-     - failed, 32.0 and 27.0 (ideal 38.7 and 24.4)
+       means of the last 2 ms of
+       8 ms within 3 steps of ideal
+     - failed, 36.5 and 30.9 (ideal 38.7 and 24.4)
    * - trim_19+1/1024_from_63_0
      - the same from the other rails
-     - passed, 41.0 and 26.1
+     - failed, 39.6 and 27.5
    * - trim_19.3719_from_0_63
      - the same at 19.3719
-     - failed, 29.9 and 35.2
+     - failed, 32.4 and 36.5
    * - trim_19.3719_from_63_0
      - the same from the other rails
-     - failed, 41.8 and 18.1
+     - failed, 40.4 and 15.6
    * - trim_19.5_from_0_0, _63_63
      - sum of the trims within 6 steps of the ideal sum
      - passed, 39.1 and 25.1 from both
@@ -376,7 +376,7 @@ the build).
      - a fraction written at 20 refused
      - passed
 
-The bench printed failures = 6 and trim_alarm_cases = 0.
+The bench printed failures = 7 and trim_alarm_cases = 0.
 
 6 Findings
 ----------
@@ -396,18 +396,20 @@ model, which took each half period from vctrl at its start, raised no alarm
 either.
 
 The trims settle away from the charge match at 19 + 1/1024 and 19.3719. With
-both halves at their nominal gain, where the ideal trims are 32, the last
-millisecond of a 4 ms run averaged 26.3 on the source half and 34.6 on the
-sink half at 19 + 1/1024 (model, typical parameters, with noise). Halving or
-doubling C2 left the sink half 2.6 to 6.2 steps high and the source half 1.1
-to 5.7 steps low. A DAC window centred half a tap cycle before or after fb
-left the sink half 3.2 and 8.8 steps high and the source half 4.7 and 3.8
-steps low. The charge of the pump resting on C2 before the DAC's is therefore
-not the main cause. The cause is not found yet. The trims also wander by 4 to 6 steps
-at the slow gear, so the two runs from opposite rails end 9 steps apart on the
-source half at 19 + 1/1024, and the halves end up to 11 steps from the charge
-match at 19.3719. At 19.5 both halves reach their own ideal within one step
-from either rail.
+both halves at their nominal gain, where the ideal trims are 32, a 12 ms run
+from 32 and 32 held the sink trim at 34 to 39 (mean of the last quarter 36.4)
+while the source trim wandered from 22 to 35 (mean 31.0), at 19 + 1/1024
+(model, typical parameters, with noise). Halving or doubling C2 left the sink
+half 2.6 to 6.2 steps high and the source half 1.1 to 5.7 steps low in 4 ms
+runs. A DAC window centred half a tap cycle before or after fb left the sink
+half 3.2 and 8.8 steps high and the source half 4.7 and 3.8 steps low. The
+charge of the pump resting on C2 before the DAC's is therefore not the main
+cause, and the cause is not found yet. In the bench the sink half ends 3.1
+and 6.5 steps above its ideal at 19 + 1/1024, and the halves end up to 12
+steps from the charge match at 19.3719. At 19.5 both halves reach their own
+ideal within one step from either rail. The logic's own cycle model
+(doc/logic.rst) finds the means within 1.5% with a wander of 3% to 5%, so the
+two models differ on the bias.
 
 Lock from power-up at 19.5 takes 20.58 us in cancelled mode at typical,
 against 14.9 us at the other words. The slow corner's parameters will add to
@@ -430,5 +432,6 @@ builds the harness with the logic and checks that a run that never starts
 reports no lock, that lock_us needs its held cycles, that the residual removes
 D tVCO, that a reference step of +100 ps or -60 ps moves the residual by
 minus the step, and that bad parameter or command files stop the run. It also
-tests the bench's parameter reader and its trim checks. All 49 tests passed in
-the run of this section.
+tests the bench's parameter reader, its trim checks, and that a case whose
+run stops or prints no figures fails. All 52 tests passed in the run of this
+section.

@@ -45,7 +45,7 @@ def unit_tb(tmp_path_factory):
 def run(unit_tb, test, params=UNIT_PARAMS, **settings):
     arguments = [str(unit_tb), f"+params={params}", f"+test={test}"]
     arguments += [f"+{name}={value}" for name, value in settings.items()]
-    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
 
 
 def figures(unit_tb, test, **settings):

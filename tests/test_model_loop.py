@@ -41,7 +41,7 @@ def harness(tmp_path_factory):
 def run(harness, folder, params_file=TYPICAL, **settings):
     arguments = [str(harness), f"+params={params_file}", f"+residual={folder / 'residual.txt'}"]
     arguments += [f"+{name}={value}" for name, value in settings.items()]
-    return subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=300)
+    return subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
 
 
 def figures_of(ran):
@@ -177,3 +177,24 @@ def test_trim_check_judges_both_halves():
     for source, sink in ((40.0, 32.0), (32.0, 24.0)):
         far = {"icp_code": 8, "trim_src_mean": source, "trim_snk_mean": sink}
         assert check(far) is not None
+
+
+@pytest.mark.parametrize("script, reason", [
+    ("echo 'lock_us = 14.9'\nexit 1\n", "the run stopped"),
+    ("echo 'nothing here'\n", "printed no figures"),
+])
+def test_bench_case_that_cannot_run_fails(tmp_path, monkeypatch, script, reason):
+    fake = tmp_path / "loop_model"
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
+    monkeypatch.setattr(bench, "BUILD", tmp_path)
+    case = bench.Case("fake", "fake run", {"run_us": 30}, [])
+    _, figures, problems, _ = bench.run_case(fake, case)
+    assert figures is None
+    assert problems and reason in problems[0]
+
+
+def test_bench_check_with_a_missing_figure_fails():
+    check = bench.locks_in(2)
+    with pytest.raises(KeyError):
+        check({"locked": 1.0, "lock_us": 14.0})

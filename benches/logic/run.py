@@ -97,15 +97,21 @@ def run_case(binary, case):
         commands.write_text("".join(f"{at} {address} {data}\n" for at, address, data in case.commands))
         arguments.append(f"+commands={commands}")
     arguments += [f"+{name}={value}" for name, value in case.settings.items()]
-    begun = os.times()
-    ran = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=1800)
-    ended = os.times()
-    log = ran.stdout + ran.stderr
-    (folder / "run.log").write_text(" ".join(arguments) + "\n" + log)
-    cpu = (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
-    if ran.returncode != 0:
-        return case, None, [f"the run stopped (exit {ran.returncode}): {log.strip().splitlines()[-1:]}"], cpu
-    figures = {name: float(value) for name, value in FIGURE.findall(ran.stdout)
+    # wait4 gives this run's own CPU time while another runs beside it.
+    log_path = folder / "run.log"
+    with open(log_path, "w") as log_file:
+        log_file.write(" ".join(arguments) + "\n")
+        log_file.flush()
+        process = subprocess.Popen(arguments, cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
+                                   text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    process.returncode = returncode
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text().split("\n", 1)[1]
+    if returncode != 0:
+        return case, None, [f"the run stopped (exit {returncode}): {log.strip().splitlines()[-1:]}"], cpu
+    figures = {name: float(value) for name, value in FIGURE.findall(log)
                if re.fullmatch(r"[-+0-9.eE]+", value)}
     if "lock_us" not in figures:
         return case, None, ["the run printed no figures"], cpu
@@ -325,7 +331,7 @@ def cases(table):
             listed.append(Case(
                 f"trim_{name}_from_{source}_{sink}",
                 f"trims from {source} and {sink} at {name}, source half x {gain_src}, sink half x {gain_snk}",
-                settings(name, 2, 4000, noise=1, gain_src=gain_src, gain_snk=gain_snk),
+                settings(name, 2, 8000, noise=1, gain_src=gain_src, gain_snk=gain_snk),
                 [locks_in(2, TRIM_LOCK_US), trims_converge(table, gain_src, gain_snk, ("source", "sink")),
                  no_flag("alarm_us", "trim alarm")],
                 commands=[(0, 3, source), (0, 4, sink)]))

@@ -216,6 +216,7 @@ setting               default       meaning
 +fault_us             none          time at which the fault below is applied
 +fault_vco_pct        0             oscillator step at the fault, in percent
 +fault_open           0             1 stops the pump at the fault (open loop)
++trim_hold            0             1 sets the trim hold bit with start
 +vctrl0               0.9           start voltage of both filter nodes
 +hold_cycles          256           held lock cycles that lock_us requires
 +measure_edges        64            fb edges in the residual figures
@@ -251,6 +252,8 @@ trim_src_mean, trim_snk_mean  mean trims over the last quarter of the run
 vctrl_v, f_vco_mhz            control voltage and frequency at the end
 residual_pp_ps, _rms_ps       residual less its mean over the last measure_edges fb edges
 residual_locked               1 when lock was set on every one of those edges
+correlation_source, _sink     dither correlation of each half (section 4.4)
+samples_source, _sink         samples of each correlation
 window_code_moves             DAC code changes inside the window, and those in lock
 assertion_failures            broken timing rules (section 2.8)
 register_NAME                 registers read back after the run
@@ -270,7 +273,22 @@ state, and the figures take the residual less its mean. Every fb edge is
 written to residual.txt with its edge time, reference edge, ratio, D, tVCO,
 residual, state and lock bit, and the file's first line gives the N used.
 
-4.4 CPU time
+4.4 Dither correlation
+~~~~~~~~~~~~~~~~~~~~~~
+
+The harness measures the correlation that the trim relies on, from the logic's
+outputs alone. On each falling ref edge in lock with the DAC on, the code and
+the early bit belong to the fb edge just passed, and the dither shown two
+falling edges earlier was applied to the edge before it. An edge with a code
+of -1 to +1 is a sample. Its class comes from D_mash of the edge before,
+rebuilt as (c + 16)/32 - p to within 1/64 cycle: at +1/2 - 1/32 or above the
+sink half acted on that edge, at -1/2 + 1/32 or below the source half. The
+product is +1 when the early bit equals that dither and -1 otherwise, and
+correlation_source and correlation_sink are the mean products. A half whose
+gain is low gives a positive mean. The classes are the architecture's, not
+necessarily the logic's own.
+
+4.5 CPU time
 ~~~~~~~~~~~~
 
 The 30 us run above takes 0.09 CPU s (typical parameters, Verilator 5.046,
@@ -288,8 +306,8 @@ the failed cases (a listed miss included), and ``trim_alarm_cases = N``, which
 counts the cases whose DAC half lies outside the trim range and whose alarm
 was raised. Every case also requires assertion_failures = 0. The cases and
 their results in the run of this section are given in the next table (model,
-typical parameters, logic at the state of this section's commit, 186 CPU s
-for the cases and about 40 CPU s for the build).
+typical parameters, logic at the state of this section's commit, 202 CPU s
+for the 35 cases and about 40 CPU s for the build).
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +380,13 @@ for the cases and about 40 CPU s for the build).
      - trims preset to 20 and 44 hold at 16 + 2^-24, 20 - 2^-24 and 20, no
        alarm in 200 us
      - passed
+   * - correlation_source_0.8, _1.2
+     - source half 0.8 or 1.2 with the trims held for 1.5 ms: the source
+       correlation is positive at 0.8 and negative at 1.2 (DR-2)
+     - passed, +0.071 and -0.089
+   * - correlation_sink_0.8, _1.2
+     - the same for the sink half
+     - passed, +0.102 and -0.051
    * - trim_alarm_sink_strong
      - sink half 1.4, outside the trim, alarm within 10 ms
      - failed, no alarm, sink trim at 0
@@ -404,7 +429,13 @@ half 2.6 to 6.2 steps high and the source half 1.1 to 5.7 steps low in 4 ms
 runs. A DAC window centred half a tap cycle before or after fb left the sink
 half 3.2 and 8.8 steps high and the source half 4.7 and 3.8 steps low. The
 charge of the pump resting on C2 before the DAC's is therefore not the main
-cause, and the cause is not found yet. In the bench the sink half ends 3.1
+cause, and the cause is not found yet. The harness's own correlation
+(section 4.4) shows the same bias: with both halves at their nominal gain it
+is -0.012 for the source half and +0.031 for the sink half (1,227 and 1,292
+samples in 1.5 ms), and the sink correlation crosses zero between gains 1.0
+and 1.2, near 1.08 by interpolation. Its swing over plus and minus 20% is
++0.10 to -0.05 for the sink half and +0.07 to -0.09 for the source half,
+about half of the plus and minus 0.18 of the review's cycle model. In the bench the sink half ends 3.1
 and 6.5 steps above its ideal at 19 + 1/1024, and the halves end up to 12
 steps from the charge match at 19.3719. At 19.5 both halves reach their own
 ideal within one step from either rail. The logic's own cycle model
@@ -431,7 +462,9 @@ empty file and a missing file must each stop the run. tests/test_model_loop.py
 builds the harness with the logic and checks that a run that never starts
 reports no lock, that lock_us needs its held cycles, that the residual removes
 D tVCO, that a reference step of +100 ps or -60 ps moves the residual by
-minus the step, and that bad parameter or command files stop the run. It also
+minus the step, that the source correlation is positive for a source half of
+0.7 and negative for one of 1.3, and that bad parameter or command files stop
+the run. It also
 tests the bench's parameter reader, its trim checks, and that a case whose
-run stops or prints no figures fails. All 52 tests passed in the run of this
+run stops or prints no figures fails. All 54 tests passed in the run of this
 section.

@@ -34,6 +34,7 @@ module loop_model;
   real   fault_us      = -1.0;
   real   fault_vco_pct = 0.0;
   int    fault_open    = 0;
+  int    trim_hold     = 0;
 
   localparam real RESET_PS     = 100000.0;
   localparam real FIRST_REF_PS = 12500.0;
@@ -141,6 +142,7 @@ module loop_model;
     void'($value$plusargs("fault_us=%f", fault_us));
     void'($value$plusargs("fault_vco_pct=%f", fault_vco_pct));
     void'($value$plusargs("fault_open=%d", fault_open));
+    void'($value$plusargs("trim_hold=%d", trim_hold));
 
     if (run_us <= 0.0 || run_us > 100000.0) $fatal(1, "harness: run_us %g out of range", run_us);
     if (mode < 0 || mode > 3)               $fatal(1, "harness: mode %0d out of range", mode);
@@ -234,7 +236,7 @@ module loop_model;
     if (start != 0) begin
       write_register(1, n_int);
       if (mode != 0) write_register(2, frac);
-      write_register(0, mode | 4);
+      write_register(0, mode | 4 | (trim_hold != 0 ? 8 : 0));
     end
     foreach (command_us[index])
       if (command_us[index] > 0.0) begin
@@ -331,6 +333,48 @@ module loop_model;
     if (status[0] && !fault_applied) begin
       moves_in_lock++;
       flag($sformatf("pump_dac: code moved inside the window in lock at %.0f ps", $realtime));
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Dither correlation
+  // ---------------------------------------------------------------------------
+  // On the falling ref edge k, before the logic's registers move, the code
+  // and the early bit belong to fb edge k and the dither shown two falling
+  // edges before was applied to edge k - 1. An edge with abs(c) <= 1 after a
+  // dithered edge is a sample, classed by D_mash of edge k - 1, rebuilt as
+  // (c + 16)/32 - p to within 1/64 cycle: near +1/2 the sink half acted on
+  // it, near -1/2 the source half. The product is +1 when early equals that
+  // dither, so a weak half gives a positive mean.
+
+  int  code_now;
+  int  code_before     = 0;
+  bit  dither_before   = 0;
+  bit  dither_before_2 = 0;
+  real product_source  = 0.0;
+  real product_sink    = 0.0;
+  int  samples_source  = 0;
+  int  samples_sink    = 0;
+
+  always @(negedge ref_clock) begin
+    real d_mash_before;
+    int  product;
+    if (!reset && dac_en === 1'b1) begin
+      code_now      = (sign ? 1 : -1) * $countones(th);
+      d_mash_before = (real'(code_before) + 16.0) / 32.0 - real'(dither_before_2);
+      product       = (early == dither_before_2) ? 1 : -1;
+      if (code_now >= -1 && code_now <= 1 && status[0]) begin
+        if (d_mash_before >= 0.5 - 1.0 / 32.0) begin
+          product_sink += product;
+          samples_sink++;
+        end else if (d_mash_before <= -0.5 + 1.0 / 32.0) begin
+          product_source += product;
+          samples_source++;
+        end
+      end
+      code_before     = code_now;
+      dither_before_2 = dither_before;
+      dither_before   = dither;
     end
   end
 
@@ -456,6 +500,10 @@ module loop_model;
     $display("residual_locked = %0d", all_locked);
     $display("residual_pp_ps = %.3f", (residual_ps.size() > 0) ? high - low : 1.0e6);
     $display("residual_rms_ps = %.3f", (residual_ps.size() > 0) ? $sqrt(square) : 1.0e6);
+    $display("correlation_source = %.4f", (samples_source > 0) ? product_source / samples_source : 0.0);
+    $display("correlation_sink = %.4f", (samples_sink > 0) ? product_sink / samples_sink : 0.0);
+    $display("samples_source = %0d", samples_source);
+    $display("samples_sink = %0d", samples_sink);
     $display("window_code_moves = %0d", code_moves);
     $display("window_code_moves_in_lock = %0d", moves_in_lock);
     $display("assertion_failures = %0d", assertion_failures);

@@ -39,7 +39,8 @@ def harness(tmp_path_factory):
 
 
 def run(harness, folder, params_file=TYPICAL, **settings):
-    arguments = [str(harness), f"+params={params_file}", f"+residual={folder / 'residual.txt'}"]
+    settings.setdefault("residual", folder / "residual.txt")
+    arguments = [str(harness), f"+params={params_file}"]
     arguments += [f"+{name}={value}" for name, value in settings.items()]
     return subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
 
@@ -198,3 +199,13 @@ def test_bench_check_with_a_missing_figure_fails():
     check = bench.locks_in(2)
     with pytest.raises(KeyError):
         check({"locked": 1.0, "lock_us": 14.0})
+
+
+@pytest.mark.parametrize("gain, sign", [(0.7, 1), (1.3, -1)])
+def test_dither_correlation_follows_the_source_gain(harness, tmp_path, gain, sign):
+    found = figures_of(run(harness, tmp_path, n_int=19, frac=16384, mode=2, run_us=1000,
+                           noise=1, trim_hold=1, gain_src=gain, residual="none"))
+    assert int(found["samples_source"]) > 200
+    # A weak half leaves fb early after the edges its dither acted on.
+    assert float(found["correlation_source"]) * sign > 0.03
+    assert found["trim_src"] == "32"

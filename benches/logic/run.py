@@ -123,7 +123,8 @@ def run_case(binary, case):
 # ------------------------------------------------------------------------------
 
 SHOWN = ("lock_us", "band_at_lock", "trim_src_mean", "trim_snk_mean", "loss_us", "timeout_us",
-         "alarm_us", "lock_longest_cycles", "range_error_us")
+         "alarm_us", "lock_longest_cycles", "range_error_us", "correlation_source",
+         "correlation_sink")
 
 
 class Case:
@@ -218,6 +219,16 @@ def trims_hold(source, sink):
         return need(figures["trim_src"] == source and figures["trim_snk"] == sink,
                     f"trims moved to {figures['trim_src']:.0f} and {figures['trim_snk']:.0f} "
                     f"from {source} and {sink}")
+    return check
+
+
+def correlation_sign(half, sign):
+    def check(figures):
+        value = figures[f"correlation_{half}"]
+        samples = figures[f"samples_{half}"]
+        if samples < 200:
+            return f"{samples:.0f} samples of the {half} half, at least 200 needed"
+        return need(value * sign > 0, f"{half} correlation {value:+.3f}, sign {sign:+d} expected")
     return check
 
 
@@ -349,6 +360,16 @@ def cases(table):
             settings(name, 2, 200, noise=1), [locks_in(2), trims_hold(20, 44),
                                               no_flag("alarm_us", "trim alarm")],
             commands=[(0, 3, 20), (0, 4, 44)]))
+
+    # The dither correlation of each half changes sign inside the trim range
+    for half, figure in (("source", "gain_src"), ("sink", "gain_snk")):
+        for gain, sign in ((0.8, 1), (1.2, -1)):
+            listed.append(Case(
+                f"correlation_{half}_{gain}",
+                f"{half} half x {gain} with the trims held: its dither correlation is "
+                f"{'positive' if sign > 0 else 'negative'}",
+                settings("19+1/1024", 2, 1500, noise=1, trim_hold=1, **{figure: gain}),
+                [locks_in(2), correlation_sign(half, sign)]))
 
     # A DAC half outside the trim range: the trim cannot converge
     for label, gains in (("sink_strong", {"gain_snk": 1.4}), ("source_weak", {"gain_src": 0.7})):

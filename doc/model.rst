@@ -306,8 +306,8 @@ the failed cases (a listed miss included), and ``trim_alarm_cases = N``, which
 counts the cases whose DAC half lies outside the trim range and whose alarm
 was raised. Every case also requires assertion_failures = 0. The cases and
 their results in the run of this section are given in the next table (model,
-typical parameters, logic at the state of this section's commit, 202 CPU s
-for the 35 cases and about 40 CPU s for the build).
+typical parameters, logic at the state of this section's commit, 203 CPU s
+for the 36 cases and about 40 CPU s for the build).
 
 .. list-table::
    :header-rows: 1
@@ -356,8 +356,8 @@ for the 35 cases and about 40 CPU s for the build).
      - oscillator held 1% fast at 19, no lock held over 260 cycles
      - passed, longest 133 cycles
    * - near_integer_*
-     - lock at 19 + 2^-24 (modes 1 and 2), 20 - 2^-24 and 16 + 2^-24, trims
-       held, no alarm in 150 us
+     - lock at 19 in fractional mode, at 19 + 2^-24 (modes 1 and 2), and at
+       20 - 2^-24 and 16 + 2^-24, trims held, no alarm in 150 us
      - passed
    * - trim_19+1/1024_from_0_63
      - trims from the rails with the source half 0.96 and the sink half 1.05,

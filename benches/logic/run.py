@@ -258,6 +258,7 @@ def cases(table):
         "16+1023/1024": (16, frac_of(1023 / 1024)),
         "19.5":         (19, frac_of(0.5)),
         "19.3719":      (19, frac_of(0.3719)),
+        "19":           (19, 0),
         "19+2^-24":     (19, 1),
         "20-2^-24":     (19, FRAC_ONE - 1),
         "16+2^-24":     (16, 1),
@@ -329,7 +330,8 @@ def cases(table):
         [never_holds]))
 
     # Lock at and near integer N
-    for name, mode in (("19+2^-24", 1), ("19+2^-24", 2), ("20-2^-24", 2), ("16+2^-24", 2)):
+    for name, mode in (("19", 1), ("19+2^-24", 1), ("19+2^-24", 2), ("20-2^-24", 2),
+                       ("16+2^-24", 2)):
         listed.append(Case(
             f"near_integer_{name}_mode{mode}", f"lock at {name}, mode {mode}, trims held, no alarm",
             settings(name, mode, 150), [locks_in(mode), no_flag("alarm_us", "trim alarm"),

@@ -152,3 +152,108 @@ stands in signoff/pending until its test runs.
        lock.
      - Pending key ``lock_slow_drift``. Logic bench case with the oscillator
        held 1% low in integer mode.
+
+4 Findings of the review of the first loop and of the revised plan
+==================================================================
+
+The first transistor loop was reviewed by reading its netlists, benches and
+records and by short simulations of single cells, and the revised plan by
+reading and with a reference-cycle model. The table lists each finding, the
+fix taken into the design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - After a code step from 0 to +46 on the falling ref edge, 12.5 ns
+       before the window, the shared gate node of the sink units fell by
+       212 mV and the window delivered under 1% of the static charge. This
+       was the kick after every code above +25 in the loop.
+     - blocker
+     - Every DAC unit conducts at all times and its code line steers it
+       between the output and a dump held at the output's potential.
+     - pump_dac bench, code steps from 0 and from the opposite full scale at
+       the loop's timing inside charge_match; the loop's lock rows.
+   * - DR-11
+     - At vctrl 0.5 V the dummy follower's NMOS pair was off and dummy sat
+       16 to 20 mV above vctrl, and three cascodes left saturation at the
+       window's ends.
+     - serious
+     - A dummy buffer that sources and sinks at least 1.5 Icp, cascode biases
+       that hold every cascode saturated over the window.
+     - charge_match at vctrl 0.5 V and vdd - 0.5 V at every corner.
+   * - DR-12
+     - The pump's down current was 2.6% to 5.7% below its up current.
+     - serious
+     - Cascodes at equal density and length, at least 0.25 V across every
+       mirror.
+     - pump_dac bench figure up_down_pct at every corner.
+   * - DR-13
+     - The DAC window's width followed pre's delay, 3.66 to 4.66 tap cycles.
+     - serious
+     - The window is counted by tap-clocked flops alone.
+     - pump_dac bench figure window_width_cycles, with the divider cell's own
+       pre.
+   * - DR-14
+     - The beta multiplier moved the pump current by -34% to +52% over the
+       range, which alone leaves the bandwidth row.
+     - blocker
+     - Master current from a flat voltage across a res_high_po resistor, so
+       Icp times R holds.
+     - bias bench at the corners and crossings; the model's bandwidth and
+       phase margin rows.
+   * - DR-15
+     - The pump's and the DAC's charges reach C2 at different times, a phase
+       kick quadratic in D that neither cancellation nor the trim removes.
+     - serious
+     - C2 as large as the margin allows, and the term carried in the model
+       and the noise budget.
+     - The model's jitter and spur rows, with the term on its own line.
+   * - DR-16
+     - The settling run took 3,145 to 4,061 CPU seconds a corner.
+     - serious
+     - The counter's clock is gated outside the window, the bench saves only
+       what it reads, and a shorter run reports an unsettled end above the
+       limit.
+     - The settling run's CPU time at every corner (doc/loop.rst).
+   * - DR-17
+     - An LMS accumulator chosen by the sign of D_mash mixes both halves'
+       errors, so the trims end far from their targets.
+     - blocker
+     - An accumulator takes only samples in which the dither cannot change
+       the acting half, and where it does only the sum is stepped.
+     - The trim cycle model (doc/logic.rst) and the logic bench's
+       convergence cases.
+   * - DR-18
+     - Near an integer N no edge qualifies, and both halves would alarm in
+       ordinary use.
+     - serious
+     - The trims hold, the dither is off, and the alarm counts only a half
+       that carries code in more than 10% of cycles.
+     - Logic bench cases at 16 and 20 in cancelled mode.
+   * - DR-19
+     - A window counted from the first tap edge after pre centres 0.56 VCO
+       cycle after fb at ss.
+     - serious
+     - pre leads fb by three tap cycles, the window's edges are retimed, and
+       the counter's clock is enabled through a latch on tap's low phase.
+     - divider bench row divider_pre; pump_dac bench figure
+       window_centre_cycles.
+   * - DR-20
+     - The jitter budget's lines did not add to its total.
+     - minor
+     - VCO line 6 ps, timing line 5.6 ps, total 10.1 ps.
+     - The model's jitter row, by source.
+   * - DR-21
+     - The pump current was twice what a 2 MHz bandwidth needs, and a band
+       table cannot follow Kvco over corners.
+     - blocker
+     - Icp about 50 uA in steps of at most 7%, master and ring currents from
+       one source.
+     - The model's bandwidth and phase margin rows at every band and corner.

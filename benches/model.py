@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py    block measurements at a corner, and the loop model
+# ------------------------------------------------------------------------------
+"""Model bench of coufrac.
+
+Measures every block at one corner through its own decks, writes the model's
+parameter file, and runs the loop's linear analysis and noise budget
+(model/budget.py). Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_CORNER; by hand it loads the kit itself:
+
+    python3 benches/model.py --corner tt --out build/model-bench/tt
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches/model"))
+
+import budget  # noqa: E402
+import decks  # noqa: E402
+import measure  # noqa: E402
+import residual  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+KIT       = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+STD_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MODELS    = KIT / "libs.tech/combined/sky130.lib.spice"
+CORNERS   = {"tt": (1.80, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
+BLOCKS    = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "divider", "buffer"]
+PARALLEL  = 2
+LOCK_MODEL = ROOT / "build/model/loop_model"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+def corner_setup(args):
+    """Run folder, corner, supply, temperature and deck header, from signoff or by hand."""
+    if "SIGNOFF_DIR" in os.environ:
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
+        missing = [b for b in BLOCKS if b not in defined]
+        if missing:
+            raise BenchError(f"$SIGNOFF_NETLIST defines no {', '.join(missing)}")
+        header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
+        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "27")), header)
+    if not args.corner or not args.out:
+        raise BenchError("--corner and --out are needed outside signoff")
+    vdd, temp = CORNERS[args.corner]
+    header = [f".lib {MODELS} {args.corner}", f".temp {temp}", f".param vdd={vdd}", f".include {STD_CELLS}"]
+    header += [f".include {ROOT / 'cells' / (b + '.spice')}" for b in BLOCKS]
+    return args.out, args.corner, vdd, temp, header
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Runner:
+    """Runs decks, at most PARALLEL at once, and keeps their CPU time."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = {}
+        self.running = {}
+
+    def start(self, name, text):
+        while len(self.running) >= PARALLEL:
+            self.wait_any()
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(text)
+        log = open(folder / "ngspice.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        log.close()
+        self.running[process.pid] = (name, folder)
+
+    def wait_any(self):
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in self.running:
+            return
+        name, folder = self.running.pop(pid)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        check_log(folder, name, code)
+
+    def wait(self, *names):
+        while any(n in (v[0] for v in self.running.values()) for n in names):
+            self.wait_any()
+        return [self.folder / n for n in names]
+
+    def finish(self):
+        while self.running:
+            self.wait_any()
+
+
+def check_log(folder, name, code):
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited with {code}; see {folder / 'ngspice.log'}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "doAnalyses"):
+        if marker in text:
+            raise BenchError(f"{name}: ngspice reported '{marker}'; see {folder / 'ngspice.log'}")
+
+
+def columns(path, names):
+    try:
+        return residual.read_wrdata(path, names)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def measure_curves(folder, vdd):
+    controls = decks.curve_points(vdd)
+    data = columns(folder / "curves.txt", ["tap"])
+    table = np.zeros((16, len(controls)))
+    for band, point, start, stop, period in decks.curve_schedule(vdd):
+        inside = (data["time"] >= start + decks.CURVE_SETTLE * period) & (data["time"] <= stop)
+        try:
+            table[band, point] = measure.frequency(data["time"][inside], data["tap"][inside], vdd / 2, skip=0, least=1)
+        except ValueError as error:
+            raise BenchError(f"band {band} at {controls[point]:.3f} V: {error}") from None
+    return np.array(controls), table
+
+
+def lock_point(controls, table, target):
+    """Band that reaches target nearest mid-window, and its control voltage."""
+    best = None
+    middle = (controls[0] + controls[-1]) / 2
+    for band in range(16):
+        curve = table[band]
+        if (np.diff(curve) > 0).all() and curve[0] <= target <= curve[-1]:
+            v = measure.control_for(curve, controls, target)
+            if best is None or abs(v - middle) < abs(best[1] - middle):
+                best = (band, v)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz")
+    return best
+
+
+def measure_pump(folder):
+    data = columns(folder / "pump.txt", ["i"])
+    up, down = [], []
+    half = decks.PUMP_SLOT / 2
+    for code, start in decks.pump_slots():
+        up.append(measure.average(data["time"], data["i"], start + half - 60e-9, start + half - 25e-9))
+        down.append(-measure.average(data["time"], data["i"], start + 2 * half - 60e-9, start + 2 * half - 25e-9))
+    up, down = np.array(up), np.array(down)
+    if (up[1:] <= 0).any() or (down[1:] <= 0).any():
+        raise BenchError("pump: a code above 0 gives no current out of the up or into the down path")
+    return up, down
+
+
+def measure_dac(folder, vdd, icp, windows):
+    """Window width and centre in tap cycles, unit over Icp, trim step, delays."""
+    t_vco = 1 / (decks.F_REF * decks.N_LOCK)
+    data = columns(folder / "dac.txt", ["tap", "fb", "pre", "i"])
+    tap = measure.crossings(data["time"], data["tap"], vdd / 2, True, "tap")
+    fb = measure.crossings(data["time"], data["fb"], vdd / 2, True, "fb")
+    pre = measure.crossings(data["time"], data["pre"], vdd / 2, True, "pre")
+    results = {}
+    for (name, sign, source, sink), window in zip(decks.DAC_CASES, windows):
+        if name == "lead":
+            continue
+        near = fb[np.abs(fb - window) < 2 * t_vco]
+        if near.size != 1:
+            raise BenchError(f"dac {name}: {near.size} fb edges near the expected window at {window * 1e9:.2f} ns")
+        edge = near[0]
+        shot = measure.pulse(data["time"], data["i"], edge - 8 * t_vco, edge + 8 * t_vco, f"dac {name} current")
+        # sign 1 sinks from vctrl, which the clamp sees as a negative current
+        delivered = -shot["charge"] if sign else shot["charge"]
+        if delivered <= 0:
+            raise BenchError(f"dac {name}: charge of the wrong sign ({shot['charge']:.4g} C)")
+        leads = pre[pre < edge]
+        results[name] = {"charge": delivered, "width": shot["width"], "centre": shot["centre"] - edge,
+                         "pre_lead": edge - leads[-1] if leads.size else float("nan")}
+    width = np.mean([r["width"] for r in results.values()])
+    unit = {half: results[half]["charge"] / (decks.DAC_UNITS * width) for half in ("sink", "source")}
+    step = {half: 100 * (results[half + "_step"]["charge"] / results[half]["charge"] - 1) for half in ("sink", "source")}
+    return {
+        "window_cycles": width / t_vco,
+        "window_centre_cycles": np.mean([r["centre"] for r in results.values()]) / t_vco,
+        "sink_unit_ratio": unit["sink"] / icp,
+        "source_unit_ratio": unit["source"] / icp,
+        "sink_step_pct": step["sink"],
+        "source_step_pct": step["source"],
+        "fb_delay": measure.launch_delay(tap, fb, t_vco, "fb"),
+        "pre_delay": measure.launch_delay(tap, pre, t_vco, "pre"),
+        "pre_lead_cycles": results["sink"]["pre_lead"] / t_vco,
+    }
+
+
+def measure_pfd(folder, vdd):
+    data = columns(folder / "pfd.txt", ["ref", "fb", "up", "dn", "early"])
+    t = data["time"]
+    ref_pins = measure.crossings(t, data["ref"], vdd / 2, True, "ref")
+    fb_pins = measure.crossings(t, data["fb"], vdd / 2, True, "fb")
+    skews = decks.PFD_SKEWS_PS
+    if ref_pins.size != len(skews) or fb_pins.size != len(skews):
+        raise BenchError(f"pfd: {ref_pins.size} ref and {fb_pins.size} fb edges for {len(skews)} cycles")
+    up = measure.pulse_widths(t, data["up"], vdd / 2, "up")
+    dn = measure.pulse_widths(t, data["dn"], vdd / 2, "dn")
+    span = decks.PFD_PERIOD / 2
+    minimum, reset = [], []
+    for k, skew in enumerate(skews):
+        first = min(ref_pins[k], fb_pins[k])
+        if k in (1, 2):
+            minimum += [measure.width_near(up, first, span), measure.width_near(dn, first, span)]
+        if skew == 600:
+            late = fb_pins[k]
+            reset.append(measure.width_near(dn, late, span))
+        if skew == -600:
+            late = ref_pins[k]
+            reset.append(measure.width_near(up, late, span))
+    decisions = []
+    for k in range(3, len(skews)):
+        read = ref_pins[k] + decks.PFD_PERIOD / 2 + 1e-9
+        decisions.append(int(np.interp(read, t, data["early"]) > vdd / 2))
+    pin_skews = (fb_pins - ref_pins)[3:]
+    return {"pfd_min_pulse": float(np.mean(minimum)), "pfd_reset": float(np.mean(reset)),
+            "early_offset": measure.decision_offset(pin_skews, decisions)}
+
+
+def measure_filter(folder):
+    data = columns(folder / "filter.txt", ["yr", "yi"])
+    r, c1, c2, misfit = measure.filter_elements(data["time"], data["yr"], data["yi"])
+    return r, c1, c2, misfit
+
+
+def noise_spectrum(path, clamp):
+    data = columns(path, ["density"])
+    return data["time"], data["density"] / clamp
+
+
+def measure_ring_noise(folder):
+    spectra = [noise_spectrum(folder / f"ring_noise_{k}.txt", decks.RING_CLAMP) for k in ("down", "up")]
+    f = spectra[0][0]
+    power = (spectra[0][1] ** 2 + spectra[1][1] ** 2) / 2
+    white, corner = measure.white_and_corner(f, np.sqrt(power))
+    return f, power, white, corner
+
+
+def measure_isf(folder, vdd, period):
+    data = columns(folder / "isf.txt", ["tap"])
+    edges = measure.crossings(data["time"], data["tap"], vdd / 2, True, "tap")
+    kicks = np.array(decks.isf_kick_times(period)) + decks.ISF_WIDTH / 2
+    phases, shifts, measured_period = measure.impulse_sensitivity(edges, kicks, decks.ISF_CHARGE)
+    mean, rms = measure.circular_moments(phases, shifts)
+    return phases, shifts, mean, rms, measured_period
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def write_params(path, values, comments):
+    lines = [f"# {c}" for c in comments]
+    for name, value in values.items():
+        lines.append(f"{name:<24} = {value:.6g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def icp_table():
+    try:
+        return budget.read_icp_table(ROOT / "rtl/icp_table.svh")
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+# ------------------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------------------
+
+def lock_time(params_path, folder):
+    """Lock time from power-up in the real-number loop model, when it is built."""
+    if not LOCK_MODEL.exists():
+        print(f"# lock_us not given: the real-number loop model ({LOCK_MODEL.relative_to(ROOT)}) is not built")
+        return
+    command = [str(LOCK_MODEL), f"+params={params_path}", "+n_int=19", "+frac=16384", "+mode=2",
+               "+run_us=30", "+step_ps=0", "+residual=none"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "lock_model.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    found = re.findall(r"^\s*lock_us\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)
+    if result.returncode != 0 or len(found) != 1:
+        raise BenchError(f"the loop model exited with {result.returncode} and printed {len(found)} "
+                         f"lock_us lines; see {folder / 'lock_model.log'}")
+    print(f"# lock time from the real-number loop model with this corner's parameters (model)")
+    print(f"lock_us = {float(found[0]):.3f}")
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
+    args = parser.parse_args()
+
+    folder, corner, vdd, temp, header = corner_setup(args)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = icp_table()
+    started = time.time()
+    run = Runner(folder)
+    f_lock = decks.F_REF * decks.N_LOCK
+    t_vco = 1 / f_lock
+
+    # curves, pump and probe first; the rest needs the lock band or fb's phase
+    run.start("curves", decks.curves(header, vdd, 8))
+    run.start("probe", decks.divider_probe(header, vdd))
+    run.start("pump", decks.pump_currents(header, vdd))
+    probe_dir, = run.wait("probe")
+    probe = columns(probe_dir / "probe.txt", ["tap", "fb", "pre"])
+    fb = measure.crossings(probe["time"], probe["fb"], vdd / 2, True, "fb")
+    fb = fb[fb > decks.PROBE_SKIP]
+    if fb.size == 0:
+        raise BenchError(f"divider probe: no fb edge in {decks.PROBE_STOP * 1e9:.0f} ns")
+    windows = [fb[0] + k * decks.DAC_RATIO * t_vco for k in range(len(decks.DAC_CASES))]
+    run.start("pfd", decks.pfd_early(header, vdd))
+    run.start("filter", decks.loop_filter(header, vdd))
+    curves_dir, = run.wait("curves")
+    controls, curves = measure_curves(curves_dir, vdd)
+    band, v_lock = lock_point(controls, curves, f_lock)
+    code = table[band]
+    period = t_vco
+
+    run.start("isf", decks.isf(header, vdd, band, v_lock, period))
+    run.start("dac", decks.dac_window(header, vdd, code, windows))
+    run.start("pump_noise", decks.pump_noise(header, vdd, code))
+    run.start("ring_noise", decks.ring_noise(header, vdd, band, v_lock))
+    run.finish()
+
+    pump_up, pump_dn = measure_pump(folder / "pump")
+    icp = (pump_up[code] + pump_dn[code]) / 2
+    dac = measure_dac(folder / "dac", vdd, icp, windows)
+    pfd = measure_pfd(folder / "pfd", vdd)
+    r, c1, c2, misfit = measure_filter(folder / "filter")
+    f_pump, pump_density = noise_spectrum(folder / "pump_noise/pump_noise.txt", decks.NOISE_CLAMP)
+    pump_white, pump_corner = measure.white_and_corner(f_pump, pump_density)
+    f_ring, ring_power, ring_white, ring_corner = measure_ring_noise(folder / "ring_noise")
+    phases, shifts, h_mean, h_rms, isf_period = measure_isf(folder / "isf", vdd, period)
+    vco = budget.ring_phase_noise(f_lock, h_rms, h_mean, ring_white, ring_corner)
+
+    # ------------------------------------------------------------------------------
+    # Parameter file
+    # ------------------------------------------------------------------------------
+    values = {"vdd_v": vdd, "f_ref_hz": decks.F_REF, "r_ohm": r, "c1_f": c1, "c2_f": c2, "vmid_v": vdd / 2}
+    for j, v in enumerate(controls):
+        values[f"vco_vctrl_v{j}"] = v
+    for k in range(16):
+        for j in range(len(controls)):
+            values[f"vco_mhz_b{k}_v{j}"] = curves[k, j] / 1e6
+    for c in range(16):
+        values[f"icp_up_ua_c{c}"] = pump_up[c] * 1e6
+    for c in range(16):
+        values[f"icp_dn_ua_c{c}"] = pump_dn[c] * 1e6
+    values.update({
+        "dac_unit_ratio": (dac["sink_unit_ratio"] + dac["source_unit_ratio"]) / 2,
+        "trim_step_pct": (abs(dac["sink_step_pct"]) + abs(dac["source_step_pct"])) / 4,
+        "pfd_reset_ps": pfd["pfd_reset"] * 1e12,
+        "pfd_min_pulse_ps": pfd["pfd_min_pulse"] * 1e12,
+        "div_fb_delay_ps": dac["fb_delay"] * 1e12,
+        "div_pre_delay_ps": dac["pre_delay"] * 1e12,
+        "window_cycles": dac["window_cycles"],
+        "window_centre_cycles": dac["window_centre_cycles"],
+        "early_offset_ps": pfd["early_offset"] * 1e12,
+        "vco_noise_dbc_1mhz": vco["dbc_1mhz"],
+        "vco_flicker_corner_hz": vco["corner_hz"],
+        "icp_noise_a_rthz": float(np.sqrt(pump_white)),
+    })
+    comments = [f"coufrac model parameters, {corner} ({vdd:.2f} V, {temp:g} C), schematic, measured by benches/model.py",
+                f"lock band {band} at {v_lock:.4f} V for {f_lock / 1e6:.3f} MHz, icp code {code}"]
+    params = folder / "params.txt"
+    write_params(params, values, comments)
+
+    extra = {
+        "temp_c": temp, "lock_band": band, "lock_vctrl_v": v_lock,
+        "dac_sink_unit_ratio": dac["sink_unit_ratio"], "dac_source_unit_ratio": dac["source_unit_ratio"],
+        "trim_sink_step_pct": dac["sink_step_pct"], "trim_source_step_pct": dac["source_step_pct"],
+        "pre_lead_cycles": dac["pre_lead_cycles"],
+        "icp_noise_corner_hz": pump_corner,
+        "ring_noise_a2_hz": ring_white, "ring_noise_corner_hz": ring_corner,
+        "isf_rms_s_per_c": h_rms, "isf_mean_s_per_c": h_mean, "isf_period_s": isf_period,
+        "filter_misfit": misfit,
+    }
+    write_params(folder / "measured.txt", {**values, **extra}, comments + ["measured.txt adds figures the budget needs"])
+    np.savetxt(folder / "pump_noise_spectrum.txt", np.column_stack([f_pump, pump_density ** 2]),
+               header="frequency (Hz), pump output current noise with up and down on (A^2/Hz)")
+    np.savetxt(folder / "isf.txt", np.column_stack([phases, shifts]), header="kick phase (cycles), edge shift (s/C)")
+
+    # ------------------------------------------------------------------------------
+    # Figures
+    # ------------------------------------------------------------------------------
+    cpu = sum(run.cpu.values())
+    print(f"# model bench at {corner}: schematic blocks, {cpu:.0f} CPU s in {len(run.cpu)} ngspice runs, "
+          f"{time.time() - started:.0f} s wall, folder {folder}")
+    print(f"# lock band {band} at {v_lock:.3f} V, icp code {code}, Icp {icp * 1e6:.2f} uA "
+          f"(up {pump_up[code] * 1e6:.2f}, down {pump_dn[code] * 1e6:.2f})")
+    print(f"# filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (fit within {100 * misfit:.1f}%)")
+    print(f"# DAC window {dac['window_cycles']:.3f} tap cycles, centre {dac['window_centre_cycles']:+.3f} after fb, "
+          f"unit/Icp sink {dac['sink_unit_ratio'] * 128:.4f}/128 source {dac['source_unit_ratio'] * 128:.4f}/128")
+    print(f"# ring: L(1 MHz) {vco['dbc_1mhz']:.1f} dBc/Hz, flicker corner {vco['corner_hz'] / 1e3:.1f} kHz "
+          f"(estimate from the impulse sensitivity and .noise)")
+    for name in ("vdd_v", "pfd_reset_ps", "pfd_min_pulse_ps", "div_fb_delay_ps", "div_pre_delay_ps",
+                 "window_cycles", "window_centre_cycles", "early_offset_ps", "dac_unit_ratio", "trim_step_pct",
+                 "icp_noise_a_rthz", "vco_noise_dbc_1mhz", "vco_flicker_corner_hz"):
+        print(f"{name} = {values[name]:.6g}")
+    try:
+        result = budget.run(budget.load(folder), table, folder)
+    except ValueError as error:
+        raise BenchError(f"budget: {error}") from None
+    for line in result:
+        print(line)
+    lock_time(params, folder)
+    print(f"model_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

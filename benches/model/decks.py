@@ -1,0 +1,484 @@
+# ------------------------------------------------------------------------------
+# decks.py    ngspice decks of the model bench
+# ------------------------------------------------------------------------------
+"""Decks that measure each block at one corner for the loop model.
+
+Every deck drives its block through kit buffers with real edges and loads it
+as coufrac_core does. Decks write their waveforms with wrdata and the model
+bench measures them, so a deck holds no figure of its own.
+"""
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+F_REF          = 40e6
+N_LOCK         = 19 + 1 / 1024
+CURVE_POINTS   = 5
+CURVE_MARGIN   = 0.5          # control window inside the rails, V
+STEPS_PER_VCO  = 50
+ISF_STEPS      = 100          # steps a VCO cycle for the kicks
+ISF_KICKS      = 20
+ISF_SPACING    = 4            # VCO cycles between kicks
+ISF_CHARGE     = 2e-15        # C a kick, about 1% of the node's swing charge
+ISF_WIDTH      = 20e-12       # triangle base of a kick
+DAC_UNITS      = 32           # code of the window runs
+TRIM_MID       = 32
+PFD_PERIOD     = 15e-9
+PFD_SKEWS_PS   = [0, 0, 0, 600, -600, 30, -30, 12, -12, 6, -6, 3, -3, 1, -1, 0]
+NOISE_CLAMP    = 1e3          # noiseless pump clamp, Ohm
+RING_CLAMP     = 100.0        # noiseless ring clamp, Ohm
+
+BUF1 = "sky130_fd_sc_hd__buf_1"
+BUF2 = "sky130_fd_sc_hd__buf_2"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def bits(value, width):
+    return [(int(value) >> i) & 1 for i in range(width)]
+
+
+def curve_points(vdd):
+    low, high = CURVE_MARGIN, vdd - CURVE_MARGIN
+    return [low + k * (high - low) / (CURVE_POINTS - 1) for k in range(CURVE_POINTS)]
+
+
+# ------------------------------------------------------------------------------
+# Common parts
+# ------------------------------------------------------------------------------
+
+def title_and_header(title, header, vdd):
+    return [title, *header, ".option method=trap", "",
+            f"vdd      vdd      0  {vdd:.4f}",
+            f"vdd_load vdd_load 0  {vdd:.4f}", ""]
+
+
+def code_line(name, level, vdd, cell=BUF1):
+    """A static code line from the logic, through its kit buffer."""
+    return [f"v_{name} {name}_src 0 {vdd if level else 0:.4f}",
+            f"x_{name} {name}_src 0 0 vdd_load vdd_load {name} {cell}"]
+
+
+def code_lines(names_levels, vdd):
+    lines = []
+    for name, level in names_levels:
+        lines += code_line(name, level, vdd)
+    return lines
+
+
+def static_lines(names_levels):
+    """Static code lines from two shared kit buffers, one high and one low.
+
+    The lines hold still through the run, so one buffer a level stands for
+    the logic's buffers at a fraction of the simulation time.
+    """
+    lines = []
+    for name, level in names_levels:
+        lines.append(f"r_{name} {'code_high' if level else 'code_low'} {name} 1")
+    return lines
+
+
+STATIC_DRIVERS = [f"v_code_high code_high_src 0 {{vdd}}", "v_code_low code_low_src 0 0",
+                  f"x_code_high code_high_src 0 0 vdd_load vdd_load code_high {BUF2}",
+                  f"x_code_low code_low_src 0 0 vdd_load vdd_load code_low {BUF2}"]
+
+
+def static_drivers(vdd):
+    return [line.replace("{vdd}", f"{vdd:.4f}") for line in STATIC_DRIVERS]
+
+
+def pwl_line(name, points, vdd, cell=BUF2):
+    """A timed logic line, a 100 ps PWL edge into a kit buffer."""
+    body = " ".join(f"{t * 1e9:.5f}n {v * vdd:.4f}" for t, v in points)
+    return [f"v_{name} {name}_src 0 pwl({body})",
+            f"x_{name} {name}_src 0 0 vdd_load vdd_load {name} {cell}"]
+
+
+def edges_pwl(rises, high_time, edge=100e-12, start_high=False):
+    """PWL points (time, level 0..1) of pulses rising at each time."""
+    points = [(0.0, 1.0 if start_high else 0.0)]
+    for rise in rises:
+        fall = rise + high_time
+        points += [(rise, 0.0), (rise + edge, 1.0), (fall, 1.0), (fall + edge, 0.0)]
+    return points
+
+
+def bias_block(en="en", icp_code=8, vdd=1.8):
+    lines = code_lines([(en, 1)] + [(f"icp{i}", b) for i, b in enumerate(bits(icp_code, 4))], vdd)
+    lines.append(f"xbias {en} icp0 icp1 icp2 icp3 i_pd i_vco i_buf vmid vdd 0 bias")
+    return lines
+
+
+def serializer_load(net):
+    lines = [f"cw_{net} {net} 0 50f", f"vser_{net} ser_{net} 0 0"]
+    for i in range(4):
+        lines.append(f"xff_{net}_{i} {net} ser_{net} 0 0 vdd_load vdd_load q_{net}_{i} {FLOP}")
+    return lines
+
+
+def pump_instance(vdd, up="up", upb="upb", dn="dn", dnb="dnb", pre="pre", tap="tap",
+                  vctrl="vctrl", static=None, prefix=""):
+    """pump_dac with static code lines from kit buffers (names prefixed)."""
+    static = static or {}
+    names = (["dac_en", "sign"] + [f"th{i}" for i in range(48)] + [f"ts{i}" for i in range(6)]
+             + [f"tk{i}" for i in range(6)] + ["hold"])
+    lines = static_drivers(vdd)
+    lines += static_lines([(prefix + name, static.get(name, 0)) for name in names
+                           if not (name in static and static[name] is None)])
+    ports = ([up, upb, dn, dnb, pre, tap] + [prefix + n for n in names]
+             + ["vmid", "i_pd", vctrl, "vdd", "0"])
+    lines.append("xpump " + " ".join(ports) + " pump_dac")
+    return lines
+
+
+def trim_levels(source, sink):
+    levels = {f"ts{i}": b for i, b in enumerate(bits(source, 6))}
+    levels.update({f"tk{i}": b for i, b in enumerate(bits(sink, 6))})
+    return levels
+
+
+def oscillator(vdd, band, vctrl_node="vctrl", band_lines=True):
+    """vco with the loads it has in coufrac_core.
+
+    The divider, pump_dac counter and pfd inputs on tap and fb are their pin
+    capacitances: a toggling divider costs more time than the whole ring, and
+    the tap buffer isolates the ring from them.
+    """
+    lines = []
+    if band_lines:
+        lines += code_lines([(f"b{i}", b) for i, b in enumerate(bits(band, 4))], vdd)
+    lines += [
+        f"xvco {vctrl_node} b0 b1 b2 b3 en i_vco rp rn tap vdd 0 vco",
+        "xbuffer rp rn i_buf clk_p clk_n vdd 0 buffer",
+        *serializer_load("clk_p"),
+        *serializer_load("clk_n"),
+        "cw_tap    tap 0 20f",
+        "cw_pins   tap 0 5f      $ divider and pump_dac counter clock inputs, estimate",
+        "cw_rp     rp  0 10f",
+        "cw_rn     rn  0 10f",
+    ]
+    return lines
+
+
+def control(body):
+    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            *body, "rusage totcputime", ".endc", ".end", ""]
+
+
+# ------------------------------------------------------------------------------
+# Tuning curves
+# ------------------------------------------------------------------------------
+
+CURVE_SETTLE  = 2.0           # periods after a step
+CURVE_MEASURE = 2.5           # periods measured
+
+
+def curve_schedule(vdd):
+    """Band, point, start, stop and period estimate of each slot of the curves deck.
+
+    Each slot lasts a fixed number of periods of a low estimate of the band's
+    frequency, so a corner 40% slower still gives two periods to measure.
+    Odd bands run their points downwards, so a band change never comes with a
+    step of the control voltage.
+    """
+    slots = []
+    t = 2e-9
+    for band in range(16):
+        period = 1 / (330e6 * 1.07 ** band)
+        order = range(CURVE_POINTS) if band % 2 == 0 else reversed(range(CURVE_POINTS))
+        for point in order:
+            length = (CURVE_SETTLE + CURVE_MEASURE) * period
+            slots.append((band, point, t, t + length, period))
+            t += length
+    return slots
+
+
+def curves(header, vdd, icp_code):
+    """All 16 bands at five control points in one transient."""
+    slots = curve_schedule(vdd)
+    controls = curve_points(vdd)
+    lines = title_and_header("model bench: tuning curves of the 16 bands", header, vdd)
+    lines += bias_block(icp_code=icp_code, vdd=vdd)
+    control_points = [(0.0, controls[0])]
+    band_points = {i: [(0.0, 0.0)] for i in range(4)}
+    previous = None
+    for band, point, start, stop, period in slots:
+        control_points += [(start, control_points[-1][1]), (start + 50e-12, controls[point])]
+        if band != previous:
+            previous = band
+            for i, b in enumerate(bits(band, 4)):
+                band_points[i] += [(start - 150e-12, band_points[i][-1][1]), (start - 50e-12, float(b))]
+    body = " ".join(f"{t * 1e9:.5f}n {v:.4f}" for t, v in control_points)
+    lines += [f"vcontrol vc_src 0 pwl({body})", "rcontrol vc_src vctrl 100"]
+    for i in range(4):
+        lines += pwl_line(f"b{i}", band_points[i], vdd, cell=BUF1)
+    lines += oscillator(vdd, 0, band_lines=False)
+    lines += [".ic v(xvco.ring_a1)=0"]
+    stop = slots[-1][3]
+    # One maximum step serves every band, so it is set for band 8.
+    step = slots[8 * CURVE_POINTS][4] / STEPS_PER_VCO
+    body = ["save v(tap)",
+            f"tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
+            "wrdata curves.txt v(tap)"]
+    return "\n".join(lines + control(body))
+
+
+# ------------------------------------------------------------------------------
+# Pump currents
+# ------------------------------------------------------------------------------
+
+PUMP_SLOT = 400e-9            # each code: up for half the slot, down for the other
+PUMP_START = 100e-9
+
+
+def pump_slots():
+    return [(code, PUMP_START + code * PUMP_SLOT) for code in range(16)]
+
+
+def pump_currents(header, vdd):
+    """Up then down current at every icp code, vctrl held at vdd/2."""
+    lines = title_and_header("model bench: pump current at every code", header, vdd)
+    lines += code_lines([("en", 1)], vdd)
+    half = PUMP_SLOT / 2
+    for i in range(4):
+        rises = [start - 40e-9 for code, start in pump_slots() if (code >> i) & 1]
+        lines += pwl_line(f"icp{i}", runs_pwl(rises, PUMP_SLOT), vdd, cell=BUF1)
+    up_rises = [start for _, start in pump_slots()]
+    dn_rises = [start + half for _, start in pump_slots()]
+    lines += pwl_line("up", edges_pwl(up_rises, half - 20e-9), vdd)
+    lines += pwl_line("upb", invert(edges_pwl(up_rises, half - 20e-9)), vdd)
+    lines += pwl_line("dn", edges_pwl(dn_rises, half - 20e-9), vdd)
+    lines += pwl_line("dnb", invert(edges_pwl(dn_rises, half - 20e-9)), vdd)
+    lines += ["xbias en icp0 icp1 icp2 icp3 i_pd i_vco i_buf vmid vdd 0 bias",
+              "rvco_load i_vco vdd 20k   $ vco diode, estimate",
+              "rbuf_load i_buf vdd 20k   $ buffer diode, estimate",
+              f"vclamp vctrl 0 {vdd / 2:.4f}",
+              code_line("pre", 0, vdd)[0], code_line("pre", 0, vdd)[1],
+              code_line("tap", 0, vdd)[0], code_line("tap", 0, vdd)[1]]
+    lines += pump_instance(vdd, static=trim_levels(TRIM_MID, TRIM_MID))
+    stop = PUMP_START + 16 * PUMP_SLOT
+    body = ["save i(vclamp)", f"tran 1n {stop * 1e9:.1f}n 0 4n", "wrdata pump.txt i(vclamp)"]
+    return "\n".join(lines + control(body))
+
+
+def runs_pwl(rises, length, edge=100e-12):
+    """Level 1 from each rise for length; adjacent runs merge."""
+    points = [(0.0, 0.0)]
+    level_until = -1.0
+    for rise in rises:
+        if rise <= level_until + 1e-12:
+            points[-2] = (rise + length, 1.0)
+            points[-1] = (rise + length + edge, 0.0)
+        else:
+            points += [(rise, 0.0), (rise + edge, 1.0), (rise + length, 1.0), (rise + length + edge, 0.0)]
+        level_until = rise + length
+    return points
+
+
+def invert(points):
+    return [(t, 1.0 - v) for t, v in points]
+
+
+# ------------------------------------------------------------------------------
+# DAC window and divider delays
+# ------------------------------------------------------------------------------
+
+DAC_CASES = [("lead", 0, TRIM_MID, TRIM_MID),
+             ("sink", 1, TRIM_MID, TRIM_MID), ("source", 0, TRIM_MID, TRIM_MID),
+             ("sink_step", 1, TRIM_MID, TRIM_MID + 1), ("source_step", 0, TRIM_MID + 1, TRIM_MID)]
+DAC_LEAD = 12.5e-9            # code and trims change on the falling ref edge before a window
+PROBE_STOP = 50e-9
+PROBE_SKIP = 8e-9             # fb edges of the start-up state come first
+
+
+DAC_RATIO = 14                # lowest ratio of the modulator, the shortest fb period
+
+
+def tap_and_divider(vdd, stop):
+    """tap at the lock frequency from a kit buffer into the divider at DAC_RATIO."""
+    t_vco = 1 / (F_REF * N_LOCK)
+    rises = [0.2e-9 + k * t_vco for k in range(int(stop / t_vco) + 2)]
+    lines = pwl_line("tap", edges_pwl(rises, t_vco / 2 - 60e-12, edge=60e-12), vdd)
+    lines += code_lines([(f"p{i}", b) for i, b in enumerate(bits(DAC_RATIO, 5))], vdd)
+    lines += ["xdivider tap p0 p1 p2 p3 p4 fb pre vdd 0 divider",
+              f"xbuf_fb fb 0 0 vdd_load vdd_load fb_out {BUF2}",
+              "cw_fbpins fb 0 6f     $ pfd and early_late inputs, estimate",
+              "cw_tap tap 0 20f", "cw_fb fb 0 20f", "cw_pre pre 0 20f"]
+    return lines
+
+
+def divider_probe(header, vdd, stop=PROBE_STOP):
+    """The divider alone, for the time of its first fb edges."""
+    t_vco = 1 / (F_REF * N_LOCK)
+    lines = title_and_header("model bench: divider phase probe", header, vdd)
+    lines += tap_and_divider(vdd, stop)
+    lines += ["cw_pump_tap tap 0 3f     $ pump_dac counter clock input, estimate",
+              "cw_pump_pre pre 0 2f     $ pump_dac counter start input, estimate"]
+    body = ["save v(tap) v(fb) v(pre)",
+            f"tran {t_vco / STEPS_PER_VCO * 1e12:.3f}p {stop * 1e9:.3f}n 0 {t_vco / STEPS_PER_VCO * 1e12:.3f}p",
+            "wrdata probe.txt v(tap) v(fb) v(pre)"]
+    return "\n".join(lines + control(body))
+
+
+def dac_window(header, vdd, icp_code, windows, cases=DAC_CASES):
+    """One window for each case, at the fb edges listed in windows.
+
+    The thermometer code holds DAC_UNITS units. Sign and trims change
+    DAC_LEAD before each window, so every measured window follows a code that
+    has just moved from the opposite full scale of DAC_UNITS. The first case
+    only sets that history.
+    """
+    t_vco = 1 / (F_REF * N_LOCK)
+    stop = windows[len(cases) - 1] + 6 * t_vco
+    lines = title_and_header("model bench: DAC window, charge and divider delays", header, vdd)
+    lines += bias_block(icp_code=icp_code, vdd=vdd)
+    lines += ["rvco_load i_vco vdd 20k   $ vco diode, estimate",
+              "rbuf_load i_buf vdd 20k   $ buffer diode, estimate"]
+    lines += tap_and_divider(vdd, stop)
+    lines += [f"vclamp vctrl 0 {vdd / 2:.4f}"]
+    lines += code_lines([("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)], vdd)
+    changes = [w - DAC_LEAD for w in windows[:len(cases)]]
+
+    def schedule(level_of):
+        points = [(0.0, float(level_of(cases[0])))]
+        for change, case in zip(changes, cases):
+            level = float(level_of(case))
+            points += [(change, points[-1][1]), (change + 100e-12, level)]
+        return points
+
+    lines += pwl_line("sign", schedule(lambda case: case[1]), vdd, cell=BUF1)
+    for i in range(6):
+        lines += pwl_line(f"ts{i}", schedule(lambda case, i=i: bits(case[2], 6)[i]), vdd, cell=BUF1)
+        lines += pwl_line(f"tk{i}", schedule(lambda case, i=i: bits(case[3], 6)[i]), vdd, cell=BUF1)
+    static = {"dac_en": 1, "sign": None}
+    static.update({f"th{i}": 1 for i in range(DAC_UNITS)})
+    static.update({f"ts{i}": None for i in range(6)})
+    static.update({f"tk{i}": None for i in range(6)})
+    lines += pump_instance(vdd, static=static)
+    step = t_vco / STEPS_PER_VCO
+    body = ["save v(tap) v(fb) v(pre) i(vclamp)",
+            f"tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
+            "wrdata dac.txt v(tap) v(fb) v(pre) i(vclamp)"]
+    return "\n".join(lines + control(body))
+
+
+# ------------------------------------------------------------------------------
+# PFD and early/late flop
+# ------------------------------------------------------------------------------
+
+def pfd_times():
+    start = 5e-9
+    ref = [start + k * PFD_PERIOD for k in range(len(PFD_SKEWS_PS))]
+    fb = [r + s * 1e-12 for r, s in zip(ref, PFD_SKEWS_PS)]
+    return ref, fb
+
+
+def pfd_early(header, vdd):
+    """ref and fb edges with known skews into the pfd and the early/late flop.
+
+    The pump_dac's switch gates load up, upb, dn and dnb as capacitors, so the
+    run needs no bias.
+    """
+    ref, fb = pfd_times()
+    lines = title_and_header("model bench: pfd pulses and early/late offset", header, vdd)
+    lines += pwl_line("ref", edges_pwl(ref, PFD_PERIOD / 2), vdd)
+    lines += pwl_line("fb", edges_pwl(fb, 8e-9), vdd)
+    lines += ["xpfd ref fb up upb dn dnb vdd 0 pfd",
+              "xearly ref fb early vdd 0 early_late",
+              f"xbuf_early early 0 0 vdd_load vdd_load early_out {BUF2}",
+              "cw_ref ref 0 20f", "cw_fb fb 0 20f",
+              "cw_up up 0 10f", "cw_upb upb 0 10f", "cw_dn dn 0 10f", "cw_dnb dnb 0 10f",
+              "cg_up up 0 25f     $ pump_dac steering gates, estimate",
+              "cg_upb upb 0 25f", "cg_dn dn 0 15f", "cg_dnb dnb 0 15f"]
+    stop = ref[-1] + PFD_PERIOD
+    body = ["save v(ref) v(fb) v(up) v(dn) v(early)",
+            f"tran 5p {stop * 1e9:.2f}n",
+            "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(early)"]
+    return "\n".join(lines + control(body))
+
+
+# ------------------------------------------------------------------------------
+# Small-signal decks
+# ------------------------------------------------------------------------------
+
+def loop_filter(header, vdd):
+    lines = title_and_header("model bench: loop filter admittance", header, vdd)
+    lines += ["vac vctrl 0 dc 0 ac 1", "xfilter vctrl 0 loop_filter"]
+    body = ["ac dec 10 1k 10g", "let yr = real(-i(vac))", "let yi = imag(-i(vac))",
+            "wrdata filter.txt yr yi"]
+    return "\n".join(lines + control(body))
+
+
+def pump_noise(header, vdd, icp_code):
+    """Output current noise of the pump with up and down both on, at vdd/2.
+
+    The clamp resistor is noiseless, so v(vctrl) over it is the pump's own
+    noise current. .noise runs on the default sparse solver.
+    """
+    lines = title_and_header("model bench: pump output noise", header, vdd)
+    lines += bias_block(icp_code=icp_code, vdd=vdd)
+    lines += ["rvco_load i_vco vdd 20k   $ vco diode, estimate",
+              "rbuf_load i_buf vdd 20k   $ buffer diode, estimate",
+              f"vclamp clamp 0 dc {vdd / 2:.4f} ac 1",
+              f"rclamp clamp vctrl {NOISE_CLAMP:.0f} noisy=0"]
+    lines += code_lines([("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0), ("pre", 0), ("tap", 0)], vdd)
+    lines += pump_instance(vdd, static=trim_levels(TRIM_MID, TRIM_MID))
+    body = ["op", "print v(vctrl) i(vclamp)", "destroy all",
+            "noise v(vctrl) vclamp dec 10 1k 1g", "setplot noise1",
+            "wrdata pump_noise.txt onoise_spectrum"]
+    return "\n".join(lines + control(body))
+
+
+def ring_noise(header, vdd, band, vctrl):
+    """Current noise into a ring node while a stage pulls it down and up.
+
+    rp and rn are clamped through noiseless resistors at the two states of a
+    transition, so the stage that drives rp carries its starved current and
+    the stages before it rest at the rails.
+    """
+    lines = title_and_header("model bench: ring stage noise", header, vdd)
+    lines += bias_block(icp_code=8, vdd=vdd)
+    lines += [f"vcontrol vc_src 0 {vctrl:.4f}", "rcontrol vc_src vctrl 100"]
+    lines += [f"vclamp_p clamp_p 0 dc {vdd:.4f} ac 1", f"rclamp_p clamp_p rp {RING_CLAMP:.0f} noisy=0",
+              "vclamp_n clamp_n 0 dc 0", f"rclamp_n clamp_n rn {RING_CLAMP:.0f} noisy=0"]
+    lines += code_lines([(f"b{i}", b) for i, b in enumerate(bits(band, 4))], vdd)
+    lines += ["xvco vctrl b0 b1 b2 b3 en i_vco rp rn tap vdd 0 vco",
+              "xbuffer rp rn i_buf clk_p clk_n vdd 0 buffer",
+              "cw_rp rp 0 10f", "cw_rn rn 0 10f", "cw_tap tap 0 20f"]
+    body = ["op", "print v(rp) i(vclamp_p)", "destroy all",
+            "noise v(rp) vclamp_p dec 10 1k 1g", "setplot noise1",
+            "wrdata ring_noise_down.txt onoise_spectrum", "destroy all",
+            "alter vclamp_p dc = 0", f"alter vclamp_n dc = {vdd:.4f}",
+            "op", "print v(rp) i(vclamp_p)", "destroy all",
+            "noise v(rp) vclamp_p dec 10 1k 1g", "setplot noise1",
+            "wrdata ring_noise_up.txt onoise_spectrum"]
+    return "\n".join(lines + control(body))
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def isf_kick_times(period):
+    start = 9 * period
+    return [start + k * (ISF_SPACING + 1 / ISF_KICKS) * period for k in range(ISF_KICKS)]
+
+
+def isf(header, vdd, band, vctrl, period):
+    """Small charge kicks into rp at phases spread across the cycle."""
+    lines = title_and_header("model bench: impulse sensitivity of the ring", header, vdd)
+    lines += bias_block(icp_code=8, vdd=vdd)
+    lines += [f"vcontrol vc_src 0 {vctrl:.4f}", "rcontrol vc_src vctrl 100"]
+    lines += oscillator(vdd, band)
+    peak = 2 * ISF_CHARGE / ISF_WIDTH
+    points = ["0 0"]
+    for t in isf_kick_times(period):
+        points += [f"{t * 1e9:.5f}n 0", f"{(t + ISF_WIDTH / 2) * 1e9:.5f}n {peak:.6e}",
+                   f"{(t + ISF_WIDTH) * 1e9:.5f}n 0"]
+    lines += [f"ikick 0 rp pwl({' '.join(points)})", ".ic v(xvco.ring_a1)=0"]
+    stop = isf_kick_times(period)[-1] + (ISF_SPACING - 0.5) * period
+    step = period / ISF_STEPS
+    body = ["save v(tap)",
+            f"tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p",
+            "wrdata isf.txt v(tap)"]
+    return "\n".join(lines + control(body))

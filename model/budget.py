@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# budget.py    linear loop analysis and noise budget of coufrac
+# ------------------------------------------------------------------------------
+"""Loop gain, bandwidth, phase margin, jitter by source, spur and cancellation.
+
+Reads the parameter file that benches/model.py measures at a corner:
+
+    python3 model/budget.py build/model-bench/ss --plot out.png
+
+Phases are output phases in radians unless named otherwise. Densities are
+one-sided.
+"""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cycle  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+BOLTZMANN     = 1.380649e-23
+N_INT         = 19
+FRACTION      = 1 << 14                 # 1/1024 in units of 2^-24
+N_LOCK        = N_INT + FRACTION / 2**24
+SPAN          = (10e3, 20e6)            # jitter integration, Hz
+OUTPUT_RANGE  = (640e6, 800e6)
+TRIM_ACCURACY = 0.01                    # LMS trim within 1%
+REFERENCE_DBC = -150.0                  # crystal floor, assumed
+CYCLES        = 1 << 17                 # reference cycles of the cycle model
+SPUR_PERIOD   = 1024                    # cycles a period of the 39.06 kHz line
+CANCEL_BAND   = (8e6, 12e6)             # around the 10 MHz offset
+
+PARAMETERS = (["vdd_v", "f_ref_hz", "r_ohm", "c1_f", "c2_f", "vmid_v"]
+              + [f"vco_vctrl_v{j}" for j in range(5)]
+              + [f"vco_mhz_b{k}_v{j}" for k in range(16) for j in range(5)]
+              + [f"icp_up_ua_c{c}" for c in range(16)] + [f"icp_dn_ua_c{c}" for c in range(16)]
+              + ["dac_unit_ratio", "trim_step_pct", "pfd_reset_ps", "pfd_min_pulse_ps",
+                 "div_fb_delay_ps", "div_pre_delay_ps", "window_cycles", "window_centre_cycles",
+                 "early_offset_ps", "vco_noise_dbc_1mhz", "vco_flicker_corner_hz", "icp_noise_a_rthz"])
+MEASURED = ["temp_c", "lock_band", "dac_sink_unit_ratio", "dac_source_unit_ratio",
+            "trim_sink_step_pct", "trim_source_step_pct"]
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_params(path, required=PARAMETERS + MEASURED):
+    """name = value lines with '#' comments; every required name must be there."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    values = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        body = raw.split("#", 1)[0].strip()
+        if not body:
+            continue
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", body)
+        if not match:
+            raise ValueError(f"{path}:{number}: not a 'name = value' line")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {match.group(2)} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {match.group(1)} is not finite")
+        if match.group(1) in values:
+            raise ValueError(f"{path}:{number}: {match.group(1)} given twice")
+        values[match.group(1)] = value
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}")
+    return values
+
+
+def load(folder):
+    """measured.txt and the pump's noise spectrum of one model bench run."""
+    folder = pathlib.Path(folder)
+    params = read_params(folder / "measured.txt")
+    try:
+        data = np.loadtxt(folder / "pump_noise_spectrum.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{folder / 'pump_noise_spectrum.txt'}: cannot read ({error})") from None
+    if data.shape[1] != 2 or data.shape[0] < 3 or not np.isfinite(data).all():
+        raise ValueError(f"{folder / 'pump_noise_spectrum.txt'}: need rows of frequency and density")
+    params["_pump_spectrum"] = (data[:, 0], data[:, 1])
+    return params
+
+
+def read_icp_table(path):
+    """The 16 pump codes of ICP_TABLE in rtl/icp_table.svh."""
+    path = pathlib.Path(path)
+    try:
+        text = re.sub(r"//[^\n]*", "", path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    match = re.search(r"ICP_TABLE\s*\[\s*16\s*\]\s*=\s*'\{([^}]*)\}", text)
+    if not match:
+        raise ValueError(f"{path}: no ICP_TABLE [16] = '{{...}} found")
+    codes = []
+    for entry in match.group(1).split(","):
+        item = re.fullmatch(r"\s*(?:4'd)?(\d+)\s*", entry)
+        if not item:
+            raise ValueError(f"{path}: ICP_TABLE entry '{entry.strip()}' is not a 4-bit decimal")
+        codes.append(int(item.group(1)))
+    if len(codes) != 16 or max(codes) > 15:
+        raise ValueError(f"{path}: ICP_TABLE needs 16 codes of 0 to 15, found {codes}")
+    return codes
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+def filter_impedance(s, r, c1, c2):
+    """R in series with C1, C2 in parallel: (1 + sRC1) / (s (C1 + C2) (1 + sR C1 C2 / (C1 + C2)))."""
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(f, icp, kvco, n, r, c1, c2):
+    """G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / s / N, with Kvco in Hz/V."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return icp * kvco * filter_impedance(s, r, c1, c2) / (n * s)
+
+
+def crossover(gain, low=1e3, high=1e9):
+    """Frequency where |G| falls through 1 (G falls monotonically)."""
+    if not abs(gain(low)) > 1 > abs(gain(high)):
+        raise ValueError("loop gain does not cross 1 between 1 kHz and 1 GHz")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return math.sqrt(low * high)
+
+
+def phase_margin(gain):
+    return 180.0 + math.degrees(np.angle(gain(crossover(gain))))
+
+
+def bandwidth(response, low=1e3, high=1e9, points=4000):
+    """Highest frequency where |H / H(0)| is still 1 / sqrt(2)."""
+    f = np.logspace(math.log10(low), math.log10(high), points)
+    magnitude = np.abs(response(f)) / abs(response(low / 100))
+    above = np.flatnonzero(magnitude >= 1 / math.sqrt(2))
+    if above.size == 0 or above[-1] + 1 >= f.size:
+        raise ValueError("response does not fall through -3 dB inside the search range")
+    a, b = f[above[-1]], f[above[-1] + 1]
+    for _ in range(60):
+        middle = math.sqrt(a * b)
+        a, b = (middle, b) if abs(response(middle)) / abs(response(low / 100)) >= 1 / math.sqrt(2) else (a, middle)
+    return math.sqrt(a * b)
+
+
+def curve(params, band):
+    controls = np.array([params[f"vco_vctrl_v{j}"] for j in range(5)])
+    mhz = np.array([params[f"vco_mhz_b{band}_v{j}"] for j in range(5)])
+    return controls, mhz * 1e6
+
+
+def kvco_at(params, band, frequency):
+    """Kvco (Hz/V) of a band where it gives frequency, or at its middle if it never does."""
+    controls, f = curve(params, band)
+    if (np.diff(f) <= 0).any():
+        raise ValueError(f"band {band}: tuning curve does not rise")
+    v = np.interp(frequency, f, controls) if f[0] <= frequency <= f[-1] else controls.mean()
+    slopes = np.diff(f) / np.diff(controls)
+    centres = (controls[:-1] + controls[1:]) / 2
+    return float(np.interp(v, centres, slopes))
+
+
+def used_frequency(params, band):
+    _, f = curve(params, band)
+    low, high = max(f[0], OUTPUT_RANGE[0]), min(f[-1], OUTPUT_RANGE[1])
+    return (low + high) / 2 if high > low else (f[0] + f[-1]) / 2
+
+
+def icp_of(params, code):
+    return 0.5e-6 * (params[f"icp_up_ua_c{code}"] + params[f"icp_dn_ua_c{code}"])
+
+
+def loop_of(params, band, table):
+    icp = icp_of(params, table[band])
+    kvco = kvco_at(params, band, used_frequency(params, band))
+    r, c1, c2 = params["r_ohm"], params["c1_f"], params["c2_f"]
+    return lambda f: open_loop(f, icp, kvco, N_LOCK, r, c1, c2)
+
+
+def band_figures(params, table):
+    rows = []
+    for band in range(16):
+        gain = loop_of(params, band, table)
+        closed = lambda f, gain=gain: gain(f) / (1 + gain(f))  # noqa: E731
+        rows.append((band, bandwidth(closed), phase_margin(gain), crossover(gain)))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Oscillator noise
+# ------------------------------------------------------------------------------
+
+def ring_phase_noise(f0, isf_rms, isf_mean, white, corner, nodes=6):
+    """L(f) of a ring from its impulse sensitivity (s/C) and node current noise (A^2/Hz).
+
+    S_phi(f) = nodes (f0 / f)^2 (isf_rms^2 white + isf_mean^2 white corner / f),
+    and L = S_phi / 2. The 1/f^3 corner is corner (isf_mean / isf_rms)^2.
+    """
+    level = nodes * f0 ** 2 * isf_rms ** 2 * white / 2
+    phase_corner = corner * (isf_mean / isf_rms) ** 2
+    return {"dbc_1mhz": 10 * math.log10(level / 1e12), "corner_hz": phase_corner}
+
+
+def vco_density(params, f):
+    """S_phi of the free-running oscillator from L(1 MHz) and its 1/f^3 corner."""
+    level = 2 * 10 ** (params["vco_noise_dbc_1mhz"] / 10) * 1e12
+    return level / f ** 2 * (1 + params["vco_flicker_corner_hz"] / f)
+
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+
+def integrate(f, density):
+    return float(np.trapezoid(density, f))
+
+
+def jitter_ps(f, phase_density, f0):
+    return 1e12 * math.sqrt(integrate(f, phase_density)) / (2 * math.pi * f0)
+
+
+def trimmed_errors(params, band, table):
+    """Gain error of each DAC half after its trim, from the measured currents and trim step.
+
+    The sink half cancels up pulses and is matched to the up current, the
+    source half to the down current. The trim that leaves the smallest error
+    is taken, as LMS settles within a step of it.
+    """
+    code = table[band]
+    icp = icp_of(params, code)
+    window = params["window_cycles"]
+    errors = {}
+    for half, current, unit, step in (
+            ("sink", params[f"icp_up_ua_c{code}"] * 1e-6, params["dac_sink_unit_ratio"], params["trim_sink_step_pct"]),
+            ("source", params[f"icp_dn_ua_c{code}"] * 1e-6, params["dac_source_unit_ratio"], params["trim_source_step_pct"])):
+        gain = unit * icp * window * 32 / current
+        step = step / 100
+        if step <= 0:
+            raise ValueError(f"{half} trim step {step:.4g} is not positive")
+        k = min(max(round((1 / gain - 1) / step), -32), 31)
+        errors[half] = gain * (1 + k * step) - 1
+    return errors
+
+
+def sources(params, table, f):
+    """Output phase density of each source at the lock band, and the cycle sequences."""
+    f_ref = params["f_ref_hz"]
+    f0 = f_ref * N_LOCK
+    t_vco = 1 / f0
+    band = int(params["lock_band"])
+    gain = loop_of(params, band, table)(f)
+    closed = gain / (1 + gain)
+    error = 1 / (1 + gain)
+    icp = icp_of(params, table[band])
+    kvco = kvco_at(params, band, f0)
+    r, c1, c2 = params["r_ohm"], params["c1_f"], params["c2_f"]
+    s = 2j * np.pi * f
+    temperature = params["temp_c"] + 273.15
+    to_phase = (2 * np.pi * f0) ** 2
+
+    seq = cycle.sequences(FRACTION, CYCLES)
+    pump_error = (seq["d"] - 0.5) * t_vco
+    cancelled = seq["cancelled"] * t_vco
+    trims = trimmed_errors(params, band, table)
+    mismatch = 0.5 * (trims["sink"] - trims["source"]) * np.abs(cancelled)
+    requantization = pump_error - cancelled
+    residue = TRIM_ACCURACY * cancelled
+    sep = pump_error / 2 + params["window_centre_cycles"] * t_vco
+    kick = kvco * icp * pump_error * sep / (c2 * f0)
+
+    def input_referred(values):
+        grid, power = cycle.density(values, f_ref)
+        return np.interp(f, grid, power)
+
+    def vco_side(values):
+        grid, power = cycle.density(values, f_ref)
+        accumulate = np.abs(2 * np.sin(np.pi * f / f_ref)) ** 2
+        return np.interp(f, grid, power) / accumulate
+
+    # pump and DAC noise, white part scaled by duty, flicker by duty squared
+    white = params["icp_noise_a_rthz"] ** 2
+    spectrum = params["_pump_spectrum"]
+    flicker = np.clip(np.interp(f, spectrum[0], spectrum[1]) - white, 0, None)
+    t_min = params["pfd_min_pulse_ps"] * 1e-12
+    duty = (t_min + 0.5 * np.mean(np.abs(pump_error))) * f_ref
+    duty_dac = 0.5 * params["dac_unit_ratio"] * np.mean(np.abs(seq["code"])) * params["window_cycles"] * t_vco * f_ref
+    pump_noise = white * (duty + duty_dac) + flicker * (duty + duty_dac) ** 2
+
+    divider = (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
+    densities = {
+        "vco": vco_density(params, f) * np.abs(error) ** 2,
+        "modulator_residue": to_phase * input_referred(residue) * np.abs(closed) ** 2,
+        "timing_kick": to_phase * vco_side(kick) * np.abs(error) ** 2,
+        "requantization": to_phase * input_referred(requantization) * np.abs(closed) ** 2,
+        "pump_dac_noise": pump_noise * (2 * np.pi / icp) ** 2 * N_LOCK ** 2 * np.abs(closed) ** 2,
+        "mismatch": to_phase * input_referred(mismatch) * np.abs(closed) ** 2,
+        "filter_resistor": 4 * BOLTZMANN * temperature * r * np.abs(divider) ** 2 * (kvco / f) ** 2 * np.abs(error) ** 2,
+        "reference": 2 * 10 ** (REFERENCE_DBC / 10) * N_LOCK ** 2 * np.abs(closed) ** 2,
+    }
+    sequences_out = {"pump_error": pump_error, "requantization": requantization, "mismatch_after_trim": mismatch,
+                     "kick": kick, "trims": trims, "uncancelled": seq["d_fraction_mode"] * t_vco}
+    return densities, sequences_out
+
+
+def spur_dbc(params, table, seq):
+    """Line at f_ref/1024 of the residue after trim (requantization, trimmed halves, timing kick)."""
+    f_ref = params["f_ref_hz"]
+    f0 = f_ref * N_LOCK
+    f_spur = f_ref / SPUR_PERIOD
+    band = int(params["lock_band"])
+    gain = loop_of(params, band, table)(np.array([f_spur]))[0]
+    records = (CYCLES // SPUR_PERIOD) * SPUR_PERIOD
+    trims = seq["trims"]
+    cancelled = seq["pump_error"] - seq["requantization"]
+    half_error = np.where(cancelled > 0, trims["sink"], trims["source"])
+    residue = seq["requantization"] + half_error * cancelled
+    line_in = cycle.line(residue[:records], SPUR_PERIOD)
+    line_kick = cycle.line(seq["kick"][:records], SPUR_PERIOD) / (1 - np.exp(-2j * np.pi * f_spur / f_ref))
+    beta = 2 * np.pi * f0 * abs(line_in * gain / (1 + gain) + line_kick / (1 + gain))
+    return 20 * math.log10(beta / 2)
+
+
+def cancellation_db(params, table, f, densities, seq):
+    """Drop of modulator noise near 10 MHz: fractional mode without the DAC against cancelled mode."""
+    f_ref = params["f_ref_hz"]
+    f0 = f_ref * N_LOCK
+    band = int(params["lock_band"])
+    gain = loop_of(params, band, table)(f)
+    closed = np.abs(gain / (1 + gain)) ** 2
+    grid, power = cycle.density(seq["uncancelled"], f_ref)
+    off = (2 * np.pi * f0) ** 2 * np.interp(f, grid, power) * closed
+    on = sum(densities[k] for k in ("modulator_residue", "timing_kick", "requantization", "mismatch"))
+    inside = (f >= CANCEL_BAND[0]) & (f <= CANCEL_BAND[1])
+    return 10 * math.log10(integrate(f[inside], off[inside]) / integrate(f[inside], on[inside]))
+
+
+def run(params, table, folder=None):
+    """Lines to print: per-band loop figures, jitter by source, spur, cancellation."""
+    out = []
+    for band, bw, pm, fc in band_figures(params, table):
+        out.append(f"# band {band:2d}: icp code {table[band]:2d}, bandwidth {bw / 1e6:.3f} MHz, "
+                   f"margin {pm:.1f} deg, crossover {fc / 1e6:.3f} MHz (model)")
+    rows = band_figures(params, table)
+    out += [f"bandwidth_mhz = {bw / 1e6:.4f}" for _, bw, _, _ in rows]
+    out += [f"phase_margin_deg = {pm:.3f}" for _, _, pm, _ in rows]
+    f_ref = params["f_ref_hz"]
+    sampled = [pm - math.degrees(math.pi * fc / f_ref) for _, _, pm, fc in rows]
+    out.append(f"# phase margin with the half-cycle sampling delay of the pfd: {min(sampled):.1f} to {max(sampled):.1f} deg (model)")
+
+    f = np.logspace(math.log10(SPAN[0]), math.log10(SPAN[1]), 3000)
+    densities, seq = sources(params, table, f)
+    f0 = f_ref * N_LOCK
+    total = math.sqrt(sum(jitter_ps(f, d, f0) ** 2 for d in densities.values()))
+    out.append(f"# jitter 10 kHz to 20 MHz at N = 19 + 1/1024 is an estimate from simulated sensitivities and "
+               f"device noise (model); trims after quantization: sink {100 * seq['trims']['sink']:+.2f}%, "
+               f"source {100 * seq['trims']['source']:+.2f}%")
+    out.append(f"jitter_ps = {total:.4f}")
+    for name, d in densities.items():
+        out.append(f"jitter_{name}_ps = {jitter_ps(f, d, f0):.4f}")
+    out.append(f"spur_dbc = {spur_dbc(params, table, seq):.3f}")
+    out.append(f"cancellation_db = {cancellation_db(params, table, f, densities, seq):.3f}")
+    if folder is not None:
+        np.savetxt(pathlib.Path(folder) / "phase_noise_by_source.txt",
+                   np.column_stack([f] + [densities[k] / 2 for k in densities]),
+                   header="frequency (Hz), then L(f) (1/Hz) of " + ", ".join(densities))
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+
+def plot(params, table, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = np.logspace(math.log10(SPAN[0]), math.log10(SPAN[1]), 3000)
+    densities, _ = sources(params, table, f)
+    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=90)
+    for name, d in densities.items():
+        style = dict(linewidth=2.2, color="black") if name == "timing_kick" else dict(linewidth=1.1)
+        axes.semilogx(f, 10 * np.log10(np.maximum(d / 2, 1e-30)), label=name.replace("_", " "), **style)
+    axes.semilogx(f, 10 * np.log10(sum(densities.values()) / 2), "k--", linewidth=1, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(-180, -70)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("folder", type=pathlib.Path, help="folder of a model bench run")
+    parser.add_argument("--table", type=pathlib.Path,
+                        default=pathlib.Path(__file__).resolve().parent.parent / "rtl/icp_table.svh")
+    parser.add_argument("--plot", type=pathlib.Path)
+    parser.add_argument("--title", default="phase noise by source (model estimate)")
+    args = parser.parse_args()
+    params = load(args.folder)
+    table = read_icp_table(args.table)
+    if args.plot:
+        plot(params, table, args.plot, args.title)
+    for line in run(params, table):
+        print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"budget failed: {error}", file=sys.stderr)
+        sys.exit(1)

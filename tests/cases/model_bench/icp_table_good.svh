@@ -1,0 +1,5 @@
+// icp_table.svh test copy with unequal codes
+localparam logic [3:0] ICP_TABLE [16] = '{
+  4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8,
+  4'd9, 4'd10, 4'd11, 4'd12, 4'd13, 4'd14, 4'd15, 4'd0
+};

@@ -1,0 +1,3 @@
+localparam logic [3:0] ICP_TABLE [16] = '{
+  4'd8, 4'd8, 4'd8
+};

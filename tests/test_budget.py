@@ -1,0 +1,171 @@
+# ------------------------------------------------------------------------------
+# test_budget.py    loop analysis, noise integration and cycle model
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/model_bench"
+sys.path.insert(0, str(ROOT / "model"))
+
+import budget  # noqa: E402
+import cycle  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("damping, ratio", [(1 / math.sqrt(2), 1.0), (1.0, math.sqrt(math.sqrt(2) - 1))])
+def test_bandwidth_of_a_second_order_response(damping, ratio):
+    fn = 2e6
+    wn = 2 * math.pi * fn
+
+    def response(f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return wn ** 2 / (s ** 2 + 2 * damping * wn * s + wn ** 2)
+
+    assert budget.bandwidth(response) == pytest.approx(ratio * fn, rel=2e-3)
+
+
+def test_phase_margin_of_an_integrator_with_a_pole():
+    wp = 2 * math.pi * 1e6
+
+    def gain(f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return wp * math.sqrt(2) / (s * (1 + s / wp))
+
+    assert budget.crossover(gain) == pytest.approx(1e6, rel=1e-6)
+    assert budget.phase_margin(gain) == pytest.approx(45.0, abs=0.05)
+
+
+def test_design_loop_of_the_architecture():
+    gain = lambda f: budget.open_loop(f, 50e-6, 288e6, 19, 11e3, 44e-12, 3e-12)  # noqa: E731
+    assert budget.crossover(gain) == pytest.approx(1.3e6, rel=0.1)
+    assert 58 < budget.phase_margin(gain) < 63
+    closed = lambda f: gain(f) / (1 + gain(f))  # noqa: E731
+    assert 1.7e6 < budget.bandwidth(closed) < 2.4e6
+    # twice the pump current moves the crossover up by about a factor 2
+    doubled = lambda f: budget.open_loop(f, 100e-6, 288e6, 19, 11e3, 44e-12, 3e-12)  # noqa: E731
+    assert budget.crossover(doubled) / budget.crossover(gain) == pytest.approx(2.0, rel=0.25)
+
+
+def test_crossover_needs_a_crossing():
+    with pytest.raises(ValueError):
+        budget.crossover(lambda f: 0.5 * np.ones_like(np.asarray(f, dtype=float)))
+
+
+def test_kvco_at_picks_the_local_segment():
+    params = {f"vco_vctrl_v{j}": 0.5 + 0.2 * j for j in range(5)}
+    params.update({f"vco_mhz_b0_v{j}": m for j, m in enumerate([600, 620, 640, 700, 760])})
+    assert budget.kvco_at(params, 0, 610e6) == pytest.approx(100e6)
+    assert budget.kvco_at(params, 0, 750e6) == pytest.approx(300e6)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_integration_of_a_flat_density():
+    f = np.logspace(4, math.log10(20e6), 3000)
+    density = np.full_like(f, 1e-12)
+    expected = 1e12 * math.sqrt(1e-12 * (20e6 - 1e4)) / (2 * math.pi * 760e6)
+    assert budget.jitter_ps(f, density, 760e6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integration_of_a_falling_density():
+    f = np.logspace(4, math.log10(20e6), 20000)
+    density = 1e-2 / f ** 2
+    expected = 1e12 * math.sqrt(1e-2 * (1 / 1e4 - 1 / 20e6)) / (2 * math.pi * 760e6)
+    assert budget.jitter_ps(f, density, 760e6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_ring_phase_noise_against_the_impulse_formula():
+    # Gamma_rms = 0.5, q_max = 100 fC, 1e-22 A^2/Hz, one node, f0 = 760 MHz
+    f0, gamma, q_max, white = 760e6, 0.5, 100e-15, 1e-22
+    h = gamma / (q_max * 2 * math.pi * f0)
+    expected = 10 * math.log10(gamma ** 2 * white / (2 * q_max ** 2 * (2 * math.pi * 1e6) ** 2))
+    found = budget.ring_phase_noise(f0, h, h / 4, white, 1e5, nodes=1)
+    assert found["dbc_1mhz"] == pytest.approx(expected, abs=0.01)
+    assert found["corner_hz"] == pytest.approx(1e5 / 16)
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def test_icp_table_reads_unequal_codes():
+    assert budget.read_icp_table(CASES / "icp_table_good.svh") == list(range(1, 16)) + [0]
+
+
+@pytest.mark.parametrize("name", ["icp_table_short.svh", "icp_table_garbled.svh", "empty.txt", "missing.svh"])
+def test_icp_table_fails_on_bad_input(name):
+    with pytest.raises(ValueError):
+        budget.read_icp_table(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["params_garbled.txt", "params_missing.txt", "empty.txt", "missing.txt"])
+def test_params_fail_on_bad_input(name):
+    with pytest.raises(ValueError):
+        budget.read_params(CASES / name)
+
+
+def test_params_read_comments_and_values():
+    values = budget.read_params(CASES / "params_missing.txt", required=["vdd_v", "f_ref_hz"])
+    assert values == {"vdd_v": 1.8, "f_ref_hz": 4e7}
+
+
+# ------------------------------------------------------------------------------
+# Cycle model
+# ------------------------------------------------------------------------------
+
+def test_modulator_mean_ratio_is_the_fraction():
+    fraction = round(0.3719 * cycle.ONE)
+    d, d_mash, p = cycle.modulator(fraction, 40000, dither=True)
+    assert np.abs(d_mash).max() <= 2 * cycle.ONE
+    assert set(np.unique(p)) <= {0, 1}
+    # D stays bounded, so the mean ratio offset equals the fraction
+    assert abs(d[-1]) < 3 * cycle.ONE
+
+
+def test_codes_of_a_constant_half_cycle_and_a_quarter_step():
+    half = np.full(64, cycle.ONE // 2)
+    assert (cycle.dac_codes(half) == 0).all()
+    quarter = half + cycle.DAC_UNIT // 4
+    codes = cycle.dac_codes(quarter)
+    assert codes.mean() == pytest.approx(0.25, abs=0.03)
+    assert set(np.unique(codes)) == {0, 1}
+    assert (cycle.dac_codes(np.full(8, 3 * cycle.ONE)) == 48).all()
+    assert (cycle.dac_codes(np.full(8, -2 * cycle.ONE)) == -48).all()
+
+
+def test_line_amplitude_and_density_level():
+    n = np.arange(1024 * 8)
+    values = 3e-12 * np.cos(2 * np.pi * n / 1024 + 0.4)
+    assert abs(cycle.line(values, 1024)) == pytest.approx(3e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        cycle.line(values[:1000], 1024)
+    rng = np.random.default_rng(7)
+    white = rng.normal(0, 1e-12, 1 << 16)
+    f, power = cycle.density(white, 40e6)
+    assert np.median(power[10:-10]) == pytest.approx(2 * 1e-24 / 40e6, rel=0.1)
+
+
+def test_trim_leaves_at_most_half_a_step():
+    params = {"window_cycles": 4.0, "icp_up_ua_c8": 102.0, "icp_dn_ua_c8": 98.0,
+              "dac_sink_unit_ratio": 1 / 128 * 1.03, "dac_source_unit_ratio": 1 / 128 * 0.95,
+              "trim_sink_step_pct": 0.625, "trim_source_step_pct": 0.625}
+    table = [8] * 16
+    errors = budget.trimmed_errors(params, 0, table)
+    gain_sink = 1.03 * 100 / 102
+    k = round((1 / gain_sink - 1) / 0.00625)
+    assert errors["sink"] == pytest.approx(gain_sink * (1 + k * 0.00625) - 1)
+    assert abs(errors["sink"]) <= 0.00625 / 2 * 1.1
+    assert abs(errors["source"]) <= 0.00625 / 2 * 1.1
+    params["trim_sink_step_pct"] = -0.625
+    with pytest.raises(ValueError):
+        budget.trimmed_errors(params, 0, table)

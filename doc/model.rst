@@ -306,7 +306,7 @@ the failed cases (a listed miss included), and ``trim_alarm_cases = N``, which
 counts the cases whose DAC half lies outside the trim range and whose alarm
 was raised. Every case also requires assertion_failures = 0. The cases and
 their results in the run of this section are given in the next table (model,
-typical parameters, logic at the state of this section's commit, 203 CPU s
+typical parameters, logic at the state of this section's commit, 194 CPU s
 for the 36 cases and about 40 CPU s for the build).
 
 .. list-table::

@@ -35,11 +35,11 @@ module vco_model
   // time. The tap toggles each time the phase passes half a cycle. With noise
   // on, each half period carries the white-FM jitter of its length.
 
-  real phase   = 0.0;
-  real last_ps = 0.0;
-  real last_hz = 0.0;
+  real phase      = 0.0;
+  real last_ps    = 0.0;
+  real last_hz    = 0.0;
   int  generation = 0;
-  bit  running = 0;
+  bit  running    = 0;
 
   function automatic real frequency_now();
     real hz;

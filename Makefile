@@ -22,7 +22,7 @@ PATTERN      := $(BUILD)/cosim/divider_pattern.vvp
 # Build
 # ------------------------------------------------------------------------------
 
-all: rtl
+all: rtl model
 
 rtl: $(LOOP_LOGIC) $(PATTERN) $(BUILD)/rtl/synth.ok
 

@@ -213,3 +213,23 @@ block.
        the real pump_dac, vco and buffer were the loads, because of their
        floating dynamic nodes.
      - The compliance ports are ramped over 9 us in the transient run.
+   * - model bench
+     - The first tuning-curve deck ran one transient for each band and
+       control point. Each transient solved its own operating point by gmin
+       stepping, and a point took 43 CPU s by hand (30 s of it before the
+       first time step), so the 80 points would have taken about an hour.
+     - One transient steps the band lines and vctrl through all 80 points
+       from a single operating point.
+   * - model bench
+     - Right after a band change with vctrl stepping from vdd - 0.5 V back to
+       0.5 V, the first point of bands 8 and 12 to 15 read 1% to 7% above the
+       next point, because 1.5 periods did not settle the tuning current.
+     - Odd bands run their points downwards, so vctrl never steps at a band
+       change, and two periods settle each point.
+   * - model bench
+     - The pump, DAC and pfd decks with a kit buffer on each of 70 static
+       code lines and the whole pump_dac as the pfd's load took 2 to 11 CPU
+       minutes each.
+     - Static lines share one high and one low kit buffer, the pfd sees the
+       pump_dac's switch gates as capacitors, and the DAC windows run at
+       ratio 14 in one transient.

@@ -201,7 +201,8 @@ def measure_dac(folder, vdd, icp, windows):
                          "pre_lead": edge - leads[-1] if leads.size else float("nan")}
     width = np.mean([r["width"] for r in results.values()])
     unit = {half: results[half]["charge"] / (decks.DAC_UNITS * width) for half in ("sink", "source")}
-    step = {half: 100 * (results[half + "_step"]["charge"] / results[half]["charge"] - 1) for half in ("sink", "source")}
+    step = {half: 100 * (results[half + "_step"]["charge"] / results[half]["charge"] - 1) / decks.TRIM_SPAN
+            for half in ("sink", "source")}
     return {
         "window_cycles": width / t_vco,
         "window_centre_cycles": np.mean([r["centre"] for r in results.values()]) / t_vco,

@@ -22,8 +22,10 @@ ISF_KICKS      = 20
 ISF_SPACING    = 4            # VCO cycles between kicks
 ISF_CHARGE     = 2e-15        # C a kick, about 1% of the node's swing charge
 ISF_WIDTH      = 20e-12       # triangle base of a kick
+ISF_QUIET      = 20           # periods before the first kick; the ring settles in about 8
 DAC_UNITS      = 32           # code of the window runs
 TRIM_MID       = 32
+TRIM_SPAN      = 16           # trim codes of the step runs; one code alone shows only its own bit
 PFD_PERIOD     = 15e-9
 PFD_SKEWS_PS   = [0, 0, 0, 600, -600, 30, -30, 12, -12, 6, -6, 3, -3, 1, -1, 0]
 NOISE_CLAMP    = 1e3          # noiseless pump clamp, Ohm
@@ -285,7 +287,7 @@ def invert(points):
 
 DAC_CASES = [("lead", 0, TRIM_MID, TRIM_MID),
              ("sink", 1, TRIM_MID, TRIM_MID), ("source", 0, TRIM_MID, TRIM_MID),
-             ("sink_step", 1, TRIM_MID, TRIM_MID + 1), ("source_step", 0, TRIM_MID + 1, TRIM_MID)]
+             ("sink_step", 1, TRIM_MID, TRIM_MID + TRIM_SPAN), ("source_step", 0, TRIM_MID + TRIM_SPAN, TRIM_MID)]
 DAC_LEAD = 12.5e-9            # code and trims change on the falling ref edge before a window
 PROBE_STOP = 50e-9
 PROBE_SKIP = 8e-9             # fb edges of the start-up state come first
@@ -460,7 +462,7 @@ def ring_noise(header, vdd, band, vctrl):
 # ------------------------------------------------------------------------------
 
 def isf_kick_times(period):
-    start = 9 * period
+    start = ISF_QUIET * period
     return [start + k * (ISF_SPACING + 1 / ISF_KICKS) * period for k in range(ISF_KICKS)]
 
 

@@ -241,7 +241,7 @@ def white_and_corner(f, density, white_at=(5e6, 50e6)):
 def impulse_sensitivity(edges, kick_times, charge, settle=2):
     """Edge shift a coulomb (s/C) and phase of each kick, from one kicked run.
 
-    The period comes from the edges before the first kick. Each edge's lag
+    The period comes from the last six periods before the first kick. Each edge's lag
     behind a clock of that period is averaged over the edges before a kick
     and over those after it, skipping settle periods after every kick, and
     the shift is the change of that lag.
@@ -249,10 +249,10 @@ def impulse_sensitivity(edges, kick_times, charge, settle=2):
     edges = _array(edges, "edges", 8)
     kicks = _array(kick_times, "kick times", 2)
     quiet = edges[edges < kicks[0]]
-    if quiet.size < 6:
-        raise ValueError(f"{quiet.size} edges before the first kick, need 6")
-    period = float(np.median(np.diff(quiet[2:])))
-    lag = edges - quiet[2] - np.round((edges - quiet[2]) / period) * period
+    if quiet.size < 8:
+        raise ValueError(f"{quiet.size} edges before the first kick, need 8")
+    period = float(np.mean(np.diff(quiet[-7:])))
+    lag = edges - quiet[-7] - np.round((edges - quiet[-7]) / period) * period
     phases, shifts = [], []
     for k, kick in enumerate(kicks):
         start = kicks[k - 1] + settle * period if k else kick - 4 * period

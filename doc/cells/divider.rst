@@ -26,15 +26,16 @@ the window cycle of cell 2, so the mode is read late as well.
 A period starts on the tap edge where every cell rises and the extension cell
 enters its window. The next-state nodes of the cell flops show this one tap
 cycle ahead, so a four-input gate on them sets pre on that very edge. pre falls
-when the window of cell 1 rises, 7 tap cycles later. fb is pre delayed by two
-tap flops, so it rises exactly two tap cycles after pre and stays high for 7
-tap cycles.
+when the window of cell 1 rises, 7 tap cycles later. fb is pre delayed by three
+tap flops of one kind, so it rises exactly three tap cycles after pre and stays
+high for 7 tap cycles. The pump_dac pulse counter takes pre on the next five tap
+edges with flops of the same kind, so its four-cycle window is centred on fb.
 
 The first ratio bit of a period (p0) is read on the eighth tap edge after the
-rising pre edge, that is six tap cycles after the rising fb edge, and the last
+rising pre edge, that is five tap cycles after the rising fb edge, and the last
 bit is read at the end of the period. A ratio that settles within 3 tap cycles
 after the rising fb edge n, as the logic guarantees, therefore sets the number
-of tap cycles from fb edge n to fb edge n+1, with 3 tap cycles to spare. The
+of tap cycles from fb edge n to fb edge n+1, with 2 tap cycles to spare. The
 bits must then stay stable until the next rising fb edge.
 
 A plain TSPC flop dips its output just after the clock edge when the output
@@ -63,7 +64,7 @@ p2      input      ratio bit 2
 p3      input      ratio bit 3
 p4      input      ratio bit 4 (MSB), selects the extension cell
 fb      output     rises once every ratio tap cycles and stays high for 7
-pre     output     rises exactly two tap cycles before fb, high for 7
+pre     output     rises exactly three tap cycles before fb, high for 7
 vdd     supply     1.71 to 1.89 V
 vss     supply     ground
 ======  =========  ==========================================================
@@ -84,26 +85,42 @@ fb edge through a bridge and kit buffers (sky130_fd_sc_hd__buf_2). fb drives a
 kit buffer input and about 10 fF of MOS gate for the pfd and early_late inputs,
 and pre drives about 5 fF. The deck counts every fb period from the second
 edge, in tap cycles, and compares it with the list. It also checks that pre
-rose two tap cycles before each fb edge (within half a tap cycle), and it stops
+rose three tap cycles before each fb edge (within half a tap cycle), and it stops
 without figures if an fb edge is missing. Power is the average of the
 divider's own supply over the whole list.
 
 The results at each corner are given in the next table. They come from the
 schematic with estimated wire loads, each from
-``signoff sim signoff/coufrac.toml divider --corner tt`` (and ``ss``, ``ff``).
+``signoff sim signoff/coufrac.toml divider --corner tt`` (and ``ss``, ``ff``),
+with pre three tap cycles ahead of fb. The CPU time of these runs was not
+recorded.
 
 ====================================  =========  =========  =========
 Figure                                tt         ss         ff
 ====================================  =========  =========  =========
 Wrong period counts (count_errors)    0          0          0
 fb edges without pre (pre_errors)     0          0          0
-Shortest fb high time (cycles)        6.98       6.99       6.98
-Power at 800 MHz (divider_mw)         0.27 mW    0.25 mW    0.30 mW
-CPU time of the command               838 s      786 s      1018 s
+Shortest fb high time (cycles)        7.00       7.01       7.00
+Power at 800 MHz (divider_mw)         0.30 mW    0.27 mW    0.32 mW
 ====================================  =========  =========  =========
 
-The CPU times were taken on a shared machine under heavy load. The same deck
-run by hand on a lightly loaded machine took 212 to 333 s (next table).
+The delays from the launching tap edge to pre and to fb at 760 MHz, as the
+pump_dac bench measures them with the divider driving the pulse counter, are
+given in the next table (schematic, nominal devices, the pump_dac deck run
+outside signoff with the kit's corner models). The loop's behavioural divider
+is fitted to them.
+
+====================================  =========  =========  =========
+Figure                                tt         ss         ff
+====================================  =========  =========  =========
+tap to pre (tap_to_pre_ps)            488 ps     629 ps     379 ps
+tap to fb (tap_to_fb_ps)              492 ps     634 ps     392 ps
+====================================  =========  =========  =========
+
+The runs in the next two tables were made on the earlier version of the
+cell, in which fb came two tap flops after pre. They have not been repeated
+with the third flop, which adds one tap cycle and one inverter to fb and
+leaves the counting chain as it was.
 
 The same deck was also run by hand at 1.1 GHz at the slow and fast corners, and
 at 400 MHz at the slow corner, with the kit loaded directly and only the tap
@@ -151,6 +168,7 @@ does not count the first period.
 The ratio timing holds by construction for every ratio from 8 to 31, but the
 changing pattern was run on transistors over 14 to 23 only. Ratios 8, 9, 19, 24
 and 31 were run as constant ratios at the typical corner at 800 MHz, by hand,
-and each gave its own count with pre two cycles ahead of fb.
+on the earlier two-flop version, and each gave its own count with pre two
+cycles ahead of fb.
 
 Mismatch was not run, because the timing margins are whole tap cycles.

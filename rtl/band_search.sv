@@ -13,7 +13,10 @@ module band_search (
   output logic [7:0] count
 );
 
-  localparam int SETTLE_CYCLES = 4;
+  // The band moves one cycle before the request arrives, and the window
+  // reaches the fb side two fb edges after it opens, so one cycle here
+  // gives the four settling cycles from the band change to the count.
+  localparam int SETTLE_CYCLES = 1;
   localparam int SHORT_CYCLES  = 32;
   localparam int LONG_CYCLES   = 64;
   localparam int REPLY_CYCLES  = 15;

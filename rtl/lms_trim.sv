@@ -31,7 +31,10 @@ module lms_trim (
 
   localparam int BALANCE_SPAN = 64;
   localparam int BALANCE_SIDE = 60;    // early or late in this many is one-sided
-  localparam int RAIL_STEPS   = 256;
+  localparam int RAIL_STEPS   = 256;   // decisions near a rail a judgement
+  localparam int RAIL_PUSH    = 16;    // net outward decisions that alarm
+  localparam int NEAR_LOW     = 3;     // within three steps of a rail
+  localparam int NEAR_HIGH    = 60;
   localparam int SILENT_SPAN  = 4096;
   localparam int CARRY_LIMIT  = 409;   // 10% of SILENT_SPAN
   localparam int DITHER_SPAN  = 4096;
@@ -99,6 +102,16 @@ module lms_trim (
   logic signed [1:0] step_source;
   logic signed [1:0] step_sink;
   logic signed [1:0] step_sum;
+  logic        [2:0] decided;
+  logic              near_source;
+  logic              near_sink;
+  logic        [2:0] near;
+
+  // A trim near a rail steps at the fast rate, so that one which cannot
+  // converge reaches the alarm's count in milliseconds, not tens of them.
+  assign near_source = trim_source <= 6'(NEAR_LOW) || trim_source >= 6'(NEAR_HIGH);
+  assign near_sink   = trim_sink <= 6'(NEAR_LOW) || trim_sink >= 6'(NEAR_HIGH);
+  assign near        = {near_source || near_sink, near_sink, near_source};
 
   assign frozen      = hold || !enable;
   assign sampled     = {sample_sum, sample_sink, sample_source};
@@ -109,7 +122,7 @@ module lms_trim (
   always_comb begin
     for (int index = 0; index < 3; index++) begin
       total_next[index] = total[index] + (product ? 8'sd1 : -8'sd1);
-      due[index]        = samples[index] == ((steps[index] < 7'(FAST_STEPS))
+      due[index]        = samples[index] == ((steps[index] < 7'(FAST_STEPS) || near[index])
                                              ? 7'(FAST_SAMPLES - 1) : 7'(SLOW_SAMPLES - 1));
     end
   end
@@ -122,7 +135,9 @@ module lms_trim (
         steps[index]   <= '0;
         step[index]    <= '0;
       end
+      decided <= '0;
     end else begin
+      decided <= '0;
       for (int index = 0; index < 3; index++) begin
         step[index] <= '0;
         if (!enable) begin
@@ -131,6 +146,7 @@ module lms_trim (
           steps[index]   <= '0;
         end else if (sampled[index] && !hold) begin
           if (due[index]) begin
+            decided[index] <= 1'b1;
             step[index]    <= (total_next[index] > 0) ? 2'sd1
                             : (total_next[index] < 0) ? -2'sd1 : 2'sd0;
             total[index]   <= '0;
@@ -204,6 +220,28 @@ module lms_trim (
 
   logic [8:0]  rail_source;
   logic [8:0]  rail_sink;
+  logic signed [9:0] push_source;
+  logic signed [9:0] push_sink;
+  logic        judged_source;
+  logic        judged_sink;
+  logic        decided_source;
+  logic        decided_sink;
+  logic signed [1:0] toward_source;
+  logic signed [1:0] toward_sink;
+
+  // A decision of the half's own class, or else of the middle class, taken
+  // near a rail: +1 when it pushes towards that rail, -1 away from it.
+  assign decided_source = decided[0] || decided[2];
+  assign decided_sink   = decided[1] || decided[2];
+  assign toward_source  = toward(trim_source, decided[0] ? step_source : step_sum);
+  assign toward_sink    = toward(trim_sink, decided[1] ? step_sink : step_sum);
+  assign judged_source  = rail_source == 9'(RAIL_STEPS - 1);
+  assign judged_sink    = rail_sink == 9'(RAIL_STEPS - 1);
+
+  function automatic logic signed [1:0] toward(logic [5:0] trim, logic signed [1:0] move);
+    return (trim <= 6'(NEAR_LOW)) ? -move : move;
+  endfunction
+
   logic [11:0] span_cycle;
   logic [11:0] carried_source;
   logic [11:0] carried_sink;
@@ -222,6 +260,8 @@ module lms_trim (
       trim_sink      <= 6'd32;
       rail_source    <= '0;
       rail_sink      <= '0;
+      push_source    <= '0;
+      push_sink      <= '0;
       span_cycle     <= '0;
       carried_source <= '0;
       carried_sink   <= '0;
@@ -262,11 +302,28 @@ module lms_trim (
       else if (!frozen && stepped_sink)
         trim_sink <= (next_sink < 0) ? 6'd0 : (next_sink > 8'sd63) ? 6'd63 : next_sink[5:0];
 
-      // Trim held at a rail
-      if (!frozen && stepped_source)
-        rail_source <= (trim_source == 6'd0 || trim_source == 6'd63) ? rail_source + 9'd1 : '0;
-      if (!frozen && stepped_sink)
-        rail_sink <= (trim_sink == 6'd0 || trim_sink == 6'd63) ? rail_sink + 9'd1 : '0;
+      // Trim held at a rail. Noise steps a trim at a rail off it now and
+      // then, so every 256 decisions taken near a rail are judged together:
+      // a net push towards the rail in an eighth of them raises the alarm.
+      // A preset restarts its half's judgement.
+      if (load_source) begin
+        rail_source <= '0;
+        push_source <= '0;
+      end else if (!frozen && near_source && decided_source) begin
+        rail_source <= judged_source ? '0 : rail_source + 9'd1;
+        push_source <= judged_source ? '0 : push_source + 10'(toward_source);
+        if (judged_source && push_source + 10'(toward_source) >= $signed(10'(RAIL_PUSH)))
+          alarm <= 1'b1;
+      end
+      if (load_sink) begin
+        rail_sink <= '0;
+        push_sink <= '0;
+      end else if (!frozen && near_sink && decided_sink) begin
+        rail_sink <= judged_sink ? '0 : rail_sink + 9'd1;
+        push_sink <= judged_sink ? '0 : push_sink + 10'(toward_sink);
+        if (judged_sink && push_sink + 10'(toward_sink) >= $signed(10'(RAIL_PUSH)))
+          alarm <= 1'b1;
+      end
 
       // Half carrying code without samples
       if (!enable) begin
@@ -292,12 +349,12 @@ module lms_trim (
         end
       end
 
-      if (rail_source == 9'(RAIL_STEPS) || rail_sink == 9'(RAIL_STEPS))
-        alarm <= 1'b1;
       if (clear_alarm) begin
         alarm       <= 1'b0;
         rail_source <= '0;
         rail_sink   <= '0;
+        push_source <= '0;
+        push_sink   <= '0;
       end
     end
   end

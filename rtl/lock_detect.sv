@@ -86,6 +86,10 @@ module lock_detect (
   logic       window_far;
   logic       drift_far;
   logic       last_window_exact;
+  logic       windows_exact;
+  logic       counts_good;
+  logic       agreement_now;
+  logic       hopeless;
   logic       started;
 
   logic [6:0] frame_edges;
@@ -107,6 +111,14 @@ module lock_detect (
   assign block_end       = checked && block_edges == 7'(BLOCK_EDGES - 1);
   assign block_total     = block_agreements + 7'(agrees);
 
+  // Lock is judged on every cycle from the last two windows and the last
+  // block, so that neither waits for the other's boundary. Before lock a
+  // block that can no longer reach LOCK_AGREE starts again at once.
+  assign counts_good   = window_end ? window_exact && last_window_exact : windows_exact;
+  assign agreement_now = (block_end && block_total >= 7'(LOCK_AGREE)) || (!block_end && agreement_good);
+  assign hopeless      = !lock && checked && !agrees
+                      && block_edges - block_agreements >= 7'(BLOCK_EDGES - LOCK_AGREE);
+
   always_ff @(negedge ref_clock or posedge reset_ref) begin
     if (reset_ref) begin
       gray_first        <= '0;
@@ -119,6 +131,7 @@ module lock_detect (
       window_cycle      <= '0;
       frame_cycle       <= '0;
       last_window_exact <= 1'b0;
+      windows_exact     <= 1'b0;
       started           <= 1'b0;
       frame_edges       <= '0;
       block_edges       <= '0;
@@ -140,13 +153,14 @@ module lock_detect (
         window_cycle      <= '0;
         frame_cycle       <= '0;
         last_window_exact <= 1'b0;
+        windows_exact     <= 1'b0;
         started           <= 1'b0;
         frame_edges       <= '0;
         block_edges       <= '0;
         block_agreements  <= '0;
         sparse            <= 1'b0;
         agreement_good    <= 1'b0;
-          lock              <= 1'b0;
+        lock              <= 1'b0;
         loss              <= 1'b0;
       end else begin
         started <= 1'b1;
@@ -160,6 +174,7 @@ module lock_detect (
         if (window_end) begin
           fb_at_window      <= fb_count;
           last_window_exact <= window_exact;
+          windows_exact     <= window_exact && last_window_exact;
         end
 
         // Early bit against the predicted error
@@ -171,8 +186,8 @@ module lock_detect (
           frame_edges <= frame_edges + 7'd1;
         end
 
-        if (block_end) begin
-          agreement_good   <= block_total >= 7'(LOCK_AGREE);
+        if (block_end || hopeless) begin
+          agreement_good   <= block_end && block_total >= 7'(LOCK_AGREE);
           block_edges      <= '0;
           block_agreements <= '0;
         end else if (checked) begin
@@ -182,8 +197,7 @@ module lock_detect (
 
         // Lock and loss
         if (!lock) begin
-          if (window_end && window_exact && last_window_exact
-              && (mode == 2'd0 || sparse || agreement_good)) begin
+          if (counts_good && (mode == 2'd0 || sparse || agreement_now)) begin
             lock          <= 1'b1;
             drift_at_lock <= drift;
           end

@@ -141,14 +141,16 @@ module sequencer (
 
           // Steps 0 to 3 set one bit each from the top (band 15 fastest).
           // Step 4 measures the other band of the bracket left by step 3
-          // and keeps the one whose count is nearer the target.
+          // and keeps the one whose count is nearer the target. The next
+          // request leaves with the new band, so no cycle is lost between.
           BAND:
             if (!measuring && !band_measure) begin
               band_measure <= 1'b1;
             end else if (band_done) begin
               if (band_step < 3'd3) begin
-                band_trial <= (slow ? band_trial : band_trial & ~step_bit) | (step_bit >> 1);
-                band_step  <= band_step + 3'd1;
+                band_trial   <= (slow ? band_trial : band_trial & ~step_bit) | (step_bit >> 1);
+                band_step    <= band_step + 3'd1;
+                band_measure <= 1'b1;
               end else if (band_step == 3'd3) begin
                 best_error <= difference;
                 best_band  <= band_trial;
@@ -156,7 +158,8 @@ module sequencer (
                   band_trial <= (band_trial == 4'd15) ? band_trial : band_trial + 4'd1;
                 else
                   band_trial <= band_trial - 4'd1;
-                band_step <= 3'd4;
+                band_step    <= 3'd4;
+                band_measure <= 1'b1;
               end else begin
                 band_found <= (difference < best_error) ? band_trial : best_band;
                 state      <= INTEGER;

@@ -55,3 +55,16 @@ def test_correlation_sign_follows_the_half_in_error():
     assert weak["correlation"]["sink"] > 0.1
     assert abs(strong["correlation"]["source"]) < 0.08
     assert abs(weak["correlation"]["source"]) < 0.08
+
+
+def test_half_outside_the_trim_range_alarms():
+    # sink half 40% strong, beyond the -20% the trim reaches, pushes on its rail
+    result = model.run(19, 1 << 14, 300_000, (32, 32), 20261220, native=(-0.04, +0.40))
+    assert result["alarm"]
+    assert result["trim"]["sink"] <= model.NEAR_LOW
+
+
+def test_halves_inside_the_trim_range_raise_no_alarm():
+    # both halves 16% off, inside the range, trims start at the far rails
+    result = model.run(19, 1 << 14, 300_000, (0, 63), 20261220, native=(+0.16, -0.16))
+    assert not result["alarm"]

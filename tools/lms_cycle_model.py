@@ -39,7 +39,10 @@ SLOW_SAMPLES = 64
 FAST_STEPS   = 64
 BALANCE_SPAN = 64              # samples a balance decision
 BALANCE_SIDE = 60              # early or late in this many is one-sided
-RAIL_STEPS   = 256             # steps at a rail before the alarm
+RAIL_STEPS   = 256             # decisions near a rail a judgement
+RAIL_PUSH    = 16              # net decisions towards the rail that alarm
+NEAR_LOW     = 3               # within three steps of a rail
+NEAR_HIGH    = TRIM_MAX - 3
 SILENT_SPAN  = 4096            # reference cycles without a sample
 CARRY_SHARE  = 0.10            # share of cycles carrying code
 
@@ -124,11 +127,15 @@ class Accumulator:
         self.samples = 0
         self.steps = 0
 
-    def take(self, product):
-        """Add one sign product, return the step (-1, 0, +1) when one is due."""
+    def take(self, product, near=False):
+        """Add one sign product, return the step (-1, 0, +1) when one is due.
+
+        Near a rail the fast rate holds, so that a trim that cannot converge
+        is judged in milliseconds.
+        """
         self.total += product
         self.samples += 1
-        due = FAST_SAMPLES if self.steps < FAST_STEPS else SLOW_SAMPLES
+        due = FAST_SAMPLES if self.steps < FAST_STEPS or near else SLOW_SAMPLES
         if self.samples < due:
             return None
         step = (self.total > 0) - (self.total < 0)
@@ -141,7 +148,7 @@ class Accumulator:
 # ------------------------------------------------------------------------------
 
 def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_errors=None,
-        balance=True, flop_offset_ps=0.0):
+        balance=True, flop_offset_ps=0.0, native=(NATIVE_SOURCE, NATIVE_SINK), kick_ps=0.0):
     """Run the loop in cancelled mode, return the trims and statistics."""
     f_vco = f_vco or F_REF * (integer + fraction / ONE)
     noise = NOISE_PS * 1e-12 * f_vco
@@ -157,7 +164,8 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
 
     trim = {"source": trims[0], "sink": trims[1]}
     accumulators = {name: Accumulator() for name in ("source", "sink", "sum")}
-    rail_steps = {"source": 0, "sink": 0}
+    rail_decisions = {"source": 0, "sink": 0}
+    rail_push = {"source": 0, "sink": 0}
     silent = {"source": 0, "sink": 0}
     carried = {"source": 0, "sink": 0}
     window = 0
@@ -169,11 +177,31 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
     def gain_error(half):
         if fixed_errors is not None:
             return fixed_errors[half]
-        native = NATIVE_SOURCE if half == "source" else NATIVE_SINK
-        return (1 + native) * (1 + (trim[half] - TRIM_NOMINAL) * TRIM_STEP) - 1
+        own = native[0] if half == "source" else native[1]
+        return (1 + own) * (1 + (trim[half] - TRIM_NOMINAL) * TRIM_STEP) - 1
+
+    def near(half):
+        return trim[half] <= NEAR_LOW or trim[half] >= NEAR_HIGH
+
+    def judge_rail(half, step):
+        """Every RAIL_STEPS decisions near a rail, alarm on a net push towards it.
+
+        Noise steps a trim at a rail off it now and then, so single steps
+        away do not clear the count.
+        """
+        if not near(half):
+            return False
+        rail_decisions[half] += 1
+        rail_push[half] += -step if trim[half] <= NEAR_LOW else step
+        if rail_decisions[half] < RAIL_STEPS:
+            return False
+        raised = rail_push[half] >= RAIL_PUSH
+        rail_decisions[half] = rail_push[half] = 0
+        return raised
 
     balance_samples = balance_early = 0
     flop_offset = flop_offset_ps * 1e-12 * f_vco
+    kick = kick_ps * 1e-12 * f_vco
     theta = integral = 0.0
     for n in range(cycles):
         offset = d[n] / ONE - 0.5
@@ -188,16 +216,14 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
                 counts[kind] += 1
                 product = (1 if early else -1) * (1 if p[n - 1] else -1)
                 products[kind].append(product)
-                step = accumulators[kind].take(product)
                 halves = ("source", "sink") if kind == "sum" else (kind,)
+                step = accumulators[kind].take(product, any(near(half) for half in halves))
                 for half in halves:
                     silent[half] = 0
                 if step is not None:
                     for half in halves:
+                        alarm |= judge_rail(half, step)
                         trim[half] = min(max(trim[half] + step, 0), TRIM_MAX)
-                        at_rail = trim[half] in (0, TRIM_MAX)
-                        rail_steps[half] = rail_steps[half] + 1 if at_rail else 0
-                        alarm |= rail_steps[half] >= RAIL_STEPS
 
                 # A one-sided early bit carries no gain information. It
                 # means a static phase offset at the sampled edges, which
@@ -232,7 +258,10 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
         # loop
         half = "sink" if c > 0 else "source"
         charge = theta + offset - (1 + gain_error(half)) * c / 32 if c else theta + offset
-        theta += -PROPORTIONAL * charge - integral + walk[n]
+        # The pump's charge rests on C2 before the DAC's opposite charge, so
+        # the oscillator gains a phase quadratic in the code, kick_ps at a
+        # code of 32 (architecture, quantization-error cancellation).
+        theta += -PROPORTIONAL * charge - integral + walk[n] - kick * (c / 32) ** 2
         integral += INTEGRAL * charge
 
         if n % 1024 == 1023:
@@ -300,6 +329,8 @@ def main(argv=None):
     parser.add_argument("--words", default="all", help="comma-separated word indices")
     parser.add_argument("--flop-offset-ps", type=float, default=0.0)
     parser.add_argument("--no-balance", action="store_true")
+    parser.add_argument("--kick-ps", type=float, default=0.0,
+                        help="phase gained at a code of 32 from the pump charge before the DAC's")
     parser.add_argument("--correlation", action="store_true",
                         help="mean products at fixed gain errors of one half instead")
     args = parser.parse_args(argv)
@@ -312,7 +343,7 @@ def main(argv=None):
     failures = 0
     print(f"# {args.cycles} reference cycles a run, seed {args.seed}, native errors "
           f"source {NATIVE_SOURCE:+.1%}, sink {NATIVE_SINK:+.1%}, flop offset "
-          f"{args.flop_offset_ps} ps, balance {'off' if args.no_balance else 'on'}; mean errors "
+          f"{args.flop_offset_ps} ps, kick {args.kick_ps} ps, balance {'off' if args.no_balance else 'on'}; mean errors "
           f"over the last quarter")
     print(f"{'word':<16} {'start':>7} {'dither':>6} {'qual':>6} {'src':>5} {'snk':>5} {'sum':>5} "
           f"{'trim src':>8} {'trim snk':>8} {'mean src':>8} {'mean snk':>8} {'worst':>6} {'alarm':>5} "
@@ -321,7 +352,8 @@ def main(argv=None):
         label, integer, fraction = WORDS[index]
         for start in ((0, 0), (TRIM_MAX, TRIM_MAX), (0, TRIM_MAX), (TRIM_MAX, 0)):
             result = run(integer, fraction, args.cycles, start, args.seed,
-                         balance=not args.no_balance, flop_offset_ps=args.flop_offset_ps)
+                         balance=not args.no_balance, flop_offset_ps=args.flop_offset_ps,
+                         kick_ps=args.kick_ps)
             counts = result["counts"]
             if not result["dither"]:
                 observable = "none"

@@ -8,6 +8,9 @@ module tb_coufrac_ctrl;
 
   localparam real PERIOD = 25.0;
 
+  // Band 9 of the reset table, from the flat copy that Icarus builds include
+  `include "icp_table_flat.svh"
+
   // ---------------------------------------------------------------------------
   // Stub loop
   // ---------------------------------------------------------------------------
@@ -144,7 +147,8 @@ module tb_coufrac_ctrl;
     read(3, value);
     check("trim_src resets to 32", value == 32, $sformatf("%0d", value));
     read(16 + 9, value);
-    check("icp_table resets from the table", value == 8, $sformatf("%0d", value));
+    check("icp_table resets from the table", value == ICP_TABLE_FLAT[4 * 9 +: 4],
+          $sformatf("%0d, table %0d", value, ICP_TABLE_FLAT[4 * 9 +: 4]));
     check("idle after reset, en low", state == 0 && !out_vec[75], $sformatf("state %0d", state));
 
     // Refusals keep the setting and flag it

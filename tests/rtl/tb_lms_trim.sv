@@ -200,17 +200,21 @@ module tb_lms_trim;
     // One-sided early bit steps the difference: sink up, source down
     load(6'd32, 6'd32);
     d_mash = SINK_SIDE;
+    // A block of 64 samples may straddle the change, so one block is let pass
+    // first, and 264 samples then hold four or five whole blocks.
     forced = 1;
-    cycles(4);
+    cycles(64);
     before_source = trim_source;
     cycles(64 * 4 + 8);
     check("early on every sample lowers the source trim every 64 samples",
-          before_source - trim_source == 4, $sformatf("source %0d to %0d", before_source, trim_source));
+          before_source - trim_source >= 4 && before_source - trim_source <= 5,
+          $sformatf("source %0d to %0d", before_source, trim_source));
     forced = 0;
+    cycles(64);
     before_source = trim_source;
     cycles(64 * 3 + 8);
     check("late on every sample raises it",
-          trim_source - before_source >= 2 && trim_source - before_source <= 3,
+          trim_source - before_source >= 3 && trim_source - before_source <= 4,
           $sformatf("source %0d to %0d", before_source, trim_source));
     forced = -1;
 
@@ -221,17 +225,39 @@ module tb_lms_trim;
     check("sink trim clamps at 63", trim_sink == 63, $sformatf("sink %0d", trim_sink));
     agree = 1'b0;
 
-    // Rail alarm after 256 steps at a rail
+    // Rail alarm after 256 decisions near a rail, at the fast rate there
     load(6'd32, 6'd0);
-    cycles(64 * 250);
-    check("no alarm after 250 steps at the rail", !alarm, "");
-    cycles(64 * 10);
-    check("alarm after 256 steps at the rail", alarm, "");
+    cycles(8 * 250);
+    check("no alarm after 250 decisions at the rail", !alarm, "");
+    cycles(8 * 10);
+    check("alarm after 256 decisions at the rail", alarm, "");
     clear_alarm = 1'b1;
     cycles(1);
     clear_alarm = 1'b0;
     cycles(2);
     check("start clears the alarm", !alarm, "");
+
+    // Stepping off the rail now and then still alarms
+    load(6'd32, 6'd0);
+    for (int decision = 0; decision < 300; decision++) begin
+      agree = (decision % 4) == 3;
+      cycles(8);
+    end
+    check("a trim stepping off the rail one decision in four still alarms",
+          alarm && trim_sink <= 2, $sformatf("sink %0d", trim_sink));
+    clear_alarm = 1'b1;
+    cycles(1);
+    clear_alarm = 1'b0;
+
+    // Balanced decisions at the rail raise none
+    load(6'd32, 6'd1);
+    for (int decision = 0; decision < 600; decision++) begin
+      agree = decision % 2;
+      cycles(8);
+    end
+    check("balanced decisions near the rail raise no alarm", !alarm && trim_sink <= 3,
+          $sformatf("sink %0d", trim_sink));
+    agree = 1'b0;
 
     // Silent alarm: the source half carries code in every cycle, no sample
     restart();

@@ -233,3 +233,15 @@ block.
      - Static lines share one high and one low kit buffer, the pfd sees the
        pump_dac's switch gates as capacitors, and the DAC windows run at
        ratio 14 in one transient.
+   * - lms_trim
+     - The trim alarm was never raised for a DAC half outside the trim range
+       (logic bench, model). A trim at a rail stepped off it now and then,
+       and each such step cleared the count of steps at the rail.
+     - 256 decisions taken within 3 steps of a rail are judged together at
+       the fast rate, and a net push of 16 towards the rail raises the alarm.
+   * - lock_detect
+     - Lock at 19.5 took 20.6 us from power-up (logic bench, model). A block
+       of 64 checked edges lasts 128 cycles there, and lock waited for a whole
+       block started after settling and then for a window end.
+     - Lock is judged on every cycle, and before lock a block restarts at its
+       fifth disagreement. 15.5 us at typical.

@@ -138,8 +138,11 @@ later return to BAND goes to the running state instead.
 
 BAND holds vctrl at vmid and runs the modulator at the full N, so the fb
 rate of a band at the target frequency equals the reference rate. Each step
-waits 4 ref cycles and then counts fb edges over a window of 32 ref cycles
-(64 for the last two steps). Steps 0 to 3 set the band bits from the top,
+settles for 4 ref cycles from the band change and then counts fb edges over
+a window of 32 ref cycles (64 for the last two steps). The sequencer sends
+the next request on the cycle that moves the band, and the window reaches
+the fb side two fb edges after it opens, so the counter waits one ref cycle
+after the request to give those 4 cycles. Steps 0 to 3 set the band bits from the top,
 keeping a bit while its count is below the window length (too slow). Step 4
 measures the other band of the bracket left by step 3 and keeps the band
 whose count is nearer the window length, the step-3 band on a tie.
@@ -150,10 +153,11 @@ a synchronized toggle, and the count is stable from the window's close until
 the next window opens. An fb that never answers within 15 ref cycles reads
 as a count of 0.
 
-Each step also spends about 8 ref cycles on the request, the fb
-synchronizer and the reply, so BAND took 284 ref cycles (7.1 us) in the
-stub-loop testbench (RTL in Icarus), against 244 cycles (6.1 us) in the
-architecture's lock-time budget.
+Each step also spends about 6 ref cycles on the fb synchronizer and the
+reply, so BAND took 266 ref cycles (6.65 us) in the stub-loop testbench (RTL
+in Icarus), against 244 cycles (6.1 us) in the architecture's lock-time
+budget. It took 284 cycles while the sequencer waited a cycle before each
+request and the counter waited 4 cycles after it.
 
 6 Lock detection
 ----------------
@@ -171,6 +175,16 @@ of 64 such edges, and a block with fewer than 48 after lock is loss of lock.
 A 64-cycle frame with fewer than 16 such edges marks the next frame as
 sparse, and there lock and loss come from the counts alone. The detector is
 cleared for one ref cycle at every state entry.
+
+Lock is judged on every falling edge from the last two completed windows and
+the last completed block, so that a block ending between window ends does not
+wait for the next window end. Before lock, a block that has met its fifth
+disagreement can no longer reach 60 and starts again at once, so that the
+first good block begins as soon as the loop has settled. After lock the
+blocks run whole and judge loss as above. At 19.5 the predicted error passes
+1/8 cycle on only half of the edges, so a block lasts 128 reference cycles,
+and waiting for whole blocks cost 20.6 us of lock time from power-up in the
+logic bench (FRACTION alone took 7.2 us after a settling of 1.4 us).
 
 The Gray count is sampled safely only while fb runs no faster than ref, so
 that it changes by at most one code between falling edges. Faster fb occurs
@@ -196,9 +210,13 @@ otherwise               none         p mixes the halves at unequal weights
 
 Each accumulator steps its trim (both trims for the middle class) by the sign
 of the sum of its products, every 8 samples for the first 64 steps and every
-64 samples after that.
+64 samples after that. A trim within 3 steps of a rail (0 to 3 or 60 to 63)
+steps every 8 samples at all times, so that a half that cannot converge is
+judged within milliseconds (the middle class does so when either trim is
+there).
 
-A one-sided early bit carries no gain information. The difference of the two
+The difference step below is a design change that the architecture does not
+describe. It is kept for review with its case. A one-sided early bit carries no gain information. The difference of the two
 halves' errors sets a static phase offset at the sampled edges (about a
 quarter of the difference, in cycles, at 19.5), and where that offset exceeds
 the spread of the edges' own requantization offset (0 at 19.5, up to 1.5/32
@@ -206,7 +224,9 @@ cycle elsewhere) the early bit is constant and the products only add noise.
 Every 64 samples of any class therefore also step the difference of the
 halves: 60 or more early samples raise the sink trim and lower the source
 trim by one, 4 or fewer do the opposite. Near the optimum the early bit is
-balanced and this step is idle.
+balanced and this step is idle. Its case is the cycle model of section 7.1
+without it: from opposite rails at 19 + 1/1024 both halves stayed near their
+rails, and the sum stopped at -3.4% at 19.5.
 
 Trim hold freezes the trims and the accumulators. The trims clamp at 0 and
 63. The dither runs only in CANCEL, and only while an edge within 1/16 cycle
@@ -214,9 +234,23 @@ of abs(D_mash) = 1/2 has been seen in the last 4096 ref cycles, because no
 other edge can qualify. The record of edges starts afresh whenever the
 modulator is off (INTEGER comes between every band search and FRACTION), so
 that a candidate of an earlier word does not count. Near an integer N the
-dither therefore stays off and the trims hold. The alarm is raised for a trim that takes 256 steps at a
-rail, or for a half that carries code in more than 409 of 4096 ref cycles
-and gets no sample in them (the middle class counts for both halves).
+dither therefore stays off and the trims hold.
+
+The alarm is raised for a trim that sits at a rail, or for a half that
+carries code in more than 409 of 4096 ref cycles and gets no sample in them
+(the middle class counts for both halves). A trim sits at a rail when, of 256
+decisions taken while it is within 3 steps of that rail (its own class, or
+else the middle class), those towards the rail outnumber those away from it
+by at least 16. Decisions taken further away are not counted, and a preset
+write restarts the count. A half beyond the trim range does not hold its
+trim on the rail: in the logic bench the sink half at 1.4 times its nominal
+gain is only 12% strong with its trim at 0, its early bit is nearly
+one-sided, the dither correlation is about -0.08, and the trim steps off the
+rail to 1 or 2 now and then. A rule that cleared its count on every step off
+the rail never fired, and 256 steps at the slow rate would have taken about
+60 ms. With this rule the alarm rose at 5.2 ms for the sink half at 1.4 and
+at 4.3 ms for the source half at 0.7 (model, typical parameters, with
+noise, 19 + 1/1024).
 
 7.1 Cycle model
 ~~~~~~~~~~~~~~~
@@ -282,6 +316,19 @@ error      source half in error  sink half in error
 
 The convergence at 19.3719 from (63, 0) and the wander of up to 3% to 5%
 stay open against the 1% that the jitter budget assumes for the trim.
+
+The table above has no phase kick from the pump's charge resting on C2
+before the DAC's (architecture, quantization-error cancellation). The kick
+is quadratic in the code, so the dither moves it exactly as it moves a gain
+error of the half that acts: it adds to the sink half's apparent error and
+subtracts from the source half's, and only the sum of the halves stays free
+of it. ``--kick-ps`` adds it to the model. With 4.5 ps at a code of 32, about
+the harness's figure at typical, the means at 19 + 1/1024 moved from -0.7%
+and -0.5% to -2.3% and +2.0% (source and sink, 200,000 cycles from each of
+the four starts, seed 20261220, model run, 10 s of CPU each), which is the
+direction and size of the logic bench's bias (doc/model.rst, findings). No
+rule of the present trim separates the kick from the difference of the
+halves, so this stays open.
 
 8 Modulator and DAC code
 ------------------------
@@ -475,21 +522,23 @@ them is a circuit figure.
   round(N) in integer mode, loss of lock when the early bit disagrees with
   the predicted error at 19 + 1/1024, and lock on the counts alone at
   16 + 2^-24 in cancelled mode with the dither off and no alarm (38 of 38
-  checks pass).
+  checks pass). In its last run BAND took 266 cycles, lock came 502 ref
+  cycles (12.6 us) after start, and loss of lock at 1% came in 185 cycles.
 * tests/rtl/tb_lms_trim.sv drives lms_trim alone. It checks each class, the
   step every 8 samples, the gear shift to 64 samples after 64 steps, hold,
-  the rail alarm after 256 steps, the alarm for a half that carries code
-  without samples and none below 10%, the dither request and the preset
-  loads, the step of the difference on a one-sided early bit, the clamp at
-  63 and the request dropped when the modulator stops (26 of 26 checks
-  pass).
+  the rail alarm after 256 decisions at a rail, an alarm for a trim that
+  steps off its rail one decision in four and none for balanced decisions
+  near a rail, the alarm for a half that carries code without samples and
+  none below 10%, the dither request and the preset loads, the step of the
+  difference on a one-sided early bit, the clamp at 63 and the request
+  dropped when the modulator stops (28 of 28 checks pass).
 * benches/reset/reset.py compiles coufrac_ctrl alone with
   benches/reset/reset_tb.sv. Reset rises while every other input is
   unknown, ref and fb then run for four cycles under reset and eight after
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4071 cells, of which 796 are flip-flops (make build/rtl/synth.ok).
+  latch: 4275 cells, of which 820 are flip-flops (make build/rtl/synth.ok).
 
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and

@@ -306,7 +306,7 @@ the failed cases (a listed miss included), and ``trim_alarm_cases = N``, which
 counts the cases whose DAC half lies outside the trim range and whose alarm
 was raised. Every case also requires assertion_failures = 0. The cases and
 their results in the run of this section are given in the next table (model,
-typical parameters, logic at the state of this section's commit, 194 CPU s
+typical parameters, logic at the state of this section's commit, 211 CPU s
 for the 36 cases and about 40 CPU s for the build).
 
 .. list-table::
@@ -318,26 +318,26 @@ for the 36 cases and about 40 CPU s for the build).
      - Result
    * - lock_19+1/1024
      - lock from power-up in cancelled mode within 20 us
-     - passed, 14.93 us
+     - passed, 13.70 us
    * - lock_16+1023/1024
      - the same at 16 + 1023/1024
-     - passed, 14.90 us
+     - passed, 12.83 us
    * - lock_19.5
      - the same at 19.5
-     - failed, 20.58 us
+     - passed, 15.48 us (20.58 us before lock was judged on every cycle)
    * - lock_16, lock_20
      - the same at 640 and 800 MHz, no alarm in 150 us
-     - passed, 14.93 and 14.98 us
+     - passed, 12.90 and 12.90 us
    * - lock_fraction_19+1/1024
      - lock in fractional mode
-     - passed, 12.50 us
+     - passed, 12.08 us
    * - lock_integer_19
      - lock in integer mode
-     - passed, 10.03 us
+     - passed, 10.38 us
    * - band_fb_fast, band_fb_slow
      - fb 40% fast or slow at band 8, the band kept at lock is the nearest at
        vmid (within 2%), lock within 20 us
-     - passed, bands 2 and 15
+     - passed, bands 3 and 15
    * - timeout_after_three
      - oscillator held at 600 MHz, time-out error after at least three 8 us
        waits, no lock
@@ -363,16 +363,16 @@ for the 36 cases and about 40 CPU s for the build).
      - trims from the rails with the source half 0.96 and the sink half 1.05,
        means of the last 2 ms of
        8 ms within 3 steps of ideal
-     - failed, 36.5 and 30.9 (ideal 38.7 and 24.4)
+     - failed, 37.1 and 31.0 (ideal 38.7 and 24.4)
    * - trim_19+1/1024_from_63_0
      - the same from the other rails
-     - failed, 39.6 and 27.5
+     - failed, 37.8 and 30.1
    * - trim_19.3719_from_0_63
      - the same at 19.3719
-     - failed, 32.4 and 36.5
+     - failed, 36.5 and 35.7
    * - trim_19.3719_from_63_0
      - the same from the other rails
-     - failed, 40.4 and 15.6
+     - failed, 46.2 and 11.0
    * - trim_19.5_from_0_0, _63_63
      - sum of the trims within 6 steps of the ideal sum
      - passed, 39.1 and 25.1 from both
@@ -389,10 +389,10 @@ for the 36 cases and about 40 CPU s for the build).
      - passed, +0.102 and -0.051
    * - trim_alarm_sink_strong
      - sink half 1.4, outside the trim, alarm within 10 ms
-     - failed, no alarm, sink trim at 0
+     - passed, alarm at 5.20 ms
    * - trim_alarm_source_weak
      - source half 0.7, outside the trim, alarm within 10 ms
-     - failed, no alarm, source trim at 63
+     - passed, alarm at 4.32 ms
    * - refused_writes
      - n_int 21, 15, mode 3 and n_int 20 with a fraction refused in lock,
        setting kept, no restart
@@ -401,50 +401,63 @@ for the 36 cases and about 40 CPU s for the build).
      - a fraction written at 20 refused
      - passed
 
-The bench printed failures = 7 and trim_alarm_cases = 0.
+The bench printed failures = 4 and trim_alarm_cases = 2. Before the changes
+of the rail alarm, the lock judgement and the band requests it printed
+failures = 7 and trim_alarm_cases = 0.
 
 6 Findings
 ----------
 
-The model shows three faults of the present design, and the bench keeps each
-as a failed case.
+The model showed three faults of the design. Two are mended in the logic and
+one stays open as four failed cases.
 
-The trim alarm is never raised for a DAC half outside the trim range. With the
-sink half at 1.4 the sink trim reaches 0 after about 2.2 ms, but it steps back
-to 1 for a step or more every 0.07 to 0.95 ms, and each such step clears the
-count of steps at the rail (model, typical parameters, 19 + 1/1024, with
-noise, a 10 ms run traced every 10 us). Even without those steps, 256 steps at
-the rail at one step per 64 samples would take about 60 ms at 19 + 1/1024,
-where the model finds about one qualifying sample in 160 reference cycles. An
-80 ms run with the earlier pump current (100 uA) and the earlier oscillator
-model, which took each half period from vctrl at its start, raised no alarm
-either.
+The trim alarm was never raised for a DAC half outside the trim range. With
+the sink half at 1.4 the sink trim reached 0 after about 2.2 ms but stepped
+back to 1 for a step or more every 0.07 to 0.95 ms, and each such step
+cleared the count of steps at the rail. The half is only 12% strong with its
+trim at 0, so its early bit is nearly one-sided and its correlation is about
+-0.08. The alarm now judges 256 decisions taken within 3 steps of a rail at
+the fast rate, and raises when those towards the rail outnumber those away
+by 16 (doc/logic.rst, gain trim).
 
-The trims settle away from the charge match at 19 + 1/1024 and 19.3719. With
-both halves at their nominal gain, where the ideal trims are 32, a 12 ms run
-from 32 and 32 held the sink trim at 34 to 39 (mean of the last quarter 36.4)
-while the source trim wandered from 22 to 35 (mean 31.0), at 19 + 1/1024
-(model, typical parameters, with noise). Halving or doubling C2 left the sink
-half 2.6 to 6.2 steps high and the source half 1.1 to 5.7 steps low in 4 ms
-runs. A DAC window centred half a tap cycle before or after fb left the sink
-half 3.2 and 8.8 steps high and the source half 4.7 and 3.8 steps low. The
-charge of the pump resting on C2 before the DAC's is therefore not the main
-cause, and the cause is not found yet. The harness's own correlation
-(section 4.4) shows the same bias: with both halves at their nominal gain it
-is -0.012 for the source half and +0.031 for the sink half (1,227 and 1,292
-samples in 1.5 ms), and the sink correlation crosses zero between gains 1.0
-and 1.2, near 1.08 by interpolation. Its swing over plus and minus 20% is
-+0.10 to -0.05 for the sink half and +0.07 to -0.09 for the source half,
-about half of the plus and minus 0.18 of the review's cycle model. In the bench the sink half ends 3.1
-and 6.5 steps above its ideal at 19 + 1/1024, and the halves end up to 12
-steps from the charge match at 19.3719. At 19.5 both halves reach their own
-ideal within one step from either rail. The logic's own cycle model
-(doc/logic.rst) finds the means within 1.5% with a wander of 3% to 5%, so the
-two models differ on the bias.
+Lock at 19.5 took 20.58 us. FRACTION took 7.2 us of it, of which the loop
+settled in 1.4 us. At 19.5 only half of the edges carry a predicted error of
+1/8 cycle or more, so a block of 64 such edges lasts 128 reference cycles,
+and lock waited for a whole block that began after settling and then for
+the next window end. Lock is now judged on every cycle, and before lock a
+block restarts at its fifth disagreement. Each band step also lost three
+cycles before its window. Lock at 19.5 now takes 15.48 us at typical.
 
-Lock from power-up at 19.5 takes 20.58 us in cancelled mode at typical,
-against 14.9 us at the other words. The slow corner's parameters will add to
-it.
+The trims settle away from the charge match at 19 + 1/1024 and 19.3719. The
+main cause at 19 + 1/1024 is the phase kick of the pump's charge resting on
+C2 before the DAC's (architecture, quantization-error cancellation). It is
+quadratic in the code, so on the sampled edges the dither moves it exactly
+as it moves a gain error of the half that acts. The mean fb-minus-ref phase
+of the sampled edges after a dither of 1 less that after a dither of 0 was
+measured with the trims held at 32, both halves at nominal gain, no noise,
+1 ms at 19 + 1/1024 (model, typical parameters). The same runs were made
+with a copy of the pump and DAC model, not kept in the project, whose window
+is centred on the pump pulse (c/64 tap cycles before fb) and so has no kick.
+The results are given below.
+
+=================================  ===================  ===================
+run                                sink samples (ps)    source samples (ps)
+=================================  ===================  ===================
+window centred on fb               -3.6                 +4.0
+window centred on the pump pulse   -0.95                +1.4
+sink half x 1.1, on fb             +9.2                 not used
+sink half x 1.1, on the pump       +12.1                not used
+=================================  ===================  ===================
+
+A gain error of 1% moves the sink figure by about 1.3 ps, so the kick stands
+for about 2% of gain on each half (3.3 trim steps), with the sink half high
+and the source half low, as in the bench. About 1 step of bias remains
+without the kick. The logic's cycle model finds the same bias once it
+carries the kick (doc/logic.rst, cycle model). Only the sum of the halves is
+free of the kick in the present trim, so the sum converges and the halves
+do not. At 19.3719 the halves also end far apart from opposite rails
+(sink 11.0 and 35.7), a convergence fault that is not yet found. The trim
+cases stay as failed cases.
 
 7 Tests
 -------

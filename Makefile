@@ -120,6 +120,6 @@ $(LOOP_MODEL): $(MODEL_SOURCES) model/loop_model.sv $(wildcard rtl/*.sv rtl/*.sv
 	  > $(BUILD)/model/build.log 2>&1 || (tail -40 $(BUILD)/model/build.log; exit 1)
 	cp $(BUILD)/model/obj/loop_model $@
 
-# Self-checking cases of the logic around the models, about 2.5 CPU minutes.
+# Self-checking cases of the logic around the models, about 3.5 CPU minutes.
 logic-bench:
 	$(PYTHON) benches/logic/run.py

@@ -44,6 +44,12 @@ BLOCKS    = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "div
 PARALLEL  = 2
 LOCK_MODEL = ROOT / "build/model/loop_model"
 
+# The ring's current noise is still falling at 50 MHz, so its white level is
+# read near 1 GHz. The pump's 1 kOhm clamp and output capacitance roll off
+# above a few hundred MHz, so its level is read below that.
+RING_WHITE = (200e6, 1e9)
+PUMP_WHITE = (30e6, 300e6)
+
 
 class BenchError(RuntimeError):
     pass
@@ -262,7 +268,7 @@ def measure_ring_noise(folder):
     spectra = [noise_spectrum(folder / f"ring_noise_{k}.txt", decks.RING_CLAMP) for k in ("down", "up")]
     f = spectra[0][0]
     power = (spectra[0][1] ** 2 + spectra[1][1] ** 2) / 2
-    white, corner = measure.white_and_corner(f, np.sqrt(power))
+    white, corner = measure.white_and_corner(f, np.sqrt(power), RING_WHITE)
     return f, power, white, corner
 
 
@@ -302,7 +308,7 @@ def lock_time(params_path, folder):
     if not LOCK_MODEL.exists():
         print(f"# lock_us not given: the real-number loop model ({LOCK_MODEL.relative_to(ROOT)}) is not built")
         return
-    command = [str(LOCK_MODEL), f"+params={params_path}", "+n_int=19", "+frac=16384", "+mode=2",
+    command = [str(LOCK_MODEL), f"+params={params_path.resolve()}", "+n_int=19", "+frac=16384", "+mode=2",
                "+run_us=30", "+step_ps=0", "+residual=none"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / "lock_model.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
@@ -322,6 +328,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure a finished run in --out again and rerun the model, without simulating")
     args = parser.parse_args()
 
     folder, corner, vdd, temp, header = corner_setup(args)
@@ -333,29 +341,37 @@ def main():
     t_vco = 1 / f_lock
 
     # curves, pump and probe first; the rest needs the lock band or fb's phase
-    run.start("curves", decks.curves(header, vdd, 8))
-    run.start("probe", decks.divider_probe(header, vdd))
-    run.start("pump", decks.pump_currents(header, vdd))
-    probe_dir, = run.wait("probe")
-    probe = columns(probe_dir / "probe.txt", ["tap", "fb", "pre"])
+    if not args.measure_only:
+        run.start("curves", decks.curves(header, vdd, 8))
+        run.start("probe", decks.divider_probe(header, vdd))
+        run.start("pump", decks.pump_currents(header, vdd))
+        run.wait("probe")
+    probe = columns(folder / "probe/probe.txt", ["tap", "fb", "pre"])
     fb = measure.crossings(probe["time"], probe["fb"], vdd / 2, True, "fb")
     fb = fb[fb > decks.PROBE_SKIP]
     if fb.size == 0:
         raise BenchError(f"divider probe: no fb edge in {decks.PROBE_STOP * 1e9:.0f} ns")
     windows = [fb[0] + k * decks.DAC_RATIO * t_vco for k in range(len(decks.DAC_CASES))]
-    run.start("pfd", decks.pfd_early(header, vdd))
-    run.start("filter", decks.loop_filter(header, vdd))
-    curves_dir, = run.wait("curves")
-    controls, curves = measure_curves(curves_dir, vdd)
+    if not args.measure_only:
+        run.start("pfd", decks.pfd_early(header, vdd))
+        run.start("filter", decks.loop_filter(header, vdd))
+        run.wait("curves")
+    controls, curves = measure_curves(folder / "curves", vdd)
     band, v_lock = lock_point(controls, curves, f_lock)
     code = table[band]
     period = t_vco
 
-    run.start("isf", decks.isf(header, vdd, band, v_lock, period))
-    run.start("dac", decks.dac_window(header, vdd, code, windows))
-    run.start("pump_noise", decks.pump_noise(header, vdd, code))
-    run.start("ring_noise", decks.ring_noise(header, vdd, band, v_lock))
-    run.finish()
+    if args.measure_only:
+        saved = folder / "cpu_s.txt"
+        lines = saved.read_text().splitlines() if saved.exists() else []
+        run.cpu = {k: float(v) for k, v in (line.split() for line in lines)}
+    else:
+        run.start("isf", decks.isf(header, vdd, band, v_lock, period))
+        run.start("dac", decks.dac_window(header, vdd, code, windows))
+        run.start("pump_noise", decks.pump_noise(header, vdd, code))
+        run.start("ring_noise", decks.ring_noise(header, vdd, band, v_lock))
+        run.finish()
+        (folder / "cpu_s.txt").write_text("".join(f"{k} {v:.1f}\n" for k, v in run.cpu.items()))
 
     pump_up, pump_dn = measure_pump(folder / "pump")
     icp = (pump_up[code] + pump_dn[code]) / 2
@@ -363,7 +379,7 @@ def main():
     pfd = measure_pfd(folder / "pfd", vdd)
     r, c1, c2, misfit = measure_filter(folder / "filter")
     f_pump, pump_density = noise_spectrum(folder / "pump_noise/pump_noise.txt", decks.NOISE_CLAMP)
-    pump_white, pump_corner = measure.white_and_corner(f_pump, pump_density)
+    pump_white, pump_corner = measure.white_and_corner(f_pump, pump_density, PUMP_WHITE)
     f_ring, ring_power, ring_white, ring_corner = measure_ring_noise(folder / "ring_noise")
     phases, shifts, h_mean, h_rms, isf_period = measure_isf(folder / "isf", vdd, period)
     vco = budget.ring_phase_noise(f_lock, h_rms, h_mean, ring_white, ring_corner)
@@ -419,8 +435,9 @@ def main():
     # Figures
     # ------------------------------------------------------------------------------
     cpu = sum(run.cpu.values())
-    print(f"# model bench at {corner}: schematic blocks, {cpu:.0f} CPU s in {len(run.cpu)} ngspice runs, "
-          f"{time.time() - started:.0f} s wall, folder {folder}")
+    print(f"# model bench at {corner}: schematic blocks, {cpu:.0f} CPU s in {len(run.cpu)} ngspice runs "
+          f"({', '.join(f'{k} {v:.0f}' for k, v in run.cpu.items())}), folder {folder}"
+          + (", measured again from the saved run" if args.measure_only else f", {time.time() - started:.0f} s wall"))
     print(f"# lock band {band} at {v_lock:.3f} V, icp code {code}, Icp {icp * 1e6:.2f} uA "
           f"(up {pump_up[code] * 1e6:.2f}, down {pump_dn[code] * 1e6:.2f})")
     print(f"# filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (fit within {100 * misfit:.1f}%)")
@@ -439,7 +456,10 @@ def main():
     for line in result:
         print(line)
     lock_time(params, folder)
-    print(f"model_cpu_s = {cpu:.1f}")
+    if run.cpu:
+        print(f"model_cpu_s = {cpu:.1f}")
+    else:
+        print("# the run measured here kept no record of its CPU time")
 
 
 if __name__ == "__main__":

@@ -213,17 +213,19 @@ def ring_phase_noise(f0, isf_rms, isf_mean, white, corner, nodes=6):
     """L(f) of a ring from its impulse sensitivity (s/C) and node current noise (A^2/Hz).
 
     S_phi(f) = nodes (f0 / f)^2 (isf_rms^2 white + isf_mean^2 white corner / f),
-    and L = S_phi / 2. The 1/f^3 corner is corner (isf_mean / isf_rms)^2.
+    and L = S_phi / 2. The 1/f^3 corner is corner (isf_mean / isf_rms)^2, and
+    L(1 MHz) includes both parts.
     """
     level = nodes * f0 ** 2 * isf_rms ** 2 * white / 2
     phase_corner = corner * (isf_mean / isf_rms) ** 2
-    return {"dbc_1mhz": 10 * math.log10(level / 1e12), "corner_hz": phase_corner}
+    return {"dbc_1mhz": 10 * math.log10(level / 1e12 * (1 + phase_corner / 1e6)), "corner_hz": phase_corner}
 
 
 def vco_density(params, f):
     """S_phi of the free-running oscillator from L(1 MHz) and its 1/f^3 corner."""
-    level = 2 * 10 ** (params["vco_noise_dbc_1mhz"] / 10) * 1e12
-    return level / f ** 2 * (1 + params["vco_flicker_corner_hz"] / f)
+    corner = params["vco_flicker_corner_hz"]
+    level = 2 * 10 ** (params["vco_noise_dbc_1mhz"] / 10) * 1e12 / (1 + corner / 1e6)
+    return level / f ** 2 * (1 + corner / f)
 
 
 # ------------------------------------------------------------------------------
@@ -242,8 +244,8 @@ def trimmed_errors(params, band, table):
     """Gain error of each DAC half after its trim, from the measured currents and trim step.
 
     The sink half cancels up pulses and is matched to the up current, the
-    source half to the down current. The trim that leaves the smallest error
-    is taken, as LMS settles within a step of it.
+    source half to the down current. The trim code that leaves the smallest
+    error is taken, as LMS settles within a step of it.
     """
     code = table[band]
     icp = icp_of(params, code)
@@ -254,10 +256,9 @@ def trimmed_errors(params, band, table):
             ("source", params[f"icp_dn_ua_c{code}"] * 1e-6, params["dac_source_unit_ratio"], params["trim_source_step_pct"])):
         gain = unit * icp * window * 32 / current
         step = step / 100
-        if step <= 0:
-            raise ValueError(f"{half} trim step {step:.4g} is not positive")
-        k = min(max(round((1 / gain - 1) / step), -32), 31)
-        errors[half] = gain * (1 + k * step) - 1
+        # every trim code from -32 to +31 about the middle; a step of the
+        # wrong sign or none leaves the half at its own error
+        errors[half] = min((gain * (1 + k * step) - 1 for k in range(-32, 32)), key=abs)
     return errors
 
 

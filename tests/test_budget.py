@@ -70,6 +70,15 @@ def test_kvco_at_picks_the_local_segment():
 # Noise
 # ------------------------------------------------------------------------------
 
+def test_vco_density_meets_its_own_level_at_1_mhz():
+    params = {"vco_noise_dbc_1mhz": -100.0, "vco_flicker_corner_hz": 3e5}
+    f = np.array([1e6, 1e7])
+    density = budget.vco_density(params, f)
+    assert 10 * math.log10(density[0] / 2) == pytest.approx(-100.0, abs=1e-6)
+    # 1/f^2 above the corner: 20 dB a decade, less the flicker share at 1 MHz
+    assert 10 * math.log10(density[0] / density[1]) == pytest.approx(20 + 10 * math.log10(1.3 / 1.03), abs=1e-6)
+
+
 def test_integration_of_a_flat_density():
     f = np.logspace(4, math.log10(20e6), 3000)
     density = np.full_like(f, 1e-12)
@@ -88,7 +97,7 @@ def test_ring_phase_noise_against_the_impulse_formula():
     # Gamma_rms = 0.5, q_max = 100 fC, 1e-22 A^2/Hz, one node, f0 = 760 MHz
     f0, gamma, q_max, white = 760e6, 0.5, 100e-15, 1e-22
     h = gamma / (q_max * 2 * math.pi * f0)
-    expected = 10 * math.log10(gamma ** 2 * white / (2 * q_max ** 2 * (2 * math.pi * 1e6) ** 2))
+    expected = 10 * math.log10(gamma ** 2 * white / (2 * q_max ** 2 * (2 * math.pi * 1e6) ** 2) * (1 + 1e5 / 16 / 1e6))
     found = budget.ring_phase_noise(f0, h, h / 4, white, 1e5, nodes=1)
     assert found["dbc_1mhz"] == pytest.approx(expected, abs=0.01)
     assert found["corner_hz"] == pytest.approx(1e5 / 16)
@@ -166,6 +175,9 @@ def test_trim_leaves_at_most_half_a_step():
     assert errors["sink"] == pytest.approx(gain_sink * (1 + k * 0.00625) - 1)
     assert abs(errors["sink"]) <= 0.00625 / 2 * 1.1
     assert abs(errors["source"]) <= 0.00625 / 2 * 1.1
+    # a trim that does not move leaves the half at its own error
+    params["trim_sink_step_pct"] = 0.0
+    assert budget.trimmed_errors(params, 0, table)["sink"] == pytest.approx(gain_sink - 1)
+    # a trim that moves the wrong way is still used in the direction that helps
     params["trim_sink_step_pct"] = -0.625
-    with pytest.raises(ValueError):
-        budget.trimmed_errors(params, 0, table)
+    assert abs(budget.trimmed_errors(params, 0, table)["sink"]) <= 0.00625 / 2 * 1.1

@@ -265,7 +265,6 @@ let dev_buf = 100 * vecmax(span * abs(i(vforce_buf) / mid_buf - 1))
 echo "compliance_pct = $&dev_pd"
 echo "compliance_pct = $&dev_vco"
 echo "compliance_pct = $&dev_buf"
-rusage cputime
 .endc
 
 .end

@@ -24,7 +24,7 @@ xmcode3_n  icp3_bar  icp3      vss      vss  sky130_fd_pr__nfet_01v8      w=0.5 
 * ------------------------------------------------------------------------------
 
 * The amplifier holds node_a and node_b equal, so each branch carries
-* VEB/R2 + VT ln(8)/R1, a flat 1.2 V over a res_high_po resistor of the loop
+* VEB/R2 + VT ln(8)/R1, a flat 1.25 V over a res_high_po resistor of the loop
 * filter's width, and Icp x R holds. Node b's R2 is 4% shorter: below the PNP
 * turn-on node b then sits lower and the amplifier raises the current, so no
 * operating point lies between zero and the intended one.
@@ -32,8 +32,8 @@ xmsrc_a    node_a    bias_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   
 xmsrc_b    node_b    bias_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
 xq_a       vss       vss       node_a        sky130_fd_pr__pnp_05v5_W3p40L3p40                                                             $ one emitter
 xq_b       vss       vss       ptat          sky130_fd_pr__pnp_05v5_W3p40L3p40                                           m=8  mult=8     $ eight emitters
-xr_ptat    node_b    ptat      vss           sky130_fd_pr__res_high_po    w=0.69  l=19.49                                                         $ R1, 9.6 kOhm, sets R2/R1 for zero TC
-xr_flat_a  node_a    vss       vss           sky130_fd_pr__res_high_po    w=0.69  l=211.9                                                         $ R2, 105 kOhm
+xr_ptat    node_b    ptat      vss           sky130_fd_pr__res_high_po    w=0.69  l=19.49                                                         $ R1, 9.7 kOhm, sets R2/R1 for zero TC
+xr_flat_a  node_a    vss       vss           sky130_fd_pr__res_high_po    w=0.69  l=211.9                                                         $ R2, 100 kOhm
 xr_flat_b  node_b    vss       vss           sky130_fd_pr__res_high_po    w=0.69  l=204.0                                                         $ R2 less 4%
 
 * ------------------------------------------------------------------------------

@@ -19,7 +19,7 @@ The estimate takes a corner's vco figures and the bias bench's Icp x R at
 code 6 there, and gives the closed-loop bandwidth of every band that the loop
 locks in between 640 and 800 MHz, at both ends of the span that band serves:
 
-    python3 tools/icp_table.py --estimate tests/cases/icp_table/vco_ss.toml 0.5498
+    python3 tools/icp_table.py --estimate tests/cases/icp_table/vco_ss.toml 0.5501
 """
 
 import math
@@ -31,19 +31,18 @@ from pathlib import Path
 # Design values
 # ------------------------------------------------------------------------------
 
-F_REF_MHZ      = 40.0
-NOMINAL_N      = 19.0
-NOMINAL_PRODUCT = 15000.0         # Icp x Kvco in uA.MHz/V at N = 19
-BASE_UNITS     = 10                # i_pd is (10 + code) units
-UNIT_UA        = 12.5 / 16         # bias reference over its sixteen units
-PUMP_GAIN      = 4                 # pump_dac mirrors i_pd by 4
-LIMIT          = 0.15              # Icp x Kvco / N within 15% of nominal
-R_OHM          = 11e3              # loop filter R
-C1_PF, C2_PF   = 44.0, 3.0         # loop filter capacitors
-CLOSED_OVER_CROSSOVER = 1.54       # -3 dB bandwidth over crossover at 62 degrees
-SPAN_MHZ       = (640.0, 800.0)
-BANDS          = 16
-CODES          = 16
+F_REF_MHZ             = 40.0
+NOMINAL_N             = 19.0
+NOMINAL_PRODUCT       = 15000.0       # Icp x Kvco in uA.MHz/V at N = 19
+BASE_UNITS            = 10            # i_pd is (10 + code) units
+UNIT_UA               = 12.5 / 16     # bias reference over its sixteen units
+PUMP_GAIN             = 4             # pump_dac mirrors i_pd by 4
+LIMIT                 = 0.15          # Icp x Kvco / N within 15% of nominal
+C1_PF, C2_PF          = 44.0, 3.0     # loop filter capacitors
+CLOSED_OVER_CROSSOVER = 1.54          # -3 dB bandwidth over crossover at 62 degrees
+SPAN_MHZ              = (640.0, 800.0)
+BANDS                 = 16
+CODES                 = 16
 
 
 def icp_ua(code):

@@ -213,6 +213,14 @@ from 1.71 to 1.89 V. The master current itself follows 1/R, and i_vco ran from
 A beta-multiplier reference of the same nominal current moved i_pd by -34%
 to +68% over the same ranges.
 
+Transient runs of the schematic cell alone with en tied to the supply and
+diode loads, outside the sign-off benches, checked start-up from other supply
+ramps. After ramps of 1 ns (ss at 125 C and 1.71 V, ff at -40 C and 1.89 V)
+and 2 us (ss with low resistors at -40 C and 1.71 V) the master current was
+within 2% of its final value 47 to 182 ns after the ramp ended. After ramps
+of 20 us (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V) and 100 us (tt) it
+was within 2% before the ramp ended.
+
 5 Pump code table
 -----------------
 

@@ -171,10 +171,15 @@ def curve(params, band):
 def kvco_at(params, band, frequency):
     """Kvco (Hz/V) of a band where it gives frequency, or at its middle if it never does."""
     controls, f = curve(params, band)
-    if (np.diff(f) <= 0).any():
-        raise ValueError(f"band {band}: tuning curve does not rise")
-    v = np.interp(frequency, f, controls) if f[0] <= frequency <= f[-1] else controls.mean()
     slopes = np.diff(f) / np.diff(controls)
+    if (slopes <= 0).all():
+        raise ValueError(f"band {band}: tuning curve does not rise")
+    # the first rising segment that holds the frequency, or the middle
+    v = controls.mean()
+    for j in range(len(slopes)):
+        if slopes[j] > 0 and f[j] <= frequency <= f[j + 1]:
+            v = controls[j] + (frequency - f[j]) / slopes[j]
+            break
     centres = (controls[:-1] + controls[1:]) / 2
     return float(np.interp(v, centres, slopes))
 

@@ -64,6 +64,13 @@ def test_kvco_at_picks_the_local_segment():
     params.update({f"vco_mhz_b0_v{j}": m for j, m in enumerate([600, 620, 640, 700, 760])})
     assert budget.kvco_at(params, 0, 610e6) == pytest.approx(100e6)
     assert budget.kvco_at(params, 0, 750e6) == pytest.approx(300e6)
+    # a first point that reads high is passed over for the rising segments
+    params["vco_mhz_b0_v0"] = 630
+    assert budget.kvco_at(params, 0, 750e6) == pytest.approx(300e6)
+    for j in range(5):
+        params[f"vco_mhz_b0_v{j}"] = 700 - j
+    with pytest.raises(ValueError):
+        budget.kvco_at(params, 0, 700e6)
 
 
 # ------------------------------------------------------------------------------

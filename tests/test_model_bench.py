@@ -107,6 +107,15 @@ def test_pulse_charge_width_and_centre(sign):
     assert shot["centre"] == pytest.approx(10.5e-9, abs=5e-12)
 
 
+def test_pulse_with_spikes_at_its_edges():
+    t = np.linspace(0, 20e-9, 20001)
+    i = np.where((t > 8e-9) & (t < 13e-9), -30e-6, 0.0)
+    i += np.where((t > 13.02e-9) & (t < 13.05e-9), -25e-6, 0.0)   # a spike after the fall
+    shot = measure.pulse(t, i, 2e-9, 18e-9)
+    assert shot["width"] == pytest.approx(5.05e-9, rel=2e-3)
+    assert shot["charge"] == pytest.approx(-150e-15 - 0.75e-15, rel=1e-2)
+
+
 def test_pulse_rejects_two_pulses():
     t = np.linspace(0, 20e-9, 20001)
     i = np.where(((t > 4e-9) & (t < 6e-9)) | ((t > 12e-9) & (t < 14e-9)), 30e-6, 0.0)

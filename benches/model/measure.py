@@ -113,14 +113,24 @@ def pulse(t, i, start, stop, name="dac current"):
     tt, ii = t[inside], i[inside]
     baseline = float(np.median(ii))
     excess = ii - baseline
-    peak = excess[np.argmax(np.abs(excess))]
+    # the pulse's height is read above its spikes, from the 90th percentile
+    strongest = excess[np.argmax(np.abs(excess))]
+    peak = np.sign(strongest) * np.percentile(np.abs(excess), 90)
     if peak == 0:
         raise ValueError(f"{name}: no pulse")
     shape = excess / peak
     rises = crossings(tt, shape, 0.5, True, name)
     falls = crossings(tt, shape, 0.5, False, name)
-    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
-        raise ValueError(f"{name}: {rises.size} rising and {falls.size} falling half-height crossings, need one pulse")
+    if rises.size == 0 or falls.size == 0 or falls[-1] <= rises[0]:
+        raise ValueError(f"{name}: no half-height pulse")
+    # Switching spikes can cross half height more than once at each edge, so
+    # the pulse runs from the first rise to the last fall and must hold its
+    # level between them.
+    between = (tt > rises[0]) & (tt < falls[-1])
+    level = np.trapezoid(shape[between], tt[between]) / (falls[-1] - rises[0])
+    if level < 0.75:
+        raise ValueError(f"{name}: more than one pulse (mean level {level:.2f} of the peak between the crossings)")
+    rises, falls = rises[:1], falls[-1:]
     charge = float(np.trapezoid(excess, tt))
     return {"charge": charge, "width": falls[0] - rises[0],
             "centre": (falls[0] + rises[0]) / 2, "start": rises[0], "end": falls[0]}

@@ -28,7 +28,7 @@ def tuning_curves(folder, path):
     figure, axes = plt.subplots(figsize=(6.5, 4.2), dpi=90)
     for band in range(16):
         controls, f = budget.curve(params, band)
-        axes.plot(controls, f / 1e6, marker=".", linewidth=1, label=str(band))
+        axes.plot(controls, f / 1e6, marker=".", linewidth=1, label=str(band), color=plt.cm.viridis(band / 15))
     axes.axhspan(640, 800, color="grey", alpha=0.15)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")

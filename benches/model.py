@@ -185,40 +185,44 @@ def measure_pump(folder):
 def measure_dac(folder, vdd, icp, windows):
     """Window width and centre in tap cycles, unit over Icp, trim step, delays."""
     t_vco = 1 / (decks.F_REF * decks.N_LOCK)
-    data = columns(folder / "dac.txt", ["tap", "fb", "pre", "i"])
-    tap = measure.crossings(data["time"], data["tap"], vdd / 2, True, "tap")
-    fb = measure.crossings(data["time"], data["fb"], vdd / 2, True, "fb")
-    pre = measure.crossings(data["time"], data["pre"], vdd / 2, True, "pre")
     results = {}
-    for (name, sign, source, sink), window in zip(decks.DAC_CASES, windows):
-        if name == "lead":
-            continue
-        near = fb[np.abs(fb - window) < 2 * t_vco]
-        if near.size != 1:
-            raise BenchError(f"dac {name}: {near.size} fb edges near the expected window at {window * 1e9:.2f} ns")
-        edge = near[0]
-        shot = measure.pulse(data["time"], data["i"], edge - 8 * t_vco, edge + 8 * t_vco, f"dac {name} current")
-        # sign 1 sinks from vctrl, which the clamp sees as a negative current
-        delivered = -shot["charge"] if sign else shot["charge"]
-        if delivered <= 0:
-            raise BenchError(f"dac {name}: charge of the wrong sign ({shot['charge']:.4g} C)")
-        leads = pre[pre < edge]
-        results[name] = {"charge": delivered, "width": shot["width"], "centre": shot["centre"] - edge,
-                         "pre_lead": edge - leads[-1] if leads.size else float("nan")}
-    width = np.mean([r["width"] for r in results.values()])
-    unit = {half: results[half]["charge"] / (decks.DAC_UNITS * width) for half in ("sink", "source")}
-    step = {half: 100 * (results[half + "_step"]["charge"] / results[half]["charge"] - 1) / decks.TRIM_SPAN
+    for run_name in decks.DAC_TRIMS:
+        data = columns(folder / run_name / f"{run_name}.txt", ["tap", "fb", "pre", "i"])
+        tap = measure.crossings(data["time"], data["tap"], vdd / 2, True, "tap")
+        fb = measure.crossings(data["time"], data["fb"], vdd / 2, True, "fb")
+        pre = measure.crossings(data["time"], data["pre"], vdd / 2, True, "pre")
+        for (name, sign), window in zip(decks.DAC_CASES, windows):
+            if name == "lead":
+                continue
+            near = fb[np.abs(fb - window) < 2 * t_vco]
+            if near.size != 1:
+                raise BenchError(f"{run_name} {name}: {near.size} fb edges near the expected window at {window * 1e9:.2f} ns")
+            edge = near[0]
+            shot = measure.pulse(data["time"], data["i"], edge - 8 * t_vco, edge + 8 * t_vco, f"{run_name} {name} current")
+            # sign 1 sinks from vctrl, which the clamp sees as a negative current
+            delivered = -shot["charge"] if sign else shot["charge"]
+            if delivered <= 0:
+                raise BenchError(f"{run_name} {name}: charge of the wrong sign ({shot['charge']:.4g} C)")
+            leads = pre[pre < edge]
+            results[(run_name, name)] = {"charge": delivered, "width": shot["width"], "centre": shot["centre"] - edge,
+                                         "pre_lead": edge - leads[-1] if leads.size else float("nan")}
+        if run_name == "dac":
+            delays = (measure.launch_delay(tap, fb, t_vco, "fb"), measure.launch_delay(tap, pre, t_vco, "pre"))
+    middle = [r for (run_name, _), r in results.items() if run_name == "dac"]
+    width = np.mean([r["width"] for r in middle])
+    unit = {half: results[("dac", half)]["charge"] / (decks.DAC_UNITS * width) for half in ("sink", "source")}
+    step = {half: 100 * (results[("dac_step", half)]["charge"] / results[("dac", half)]["charge"] - 1) / decks.TRIM_SPAN
             for half in ("sink", "source")}
     return {
         "window_cycles": width / t_vco,
-        "window_centre_cycles": np.mean([r["centre"] for r in results.values()]) / t_vco,
+        "window_centre_cycles": np.mean([r["centre"] for r in middle]) / t_vco,
         "sink_unit_ratio": unit["sink"] / icp,
         "source_unit_ratio": unit["source"] / icp,
         "sink_step_pct": step["sink"],
         "source_step_pct": step["source"],
-        "fb_delay": measure.launch_delay(tap, fb, t_vco, "fb"),
-        "pre_delay": measure.launch_delay(tap, pre, t_vco, "pre"),
-        "pre_lead_cycles": results["sink"]["pre_lead"] / t_vco,
+        "fb_delay": delays[0],
+        "pre_delay": delays[1],
+        "pre_lead_cycles": results[("dac", "sink")]["pre_lead"] / t_vco,
     }
 
 
@@ -367,7 +371,8 @@ def main():
         run.cpu = {k: float(v) for k, v in (line.split() for line in lines)}
     else:
         run.start("isf", decks.isf(header, vdd, band, v_lock, period))
-        run.start("dac", decks.dac_window(header, vdd, code, windows))
+        for run_name, trims in decks.DAC_TRIMS.items():
+            run.start(run_name, decks.dac_window(header, vdd, code, windows, trims, run_name))
         run.start("pump_noise", decks.pump_noise(header, vdd, code))
         run.start("ring_noise", decks.ring_noise(header, vdd, band, v_lock))
         run.finish()

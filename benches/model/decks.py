@@ -285,9 +285,8 @@ def invert(points):
 # DAC window and divider delays
 # ------------------------------------------------------------------------------
 
-DAC_CASES = [("lead", 0, TRIM_MID, TRIM_MID),
-             ("sink", 1, TRIM_MID, TRIM_MID), ("source", 0, TRIM_MID, TRIM_MID),
-             ("sink_step", 1, TRIM_MID, TRIM_MID + TRIM_SPAN), ("source_step", 0, TRIM_MID + TRIM_SPAN, TRIM_MID)]
+DAC_CASES = [("lead", 0), ("sink", 1), ("source", 0)]
+DAC_TRIMS = {"dac": (TRIM_MID, TRIM_MID), "dac_step": (TRIM_MID + TRIM_SPAN, TRIM_MID + TRIM_SPAN)}
 DAC_LEAD = 12.5e-9            # code and trims change on the falling ref edge before a window
 PROBE_STOP = 50e-9
 PROBE_SKIP = 8e-9             # fb edges of the start-up state come first
@@ -322,16 +321,18 @@ def divider_probe(header, vdd, stop=PROBE_STOP):
     return "\n".join(lines + control(body))
 
 
-def dac_window(header, vdd, icp_code, windows, cases=DAC_CASES):
+def dac_window(header, vdd, icp_code, windows, trims, name="dac"):
     """One window for each case, at the fb edges listed in windows.
 
-    The thermometer code holds DAC_UNITS units. Sign and trims change
-    DAC_LEAD before each window, so every measured window follows a code that
-    has just moved from the opposite full scale of DAC_UNITS. The first case
-    only sets that history.
+    The thermometer code holds DAC_UNITS units and the sign changes DAC_LEAD
+    before each window, so every measured window follows a code that has
+    just moved from the opposite full scale. The first case only sets that
+    history. The trims hold from the operating point: the trim mirrors take
+    far longer than a reference cycle to settle, and the loop moves them only
+    every eight samples or more.
     """
     t_vco = 1 / (F_REF * N_LOCK)
-    stop = windows[len(cases) - 1] + 6 * t_vco
+    stop = windows[len(DAC_CASES) - 1] + 6 * t_vco
     lines = title_and_header("model bench: DAC window, charge and divider delays", header, vdd)
     lines += bias_block(icp_code=icp_code, vdd=vdd)
     lines += ["rvco_load i_vco vdd 20k   $ vco diode, estimate",
@@ -339,28 +340,20 @@ def dac_window(header, vdd, icp_code, windows, cases=DAC_CASES):
     lines += tap_and_divider(vdd, stop)
     lines += [f"vclamp vctrl 0 {vdd / 2:.4f}"]
     lines += code_lines([("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)], vdd)
-    changes = [w - DAC_LEAD for w in windows[:len(cases)]]
-
-    def schedule(level_of):
-        points = [(0.0, float(level_of(cases[0])))]
-        for change, case in zip(changes, cases):
-            level = float(level_of(case))
-            points += [(change, points[-1][1]), (change + 100e-12, level)]
-        return points
-
-    lines += pwl_line("sign", schedule(lambda case: case[1]), vdd, cell=BUF1)
-    for i in range(6):
-        lines += pwl_line(f"ts{i}", schedule(lambda case, i=i: bits(case[2], 6)[i]), vdd, cell=BUF1)
-        lines += pwl_line(f"tk{i}", schedule(lambda case, i=i: bits(case[3], 6)[i]), vdd, cell=BUF1)
+    points = [(0.0, float(DAC_CASES[0][1]))]
+    for (case, sign), window in zip(DAC_CASES, windows):
+        change = window - DAC_LEAD
+        points += [(change, points[-1][1]), (change + 100e-12, float(sign))]
+    lines += pwl_line("sign", points, vdd, cell=BUF1)
     static = {"dac_en": 1, "sign": None}
     static.update({f"th{i}": 1 for i in range(DAC_UNITS)})
-    static.update({f"ts{i}": None for i in range(6)})
-    static.update({f"tk{i}": None for i in range(6)})
+    static.update({f"ts{i}": b for i, b in enumerate(bits(trims[0], 6))})
+    static.update({f"tk{i}": b for i, b in enumerate(bits(trims[1], 6))})
     lines += pump_instance(vdd, static=static)
     step = t_vco / STEPS_PER_VCO
     body = ["save v(tap) v(fb) v(pre) i(vclamp)",
             f"tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
-            "wrdata dac.txt v(tap) v(fb) v(pre) i(vclamp)"]
+            f"wrdata {name}.txt v(tap) v(fb) v(pre) i(vclamp)"]
     return "\n".join(lines + control(body))
 
 

@@ -374,11 +374,12 @@ destroy all
 * Runs 2 to 4: cases at the trimmed codes
 * ------------------------------------------------------------------------------
 * One run at each control voltage, each from its own operating point. The
-* lead-in carries equal pulses (the base charge). Four fb periods follow, each code taking over on
-* the falling ref edge 12.5 ns before its window from the code before it,
-* so the runs hold steps from 0 and from the opposite full scale for both
-* halves. The pfd pulses carry the phase error of the code around fb. Up
-* and then dn are held on after the last case for the static currents.
+* lead-in carries equal pulses (the base charge). Four fb periods follow,
+* each code taking over on the falling ref edge 12.5 ns before its window
+* from the code before it, so the runs hold steps from 0 and from the
+* opposite full scale for both halves. The pfd pulses carry the phase error
+* of the code around fb. Up and then dn are held on after the last case for
+* the static currents, where they cannot disturb dummy before a case.
 set bitindex = 0
 foreach weight 1 2 4 8 16 32
   let bitvalue = floor($trimsink/$weight) - 2*floor($trimsink/(2*$weight))

@@ -213,6 +213,40 @@ block.
        the real pump_dac, vco and buffer were the loads, because of their
        floating dynamic nodes.
      - The compliance ports are ramped over 9 us in the transient run.
+   * - pump_dac
+     - After a code step from 0 to +46 on the falling ref edge, 12.5 ns before
+       the window, the window delivered -0.7 fC against -186 fC with the
+       code held. Each unit was switched at its source, so the shared gate
+       node fell by 212 mV and the common drain node rested without current
+       at code 0.
+     - Every unit conducts at all times and its code line steers it to its
+       half's output node or to dummy. No bias or common node sees the code.
+   * - pump_dac
+     - Pump down current 2.6% to 5.7% below up. The down cascode ran at twice
+       the density of its reference at half the length, and the mirror
+       devices had 0.11 to 0.18 V across them.
+     - Output cascodes are four copies of their reference cascodes, and
+       weaker bias diodes leave 0.26 to 0.40 V across every mirror device.
+   * - pump_dac
+     - A dummy follower with a native NMOS input pair, tried to cover the
+       whole window with one pair, sat 50 to 200 mV from vctrl. The native
+       device's gate voltage is near zero and its gain is low.
+     - Kept the NMOS and PMOS followers in parallel, each on a tail of
+       1.5 Icp, with loads 2 um long.
+   * - pump_dac bench
+     - The first pre came 31 ns after the operating point, because tap started
+       low and the divider rested mid-period with pre high.
+     - tap starts high, so the operating point holds pre low and the counter
+       at rest, and the first pre comes after 15 ns.
+   * - pump_dac bench
+     - The codes of the cases all read 0. ngspice's compose command reads
+       "8 -8" as the expression 8 - 8.
+     - Codes are built from a list of sizes and a list of signs.
+   * - pump_dac bench
+     - A step of vctrl between cases inside one run left dummy 0.4 V behind
+       for about 40 ns, since the followers slew 7 pF of reservoir at
+       1.5 Icp, and the first case after each step read far off.
+     - Each control voltage has its own run from its own operating point.
    * - model bench
      - The first tuning-curve deck ran one transient for each band and
        control point. Each transient solved its own operating point by gmin
@@ -245,3 +279,9 @@ block.
        block started after settling and then for a window end.
      - Lock is judged on every cycle, and before lock a block restarts at its
        fifth disagreement. 15.5 us at typical.
+   * - pump_dac
+     - At vctrl vdd - 0.5 V the sink half delivered 6% of its charge at code
+       +8 (source half at 0.5 V likewise, less so). Each half's window
+       switches were single NMOS (sink) or PMOS (source) devices, which are
+       off near that end, so the output node drifted hundreds of millivolts.
+     - The four window switches are transmission gates.

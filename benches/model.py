@@ -380,7 +380,7 @@ def main():
 
     pump_up, pump_dn = measure_pump(folder / "pump")
     icp = (pump_up[code] + pump_dn[code]) / 2
-    dac = measure_dac(folder / "dac", vdd, icp, windows)
+    dac = measure_dac(folder, vdd, icp, windows)
     pfd = measure_pfd(folder / "pfd", vdd)
     r, c1, c2, misfit = measure_filter(folder / "filter")
     f_pump, pump_density = noise_spectrum(folder / "pump_noise/pump_noise.txt", decks.NOISE_CLAMP)

@@ -157,6 +157,11 @@ pump_dac_uw, mean over the cases         513 to 628      500 to 591      535 to 
 CPU time of the deck                     419 s           386 s           430 s
 =======================================  ==============  ==============  ==============
 
+The same deck through ``signoff sim signoff/coufrac.toml pump_dac --corner
+tt --samples 0`` (schematic, no mismatch) gave the same tt figures, with
+charge_error_pct from 1.8 to 25.3, and took 746 CPU seconds for the whole
+command.
+
 The window is four tap cycles within 0.04 cycle and centred on fb within
 0.05 cycle at every corner, and pump up against down is within 1.2% at every
 point. The charge_match row of the specification (at most 5%) is not met.

@@ -20,8 +20,15 @@ vband1    b1     0      0
 vband2    b2     0      0
 vband3    b3     0      0
 
-* Bias block output, a 20 uA sink
-ibias     i_vco  0      20u
+* Bias cell at pump code 6, so i_vco and i_buf follow the corner as in the
+* loop. i_pd feeds a diode like the pump's mirror and vmid its hold load.
+vcode0    icp0   0      0
+vcode1    icp1   0      {vdd}
+vcode2    icp2   0      {vdd}
+vcode3    icp3   0      0
+xbias     en icp0 icp1 icp2 icp3 i_pd i_vco i_buf vmid vdd vss bias
+xpdload   i_pd   i_pd   vddl   vddl   sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cmid      vmid   0      2p
 
 * ------------------------------------------------------------------------------
 * Oscillator and its loads
@@ -35,7 +42,6 @@ xtapload2 tap    vss    vss    vddl   vddl   tapout2  sky130_fd_sc_hd__inv_2
 ctapwire  tap    0      5f
 
 * Output buffer, with the serializer's clock pins and wire on each phase
-ibuffer   i_buf  0      20u
 xbuffer   rp     rn     i_buf  clk_p  clk_n  vddl   vss    buffer
 cclkpwire clk_p  0      50f
 cclknwire clk_n  0      50f
@@ -94,11 +100,11 @@ while band < 16
   alter vband3 dc = $&level3
 
   * Time steps from an estimate of the band's period. The skip and stop
-  * times leave room for a corner 30% slower.
+  * times leave room for a corner 80% slower.
   let period = 1 / (480e6 * 1.07^band)
   let step = period / 50
   let skip = 3 * period
-  let stop = skip + 8 * 1.3 * period
+  let stop = skip + 6 * 1.8 * period
 
   let point = 0
   while point < 5
@@ -106,12 +112,14 @@ while band < 16
     alter vcontrol dc = $&control
     tran $&step $&stop 0 $&step
 
-    * A failed measure leaves first and last at -1 from the constant plot.
+    * A failed measure keeps the value it had, so both start at -1 here.
+    let first = -1
+    let last = -1
     meas tran first when v(tap)=$&half rise=1 td=$&skip
-    meas tran last  when v(tap)=$&half rise=7 td=$&skip
+    meas tran last  when v(tap)=$&half rise=5 td=$&skip
     if (first > 0) & (last > first)
       meas tran current avg i(vdd) from=$&first to=$&last
-      let freq[point] = 6 / (last - first) / 1e6
+      let freq[point] = 4 / (last - first) / 1e6
       let power[point] = -current * supply * 1e3
     else
       let freq[point] = 0

@@ -185,7 +185,12 @@ typical resistor and capacitor sections at their temperatures (125 C and
 yet. ICP_TABLE was that of commit 3e89bb8. The tt and ff runs took 1178 and
 1207 CPU s (841 and 873 s wall, two ngspice runs at a time), and each pair of
 DAC decks about 420 CPU s more. The ss run kept no record of its CPU time
-(532 s wall).
+(532 s wall). A fresh run of the bench as committed here, at tt after a
+later pump_dac commit (2513689), took 1214 CPU s in 689 s wall (curves 317,
+dac and dac_step 448, isf 148, pump 112, pfd 94, the rest 94) and gave
+bandwidths of 1.18 to 2.56 MHz, margins of 58.7 to 61.6 degrees, 26.0 ps of
+jitter, -61.3 dBc and 14.95 us, within 1% of the tt column below, which
+comes from the first run.
 
 The block figures at each corner are given in the next table (schematic).
 
@@ -291,9 +296,8 @@ figures should know.
   and the reference buffer's own noise is not in the budget.
 * The loop model is continuous-time. The pfd's sampling delay is given on a
   '#' line only.
-* The model bench takes about 20 to 23 CPU minutes a corner, more than the 12
-  that were planned. The tuning curves alone take about 7 (section 5 gives
-  the time of each run).
+* The model bench takes about 20 CPU minutes a corner (1214 CPU s at tt),
+  more than the 12 that were planned. The tuning curves alone take about 5.
 * The ring's current noise is still falling at 1 GHz, so its white level and
   1/f corner depend on where the white level is read (200 MHz to 1 GHz), and
   the ISF comes from single-ended kicks into rp, which also move the ring's

@@ -62,20 +62,22 @@ module loop_logic #(
   // rising edge after it, and begin a few cycles after reset, once the
   // logic's own reset synchronizer has let go.
 
-  localparam int WRITES     = 8;
-  localparam int WAIT_EDGES = 4;
+  localparam int WRITES     = 6;
+  localparam int WAIT_EDGES = 2;
 
   logic [4:0]  address [WRITES];
   logic [23:0] value   [WRITES];
 
-  assign address[0] = 5'd5;   assign value[0] = 24'(16 + BAND);
+  assign address[0] = 5'd5;          assign value[0] = 24'(16 + BAND);
   assign address[1] = 5'(16 + BAND); assign value[1] = 24'(ICP_CODE);
-  assign address[2] = 5'd3;   assign value[2] = 24'(TRIM_SRC);
-  assign address[3] = 5'd4;   assign value[3] = 24'(TRIM_SNK);
-  assign address[4] = 5'd1;   assign value[4] = 24'(N_INT);
-  assign address[5] = 5'd2;   assign value[5] = 24'(FRAC);
-  assign address[6] = 5'd0;   assign value[6] = 24'(MODE);
-  assign address[7] = 5'd0;   assign value[7] = 24'(MODE + 4);
+  assign address[2] = 5'd3;          assign value[2] = 24'(TRIM_SRC);
+  assign address[3] = 5'd4;          assign value[3] = 24'(TRIM_SNK);
+  assign address[4] = 5'd2;          assign value[4] = 24'(FRAC);
+  assign address[5] = 5'd0;          assign value[5] = 24'(MODE + 4);
+
+  if (N_INT != 19) begin : n_int_check
+    $error("the host writes leave n_int at its reset value of 19");
+  end
 
   logic        host_write   = 1'b0;
   logic [4:0]  host_address = '0;

@@ -44,10 +44,8 @@ BLOCKS    = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "div
 PARALLEL  = 2
 LOCK_MODEL = ROOT / "build/model/loop_model"
 
-# The ring's current noise is still falling at 50 MHz, so its white level is
-# read near 1 GHz. The pump's 1 kOhm clamp and output capacitance roll off
-# above a few hundred MHz, so its level is read below that.
-RING_WHITE = (200e6, 1e9)
+# The pump's 1 kOhm clamp and output capacitance roll off above a few hundred
+# MHz, so its white level is read below that.
 PUMP_WHITE = (30e6, 300e6)
 
 
@@ -143,14 +141,18 @@ def columns(path, names):
 
 def measure_curves(folder, vdd):
     controls = decks.curve_points(vdd)
-    data = columns(folder / "curves.txt", ["tap"])
-    table = np.zeros((16, len(controls)))
-    for band, point, start, stop, period in decks.curve_schedule(vdd):
-        inside = (data["time"] >= start + decks.CURVE_SETTLE * period) & (data["time"] <= stop)
-        try:
-            table[band, point] = measure.frequency(data["time"][inside], data["tap"][inside], vdd / 2, skip=0, least=1)
-        except ValueError as error:
-            raise BenchError(f"band {band} at {controls[point]:.3f} V: {error}") from None
+    table = np.full((16, len(controls)), np.nan)
+    for name, bands in decks.CURVE_GROUPS.items():
+        data = columns(folder / name / f"{name}.txt", ["tap"])
+        for band, point, start, stop, period, settle in decks.curve_schedule(vdd, bands):
+            inside = (data["time"] >= start + settle) & (data["time"] <= stop)
+            try:
+                table[band, point] = measure.frequency(data["time"][inside], data["tap"][inside], vdd / 2,
+                                                       skip=0, least=1)
+            except ValueError as error:
+                raise BenchError(f"band {band} at {controls[point]:.3f} V: {error}") from None
+    if not np.isfinite(table).all():
+        raise BenchError("tuning curves: a band or point was not measured")
     return np.array(controls), table
 
 
@@ -269,20 +271,27 @@ def noise_spectrum(path, clamp):
 
 
 def measure_ring_noise(folder):
+    """Node current noise (A^2/Hz), the mean of the two states of a transition."""
     spectra = [noise_spectrum(folder / f"ring_noise_{k}.txt", decks.RING_CLAMP) for k in ("down", "up")]
-    f = spectra[0][0]
+    if spectra[0][0].size != spectra[1][0].size or not np.allclose(spectra[0][0], spectra[1][0]):
+        raise BenchError("ring noise: the two states have different frequency grids")
     power = (spectra[0][1] ** 2 + spectra[1][1] ** 2) / 2
-    white, corner = measure.white_and_corner(f, np.sqrt(power), RING_WHITE)
-    return f, power, white, corner
+    if (power <= 0).any():
+        raise BenchError("ring noise: a density that is not positive")
+    return spectra[0][0], power
 
 
 def measure_isf(folder, vdd, period):
+    """One node's impulse sensitivity (s/C): half the shift of a differential kick."""
     data = columns(folder / "isf.txt", ["tap"])
     edges = measure.crossings(data["time"], data["tap"], vdd / 2, True, "tap")
     kicks = np.array(decks.isf_kick_times(period)) + decks.ISF_WIDTH / 2
     phases, shifts, measured_period = measure.impulse_sensitivity(edges, kicks, decks.ISF_CHARGE)
-    mean, rms = measure.circular_moments(phases, shifts)
-    return phases, shifts, mean, rms, measured_period
+    # A kick moves q into rp and out of rn, and the two rails respond alike.
+    per_node = shifts / 2
+    mean, rms = measure.circular_moments(phases, per_node)
+    _, harmonics = measure.circular_harmonics(phases, per_node, budget.ISF_HARMONICS)
+    return phases, per_node, mean, rms, harmonics, measured_period
 
 
 # ------------------------------------------------------------------------------
@@ -346,10 +355,11 @@ def main():
 
     # curves, pump and probe first; the rest needs the lock band or fb's phase
     if not args.measure_only:
-        run.start("curves", decks.curves(header, vdd, 8))
         run.start("probe", decks.divider_probe(header, vdd))
-        run.start("pump", decks.pump_currents(header, vdd))
+        for name in decks.CURVE_GROUPS:
+            run.start(name, decks.curves(header, vdd, 8, name))
         run.wait("probe")
+        run.start("pump", decks.pump_currents(header, vdd))
     probe = columns(folder / "probe/probe.txt", ["tap", "fb", "pre"])
     fb = measure.crossings(probe["time"], probe["fb"], vdd / 2, True, "fb")
     fb = fb[fb > decks.PROBE_SKIP]
@@ -359,8 +369,8 @@ def main():
     if not args.measure_only:
         run.start("pfd", decks.pfd_early(header, vdd))
         run.start("filter", decks.loop_filter(header, vdd))
-        run.wait("curves")
-    controls, curves = measure_curves(folder / "curves", vdd)
+        run.wait(*decks.CURVE_GROUPS)
+    controls, curves = measure_curves(folder, vdd)
     band, v_lock = lock_point(controls, curves, f_lock)
     code = table[band]
     period = t_vco
@@ -385,9 +395,12 @@ def main():
     r, c1, c2, misfit = measure_filter(folder / "filter")
     f_pump, pump_density = noise_spectrum(folder / "pump_noise/pump_noise.txt", decks.NOISE_CLAMP)
     pump_white, pump_corner = measure.white_and_corner(f_pump, pump_density, PUMP_WHITE)
-    f_ring, ring_power, ring_white, ring_corner = measure_ring_noise(folder / "ring_noise")
-    phases, shifts, h_mean, h_rms, isf_period = measure_isf(folder / "isf", vdd, period)
-    vco = budget.ring_phase_noise(f_lock, h_rms, h_mean, ring_white, ring_corner)
+    f_ring, ring_power = measure_ring_noise(folder / "ring_noise")
+    phases, shifts, h_mean, h_rms, harmonics, isf_period = measure_isf(folder / "isf", vdd, period)
+    try:
+        vco = budget.ring_summary(f_lock, h_mean, harmonics, (f_ring, ring_power))
+    except ValueError as error:
+        raise BenchError(f"ring noise: {error}") from None
 
     # ------------------------------------------------------------------------------
     # Parameter file
@@ -427,14 +440,18 @@ def main():
         "trim_sink_step_pct": dac["sink_step_pct"], "trim_source_step_pct": dac["source_step_pct"],
         "pre_lead_cycles": dac["pre_lead_cycles"],
         "icp_noise_corner_hz": pump_corner,
-        "ring_noise_a2_hz": ring_white, "ring_noise_corner_hz": ring_corner,
+        "ring_noise_a2_hz_at_f0": float(budget.spectrum_at((f_ring, ring_power), f_lock)),
         "isf_rms_s_per_c": h_rms, "isf_mean_s_per_c": h_mean, "isf_period_s": isf_period,
+        **{f"isf_c{n}_s_per_c": c for n, c in enumerate(harmonics, 1)},
         "filter_misfit": misfit,
     }
     write_params(folder / "measured.txt", {**values, **extra}, comments + ["measured.txt adds figures the budget needs"])
     np.savetxt(folder / "pump_noise_spectrum.txt", np.column_stack([f_pump, pump_density ** 2]),
                header="frequency (Hz), pump output current noise with up and down on (A^2/Hz)")
-    np.savetxt(folder / "isf.txt", np.column_stack([phases, shifts]), header="kick phase (cycles), edge shift (s/C)")
+    np.savetxt(folder / "ring_noise_spectrum.txt", np.column_stack([f_ring, ring_power]),
+               header="frequency (Hz), ring node current noise, mean of both states of a transition (A^2/Hz)")
+    np.savetxt(folder / "isf.txt", np.column_stack([phases, shifts]),
+               header="kick phase (cycles), edge shift of one node (s/C)")
 
     # ------------------------------------------------------------------------------
     # Figures
@@ -448,8 +465,9 @@ def main():
     print(f"# filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (fit within {100 * misfit:.1f}%)")
     print(f"# DAC window {dac['window_cycles']:.3f} tap cycles, centre {dac['window_centre_cycles']:+.3f} after fb, "
           f"unit/Icp sink {dac['sink_unit_ratio'] * 128:.4f}/128 source {dac['source_unit_ratio'] * 128:.4f}/128")
-    print(f"# ring: L(1 MHz) {vco['dbc_1mhz']:.1f} dBc/Hz, flicker corner {vco['corner_hz'] / 1e3:.1f} kHz "
-          f"(estimate from the impulse sensitivity and .noise)")
+    print(f"# ring: L(1 MHz) {vco['dbc_1mhz']:.1f} dBc/Hz, 1/f^3 corner {vco['corner_hz'] / 1e3:.1f} kHz, an estimate "
+          f"from differential kicks (one node's ISF mean {h_mean:.4g} s/C, rms {h_rms:.4g} s/C) and the node "
+          f"current noise of .noise at the offset and at the first {budget.ISF_HARMONICS} harmonics of f0")
     for name in ("vdd_v", "pfd_reset_ps", "pfd_min_pulse_ps", "div_fb_delay_ps", "div_pre_delay_ps",
                  "window_cycles", "window_centre_cycles", "early_offset_ps", "dac_unit_ratio", "trim_step_pct",
                  "icp_noise_a_rthz", "vco_noise_dbc_1mhz", "vco_flicker_corner_hz"):

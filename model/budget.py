@@ -38,6 +38,8 @@ REFERENCE_DBC = -150.0                  # crystal floor, assumed
 CYCLES        = 1 << 17                 # reference cycles of the cycle model
 SPUR_PERIOD   = 1024                    # cycles a period of the 39.06 kHz line
 CANCEL_BAND   = (8e6, 12e6)             # around the 10 MHz offset
+RING_NODES    = 6                       # rp, rn and the a and b rails of two stages
+ISF_HARMONICS = 9                       # what 20 kicks a cycle resolve in full
 
 PARAMETERS = (["vdd_v", "f_ref_hz", "r_ohm", "c1_f", "c2_f", "vmid_v"]
               + [f"vco_vctrl_v{j}" for j in range(5)]
@@ -46,8 +48,9 @@ PARAMETERS = (["vdd_v", "f_ref_hz", "r_ohm", "c1_f", "c2_f", "vmid_v"]
               + ["dac_unit_ratio", "trim_step_pct", "pfd_reset_ps", "pfd_min_pulse_ps",
                  "div_fb_delay_ps", "div_pre_delay_ps", "window_cycles", "window_centre_cycles",
                  "early_offset_ps", "vco_noise_dbc_1mhz", "vco_flicker_corner_hz", "icp_noise_a_rthz"])
-MEASURED = ["temp_c", "lock_band", "dac_sink_unit_ratio", "dac_source_unit_ratio",
-            "trim_sink_step_pct", "trim_source_step_pct"]
+MEASURED = (["temp_c", "lock_band", "dac_sink_unit_ratio", "dac_source_unit_ratio",
+             "trim_sink_step_pct", "trim_source_step_pct", "isf_mean_s_per_c"]
+            + [f"isf_c{n}_s_per_c" for n in range(1, ISF_HARMONICS + 1)])
 
 
 # ------------------------------------------------------------------------------
@@ -95,7 +98,21 @@ def load(folder):
     if data.shape[1] != 2 or data.shape[0] < 3 or not np.isfinite(data).all():
         raise ValueError(f"{folder / 'pump_noise_spectrum.txt'}: need rows of frequency and density")
     params["_pump_spectrum"] = (data[:, 0], data[:, 1])
+    params["_ring_spectrum"] = spectrum_file(folder / "ring_noise_spectrum.txt")
     return params
+
+
+def spectrum_file(path):
+    """Rows of frequency and a positive density, frequency rising."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    if data.shape[1] != 2 or data.shape[0] < 3 or not np.isfinite(data).all():
+        raise ValueError(f"{path}: need rows of frequency and density")
+    if (np.diff(data[:, 0]) <= 0).any() or (data <= 0).any():
+        raise ValueError(f"{path}: frequency must rise and every value be positive")
+    return data[:, 0], data[:, 1]
 
 
 def read_icp_table(path):
@@ -174,63 +191,134 @@ def kvco_at(params, band, frequency):
     slopes = np.diff(f) / np.diff(controls)
     if (slopes <= 0).all():
         raise ValueError(f"band {band}: tuning curve does not rise")
-    # the first rising segment that holds the frequency, or the middle
-    v = controls.mean()
-    for j in range(len(slopes)):
-        if slopes[j] > 0 and f[j] <= frequency <= f[j + 1]:
-            v = controls[j] + (frequency - f[j]) / slopes[j]
-            break
-    centres = (controls[:-1] + controls[1:]) / 2
-    return float(np.interp(v, centres, slopes))
+    return float(np.interp(control_at(params, band, frequency), (controls[:-1] + controls[1:]) / 2, slopes))
 
 
-def used_frequency(params, band):
+def control_at(params, band, frequency):
+    """Control voltage of the first rising segment that holds frequency, or the window's middle."""
+    controls, f = curve(params, band)
+    for j in range(len(controls) - 1):
+        if f[j + 1] > f[j] and f[j] <= frequency <= f[j + 1]:
+            return float(controls[j] + (frequency - f[j]) * (controls[j + 1] - controls[j]) / (f[j + 1] - f[j]))
+    return float(controls.mean())
+
+
+def band_span(params, band):
+    """Lowest and highest frequency of a band inside the control window."""
     _, f = curve(params, band)
-    low, high = max(f[0], OUTPUT_RANGE[0]), min(f[-1], OUTPUT_RANGE[1])
-    return (low + high) / 2 if high > low else (f[0] + f[-1]) / 2
+    return float(f.min()), float(f.max())
+
+
+def usable(params, band):
+    """A band can be chosen only if it reaches some frequency of the output range inside the window."""
+    low, high = band_span(params, band)
+    return high >= OUTPUT_RANGE[0] and low <= OUTPUT_RANGE[1]
+
+
+def lock_frequency(params, band):
+    """Frequency of the output range at which a usable band locks nearest the window's middle."""
+    if not usable(params, band):
+        raise ValueError(f"band {band} reaches no frequency of the output range")
+    controls, f = curve(params, band)
+    low, high = band_span(params, band)
+    middle = float(np.interp(controls.mean(), controls, f))
+    return min(max(middle, low, OUTPUT_RANGE[0]), high, OUTPUT_RANGE[1])
 
 
 def icp_of(params, code):
     return 0.5e-6 * (params[f"icp_up_ua_c{code}"] + params[f"icp_dn_ua_c{code}"])
 
 
-def loop_of(params, band, table):
+def loop_of(params, band, table, frequency, n):
+    """Open-loop gain of a band locked at frequency with ratio n."""
     icp = icp_of(params, table[band])
-    kvco = kvco_at(params, band, used_frequency(params, band))
+    kvco = kvco_at(params, band, frequency)
     r, c1, c2 = params["r_ohm"], params["c1_f"], params["c2_f"]
-    return lambda f: open_loop(f, icp, kvco, N_LOCK, r, c1, c2)
+    return lambda f: open_loop(f, icp, kvco, n, r, c1, c2)
 
 
 def band_figures(params, table):
+    """Loop figures of every usable band at its lock frequency, N = f / f_ref there."""
     rows = []
     for band in range(16):
-        gain = loop_of(params, band, table)
+        if not usable(params, band):
+            continue
+        frequency = lock_frequency(params, band)
+        n = frequency / params["f_ref_hz"]
+        gain = loop_of(params, band, table, frequency, n)
         closed = lambda f, gain=gain: gain(f) / (1 + gain(f))  # noqa: E731
-        rows.append((band, bandwidth(closed), phase_margin(gain), crossover(gain)))
+        rows.append({"band": band, "frequency": frequency, "n": n, "vctrl": control_at(params, band, frequency),
+                     "kvco": kvco_at(params, band, frequency), "icp": icp_of(params, table[band]),
+                     "bandwidth": bandwidth(closed), "margin": phase_margin(gain), "crossover": crossover(gain)})
+    if not rows:
+        raise ValueError("no band reaches the output range inside the control window")
     return rows
+
+
+def left_out(params):
+    return [(band, *band_span(params, band)) for band in range(16) if not usable(params, band)]
 
 
 # ------------------------------------------------------------------------------
 # Oscillator noise
 # ------------------------------------------------------------------------------
 
-def ring_phase_noise(f0, isf_rms, isf_mean, white, corner, nodes=6):
-    """L(f) of a ring from its impulse sensitivity (s/C) and node current noise (A^2/Hz).
+def spectrum_at(spectrum, f):
+    """Log-log interpolation of a (frequency, density) spectrum at f inside its span."""
+    grid, density = spectrum
+    f = np.asarray(f, dtype=float)
+    if (f < grid[0]).any() or (f > grid[-1]).any():
+        raise ValueError(f"spectrum spans {grid[0]:.3g} to {grid[-1]:.3g} Hz, asked at {f.min():.3g} to {f.max():.3g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(grid), np.log(density)))
 
-    S_phi(f) = nodes (f0 / f)^2 (isf_rms^2 white + isf_mean^2 white corner / f),
-    and L = S_phi / 2. The 1/f^3 corner is corner (isf_mean / isf_rms)^2, and
-    L(1 MHz) includes both parts.
+
+def ring_density(f, f0, h_mean, harmonics, spectrum, nodes=RING_NODES):
+    """S_phi of the free-running ring from one node's impulse sensitivity (s/C) and current noise (A^2/Hz).
+
+    With h(x) = h_mean + sum of c_n cos(2 pi n x + theta_n) over the harmonics
+    the kicks resolve, S_phi(f) = nodes (f0 / f)^2 (h_mean^2 S_i(f)
+    + sum of c_n^2 / 2 S_i(n f0)). Noise above the last resolved harmonic is
+    left out.
     """
-    level = nodes * f0 ** 2 * isf_rms ** 2 * white / 2
-    phase_corner = corner * (isf_mean / isf_rms) ** 2
-    return {"dbc_1mhz": 10 * math.log10(level / 1e12 * (1 + phase_corner / 1e6)), "corner_hz": phase_corner}
+    f = np.asarray(f, dtype=float)
+    harmonic = sum(c ** 2 / 2 * float(spectrum_at(spectrum, n * f0)) for n, c in enumerate(harmonics, 1))
+    return nodes * (f0 / f) ** 2 * (h_mean ** 2 * spectrum_at(spectrum, f) + harmonic)
+
+
+def ring_summary(f0, h_mean, harmonics, spectrum, nodes=RING_NODES):
+    """L(1 MHz) (dBc/Hz) and the 1/f^3 corner of ring_density, for the loop model's two parameters.
+
+    The corner is the highest offset below f0 / 2 at which the mean's share
+    of the noise above its level at f0 still equals the rest.
+    """
+    grid, _ = spectrum
+    level = float(ring_density(1e6, f0, h_mean, harmonics, spectrum, nodes)) / 2
+    floor = float(spectrum_at(spectrum, f0))
+    white = h_mean ** 2 * floor + sum(c ** 2 / 2 * float(spectrum_at(spectrum, n * f0)) for n, c in enumerate(harmonics, 1))
+    below = grid[grid < f0 / 2]
+    excess = h_mean ** 2 * (spectrum_at(spectrum, below) - floor)
+    above = np.flatnonzero(excess >= white)
+    if above.size == 0:
+        corner = float(below[0])
+    elif above[-1] + 1 >= below.size:
+        corner = float(below[-1])
+    else:
+        k = above[-1]
+        x0, x1 = math.log(below[k]), math.log(below[k + 1])
+        y0, y1 = math.log(excess[k] / white), math.log(max(excess[k + 1] / white, 1e-9))
+        corner = math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+    return {"dbc_1mhz": 10 * math.log10(level), "corner_hz": corner}
+
+
+def isf_of(params):
+    harmonics = [params[f"isf_c{n}_s_per_c"] for n in range(1, ISF_HARMONICS + 1)]
+    return params["isf_mean_s_per_c"], harmonics
 
 
 def vco_density(params, f):
-    """S_phi of the free-running oscillator from L(1 MHz) and its 1/f^3 corner."""
-    corner = params["vco_flicker_corner_hz"]
-    level = 2 * 10 ** (params["vco_noise_dbc_1mhz"] / 10) * 1e12 / (1 + corner / 1e6)
-    return level / f ** 2 * (1 + corner / f)
+    """S_phi of the free-running oscillator at the lock frequency from the ring's measured noise."""
+    h_mean, harmonics = isf_of(params)
+    return ring_density(f, params["f_ref_hz"] * N_LOCK, h_mean, harmonics, params["_ring_spectrum"])
 
 
 # ------------------------------------------------------------------------------
@@ -273,7 +361,7 @@ def sources(params, table, f):
     f0 = f_ref * N_LOCK
     t_vco = 1 / f0
     band = int(params["lock_band"])
-    gain = loop_of(params, band, table)(f)
+    gain = loop_of(params, band, table, f0, N_LOCK)(f)
     closed = gain / (1 + gain)
     error = 1 / (1 + gain)
     icp = icp_of(params, table[band])
@@ -333,7 +421,7 @@ def spur_dbc(params, table, seq):
     f0 = f_ref * N_LOCK
     f_spur = f_ref / SPUR_PERIOD
     band = int(params["lock_band"])
-    gain = loop_of(params, band, table)(np.array([f_spur]))[0]
+    gain = loop_of(params, band, table, f0, N_LOCK)(np.array([f_spur]))[0]
     records = (CYCLES // SPUR_PERIOD) * SPUR_PERIOD
     trims = seq["trims"]
     cancelled = seq["pump_error"] - seq["requantization"]
@@ -350,7 +438,7 @@ def cancellation_db(params, table, f, densities, seq):
     f_ref = params["f_ref_hz"]
     f0 = f_ref * N_LOCK
     band = int(params["lock_band"])
-    gain = loop_of(params, band, table)(f)
+    gain = loop_of(params, band, table, f0, N_LOCK)(f)
     closed = np.abs(gain / (1 + gain)) ** 2
     grid, power = cycle.density(seq["uncancelled"], f_ref)
     off = (2 * np.pi * f0) ** 2 * np.interp(f, grid, power) * closed
@@ -361,15 +449,22 @@ def cancellation_db(params, table, f, densities, seq):
 
 def run(params, table, folder=None):
     """Lines to print: per-band loop figures, jitter by source, spur, cancellation."""
-    out = []
-    for band, bw, pm, fc in band_figures(params, table):
-        out.append(f"# band {band:2d}: icp code {table[band]:2d}, bandwidth {bw / 1e6:.3f} MHz, "
-                   f"margin {pm:.1f} deg, crossover {fc / 1e6:.3f} MHz (model)")
+    out = ["# bandwidth and margin of each band the band search can choose here: one that reaches 640 to 800 MHz "
+           "inside the control window, taken where it locks nearest the window's middle, with the local Kvco and "
+           "N = f / f_ref there (model)"]
     rows = band_figures(params, table)
-    out += [f"bandwidth_mhz = {bw / 1e6:.4f}" for _, bw, _, _ in rows]
-    out += [f"phase_margin_deg = {pm:.3f}" for _, _, pm, _ in rows]
+    for row in rows:
+        out.append(f"# band {row['band']:2d}: locks at {row['frequency'] / 1e6:.1f} MHz (N {row['n']:.2f}, vctrl "
+                   f"{row['vctrl']:.3f} V), Kvco {row['kvco'] / 1e6:.1f} MHz/V, icp code {table[row['band']]:2d} "
+                   f"({row['icp'] * 1e6:.2f} uA), bandwidth {row['bandwidth'] / 1e6:.3f} MHz, margin "
+                   f"{row['margin']:.1f} deg, crossover {row['crossover'] / 1e6:.3f} MHz (model)")
+    unused = left_out(params)
+    out.append("# bands left out, no frequency of 640 to 800 MHz inside the control window: "
+               + (", ".join(f"{b} ({lo / 1e6:.1f} to {hi / 1e6:.1f} MHz)" for b, lo, hi in unused) or "none"))
+    out += [f"bandwidth_mhz = {row['bandwidth'] / 1e6:.4f}" for row in rows]
+    out += [f"phase_margin_deg = {row['margin']:.3f}" for row in rows]
     f_ref = params["f_ref_hz"]
-    sampled = [pm - math.degrees(math.pi * fc / f_ref) for _, _, pm, fc in rows]
+    sampled = [row["margin"] - math.degrees(math.pi * row["crossover"] / f_ref) for row in rows]
     out.append(f"# phase margin with the half-cycle sampling delay of the pfd: {min(sampled):.1f} to {max(sampled):.1f} deg (model)")
 
     f = np.logspace(math.log10(SPAN[0]), math.log10(SPAN[1]), 3000)

@@ -217,3 +217,17 @@ def test_impulse_sensitivity_of_a_known_oscillator():
 def test_impulse_sensitivity_needs_quiet_edges():
     with pytest.raises(ValueError):
         measure.impulse_sensitivity(np.arange(20) * 1e-9, np.array([1.5e-9, 9.5e-9]), 1e-15)
+
+
+def test_circular_harmonics_of_a_known_function():
+    phases = (np.arange(20) + 0.3) / 20
+    values = 1.0 + 0.5 * np.cos(2 * np.pi * phases + 0.4) + 0.2 * np.sin(4 * np.pi * phases)
+    mean, harmonics = measure.circular_harmonics(phases[::-1], values[::-1], 9)
+    assert mean == pytest.approx(1.0, abs=0.01)
+    assert harmonics[0] == pytest.approx(0.5, rel=0.03)
+    assert harmonics[1] == pytest.approx(0.2, rel=0.05)
+    assert harmonics[2] == pytest.approx(0.0, abs=0.02)
+    with pytest.raises(ValueError):
+        measure.circular_harmonics(phases, values, 10)
+    with pytest.raises(ValueError):
+        measure.circular_harmonics(phases, values[:-1], 4)

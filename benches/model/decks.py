@@ -20,9 +20,9 @@ STEPS_PER_VCO  = 50
 ISF_STEPS      = 100          # steps a VCO cycle for the kicks
 ISF_KICKS      = 20
 ISF_SPACING    = 4            # VCO cycles between kicks
-ISF_CHARGE     = 2e-15        # C a kick, about 1% of the node's swing charge
+ISF_CHARGE     = 2e-15        # C a kick into rp and out of rn, about 1% of a node's swing charge
 ISF_WIDTH      = 20e-12       # triangle base of a kick
-ISF_QUIET      = 20           # periods before the first kick; the ring settles in about 8
+ISF_QUIET      = 14           # periods before the first kick; the ring settles in about 8
 DAC_UNITS      = 32           # code of the window runs
 TRIM_MID       = 32
 TRIM_SPAN      = 16           # trim codes of the step runs; one code alone shows only its own bit
@@ -30,6 +30,7 @@ PFD_PERIOD     = 15e-9
 PFD_SKEWS_PS   = [0, 0, 0, 600, -600, 30, -30, 12, -12, 6, -6, 3, -3, 1, -1, 0]
 NOISE_CLAMP    = 1e3          # noiseless pump clamp, Ohm
 RING_CLAMP     = 100.0        # noiseless ring clamp, Ohm
+RING_NOISE_TOP = 10e9         # above the ninth harmonic, the highest the kicks resolve in full
 
 BUF1 = "sky130_fd_sc_hd__buf_1"
 BUF2 = "sky130_fd_sc_hd__buf_2"
@@ -171,40 +172,54 @@ def control(body):
 # Tuning curves
 # ------------------------------------------------------------------------------
 
-CURVE_SETTLE  = 2.0           # periods after a step
-CURVE_MEASURE = 2.5           # periods measured
+CURVE_SETTLE  = 4.0           # periods after a control step
+CURVE_BAND    = 4.0           # more periods after a band change
+CURVE_MEASURE = 2.0           # periods measured
 
 
-def curve_schedule(vdd):
+CURVE_GROUPS  = {"curves_low": range(0, 6), "curves_high": range(6, 16)}   # two transients of about equal length
+
+
+def curve_period(band):
+    """A low estimate of a band's period."""
+    return 1 / (330e6 * 1.07 ** band)
+
+
+def curve_schedule(vdd, bands=range(16)):
     """Band, point, start, stop and period estimate of each slot of the curves deck.
 
     Each slot lasts a fixed number of periods of a low estimate of the band's
-    frequency, so a corner 40% slower still gives two periods to measure.
+    frequency, so a corner 40% slower still gives one full period to measure.
     Odd bands run their points downwards, so a band change never comes with a
-    step of the control voltage.
+    step of the control voltage. The ring's bias nodes settle by about 0.58 a
+    period at tt, so four periods leave 7% of a step, which shifts the points
+    of a band alike and moves Kvco by a few per cent at most. The first point
+    of a band follows the larger band step and gets four periods more.
     """
     slots = []
     t = 2e-9
-    for band in range(16):
-        period = 1 / (330e6 * 1.07 ** band)
+    for band in bands:
+        period = curve_period(band)
         order = range(CURVE_POINTS) if band % 2 == 0 else reversed(range(CURVE_POINTS))
-        for point in order:
-            length = (CURVE_SETTLE + CURVE_MEASURE) * period
-            slots.append((band, point, t, t + length, period))
+        for k, point in enumerate(order):
+            settle = (CURVE_SETTLE + (CURVE_BAND if k == 0 else 0)) * period
+            length = settle + CURVE_MEASURE * period
+            slots.append((band, point, t, t + length, period, settle))
             t += length
     return slots
 
 
-def curves(header, vdd, icp_code):
-    """All 16 bands at five control points in one transient."""
-    slots = curve_schedule(vdd)
+def curves(header, vdd, icp_code, name="curves_low"):
+    """One group of bands at five control points in one transient."""
+    bands = CURVE_GROUPS[name]
+    slots = curve_schedule(vdd, bands)
     controls = curve_points(vdd)
-    lines = title_and_header("model bench: tuning curves of the 16 bands", header, vdd)
+    lines = title_and_header(f"model bench: tuning curves of bands {bands[0]} to {bands[-1]}", header, vdd)
     lines += bias_block(icp_code=icp_code, vdd=vdd)
-    control_points = [(0.0, controls[0])]
-    band_points = {i: [(0.0, 0.0)] for i in range(4)}
+    control_points = [(0.0, controls[slots[0][1]])]
+    band_points = {i: [(0.0, float(b))] for i, b in enumerate(bits(bands[0], 4))}
     previous = None
-    for band, point, start, stop, period in slots:
+    for band, point, start, stop, period, _ in slots:
         control_points += [(start, control_points[-1][1]), (start + 50e-12, controls[point])]
         if band != previous:
             previous = band
@@ -218,10 +233,10 @@ def curves(header, vdd, icp_code):
     lines += [".ic v(xvco.ring_a1)=0"]
     stop = slots[-1][3]
     # One maximum step serves every band, so it is set for band 8.
-    step = slots[8 * CURVE_POINTS][4] / STEPS_PER_VCO
+    step = curve_period(8) / STEPS_PER_VCO
     body = ["save v(tap)",
             f"tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
-            "wrdata curves.txt v(tap)"]
+            f"wrdata {name}.txt v(tap)"]
     return "\n".join(lines + control(body))
 
 
@@ -387,7 +402,7 @@ def pfd_early(header, vdd):
               "cg_upb upb 0 25f", "cg_dn dn 0 15f", "cg_dnb dnb 0 15f"]
     stop = ref[-1] + PFD_PERIOD
     body = ["save v(ref) v(fb) v(up) v(dn) v(early)",
-            f"tran 5p {stop * 1e9:.2f}n",
+            f"tran 5p {stop * 1e9:.2f}n 0 20p",
             "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(early)"]
     return "\n".join(lines + control(body))
 
@@ -441,11 +456,11 @@ def ring_noise(header, vdd, band, vctrl):
               "xbuffer rp rn i_buf clk_p clk_n vdd 0 buffer",
               "cw_rp rp 0 10f", "cw_rn rn 0 10f", "cw_tap tap 0 20f"]
     body = ["op", "print v(rp) i(vclamp_p)", "destroy all",
-            "noise v(rp) vclamp_p dec 10 1k 1g", "setplot noise1",
+            f"noise v(rp) vclamp_p dec 20 1k {RING_NOISE_TOP:.4g}", "setplot noise1",
             "wrdata ring_noise_down.txt onoise_spectrum", "destroy all",
             "alter vclamp_p dc = 0", f"alter vclamp_n dc = {vdd:.4f}",
             "op", "print v(rp) i(vclamp_p)", "destroy all",
-            "noise v(rp) vclamp_p dec 10 1k 1g", "setplot noise1",
+            f"noise v(rp) vclamp_p dec 20 1k {RING_NOISE_TOP:.4g}", "setplot noise1",
             "wrdata ring_noise_up.txt onoise_spectrum"]
     return "\n".join(lines + control(body))
 
@@ -460,7 +475,11 @@ def isf_kick_times(period):
 
 
 def isf(header, vdd, band, vctrl, period):
-    """Small charge kicks into rp at phases spread across the cycle."""
+    """Small differential charge kicks at phases spread across the cycle.
+
+    Each kick moves the same charge into rp and out of rn, as a device of the
+    output stage does, so the ring's common mode is left alone.
+    """
     lines = title_and_header("model bench: impulse sensitivity of the ring", header, vdd)
     lines += bias_block(icp_code=8, vdd=vdd)
     lines += [f"vcontrol vc_src 0 {vctrl:.4f}", "rcontrol vc_src vctrl 100"]
@@ -470,7 +489,7 @@ def isf(header, vdd, band, vctrl, period):
     for t in isf_kick_times(period):
         points += [f"{t * 1e9:.5f}n 0", f"{(t + ISF_WIDTH / 2) * 1e9:.5f}n {peak:.6e}",
                    f"{(t + ISF_WIDTH) * 1e9:.5f}n 0"]
-    lines += [f"ikick 0 rp pwl({' '.join(points)})", ".ic v(xvco.ring_a1)=0"]
+    lines += [f"ikick rn rp pwl({' '.join(points)})", ".ic v(xvco.ring_a1)=0"]
     stop = isf_kick_times(period)[-1] + (ISF_SPACING - 0.5) * period
     step = period / ISF_STEPS
     body = ["save v(tap)",

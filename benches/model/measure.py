@@ -287,3 +287,27 @@ def circular_moments(phases, values):
     mean = float(np.trapezoid(v, p))
     rms = float(np.sqrt(np.trapezoid(v ** 2, p)))
     return mean, rms
+
+
+def circular_harmonics(phases, values, count):
+    """Mean and the magnitudes of the first count harmonics of a function sampled on [0, 1).
+
+    values = mean + sum of c_n cos(2 pi n x + theta_n); each c_n comes from a
+    trapezoid on the circle, so count must stay below half the samples.
+    """
+    phases = _array(phases, "phases", 2)
+    values = _array(values, "values", 2)
+    if phases.size != values.size:
+        raise ValueError(f"{phases.size} phases for {values.size} values")
+    if 2 * count >= phases.size:
+        raise ValueError(f"{phases.size} samples resolve fewer than {count} harmonics")
+    order = np.argsort(phases)
+    p = np.concatenate([phases[order], [phases[order][0] + 1]])
+    v = np.concatenate([values[order], [values[order][0]]])
+    mean = float(np.trapezoid(v, p))
+    harmonics = []
+    for n in range(1, count + 1):
+        a = 2 * np.trapezoid(v * np.cos(2 * np.pi * n * p), p)
+        b = 2 * np.trapezoid(v * np.sin(2 * np.pi * n * p), p)
+        harmonics.append(float(np.hypot(a, b)))
+    return mean, np.array(harmonics)

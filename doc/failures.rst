@@ -285,3 +285,27 @@ block.
        switches were single NMOS (sink) or PMOS (source) devices, which are
        off near that end, so the output node drifted hundreds of millivolts.
      - The four window switches are transmission gates.
+   * - pump_dac
+     - The source half delivered 7% to 39% too little charge when its code
+       stepped 8 to 15 ns before the window. A half's output node carried up
+       to 48 units through minimum transmission gates of about 16 kOhm, so
+       srcout sat 0.3 V above dummy and took over 10 ns to get there after
+       a step (schematic, tt, vmid).
+     - Window transmission gates widened. At 4/0.15 and 8/0.15 a step from
+       0 to -48 delivered within 0.3% of the charge with the code held, but
+       they injected charge at vctrl 0.5 V (13% at code +8), so 1/0.15 and
+       2/0.15 were kept.
+   * - pump_dac
+     - The sink half read 8% to 9% high at vmid after its trim was solved.
+       Its trim bits were PMOS of 5, 2.5 and 1.25 um width, which fall in
+       different width bins of the kit, and the narrow bits carried up to
+       2.3 times their share, so code 23 gave more current than code 32.
+     - Every sink bit is made of one device size (1.25/2) in stacks and in
+       parallel. The bench solves each half with its own trim step.
+   * - pump_dac
+     - The dummy node sat 8 to 14 mV from vctrl at the window ends. Each
+       follower pair was a five-transistor stage whose load mirror saw
+       different drain voltages, and at each end one pair had no tail.
+     - A folded cascode with NMOS and PMOS input pairs drives dummy. What
+       remains is mostly the net static current into dummy over the input
+       transconductance, 0.4 to 2.1 mV over the corners.

@@ -285,6 +285,22 @@ block.
        switches were single NMOS (sink) or PMOS (source) devices, which are
        off near that end, so the output node drifted hundreds of millivolts.
      - The four window switches are transmission gates.
+   * - model bench
+     - Kvco alternated by up to 8% from one band to the next, and the
+       bandwidth per band with it (tuning curves, schematic, tt). Each point
+       settled two periods after a 0.2 V step of vctrl, but the ring's bias
+       nodes settle by only about 0.58 a period, so every point lagged by
+       about a fifth of its step, low in the bands swept upwards and high in
+       those swept downwards.
+     - Four periods settle each point and eight the first point of a band,
+       and three are measured. The bands run in two transients side by side.
+   * - model bench
+     - Bandwidths of 0.7 to 3.3 MHz were printed over all 16 bands, most of
+       them from bands that cannot reach 640 to 800 MHz at that corner,
+       each taken at N = 19 whatever its frequency.
+     - Only bands that reach the output range inside the control window are
+       judged, each at the frequency where it locks and with N = f / f_ref
+       there. The bands left out are listed with their span.
    * - pump_dac
      - The source half delivered 7% to 39% too little charge when its code
        stepped 8 to 15 ns before the window. A half's output node carried up

@@ -42,8 +42,10 @@ listed in the next table.
 deck        stimulus and load                                                        figures
 ==========  =======================================================================  ==========================================
 curves      bias and vco with the output buffer, eight dfxtp_1 clock pins and wire;  vco_mhz_bK_vJ (16 bands, five points)
-            one transient steps the band lines and vctrl (0.5 V to vdd - 0.5 V)
-            through 100 Ohm; two periods settle and 2.5 are measured a point
+            two transients (curves_low, bands 0 to 5, and curves_high, 6 to 15)
+            step the band lines and vctrl (0.5 V to vdd - 0.5 V) through 100 Ohm;
+            four periods settle a point, eight the first point of a band, and
+            three are measured
 pump        bias into pump_dac, vctrl held at vdd/2; each pump code for 400 ns,      icp_up_ua_cC, icp_dn_ua_cC
             up steered to vctrl for the first half and down for the second; the
             last 35 ns of each half are averaged
@@ -58,10 +60,10 @@ pfd         ref and fb with skews from -600 to +600 ps into pfd and early_late; 
 filter      loop_filter admittance, 1 kHz to 10 GHz                                  r_ohm, c1_f, c2_f
 pump_noise  .noise of bias and pump_dac with up and down on, vctrl held at vdd/2     icp_noise_a_rthz and its 1/f corner
             through a noiseless 1 kOhm
-ring_noise  .noise of bias and vco with rp and rn clamped through noiseless 100 Ohm  ring node current noise and corner
+ring_noise  .noise of bias and vco with rp and rn clamped through noiseless 100 Ohm  ring node current noise, 1 kHz to 10 GHz
             at the two states of a transition (rp pulled down, rp pulled up)
-isf         bias and vco at the lock point, 20 charge kicks of 2 fC into rp at      impulse sensitivity, mean and rms
-            phases spread over the cycle, 100 steps a cycle
+isf         bias and vco at the lock point, 20 differential kicks (2 fC into rp     impulse sensitivity, its mean and its
+            and out of rn) at phases spread over the cycle, 100 steps a cycle         first nine harmonics
 ==========  =======================================================================  ==========================================
 
 The window width is the time between the half-height crossings of the DAC
@@ -77,22 +79,41 @@ its reset delay is the width of the later output when fb or ref lags by
 600 ps. The early/late offset is the skew at the pins (fb less ref) midway
 between the latest skew read early and the earliest read late.
 
+The curves decks step vctrl in 0.2 V steps (0.1775 V at ss, 0.2225 V at ff).
+The ring's bias nodes settle by about 0.58 a period at tt after a step, so
+the points of one band, all approached from the same side, lag by about the
+same 7% of their step and Kvco moves by a few per cent at most. The first
+point of a band follows the band change, a larger step, and gets four more
+periods. The first pass settled two periods and measured 2.5, so every point
+lagged by about a fifth of its step and Kvco alternated by up to 8% between
+even bands (swept upwards) and odd bands (swept downwards). Band 12's first
+point read 1% to 7% high for the same reason.
+
 The ring's impulse sensitivity h is the edge shift per coulomb of a kick
 (s/C): the lag of the tap edges behind a clock of the period of the last six
-periods before the first kick (20 periods after the start),
-averaged over the edges before a kick and over those two periods after it.
-Its rms and mean come from a trapezoid over the kick phases. With the node
-current noise S_i = S_w (1 + f_c / f) from the ring_noise deck, six ring
-nodes give
+periods before the first kick (14 periods after the start), averaged over the
+edges before a kick and over those two periods after it. Each kick moves the
+same charge into rp and out of rn, as a device of the output stage does, so
+it leaves the ring's common mode alone. The two rails respond alike, so one
+node's sensitivity is half the measured shift. Its mean h_0 and the
+magnitudes c_n of its first nine harmonics come from a trapezoid over the
+kick phases (20 kicks resolve nine in full). The ring_noise deck gives each node's
+current noise S_i(f), the mean of the two states of a transition. A noise
+current at a node moves the phase through h, so the noise near DC enters
+through h_0 and the noise near the n-th harmonic of f0 through c_n. With six
+independent nodes the free-running oscillator's phase density is
 
-    L(f) = 6 f0^2 (h_rms^2 S_w + h_mean^2 S_w f_c / f) / (2 f^2)
+    S_phi(f) = 6 (f0 / f)^2 (h_0^2 S_i(f) + sum over n = 1 to 9 of c_n^2 S_i(n f0) / 2)
 
-so vco_noise_dbc_1mhz is L(1 MHz) and vco_flicker_corner_hz is
-f_c (h_mean / h_rms)^2. The pump and DAC noise is the density of the noise
-current into the noiseless clamp, whose mean from 30 to 300 MHz is
-icp_noise_a_rthz. The ring's white level S_w is its mean from 200 MHz to
-1 GHz, because its spectrum is still falling at 50 MHz, and f_c is where the
-spectrum reaches twice S_w.
+and L(f) = S_phi(f) / 2. The offsets of the budget (10 kHz to 20 MHz) lie far
+below f0, so S_i(f) is read at the offset itself, flicker included, and the
+harmonic terms at 760 MHz to 6.8 GHz. Noise above the ninth harmonic, which
+20 kicks do not resolve, is left out. vco_noise_dbc_1mhz is L(1 MHz), and
+vco_flicker_corner_hz is the offset below f0 / 2 where the mean's share of
+the noise above its level at f0 equals the rest. The loop model takes these
+two figures, and the budget takes S_phi(f) itself. The pump and DAC noise is
+the density of the noise current into the noiseless clamp, whose mean from
+30 to 300 MHz is icp_noise_a_rthz.
 
 3 Linear loop
 =============
@@ -105,16 +126,26 @@ filter impedance and open-loop gain are
     G(s) = Icp Kvco Z(s) / (N s)
 
 and the closed-loop response from reference phase to output phase is
-N G / (1 + G). N is 19 + 1/1024. Each band is taken at the frequency where
-it serves 640 to 800 MHz (the middle of its overlap with that range, or its
-own middle when it has none), with Kvco the slope of its tuning curve there
-(interpolated between the slopes of the segments either side). Icp is the
-mean of the measured up and down currents at the band's ICP_TABLE code, and
-R, C1 and C2 are the filter deck's. bandwidth_mhz is the highest frequency
-at which |G / (1 + G)| is still 1/sqrt(2), and phase_margin_deg is
-180 + arg G at |G| = 1. A '#' line also gives the margin less the pfd's
-half-cycle sampling delay (pi fc / f_ref), which the continuous model leaves
-out.
+N G / (1 + G). The bandwidth and margin rows hold at every band the loop can
+use at the corner. A band whose tuning curve reaches no frequency of 640 to
+800 MHz inside the control window (0.5 V to vdd - 0.5 V) at that corner is
+never chosen by the band search there, so the bench leaves it out and lists
+it, with its span, on a '#' line. Every other band is kept, including bands
+that the band search would reach only at an end of the range. Each band kept
+is taken where it would lock: the frequency within 640 to 800 MHz whose
+control voltage lies nearest the middle of the window, which is the band's
+frequency at mid-window when that lies inside the range and 640 or 800 MHz
+otherwise. N is that frequency over f_ref, Kvco is the local slope of the
+tuning curve there (interpolated between the slopes of the segments either
+side), and Icp is the mean of the measured up and down currents at the
+band's ICP_TABLE code. R, C1 and C2 are the filter deck's. bandwidth_mhz is
+printed once for each band kept, as the highest frequency at which
+|G / (1 + G)| is still 1/sqrt(2), and phase_margin_deg likewise as
+180 + arg G at |G| = 1. A '#' line for each band gives its lock frequency,
+N, control voltage, Kvco, code and Icp, and another gives the margin less
+the pfd's half-cycle sampling delay (pi fc / f_ref), which the continuous
+model leaves out. The noise budget, spur and cancellation use the lock band
+at 760.04 MHz with N = 19 + 1/1024.
 
 4 Noise budget
 ==============
@@ -135,7 +166,7 @@ next table.
 =================  ===========================================================================
 source             output density
 =================  ===========================================================================
-vco                2 L(f) of section 2, times |1 / (1 + G)|^2
+vco                S_phi(f) of section 2, times |1 / (1 + G)|^2
 modulator_residue  residue of a DAC gain 1% off (trim within 1%): x = 0.01 c T / 32
 timing_kick        pump charge Icp e on C2 until the DAC's, whose centre lies e/2 + w T later
                    (w the window centre): step Kvco Icp e (e/2 + w T) / (C2 f0) at the oscillator
@@ -167,112 +198,215 @@ bench prints no lock_us and says so on a '#' line.
 5 Results
 =========
 
-The figures below come from three runs by hand on the schematic, one for each
-corner::
+The figures below come from one run by hand on the schematic at each
+corner, with the bench of this commit::
 
-    python3 benches/model.py --corner tt --out build/model/bench/tt
-    python3 benches/model.py --corner ss --out build/model/bench/ss
-    python3 benches/model.py --corner ff --out build/model/bench/ff
+    python3 benches/model.py --corner ss --out build/model2/bench/ss
+    python3 benches/model.py --corner ff --out build/model2/bench/ff
 
-The two DAC decks of each run were then run again with the deck of this
-commit, which holds the trims from the operating point (the first deck
-stepped them 12.5 ns before a window, before their mirrors had settled, and
-read steps of a tenth of the design's), and each corner was measured again
-with ``--measure-only`` and the measurement and model code of this commit.
+The tt figures come from a run of the same decks made before the tuning
+curves were split into two transients and measured over three periods
+instead of two (one transient, bands 0 to 15, with the same settling), and
+were measured with the code of this commit from a scratch script that reads
+that one transient; its CPU time counts the one curves transient. The ss and
+ff runs are the bench as committed.
+
 By hand the bench loads the kit's corner sections, so ss and ff ran with the
 typical resistor and capacitor sections at their temperatures (125 C and
 -40 C), not with signoff's high and low ones. signoff has not run the bench
-yet. ICP_TABLE was that of commit 3e89bb8. The tt and ff runs took 1178 and
-1207 CPU s (841 and 873 s wall, two ngspice runs at a time), and each pair of
-DAC decks about 420 CPU s more. The ss run kept no record of its CPU time
-(532 s wall). A fresh run of the bench as committed here, at tt after a
-later pump_dac commit (2513689), took 1214 CPU s in 689 s wall (curves 317,
-dac and dac_step 448, isf 148, pump 112, pfd 94, the rest 94) and gave
-bandwidths of 1.18 to 2.56 MHz, margins of 58.7 to 61.6 degrees, 26.0 ps of
-jitter, -61.3 dBc and 14.95 us, within 1% of the tt column below, which
-comes from the first run.
+yet. ICP_TABLE was that of commit 3e89bb8 (bias cell table). CPU times were
+taken on a machine shared with four other workers' simulations, so each run
+may read long.
 
 The block figures at each corner are given in the next table (schematic).
 
 =================================  ===========  ===========  ===========
 figure                             tt           ss           ff
 =================================  ===========  ===========  ===========
-lowest band at 0.5 V (MHz)         361.5        340.1        378.0
-highest band at vdd - 0.5 V (MHz)  1095.3       887.7        1323.8
-lock band, vctrl (V)               10, 0.968    13, 0.889    9, 0.875
-pump code of the lock band         7            6            6
-up, down at that code (uA)         51.96/53.16  47.67/47.81  51.94/50.45
+lowest band at 0.5 V (MHz)         361.6        340.3        378.0
+highest band at vdd - 0.5 V (MHz)  1109.6       898.7        1339.3
+lock band, vctrl (V)               10, 0.950    13, 0.929    9, 0.885
 R (kOhm)                           11.00        11.47        10.87
-C1, C2 (pF)                        44.0, 3.00   44.0, 3.00   44.0, 3.00
-pfd minimum pulse (ps)             210          274          160
-pfd reset delay (ps)               195          251          148
-tap to fb, to pre (ps)             542, 553     708, 720     430, 444
-DAC window (tap cycles)            3.989        3.994        3.990
-window centre after fb             +0.014       +0.017       +0.009
-unit x 128 / Icp, sink             1.081        1.063        1.083
-unit x 128 / Icp, source           0.970        0.954        0.969
-trim a code, sink (%)              +0.933       +0.876       +1.004
-trim a code, source (%)            +0.491       +0.494       +0.485
-early/late offset (ps)             -0.33        -0.42        -0.17
-pump noise, white (pA/rtHz)        6.61         6.37         6.13
-ring L(1 MHz) (dBc/Hz)             -83.3        -89.4        -76.3
-ring 1/f^3 corner (MHz)            25.5         55.6         59.4
+pfd minimum pulse (ps)             211          275          160
+pfd reset delay (ps)               196          251          149
+tap to fb (ps)                     542          708          430
+DAC window (tap cycles)            3.989        4.024        4.017
+window centre after fb             +0.014       +0.037       +0.012
+unit x 128 / Icp, sink             1.086        1.026        1.103
+unit x 128 / Icp, source           0.974        0.952        0.993
+trim a code, sink (%)              +0.933       +0.612       +0.749
+trim a code, source (%)            +0.491       +0.499       +0.483
+early/late offset (ps)             -0.36        -0.42        0.00
+pump noise, white (pA/rtHz)        6.59         6.26         5.86
+ring ISF mean, rms (s/C, a node)   -93, 999     -285, 1229   -203, 1079
+ring L(1 MHz) (dBc/Hz)             -96.3        -90.5        -89.7
+ring 1/f^3 corner (MHz)            1.50         9.59         16.83
 =================================  ===========  ===========  ===========
 
 The loop and budget figures are given in the next table (model; jitter and
-phase noise are estimates).
+phase noise are estimates). Bandwidth and margin are over the bands that
+reach 640 to 800 MHz inside the control window at that corner, each at its
+lock frequency.
 
 ===================================  ============  ============  ============
 figure                               tt            ss            ff
 ===================================  ============  ============  ============
-bandwidth, 16 bands (MHz)            1.19 to 2.57  0.94 to 1.60  0.70 to 3.32
-phase margin, 16 bands (deg)         58.7 to 61.6  56.1 to 61.3  49.1 to 61.6
-margin less the pfd delay (deg)      53.7 to 56.4  53.3 to 56.6  47.1 to 56.3
-jitter, total (ps, estimate)         25.94         15.88         54.44
-vco                                  25.41         15.26         54.14
-modulator residue, trim 1%           2.41          2.19          2.48
-timing kick                          4.32          3.43          4.81
-requantization                       1.00          0.80          1.07
-pump and DAC noise                   1.07          1.07          1.02
-mismatch after trim                  0.08          0.01          0.08
-filter resistor                      0.86          0.90          0.86
-reference (assumed floor)            0.29          0.26          0.29
-halves after trim, sink, source (%)  -0.07, -0.17  -0.17, -0.19  +0.11, +0.02
-spur at 39.06 kHz (dBc)              -61.4         -61.7         -61.2
-cancellation near 10 MHz (dB)        22.7          23.1          22.3
-lock time, loop model (us)           14.95         14.93         14.93
+bands used                           5 to 13       8 to 15       3 to 10, 12
+bandwidth, bands used (MHz)          1.61 to 2.02  1.48 to 1.70  1.18 to 2.26
+phase margin, bands used (deg)       61.2 to 61.6  60.9 to 61.5  58.5 to 61.6
+margin less the pfd delay (deg)      55.7 to 56.4  56.5 to 56.6  55.0 to 55.9
+jitter, total (ps, estimate)         7.62          13.00         12.31
+vco                                  5.52          12.16         10.96
+modulator residue, trim 1%           2.45          2.23          2.57
+timing kick                          4.30          3.64          4.63
+requantization                       1.04          0.84          1.16
+pump and DAC noise                   1.09          1.09          1.05
+mismatch after trim                  0.02          0.28          0.38
+filter resistor                      0.86          0.97          0.84
+reference (assumed floor)            0.29          0.27          0.30
+spur at 39.06 kHz (dBc)              -61.5         -61.9         -62.2
+cancellation near 10 MHz (dB)        22.9          22.9          22.8
+lock time, loop model (us)           15.78         15.72         15.70
+CPU time of the run (s)              1557          1511          1875
 ===================================  ============  ============  ============
+
+The bandwidth of each band used is given in the next table (model).
+
+====  ==================  ==================  ==================
+band  tt (MHz, deg)       ss (MHz, deg)       ff (MHz, deg)
+====  ==================  ==================  ==================
+0     left out            left out            left out
+1     left out            left out            left out
+2     left out            left out            left out
+3     left out            left out            1.968, 61.6
+4     left out            left out            1.999, 61.6
+5     1.775, 61.5         left out            2.203, 61.6
+6     1.929, 61.6         left out            2.255, 61.5
+7     2.004, 61.6         left out            2.256, 61.5
+8     1.943, 61.6         1.481, 60.9         2.109, 61.6
+9     1.980, 61.6         1.569, 61.2         2.173, 61.6
+10    1.970, 61.6         1.618, 61.3         2.225, 61.6
+11    1.938, 61.6         1.585, 61.3         left out
+12    2.019, 61.6         1.699, 61.5         1.178, 58.5
+13    1.612, 61.2         1.611, 61.3         left out
+14    left out            1.582, 61.3         left out
+15    left out            1.557, 61.2         left out
+====  ==================  ==================  ==================
 
 The plots are doc/plots/tuning_curves.png (tt) and
 doc/plots/phase_noise_by_source.png (ss, with the timing kick drawn heavy),
-drawn by ``python3 benches/model/plots.py --curves build/model/bench/tt
---noise build/model/bench/ss``.
+drawn by ``python3 benches/model/plots.py --curves build/model2/bench/tt
+--noise build/model2/bench/ss``.
 
 Against the specification's rows these runs show the following.
 
-* Phase margin is met at tt and ss (56.1 degrees least) and missed at ff by
-  band 12 (49.1 degrees), whose first tuning point reads high (below).
-* Bandwidth misses its 1.5 to 2.5 MHz row at every corner. At tt bands
-  0 to 5 and 13 fall under 1.5 MHz and band 15 lies above 2.5 MHz; at ss
-  every band but 12 to 14 falls under 1.5 MHz; at ff bands 11 and 13 to 15
-  lie above 2.5 MHz and bands 0, 1 and 12 under. ICP_TABLE
-  was set from typical gains, and the table cannot follow the corners.
-* The jitter estimate at ss is 15.9 ps against the 15 ps limit, and the ring
-  alone gives 15.3 ps of it (section 6 on how far that estimate can be
-  trusted). Of the lines of the plan's budget, the timing kick (3.4 ps at
-  ss), modulator residue (2.2 ps), requantization (0.8 ps), pump and DAC
-  noise (1.1 ps), mismatch after trim (0.01 ps), filter resistor (0.9 ps)
-  and the assumed reference (0.3 ps) are within their allocations.
-* The spur at 39.06 kHz (-61.2 dBc least), the cancellation stretch (22.3 dB
-  least against 16) and the lock time from the loop model (14.95 us most)
-  meet their rows.
+* Bandwidth holds 1.5 to 2.5 MHz at tt in every band used (1.61 to
+  2.02 MHz, bands 5 to 13). At ss band 8, which serves only 640 to 656 MHz,
+  gives 1.48 MHz, 1.3% under the row, and bands 9 to 15 give 1.56 to
+  1.70 MHz. At ff bands 3 to 10 give 1.97 to
+  2.26 MHz, and band 12 gives 1.18 MHz: it reaches the range only from 779
+  to 800 MHz at the bottom of the window (0.62 V), where its Kvco is
+  183 MHz/V. The band search, which compares frequencies at vmid, would
+  choose band 10 there (840 MHz at vmid against 905 MHz), but the row
+  judges every band that can lock in the range. By hand ss and ff use the typical resistor
+  section, so signoff's run at its own corners is still needed for the row.
+* Phase margin is at least 60.9 degrees in every band used at tt and ss
+  (55.7 degrees least with the pfd's sampling delay). At ff it is at least 58.5
+  degrees (band 12, 55.0 with the sampling delay).
+* The jitter estimate at ss is 13.0 ps against the 15 ps limit (the 11 ps
+  stretch is missed), 12.2 ps of it from the ring. The ring line from
+  differential kicks is 1.1 dB lower at 1 MHz than the first pass's at ss
+  (its jitter from 15.3 to 12.2 ps) and 13 dB lower at tt (section 7 on what it leaves out). The timing kick (3.6 ps),
+  modulator residue (2.2 ps), requantization (0.8 ps), pump and DAC noise
+  (1.1 ps), mismatch after trim (0.3 ps), filter resistor (1.0 ps) and the
+  assumed reference (0.3 ps) are within their allocations.
+* The spur at 39.06 kHz (-61.5 dBc least), the cancellation stretch
+  (22.9 dB at ss against 16) and the lock time from the loop model
+  (15.8 us most) meet their rows. At ff the jitter estimate is 12.3 ps, the
+  spur -62.2 dBc and the lock time 15.70 us.
 
-The first point of band 12 reads 1% to 7% high at every corner, because the
-band change from 11 to 12 switches the coarse bank and two periods do not
-settle it. Kvco is taken from the rising segments, but the bench needs a
-longer settle after that change.
+6 Comparison with the bias cell's estimate
+==========================================
 
-6 Limits of the bench
+The bias datasheet (section 6) estimates the bandwidth from vco bench runs
+and the bias bench as 1.89 to 2.11 MHz (tt, bands 6 to 10), 1.70 to 1.89 MHz
+(ss, bands 10 to 14) and 2.04 to 2.26 MHz (ff, bands 3 to 6). Its formula,
+1.54 Icp R Kvco C1 / (2 pi N (C1 + C2)), is the model's own loop: the model
+gives a bandwidth of 1.52 to 1.54 times the crossover and uses the same
+C1/(C1 + C2) of 0.936. The two estimates differ in what goes into that
+formula, as listed in the next table.
+
+========================  ===========================================  ===========================================
+input                     bias cell's estimate                         this bench
+========================  ===========================================  ===========================================
+ring's load               vco bench: output buffer and serializer      the same, plus tap wire (20 fF), divider and
+                                                                       pump_dac clock pins (5 fF), rp and rn wire
+i_vco                     the bias cell's current at the corner        the bias cell itself in the deck
+Icp of a code             4 i_pd from the bias bench                   mean of up and down at the pump's output
+R                         res_high_po at signoff's corner              filter deck (typical sections by hand)
+bands                     the vco bench's bands that serve the range   every band that reaches 640 to 800 MHz
+Kvco                      between the second and fourth points         local slope at the lock point
+N                         the band's frequency at vmid over f_ref      the lock frequency over f_ref
+========================  ===========================================  ===========================================
+
+The tuning curves are compared band by band at tt in the next table. The
+vco bench's figures are the bias datasheet's (section 5, frequency at vmid and
+Kvco between the second and fourth points); this bench's are from the tt run
+of section 5, taken the same way, with the lock frequency, the local Kvco
+there (MHz/V) and the bandwidth of each band used (model).
+
+====  =========  =========  =======  =========  =========  =======  ===========  ==========
+band  vco bench  vco bench  Kvco/f   bench      bench      Kvco/f   lock (MHz),  bandwidth
+      f (MHz)    Kvco       (1/V)    f (MHz)    Kvco       (1/V)    Kvco         (MHz)
+====  =========  =========  =======  =========  =========  =======  ===========  ==========
+0     424.5      184.3      0.434    414.9      181.9      0.438    left out
+1     452.8      189.0      0.417    442.7      186.2      0.421    left out
+2     488.1      191.0      0.391    477.3      187.7      0.393    left out
+3     522.8      192.6      0.368    511.6      188.3      0.368    left out
+4     541.3      229.2      0.423    523.6      224.0      0.428    left out
+5     576.3      234.7      0.407    557.9      228.7      0.410    640, 228     1.78
+6     620.0      236.6      0.382    600.0      230.4      0.384    640, 233     1.93
+7     663.0      238.1      0.359    643.1      230.0      0.358    643, 230     2.00
+8     685.0      282.4      0.412    653.3      272.6      0.417    653, 273     1.94
+9     728.0      288.4      0.396    696.6      277.6      0.398    697, 278     1.98
+10    781.6      289.8      0.371    745.8      278.0      0.373    746, 278     1.97
+11    834.1      291.1      0.349    800.9      276.7      0.346    800, 277     1.94
+12    859.7      344.0      0.400    804.8      327.6      0.407    800, 325     2.02
+13    911.9      352.7      0.387    860.6      332.9      0.387    800, 257     1.61
+14    976.9      354.2      0.363    913.3      333.5      0.365    left out
+15    1040.4     355.2      0.341    988.1      322.3      0.326    left out
+====  =========  =========  =======  =========  =========  =======  ===========  ==========
+
+The core's loads on tap and the ring nodes lower each band's frequency by
+2% to 6% and its Kvco by about as much, so Kvco/f agrees within 2% in every
+band but 15 (4%). Icp at each code is 1% below four times i_pd at tt
+(49.22 against 49.98 uA at code 6), because the bench reads it at the pump's
+output. By hand the ss and ff runs use the typical resistor section, so Icp
+at ss is 46.9 uA with R = 11.47 kOhm against 42.1 uA with 13.05 kOhm in the
+bias bench; Icp x R is 0.538 V against 0.550 V, 2% apart. C1/(C1 + C2) and
+the factor from crossover to bandwidth are the same in both. The loop's gain
+Icp R Kvco / N is Icp R (Kvco / f) f_ref at the lock frequency, so none of
+these inputs moves the bandwidth of a band by more than about 3%.
+
+Where both take a band at mid-window they agree: bands 6 to 10 give 1.93 to
+2.00 MHz here against the estimate's 1.89 to 2.11 MHz over the vco bench's
+bands 6 to 10, and with the loop presets' bands the estimate gives 2.03,
+1.58 and 2.20 MHz at tt, ss and ff where this bench gives 1.97 (band 10),
+1.61 (band 13 at ss) and 2.17 (band 9 at ff). The two differ in the
+bands at the ends of the range. The estimate takes Kvco between the second
+and fourth points for every band, while a band that the search can choose
+only at 640 or 800 MHz locks near an end of the window, where the local
+slope differs: the tuning device starts to conduct near 0.7 V, so band 13 at
+tt locks at 800 MHz at 0.71 V with 257 MHz/V against 333 MHz/V at mid-window
+(1.61 MHz), and band 8 at ss locks at 640 MHz at 1.13 V with 203 MHz/V and
+N = 16 (1.48 MHz). The loop's small-signal gain is the local slope at the
+lock point, so this bench's figure is the right one for those bands. The
+first pass's wider spread came from three errors of its own: N was 19 for
+every band (a band at 640 MHz has N = 16, so its bandwidth read 19% low), the
+unsettled curves moved Kvco by up to 8% alternately from band to band, and
+bands that cannot reach the range at that corner were judged.
+
+7 Limits of the bench
 =====================
 
 The bench stands on these simplifications, each of which a reader of its
@@ -287,21 +421,34 @@ figures should know.
 * vmid_v is written as vdd/2, the bias cell's nominal vmid, and the pump and
   noise decks hold vctrl there. It is not measured.
 * The pump currents are averaged over the last 35 ns of 200 ns of steady
-  steering after each code change, not over a loop's nanosecond pulses.
+  steering after each code change, not over a loop's nanosecond pulses. The
+  up current still moves by 1% to 2% between 50 and 175 ns into a half, so
+  the slot was not shortened.
+* The tuning points of a band lag by about 7% of their 0.2 V step (3 to
+  4 MHz at tt), low in even bands and high in odd ones, and Kvco is within a
+  few per cent. The band search's choice at an end of the range can differ
+  by one band from a fully settled curve.
 * The ring's noise is taken at two clamped states of a transition and
-  applied at every phase of the cycle, with six independent nodes. Noise
-  common to the stages (the shared bias) adds coherently in the ring, so
-  this may read low for it, and applying transition noise at every phase may
-  read high. The reference line is an assumed crystal floor, not simulated,
-  and the reference buffer's own noise is not in the budget.
+  applied at every phase of the cycle, with six independent nodes. The kicks
+  are differential, so the ISF leaves out the ring's response to common-mode
+  charge. Noise common to the two rails of a stage (its starving devices,
+  and the shared bias) moves the ring's delay through that response, which
+  the differential ISF does not see, so the ring line may read low for the
+  starving devices' flicker. The first pass's single-ended kicks, which
+  carried part of it, gave a mean ISF 3.7 times larger at tt and a ring line
+  about 9 dB higher at 1 MHz. Noise above the ninth harmonic of f0 is left
+  out. The ring line remains the least certain of the budget.
+* The reference line is an assumed crystal floor, not simulated, and the
+  reference buffer's own noise is not in the budget.
 * The loop model is continuous-time. The pfd's sampling delay is given on a
   '#' line only.
-* The model bench takes about 20 CPU minutes a corner (1214 CPU s at tt),
-  more than the 12 that were planned. The tuning curves alone take about 5.
-* The ring's current noise is still falling at 1 GHz, so its white level and
-  1/f corner depend on where the white level is read (200 MHz to 1 GHz), and
-  the ISF comes from single-ended kicks into rp, which also move the ring's
-  common mode. A rough calculation outside the bench, from the starving
-  current's flicker and the ring's sensitivity to that current, gave about
-  9 dB less at 1 MHz at tt.
-  The ring line is the least certain of the budget.
+* The bench takes about 25 CPU minutes a corner on the shared machine
+  (1557, 1511 and 1875 CPU s at tt, ss and ff, of which the curves took
+  610, 554 and 914), against the 12 that were planned. The tuning curves need
+  four settling periods a point for Kvco within a few per cent, which alone
+  costs 9 to 15 CPU minutes. Fewer points in the bands a corner does not use
+  were not taken up, because which bands those are is known only after the
+  curves are measured, and the loop model's band search needs every band's
+  curve. The pfd deck's maximum step went from 5 to 20 ps (94 to 40 CPU s;
+  pulse widths moved by under 1 ps and the early/late offset by 0.04 ps at
+  tt) and the ISF deck starts its kicks after 14 periods instead of 20.

@@ -174,7 +174,7 @@ def control(body):
 
 CURVE_SETTLE  = 4.0           # periods after a control step
 CURVE_BAND    = 4.0           # more periods after a band change
-CURVE_MEASURE = 2.0           # periods measured
+CURVE_MEASURE = 3.0           # periods measured, two edges at a corner 0.67 times as fast
 
 
 CURVE_GROUPS  = {"curves_low": range(0, 6), "curves_high": range(6, 16)}   # two transients of about equal length
@@ -189,7 +189,7 @@ def curve_schedule(vdd, bands=range(16)):
     """Band, point, start, stop and period estimate of each slot of the curves deck.
 
     Each slot lasts a fixed number of periods of a low estimate of the band's
-    frequency, so a corner 40% slower still gives one full period to measure.
+    frequency, so a corner at 0.67 times the estimate still gives two edges.
     Odd bands run their points downwards, so a band change never comes with a
     step of the control voltage. The ring's bias nodes settle by about 0.58 a
     period at tt, so four periods leave 7% of a step, which shifts the points

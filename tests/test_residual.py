@@ -316,6 +316,36 @@ def test_log_shifted_one_edge(shift):
         tool.residuals(ref, fb, ratios, logged)
 
 
+def pulling_in(edges=200):
+    """fb edges of a loop whose tap period swings 3% as it pulls in, with a
+    ratio of 19 that steps to 18 and 20 only every sixteenth edge."""
+    k = np.arange(edges)
+    ratios = np.full(edges, 19)
+    ratios[8::16] = 18
+    ratios[9::16] = 20
+    tap = REF_PERIOD / 19 * (1 + 0.03 * np.sin(2 * np.pi * k / 60))
+    fb = REF_START + np.concatenate(([0.0], np.cumsum(ratios[:-1] * tap[1:])))
+    ref = REF_START + REF_PERIOD * np.arange(edges + 2)
+    return ref, fb, ratios, np.zeros(edges)
+
+
+def test_alignment_holds_while_pulling_in():
+    ref, fb, ratios, logged = pulling_in()
+    times, _ = tool.residuals(ref, fb, ratios, logged)
+    assert times.size == fb.size - 1
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_alignment_caught_while_pulling_in(shift):
+    ref, fb, ratios, logged = pulling_in()
+    if shift > 0:
+        ratios, logged = ratios[1:], logged[1:]
+    else:
+        fb = fb[1:]
+    with pytest.raises(ValueError, match="misaligned"):
+        tool.residuals(ref, fb, ratios, logged)
+
+
 def test_missing_reference_edge():
     ref, fb, ratios, logged, _, _ = synthetic()
     with pytest.raises(ValueError, match="reference interval"):

@@ -213,8 +213,13 @@ def rising_edges(t, v, threshold, name="signal"):
 # ------------------------------------------------------------------------------
 
 def _tap_scatter(intervals, ratios):
+    """Mean step of the tap period from one fb interval to the next.
+
+    Steps between neighbours leave out the slow drift of a loop that is still
+    pulling in, which would otherwise hide a log paired one edge off.
+    """
     tap = intervals / ratios
-    return np.median(np.abs(tap / np.median(tap) - 1))
+    return np.mean(np.abs(np.diff(tap)) / tap[1:])
 
 
 def residuals(ref_edges, fb_edges, ratios, d_values):

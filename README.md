@@ -53,7 +53,7 @@ bench, the reset test and the flow.
 ## 2 Set-up and use
 
 The project needs these tools on the PATH: ngspice 45 (with its d_cosim model
-and the Icarus shim), Icarus Verilog 13, Yosys with read_slang, Python 3.11 with
+and the Icarus shim), Icarus Verilog 13, Verilator 5, Yosys with read_slang, Python 3.11 with
 the packages in requirements.txt, the SKY130 kit under `$PDK_ROOT` (sky130A), and
 `signoff`, the sign-off command that judges every row of the specification. Only
 a run whose last line reads SIGNOFF PASS is signed off. Until then the last line
@@ -63,22 +63,27 @@ Two commands do all the work:
 
 | command | what it does |
 |---|---|
-| `make loop` | Runs the whole transistor loop at the typical corner (N = 19 + 1/1024, cancelled mode, 4 us) and writes doc/plots/lock_transient_tt.png. `make loop CORNER=ss` runs another corner. |
-| `make test` | Builds the logic and runs the tests (pytest). This is the command that CI runs. |
+| `make loop` | Runs the loop bench at the typical corner in the form that CI runs (the settling run with fitted stand-ins for the oscillator and divider, and ten reference cycles on transistors, side by side) and writes doc/plots/lock_transient_tt.png. `make loop CORNER=ss` runs another corner. |
+| `make test` | Builds the logic and the real-number model and runs the tests (pytest). This is the command that CI runs. |
 
-`make signoff` runs `signoff run` on every configuration in signoff/, as CI
-does. `signoff sim signoff/coufrac.toml BENCH --corner tt` runs one bench at one
-corner while designing. `make dev-loop STAGE=...` runs the development loop with
-behavioural stand-ins (doc/loop.rst).
+Other targets serve the design work. `make loop-full` runs the whole
+transistor loop for 4 us (over four CPU hours a corner). `make logic-bench`
+runs the self-checking logic bench around the real-number models, `make model`
+builds that model, and `make area` prints the device-area estimate of every
+cell. `make signoff` runs `signoff run` on every configuration in signoff/, as
+CI does, and `signoff sim signoff/coufrac.toml BENCH --corner tt` runs one
+bench at one corner while designing. `make dev-loop STAGE=...` runs the
+development loop with behavioural stand-ins (doc/loop.rst).
 
 ## 3 Layout of the tree
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and coufrac_core.spice, which ties them together |
-| rtl/ | synthesisable SystemVerilog of the logic |
-| benches/ | ngspice benches of the blocks, the loop bench and its co-simulation wrapper |
-| tools/ | measurements used by the benches, and plots |
-| tests/ | pytest tests, with inputs in tests/cases/ |
+| rtl/ | synthesisable SystemVerilog of the control logic, coufrac_ctrl and its modules |
+| model/ | real-number SystemVerilog models of the analog blocks with the loop harness around the logic, and the Python loop analysis and noise budget |
+| benches/ | ngspice benches of the blocks, the loop bench and its co-simulation wrappers, the model bench, the logic bench and the reset test |
+| tools/ | measurements used by the benches, the pump code table, the loop presets, the area estimate and plots |
+| tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | datasheet sections, the design review table and the design failures |
+| doc/ | the datasheet (doc/datasheet.rst), datasheet sections of each block, the loop, logic and model, the design review table and the design failures |

@@ -244,12 +244,27 @@ set errors     = 0
 * cancels the pump.
 alter vts5 dc = $vhi
 alter vtk5 dc = $vhi
+
+* The first fb edge is expected 13 tap cycles and a delay after the start.
+* Mismatch can leave the divider in another state at the operating point,
+* so fb may come at another time. The run is then repeated once, timed on
+* the first fb edge after 17.5 ns, with the code step after the pump cases.
+set fbguess   = 18.85e-9
+set tsolve    = 41.5e-9
+set codestep  = 0.1e-9
+set solvedone = 0
+set attempt   = 0
+while $solvedone eq 0
+let stepa = $codestep
+let stepb = stepa + 0.1e-9
 let line = 0
 while line lt 24
-  alter vth$&line pwl = [ 0 0 0.1e-9 0 0.2e-9 $vhi ]
+  alter vth$&line pwl = [ 0 0 $&stepa 0 $&stepb $vhi ]
   let line = line + 1
 end
-alter vsign pwl = [ 0 0 25e-9 0 25.1e-9 $vhi ]
+let signa = $fbguess + 6.15e-9
+let signb = signa + 0.1e-9
+alter vsign pwl = [ 0 0 $&signa 0 $&signb $vhi ]
 
 let shift = 24/32*$tvco
 set pwup = "0 $vhi"
@@ -289,8 +304,6 @@ set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
 set pwdn = "$pwdn $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
 set pwdnb = "$pwdnb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
 
-* The first fb edge is expected 13 tap cycles and a delay after the start.
-set fbguess = 18.85e-9
 let fn = $fbguess
 let ua = fn + shift
 let ub = fn + shift + $width
@@ -322,7 +335,7 @@ alter vupbsrc pwl = [ $pwupb ]
 alter vdnsrc pwl = [ $pwdn ]
 alter vdnbsrc pwl = [ $pwdnb ]
 
-tran 10p 41.5n 0 50p
+tran 10p $tsolve 0 50p
 
 * a true operating point: no current into vctrl, dummy at vctrl
 let startbad = (abs(i(vctl)[0]) gt 1e-6) + (abs(v(xdut.dummy)[0] - v(vctrl)[0]) gt 0.02)
@@ -334,8 +347,28 @@ end
 * fb edges; a failed meas keeps its old value, so each is preset
 let f1 = -1
 let f2 = -1
-meas tran f1 when v(fb)=$half rise=1
-meas tran f2 when v(fb)=$half rise=2
+meas tran f1 when v(fb)=$half rise=1 td=17.5e-9
+meas tran f2 when v(fb)=$half rise=2 td=17.5e-9
+if abs(f1 - $fbguess) le 0.5e-9
+  set solvedone = 1
+else
+  if $attempt gt 0
+    echo "Error: first fb edge at $&f1 on the repeated run, expected at $fbguess"
+    quit 1
+  end
+  let tnext = f1 + 22.6e-9
+  set fbguess = "$&f1"
+  set tsolve = "$&tnext"
+  set codestep = 13.3e-9
+  set attempt = 1
+  destroy all
+end
+end
+let tfrom = $fbguess - 1e-9
+let f1 = -1
+let f2 = -1
+meas tran f1 when v(fb)=$half rise=1 td=$&tfrom
+meas tran f2 when v(fb)=$half rise=2 td=$&tfrom
 let fbgap = abs(f2 - f1 - $fbperiod)
 let bad = (abs(f1 - $fbguess) gt 0.5e-9) + (fbgap gt 50e-12)
 if bad gt 0

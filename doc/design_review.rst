@@ -179,7 +179,8 @@ fix taken into the design and the run that covers it.
      - Every DAC unit conducts at all times and its code line steers it
        between the output and a dump held at the output's potential.
      - pump_dac bench, code steps from 0 and from the opposite full scale at
-       the loop's timing inside charge_match; the loop's lock rows.
+       the loop's timing inside charge_match (still missed); the loop's lock
+       rows (still missed, for the start described in doc/loop.rst).
    * - DR-11
      - At vctrl 0.5 V the dummy follower's NMOS pair was off and dummy sat
        16 to 20 mV above vctrl, and three cascodes left saturation at the
@@ -193,21 +194,23 @@ fix taken into the design and the run that covers it.
      - serious
      - Cascodes at equal density and length, at least 0.25 V across every
        mirror.
-     - pump_dac bench figure up_down_pct at every corner.
+     - pump_dac bench figure up_down_pct at every corner (printed for each
+       vctrl point).
    * - DR-13
      - The DAC window's width followed pre's delay, 3.66 to 4.66 tap cycles.
      - serious
      - The window is counted by tap-clocked flops alone.
      - pump_dac bench figure window_width_cycles, with the divider cell's own
-       pre.
+       pre (row dac_window_width).
    * - DR-14
      - The beta multiplier moved the pump current by -34% to +52% over the
        range, which alone leaves the bandwidth row.
      - blocker
      - Master current from a flat voltage across a res_high_po resistor, so
        Icp times R holds.
-     - bias bench at the corners and crossings; the model's bandwidth and
-       phase margin rows.
+     - bias bench rows bias_icp_r, bias_startup and bias_powerup at the
+       corners, crossings run by hand (doc/cells/bias.rst); the model's
+       bandwidth row is still missed at ss and ff at the edge bands.
    * - DR-15
      - The pump's and the DAC's charges reach C2 at different times, a phase
        kick quadratic in D that neither cancellation nor the trim removes.
@@ -221,7 +224,9 @@ fix taken into the design and the run that covers it.
      - The counter's clock is gated outside the window, the bench saves only
        what it reads, and a shorter run reports an unsettled end above the
        limit.
-     - The settling run's CPU time at every corner (doc/loop.rst).
+     - The settling run's CPU time at every corner (doc/loop.rst): not met,
+       2,165 to 2,978 CPU s, because the repaired cells cost more a step
+       (pending key ``loop_start``).
    * - DR-17
      - An LMS accumulator chosen by the sign of D_mash mixes both halves'
        errors, so the trims end far from their targets.
@@ -229,7 +234,7 @@ fix taken into the design and the run that covers it.
      - An accumulator takes only samples in which the dither cannot change
        the acting half, and where it does only the sum is stepped.
      - The trim cycle model (doc/logic.rst) and the logic bench's
-       convergence cases.
+       convergence cases, four of which still miss (row logic_bench).
    * - DR-18
      - Near an integer N no edge qualifies, and both halves would alarm in
        ordinary use.
@@ -244,7 +249,7 @@ fix taken into the design and the run that covers it.
      - pre leads fb by three tap cycles, the window's edges are retimed, and
        the counter's clock is enabled through a latch on tap's low phase.
      - divider bench row divider_pre; pump_dac bench figure
-       window_centre_cycles.
+       window_centre_cycles (row dac_window_centre).
    * - DR-20
      - The jitter budget's lines did not add to its total.
      - minor
@@ -257,3 +262,9 @@ fix taken into the design and the run that covers it.
      - Icp about 50 uA in steps of at most 7%, master and ring currents from
        one source.
      - The model's bandwidth and phase margin rows at every band and corner.
+
+The logic added two rules that the plan does not hold and that have not been
+reviewed: lms_trim steps the difference of the two halves when 60 of 64
+samples are one-sided, and it judges the rail alarm over the decisions taken
+within three steps of a rail (doc/logic.rst). They stand in signoff/pending
+under the key ``logic`` until they are reviewed.

@@ -325,3 +325,28 @@ block.
      - A folded cascode with NMOS and PMOS input pairs drives dummy. What
        remains is mostly the net static current into dummy over the input
        transconductance, 0.4 to 2.1 mV over the corners.
+   * - loop bench
+     - Through coufrac_ctrl's manual start the settling run reached the pump
+       about 0.8 us after the run began, with fb several ns from ref, so the
+       loop drove vctrl to the window's lower end, slipped cycles and was
+       still pulling in at 2.0 us (tt, ss and ff) and 2.4 us (tt). The logic
+       keeps the bias and the oscillator off while the host writes, and the
+       stand-in oscillator runs free 50 mV fast meanwhile.
+     - Not mended. The host's writes were cut from eight to six and begin
+       two reference edges after reset. The run needs a start that keeps
+       the preset phase, or more length (pending key loop_start).
+   * - residual measurement
+     - The check that pairs the logic log with the fb edges failed on a loop
+       still pulling in at ss: with a ratio that changes only now and then,
+       the drift of the tap period over the run hid the pairing (1.04%
+       paired against 1.00% shifted).
+     - The pairing is judged on the steps of the tap period between
+       neighbouring intervals, which leave the slow drift out. A test with a
+       3% swing of the tap period keeps it, both for a right pairing and
+       for a log shifted by one edge.
+   * - loop bench
+     - The repaired pump_dac and bias cells made every time step of the loop
+       cost about twice as much (0.09 s against 0.04 s a step at tt), so the
+       gated counter clock and the saved vectors did not bring the settling
+       run within 25 CPU minutes.
+     - Not mended (pending key loop_start).

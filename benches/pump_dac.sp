@@ -345,19 +345,17 @@ if startbad gt 0
 end
 
 * fb edges; a failed meas keeps its old value, so each is preset
-let f1 = -1
-let f2 = -1
-meas tran f1 when v(fb)=$half rise=1 td=17.5e-9
-meas tran f2 when v(fb)=$half rise=2 td=17.5e-9
-if abs(f1 - $fbguess) le 0.5e-9
+let fbfound = -1
+meas tran fbfound when v(fb)=$half rise=1 td=17.5e-9
+if abs(fbfound - $fbguess) le 0.5e-9
   set solvedone = 1
 else
   if $attempt gt 0
-    echo "Error: first fb edge at $&f1 on the repeated run, expected at $fbguess"
+    echo "Error: first fb edge at $&fbfound on the repeated run, expected at $fbguess"
     quit 1
   end
-  let tnext = f1 + 22.6e-9
-  set fbguess = "$&f1"
+  let tnext = fbfound + 22.6e-9
+  set fbguess = "$&fbfound"
   set tsolve = "$&tnext"
   set codestep = 13.3e-9
   set attempt = 1
@@ -440,7 +438,7 @@ while line lt 48
   let line = line + 1
 end
 
-let tend = $fbfirst + 3*$fbperiod + 8.6e-9
+let tend = $fbfirst + 3*$fbperiod + 12e-9
 set tstop = "$&tend"
 set reportdelays = 1
 set pointindex = 0
@@ -532,14 +530,14 @@ foreach vpoint $vlow $half $vtop
 
   * up and then dn held on after the last case, for the static currents
   let fn = $fbfirst + 3*$fbperiod
-  let ua = fn + 3.8e-9
-  let ub = fn + 6.0e-9
+  let ua = fn + 4.5e-9
+  let ub = fn + 8.0e-9
   let pa = ua + $edge
   let pb = ub - $edge
   set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
   set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
-  let da = fn + 6.3e-9
-  let db = fn + 8.5e-9
+  let da = fn + 8.3e-9
+  let db = fn + 11.8e-9
   let pa = da + $edge
   let pb = db - $edge
   set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
@@ -592,11 +590,11 @@ foreach vpoint $vlow $half $vtop
   let offsetmv = 1e3*(dummyidle - vctrlidle)
   echo "dummy_offset_mv = $&offsetmv"
   let fn = $fbfirst + 3*$fbperiod
-  let ta = fn + 5.2e-9
-  let tb = fn + 6.0e-9
+  let ta = fn + 7.0e-9
+  let tb = fn + 8.0e-9
   meas tran iup avg i(vctl) from=$&ta to=$&tb
-  let ta = fn + 7.7e-9
-  let tb = fn + 8.5e-9
+  let ta = fn + 10.8e-9
+  let tb = fn + 11.8e-9
   meas tran idn avg i(vctl) from=$&ta to=$&tb
   let idn = -idn
   let mismatch = 200*abs(iup - idn)/(iup + idn)

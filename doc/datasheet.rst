@@ -293,42 +293,51 @@ passes 61 of 61 checks, the sequencer testbench 38 of 38 and the trim
 testbench 26 of 26 (Icarus 13), and Yosys maps coufrac_ctrl to 4071 cells
 with no latch.
 
-6.2 Rows to be filled from the sign-off run
--------------------------------------------
+6.2 Results of the repaired blocks and of the model
+---------------------------------------------------
 
-The pump_dac, divider and bias cells are being changed and the model bench
-is being added as this datasheet is written. The rows in the next table are
-**to be filled from the sign-off run** that follows those changes. Each row
-names the figure and the bench that prints it. None of them has a figure
-yet, and where a row repeats one of section 6.1, its new figure will replace
-the earlier one.
+The next table gives the figures of the repaired pump_dac, divider and bias
+cells and of the model bench, each from one run by hand at each corner
+(``signoff sim signoff/coufrac.toml BENCH --corner X`` for the block benches,
+schematic, nominal devices; ``python3 benches/model.py --corner X`` for the
+model bench, whose loop figures are model figures computed from the block
+measurements at the corner, with the kit's typical resistor sections at ss and
+ff). Where a row repeats one of section 6.1, its figure replaces the earlier
+one.
 
-==================================  ==============================  ================  ===============  =========================================
-Figure                              Bench and figure name           Corners           Limit            Value
-==================================  ==============================  ================  ===============  =========================================
-Pump against DAC charge (%)         pump_dac, charge_error_pct      tt, ss, ff        at most 5        to be filled from the sign-off run
-Pump up against down (%)            pump_dac, up_down_pct           tt, ss, ff        2, design only   to be filled from the sign-off run
-DAC window width and centre         pump_dac                        tt, ss, ff        none             to be filled from the sign-off run
-Pump and DAC static power (uW)      pump_dac, pump_dac_uw           tt, ss, ff        none             to be filled from the sign-off run
-Divider count and pre lead errors   divider, count and pre errors   tt, ss, ff        0                to be filled from the sign-off run
-Divider power at 800 MHz (mW)       divider, divider_mw             tt, ss, ff        none             to be filled from the sign-off run
-Bias currents and vmid              bias                            tt, ss, ff        none             to be filled from the sign-off run
-Bias power at code 8 (mW)           bias                            tt, ss, ff        none             to be filled from the sign-off run
-Closed-loop bandwidth (MHz)         model, bandwidth_mhz            tt, ss, ff        1.5 to 2.5       to be filled from the sign-off run
-Phase margin (degrees)              model, phase_margin_deg         tt, ss, ff        at least 55      to be filled from the sign-off run
-Lock time from power-up (us)        model, lock_us                  tt, ss, ff        at most 20       to be filled from the sign-off run
-Integrated jitter (ps rms)          model, jitter_ps                ss                at most 15       to be filled from the sign-off run
-Fractional spur (dBc)               model, spur_dbc                 tt, ss, ff        at most -35      to be filled from the sign-off run
-Cancellation at 10 MHz (dB)         model, cancellation_db          tt, ss, ff        at least 16      to be filled from the sign-off run
-Model against transistors (%)       loop, step_error_pct            tt, ss, ff        at most 20       to be filled from the sign-off run
-==================================  ==============================  ================  ===============  =========================================
+==================================  ==============================  =====================================================  ===============
+Figure                              Bench and figure name           tt, ss, ff                                             Limit
+==================================  ==============================  =====================================================  ===============
+Pump against DAC charge (%)         pump_dac, charge_error_pct      6.5, 8.2, 4.5 (10.7 at tt in 2 samples)                at most 5
+Pump up against down (%)            pump_dac, up_down_pct           0.80, 0.62, 1.27 (2.50 at tt in 2 samples)             within 2
+DAC window width (tap cycles)       pump_dac, window_width_cycles   4.015 to 4.030, 4.029 to 4.032, 4.006 to 4.015         3.9 to 4.1
+DAC window centre (tap cycles)      pump_dac, window_centre_cycles  -0.036 to -0.021, -0.042 to -0.040, -0.028 to -0.019   within 0.25
+Divider count and pre lead errors   divider, count and pre errors   0, 0, 0                                                0
+Divider power at 800 MHz (mW)       divider, divider_mw             0.30, 0.27, 0.32                                       none
+Bias master current (uA)            bias, master_ua                 12.49, 10.53, 14.78                                    none
+Icp x R at code 6 (V)               bias, icp_r_v                   0.550, 0.550, 0.548                                    0.495 to 0.605
+Oscillator current i_vco (uA)       bias, i_vco_ua                  20.00, 16.53, 23.42                                    none
+Bias power at code 6 (mW)           bias, bias_mw                   0.616, 0.477, 0.772                                    none
+Closed-loop bandwidth (MHz)         model, bandwidth_mhz            1.61 to 2.02, 1.48 to 1.70, 1.18 to 2.26               1.5 to 2.5
+Phase margin (degrees)              model, phase_margin_deg         61.2 to 61.6, 60.9 to 61.5, 58.5 to 61.6               at least 55
+Lock time from power-up (us)        model, lock_us                  15.78, 15.72, 15.70                                    at most 20
+Integrated jitter (ps rms)          model, jitter_ps                ss only: 13.0                                          at most 15
+Fractional spur (dBc)               model, spur_dbc                 -61.5, -61.9, -62.2                                    at most -35
+Cancellation at 10 MHz (dB)         model, cancellation_db          22.9, 22.9, 22.8                                       at least 16
+Model against transistors (%)       loop, step_error_pct            not built yet                                          at most 20
+==================================  ==============================  =====================================================  ===============
 
-The jitter will be an estimate from simulated sensitivities and device
-noise, because ngspice has no periodic noise analysis and its devices are
-silent in transient. The jitter row is judged on the extracted layout of
-the pump_dac cell, which is not drawn yet. The specification's stretch goal
-for jitter is 11 ps, and the cancellation row (at least 16 dB lower
-modulator noise at 10 MHz offset) is a stretch goal too.
+Bandwidth and phase margin are given for the bands that the band search can
+choose at each corner, at the frequency within 640 to 800 MHz where each band
+locks. The bandwidth misses its row at ss (band 8 at 640 MHz, 1.48 MHz) and at
+ff (band 12, usable only at 779 to 800 MHz at the bottom of the control
+window, 1.18 MHz). The jitter is an estimate from simulated sensitivities and
+device noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient, and its ring line leaves out the ring's response to
+common-mode noise from the starving devices (doc/model_bench.rst). The jitter
+row is judged on the extracted layout of the pump_dac cell once it is drawn.
+The specification's stretch goal for jitter is 11 ps, and the cancellation
+row is a stretch goal too.
 
 6.3 Figures not measured yet
 ----------------------------

@@ -58,9 +58,9 @@ stand-ins of the settling run. The table gives them (schematic).
      - 6 (42.1 uA)
      - 5 (55.4 uA)
    * - source and sink trims (pump_dac bench, nominal)
-     - 49, 24
-     - 54, 26
-     - 41, 20
+     - 46, 26
+     - 52, 31
+     - 38, 20
    * - tap to fb and to pre in the core
      - 530, 527 ps
      - 686, 683 ps
@@ -146,7 +146,11 @@ is clocked only around its window (doc/cells/pump_dac.rst).
 =========
 
 The runs below were made by hand with ``python3 benches/loop.py --form two-run
---corner X`` on the schematic, in working copies of the project. The first tt
+--corner X`` on the schematic, in working copies of the project, with the
+first repaired pump_dac cell and the trims its bench found (49 and 24 at tt,
+54 and 26 at ss, 41 and 20 at ff). The pump_dac cell was repaired once more
+afterwards (doc/cells/pump_dac.rst), and the presets above hold its trims; the
+loop has not been run by hand with it. The first tt
 settling run used 2400 ns and a host that began its writes two reference
 cycles later than the committed one, so its start lies about 100 ns later.
 The table gives the figures and the CPU time of each run.

@@ -21,34 +21,49 @@ reference cycle (quantization-error cancellation).
 
 ## 1 Results
 
-Every figure below is from the schematic (no block is drawn yet), at the
-typical corner unless the row says otherwise, and names the run that made it.
-All come from one `signoff run signoff/coufrac.toml` in a clean clone, which
-runs every bench at tt, ss and ff. signoff/pending lists what is not met yet.
+Every figure below is from the schematic (no block is drawn yet) or from the
+model, as its row says, and names the run that made it. The runs were made by
+hand while the blocks were repaired: `signoff sim signoff/coufrac.toml BENCH
+--corner X` for a block bench, `python3 benches/loop.py --form two-run
+--corner X` for the loop bench, and `python3 benches/model.py --corner X` for
+the model bench (with the kit's typical resistor sections at ss and ff).
+signoff/pending lists what is not met yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lowest band frequency | 370.6 MHz (366.2 at ss, 380.3 at ff) | at most 640 MHz | schematic, vco bench, `signoff run signoff/coufrac.toml` |
-| highest band frequency | 1179.6 MHz (958.3 at ss, 1461.6 at ff) | at least 800 MHz | same run |
-| adjacent band overlap | 19.8% least (10.3% at ss) | at least 3% | same run |
-| settling of the residual | not met: 3200 ns, the run's length (also at ss and ff) | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins), `signoff run signoff/coufrac.toml` |
-| residual peak to peak, 20 cycles | not met: 251 ps (268 at ss, 225 at ff) | at most 150 ps | same run |
-| power of the loop | 3.86 mW | at most 32 mW | schematic, lock run of the loop bench (all transistors), same command |
-| fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same run |
-| pump against DAC charge after trim | not met: 15.9% worst (ss), 15.2% (tt), 14.2% (ff) | at most 5% | schematic, pump_dac bench, 8 samples a corner, same command |
-| output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, same command |
-| divider count over 14 to 23 | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench, same command |
+| lowest band frequency | 322.2 MHz at ss | at most 640 MHz | schematic, vco bench fed by the bias cell, `signoff sim ... vco --corner ss` |
+| highest band frequency | 907.9 MHz at ss | at least 800 MHz | same run |
+| adjacent band overlap | 15.8% least at ss | at least 3% | same run |
+| settling of the residual | not met: not settled within the run at tt, ss and ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, coufrac_ctrl started through its registers), 2400 ns at tt and 2000 ns at ss and ff |
+| residual peak to peak, 20 cycles | not met: 812 ps at tt, 2318 ps at ss, 936 ps at ff | at most 150 ps | same runs |
+| power of the loop | 4.07 mW at tt (3.40 at ss, 4.49 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors) |
+| fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs |
+| corrections of the wrong sign | 0 of 10 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
+| pump against DAC charge after trim | not met: 6.5% at tt, 8.2% at ss, 4.5% at ff (10.7% at tt in 2 mismatch samples) | at most 5% | schematic, pump_dac bench, one nominal run a corner and `--samples 2` at tt |
+| pump up against down | 0.08 to 1.27% nominal, not met under mismatch: 2.5% in one of 2 samples at tt | within 2% | same runs |
+| DAC window width and centre | 4.006 to 4.032 tap cycles, centre -0.042 to -0.019 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
+| Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
+| output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
+| divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |
+| bandwidth, bands usable at the corner | not met: 1.61 to 2.02 MHz at tt, 1.48 to 1.70 at ss, 1.18 to 2.26 at ff | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench |
+| phase margin | 58.5 degrees least (ff) | at least 55 degrees | same runs |
+| integrated jitter, 10 kHz to 20 MHz, ss | 13.0 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, model bench at ss |
+| fractional spur at 39.06 kHz | -61.5 dBc worst (tt) | at most -35 dBc | model bench |
+| lock from power-up | 15.8 us worst (tt) | at most 20 us | model, real-number loop around coufrac_ctrl |
+| logic bench | not met: 4 of 36 cases fail | 0 failures | model, `make logic-bench` |
+| unknown outputs after reset | 0 | 0 | Icarus, benches/reset/reset.py |
+| estimated area | 73,000 um2 (device area 38,800 um2) | none | schematic device areas times layout factors, `make area` |
 
-The loop pulls in within about 0.3 us at tt and ss and 1 us at ff, but each
-fb edge whose predicted error is near 1.9 cycles (DAC code +45 or +46) leaves
-a kick of 150 to 280 ps, so the residual never stays within 75 ps and the lock
-rows are open (doc/plots/lock_settle_tt.png, doc/loop.rst). The full
-transistor run of the loop (`make loop`) takes longer than 30 minutes a
-corner, so CI runs the specification's two-run form in its place. Loop
-bandwidth, phase margin, jitter, spur, lock time and the model's agreement
-need the loop model, which is not built yet. The same holds for the logic
-bench, the reset test and the flow.
-
+The repaired pump_dac steers every DAC unit between the output and a dump
+instead of switching it, so a code step no longer starves the DAC, and the
+lock runs on transistors count and correct right at every corner. The
+settling runs still fail their rows: coufrac_ctrl now drives the loop and,
+started through its registers, keeps the bias and the oscillator off while the
+host writes, so the pump starts about 0.8 us into the run from an arbitrary
+phase, slips cycles and is still pulling in at the run's end (doc/loop.rst,
+doc/plots/lock_settle_tt.png). The full transistor run (`make loop-full`) takes
+over four CPU hours a corner and has not been run. Layout and the flow of the
+logic are not built yet.
 
 ## 2 Set-up and use
 

@@ -45,9 +45,9 @@ signoff/pending lists what is not met yet.
 | Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
 | divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |
-| bandwidth, bands usable at the corner | not met: 1.61 to 2.02 MHz at tt, 1.48 to 1.70 at ss, 1.18 to 2.26 at ff | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench |
-| phase margin | 58.5 degrees least (ff) | at least 55 degrees | same runs |
-| integrated jitter, 10 kHz to 20 MHz, ss | 13.0 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, model bench at ss |
+| bandwidth, bands usable at the corner | not met: 1.67 to 1.98 MHz at tt, 1.65 to 1.80 at ss, 1.16 to 2.21 at ff (band 12) | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench in the clean-clone `signoff run` of this round |
+| phase margin | not met: 53.9 degrees at ff in band 12 (58.5 by hand with typical sections); 61.3 least at tt and ss | at least 55 degrees | model bench in the clean-clone `signoff run` of this round, and by hand |
+| integrated jitter, 10 kHz to 20 MHz, ss | 13.6 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, model bench at ss in the same signoff run |
 | fractional spur at 39.06 kHz | -61.5 dBc worst (tt) | at most -35 dBc | model bench |
 | lock from power-up | 15.8 us worst (tt) | at most 20 us | model, real-number loop around coufrac_ctrl |
 | logic bench | not met: 4 of 36 cases fail | 0 failures | model, `make logic-bench` |

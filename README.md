@@ -37,7 +37,7 @@ signoff/pending lists what is not met yet.
 | settling of the residual | not met: not settled within the run at tt, ss and ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, coufrac_ctrl started through its registers), 2400 ns at tt and 2000 ns at ss and ff |
 | residual peak to peak, 20 cycles | not met: 812 ps at tt, 2318 ps at ss, 936 ps at ff | at most 150 ps | same runs |
 | power of the loop | 4.07 mW at tt (3.40 at ss, 4.49 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors) |
-| fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs |
+| fb count against the logged ratios | 0 errors at tt, ss and ff by hand; at ss under signoff's corner sections the lock run starts out of lock and cannot be judged | 0 errors | same runs, and the clean-clone `signoff run` of this round |
 | corrections of the wrong sign | 0 of 10 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
 | pump against DAC charge after trim | not met: 6.5% at tt, 8.2% at ss, 4.5% at ff (10.7% at tt in 2 mismatch samples) | at most 5% | schematic, pump_dac bench, one nominal run a corner and `--samples 2` at tt |
 | pump up against down | 0.08 to 1.27% nominal, not met under mismatch: 2.5% in one of 2 samples at tt | within 2% | same runs |

@@ -15,7 +15,6 @@ for the corner; band, pump code and trims are given on the command line.
 """
 
 import argparse
-import os
 import pathlib
 import subprocess
 import sys
@@ -25,18 +24,16 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 import residual  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
 
-KIT       = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-STD_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-MODELS    = KIT / "libs.tech/combined/sky130.lib.spice"
-CORNERS   = {"tt": (1.80, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
-BLOCKS    = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "divider", "buffer"]
+CORNERS   = loop.CORNERS
 RATIO     = 19
 TARGET    = 760.04e6                 # 40 MHz times 19 + 1/1024
 RUN_NS    = 70.0
@@ -59,25 +56,15 @@ def tie_nets(band, icp_code, trim_src, trim_snk):
 
 def deck(corner, vctrl, ties):
     vdd, temp = CORNERS[corner]
-    names = ("ref_in en icp0 icp1 icp2 icp3 b0 b1 b2 b3 hold dac_en sign "
-             + " ".join(f"th{i}" for i in range(48)) + " "
-             + " ".join(f"ts{i}" for i in range(6)) + " "
-             + " ".join(f"tk{i}" for i in range(6)) + " "
-             + " ".join(f"p{i}" for i in range(5))
-             + " ref_out fb_out early_out clk_p clk_n vctrl vdd vss").split()
-    ports = " ".join(ties.get(name, name) for name in names)
-    serializer = []
-    for net in ("clk_p", "clk_n"):
-        serializer.append(f"cw_{net} {net} 0 50f")
-        serializer += [f"xff_{net}_{i} {net} ser_d vss vss vdd_ser vdd_ser q_{net}_{i} sky130_fd_sc_hd__dfxtp_1"
-                       for i in range(4)]
+    ports = loop.core_ports(ties)
+    serializer = loop.serializer_load("clk_p") + loop.serializer_load("clk_n")
     return "\n".join([
         f"coufrac core oscillator at {corner}, vctrl {vctrl:.4f} V",
-        f".lib {MODELS} {corner}",
+        f".lib {loop.MODELS} {corner}",
         f".temp {temp}",
         f".param vdd={vdd}",
-        f".include {STD_CELLS}",
-        *[f".include {ROOT / 'cells' / (b + '.spice')}" for b in BLOCKS],
+        f".include {loop.STD_CELLS}",
+        *[f".include {ROOT / 'cells' / (b + '.spice')}" for b in loop.BLOCKS],
         f".include {ROOT / 'cells/coufrac_core.spice'}",
         ".option method=trap klu reltol=3e-3",
         f"vdd vdd 0 {vdd}",

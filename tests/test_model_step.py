@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------
+# test_model_step.py    loop model's reference phase step and its agreement
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/model_step"
+sys.path.insert(0, str(ROOT / "model"))
+
+import step  # noqa: E402
+
+LOOP = {"icp": 50e-6, "kvco": 280e6, "n": step.N_LOCK, "r": 11e3, "c1": 44e-12, "c2": 3e-12, "f_ref": 40e6}
+STEP = 100e-12
+T_REF = 25e-9
+
+
+def node_equations(loop, count, size, substeps=400):
+    """Residuals from the filter's node equations by Runge-Kutta, charge on each edge."""
+    r, c1, c2 = loop["r"], loop["c1"], loop["c2"]
+    matrix = np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+    dt = T_REF / substeps
+    v = np.zeros(2)
+    delay = 0.0
+    out = []
+    for _ in range(count):
+        error = size - delay
+        out.append(-error)
+        v[0] += loop["icp"] * error / c2
+        for _ in range(substeps):
+            k1 = matrix @ v
+            k2 = matrix @ (v + dt / 2 * k1)
+            k3 = matrix @ (v + dt / 2 * k2)
+            k4 = matrix @ (v + dt * k3)
+            following = v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            # Simpson on vctrl; fb is delayed by T_ref Kvco / N times its integral
+            middle = (v[0] + following[0]) / 2
+            delay += T_REF * loop["kvco"] / loop["n"] * dt * (v[0] + 4 * middle + following[0]) / 6
+            v = following
+    return np.array(out)
+
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+def test_step_matches_the_filter_node_equations():
+    times = step.uniform_times(40, LOOP)
+    model = step.step_residual(times, STEP, LOOP)
+    assert np.max(np.abs(model - node_equations(LOOP, 40, STEP))) < 1e-15
+
+
+def test_first_two_edges_by_hand():
+    # the first edge carries the whole step; the second sees its charge on C2
+    # decaying towards C1 + C2 with tau_p = R C1 C2 / (C1 + C2)
+    model = step.step_residual(step.uniform_times(3, LOOP), STEP, LOOP)
+    r, c1, c2 = LOOP["r"], LOOP["c1"], LOOP["c2"]
+    tau = r * c1 * c2 / (c1 + c2)
+    area = T_REF / (c1 + c2) + (1 / c2 - 1 / (c1 + c2)) * tau * (1 - math.exp(-T_REF / tau))
+    drawn = T_REF * LOOP["kvco"] / LOOP["n"] * LOOP["icp"] * area
+    assert model[0] == pytest.approx(-STEP, rel=1e-12)
+    assert model[1] == pytest.approx(-STEP * (1 - drawn), rel=1e-9)
+
+
+def test_type_two_loop_returns_with_no_net_charge():
+    model = step.step_residual(step.uniform_times(600, LOOP), STEP, LOOP)
+    assert abs(model[-1]) < 1e-6 * STEP
+    # the frequency after the step equals that before, so the charge sums to zero
+    assert abs(model.sum()) < 1e-6 * STEP
+    assert model.max() > 0.05 * STEP
+
+
+def test_step_size_and_sign_scale_the_response():
+    times = step.uniform_times(50, LOOP)
+    base = step.step_residual(times, STEP, LOOP)
+    assert np.allclose(step.step_residual(times, 2 * STEP, LOOP), 2 * base, rtol=0, atol=1e-18)
+    assert np.allclose(step.step_residual(times, -STEP, LOOP), -base, rtol=0, atol=1e-18)
+
+
+def test_twice_the_pump_current_draws_twice_as_far_on_the_second_edge():
+    times = step.uniform_times(3, LOOP)
+    base = step.step_residual(times, STEP, LOOP)
+    doubled = step.step_residual(times, STEP, {**LOOP, "icp": 2 * LOOP["icp"]})
+    assert (STEP + doubled[1]) == pytest.approx(2 * (STEP + base[1]), rel=1e-9)
+
+
+def test_an_edge_later_in_its_cycle_is_drawn_further():
+    times = step.uniform_times(4, LOOP)
+    later = times.copy()
+    later[1] += 2e-9
+    base = step.step_residual(times, STEP, LOOP)
+    moved = step.step_residual(later, STEP, LOOP)
+    assert moved[0] == base[0]
+    assert moved[1] > base[1]
+
+
+def test_step_residual_rejects_bad_input():
+    times = step.uniform_times(10, LOOP)
+    for bad in (None, [], times[:1], times[::-1], np.where(times > 1e-7, np.nan, times)):
+        with pytest.raises(ValueError):
+            step.step_residual(bad, STEP, LOOP)
+    with pytest.raises(ValueError):
+        step.step_residual(times, float("nan"), LOOP)
+    for key, value in (("icp", 0.0), ("c2", -3e-12), ("kvco", float("nan"))):
+        with pytest.raises(ValueError):
+            step.step_residual(times, STEP, {**LOOP, key: value})
+    with pytest.raises(ValueError):
+        step.step_residual(times, STEP, {k: v for k, v in LOOP.items() if k != "r"})
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def test_read_loop_of_a_known_file():
+    loop = step.read_loop(CASES / "loop.txt", 10)
+    assert loop["code"] == 7
+    assert loop["icp"] == pytest.approx(50e-6)
+    assert loop["kvco"] == pytest.approx(400e6)
+    assert loop["f0"] == pytest.approx(40e6 * (19 + 1 / 1024))
+    assert loop["vctrl"] == pytest.approx(0.5 + (loop["f0"] - 600e6) / 400e6)
+    assert (loop["r"], loop["c1"], loop["c2"]) == (11e3, 44e-12, 3e-12)
+    assert step.read_loop(CASES / "loop.txt", 10, code=5)["icp"] == pytest.approx(25e-6)
+
+
+@pytest.mark.parametrize("name, band", [("loop.txt", 3), ("loop.txt", 11), ("loop.txt", 16),
+                                        ("loop_garbled.txt", 10), ("loop_missing.txt", 10),
+                                        ("absent.txt", 10)])
+def test_read_loop_fails_on_a_bad_file_or_band(name, band):
+    with pytest.raises(ValueError):
+        step.read_loop(CASES / name, band)
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+def model_and_times():
+    times = step.uniform_times(60, LOOP, first=2.8e-6)
+    return times, step.step_residual(times, STEP, LOOP)
+
+
+def test_error_of_a_known_difference_in_both_orders():
+    times, model = model_and_times()
+    measured = model.copy()
+    measured[5] += 7e-12
+    measured[9] -= 4e-12
+    assert step.step_error_pct(times, measured, model, STEP) == pytest.approx(7.0)
+    measured = model.copy()
+    measured[5] += 4e-12
+    measured[9] -= 7e-12
+    assert step.step_error_pct(times, measured, model, STEP) == pytest.approx(7.0)
+    assert step.step_error_pct(times, model, model, STEP) == 0.0
+
+
+def test_error_catches_a_factor_of_two_and_a_swapped_sign():
+    times, model = model_and_times()
+    assert step.step_error_pct(times, model, 2 * model, STEP) == pytest.approx(100.0)
+    assert step.step_error_pct(times, -model, model, STEP) == pytest.approx(200.0)
+    # a step of the wrong sign in the model
+    assert step.step_error_pct(times, model, step.step_residual(times, -STEP, LOOP), STEP) == pytest.approx(200.0)
+
+
+def test_error_looks_one_microsecond_past_the_step():
+    times, model = model_and_times()
+    measured = model.copy()
+    measured[times > times[0] + 1.01e-6] += 50e-12
+    assert step.step_error_pct(times, measured, model, STEP) == 0.0
+    assert step.step_error_pct(times, measured, model, STEP, span=1.2e-6) == pytest.approx(50.0)
+
+
+def test_error_fails_on_missing_or_garbled_input():
+    times, model = model_and_times()
+    bad_inputs = [
+        (None, model, model, STEP),
+        (times, None, model, STEP),
+        (times, model, [], STEP),
+        (times, model[:-1], model, STEP),
+        (times[::-1], model, model, STEP),
+        (times, np.where(times > 3e-6, np.nan, model), model, STEP),
+        (times, model, model, 0.0),
+        (times, model, model, float("nan")),
+        (times[:20], model[:20], model[:20], STEP),          # short of a microsecond
+    ]
+    for arguments in bad_inputs:
+        with pytest.raises(ValueError):
+            step.step_error_pct(*arguments)

@@ -59,7 +59,7 @@ xsern3    clk_n  ser_d  vss vss vddl vddl serq_n3 sky130_fd_sc_hd__dfxtp_1
 * metastable and can take many cycles to leave.
 .ic v(xdut.ring_a1)=0
 
-.options method=trap
+.options method=trap klu
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -84,6 +84,16 @@ let first = -1
 let last = -1
 destroy op1
 
+* The ring's bias lines settle with a time constant of about 3 ns after it
+* starts, so each run skips 7.5 ns and then measures one period. Each run's
+* period is taken from the run before it, which is slower, since frequency
+* rises with vctrl and with band. The first run of all guesses 400 MHz and
+* spans twice as long.
+let skip = 7.5e-9
+let guess = 1 / 400e6
+let band_guess = guess
+let stretch = 2
+
 let band = 0
 while band < 16
   let bit0 = band % 2
@@ -98,37 +108,44 @@ while band < 16
   alter vband1 dc = $&level1
   alter vband2 dc = $&level2
   alter vband3 dc = $&level3
-
-  * Time steps from an estimate of the band's period. The skip and stop
-  * times leave room for a corner 80% slower.
-  let period = 1 / (480e6 * 1.07^band)
-  let step = period / 50
-  let skip = 3 * period
-  let stop = skip + 6 * 1.8 * period
+  let guess = band_guess
 
   let point = 0
   while point < 5
     let control = 0.5 + point * window / 4
     alter vcontrol dc = $&control
+    let step = guess / 50
+    let stop = stretch * (skip + 2.6 * guess)
     tran $&step $&stop 0 $&step
 
-    * A failed measure keeps the value it had, so both start at -1 here.
+    * A crossing that straddles td is returned before td, so the period is
+    * timed from the falling edge after skip. A failed measure keeps the
+    * value it had, so all three start at -1 here.
+    let anchor = -1
     let first = -1
     let last = -1
-    meas tran first when v(tap)=$&half rise=1 td=$&skip
-    meas tran last  when v(tap)=$&half rise=5 td=$&skip
-    if (first > 0) & (last > first)
+    meas tran anchor when v(tap)=$&half fall=1 td=$&skip
+    meas tran first  when v(tap)=$&half rise=1 td=$&anchor
+    meas tran last   when v(tap)=$&half rise=2 td=$&anchor
+    if (anchor > 0) & (first > anchor) & (last > first)
       meas tran current avg i(vdd) from=$&first to=$&last
-      let freq[point] = 4 / (last - first) / 1e6
+      let freq[point] = 1 / (last - first) / 1e6
       let power[point] = -current * supply * 1e3
+      let guess = last - first
+      let stretch = 1
     else
       let freq[point] = 0
       let power[point] = 0
       let failures = failures + 1
       echo "vco bench: no oscillation in band $&band at $&control V"
     end
+    let measured = freq[point]
+    echo "vco bench: band $&band, vctrl $&control V, $&measured MHz"
     setplot const
     destroy all
+    if point = 0
+      let band_guess = guess
+    end
 
     let error = abs(freq[point] - 800)
     if error < best_error

@@ -350,3 +350,16 @@ block.
        gated counter clock and the saved vectors did not bring the settling
        run within 25 CPU minutes.
      - Not mended (pending key loop_start).
+   * - vco bench
+     - Under CI's load the bench took 25 minutes at tt and ss and over 30 at
+       ff. Its 80 runs each skipped three periods of an estimate and averaged
+       four, with steps from that estimate, which at ss was up to 1.8 times
+       short of the period. The bias lines settle with a time constant of
+       about 3 ns, so the fast bands still read 0.6% low. A second form that
+       skipped 6 ns read single points up to 1.6% low, because ngspice
+       returned a rising crossing that straddled the skip time as one before
+       it.
+     - Each run skips 7.5 ns, times one period from the first falling edge
+       after the skip, takes its step from the period of the run before and
+       uses KLU. CPU time fell to 0.58 to 0.64 of the earlier form's at tt,
+       ss and ff, with every figure within 1.7%.

@@ -65,64 +65,91 @@ vss     supply     ground
 
 The testbench sets each of the 16 bands and steps vctrl from 0.5 V to
 vdd - 0.5 V in five equal steps, through a 100 Ohm series resistor. The band
-bits come from static sources and i_vco from a 20 uA sink that stands for the
-bias block. Tap drives two sky130_fd_sc_hd__inv_2 inputs and 5 fF of wire, and
-rp and rn drive the output buffer cell, whose outputs each drive four
-sky130_fd_sc_hd__dfxtp_1 clock pins and 50 fF of wire. Each
-run starts from the operating point with one ring node held low, skips three
-periods, and takes the frequency from six tap periods at half the supply. The
-power is that of the cell's own supply, including the 20 uA of i_vco, at the
-point nearest 800 MHz. Kvco is the slope of each band between the second and
-fourth control points. The figures below come from the schematic with
-estimated wire loads, each from ``signoff sim signoff/coufrac.toml vco --corner tt``
-(and ``ss``, ``ff``).
+bits come from static sources, and the bias cell at pump code 6 feeds i_vco
+and the buffer's i_buf as in the loop. Tap drives two
+sky130_fd_sc_hd__inv_2 inputs and 5 fF of wire, and rp and rn drive the output
+buffer cell, whose outputs each drive four sky130_fd_sc_hd__dfxtp_1 clock pins
+and 50 fF of wire.
 
-The summary figures at each corner are given in the next table. They were
-read with kit inverters on rp and rn instead of the buffer. With the buffer as
-load the same bench gave, at tt, ss and ff, low_mhz of 370.6, 366.2 and
-380.3 MHz, high_mhz of 1179.6, 958.3 and 1461.6 MHz, overlap_pct of 19.8 to
-26.5, 10.3 to 16.1 and 28.5 to 44.4%, kvco_mhz_per_v of 184 to 355, 117 to 221
-and 249 to 528, and vco_mw of 1.39, 1.10 and 1.47 (schematic, ``signoff run
-signoff/coufrac.toml`` in a clean clone). The loop presets come from a third
-reading with every load of coufrac_core (doc/loop.rst).
+Each of the 80 runs starts from the operating point with one ring node held
+low. The ring's bias lines then settle with a time constant of about 3 ns
+(bias_p and bias_n against their diodes), so a period taken in the first few
+nanoseconds reads long. Each run therefore skips 7.5 ns and takes the
+frequency from one tap period at half the supply, timed from the first
+falling edge after the skip, because ngspice returns a rising crossing that
+straddles the skip time as one before it. The time step is a fiftieth of the
+period measured in the run before, which is the slower one, and the run ends
+2.6 of those periods after the skip. The power is that of the vdd source,
+which feeds the cell and the bias cell, at the point nearest 800 MHz. Kvco is
+the slope of each band between the second and fourth control points. The
+bench prints each point's frequency as a comment line.
+
+The summary figures at each corner are given in the next table. They come
+from the schematic with estimated wire loads, each from ``signoff sim
+signoff/coufrac.toml vco --corner tt`` (and ``ss``, ``ff``) with signoff's
+corner sections, run while the machine carried a load average of 8 to 11.
 
 =======================================  ===========  ===========  ===========
 Figure                                   tt           ss           ff
 =======================================  ===========  ===========  ===========
-Lowest frequency (low_mhz)               388.8 MHz    383.7 MHz    399.6 MHz
-Highest frequency (high_mhz)             1289.8 MHz   1043.5 MHz   1606.0 MHz
-Least band overlap (overlap_pct)         18.9 %       8.0 %        26.9 %
-Largest band overlap                     25.9 %       16.0 %       41.4 %
-Least tuning of a band across window     25.3 %       15.5 %       35.8 %
-Kvco, band 0 to band 15 (MHz/V)          192 to 373   121 to 235   259 to 559
-Band and vctrl for 760.04 MHz            8, 0.96 V    10, 0.93 V   6, 1.02 V
-Kvco at 760.04 MHz (MHz/V)               310          189          367
-Power near 800 MHz (vco_mw)              1.58 mW      1.03 mW      1.71 mW
-CPU time of the run                      184 s        197 s        215 s
+Lowest frequency (low_mhz)               370.3 MHz    322.0 MHz    433.2 MHz
+Highest frequency (high_mhz)             1182.1 MHz   910.2 MHz    1542.6 MHz
+Least band overlap (overlap_pct)         19.8 %       15.9 %       22.7 %
+Largest band overlap                     26.6 %       22.2 %       35.1 %
+Least tuning of a band across window     26.5 %       21.4 %       31.1 %
+Kvco, band 0 to band 15 (MHz/V)          184 to 355   141 to 258   235 to 484
+Band and vctrl for 760.04 MHz            10, 0.82 V   13, 0.95 V   6, 0.96 V
+Kvco at 760.04 MHz (MHz/V)               283          266          328
+Power near 800 MHz (vco_mw)              1.91 mW      1.47 mW      2.46 mW
+CPU time of the run                      443 s        478 s        649 s
 =======================================  ===========  ===========  ===========
+
+The earlier form of the bench skipped three periods of an estimate
+(480 MHz times 1.07 to the band) and averaged four periods. The next table
+compares the two forms on the same cells and corner sections, as the change
+from the earlier run to the present one (signoff sim, schematic).
+
+=======================================  ===========  ===========  ===========
+Figure                                   tt           ss           ff
+=======================================  ===========  ===========  ===========
+low_mhz                                  -0.04 %      -0.02 %      -0.04 %
+high_mhz                                 +0.32 %      +0.40 %      +0.29 %
+overlap_pct, largest change              +0.28        +0.18        +0.27
+kvco_mhz_per_v, largest change           +1.0 %       -1.7 %       +0.8 %
+vco_mw                                   -0.4 %       -0.5 %       -0.5 %
+CPU time, earlier form                   771 s        747 s        1016 s
+=======================================  ===========  ===========  ===========
+
+The overlap changes are in percentage points. The earlier form read the
+fast bands low, because its skip of three estimated periods (2.3 ns in band
+15) ended inside the bias settling. Runs of 40 periods at ss (plain ngspice
+with the same model files, without signoff's start-up settings) settle
+0.6% above the earlier form's reading in band 15 and 0.1% above it in band 0,
+while the present form reads 0.1 to 0.3% below the settled frequency in
+bands 0, 2, 8 and 15 at the first, second, fourth and fifth control points.
 
 The band and vctrl for 760.04 MHz (N = 19 + 1/1024) are those of the band that
 reaches it nearest the middle of the window, with vctrl and Kvco interpolated
 between the two control points around it.
 
 The frequency at the middle of the window, at the typical corner, is given for
-each band in the next table. The steps run from 5.1 to 7.8 % with a mean of
-6.5 %.
+each band in the next table (same run). The steps run from 3.0 to 7.9 % with a
+mean of 6.2 %.
 
 ====  =========  ====  =========  ====  =========  ====  =========
 Band  MHz        Band  MHz        Band  MHz        Band  MHz
 ====  =========  ====  =========  ====  =========  ====  =========
-0     445.0      4     575.1      8     740.3      12    950.6
-1     474.3      5     611.7      9     785.8      13    1006.0
-2     511.1      6     657.6      10    842.4      14    1075.0
-3     547.2      7     702.6      11    897.8      15    1142.4
+0     424.3      4     541.1      8     684.6      12    859.9
+1     452.3      5     575.9      9     727.9      13    912.5
+2     487.9      6     619.5      10    781.8      14    977.6
+3     522.8      7     662.9      11    834.9      15    1041.8
 ====  =========  ====  =========  ====  =========  ====  =========
 
-The slow corner runs at 0.94 (band 0) to 0.85 (band 15) of the typical
-frequency at mid-window, and the fast corner at 1.08 to 1.19. The ring is set
-by its starving current, which comes from the fixed i_vco current, so these
-factors are much closer to one than the 0.7 and 1.35 for which the typical
-range of 430 to 1260 MHz was set.
+The slow corner runs at 0.85 (band 0) to 0.79 (band 15) of the typical
+frequency at mid-window, and the fast corner at 1.19 to 1.28. The ring is set
+by its starving current, whose fixed share comes from the bias cell's i_vco,
+so these factors are closer to one than the 0.7 and 1.35 for which the
+typical range of 430 to 1260 MHz was set.
 
 The outputs were checked in a separate transient run of the same loads in band
 8 at mid-window, started by a rising en. The next table gives the result.
@@ -141,6 +168,8 @@ The crossings of the supply and temperature ranges were run once each with
 ``signoff sim signoff/coufrac.toml vco --corner ss --at temp=-40`` (slow and
 cold at 1.71 V) and ``--corner ff --at temp=125 --at vdd=1.71`` (fast and hot
 at low supply). Their figures, from the schematic, are given in the next table.
+This table and the one before it come from the earlier form of the bench and
+were not repeated with the present one.
 
 =======================================  ============  ============
 Figure                                   ss, -40 C     ff, 125 C
@@ -162,9 +191,9 @@ corners, inside the 0.6 V to vdd - 0.4 V that the bias output needs.
 4 Limitations
 -------------
 
-Kvco at the lock frequency misses the 150 to 250 MHz/V window at the typical
-corner (310 MHz/V) and at the fast corner (367 MHz/V), and it spreads by about
-two to one over the corners. Three things move the relative tuning of the
+Kvco at the lock frequency is 283, 266 and 328 MHz/V at the typical, slow and
+fast corners, above the 150 to 250 MHz/V window, and over every band and
+corner it runs from 141 to 484 MHz/V. Three things move the relative tuning of the
 starving current with the corner: the window width (0.71 to 0.89 V), the
 res_high_po degeneration (its high and low corners), and the ring's own
 response to its current, which falls as the temperature rises. The crossings
@@ -173,18 +202,17 @@ show the temperature effect alone, with 270 MHz/V slow and cold against
 was set so that every band tunes at least 15% across the window at the slow
 corner. A share that gives 250 MHz/V at the typical corner leaves the slowest
 corner's fast bands near 12%. The pump code table can scale Icp down for the
-typical and fast corners' Kvco, but not the spread between corners. A bias
-block whose i_vco follows the same res_high_po would remove the resistor part
-of the spread, whereas the testbench holds i_vco at a fixed 20 uA.
+typical and fast corners' Kvco, but not the spread between corners.
 
 Band bits b1 and b0 step the starving current, not the capacitance. Equal
 capacitance ratios for the two low bits would need separate fine capacitors for
 each coarse level, about 100 more devices. The current steps follow the ring's
-response, so at mid-window the small steps are about 6.5% at the typical
-corner, 4.5 to 6.6% at the slow corner and 8 to 9.4% at the fast corner, while
-the capacitance steps stay fixed. The steps from band 3 to 4, 7 to 8 and 11 to
-12 are therefore 8.8 to 9.4% at the slow corner and 2.0 to 4.7% at the fast
-corner. The least overlap is still 8.0%, at the slow corner.
+response, so at mid-window the small steps are 6.1 to 7.9% at the typical
+corner, 4.4 to 7.6% at the slow corner and 7.1 to 9.0% at the fast corner,
+while the capacitance steps stay fixed. The steps from band 3 to 4, 7 to 8 and
+11 to 12 are therefore 3.0 to 3.5% at the typical corner, 5.0 to 6.4% at the
+slow corner and 1.3 to 1.9% at the fast corner. The least overlap is 15.9%,
+at the slow corner.
 
 Phase noise and supply pushing were not simulated. After en rises, the bias
 lines take about 15 ns to settle, because the starver gates load them with

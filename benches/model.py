@@ -10,6 +10,13 @@ parameter file, and runs the loop's linear analysis and noise budget
 SIGNOFF_DIR and SIGNOFF_CORNER; by hand it loads the kit itself:
 
     python3 benches/model.py --corner tt --out build/model-bench/tt
+
+--loop-only BAND measures only what the loop's step response needs (the
+band's tuning curve, the pump current at its code and the filter) and writes
+params.txt for model/step.py. Under signoff it works in --out, or in
+$SIGNOFF_DIR/model_loop without it:
+
+    python3 benches/model.py --corner tt --out build/model/loop/tt --loop-only 10
 """
 
 import argparse
@@ -41,7 +48,8 @@ STD_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODELS    = KIT / "libs.tech/combined/sky130.lib.spice"
 CORNERS   = {"tt": (1.80, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
 BLOCKS    = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "divider", "buffer"]
-PARALLEL  = 2
+LOOP_BLOCKS = ["bias", "pump_dac", "loop_filter", "vco", "buffer"]
+PARALLEL  = 1
 LOCK_MODEL = ROOT / "build/model/loop_model"
 
 # The pump's 1 kOhm clamp and output capacitance roll off above a few hundred
@@ -57,22 +65,27 @@ class BenchError(RuntimeError):
 # Corner
 # ------------------------------------------------------------------------------
 
-def corner_setup(args):
+def corner_setup(args, blocks=BLOCKS):
     """Run folder, corner, supply, temperature and deck header, from signoff or by hand."""
     if "SIGNOFF_DIR" in os.environ:
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
-        missing = [b for b in BLOCKS if b not in defined]
+        missing = [b for b in blocks if b not in defined]
         if missing:
             raise BenchError(f"$SIGNOFF_NETLIST defines no {', '.join(missing)}")
         header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
-        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+        folder = args.out
+        if folder is None:
+            folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            if args.loop_only is not None:
+                folder = folder / "model_loop"
+        return (folder, os.environ["SIGNOFF_CORNER"],
                 float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "27")), header)
     if not args.corner or not args.out:
         raise BenchError("--corner and --out are needed outside signoff")
     vdd, temp = CORNERS[args.corner]
     header = [f".lib {MODELS} {args.corner}", f".temp {temp}", f".param vdd={vdd}", f".include {STD_CELLS}"]
-    header += [f".include {ROOT / 'cells' / (b + '.spice')}" for b in BLOCKS]
+    header += [f".include {ROOT / 'cells' / (b + '.spice')}" for b in blocks]
     return args.out, args.corner, vdd, temp, header
 
 
@@ -139,10 +152,11 @@ def columns(path, names):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def measure_curves(folder, vdd):
+def measure_curves(folder, vdd, groups=decks.CURVE_GROUPS):
+    """Tuning curves of the bands of each curves deck; bands not measured stay nan."""
     controls = decks.curve_points(vdd)
     table = np.full((16, len(controls)), np.nan)
-    for name, bands in decks.CURVE_GROUPS.items():
+    for name, bands in groups.items():
         data = columns(folder / name / f"{name}.txt", ["tap"])
         for band, point, start, stop, period, settle in decks.curve_schedule(vdd, bands):
             inside = (data["time"] >= start + settle) & (data["time"] <= stop)
@@ -151,7 +165,8 @@ def measure_curves(folder, vdd):
                                                        skip=0, least=1)
             except ValueError as error:
                 raise BenchError(f"band {band} at {controls[point]:.3f} V: {error}") from None
-    if not np.isfinite(table).all():
+    measured = [band for bands in groups.values() for band in bands]
+    if not np.isfinite(table[measured]).all():
         raise BenchError("tuning curves: a band or point was not measured")
     return np.array(controls), table
 
@@ -171,15 +186,16 @@ def lock_point(controls, table, target):
     return best
 
 
-def measure_pump(folder):
+def measure_pump(folder, codes=range(16)):
+    """Up and down current of each code, indexed by code; codes not measured stay nan."""
     data = columns(folder / "pump.txt", ["i"])
-    up, down = [], []
+    up, down = np.full(16, np.nan), np.full(16, np.nan)
     half = decks.PUMP_SLOT / 2
-    for code, start in decks.pump_slots():
-        up.append(measure.average(data["time"], data["i"], start + half - 60e-9, start + half - 25e-9))
-        down.append(-measure.average(data["time"], data["i"], start + 2 * half - 60e-9, start + 2 * half - 25e-9))
-    up, down = np.array(up), np.array(down)
-    if (up[1:] <= 0).any() or (down[1:] <= 0).any():
+    for code, start in decks.pump_slots(codes):
+        up[code] = measure.average(data["time"], data["i"], start + half - 60e-9, start + half - 25e-9)
+        down[code] = -measure.average(data["time"], data["i"], start + 2 * half - 60e-9, start + 2 * half - 25e-9)
+    above = [code for code in codes if code > 0]
+    if (up[above] <= 0).any() or (down[above] <= 0).any():
         raise BenchError("pump: a code above 0 gives no current out of the up or into the down path")
     return up, down
 
@@ -189,13 +205,11 @@ def measure_dac(folder, vdd, icp, windows):
     t_vco = 1 / (decks.F_REF * decks.N_LOCK)
     results = {}
     for run_name in decks.DAC_TRIMS:
-        data = columns(folder / run_name / f"{run_name}.txt", ["tap", "fb", "pre", "i"])
+        data = columns(folder / "dac" / f"{run_name}.txt", ["tap", "fb", "pre", "i"])
         tap = measure.crossings(data["time"], data["tap"], vdd / 2, True, "tap")
         fb = measure.crossings(data["time"], data["fb"], vdd / 2, True, "fb")
         pre = measure.crossings(data["time"], data["pre"], vdd / 2, True, "pre")
         for (name, sign), window in zip(decks.DAC_CASES, windows):
-            if name == "lead":
-                continue
             near = fb[np.abs(fb - window) < 2 * t_vco]
             if near.size != 1:
                 raise BenchError(f"{run_name} {name}: {near.size} fb edges near the expected window at {window * 1e9:.2f} ns")
@@ -316,11 +330,15 @@ def icp_table():
 # Lock time
 # ------------------------------------------------------------------------------
 
+def check_lock_model():
+    if not os.access(LOCK_MODEL, os.X_OK):
+        raise BenchError(f"the real-number loop model {LOCK_MODEL} is not built, so lock_us cannot be given; "
+                         f"'make model' builds it")
+
+
 def lock_time(params_path, folder):
-    """Lock time from power-up in the real-number loop model, when it is built."""
-    if not LOCK_MODEL.exists():
-        print(f"# lock_us not given: the real-number loop model ({LOCK_MODEL.relative_to(ROOT)}) is not built")
-        return
+    """Lock time from power-up in the real-number loop model."""
+    check_lock_model()
     command = [str(LOCK_MODEL), f"+params={params_path.resolve()}", "+n_int=19", "+frac=16384", "+mode=2",
                "+run_us=30", "+step_ps=0", "+residual=none"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -334,6 +352,62 @@ def lock_time(params_path, folder):
 
 
 # ------------------------------------------------------------------------------
+# Step response parameters
+# ------------------------------------------------------------------------------
+
+def loop_only(args):
+    """Tuning curve of one band, pump current at its code and the filter, into params.txt."""
+    band = args.loop_only
+    if not 0 <= band < 16:
+        raise BenchError(f"--loop-only band {band} is not 0 to 15")
+    code = icp_table()[band] if args.code is None else args.code
+    if not 0 <= code < 16:
+        raise BenchError(f"--code {code} is not 0 to 15")
+    if args.measure_only:
+        raise BenchError("--measure-only goes with the whole bench")
+    folder, corner, vdd, temp, header = corner_setup(args, LOOP_BLOCKS)
+    folder.mkdir(parents=True, exist_ok=True)
+    run = Runner(folder)
+    curve_name = f"curves_b{band}"
+    run.start(curve_name, decks.curves(header, vdd, 8, curve_name, bands=[band]))
+    run.start("pump", decks.pump_currents(header, vdd, codes=[code]))
+    run.start("filter", decks.loop_filter(header, vdd))
+    run.finish()
+
+    comment = f"{corner} ({vdd:.2f} V, {temp:g} C), schematic"
+    (folder / "cpu_s.txt").write_text("".join(f"{k} {v:.1f}\n" for k, v in run.cpu.items()))
+    found = loop_params(folder, vdd, band, code, comment)
+
+    cpu = sum(run.cpu.values())
+    print(f"# loop parameters at {corner}: schematic, {cpu:.0f} CPU s in {len(run.cpu)} ngspice runs "
+          f"({', '.join(f'{k} {v:.0f}' for k, v in run.cpu.items())}), {folder / 'params.txt'}")
+    for line in found:
+        print(line)
+
+
+def loop_params(folder, vdd, band, code, comment):
+    """Measure the loop-only decks in folder and write params.txt; returns '#' lines."""
+    curve_name = f"curves_b{band}"
+    controls, curves = measure_curves(folder, vdd, {curve_name: [band]})
+    pump_up, pump_dn = measure_pump(folder / "pump", [code])
+    r, c1, c2, misfit = measure_filter(folder / "filter")
+    values = {"vdd_v": vdd, "f_ref_hz": decks.F_REF, "r_ohm": r, "c1_f": c1, "c2_f": c2}
+    for j, v in enumerate(controls):
+        values[f"vco_vctrl_v{j}"] = v
+    for j in range(len(controls)):
+        values[f"vco_mhz_b{band}_v{j}"] = curves[band, j] / 1e6
+    values[f"icp_up_ua_c{code}"] = pump_up[code] * 1e6
+    values[f"icp_dn_ua_c{code}"] = pump_dn[code] * 1e6
+    write_params(folder / "params.txt", values,
+                 [f"coufrac loop parameters of band {band} at pump code {code}, {comment}, "
+                  f"measured by benches/model.py --loop-only"])
+    return [f"# band {band}: " + ", ".join(f"{curves[band, j] / 1e6:.1f}" for j in range(len(controls)))
+            + f" MHz at {controls[0]:.3f} to {controls[-1]:.3f} V; pump code {code}: up "
+            f"{pump_up[code] * 1e6:.2f} uA, down {pump_dn[code] * 1e6:.2f} uA",
+            f"# filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (fit within {100 * misfit:.1f}%)"]
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -343,8 +417,17 @@ def main():
     parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
     parser.add_argument("--measure-only", action="store_true",
                         help="measure a finished run in --out again and rerun the model, without simulating")
+    parser.add_argument("--loop-only", type=int, metavar="BAND",
+                        help="measure only the step response's parameters of this band (model/step.py)")
+    parser.add_argument("--code", type=int, help="pump code with --loop-only, the band's ICP_TABLE entry unless given")
     args = parser.parse_args()
+    if args.loop_only is not None:
+        loop_only(args)
+        return
+    if args.code is not None:
+        raise BenchError("--code goes with --loop-only")
 
+    check_lock_model()
     folder, corner, vdd, temp, header = corner_setup(args)
     folder.mkdir(parents=True, exist_ok=True)
     table = icp_table()
@@ -363,8 +446,12 @@ def main():
     probe = columns(folder / "probe/probe.txt", ["tap", "fb", "pre"])
     fb = measure.crossings(probe["time"], probe["fb"], vdd / 2, True, "fb")
     fb = fb[fb > decks.PROBE_SKIP]
-    if fb.size == 0:
-        raise BenchError(f"divider probe: no fb edge in {decks.PROBE_STOP * 1e9:.0f} ns")
+    if fb.size < 2:
+        raise BenchError(f"divider probe: {fb.size} fb edges from {decks.PROBE_SKIP * 1e9:.0f} to "
+                         f"{decks.PROBE_STOP * 1e9:.0f} ns, two are needed")
+    if abs((fb[1] - fb[0]) / t_vco - decks.DAC_RATIO) > 0.1:
+        raise BenchError(f"divider probe: the first fb period is {(fb[1] - fb[0]) / t_vco:.2f} tap cycles, "
+                         f"not the ratio {decks.DAC_RATIO}")
     windows = [fb[0] + k * decks.DAC_RATIO * t_vco for k in range(len(decks.DAC_CASES))]
     if not args.measure_only:
         run.start("pfd", decks.pfd_early(header, vdd))
@@ -381,8 +468,7 @@ def main():
         run.cpu = {k: float(v) for k, v in (line.split() for line in lines)}
     else:
         run.start("isf", decks.isf(header, vdd, band, v_lock, period))
-        for run_name, trims in decks.DAC_TRIMS.items():
-            run.start(run_name, decks.dac_window(header, vdd, code, windows, trims, run_name))
+        run.start("dac", decks.dac_window(header, vdd, code, windows))
         run.start("pump_noise", decks.pump_noise(header, vdd, code))
         run.start("ring_noise", decks.ring_noise(header, vdd, band, v_lock))
         run.finish()

@@ -50,8 +50,13 @@ def curve_points(vdd):
 # Common parts
 # ------------------------------------------------------------------------------
 
-def title_and_header(title, header, vdd):
-    return [title, *header, ".option method=trap", "",
+def title_and_header(title, header, vdd, klu=False):
+    """Title, kit and cells, options and supplies.
+
+    KLU runs the transients of pump_dac decks in 0.87 of the time with the
+    same figures; the small decks gain nothing from it, and .noise breaks.
+    """
+    return [title, *header, ".option method=trap klu" if klu else ".option method=trap", "",
             f"vdd      vdd      0  {vdd:.4f}",
             f"vdd_load vdd_load 0  {vdd:.4f}", ""]
 
@@ -112,11 +117,17 @@ def bias_block(en="en", icp_code=8, vdd=1.8):
     return lines
 
 
+SERIALIZER_PIN = 1.33e-15     # dfxtp_1 clock pin, 2.40 fC an edge at tt
+
+
 def serializer_load(net):
-    lines = [f"cw_{net} {net} 0 50f", f"vser_{net} ser_{net} 0 0"]
-    for i in range(4):
-        lines.append(f"xff_{net}_{i} {net} ser_{net} 0 0 vdd_load vdd_load q_{net}_{i} {FLOP}")
-    return lines
+    """Wire and the four serializer clock pins of one output phase.
+
+    The pins are capacitors: four dfxtp_1 flops cost more time than the ring,
+    and one flop in place of four moved no band by more than 0.04%.
+    """
+    return [f"cw_{net}   {net} 0 50f",
+            f"cser_{net} {net} 0 {4 * SERIALIZER_PIN * 1e15:.2f}f   $ four dfxtp_1 clock pins"]
 
 
 def pump_instance(vdd, up="up", upb="upb", dn="dn", dnb="dnb", pre="pre", tap="tap",
@@ -177,7 +188,7 @@ CURVE_BAND    = 4.0           # more periods after a band change
 CURVE_MEASURE = 3.0           # periods measured, two edges at a corner 0.67 times as fast
 
 
-CURVE_GROUPS  = {"curves_low": range(0, 6), "curves_high": range(6, 16)}   # two transients of about equal length
+CURVE_GROUPS  = {"curves": range(16)}   # one transient, one start-up
 
 
 def curve_period(band):
@@ -209,9 +220,9 @@ def curve_schedule(vdd, bands=range(16)):
     return slots
 
 
-def curves(header, vdd, icp_code, name="curves_low"):
+def curves(header, vdd, icp_code, name="curves", bands=None):
     """One group of bands at five control points in one transient."""
-    bands = CURVE_GROUPS[name]
+    bands = CURVE_GROUPS[name] if bands is None else bands
     slots = curve_schedule(vdd, bands)
     controls = curve_points(vdd)
     lines = title_and_header(f"model bench: tuning curves of bands {bands[0]} to {bands[-1]}", header, vdd)
@@ -248,20 +259,21 @@ PUMP_SLOT = 400e-9            # each code: up for half the slot, down for the ot
 PUMP_START = 100e-9
 
 
-def pump_slots():
-    return [(code, PUMP_START + code * PUMP_SLOT) for code in range(16)]
+def pump_slots(codes=range(16)):
+    return [(code, PUMP_START + k * PUMP_SLOT) for k, code in enumerate(codes)]
 
 
-def pump_currents(header, vdd):
-    """Up then down current at every icp code, vctrl held at vdd/2."""
-    lines = title_and_header("model bench: pump current at every code", header, vdd)
+def pump_currents(header, vdd, codes=range(16)):
+    """Up then down current at each icp code, vctrl held at vdd/2."""
+    slots = pump_slots(codes)
+    lines = title_and_header("model bench: pump current at every code", header, vdd, klu=True)
     lines += code_lines([("en", 1)], vdd)
     half = PUMP_SLOT / 2
     for i in range(4):
-        rises = [start - 40e-9 for code, start in pump_slots() if (code >> i) & 1]
+        rises = [start - 40e-9 for code, start in slots if (code >> i) & 1]
         lines += pwl_line(f"icp{i}", runs_pwl(rises, PUMP_SLOT), vdd, cell=BUF1)
-    up_rises = [start for _, start in pump_slots()]
-    dn_rises = [start + half for _, start in pump_slots()]
+    up_rises = [start for _, start in slots]
+    dn_rises = [start + half for _, start in slots]
     lines += pwl_line("up", edges_pwl(up_rises, half - 20e-9), vdd)
     lines += pwl_line("upb", invert(edges_pwl(up_rises, half - 20e-9)), vdd)
     lines += pwl_line("dn", edges_pwl(dn_rises, half - 20e-9), vdd)
@@ -273,7 +285,7 @@ def pump_currents(header, vdd):
               code_line("pre", 0, vdd)[0], code_line("pre", 0, vdd)[1],
               code_line("tap", 0, vdd)[0], code_line("tap", 0, vdd)[1]]
     lines += pump_instance(vdd, static=trim_levels(TRIM_MID, TRIM_MID))
-    stop = PUMP_START + 16 * PUMP_SLOT
+    stop = PUMP_START + len(slots) * PUMP_SLOT
     body = ["save i(vclamp)", f"tran 1n {stop * 1e9:.1f}n 0 4n", "wrdata pump.txt i(vclamp)"]
     return "\n".join(lines + control(body))
 
@@ -300,21 +312,33 @@ def invert(points):
 # DAC window and divider delays
 # ------------------------------------------------------------------------------
 
-DAC_CASES = [("lead", 0), ("sink", 1), ("source", 0)]
+DAC_CASES = [("sink", 1), ("source", 0)]
 DAC_TRIMS = {"dac": (TRIM_MID, TRIM_MID), "dac_step": (TRIM_MID + TRIM_SPAN, TRIM_MID + TRIM_SPAN)}
 DAC_LEAD = 12.5e-9            # code and trims change on the falling ref edge before a window
-PROBE_STOP = 50e-9
-PROBE_SKIP = 8e-9             # fb edges of the start-up state come first
+PROBE_STOP = 45e-9
+PROBE_SKIP = 8e-9             # no fb edge of a start-up state comes before
 
 
 DAC_RATIO = 14                # lowest ratio of the modulator, the shortest fb period
 
 
+TAP_FIRST_FALL = 0.2e-9
+
+
 def tap_and_divider(vdd, stop):
-    """tap at the lock frequency from a kit buffer into the divider at DAC_RATIO."""
+    """tap at the lock frequency from a kit buffer into the divider at DAC_RATIO.
+
+    tap rests high at the operating point and first falls at TAP_FIRST_FALL.
+    From a low tap the divider's first period after the start is 24 tap
+    cycles at ratio 14, which cost a third of each DAC transient; from a high
+    tap its first fb period is already the ratio's.
+    """
     t_vco = 1 / (F_REF * N_LOCK)
-    rises = [0.2e-9 + k * t_vco for k in range(int(stop / t_vco) + 2)]
-    lines = pwl_line("tap", edges_pwl(rises, t_vco / 2 - 60e-12, edge=60e-12), vdd)
+    edge = 60e-12
+    rises = [TAP_FIRST_FALL + t_vco / 2 + k * t_vco for k in range(int(stop / t_vco) + 2)]
+    points = [(0.0, 1.0), (TAP_FIRST_FALL, 1.0), (TAP_FIRST_FALL + edge, 0.0)]
+    points += edges_pwl(rises, t_vco / 2 - edge, edge=edge)[1:]
+    lines = pwl_line("tap", points, vdd)
     lines += code_lines([(f"p{i}", b) for i, b in enumerate(bits(DAC_RATIO, 5))], vdd)
     lines += ["xdivider tap p0 p1 p2 p3 p4 fb pre vdd 0 divider",
               f"xbuf_fb fb 0 0 vdd_load vdd_load fb_out {BUF2}",
@@ -336,39 +360,68 @@ def divider_probe(header, vdd, stop=PROBE_STOP):
     return "\n".join(lines + control(body))
 
 
-def dac_window(header, vdd, icp_code, windows, trims, name="dac"):
-    """One window for each case, at the fb edges listed in windows.
+def dac_window(header, vdd, icp_code, windows, runs=None):
+    """One window for each case, at the fb edges listed in windows, at each trim setting.
 
-    The thermometer code holds DAC_UNITS units and the sign changes DAC_LEAD
-    before each window, so every measured window follows a code that has
-    just moved from the opposite full scale. The first case only sets that
-    history. The trims hold from the operating point: the trim mirrors take
-    far longer than a reference cycle to settle, and the loop moves them only
-    every eight samples or more.
+    The thermometer code holds DAC_UNITS units. The sign rests on the source
+    side from the operating point and changes DAC_LEAD before each window, so
+    the sink window follows a step of the sign and the source window follows
+    the sink's full-scale window. The trims hold from the operating point:
+    the trim mirrors take far longer than a reference cycle to settle, and
+    the loop moves them only every eight samples or more. Each setting of
+    runs (name: source trim, sink trim) is a transient of its own from its
+    own operating point, in one ngspice run; the trim bits that differ come
+    from one kit buffer whose input is altered between them.
     """
+    runs = DAC_TRIMS if runs is None else runs
+    names = list(runs)
+    if len(names) > 2:
+        raise ValueError("dac_window takes one or two trim settings")
     t_vco = 1 / (F_REF * N_LOCK)
     stop = windows[len(DAC_CASES) - 1] + 6 * t_vco
-    lines = title_and_header("model bench: DAC window, charge and divider delays", header, vdd)
+    lines = title_and_header("model bench: DAC window, charge and divider delays", header, vdd, klu=True)
     lines += bias_block(icp_code=icp_code, vdd=vdd)
     lines += ["rvco_load i_vco vdd 20k   $ vco diode, estimate",
               "rbuf_load i_buf vdd 20k   $ buffer diode, estimate"]
     lines += tap_and_divider(vdd, stop)
     lines += [f"vclamp vctrl 0 {vdd / 2:.4f}"]
     lines += code_lines([("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)], vdd)
-    points = [(0.0, float(DAC_CASES[0][1]))]
+    points = [(0.0, float(1 - DAC_CASES[0][1]))]
     for (case, sign), window in zip(DAC_CASES, windows):
         change = window - DAC_LEAD
         points += [(change, points[-1][1]), (change + 100e-12, float(sign))]
     lines += pwl_line("sign", points, vdd, cell=BUF1)
+
+    # trim lines: constant ones from the shared drivers, the rest from code_step
+    levels = {}
+    for name in names:
+        source, sink = runs[name]
+        for i, b in enumerate(bits(source, 6)):
+            levels.setdefault(f"ts{i}", []).append(b)
+        for i, b in enumerate(bits(sink, 6)):
+            levels.setdefault(f"tk{i}", []).append(b)
     static = {"dac_en": 1, "sign": None}
     static.update({f"th{i}": 1 for i in range(DAC_UNITS)})
-    static.update({f"ts{i}": b for i, b in enumerate(bits(trims[0], 6))})
-    static.update({f"tk{i}": b for i, b in enumerate(bits(trims[1], 6))})
+    stepped = []
+    for line, values in levels.items():
+        if len(set(values)) == 1:
+            static[line] = values[0]
+        elif values == [0, 1]:
+            static[line] = None
+            stepped.append(f"r_{line} code_step {line} 1")
+        else:
+            raise ValueError(f"trim line {line} falls between the runs; only rising bits are stepped")
     lines += pump_instance(vdd, static=static)
+    if stepped:
+        lines += ["v_code_step code_step_src 0 0",
+                  f"x_code_step code_step_src 0 0 vdd_load vdd_load code_step {BUF2}", *stepped]
     step = t_vco / STEPS_PER_VCO
-    body = ["save v(tap) v(fb) v(pre) i(vclamp)",
-            f"tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
-            f"wrdata {name}.txt v(tap) v(fb) v(pre) i(vclamp)"]
+    body = ["save v(tap) v(fb) v(pre) i(vclamp)"]
+    for k, name in enumerate(names):
+        if k:
+            body.append(f"alter v_code_step dc = {vdd:.4f}")
+        body += [f"tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
+                 f"wrdata {name}.txt v(tap) v(fb) v(pre) i(vclamp)"]
     return "\n".join(lines + control(body))
 
 

@@ -1,0 +1,126 @@
+# ------------------------------------------------------------------------------
+# test_model_bench_runs.py    model bench entry points on known deck outputs
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import step  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+decks = bench.decks
+
+VDD = 1.8
+
+
+def write_columns(path, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+
+
+def tap_of_curve(band, mhz):
+    """A tap square wave whose frequency in each slot of the band's deck is its point's."""
+    slots = decks.curve_schedule(VDD, [band])
+    t = np.arange(0, slots[-1][3], 5e-12)
+    frequency = np.full(t.size, mhz[slots[0][1]] * 1e6)
+    for _, point, start, stop, _, _ in slots:
+        frequency[(t >= start) & (t < stop)] = mhz[point] * 1e6
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
+    return t, np.where(phase % 1.0 < 0.5, 0.0, VDD)
+
+
+def loop_outputs(folder, band=10, code=7, mhz=(600, 680, 760, 840, 920), up=49e-6, down=51e-6):
+    t, tap = tap_of_curve(band, mhz)
+    write_columns(folder / f"curves_b{band}" / f"curves_b{band}.txt", [t, tap])
+    (start_code, start), = decks.pump_slots([code])
+    half = decks.PUMP_SLOT / 2
+    t = np.arange(0, start + decks.PUMP_SLOT + 20e-9, 1e-9)
+    current = np.where((t >= start) & (t < start + half), up, 0.0)
+    current = np.where((t >= start + half) & (t < start + 2 * half), -down, current)
+    write_columns(folder / "pump" / "pump.txt", [t, current])
+    f = np.logspace(3, 10, 71)
+    w = 2 * np.pi * f
+    y = 1j * w * 3e-12 + 1j * w * 44e-12 / (1 + 1j * w * 11e3 * 44e-12)
+    write_columns(folder / "filter" / "filter.txt", [f, y.real, y.imag])
+
+
+# ------------------------------------------------------------------------------
+# Loop-only parameters
+# ------------------------------------------------------------------------------
+
+def test_loop_parameters_of_known_deck_outputs(tmp_path):
+    loop_outputs(tmp_path)
+    lines = bench.loop_params(tmp_path, VDD, 10, 7, "tt")
+    assert any("pump code 7" in line for line in lines)
+    loop = step.read_loop(tmp_path / "params.txt", 10, code=7)
+    # points 0.2 V apart from 0.5 V, 80 MHz each: 400 MHz/V
+    assert loop["kvco"] == pytest.approx(400e6, rel=2e-3)
+    assert loop["icp"] == pytest.approx(50e-6, rel=1e-3)
+    assert loop["r"] == pytest.approx(11e3, rel=1e-3)
+    assert loop["c1"] == pytest.approx(44e-12, rel=1e-2)
+    assert loop["c2"] == pytest.approx(3e-12, rel=1e-2)
+
+
+def test_loop_parameters_keep_up_and_down_apart(tmp_path):
+    loop_outputs(tmp_path, up=40e-6, down=60e-6)
+    bench.loop_params(tmp_path, VDD, 10, 7, "tt")
+    values = step.budget.read_params(tmp_path / "params.txt", ["icp_up_ua_c7", "icp_dn_ua_c7"])
+    assert values["icp_up_ua_c7"] == pytest.approx(40, rel=1e-3)
+    assert values["icp_dn_ua_c7"] == pytest.approx(60, rel=1e-3)
+
+
+def test_loop_parameters_fail_without_a_deck_output(tmp_path):
+    loop_outputs(tmp_path)
+    (tmp_path / "pump" / "pump.txt").unlink()
+    with pytest.raises(bench.BenchError):
+        bench.loop_params(tmp_path, VDD, 10, 7, "tt")
+
+
+def test_loop_parameters_fail_on_a_garbled_curve(tmp_path):
+    loop_outputs(tmp_path)
+    path = tmp_path / "curves_b10" / "curves_b10.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = "1e-9 garbled"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.loop_params(tmp_path, VDD, 10, 7, "tt")
+
+
+def test_pump_slots_follow_the_codes_given():
+    assert decks.pump_slots([7]) == [(7, decks.PUMP_START)]
+    assert [c for c, _ in decks.pump_slots()] == list(range(16))
+    deck = decks.pump_currents(["* header"], VDD, codes=[7])
+    stop = decks.PUMP_START + decks.PUMP_SLOT
+    assert f"tran 1n {stop * 1e9:.1f}n" in deck
+
+
+# ------------------------------------------------------------------------------
+# Loop model for lock_us
+# ------------------------------------------------------------------------------
+
+def test_missing_loop_model_fails_before_any_simulation(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "LOCK_MODEL", tmp_path / "loop_model")
+    started = []
+    monkeypatch.setattr(bench.Runner, "start", lambda self, name, text: started.append(name))
+    monkeypatch.setattr(sys, "argv", ["model.py", "--corner", "tt", "--out", str(tmp_path / "run")])
+    with pytest.raises(bench.BenchError, match="make model"):
+        bench.main()
+    assert started == []
+    with pytest.raises(bench.BenchError):
+        bench.lock_time(tmp_path / "params.txt", tmp_path)
+
+
+def test_loop_only_needs_no_loop_model_but_a_band(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "LOCK_MODEL", tmp_path / "loop_model")
+    monkeypatch.setattr(sys, "argv", ["model.py", "--corner", "tt", "--out", str(tmp_path), "--loop-only", "16"])
+    with pytest.raises(bench.BenchError, match="band 16"):
+        bench.main()

@@ -8,7 +8,8 @@ The loop bench's settling run replaces the oscillator and the divider by
 stand-ins. This script fits them to the transistor core at one corner: it
 holds vctrl at five points across the window, runs the whole core with every
 load it has in the loop, and reads the tap frequency and the delays from a
-tap edge to fb and to pre. It prints the lines of benches/loop_presets.toml
+tap edge to fb and to pre. The models are those of signoff's corner, with its
+resistor and capacitor sections. It prints the lines of benches/loop_presets.toml
 for the corner; band, pump code and trims are given on the command line.
 
     python3 tools/loop_presets.py --corner tt --band 10 --out build/presets/tt
@@ -34,12 +35,43 @@ import residual  # noqa: E402
 # ------------------------------------------------------------------------------
 
 CORNERS   = loop.CORNERS
+COMBINED  = loop.KIT / "libs.tech/combined"
 RATIO     = 19
 TARGET    = 760.04e6                 # 40 MHz times 19 + 1/1024
 RUN_NS    = 70.0
 SKIP_NS   = 20.0                     # bias start and ring start-up
 STEP_PS   = 10.0
 POINTS    = 5
+
+
+# Model sections of each corner, as signoff loads them: transistor process,
+# then resistor and capacitor corners. tt is the kit's own typical library.
+SECTIONS = {
+    "tt": ("tt", "nom",  "nom",  "res_typical__cap_typical"),
+    "ss": ("ss", "high", "high", "res_high__cap_high"),
+    "ff": ("ff", "low",  "low",  "res_low__cap_low"),
+}
+
+
+def model_header(corner):
+    """Model lines of the corner, the same files in the same order as signoff's header."""
+    process, res, cap, rescap = SECTIONS[corner]
+    models = ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]
+    return [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{res}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{cap}.spice",
+        *[f".include {COMBINED}/continuous/models_{name}.spice" for name in models],
+        f".include {COMBINED}/corners/{process}.spice",
+        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+    ]
 
 
 def tie_nets(band, icp_code, trim_src, trim_snk):
@@ -60,7 +92,7 @@ def deck(corner, vctrl, ties):
     serializer = loop.serializer_load("clk_p") + loop.serializer_load("clk_n")
     return "\n".join([
         f"coufrac core oscillator at {corner}, vctrl {vctrl:.4f} V",
-        f".lib {loop.MODELS} {corner}",
+        *model_header(corner),
         f".temp {temp}",
         f".param vdd={vdd}",
         f".include {loop.STD_CELLS}",

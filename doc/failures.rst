@@ -350,6 +350,22 @@ block.
        gated counter clock and the saved vectors did not bring the settling
        run within 25 CPU minutes.
      - Not mended (pending key loop_start).
+   * - pump_dac
+     - After en rose, the pump delivered no charge for about 1.2 us at tt
+       (the settling run's loop first moved at 1.49 us with en at 0.27 us).
+       The dummy buffer's tails (three PMOS of 2 um length, 5,600 um2 of
+       gate) hung on i_pd, so the bias's 14 uA took about 1 us to bring
+       i_pd down, and the cascode biases, fed by Icp/16 from i_pd, came up
+       only after it. A start-up deck of bias and pump_dac with en stepped
+       at 0.275 us gave no pump charge from 1.0 to 1.1 us.
+     - The tails are 0.5 um long at a quarter of their width, which cuts
+       i_pd's gate area by about 2.5 times; they need no matching to i_pd.
+       The same deck then gives 224 fC from 1.0 to 1.1 us against 227 fC
+       at 2.3 us at tt, and within 6% of the settled charge from 1.0 us at
+       ss (signoff's corner sections); i_pd settles about 0.55 us after en
+       at tt and 0.7 us at ss. The sequencer runs BIAS's 40 reference
+       cycles on a manual start too, so neither the DAC nor the trim loop
+       acts on a pump without current.
    * - vco bench
      - Under CI's load the bench took 25 minutes at tt and ss and over 30 at
        ff. Its 80 runs each skipped three periods of an estimate and averaged
@@ -363,3 +379,11 @@ block.
        after the skip, takes its step from the period of the run before and
        uses KLU. CPU time fell to 0.58 to 0.64 of the earlier form's at tt,
        ss and ff, with every figure within 1.7%.
+   * - divider bench
+     - A planted slip that made the third flop of the fb delay chain read
+       pre_late_b delayed fb by six tap cycles. The bench then found 42 of
+       its 43 expected fb edges before the run's end and stopped with an
+       error at tt, where it should have counted pre errors.
+     - Not mended in the bench. The planted divider fault reads pre
+       instead, which makes fb early, and the bench counts 43 pre errors
+       at tt, ss and ff.

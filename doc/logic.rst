@@ -129,9 +129,12 @@ does not ask for, so that a cancelled loop that never settles cannot wait
 for ever. Loss of lock after lock sets the sticky loss bit and returns to
 BAND.
 
-With the band override set, start goes straight to the mode's running state
-with the override band, the stored pump code and the stored trims, and every
-later return to BAND goes to the running state instead.
+With the band override set, start runs BIAS and then goes to the mode's
+running state with the override band, the stored pump code and the stored
+trims, and every later return to BAND goes to the running state instead.
+BIAS is never skipped, because the pump's mirrors need most of its 40 cycles
+to settle after en rises, and the DAC and the trim loop must not act on a
+pump that has no current yet.
 
 5 Band search
 -------------

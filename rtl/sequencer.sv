@@ -117,7 +117,7 @@ module sequencer (
         state  <= IDLE;
         locked <= 1'b0;
       end else if (start_rise || (state == IDLE)) begin
-        state    <= band_override ? running_state : BIAS;
+        state    <= BIAS;
         cycles   <= '0;
         timeouts <= '0;
         locked   <= 1'b0;
@@ -132,8 +132,10 @@ module sequencer (
         case (state)
           BIAS: begin
             cycles <= cycles + 9'd1;
+            // The pump's mirrors take most of BIAS to settle, so a manual
+            // start waits here too before the running state.
             if (cycles == 9'(BIAS_CYCLES - 1)) begin
-              state   <= BAND;
+              state   <= band_override ? running_state : BAND;
               cycles  <= '0;
               entered <= 1'b1;
             end

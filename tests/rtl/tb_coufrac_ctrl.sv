@@ -273,8 +273,10 @@ module tb_coufrac_ctrl;
     write(5, 16 + 9);
     write(3, 40);
     write(0, 4 + 2);
-    wait_state(5, 3, taken);
-    check("override start goes straight to CANCEL", taken > 0 && band == 9,
+    wait_state(1, 3, taken);
+    check("override start runs BIAS first", taken > 0, $sformatf("%0d cycles", taken));
+    wait_state(5, 45, taken);
+    check("override start then goes to CANCEL, skipping BAND", taken > 0 && band == 9,
           $sformatf("%0d cycles, band %0d", taken, band));
     check("stored trim in use", out_vec[60:55] == 40, $sformatf("ts %0d", out_vec[60:55]));
     wait_lock(400, taken);

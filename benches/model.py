@@ -370,7 +370,9 @@ def loop_only(args):
     run = Runner(folder)
     curve_name = f"curves_b{band}"
     run.start(curve_name, decks.curves(header, vdd, 8, curve_name, bands=[band]))
-    run.start("pump", decks.pump_currents(header, vdd, codes=[code]))
+    # The next slot's code comes 40 ns before its start, inside the down
+    # current's average, so a second slot of the same code keeps it still.
+    run.start("pump", decks.pump_currents(header, vdd, codes=[code, code]))
     run.start("filter", decks.loop_filter(header, vdd))
     run.finish()
 

@@ -124,3 +124,27 @@ def test_loop_only_needs_no_loop_model_but_a_band(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["model.py", "--corner", "tt", "--out", str(tmp_path), "--loop-only", "16"])
     with pytest.raises(bench.BenchError, match="band 16"):
         bench.main()
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_dac_deck_runs_both_trim_settings_from_their_own_operating_points():
+    deck = decks.dac_window(["* header"], VDD, 7, [18.7e-9, 37.1e-9]).splitlines()
+    body = [line for line in deck if line.startswith(("tran", "alter", "wrdata"))]
+    assert [line.split()[0] for line in body] == ["tran", "wrdata", "alter", "tran", "wrdata"]
+    assert body[1].startswith("wrdata dac.txt") and body[4].startswith("wrdata dac_step.txt")
+    # 32 and 48 differ in bit 4 of each trim, which alone is stepped
+    assert sorted(line for line in deck if " code_step " in line and line.startswith("r_")) == \
+        ["r_tk4 code_step tk4 1", "r_ts4 code_step ts4 1"]
+    # the sign rests on the source side, and the tap high, at the operating point
+    sign = next(line for line in deck if line.startswith("v_sign"))
+    tap = next(line for line in deck if line.startswith("v_tap"))
+    assert sign.split("pwl(")[1].split()[1] == "0.0000"
+    assert tap.split("pwl(")[1].split()[1] == f"{VDD:.4f}"
+
+
+def test_dac_deck_refuses_a_falling_trim_bit():
+    with pytest.raises(ValueError):
+        decks.dac_window(["* header"], VDD, 7, [18.7e-9, 37.1e-9], {"dac": (48, 48), "dac_step": (32, 32)})

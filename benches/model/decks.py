@@ -271,7 +271,12 @@ def pump_currents(header, vdd, codes=range(16)):
     half = PUMP_SLOT / 2
     for i in range(4):
         rises = [start - 40e-9 for code, start in slots if (code >> i) & 1]
-        lines += pwl_line(f"icp{i}", runs_pwl(rises, PUMP_SLOT), vdd, cell=BUF1)
+        points = runs_pwl(rises, PUMP_SLOT)
+        if (slots[0][0] >> i) & 1:
+            # The first code holds from the operating point: after a step from
+            # code 0, code 7's up current still read 13% low 200 ns later.
+            points[0], points[1] = (0.0, 1.0), (points[1][0], 1.0)
+        lines += pwl_line(f"icp{i}", points, vdd, cell=BUF1)
     up_rises = [start for _, start in slots]
     dn_rises = [start + half for _, start in slots]
     lines += pwl_line("up", edges_pwl(up_rises, half - 20e-9), vdd)

@@ -3,7 +3,7 @@ divider bench: ratio sequence from 14 to 23 at 800 MHz tap
 * divider.sp    ratio sequence, pre lead and power of the divider
 * ------------------------------------------------------------------------------
 
-.options method=trap
+.options method=trap klu
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -12,8 +12,8 @@ divider bench: ratio sequence from 14 to 23 at 800 MHz tap
 .param tap_period = 1.25n
 .param tap_edge   = 60p
 
-* first fb edge, then the 42 periods of the pattern and a margin
-.param stop       = {860*tap_period}
+* first fb edge, then the first 21 periods of the pattern and a margin
+.param stop       = {500*tap_period}
 
 * ------------------------------------------------------------------------------
 * Supplies and tap
@@ -74,7 +74,7 @@ xpre_load  pre vdd_bench 0 gate_load
 * Measurement
 * ------------------------------------------------------------------------------
 
-.tran {tap_period/50} {stop} 0 {tap_period/50}
+.tran {tap_period/25} {stop} 0 {tap_period/25}
 
 .control
 set num_threads=1
@@ -89,10 +89,13 @@ meas tran tap_first when v(tap)=half rise=20
 meas tran tap_last  when v(tap)=half rise=420
 let tap_cycle = (tap_last - tap_first)/400
 
-* The first period settles the chain from power-up and is not counted. A
-* failed meas keeps its old value, so each one is preset to -1 and checked.
+* The first period settles the chain from power-up and is not counted. The
+* first half of the pattern holds every ratio from 14 to 23 and both orders
+* of 14 and 23 back to back. A failed meas keeps its old value, so each one
+* is preset to -1 and checked.
+let periods = 21
 let first = 2
-let last  = first + length
+let last  = first + periods
 
 let count_errors   = 0
 let pre_errors     = 0

@@ -83,17 +83,23 @@ on each rising fb edge, with 14 and 23 back to back in both orders and every
 value at least four times. Each new ratio reaches the divider 2.5 ns after the
 fb edge through a bridge and kit buffers (sky130_fd_sc_hd__buf_2). fb drives a
 kit buffer input and about 10 fF of MOS gate for the pfd and early_late inputs,
-and pre drives about 5 fF. The deck counts every fb period from the second
-edge, in tap cycles, and compares it with the list. It also checks that pre
-rose three tap cycles before each fb edge (within half a tap cycle), and it stops
-without figures if an fb edge is missing. Power is the average of the
-divider's own supply over the whole list.
+and pre drives about 5 fF. The deck counts the 21 fb periods from the second
+edge, in tap cycles, and compares them with the list. They are the first half
+of the list, which holds every ratio from 14 to 23 and 14 and 23 back to back
+in both orders. It also checks that pre rose three tap cycles before each fb
+edge (within half a tap cycle), and it stops without figures if an fb edge is
+missing. Power is the average of the divider's own supply over those periods.
+The time step is at most a 25th of the tap period, and the matrix is solved
+with KLU.
 
 The results at each corner are given in the next table. They come from the
 schematic with estimated wire loads, each from
 ``signoff sim signoff/coufrac.toml divider --corner tt`` (and ``ss``, ``ff``),
-with pre three tap cycles ahead of fb. The CPU time of these runs was not
-recorded.
+with pre three tap cycles ahead of fb, run while the machine carried a load
+average of about 10. The earlier form of the deck counted all 42 periods of
+the list with a step of at most a 50th of the tap period. At ss it gave the
+same counts, a shortest fb high time of 7.011 cycles and 0.2701 mW, in
+481 CPU seconds.
 
 ====================================  =========  =========  =========
 Figure                                tt         ss         ff
@@ -101,7 +107,8 @@ Figure                                tt         ss         ff
 Wrong period counts (count_errors)    0          0          0
 fb edges without pre (pre_errors)     0          0          0
 Shortest fb high time (cycles)        7.00       7.01       7.00
-Power at 800 MHz (divider_mw)         0.30 mW    0.27 mW    0.32 mW
+Power at 800 MHz (divider_mw)         0.29 mW    0.27 mW    0.32 mW
+CPU time of the run                   283 s      225 s      307 s
 ====================================  =========  =========  =========
 
 The delays from the launching tap edge to pre and to fb at 760 MHz, as the

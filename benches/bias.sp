@@ -104,7 +104,7 @@ vforce_buf  port  port_buf  0
 set num_threads=1
 save v(vdd) v(en) v(vmid) v(bank_l) v(bank_h) i(vground) i(vmeter_pd) i(vmeter_vco) i(vmeter_buf) i(vrmeter) v(load_pd) v(load_vco) @m.xdut.xmref_p.msky130_fd_pr__pfet_01v8_lvt[id]
 save i(vforce_pd) i(vforce_vco) i(vforce_buf)
-tran 0.5n 10800n 0 2n
+tran 0.5n 10800n 0 4n
 
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2

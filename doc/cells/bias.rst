@@ -102,6 +102,7 @@ against its value at mid-ramp. Icp x R is four times i_pd at code 6 times the
 resistance of a res_high_po resistor drawn as the loop filter's R, at the same
 corner. Power is the supply voltage times the whole current returned through
 the cell's vss, which includes the three sunk output currents, at code 6.
+The time step is at most 4 ns, so each settling time is read to about 4 ns.
 
 The next table lists the figures from the schematic with estimated wire loads,
 each from ``signoff sim signoff/coufrac.toml bias --corner tt`` (and ``ss``,
@@ -133,7 +134,12 @@ CPU time of the run (s)             201     190     194
 ==================================  ======  ======  ======
 
 The CPU times at ss and ff, and at the crossings below, were read from the
-process table every 5 s, so each may be up to 5 s short. Icp at each code,
+process table every 5 s, so each may be up to 5 s short. These figures were
+read with a time step of at most 2 ns. With 4 ns, the run at ss took 123 CPU
+seconds against 210 s for 2 ns in the same session (``signoff sim`` at ss,
+schematic, load average about 10). Every current and voltage moved by under
+0.2%, start-up and vmid settling by under 4 ns, code settling from 50.5 to
+48.1 ns, and the power with en low from 99.8 to 103.7 nW. Icp at each code,
 four times the measured i_pd, is given in the next table from the same runs.
 
 ====  ==============  ==============  ==============

@@ -64,7 +64,7 @@ xdnbdrv   dnbsrc   0 0 vdd vdd dnb   sky130_fd_sc_hd__inv_1
 * dac_en and sign come through kit buffers, as from the logic. The 48
 * thermometer lines each see 1 kOhm, about a kit buffer's output, which
 * keeps the run short.
-vdacen    dacens   0        {vdd}
+vdacen    dacens   0        dc {vdd} pwl(0 {vdd})
 xdacen    dacens   0 0 vdd vdd dac_en sky130_fd_sc_hd__buf_1
 vsign     signs    0        dc 0 pwl(0 0)
 xsign     signs    0 0 vdd vdd sign  sky130_fd_sc_hd__buf_1
@@ -194,6 +194,121 @@ rtk4      tk4s     tk4      1k
 rtk5      tk5s     tk5      1k
 
 * ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* Starting values from the operating point at tt and vmid. Without them each
+* operating point took about 3000 iterations of gmin stepping, 20 CPU s, on
+* the divider's and the counter's dynamic nodes. With them Newton converges
+* in about 60 iterations at tt, at ss and under mismatch, and every point is
+* still checked to be a true one.
+
+* divider state
+.nodeset
++ v(xdivider.clock)=1.8                          v(xdivider.divided0)=0.352
++ v(xdivider.divided0_clocked)=1.8               v(xdivider.divided0_evaluate)=0
++ v(xdivider.divided0_next)=0.208                v(xdivider.divided0_output1)=0.325
++ v(xdivider.divided0_precharged)=0.903          v(xdivider.divided0_stack1)=1.8
++ v(xdivider.divided0_stack2)=0.005              v(xdivider.divided1)=0.208
++ v(xdivider.divided1_clocked)=1.8               v(xdivider.divided1_evaluate)=1.249
++ v(xdivider.divided1_next)=1.8                  v(xdivider.divided1_output1)=0
++ v(xdivider.divided1_precharged)=1.8            v(xdivider.divided1_stack1)=1.8
++ v(xdivider.divided1_stack2)=0                  v(xdivider.divided2)=1.136
++ v(xdivider.divided2_clocked)=0.915             v(xdivider.divided2_evaluate)=0.001
++ v(xdivider.divided2_next)=0                    v(xdivider.divided2_output1)=0
++ v(xdivider.divided2_precharged)=1.8            v(xdivider.divided2_stack1)=1.732
++ v(xdivider.divided2_stack2)=0                  v(xdivider.extension_gate)=1.8
++ v(xdivider.extension_stack)=1.373              v(xdivider.extension_wait)=0
++ v(xdivider.extension_wait_clocked)=1.207       v(xdivider.extension_wait_evaluate)=0
++ v(xdivider.extension_wait_next)=0              v(xdivider.extension_wait_next_b)=1.8
++ v(xdivider.extension_wait_output1)=0           v(xdivider.extension_wait_output2)=0
++ v(xdivider.extension_wait_precharged)=1.8      v(xdivider.extension_window)=1.8
++ v(xdivider.extension_window_clocked)=1.8       v(xdivider.extension_window_evaluate)=0.001
++ v(xdivider.extension_window_next)=1.8          v(xdivider.extension_window_next_b)=0
++ v(xdivider.extension_window_output1)=0.857     v(xdivider.extension_window_output2)=0.014
++ v(xdivider.extension_window_precharged)=0.002  v(xdivider.extension_window_stack1)=1.8
++ v(xdivider.extension_window_stack2)=1.373      v(xdivider.extension_window_stack3)=0
++ v(xdivider.fb_b)=1.8                           v(xdivider.fb_early)=0
++ v(xdivider.fb_state)=1.8                       v(xdivider.fb_state_clocked)=1.8
++ v(xdivider.fb_state_evaluate)=0                v(xdivider.fb_state_next)=1.76
++ v(xdivider.fb_state_next_b)=0                  v(xdivider.fb_state_output1)=1.428
++ v(xdivider.fb_state_output2)=0.027             v(xdivider.fb_state_precharged)=0
++ v(xdivider.pre_b)=1.8                          v(xdivider.pre_late)=0
++ v(xdivider.pre_late_b)=1.8                     v(xdivider.pre_late_b_clocked)=1.8
++ v(xdivider.pre_late_b_evaluate)=0              v(xdivider.pre_late_b_next)=1.76
++ v(xdivider.pre_late_b_next_b)=0                v(xdivider.pre_late_b_output1)=1.428
++ v(xdivider.pre_late_b_output2)=0.027           v(xdivider.pre_late_b_precharged)=0
++ v(xdivider.pre_late_clocked)=1.657             v(xdivider.pre_late_evaluate)=0
++ v(xdivider.pre_late_next)=0                    v(xdivider.pre_late_next_b)=1.8
++ v(xdivider.pre_late_output1)=0                 v(xdivider.pre_late_output2)=0
++ v(xdivider.pre_late_precharged)=1.769          v(xdivider.pre_state)=0
++ v(xdivider.pre_state_clocked)=1.674            v(xdivider.pre_state_evaluate)=0
++ v(xdivider.pre_state_next)=0                   v(xdivider.pre_state_next_b)=1.8
++ v(xdivider.pre_state_output1)=0                v(xdivider.pre_state_output2)=0
++ v(xdivider.pre_state_precharged)=1.769         v(xdivider.pre_state_stack1)=1.8
++ v(xdivider.pre_state_stack2)=0                 v(xdivider.start_b)=1.8
++ v(xdivider.start_stack1)=0.132                 v(xdivider.start_stack2)=0.132
++ v(xdivider.start_stack3)=0                     v(xdivider.tap_b)=0
++ v(xdivider.window0)=0                          v(xdivider.window0_clocked)=1.657
++ v(xdivider.window0_evaluate)=0                 v(xdivider.window0_gate)=1.8
++ v(xdivider.window0_next)=0                     v(xdivider.window0_output1)=0
++ v(xdivider.window0_precharged)=1.769           v(xdivider.window0_stack)=0.173
++ v(xdivider.window1)=0.208                      v(xdivider.window1_clocked)=0.608
++ v(xdivider.window1_evaluate)=0                 v(xdivider.window1_gate)=1.8
++ v(xdivider.window1_next)=0                     v(xdivider.window1_output1)=0
++ v(xdivider.window1_precharged)=1.8             v(xdivider.window1_stack)=0
++ v(xdivider.window2)=1.136                      v(xdivider.window2_clocked)=1.8
++ v(xdivider.window2_evaluate)=1.354             v(xdivider.window2_gate)=0.003
++ v(xdivider.window2_next)=1.8                   v(xdivider.window2_output1)=0
++ v(xdivider.window2_precharged)=1.8             v(xdivider.window2_stack)=0.001
+
+* pulse counter
+.nodeset
++ v(xdut.enb)=1.8       v(xdut.enl)=0
++ v(xdut.enlb)=1.8      v(xdut.f1_c)=1.8
++ v(xdut.f1_e)=1.427    v(xdut.f1_n)=1.8
++ v(xdut.f1_nb)=0       v(xdut.f1_o1)=0.024
++ v(xdut.f1_o2)=0.024   v(xdut.f1_p)=1.8
++ v(xdut.f2_c)=0.367    v(xdut.f2_e)=0.033
++ v(xdut.f2_n)=0        v(xdut.f2_nb)=1.8
++ v(xdut.f2_o1)=0       v(xdut.f2_o2)=0
++ v(xdut.f2_p)=1.8      v(xdut.f3_c)=1.8
++ v(xdut.f3_e)=1.427    v(xdut.f3_n)=1.8
++ v(xdut.f3_nb)=0       v(xdut.f3_o1)=0.024
++ v(xdut.f3_o2)=0.024   v(xdut.f3_p)=1.8
++ v(xdut.f4_c)=0.367    v(xdut.f4_e)=0.033
++ v(xdut.f4_n)=0        v(xdut.f4_nb)=1.8
++ v(xdut.f4_o1)=0       v(xdut.f4_o2)=0
++ v(xdut.f4_p)=1.8      v(xdut.f5_c)=1.8
++ v(xdut.f5_e)=1.427    v(xdut.f5_n)=1.8
++ v(xdut.f5_nb)=0       v(xdut.f5_o1)=0.024
++ v(xdut.f5_o2)=0.024   v(xdut.f5_p)=1.8
++ v(xdut.gck_x)=1.442   v(xdut.gclk)=0
++ v(xdut.gclkb)=1.8     v(xdut.genb_x)=0
++ v(xdut.gwin_x)=0.357  v(xdut.lat_a)=1.666
++ v(xdut.lat_b)=0       v(xdut.lat_c)=0.289
++ v(xdut.lat_d)=0       v(xdut.n1)=1.8
++ v(xdut.n3)=1.8        v(xdut.n5)=1.8
++ v(xdut.n5b)=0         v(xdut.p2)=0
++ v(xdut.p4)=0          v(xdut.preb)=1.8
++ v(xdut.tapb)=0        v(xdut.win)=0
++ v(xdut.winb)=1.8
+
+* bias, pump and dummy buffer
+.nodeset
++ v(xdut.dncom)=0.83   v(xdut.dnm)=0.32
++ v(xdut.dummy)=0.9    v(xdut.fba)=0.306
++ v(xdut.fbb)=0.308    v(xdut.fta)=1.508
++ v(xdut.ftb)=1.509    v(xdut.ftn)=0.301
++ v(xdut.ftp)=1.55     v(xdut.fx)=0.731
++ v(xdut.nb)=0.605     v(xdut.nbdac)=0.632
++ v(xdut.nref)=0.318   v(xdut.pbdac)=0.69
++ v(xdut.pcopy)=1.492  v(xdut.pref)=1.493
++ v(xdut.snkout)=0.9   v(xdut.srcout)=0.9
++ v(xdut.upcom)=1.066  v(xdut.upm)=1.495
++ v(xdut.vbnc)=0.976   v(xdut.vbpc)=0.477
++ v(bref)=0.688        v(i_pd)=0.717
+
+* ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 xdut      up upb dn dnb pre tap dac_en sign
@@ -210,9 +325,9 @@ save vctl#branch vdut#branch v(vctrl) v(tap) v(pre) v(fb) v(xdut.win) v(xdut.dum
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
-* Numbers travel between the two transients in string variables, because
-* each transient opens a new plot. Times are set against the fb edges that
-* the first run measures, and the second run checks that fb repeats them.
+* Numbers travel between the transients in string variables, because each
+* transient opens a new plot. Times are set against the fb edges that the
+* first run measures, and the later runs check that fb repeats them.
 let vhigh      = @vsupply[dc]
 set vhi        = "$&vhigh"
 let halfvalue  = vhigh/2
@@ -229,60 +344,40 @@ set reach      = 3.6e-9
 set codelead   = 12.5e-9
 set sinkstep   = 1.13
 set sourcestep = 0.8
-set errors     = 0
 
 * ------------------------------------------------------------------------------
 * Run 1: trim solve at vmid
 * ------------------------------------------------------------------------------
 * Three pump cases come before the first pre: a phase error of -24 and of
-* +24 codes, then equal pulses, which disturb dummy least. The code steps to 24 at the start. The
-* first window then carries the source half at -24 and the second the sink
-* half at +24, each with its pump pulses, both at trim 32. One trim code
-* moves a half by a step of its own (sinkstep and sourcestep, in 1/160 of
-* the current at code 32, from the cell's trim sweep at tt), so the
-* residual of each window and its DAC share fix the code at which the half
-* cancels the pump.
+* +24 codes, then equal pulses, which disturb dummy least. The code steps to
+* 24 at the start. The first window then carries the source half at -24 and
+* the second the sink half at +24, each with its pump pulses, both at trim
+* 32. One trim code moves a half by a step of its own (sinkstep and
+* sourcestep, in 1/160 of the current at code 32, from the cell's trim sweep
+* at tt), so the residual of each window and its DAC share fix the code at
+* which the half cancels the pump.
 alter vts5 dc = $vhi
 alter vtk5 dc = $vhi
-
-* The first fb edge is expected 13 tap cycles and a delay after the start.
-* Mismatch can leave the divider in another state at the operating point,
-* so fb may come at another time. The run is then repeated once, timed on
-* the first fb edge after 17.5 ns, with the code step after the pump cases.
-set fbguess   = 18.85e-9
-set tsolve    = 41.5e-9
-set codestep  = 0.1e-9
-set solvedone = 0
-set attempt   = 0
-while $solvedone eq 0
-let stepa = $codestep
-let stepb = stepa + 0.1e-9
 let line = 0
 while line lt 24
-  alter vth$&line pwl = [ 0 0 $&stepa 0 $&stepb $vhi ]
+  alter vth$&line pwl = [ 0 0 0.1e-9 0 0.2e-9 $vhi ]
   let line = line + 1
 end
-let signa = $fbguess + 6.15e-9
-let signb = signa + 0.1e-9
-alter vsign pwl = [ 0 0 $&signa 0 $&signb $vhi ]
 
+* pump cases, before the first pre
 let shift = 24/32*$tvco
-set pwup = "0 $vhi"
-set pwupb = "0 0"
-set pwdn = "0 $vhi"
-set pwdnb = "0 0"
 let ua = 1.0e-9 + shift
 let ub = ua + $width
 let da = 1.0e-9
 let db = ub
 let pa = ua + $edge
 let pb = ub - $edge
-set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
-set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
+set pwup = "0 $vhi $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
+set pwupb = "0 0 $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
 let pa = da + $edge
 let pb = db - $edge
-set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
-set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
+set pwdn = "0 $vhi $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
+set pwdnb = "0 0 $&da 0 $&pa $vhi $&pb $vhi $&db 0"
 let ua = 6.5e-9 - shift
 let ub = 6.5e-9 + $width
 let da = 6.5e-9
@@ -303,8 +398,46 @@ set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
 set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
 set pwdn = "$pwdn $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
 set pwdnb = "$pwdnb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
+alter vupsrc pwl = [ $pwup ]
+alter vupbsrc pwl = [ $pwupb ]
+alter vdnsrc pwl = [ $pwdn ]
+alter vdnbsrc pwl = [ $pwdnb ]
+alter vdacen dc = 0
+alter vdacen pwl = [ 0 0 ]
 
-let fn = $fbguess
+* The divider's state at the operating point sets its first fb edge, which
+* mismatch moves by whole tap cycles. The run therefore pauses at the first
+* pre, which leads its fb edge by three tap cycles, and only then places
+* the windows' pump pulses and enables the DAC. A pre before 12 ns would
+* put the first window among the pump cases, so the windows then take the
+* next two fb edges.
+stop when v(pre) > $half
+tran 10p 62e-9 0 50p
+let last = length(time) - 1
+let prenow = v(pre)[last]
+if (last lt 2) or (prenow lt $half)
+  echo "Error: run 1 found no rising pre after its start"
+  quit 1
+end
+let tpre = time[last] - (prenow - $half)*(time[last] - time[last - 1])/(prenow - v(pre)[last - 1])
+if tpre lt 5e-9
+  echo "Error: run 1 paused at $&tpre, not at the first pre"
+  quit 1
+end
+let fn = tpre + 3*$tvco
+let enable = tpre + 0.05e-9
+if tpre lt 12e-9
+  let enable = fn + 3.7e-9
+  let fn = fn + $fbperiod
+end
+set fbguess = "$&fn"
+let enableb = enable + 0.1e-9
+alter vdacen pwl = [ 0 0 $&enable 0 $&enableb $vhi ]
+let signa = fn + 6.15e-9
+let signb = signa + 0.1e-9
+alter vsign pwl = [ 0 0 $&signa 0 $&signb $vhi ]
+
+* window pump pulses, -24 and then +24
 let ua = fn + shift
 let ub = fn + shift + $width
 let da = fn
@@ -317,7 +450,7 @@ let pa = da + $edge
 let pb = db - $edge
 set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
 set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
-let fn = $fbguess + $fbperiod
+let fn = fn + $fbperiod
 let ua = fn - shift
 let ub = fn + $width
 let da = fn
@@ -334,8 +467,11 @@ alter vupsrc pwl = [ $pwup ]
 alter vupbsrc pwl = [ $pwupb ]
 alter vdnsrc pwl = [ $pwdn ]
 alter vdnbsrc pwl = [ $pwdnb ]
-
-tran 10p $tsolve 0 50p
+let tsolve = fn + 3.7e-9
+delete all
+stop when time > $&tsolve
+resume
+delete all
 
 * a true operating point: no current into vctrl, dummy at vctrl
 let startbad = (abs(i(vctl)[0]) gt 1e-6) + (abs(v(xdut.dummy)[0] - v(vctrl)[0]) gt 0.02)
@@ -345,35 +481,27 @@ if startbad gt 0
 end
 
 * fb edges; a failed meas keeps its old value, so each is preset
-let fbfound = -1
-meas tran fbfound when v(fb)=$half rise=1 td=17.5e-9
-if abs(fbfound - $fbguess) le 0.5e-9
-  set solvedone = 1
-else
-  if $attempt gt 0
-    echo "Error: first fb edge at $&fbfound on the repeated run, expected at $fbguess"
-    quit 1
-  end
-  let tnext = fbfound + 22.6e-9
-  set fbguess = "$&fbfound"
-  set tsolve = "$&tnext"
-  set codestep = 13.3e-9
-  set attempt = 1
-  destroy all
-end
-end
 let tfrom = $fbguess - 1e-9
 let f1 = -1
 let f2 = -1
+let f0 = -1
 meas tran f1 when v(fb)=$half rise=1 td=$&tfrom
 meas tran f2 when v(fb)=$half rise=2 td=$&tfrom
+meas tran f0 when v(fb)=$half rise=1
 let fbgap = abs(f2 - f1 - $fbperiod)
 let bad = (abs(f1 - $fbguess) gt 0.5e-9) + (fbgap gt 50e-12)
 if bad gt 0
-  echo "Error: first fb edges at $&f1 and $&f2, not one fb period apart after the lead-in"
+  echo "Error: fb edges at $&f1 and $&f2, expected one fb period apart from $fbguess"
   quit 1
 end
-set fbfirst = "$&f1"
+
+* The later runs take their first case on the first fb edge that leaves
+* the base pulse and the code lead before it.
+let fbfirst = f0
+if f0 lt 15.5e-9
+  let fbfirst = f0 + $fbperiod
+end
+set fbfirst = "$&fbfirst"
 
 meas tran qneg  integ i(vctl) from=0.5e-9 to=4.7e-9
 meas tran qpos  integ i(vctl) from=4.7e-9 to=8.9e-9
@@ -432,12 +560,17 @@ foreach weight 1 2 4 8 16 32
   set bitindex = "$&nextindex"
 end
 alter vsign dc = 0
+alter vdacen dc = $vhi
+alter vdacen pwl = [ 0 $vhi ]
 let line = 0
 while line lt 48
   alter vth$&line dc = 0
   let line = line + 1
 end
 
+* The base pulse and its charge end before the first code step.
+let baseend = $fbfirst - $codelead - 0.1e-9
+set baseend = "$&baseend"
 let tend = $fbfirst + 3*$fbperiod + 12e-9
 set tstop = "$&tend"
 set reportdelays = 1
@@ -494,7 +627,7 @@ foreach vpoint $vlow $half $vtop
   alter vsign pwl = [ $pw ]
 
   * lead-in: base pulses
-  let ua = 1.5e-9
+  let ua = 1.0e-9
   let ub = ua + $width
   let pa = ua + $edge
   let pb = ub - $edge
@@ -584,9 +717,10 @@ foreach vpoint $vlow $half $vtop
   end
 
   * base charge, dummy offset and static currents
-  meas tran qb integ i(vctl) from=0.8e-9 to=5.0e-9
-  meas tran dummyidle avg v(xdut.dummy) from=4.0e-9 to=5.0e-9
-  meas tran vctrlidle avg v(vctrl) from=4.0e-9 to=5.0e-9
+  meas tran qb integ i(vctl) from=0.6e-9 to=$baseend
+  let ta = $baseend - 0.7e-9
+  meas tran dummyidle avg v(xdut.dummy) from=$&ta to=$baseend
+  meas tran vctrlidle avg v(vctrl) from=$&ta to=$baseend
   let offsetmv = 1e3*(dummyidle - vctrlidle)
   echo "dummy_offset_mv = $&offsetmv"
   let fn = $fbfirst + 3*$fbperiod

@@ -1,0 +1,169 @@
+=======================
+coufrac planted faults
+=======================
+
+1 Design
+========
+
+A planted fault is a slip that a designer could make, kept as a patch under
+tests/faults/ and named by a [[fault]] entry in signoff/coufrac.toml. signoff
+applies the patch to a copy of the project and reruns the one row that the
+entry names, at every corner of that row. The fault is caught when the row
+passes without the patch and fails with it. A run that stops with an error is
+not a catch. The product carries no switch for any fault, and each patch
+begins with lines that call it a deliberate test bug.
+
+The faults planted so far are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 38 25
+
+   * - Fault
+     - Part
+     - Slip
+     - Row that catches it
+   * - divider_fb_from_pre
+     - divider
+     - The third flop of the fb delay chain reads pre instead of pre_late.
+     - divider_pre (divider bench)
+   * - filter_zero_resistor_half
+     - loop_filter
+     - The zero resistor is drawn 11.12 um long instead of 22.24 um.
+     - jitter (model bench, ss)
+   * - icp_table_no_reset
+     - logic (regs)
+     - The pump code table is left out of the register reset.
+     - logic_reset (reset test)
+
+The specification asks for a fourth fault in the layout. The pump_dac cell is
+not drawn yet, so that fault is not planted and stands in signoff/pending
+under fault_layout.
+
+2 Divider fault
+===============
+
+The fb delay chain is three tap flops of one kind (pre to pre_late_b,
+pre_late_b to pre_late, pre_late to fb_state). In tests/faults/
+divider_fb_from_pre.patch the third flop reads pre, as if it had been copied
+from the first flop with its input left unchanged. fb then rises one tap
+cycle after pre instead of three, so the DAC window, which is counted from
+pre, ends two tap cycles before fb's rising edge where it should be centred
+on it. The ratio count and the fb high time do not change, so only the pre
+lead row sees the slip.
+
+The figures in the next table come from the divider bench on the schematic
+with the patch applied, run with ``signoff sim signoff/coufrac.toml divider
+--corner X`` in a copy of the project at commit 8ef7fc7. Without the patch
+the bench gives 0 pre errors at tt, ss and ff (clean-clone sign-off run of
+the same commit, as recorded in the README).
+
+======  ==========  ==============  ============  ===============
+Corner  pre errors  pre lead        count errors  fb high
+                    (tap cycles)                  (tap cycles)
+======  ==========  ==============  ============  ===============
+tt      43 of 43    1.00            0             7.01
+ss      43 of 43    1.00            0             7.01
+ff      43 of 43    0.999 to 1.001  0             7.00
+======  ==========  ==============  ============  ===============
+
+One divider bench run took 391 CPU s at tt on a shared machine.
+
+A first version of the slip copied the second flop instead (the third flop
+reading pre_late_b). fb then rises two tap cycles after pre falls, six tap
+cycles later than it should. The run ended before the last fb edge that the
+bench expects, and the bench stopped with an error at tt. A late fb therefore
+cannot be planted on the divider bench as it stands, and the fault was moved
+to the early side.
+
+3 Loop filter fault
+===================
+
+In tests/faults/filter_zero_resistor_half.patch the loop filter's zero
+resistor is drawn 11.12 um long instead of 22.24 um, and its label still
+reads 11 kOhm. The model bench reads the filter's admittance and fits R, C1
+and C2, so the loop figures follow the drawn length. R falls to about half,
+the loop zero moves up by the same factor and the crossover falls. The
+bandwidth and the phase margin leave their rows in every band, and more of
+the ring's noise reaches the output.
+
+The figures in the next table come from the model bench (model, from
+schematic blocks; jitter is an estimate from simulated sensitivities and
+device noise). The patched runs and the run at ss without the patch were
+made with ``signoff sim signoff/coufrac.toml model --corner X`` in copies of
+the project at commit 8ef7fc7, under signoff's corner sections. The figures
+at tt and ff without the patch are those of the earlier clean-clone sign-off
+run recorded in the README and in signoff/pending, and were not rerun here.
+The fitted R without the patch is the loop_filter datasheet's. CPU times were
+taken on a machine shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - Corner
+     - R fitted (kOhm)
+     - Bandwidth (MHz)
+     - Phase margin (deg)
+     - Jitter (ps rms)
+     - Model CPU (s)
+   * - ss, patched
+     - 6.82
+     - 1.03 to 1.10
+     - 50.0 to 51.4
+     - 17.9
+     - 1171
+   * - ss, without
+     - 13.05
+     - 1.65 to 1.80
+     - 61.3 to 61.5
+     - 13.6
+     - 1513
+   * - ff, patched
+     - 4.87
+     - 0.93 to 1.49
+     - 33.1 to 45.2
+     - 12.4 (row at ss only)
+     - 1779
+   * - ff, without
+     - 9.27
+     - 1.16 to 2.21
+     - 53.9 (band 12)
+     -
+     -
+   * - tt, patched
+     - 5.76
+     - 1.12 to 1.27
+     - 45.4 to 48.3
+     - 9.2 (row at ss only)
+     - 1587
+   * - tt, without
+     - 11.00
+     - 1.67 to 1.98
+     - 61.3 or more
+     -
+     -
+
+The patched run at ff found bands 2 to 10 usable. Its band 10 locks at
+800 MHz at 0.51 V, the bottom of the control window, where Kvco is
+156 MHz/V. The earlier run without the patch used band 12 at ff, and the
+reason for the difference in band sets was not looked into.
+
+The fault's entry names the jitter row, which the specification sets at the
+slow corner alone, so signoff reruns one model bench for it. There the patch
+moves the estimate from 13.6 ps to 17.9 ps against the limit of 15 ps.
+Without the patch the bandwidth and phase margin rows are not met at ff in
+the earlier clean-clone run (band 12, which reaches the output range only at
+the bottom of its control window), so signoff could not count a failure of
+those rows as a catch. Entries for bandwidth and phase_margin with the same
+patch are to be added once both rows pass at every corner without it. With
+the patch every band at every corner run here lies outside both rows.
+
+4 Logic fault
+=============
+
+In tests/faults/icp_table_no_reset.patch the register block leaves the pump
+code table out of its reset, so the pump code in use is unknown after reset.
+The reset test in Icarus reports 4 unknown outputs with the patch and 0
+without it, both run with ``signoff sim signoff/coufrac.toml reset`` in
+copies of the project at commit 8ef7fc7 (about 2 CPU s each).

@@ -10,8 +10,9 @@ corner, writes the loop model's parameter file, and runs the linear loop
 analysis and noise budget (model/budget.py) on what it measured. signoff runs
 it once at each corner from the project's root as a command bench. It
 includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in each of its decks, works in
-$SIGNOFF_DIR, and exits non-zero when a simulation or a measurement fails. By
-hand it loads the kit itself::
+$SIGNOFF_DIR, and exits non-zero when a simulation or a measurement fails, or
+before any simulation when the real-number loop model is not built. By hand it
+loads the kit itself::
 
     python3 benches/model.py --corner ss --out build/model/bench/ss
 
@@ -20,7 +21,8 @@ simulates every block again. The decks (benches/model/decks.py) write
 waveforms and noise spectra with wrdata, and the bench measures them in
 Python (benches/model/measure.py), so each measurement is tested on signals
 with a known answer (tests/test_model_bench.py). Each ngspice run uses one
-thread, and at most two run at once.
+thread, and the runs follow one another, because signoff already runs one job
+a core.
 
 Block figures come from the schematic with estimated wire loads. Loop
 figures come from the model. Jitter and phase noise are estimates from
@@ -41,20 +43,21 @@ listed in the next table.
 ==========  =======================================================================  ==========================================
 deck        stimulus and load                                                        figures
 ==========  =======================================================================  ==========================================
-curves      bias and vco with the output buffer, eight dfxtp_1 clock pins and wire;  vco_mhz_bK_vJ (16 bands, five points)
-            two transients (curves_low, bands 0 to 5, and curves_high, 6 to 15)
-            step the band lines and vctrl (0.5 V to vdd - 0.5 V) through 100 Ohm;
-            four periods settle a point, eight the first point of a band, and
-            three are measured
+curves      bias and vco with the output buffer, the serializer's eight clock pins   vco_mhz_bK_vJ (16 bands, five points)
+            and wire; one transient steps the band lines and vctrl (0.5 V to
+            vdd - 0.5 V) through 100 Ohm; four periods settle a point, eight the
+            first point of a band, and three are measured
 pump        bias into pump_dac, vctrl held at vdd/2; each pump code for 400 ns,      icp_up_ua_cC, icp_dn_ua_cC
             up steered to vctrl for the first half and down for the second; the
             last 35 ns of each half are averaged
-probe       tap at 760.04 MHz from a kit buffer into the divider at ratio 14         phase of the first fb edges
-dac,        bias, divider and pump_dac, DAC code 32 units; the sign changes 12.5 ns    window_cycles, window_centre_cycles,
-dac_step    before each of three windows (a lead window, sink, source), so each        dac_unit_ratio, trim_step_pct,
-            measured window follows a step from the opposite full scale; trims         div_fb_delay_ps, div_pre_delay_ps
-            held from the operating point at 32 (dac) and 48 (dac_step); DAC
-            current into a source at vdd/2
+probe       tap at 760.04 MHz from a kit buffer into the divider at ratio 14, tap    phase of the first fb edges
+            high at the operating point
+dac         bias, divider and pump_dac, DAC code 32 units; the sign rests on the     window_cycles, window_centre_cycles,
+            source side and changes 12.5 ns before each of two windows (sink,        dac_unit_ratio, trim_step_pct,
+            then source), so the sink window follows a step of the sign and the      div_fb_delay_ps, div_pre_delay_ps
+            source window the sink's full-scale window; trims held from the
+            operating point at 32 and at 48 in two transients of one ngspice run
+            (dac.txt, dac_step.txt); DAC current into a source at vdd/2
 pfd         ref and fb with skews from -600 to +600 ps into pfd and early_late;      pfd_min_pulse_ps, pfd_reset_ps,
             the pump_dac switch gates as 25 and 15 fF                                  early_offset_ps
 filter      loop_filter admittance, 1 kHz to 10 GHz                                  r_ohm, c1_f, c2_f
@@ -73,13 +76,34 @@ window's width, divided by Icp of the same code, averaged over both halves.
 trim_step_pct is half the charge change of one trim code (from 16 codes),
 averaged over the magnitudes of both halves. The trims hold from the
 operating point because their mirrors settle far more slowly than a reference
-cycle, and the loop moves them only every eight samples or more. The divider delays run from the last tap edge before each fb or pre
-edge. The pfd's minimum pulse is the width of up and down at equal edges, and
+cycle, and the loop moves them only every eight samples or more. The divider
+delays run from the last tap edge before each fb or pre edge. The pfd's minimum pulse is the width of up and down at equal edges, and
 its reset delay is the width of the later output when fb or ref lags by
 600 ps. The early/late offset is the skew at the pins (fb less ref) midway
 between the latest skew read early and the earliest read late.
 
-The curves decks step vctrl in 0.2 V steps (0.1775 V at ss, 0.2225 V at ff).
+The tap rests high at the operating point of the probe and dac decks and
+first falls at 0.2 ns. From a low tap the divider's first fb period after the
+start was 24 tap cycles at ratio 14 at every corner, so the first regular fb
+edge came at 35 ns; from a high tap its first period is the ratio's (fb at
+18.7, 18.9 and 18.6 ns at tt, ss and ff, schematic), and the probe deck
+fails unless its first two fb edges after 8 ns lie 14 tap cycles apart. The
+sink window therefore follows the operating point and one step of the sign,
+not a source window of full scale as in the first form of the deck, which
+placed a lead window before it. At tt without the lead window the sink
+charge read 0.27% higher and the source charge 0.002% higher; the sink
+charge moved by 0.38% when the sign merely rested on the other side from the
+operating point, so the history of the sign alone moves a window's charge by
+a few tenths of a per cent.
+
+The serializer's clock pins on the buffer outputs are capacitors of 1.33 fF
+each, the charge of one dfxtp_1 clock edge at tt (2.40 fC) over the supply,
+in the curves and isf decks. With the eight flops the curves deck spent more
+time in the flops than in the ring. One flop a phase in place of four moved
+no point of bands 8 and 9 by more than 0.04%, and the capacitors moved none
+by more than 0.02% (tt, schematic, scratch runs of the curves deck).
+
+The curves deck steps vctrl in 0.2 V steps (0.1775 V at ss, 0.2225 V at ff).
 The ring's bias nodes settle by about 0.58 a period at tt after a step, so
 the points of one band, all approached from the same side, lag by about the
 same 7% of their step and Kvco moves by a few per cent at most. The first
@@ -192,14 +216,17 @@ cancelled mode (modulator_residue, timing_kick, requantization and mismatch).
 
 lock_us comes from the real-number loop model (build/model/loop_model, see
 the model datasheet) run with the corner's params.txt from power-up at
-N = 19 + 1/1024 in cancelled mode, when that harness is built. Without it the
-bench prints no lock_us and says so on a '#' line.
+N = 19 + 1/1024 in cancelled mode. Without that harness the bench stops with
+an error before its first simulation; ``make model`` builds it, and CI runs
+``make`` before signoff.
 
 5 Results
 =========
 
-The figures below come from one run by hand on the schematic at each
-corner, with the bench of this commit::
+The figures below come from the bench's earlier form, before the changes of
+section 9, which compares that form with the present one at each corner. They
+come from one run by hand on the schematic at each corner, with the bench of
+this commit::
 
     python3 benches/model.py --corner ss --out build/model2/bench/ss
     python3 benches/model.py --corner ff --out build/model2/bench/ff
@@ -442,13 +469,181 @@ figures should know.
   reference buffer's own noise is not in the budget.
 * The loop model is continuous-time. The pfd's sampling delay is given on a
   '#' line only.
-* The bench takes about 25 CPU minutes a corner on the shared machine
-  (1557, 1511 and 1875 CPU s at tt, ss and ff, of which the curves took
-  610, 554 and 914), against the 12 that were planned. The tuning curves need
-  four settling periods a point for Kvco within a few per cent, which alone
-  costs 9 to 15 CPU minutes. Fewer points in the bands a corner does not use
-  were not taken up, because which bands those are is known only after the
-  curves are measured, and the loop model's band search needs every band's
-  curve. The pfd deck's maximum step went from 5 to 20 ps (94 to 40 CPU s;
-  pulse widths moved by under 1 ps and the early/late offset by 0.04 ps at
-  tt) and the ISF deck starts its kicks after 14 periods instead of 20.
+* The bench takes 11 to 13 CPU minutes a corner on the shared machine
+  (section 9), against the 8 that CI allows it, because the DAC transients
+  and the tuning curves need four settling periods a point and 50 steps a VCO
+  cycle. Fewer points in the bands a corner does not use were not taken up,
+  because which bands those are is known only after the curves are
+  measured, and the loop model's band search needs every band's curve. The
+  pfd deck's maximum step went from 5 to 20 ps (94 to 40 CPU s; pulse widths
+  moved by under 1 ps and the early/late offset by 0.04 ps at tt) and the ISF
+  deck starts its kicks after 14 periods instead of 20.
+* The ISF deck's ring is not settled when its kicks start. Two runs with the
+  real flops, at 0.9762 and 0.9755 V at tt, gave a mean ISF of -83.3 and
+  -95.8 s/C and a reference period that differed by 1%, far more than 0.7 mV
+  explains. The mean therefore carries an uncertainty of about 15%, and the
+  serializer pins as capacitors (-75.9 s/C) lie within it.
+* The pump deck changes the code 40 ns before each slot, inside the last
+  down current average of the slot before (340 to 375 ns into it), and each
+  code follows the one below it by 240 ns, which its up current has not
+  fully settled from. --loop-only holds its one code from the operating point
+  and for a second slot, and reads code 7 at tt as 51.56 and 53.22 uA (up,
+  down) against the whole bench's 50.58 and 52.82 uA, 1.9% and 0.8% more.
+
+8 Reference phase step
+======================
+
+The loop bench steps the reference phase by 100 ps in its settling run and
+judges the row model_agreement on the residual at each fb edge after the
+step. model/step.py gives the linear loop model's residual at the same edges.
+Each fb edge k leaves a time error e_k = s - a_k between the stepped
+reference and fb, and the pump delivers the charge Icp e_k as a short pulse at
+that edge. a_k is the delay of fb edge k that the charges of the earlier
+edges have built up through the filter and the oscillator,
+
+    a_k = sum over j < k of e_j g(t_k - t_j)
+
+where g is the impulse response of T_ref G(s), G the open-loop gain of
+section 3 and T_ref the reference period. The residual that the loop bench
+measures, fb against ref less D tVCO, is r_k = -e_k, so the first edge after
+a step s reads -s and the loop then draws fb after the reference. The model
+takes the edges' own times, so an fb edge that D places early or late in its
+cycle sees the earlier charges for that much more or less time. g comes from
+budget.open_loop itself: s^2 G(s) is fitted on the j omega axis by the rational
+function of lowest order that reproduces it within 1e-7, and T_ref G(s) is
+expanded in partial fractions. The pfd's reset delay does not enter, because
+both currents flow during it and cancel when matched, and their mismatch adds
+the same charge every cycle, which the residual's mean removes. The step's own
+pulse (100 ps) and the pfd's delay to the pump are under 1% of the reference
+period and are left out; an argument of step_residual places the charges
+later where that is wanted.
+
+The functions are given in the next table.
+
+=============================================  ===========================================================
+function                                       result
+=============================================  ===========================================================
+read_loop(path, band, code=None)               Icp at the band's code (its ICP_TABLE entry unless given),
+                                               R, C1 and C2, and Kvco where the band gives 760.04 MHz
+                                               (N = 19 + 1/1024), from params.txt of a model bench run,
+                                               whole or --loop-only; it fails when a name is missing or
+                                               garbled or the band never gives that frequency inside the
+                                               control window
+step_residual(times, step, loop)               model residual (s) at the fb edges times (s), from the
+                                               first edge whose reference edge carries the step
+step_error_pct(times, measured, model, step)   largest magnitude of measured less model over the edges
+                                               within 1 us of the first, in per cent of the step; it
+                                               fails on a missing, garbled or short record
+=============================================  ===========================================================
+
+The loop bench measures the parameters at its corner and calls the functions
+as follows, with times and measured from the first fb edge whose reference
+edge is delayed, and measured less its mean before the step
+(tools/residual.py)::
+
+    python3 benches/model.py --loop-only BAND [--code CODE] [--out DIR]
+
+    loop  = step.read_loop(DIR / "params.txt", BAND, code=CODE)
+    model = step.step_residual(times, 100e-12, loop)
+    error = step.step_error_pct(times, measured, model, 100e-12)
+
+--loop-only runs three decks of the bench, one after another: the band's
+tuning curve (the curves deck's schedule for that band alone), the pump
+current at the code (one 400 ns slot from code 0) and the filter. Under
+signoff it reads the same environment variables as the whole bench, needs
+bias, pump_dac, loop_filter, vco and buffer in $SIGNOFF_NETLIST, and works in
+$SIGNOFF_DIR/model_loop unless --out is given, so the loop bench can call it
+from its own folder. It needs no real-number loop model. At tt it took
+51 CPU s with signoff's header of the corner (band 10's curve 13, the pump
+38 and the filter 0.4 CPU s, $SIGNOFF_DIR set by hand to a scratch folder),
+and 93 and 90 CPU s by hand at tt and ss, where each deck also loads the kit
+(about 12 s).
+
+The model's response to a step of 100 ps at the loop presets' bands, with fb
+edges one reference period apart and the parameters of --loop-only runs of
+this section's code (schematic), is given in the next table (model; residual
+in ps).
+
+=======  ====  ===========  ============  ===========================  ====================
+corner   band  Kvco         Icp           residual at edges 1 to 4     overshoot, edge
+=======  ====  ===========  ============  ===========================  ====================
+tt       10    282.3 MHz/V  52.38 uA      -88.6, -72.8, -56.3, -41.1   +17.8 ps, 16
+ss       13    247.3 MHz/V  47.82 uA      -90.7, -77.6, -63.5, -50.0   +18.9 ps, 19
+=======  ====  ===========  ============  ===========================  ====================
+
+The continuous response of 1 / (1 + G) at the same instants differs from the
+sampled model by up to 7.6% of the step within the first microsecond at tt,
+so the continuous model would spend a third of the row's 20% on its own
+sampling. The parameters of --loop-only and of the whole bench's run at tt
+(band 10's curve lies 1% lower there, and Icp 1.3% lower, section 7) give
+responses within 0.9% of the step of each other. tests/test_model_step.py
+checks the sampled response against a Runge-Kutta solution of the filter's
+node equations with the charge on each edge (within 1e-3 ps), the second
+edge by hand, the return to zero with no net charge, the scaling with the
+step and its sign, twice the pump current, an edge later in its cycle, the
+parameter reader on a known file and on bad files and bands, and
+step_error_pct on a known difference in both orders, a factor of 2, a swapped
+sign, its one microsecond window and missing or garbled input.
+
+9 Run time
+==========
+
+signoff runs one job a core, so the bench runs its decks one after another.
+Before the changes of this section it took 1234 CPU s at tt under signoff,
+two decks at once, of which the two DAC transients took 490 s, the tuning
+curves 466 s, the pump deck 117 s and the ISF deck 103 s. Each transient deck
+was held by its maximum step (50 steps a VCO cycle), so the number of time
+points follows the simulated time, and a run of the pump_dac decks spends
+about 10 to 20 s in netlist expansion and its operating point. The changes
+are these.
+
+* The serializer's clock pins are capacitors (section 2): the curves deck
+  takes 0.45 of its time.
+* KLU in the pump and DAC transients: 0.87 of their time, figures the same
+  to all printed digits at tt. It gave nothing in the small decks.
+* One curves transient for the 16 bands, and one ngspice run for both trim
+  settings of the DAC deck, with its own operating point for each.
+* The divider starts from a high tap, so its first fb period is regular
+  (section 2), and the lead window is gone: each DAC transient runs 45 ns
+  instead of 80 ns.
+* A larger maximum step was tried and dropped. Twice the step cut the DAC
+  transient's points by a third and its time by a sixth, but moved the sink
+  window's width from 3.97 to 4.34 tap cycles; in the curves deck it moved
+  the points by 0.2% to 0.5% for 9% of the time. reltol 3e-3 saved nothing.
+
+The CPU time of the whole bench before and after is given in the next
+table (schematic; tt under signoff, ss and ff by hand, where each deck also
+loads the kit, about 12 s; the machine ran other workers' simulations at a
+load of 7 to 10 on 8 cores, and the same deck's time varied by up to 20%
+between runs).
+
+=======================  ========  ========  ========
+run                      tt        ss        ff
+=======================  ========  ========  ========
+before (CPU s)           1238      1241      1769
+after (CPU s)            657       798       850
+after, curves            225       224       277
+after, DAC (both trims)  198       228       229
+after, pump              96        126       120
+after, isf               58        63        67
+=======================  ========  ========  ========
+
+The bench stays above the 8 CPU minutes that CI allows it at every corner.
+The DAC transients (two of 45 ns of a circuit of about 1000 transistors at
+26 ps steps) and the tuning curves (16 bands, 39 periods a band at
+35 ps steps) are the most of what remains.
+
+The figures before and after agree within their noise at every corner
+(model; block figures schematic). At tt and ss every bandwidth moved by at
+most 0.5%, every phase margin by at most 0.03 degrees, the jitter estimate by
+0.17 and 0.02 ps, the spur by 0.22 and 0.09 dB, cancellation by under 0.01 dB,
+and lock_us not at all. div_fb_delay_ps rose by 2.1 and 2.6 ps, because it is
+now taken over regular fb edges only, and dac_unit_ratio by 0.13% and 0.05%
+(the lead window). The ring line moved by 0.45 dB at tt (ISF mean -83.3 to
+-75.9 s/C, within its uncertainty, section 7) and by 0.01 dB at ss, and the
+mismatch line, which is the trim's quantization remainder, between 0.03 and
+0.33 ps. At ff the pump_dac cell changed between the two runs (a new dummy
+buffer tail length), so Icp at code 6 rose by 1.2%, the pump noise density by
+13% and the bandwidths by 1.0% to 1.5%; the after bench's pump noise deck gives
+the before figure exactly with the former cell. The figures of the blocks
+that did not change at ff moved as at tt.

@@ -226,7 +226,7 @@ an error before its first simulation; ``make model`` builds it, and CI runs
 The figures below come from the bench's earlier form, before the changes of
 section 9, which compares that form with the present one at each corner. They
 come from one run by hand on the schematic at each corner, with the bench of
-this commit::
+that form::
 
     python3 benches/model.py --corner ss --out build/model2/bench/ss
     python3 benches/model.py --corner ff --out build/model2/bench/ff

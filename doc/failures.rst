@@ -387,3 +387,54 @@ block.
      - Not mended in the bench. The planted divider fault reads pre
        instead, which makes fb early, and the bench counts 43 pre errors
        at tt, ss and ff.
+   * - pump_dac bench
+     - Each operating point took about 3000 Newton iterations, near 20 CPU
+       s (tt, schematic). Plain Newton and dynamic gmin stepping failed and
+       true gmin stepping ended on the divider's and the counter's dynamic
+       nodes, which rest between the rails at DC with tap held high.
+     - The deck gives starting values (.nodeset) for the divider, the pulse
+       counter and the bias and dummy-buffer nodes, taken from the operating
+       point at tt and vmid. Newton then converges in about 60 iterations at
+       tt, at ss and under mismatch, and the check for a true operating
+       point stays.
+   * - pump_dac bench
+     - Under mismatch the divider rested in another state at the operating
+       point, its first fb edge came two tap cycles early, the trim solve
+       was run a second time (57 ns more) and every case run started on the
+       second fb edge (18 ns more each).
+     - The trim solve pauses at the first pre, which leads its fb edge by
+       three tap cycles, and then places its window pulses and enables the
+       DAC. The case runs start on the first fb edge 15.5 ns or more after
+       the start.
+   * - pump_dac bench
+     - A sine through kit inverters in place of the pulse source of tap took
+       about 25% fewer time steps, because a pulse sets a breakpoint at each
+       corner. It moved the pump-alone charge at code +24 by 1 fC (2%) at ff
+       and code +8 at 0.5 V from 4.5% to 11.8%, so the charges were no
+       longer resolved at a 50 ps maximum step.
+     - Not kept. tap stays a pulse source.
+   * - pump_dac bench
+     - The single trim solve lands a few codes apart between numerically
+       equivalent decks (24 to 28 for the sink half, 41 to 51 for the source
+       half at tt), because a window's charge moves by up to 1 fC with the
+       time steps and one code is 0.25 to 0.35 fC. The case figures move by
+       up to about 4 points with the trims.
+     - Open. A solve from two codes on each half would separate a charge
+       that does not scale with the code from the gain, at one more window
+       a half.
+   * - pump_dac
+     - charge_match under mismatch: 94 of 240 values above 5% in the 20
+       samples that a clean-clone sign-off run of the earlier deck had
+       completed (8 at tt, 8 at ss, 4 at ff), worst 17.5% (tt sample 8,
+       code -8 at vmid after +48). The code-48 cases at vmid, where the trim
+       is solved, stay within 4.9% in all 20. The misses are the code-8
+       cases (a charge of 1 to 3 fC that does not scale with the code) and
+       the source half at vctrl 0.5 V (code -48 above 5% in 15 samples,
+       always strong, up to 14.2%). The source half's residual follows
+       dummy's offset from vctrl by about 1.5 fC per mV (correlation 0.54
+       over 120 values), the sink half's by 0.4 fC per mV (0.22).
+     - Open. Dummy's offset moves with the code, because the idle units of
+       both halves dump into dummy and at 0.5 V only the PMOS input pair
+       carries the buffer. A buffer with more input transconductance, or
+       idle units dumped where they do not load dummy, is the mend to try;
+       neither was simulated.

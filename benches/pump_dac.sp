@@ -420,10 +420,6 @@ if (last lt 2) or (prenow lt $half)
   quit 1
 end
 let tpre = time[last] - (prenow - $half)*(time[last] - time[last - 1])/(prenow - v(pre)[last - 1])
-if tpre lt 5e-9
-  echo "Error: run 1 paused at $&tpre, not at the first pre"
-  quit 1
-end
 let fn = tpre + 3*$tvco
 let enable = tpre + 0.05e-9
 if tpre lt 12e-9

@@ -4,26 +4,28 @@
 # ------------------------------------------------------------------------------
 """Closed-loop bench of coufrac.
 
-Three forms of the run, all in cancelled mode at N = 19 + 1/1024:
+Four forms of the run, all in cancelled mode at N = 19 + 1/1024:
 
   full      every block as transistors, 4 us from the preset start
-  settle    the same start, 3.2 us without the phase step, with the
-            oscillator and divider as stand-ins fitted to their benches at
-            the corner
+  settle    the same start without the phase step, with the oscillator and
+            divider as stand-ins fitted to their benches at the corner
+  step      the same stand-ins, started in lock, with the reference phase
+            step of 100 ps; its residual is compared with the model's
   lock      every block as transistors, ten reference cycles from the lock
             control voltage, judged for the fb count and the sign of each
             correction
 
 The full and settling runs co-simulate the control logic, coufrac_ctrl,
 which the host presets through its registers (band override, the band's pump
-code, both trims, the word) before a manual start in cancelled mode. The lock
-run starts in lock, so it runs the parts of the logic that act within ten
-reference cycles, the modulator and the DAC code, with the presets on kit tie
-cells: coufrac_ctrl holds the oscillator off while the host writes.
+code, both trims, the word) before a manual start in cancelled mode. The
+step and lock runs start in lock, so they run the parts of the logic that act
+there, the modulator and the DAC code, with the presets on kit tie cells:
+coufrac_ctrl holds the oscillator off while the host writes.
 
 The full run takes longer than 30 minutes a corner, so signoff runs
-`--form two-run` (settle and lock side by side), as `make loop` does, and the
-full run is `make loop-full`. --smoke runs each deck of the form for a few
+`--form two-run` (the settling and step run, here as two runs, and the lock
+run, all three side by side), as `make loop` does, and the full run is
+`make loop-full`. --smoke runs each deck of the form for a few
 nanoseconds and measures nothing, to show that the decks start.
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CORNER; by hand it loads the kit itself:
@@ -45,32 +47,39 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+sys.path.insert(0, str(ROOT / "model"))
+
 import lock_checks  # noqa: E402
 import residual  # noqa: E402
+import step as step_model  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 
-F_REF          = 40e6
-N_INT          = 19
-FRAC           = 16384                  # 1/1024 in units of 2^-24
-N_TOTAL        = N_INT + FRAC / 2**24
-RUN_NS         = 4000.0
-STEP_NS        = 2800.0                 # reference phase step
-SETTLE_RUN_NS  = 2000.0                 # unsettled ends report above the limit
-STEP_PS        = 100.0
-FIRST_REF_NS   = 24.5                   # 0.5 ns ahead of the first nominal fb edge
-RESET_NS       = 60.0                   # mash2 resets on fb, so this spans two fb edges
-LOCK_RUN_NS    = 360.0                  # ten reference cycles after the reset
-SMOKE_RUN_NS   = 5.0
-SETTLE_TMAX_PS = 100.0                  # stand-in oscillator: edges are breakpoints
-VCTRL_OFFSET   = 0.050                  # start 50 mV from the lock value
-STEPS_PER_VCO  = 50
-KIT            = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-STD_CELLS      = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-MODELS         = KIT / "libs.tech/combined/sky130.lib.spice"
-CORNERS        = {"tt": (1.80, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
+F_REF            = 40e6
+N_INT            = 19
+FRAC             = 16384                   # 1/1024 in units of 2^-24
+N_TOTAL          = N_INT + FRAC / 2**24
+RUN_NS           = 4000.0
+STEP_NS          = 2800.0                  # reference phase step
+SETTLE_RUN_NS    = 2400.0                  # unsettled ends report above the limit
+STEP_RUN_NS      = 1150.0
+STEP_AT_NS       = 500.0                   # step run: reference phase step
+STEP_BASELINE_NS = 150.0                   # step run: residual mean before the step
+STEP_SPAN_NS     = 600.0                   # step run: compared with the model
+STEP_PS          = 100.0
+FIRST_REF_NS     = 24.5                    # 0.5 ns ahead of the first nominal fb edge
+RESET_NS         = 60.0                    # mash2 resets on fb, so this spans two fb edges
+LOCK_RUN_NS      = 360.0                   # ten reference cycles after the reset
+SMOKE_RUN_NS     = 5.0
+SETTLE_TMAX_PS   = 100.0                   # stand-in oscillator: edges are breakpoints
+VCTRL_OFFSET     = 0.050                   # start 50 mV from the lock value
+STEPS_PER_VCO    = 50
+KIT              = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+STD_CELLS        = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MODELS           = KIT / "libs.tech/combined/sky130.lib.spice"
+CORNERS          = {"tt": (1.80, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
 
 BLOCKS = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "divider", "buffer"]
 
@@ -117,7 +126,7 @@ class Form:
 
     def __init__(self, name, behavioural, run_ns, step_ns, vctrl_offset, tmax_ps):
         self.name = name
-        self.controller = name != "lock"
+        self.controller = name not in ("lock", "step")
         self.behavioural = set(behavioural)
         self.run_ns = run_ns
         self.step_ns = step_ns
@@ -139,6 +148,8 @@ def form(name, behavioural=()):
     if name == "settle":
         # No phase step: it serves the comparison with the model, not yet built.
         return Form("settle", {"vco", "divider"}, SETTLE_RUN_NS, None, VCTRL_OFFSET, SETTLE_TMAX_PS)
+    if name == "step":
+        return Form("step", {"vco", "divider"}, STEP_RUN_NS, STEP_AT_NS, 0.0, SETTLE_TMAX_PS)
     if name == "lock":
         return Form("lock", (), LOCK_RUN_NS, None, 0.0, t_vco_ps / STEPS_PER_VCO)
     raise BenchError(f"unknown form {name}")
@@ -148,11 +159,11 @@ def form(name, behavioural=()):
 # Reference
 # ------------------------------------------------------------------------------
 
-def reference_pwl(vdd, run_ns, step_ns, step_ps, edge_ps=100.0):
-    """40 MHz reference with 100 ps edges and a phase step at step_ns."""
+def reference_pwl(vdd, run_ns, step_ns, step_ps, first_ns=FIRST_REF_NS, edge_ps=100.0):
+    """40 MHz reference with 100 ps edges from first_ns and a phase step at step_ns."""
     period = 1e9 / F_REF
     points = [(0.0, 0.0)]
-    t = FIRST_REF_NS
+    t = first_ns
     while t < run_ns:
         shift = step_ps * 1e-3 if step_ns is not None and t >= step_ns else 0.0
         rise = t + shift
@@ -164,6 +175,21 @@ def reference_pwl(vdd, run_ns, step_ns, step_ps, edge_ps=100.0):
     return f"pwl({body})"
 
 
+def first_ref_ns(run, preset):
+    """First reference edge: 0.5 ns ahead of the first nominal fb edge, or in lock for the step run.
+
+    The step run starts at the lock control voltage, so its first reference
+    edge is put where lock holds it: half a VCO cycle after the stand-in
+    divider's first fb edge, because the DAC's code carries a constant half
+    cycle. That edge comes 12.5 VCO cycles and the fitted fb delay after the
+    start (the stand-in oscillator's first rising edge comes half a cycle in).
+    """
+    if run.name != "step":
+        return FIRST_REF_NS
+    t_vco_ns = 1e9 / (F_REF * N_TOTAL)
+    return 13.0 * t_vco_ns + preset["fb_delay_ps"] * 1e-3
+
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
@@ -172,10 +198,18 @@ CTRL_RTL = ["coufrac_ctrl", "regs", "sequencer", "band_search", "lock_detect", "
 
 
 def compile_logic(run_dir, run, preset):
-    if not run.controller:
-        sources = [ROOT / "benches/lock_logic.sv", ROOT / "rtl/mash2.sv", ROOT / "rtl/dac_code.sv"]
-        top, params, includes = "lock_logic", [], []
+    """Icarus image of the run's logic: coufrac_ctrl, or the modulator alone."""
+    controller = [ROOT / "benches/loop_logic.sv"] + [ROOT / "rtl" / f"{name}.sv" for name in CTRL_RTL]
+    if run.development:
+        # dev_logic names both logics, so Icarus reads both.
+        sources, top = [ROOT / "benches/dev/dev_logic.sv", ROOT / "benches/lock_logic.sv"] + controller, "dev_logic"
+    elif run.controller:
+        sources, top = controller, "loop_logic"
     else:
+        sources, top = [ROOT / "benches/lock_logic.sv", ROOT / "rtl/mash2.sv", ROOT / "rtl/dac_code.sv"], "lock_logic"
+    values = {}
+    includes = []
+    if top != "lock_logic":
         # Icarus takes no array parameter, so it reads a flat copy of the
         # pump code table (benches/reset/icp_table_flat.py).
         flat = subprocess.run([sys.executable, str(ROOT / "benches/reset/icp_table_flat.py"),
@@ -183,19 +217,17 @@ def compile_logic(run_dir, run, preset):
                               capture_output=True, text=True)
         if flat.returncode != 0:
             raise BenchError("icp_table_flat.py failed:\n" + flat.stdout + flat.stderr)
-        sources = [ROOT / "benches/loop_logic.sv"] + [ROOT / "rtl" / f"{name}.sv" for name in CTRL_RTL]
-        top, includes = "loop_logic", ["-I", str(run_dir)]
+        includes = ["-I", str(run_dir)]
         values = {"N_INT": N_INT, "FRAC": FRAC, "MODE": 2, "BAND": preset["band"],
                   "ICP_CODE": preset["icp_code"], "TRIM_SRC": preset["trim_src"],
                   "TRIM_SNK": preset["trim_snk"]}
-        if run.development:
-            sources.insert(0, ROOT / "benches/dev/dev_logic.sv")
-            top = "dev_logic"
-            values |= {"BEH_DIVIDER": int("divider" in run.behavioural),
-                       "BEH_PFD": int("pfd" in run.behavioural),
-                       "FB_DELAY_PS": int(preset["fb_delay_ps"]),
-                       "PRE_DELAY_PS": int(preset["pre_delay_ps"])}
-        params = [f"-P{top}.{name}={int(value)}" for name, value in values.items()]
+    if run.development:
+        values |= {"CONTROLLER": int(run.controller),
+                   "BEH_DIVIDER": int("divider" in run.behavioural),
+                   "BEH_PFD": int("pfd" in run.behavioural),
+                   "FB_DELAY_PS": int(preset["fb_delay_ps"]),
+                   "PRE_DELAY_PS": int(preset["pre_delay_ps"])}
+    params = [f"-P{top}.{name}={int(value)}" for name, value in values.items()]
     output = run_dir / f"{top}.vvp"
     command = ["iverilog", "-g2012", *includes, "-s", top, *params, "-o", str(output), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -290,11 +322,12 @@ def transistor_body(preset, controller):
     return lines, probes
 
 
-def development_body(vdd, preset, behavioural):
+def development_body(vdd, preset, behavioural, controller=True):
     """Loop with the blocks in `behavioural` as stand-ins.
 
     Mirrors coufrac_core's topology block by block, so that blocks can be
-    swapped for transistors one at a time.
+    swapped for transistors one at a time. Without the controller the preset
+    lines come from a kit tie cell, as in the lock run.
     """
     icp = 12.5e-6 * preset["icp_code"]
     lines = [
@@ -375,7 +408,10 @@ def development_body(vdd, preset, behavioural):
         lines += ["xbias en_b icp0_b icp1_b icp2_b icp3_b i_pd i_vco i_buf vmid vdd vss bias"]
 
     # buffered codes, as coufrac_core has them
-    lines += [f"xbuf_{n} {n} vss vss vdd vdd {n}_b sky130_fd_sc_hd__buf_1" for n in LOGIC_OUTPUTS]
+    ties = {} if controller else preset_nets(preset)
+    if ties:
+        lines += [TIE_CELL]
+    lines += [f"xbuf_{n} {ties.get(n, n)} vss vss vdd vdd {n}_b sky130_fd_sc_hd__buf_1" for n in LOGIC_OUTPUTS]
     if "pfd" in behavioural:
         lines += ["vearly early 0 0"]
     lines += ["aearly_in [early] [early_d] to_logic"]
@@ -391,7 +427,7 @@ def development_body(vdd, preset, behavioural):
 
 def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
     if run.development:
-        body, probes = development_body(vdd, preset, run.behavioural)
+        body, probes = development_body(vdd, preset, run.behavioural, run.controller)
     else:
         body, probes = transistor_body(preset, run.controller)
     saved = [probes[name] for name in WAVES]
@@ -415,7 +451,7 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
         "vss     vss     0 0",
         f"vdd_ser vdd_ser 0 {vdd:.4f}",
         "vser_d  ser_d   0 0",
-        f"vref    ref_src 0 {reference_pwl(vdd, run.run_ns, run.step_ns, STEP_PS)}",
+        f"vref    ref_src 0 {reference_pwl(vdd, run.run_ns, run.step_ns, STEP_PS, first_ref_ns(run, preset))}",
         "rref    ref_src ref_in 100",
         f"vreset  reset_src 0 pwl(0 {vdd:.4f} {RESET_NS}n {vdd:.4f} {RESET_NS + 0.1}n 0)",
         "",
@@ -470,9 +506,39 @@ def start_ngspice(run_dir, deck):
     return process
 
 
-def finish_ngspice(run_dir, process):
-    """Wait for one ngspice run; its figures and its own CPU seconds."""
-    _, status, usage = os.wait4(process.pid, 0)
+def wait_first(running):
+    """Wait for the first of the running processes to end: its name, status and usage."""
+    while True:
+        pid, status, usage = os.wait4(-1, 0)
+        for name, process in running.items():
+            if process.pid == pid:
+                return name, status, usage
+
+
+def start_model(folder, corner, preset):
+    """The model bench's loop parameters of the preset band at the corner (model/step.py)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(ROOT / "benches/model.py"), "--loop-only", str(int(preset["band"])),
+               "--code", str(int(preset["icp_code"])), "--out", str(folder)]
+    if "SIGNOFF_DIR" not in os.environ:
+        command += ["--corner", corner]
+    log = open(folder / "model.log", "w")
+    process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    log.close()
+    return process
+
+
+def finish_model(folder, process, status):
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    if code != 0:
+        raise BenchError(f"model bench --loop-only exited with {code}; see {folder / 'model.log'}")
+    if not (folder / "params.txt").exists():
+        raise BenchError(f"model bench --loop-only wrote no params.txt in {folder}")
+
+
+def finish_ngspice(run_dir, process, status, usage):
+    """One ended ngspice run: its figures and its own CPU seconds."""
     code = os.waitstatus_to_exitcode(status)
     process.returncode = code
     if code != 0:
@@ -543,6 +609,33 @@ def measure_lock(run_dir, vdd):
             "count_cycles": intervals}
 
 
+def measure_step(run_dir, vdd, run, preset):
+    """Residual after the reference phase step, less its mean before it, in step.txt."""
+    _, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
+    _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
+    times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
+    # The first reference edge that carries the step, and the fb edges
+    # paired with it and after it (fb lies within half a period of its edge).
+    period = 1 / F_REF
+    start = first_ref_ns(run, preset)
+    first = (start + np.ceil((run.step_ns - start) / (period * 1e9) - 1e-9) * period * 1e9) * 1e-9
+    step = first - period / 2
+    before = (times < step) & (times >= step - STEP_BASELINE_NS * 1e-9)
+    after = times >= step
+    if before.sum() < 4 or after.sum() < 8:
+        raise BenchError(f"step run: {before.sum()} fb edges in the {STEP_BASELINE_NS:g} ns before the step "
+                         f"and {after.sum()} after it, too few")
+    baseline = values[before].mean()
+    response = values[after] - baseline
+    with open(run_dir / "step.txt", "w") as out:
+        out.write("# fb edge time after the first stepped reference edge (ns), "
+                  "residual less its mean before the step (ps)\n")
+        for t, r in zip(times[after] - first, response):
+            out.write(f"{t * 1e9:.4f} {r * 1e12:.3f}\n")
+    return {"times": times[after] - first, "response": response,
+            "baseline_pp_ps": np.ptp(values[before]) * 1e12}
+
+
 def prepare(run_dir, corner, vdd, preset, run, header):
     run_dir.mkdir(parents=True, exist_ok=True)
     vvp = compile_logic(run_dir, run, preset)
@@ -586,7 +679,7 @@ def corner_setup(args):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--form", choices=["full", "settle", "lock", "two-run"], default="full")
+    parser.add_argument("--form", choices=["full", "settle", "step", "lock", "two-run"], default="full")
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
     parser.add_argument("--measure-only", action="store_true",
@@ -606,7 +699,7 @@ def main():
     if behavioural and "SIGNOFF_DIR" in os.environ:
         raise BenchError("development variants never run under signoff")
 
-    names = ["settle", "lock"] if args.form == "two-run" else [args.form]
+    names = ["settle", "step", "lock"] if args.form == "two-run" else [args.form]
     runs = [form(name, behavioural) for name in names]
     for run in runs:
         run.smoke = args.smoke
@@ -625,18 +718,32 @@ def main():
             cpu_file = folders[run.name] / "cpu_s.txt"
             results[run.name] = (figures, float(cpu_file.read_text()) if cpu_file.exists() else float("nan"))
     else:
-        started = {}
-        for run in runs:
-            deck = prepare(folders[run.name], corner, vdd, preset, run, header_for(run))
-            started[run.name] = start_ngspice(folders[run.name], deck)
+        # The settling run is the longest, so it takes one core and the
+        # others follow one another on a second, the model's loop parameters
+        # last.
+        jobs = {run.name: (lambda r=run, d=prepare(folders[run.name], corner, vdd, preset, run, header_for(run)):
+                           start_ngspice(folders[r.name], d)) for run in runs}
+        if "step" in names and not args.smoke:
+            jobs["model"] = lambda: start_model(base / "model_loop", corner, preset)
+        others = [name for name in jobs if name != "settle"]
+        running = {name: jobs[name]() for name in (["settle"] if "settle" in jobs else []) + others[:1]}
+        queue = others[1:]
         failures = []
-        for run in runs:
+        while running:
+            name, status, usage = wait_first(running)
+            process = running.pop(name)
             try:
-                figures, cpu = finish_ngspice(folders[run.name], started[run.name])
-                (folders[run.name] / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
-                results[run.name] = (figures, cpu)
+                if name == "model":
+                    finish_model(base / "model_loop", process, status)
+                else:
+                    figures, cpu = finish_ngspice(folders[name], process, status, usage)
+                    (folders[name] / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
+                    results[name] = (figures, cpu)
             except BenchError as error:
                 failures.append(str(error))
+            if name != "settle" and queue:
+                following = queue.pop(0)
+                running[following] = jobs[following]()
         if failures:
             raise BenchError("; ".join(failures))
 
@@ -652,12 +759,34 @@ def main():
         figures, cpu = results[run.name]
         steps = steps_per_cycle(figures, run)
         label = {"full": "full transistor run", "lock": "lock run on transistors",
-                 "settle": "settling run, oscillator and divider as fitted stand-ins"}[run.name]
+                 "settle": "settling run, oscillator and divider as fitted stand-ins",
+                 "step": "step run from lock, oscillator and divider as fitted stand-ins"}[run.name]
         if run.behavioural and run.name == "full":
             label = "development run, stand-ins for " + ", ".join(sorted(run.behavioural))
         (folder / "label.txt").write_text(f"{label}, {corner}\n")
         print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, "
               f"{figures['cosim_reversals']:.0f} co-simulation time reversals, folder {folder}")
+        if run.name == "step":
+            result = measure_step(folder, vdd, run, preset)
+            print(f"# step run: residual {result['baseline_pp_ps']:.1f} ps peak to peak in the "
+                  f"{STEP_BASELINE_NS:g} ns before the step, least {result['response'].min() * 1e12:.1f} ps "
+                  f"and last {result['response'][-1] * 1e12:.1f} ps after it (step.txt)")
+            print(f"step_cpu_s = {cpu:.1f}")
+            loop = step_model.read_loop(base / "model_loop" / "params.txt", preset["band"], code=preset["icp_code"])
+            model = step_model.step_residual(result["times"], STEP_PS * 1e-12, loop)
+            error = step_model.step_error_pct(result["times"], result["response"], model, STEP_PS * 1e-12,
+                                              span=STEP_SPAN_NS * 1e-9)
+            with open(folder / "step_model.txt", "w") as out:
+                out.write(f"# fb edge time after the first stepped reference edge (ns), measured and model "
+                          f"residual (ps); model of band {loop['band']}, code {loop['code']}, "
+                          f"Icp {loop['icp'] * 1e6:.2f} uA, Kvco {loop['kvco'] / 1e6:.1f} MHz/V\n")
+                for t, r, m in zip(result["times"], result["response"], model):
+                    out.write(f"{t * 1e9:.4f} {r * 1e12:.3f} {m * 1e12:.3f}\n")
+            print(f"# model of the step: band {loop['band']}, Icp {loop['icp'] * 1e6:.2f} uA, "
+                  f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, R {loop['r'] / 1e3:.2f} kOhm, C1 {loop['c1'] * 1e12:.2f} pF, "
+                  f"C2 {loop['c2'] * 1e12:.2f} pF (benches/model.py --loop-only, schematic), step_model.txt")
+            print(f"step_error_pct = {error:.2f}")
+            continue
         if run.name in ("full", "settle"):
             result = measure_settling(folder, vdd, run)
             print(f"settle_ns = {result['settle_ns']:.1f}")

@@ -18,18 +18,22 @@ In the settling run and the full run the co-simulated logic is coufrac_ctrl
 itself (benches/loop_logic.sv). A small host in the same Icarus instance writes
 its registers after reset: the band override with the preset band, that band's
 pump code, both trims, the fraction, and then ctrl with cancelled mode and
-start. With the band override set, start goes straight to the running state of
-the mode, so band search and the LMS trim's convergence are skipped, while the
-sequencer, lock detection and the LMS act during the run as in the product.
-coufrac_ctrl keeps the bias and the oscillator off until that start, so these
-runs begin from the preset control voltage (50 mV above its lock value) with
-the phase of fb against ref wherever it lies when the bias has come up.
+start. With the band override set, start runs BIAS for 40 reference cycles
+and then goes to the running state of the mode, so band search and the LMS
+trim's convergence are skipped, while the sequencer, lock detection and the
+LMS act during the run as in the product. coufrac_ctrl keeps the bias off
+until that start, so these runs begin from the preset control voltage (50 mV
+above its lock value), and the loop acquires in integer mode once the pump
+has its current, before the running state turns on the modulator, the DAC
+and the trim loop.
 
-The lock run of the two-run form must start in lock, which the manual start
-cannot give, because the oscillator is off while the host writes. It
-therefore runs the parts of the logic that act within ten reference cycles,
-the modulator and the DAC code (benches/lock_logic.sv), with the band, pump
-code and trims on kit tie cells, from the lock control voltage.
+The step and lock runs must start in lock, which the manual start cannot
+give, because the bias is off while the host writes. They therefore run the
+parts of the logic that act there, the modulator and the DAC code
+(benches/lock_logic.sv), with the band, pump code and trims on kit tie cells,
+from the lock control voltage. The step run's first reference edge lies half
+a VCO cycle after the stand-in divider's first fb edge, where the DAC's
+constant half cycle holds it in lock.
 
 The presets (benches/loop_presets.toml) come from the block benches at each
 corner. tools/loop_presets.py runs the whole core with vctrl held at five
@@ -109,8 +113,11 @@ The figures are these.
 The whole transistor loop runs at about 0.25 ns of loop time a CPU second
 (lock run at tt, 1,156 CPU s for 360 ns), so a 4 us run would take over four
 CPU hours a corner. The specification's two-run form therefore serves in CI
-and in ``make loop``, and the full run is ``make loop-full``. Both runs of the
-two-run form start side by side in the bench.
+and in ``make loop``, and the full run is ``make loop-full``. The bench runs
+the settling and step run of the two-run form as two runs, so that neither
+is longer than the settling row needs. The settling run takes one core, and
+the step run, the lock run and the model's loop parameters
+(``benches/model.py --loop-only``) follow one another on a second.
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +131,16 @@ two-run form start side by side in the bench.
        The oscillator is an XSPICE d_osc whose frequency follows the preset
        band's tuning curve in the core at the corner, and the divider counts
        tap edges in the logic's Icarus instance with the core's delays.
-       coufrac_ctrl with its host writes, 2000 ns from the preset start, at
+       coufrac_ctrl with its host writes, 2400 ns from the preset start, at
        most 100 ps a step.
      - settle_ns, residual_pp_ps
+   * - step
+     - The settling run's circuit and stand-ins, modulator and DAC code with
+       tie-cell presets, started in lock, with the reference phase stepped
+       by 100 ps at 500 ns, 1150 ns in all. The model's residual after the
+       same step comes from the linear loop of model/step.py with the
+       loop's parameters measured at the corner.
+     - step_error_pct
    * - lock
      - Every block as transistors, modulator and DAC code with tie-cell
        presets. Ten reference cycles after the reset, from the lock control

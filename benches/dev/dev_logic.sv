@@ -16,6 +16,7 @@ module dev_logic #(
   parameter int ICP_CODE     = 8,
   parameter int TRIM_SRC     = 32,
   parameter int TRIM_SNK     = 32,
+  parameter int CONTROLLER   = 1,
   parameter int BEH_DIVIDER  = 1,
   parameter int BEH_PFD      = 1,
   parameter int FB_DELAY_PS  = 0,
@@ -72,13 +73,25 @@ module dev_logic #(
   // Logic under test
   // ---------------------------------------------------------------------------
 
-  loop_logic #(.N_INT(N_INT), .FRAC(FRAC), .MODE(MODE), .BAND(BAND), .ICP_CODE(ICP_CODE),
-               .TRIM_SRC(TRIM_SRC), .TRIM_SNK(TRIM_SNK)) logic_core (
-    .in         ({early, reset, fb, reference}),
-    .out_high   (logic_out[76:64]),
-    .out_middle (logic_out[63:32]),
-    .out_low    (logic_out[31:0])
-  );
+  // CONTROLLER 1 runs coufrac_ctrl with its host writes; 0 runs the
+  // modulator and DAC code alone, with the preset lines on tie cells in the
+  // deck, for a run that starts in lock.
+  if (CONTROLLER != 0) begin : controller
+    loop_logic #(.N_INT(N_INT), .FRAC(FRAC), .MODE(MODE), .BAND(BAND), .ICP_CODE(ICP_CODE),
+                 .TRIM_SRC(TRIM_SRC), .TRIM_SNK(TRIM_SNK)) logic_core (
+      .in         ({early, reset, fb, reference}),
+      .out_high   (logic_out[76:64]),
+      .out_middle (logic_out[63:32]),
+      .out_low    (logic_out[31:0])
+    );
+  end else begin : modulator_only
+    lock_logic #(.N_INT(N_INT), .FRAC(FRAC), .MODE(MODE)) logic_core (
+      .in       ({reset, fb, reference}),
+      .out_high (logic_out[54:32]),
+      .out_low  (logic_out[31:0])
+    );
+    assign logic_out[76:55] = '0;
+  end
 
   assign {out_high, out_middle, out_low} = logic_out;
 

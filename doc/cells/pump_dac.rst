@@ -131,13 +131,18 @@ residual and the DAC share of each window, with the half's own trim step
 single solve stands in for the binary search of the earlier bench, which
 took six runs a half. It assumes the trim step of the design at tt, so a
 step that moves over the corners leaves part of the correction undone.
-Under mismatch the divider can rest in another state at the operating
-point and give its first fb edge several nanoseconds early or late. The
-first run is then repeated once, timed on the first fb edge after 17.5 ns,
-with its code step after the pump-alone cases.
+The divider's first fb edge depends on the state in which its dynamic
+nodes rest at the operating point, and mismatch moves it by whole tap
+cycles. The first run therefore pauses at the first pre, which leads its
+fb edge by three tap cycles, and only then places the pump pulses of the
+two windows and enables the DAC. A pre earlier than 12 ns would put the
+first window among the pump-alone cases, so the windows then take the
+next two fb edges.
 
 Three runs follow at the trimmed codes, at vctrl 0.5 V, vmid and vdd - 0.5 V,
-each from its own operating point. Each has four fb periods. The code of
+each from its own operating point. Each has four fb periods, the first on
+the first fb edge at least 15.5 ns after the start, which leaves room for
+a base pulse at 1 ns and the first code lead before it. The code of
 each takes over on the falling ref edge 12.5 ns before its window, from the
 code before it: +8, -8, +48 and -48 at the two ends, and -48, +48, -8 and +8
 at vmid. The runs therefore hold steps from 0 and from the opposite full
@@ -148,62 +153,88 @@ by the code). up_down_pct compares up and dn held on for 3.5 ns each after
 the last case, read over their last nanosecond. window_width_cycles and window_centre_cycles are the width
 of the internal window and its centre against fb in tap cycles, for every
 case. tap_to_pre_ps and tap_to_fb_ps are the divider's delays from the
-launching tap edge, dummy_offset_mv is dummy less vctrl just before the
-first case, and pump_dac_uw is the cell's mean power over the cases. A
+launching tap edge, dummy_offset_mv is dummy less vctrl over the 0.7 ns
+before the first code step, and pump_dac_uw is the cell's mean power over the cases. A
 failed measure, a start away from the operating point or an fb edge more
 than 30 ps from its expected time stops the run without figures.
 
-Each corner was run once without mismatch through ``signoff sim
-signoff/coufrac.toml pump_dac --corner CORNER --samples 0`` (schematic
-cells, the kit's corner models) on a shared and loaded machine. The next
-table gives the figures of those runs. The charge figures are the worst of
-the four cases at each control voltage, with the case in parentheses. These
-runs held up and dn for 2.2 ns instead of 3.5 ns, so their up_down_pct
-reads up to 0.8% high at the window ends (section 4).
+Each corner was run once without mismatch with this deck and with the
+earlier one, which repeated the trim solve under mismatch and took each
+operating point by gmin stepping. The runs are ngspice runs of the decks
+that ``signoff sim signoff/coufrac.toml pump_dac --corner CORNER --samples
+0`` writes (schematic cells, the kit's corner models, the cell before its
+dummy-buffer tails were shortened), on a shared and loaded machine. The
+next table gives their figures, earlier deck first. The charge figures are
+the worst of the four cases at each control voltage, with the case in
+parentheses.
 
-=======================================  ==============  ==============  ==============
-Figure (schematic, nominal, one run)     tt              ss              ff
-=======================================  ==============  ==============  ==============
-trim_snk, trim_src (found codes)         26, 46          31, 52          20, 38
-charge_error_pct, worst at 0.5 V         6.5 (+8)        8.2 (+8)        4.5 (-48)
-charge_error_pct, worst at vmid          4.2 (+8)        6.0 (+8)        2.6 (-8)
-charge_error_pct, worst at vdd - 0.5 V   2.5 (-8)        8.0 (-8)        2.3 (-8)
-up_down_pct, 0.5 V, vmid, vdd - 0.5 V    0.76, 0.16,     0.62, 0.08,     1.27, 0.56,
-                                         0.80            0.62            0.80
-window_width_cycles, range of 12         4.015 to 4.019  4.029 to 4.032  4.006 to 4.015
-window_centre_cycles, range of 12        -0.033 to       -0.042 to       -0.028 to
-                                         -0.026          -0.040          -0.019
-tap_to_pre_ps, tap_to_fb_ps (760 MHz)    488, 494        630, 635        378, 388
-dummy_offset_mv, 0.5 V, vmid, top        1.74, 0.75,     2.14, 1.04,     1.86, 0.74,
-                                         0.43            0.68            0.39
-pump_dac_uw, mean over the cases         820 to 961      822 to 916      843 to 1009
-CPU time of the command                  494 s           480 s           507 s
-=======================================  ==============  ==============  ==============
+=======================================  ===================  ===================  ===================
+Figure (schematic, nominal, one run)     tt                   ss                   ff
+=======================================  ===================  ===================  ===================
+trim_snk, trim_src (found codes)         26, 46 /             31, 52 /             20, 38 /
+                                         26, 49               31, 56               -
+charge_error_pct, worst at 0.5 V         6.5 (+8) /           8.2 (+8) /           4.5 (-48) /
+                                         9.2 (-8)             9.5 (-8)             -
+charge_error_pct, worst at vmid          4.2 (+8) /           6.0 (+8) /           2.6 (-8) /
+                                         4.6 (-8)             6.9 (+8)             -
+charge_error_pct, worst at vdd - 0.5 V   2.5 (-8) /           8.0 (-8) /           2.3 (-8) /
+                                         3.2 (-48)            6.4 (+8)             -
+up_down_pct, 0.5 V, vmid, vdd - 0.5 V    0.52, 0.98, 0.41 /   0.59, 0.53, 0.07 /   1.08, 1.41, 0.06 /
+                                         0.77, 1.05, 0.04     0.52, 0.53, 0.21     -
+window_width_cycles, range of 12         4.015 to 4.019 /     4.029 to 4.032 /     4.006 to 4.015 /
+                                         4.015 to 4.019       4.030 to 4.032       -
+window_centre_cycles, range of 12        -0.033 to -0.026 /   -0.042 to -0.040 /   -0.028 to -0.019 /
+                                         -0.033 to -0.026     -0.042 to -0.040     -
+tap_to_pre_ps, tap_to_fb_ps (760 MHz)    488, 494 /           630, 635 /           378, 388 /
+                                         488, 493             629, 635             -
+dummy_offset_mv, 0.5 V, vmid, top        1.74, 0.75, 0.43 /   2.14, 1.04, 0.68 /   1.86, 0.74, 0.39 /
+                                         2.02, 0.94, 0.69     2.55, 1.34, 1.05     -
+pump_dac_uw, mean over the cases         820 to 961 /         822 to 916 /         843 to 1009 /
+                                         820 to 961           823 to 917           -
+CPU time (ngspice, loaded machine)       410 s /              388 s /              474 s /
+                                         444 s                355 s                -
+=======================================  ===================  ===================  ===================
 
-The cases at tt read as follows, in the order of each run (sign of the
-code, percent): at 0.5 V +8 6.5, -8 5.0, +48 0.5, -48 5.5; at vmid -48 1.1,
-+48 0.2, -8 2.9, +8 4.2; at vdd - 0.5 V +8 2.2, -8 2.5, +48 2.0, -48 1.9.
-The first version of this cell gave 25.3% worst at tt in the same command
-(746 CPU s), with every corner between 25% and 27%.
+The cases at tt read as follows with this deck, in the order of each run
+(sign of the code, percent): at 0.5 V +8 6.1, -8 9.2, +48 0.5, -48 6.9; at
+vmid -48 2.5, +48 0.1, -8 4.6, +8 3.5; at vdd - 0.5 V +8 2.4, -8 1.6, +48
+2.2, -48 3.2. The earlier deck read +8 6.5, -8 5.0, +48 0.5, -48 5.5; -48
+1.1, +48 0.2, -8 2.9, +8 4.2; +8 2.2, -8 2.5, +48 2.0, -48 1.9. The window,
+the divider's delays and the power agree within their last digit or two.
+The charge figures move with the trims, which the single solve finds a few
+codes apart between the two decks (section 4): the source half's three
+more codes at tt and four at ss raise its cases at 0.5 V, where it already
+runs strong, by 1.4 to 4.2 points. up_down_pct and dummy_offset_mv move by
+up to 0.4, within what a 10 ps shift of tap gives (0.2 for up_down_pct);
+dummy_offset_mv is now read just before the first code step.
+
+The CPU times of the nominal runs do not show the gain, because the
+machine's load changed between them by more than the gain. At a nominal
+corner the deck simulates the same 300 ns as before and saves about 18 s
+on each of its four operating points, some 70 s a run. Under mismatch it
+also drops the repeated solve and the later first case, about 110 ns of
+about 400 ns. A sample therefore takes about four fifths of its earlier
+time at a nominal corner and about three fifths under mismatch, near 6
+CPU minutes, against the 2.5 CPU minutes that CI needs.
 
 The window is four tap cycles within 0.04 cycle and centred on fb within
-0.05 cycle at every corner, and pump up against down is within 1.3% at every
+0.05 cycle at every corner, and pump up against down is within 1.5% at every
 point. The charge_match row of the specification (at most 5%) is not met:
-the worst case is code +8 at vctrl 0.5 V at tt and ss, where the sink half
-misses by about 1.1 fC (tt) of 16.6 fC, and the source half runs about 5%
-strong at 0.5 V (-48 reads +5.2 fC at tt). 
+the worst cases are the code-8 cases at vctrl 0.5 V, and the source half
+runs strong at 0.5 V (code -48 reads 6.9% at tt).
 
-The same command with ``--samples 2`` at tt (mismatch, schematic, 3.5 ns
-holds, 938 CPU s for both samples) found trims of 34 and 40 and of 28 and
-58, and charge_error_pct from 0.4% to 10.7%, the worst at 0.5 V with code
--48 in the second sample, where dummy sat 4.1 mV above vctrl. Twelve of the
-24 values exceed 5%. up_down_pct reached 2.5% at vmid in the first sample
-(0.29% to 2.5% over both), so the pump_up_down row is missed under
-mismatch as well. The window stays within 4.015 to 4.030 cycles and its
-centre within -0.036 to -0.021 cycle. Under mismatch the divider rested in
-another state in both samples, and the trim solve was repeated on the later
-fb edge. The eight-sample runs were not made.
-
+The same command with ``--samples 2`` at tt (mismatch, schematic, this
+deck and the cell with its shortened dummy-buffer tails, 905 CPU s for
+both samples on the loaded machine, against 938 s for the earlier deck and
+cell) found trims of 34 and 33 and of 26 and 50, and charge_error_pct from
+0.3% to 8.3%, the worst at 0.5 V with code +8 in the first sample. Eight of
+the 24 values exceed 5% (twelve before). up_down_pct reached 2.07% at vmid
+in the first sample (0.02% to 2.07% over both), so the pump_up_down row is
+still missed under mismatch. The window stays within 4.015 to 4.030 cycles
+and its centre within -0.035 to -0.020 cycle. The divider rested in
+states other than the nominal one in both samples, with its first pre at
+12.3 ns in the first and at 1.8 ns in the second, where the solve took the second and third fb
+edges; neither run was repeated. The eight-sample runs were not made.
 
 4 Notes
 -------
@@ -246,14 +277,63 @@ the source half's 5% at 0.5 V. A cascode in every unit, which always
 carries current now that the units never switch off, is the remedy that
 remains.
 
-The deck runs four transients from four operating points, about 290 ns of
-simulated time with the divider. Every operating point is a true one, from
-vmid or from the point itself, without starting values, and the deck checks
-that vctrl draws no current and dummy sits within 20 mV of vctrl at time
-zero. KLU cut the CPU time by 13% with the same figures to the last digit,
-and a shorter solve run saves about 2% of the simulated time. Holds of
+The deck runs four transients from four operating points, about 300 ns of
+simulated time with the divider at the tap rate throughout. The time steps
+follow the tap edges of the divider and the cell, at about 1 CPU s for
+each nanosecond of simulated time on the shared machine, and the loop's
+12.5 ns code lead, the four fb periods of each control voltage and the 13
+tap cycles from the operating point to the first fb edge fix the length of
+every run. Each operating point took about 3000 Newton iterations, some 20
+CPU s, because the divider's and the counter's dynamic nodes rest between
+the rails with tap held high. The deck now gives starting values for the
+divider, the counter and the bias and dummy-buffer nodes, taken from the
+operating point at tt and vmid, and Newton converges in about 60
+iterations at tt, at ss and under mismatch. It still checks that vctrl
+draws no current and dummy sits within 20 mV of vctrl at time zero. Under
+mismatch the trim solve is no longer repeated and the case runs start on
+the first fb edge (section 3), which takes about 110 ns off the 400 ns
+that such a sample simulated before. KLU cut the CPU time by 13% with the
+same figures to the last digit. Three changes that cut the time steps
+were not kept. A maximum step of 100 ps moved tap_to_pre_ps by 47 ps, a
+relative tolerance of 3e-3 moved the trims by up to 4 codes, and a sine
+through kit inverters for tap, which sets no breakpoints and took about
+25% fewer steps, moved the pump-alone charge by 1 fC at ff. Holds of
 2.2 ns for the static currents read up against down up to 0.8% higher at
-the ends of the window than the 3.5 ns holds, so the holds were kept. Most of the time goes to the divider running at the
-tap rate through every run, and the loop's half-period code lead and the
-divider's 13 tap cycles from the operating point to the first fb fix most
-of the simulated time.
+the ends of the window than the 3.5 ns holds, so the holds were kept.
+The 2.5 CPU minutes a sample that CI needs are not reached.
+
+The single trim solve is sensitive to the timing of its pump pulses and
+to the time steps. At tt without mismatch it gave trims (sink, source) of
+26 and 49 with the deck as kept, 28 and 46 with the window's pump pulses
+11 ps earlier, 28 and 51 with them up to 50 ps late, 28 and 41 with a
+sine tap, 27 and 45 with that tap and a 25 ps maximum step, and 26 and 46
+with the earlier deck (hand runs with signoff's corner header, schematic).
+A window's charge moves by up to 1 fC between these settings, while one trim code is about 0.25 fC (source) or 0.35 fC (sink)
+of the 50 fC window at code 24, so the trims land a few codes apart and
+the case figures move with them by several points. With the trims held, a
+10 ps shift of tap moved the earlier deck's case figures by up to 1.5
+points. A solve that takes two codes on each half, so that a charge that
+does not scale with the code no longer reads as a gain error, would
+settle this and needs one more window a half.
+
+Under mismatch the misses sit at the small codes and at vctrl 0.5 V, not
+where the trim is solved. A clean-clone sign-off run of the earlier deck
+and cell had completed 20 samples (8 at tt, 8 at ss, 4 at ff), and 94 of
+their 240 values exceed 5%. Both code-48 cases at vmid stay within 4.9% in
+every sample. The code-8 cases reach 17.5% (tt sample 8, -8 at vmid after
++48), a charge of 1 to 3 fC that does not scale with the code, and code
+-48 at 0.5 V exceeds 5% in 15 samples, always with the source half strong,
+up to 14.2% (ff sample 3). The sink half at +8 and 0.5 V reaches 10.6%.
+The source half's residual follows the dummy offset read at each control
+voltage by about 1.5 fC per mV (correlation 0.54 over 120 values), the
+sink half's by 0.4 fC per mV (0.22), and the source trim landed at 55 or
+more in 8 samples (at its rail, 63, in 4). The likely cause is dummy's
+offset from vctrl, which moves with the code because the idle units of
+both halves dump into dummy (a full-scale step moves 48 units from one
+side to the other), and which is largest at 0.5 V, where only the PMOS
+input pair carries the buffer. The pump's and the window's switching nodes
+share their charge with vctrl at that offset, and the single solve takes
+what it leaves in the code-24 windows for a gain error. Unit mismatch
+beyond the trim range is ruled out by the code-48 cases at vmid. Neither
+the offset during the windows nor a mend (more input transconductance, or
+a dump for the idle units that does not load dummy) was simulated.

@@ -30,7 +30,7 @@ The faults planted so far are listed in the next table.
    * - filter_zero_resistor_half
      - loop_filter
      - The zero resistor is drawn 11.12 um long instead of 22.24 um.
-     - jitter (model bench, ss)
+     - bandwidth or jitter (model bench), once met without it (section 3)
    * - icp_table_no_reset
      - logic (regs)
      - The pump code table is left out of the register reset.
@@ -48,15 +48,16 @@ pre_late_b to pre_late, pre_late to fb_state). In tests/faults/
 divider_fb_from_pre.patch the third flop reads pre, as if it had been copied
 from the first flop with its input left unchanged. fb then rises one tap
 cycle after pre instead of three, so the DAC window, which is counted from
-pre, ends two tap cycles before fb's rising edge where it should be centred
-on it. The ratio count and the fb high time do not change, so only the pre
+pre, is centred two tap cycles after fb's rising edge instead of on it. The
+ratio count and the fb high time do not change, so only the pre
 lead row sees the slip.
 
 The figures in the next table come from the divider bench on the schematic
 with the patch applied, run with ``signoff sim signoff/coufrac.toml divider
 --corner X`` in a copy of the project at commit 8ef7fc7. Without the patch
-the bench gives 0 pre errors at tt, ss and ff (clean-clone sign-off run of
-the same commit, as recorded in the README).
+the same bench in a clean copy of that commit gives 0 pre errors, 0 count
+errors and an fb high time of 7.00 tap cycles at tt and 7.01 at ss (ff was
+still running when this was written).
 
 ======  ==========  ==============  ============  ===============
 Corner  pre errors  pre lead        count errors  fb high
@@ -119,6 +120,18 @@ taken on a machine shared with other simulations.
      - 61.3 to 61.5
      - 13.6
      - 1513
+   * - ss, patched, 068bfc8
+     - 6.82
+     - 1.03 to 1.10
+     - 50.0 to 51.4
+     - 20.9
+     - 637
+   * - ss, without, 068bfc8
+     - 13.05
+     - 1.66 to 1.80
+     - 61.3 to 61.5
+     - 15.6
+     - 655
    * - ff, patched
      - 4.87
      - 0.93 to 1.49
@@ -149,15 +162,24 @@ The patched run at ff found bands 2 to 10 usable. Its band 10 locks at
 156 MHz/V. The earlier run without the patch used band 12 at ff, and the
 reason for the difference in band sets was not looked into.
 
-The fault's entry names the jitter row, which the specification sets at the
-slow corner alone, so signoff reruns one model bench for it. There the patch
-moves the estimate from 13.6 ps to 17.9 ps against the limit of 15 ps.
-Without the patch the bandwidth and phase margin rows are not met at ff in
-the earlier clean-clone run (band 12, which reaches the output range only at
-the bottom of its control window), so signoff could not count a failure of
-those rows as a catch. Entries for bandwidth and phase_margin with the same
-patch are to be added once both rows pass at every corner without it. With
-the patch every band at every corner run here lies outside both rows.
+The two rows marked 068bfc8 were run at that later commit, whose model
+bench runs one deck at a time and gives the ring a higher noise estimate.
+There the jitter estimate at ss is 15.6 ps without the patch, over the
+specification's 15 ps, and 20.9 ps with it.
+
+With the patch every band at every corner run here lies outside both the
+bandwidth and the phase margin rows. The band nearest a limit is ff band 6
+at 1.489 MHz, but each row is judged on its worst band, which misses the
+bandwidth row by 0.38 MHz (tt) to 0.57 MHz (ff) and the margin row by
+5.0 degrees (ss) to 21.9 degrees (ff). A fault entry on either row therefore
+catches the slip however the ring's noise changes. Without the patch neither row is met at
+ff in the earlier clean-clone run (band 12, which reaches the output range
+only at the bottom of its control window). The jitter row is cheaper, a
+single model bench at ss, but it scales with the ring's noise, so the catch
+is lost if the ring becomes about a third quieter. A fault can only be
+counted as caught on a row that passes without it, so this fault is caught
+by signoff once the bandwidth row (or the jitter row) is met at every
+corner of that row.
 
 4 Logic fault
 =============

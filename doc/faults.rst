@@ -56,8 +56,8 @@ The figures in the next table come from the divider bench on the schematic
 with the patch applied, run with ``signoff sim signoff/coufrac.toml divider
 --corner X`` in a copy of the project at commit 8ef7fc7. Without the patch
 the same bench in a clean copy of that commit gives 0 pre errors, 0 count
-errors and an fb high time of 7.00 tap cycles at tt and 7.01 at ss (ff was
-still running when this was written).
+errors and an fb high time of 7.00 tap cycles at tt and ff and 7.01 at
+ss.
 
 ======  ==========  ==============  ============  ===============
 Corner  pre errors  pre lead        count errors  fb high

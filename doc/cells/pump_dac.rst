@@ -172,27 +172,27 @@ parentheses.
 Figure (schematic, nominal, one run)     tt                   ss                   ff
 =======================================  ===================  ===================  ===================
 trim_snk, trim_src (found codes)         26, 46 /             31, 52 /             20, 38 /
-                                         26, 49               31, 56               -
+                                         26, 49               31, 56               22, 39
 charge_error_pct, worst at 0.5 V         6.5 (+8) /           8.2 (+8) /           4.5 (-48) /
-                                         9.2 (-8)             9.5 (-8)             -
+                                         9.2 (-8)             9.5 (-8)             5.1 (-48)
 charge_error_pct, worst at vmid          4.2 (+8) /           6.0 (+8) /           2.6 (-8) /
-                                         4.6 (-8)             6.9 (+8)             -
+                                         4.6 (-8)             6.9 (+8)             2.9 (-8)
 charge_error_pct, worst at vdd - 0.5 V   2.5 (-8) /           8.0 (-8) /           2.3 (-8) /
-                                         3.2 (-48)            6.4 (+8)             -
+                                         3.2 (-48)            6.4 (+8)             2.3 (+48)
 up_down_pct, 0.5 V, vmid, vdd - 0.5 V    0.52, 0.98, 0.41 /   0.59, 0.53, 0.07 /   1.08, 1.41, 0.06 /
-                                         0.77, 1.05, 0.04     0.52, 0.53, 0.21     -
+                                         0.77, 1.05, 0.04     0.52, 0.53, 0.21     1.08, 1.41, 0.06
 window_width_cycles, range of 12         4.015 to 4.019 /     4.029 to 4.032 /     4.006 to 4.015 /
-                                         4.015 to 4.019       4.030 to 4.032       -
+                                         4.015 to 4.019       4.030 to 4.032       4.006 to 4.015
 window_centre_cycles, range of 12        -0.033 to -0.026 /   -0.042 to -0.040 /   -0.028 to -0.019 /
-                                         -0.033 to -0.026     -0.042 to -0.040     -
+                                         -0.033 to -0.026     -0.042 to -0.040     -0.028 to -0.019
 tap_to_pre_ps, tap_to_fb_ps (760 MHz)    488, 494 /           630, 635 /           378, 388 /
-                                         488, 493             629, 635             -
+                                         488, 493             629, 635             378, 388
 dummy_offset_mv, 0.5 V, vmid, top        1.74, 0.75, 0.43 /   2.14, 1.04, 0.68 /   1.86, 0.74, 0.39 /
-                                         2.02, 0.94, 0.69     2.55, 1.34, 1.05     -
+                                         2.02, 0.94, 0.69     2.55, 1.34, 1.05     1.68, 0.61, 0.24
 pump_dac_uw, mean over the cases         820 to 961 /         822 to 916 /         843 to 1009 /
-                                         820 to 961           823 to 917           -
+                                         820 to 961           823 to 917           843 to 1009
 CPU time (ngspice, loaded machine)       410 s /              388 s /              474 s /
-                                         444 s                355 s                -
+                                         444 s                355 s                532 s
 =======================================  ===================  ===================  ===================
 
 The cases at tt read as follows with this deck, in the order of each run

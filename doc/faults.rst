@@ -132,6 +132,12 @@ taken on a machine shared with other simulations.
      - 61.3 to 61.5
      - 15.6
      - 655
+   * - ff, without, 068bfc8
+     - 9.27
+     - 1.17 to 2.21
+     - 54.0 to 61.2
+     - 10.2
+     - 644
    * - ff, patched
      - 4.87
      - 0.93 to 1.49
@@ -173,8 +179,9 @@ at 1.489 MHz, but each row is judged on its worst band, which misses the
 bandwidth row by 0.38 MHz (tt) to 0.57 MHz (ff) and the margin row by
 5.0 degrees (ss) to 21.9 degrees (ff). A fault entry on either row therefore
 catches the slip however the ring's noise changes. Without the patch neither row is met at
-ff in the earlier clean-clone run (band 12, which reaches the output range
-only at the bottom of its control window). The jitter row is cheaper, a
+ff, in the earlier clean-clone run (band 12) and at 068bfc8 (band 10, which
+locks at 800 MHz at 0.51 V, the bottom of its control window, with a Kvco of
+157 MHz/V, giving 1.17 MHz and 54.0 degrees). The jitter row is cheaper, a
 single model bench at ss, but it scales with the ring's noise, so the catch
 is lost if the ring becomes about a third quieter. A fault can only be
 counted as caught on a row that passes without it, so this fault is caught

@@ -729,12 +729,16 @@ def main():
         running = {name: jobs[name]() for name in (["settle"] if "settle" in jobs else []) + others[:1]}
         queue = others[1:]
         failures = []
+        model_failure = None
         while running:
             name, status, usage = wait_first(running)
             process = running.pop(name)
             try:
                 if name == "model":
-                    finish_model(base / "model_loop", process, status)
+                    try:
+                        finish_model(base / "model_loop", process, status)
+                    except BenchError as error:
+                        model_failure = str(error)
                 else:
                     figures, cpu = finish_ngspice(folders[name], process, status, usage)
                     (folders[name] / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
@@ -754,55 +758,72 @@ def main():
                   f"{figures['time_points']:.0f} time points, {cpu:.0f} CPU s, folder {folders[run.name]}")
         return
 
+    # A measurement that fails leaves its own figures out, so that signoff
+    # reports those rows as unmeasured, and the other runs' rows stay judged.
+    unmeasured = []
     for run in runs:
-        folder = folders[run.name]
-        figures, cpu = results[run.name]
-        steps = steps_per_cycle(figures, run)
-        label = {"full": "full transistor run", "lock": "lock run on transistors",
-                 "settle": "settling run, oscillator and divider as fitted stand-ins",
-                 "step": "step run from lock, oscillator and divider as fitted stand-ins"}[run.name]
-        if run.behavioural and run.name == "full":
-            label = "development run, stand-ins for " + ", ".join(sorted(run.behavioural))
-        (folder / "label.txt").write_text(f"{label}, {corner}\n")
-        print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, "
-              f"{figures['cosim_reversals']:.0f} co-simulation time reversals, folder {folder}")
-        if run.name == "step":
-            result = measure_step(folder, vdd, run, preset)
-            print(f"# step run: residual {result['baseline_pp_ps']:.1f} ps peak to peak in the "
-                  f"{STEP_BASELINE_NS:g} ns before the step, least {result['response'].min() * 1e12:.1f} ps "
-                  f"and last {result['response'][-1] * 1e12:.1f} ps after it (step.txt)")
-            print(f"step_cpu_s = {cpu:.1f}")
-            loop = step_model.read_loop(base / "model_loop" / "params.txt", preset["band"], code=preset["icp_code"])
-            model = step_model.step_residual(result["times"], STEP_PS * 1e-12, loop)
-            error = step_model.step_error_pct(result["times"], result["response"], model, STEP_PS * 1e-12,
-                                              span=STEP_SPAN_NS * 1e-9)
-            with open(folder / "step_model.txt", "w") as out:
-                out.write(f"# fb edge time after the first stepped reference edge (ns), measured and model "
-                          f"residual (ps); model of band {loop['band']}, code {loop['code']}, "
-                          f"Icp {loop['icp'] * 1e6:.2f} uA, Kvco {loop['kvco'] / 1e6:.1f} MHz/V\n")
-                for t, r, m in zip(result["times"], result["response"], model):
-                    out.write(f"{t * 1e9:.4f} {r * 1e12:.3f} {m * 1e12:.3f}\n")
-            print(f"# model of the step: band {loop['band']}, Icp {loop['icp'] * 1e6:.2f} uA, "
-                  f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, R {loop['r'] / 1e3:.2f} kOhm, C1 {loop['c1'] * 1e12:.2f} pF, "
-                  f"C2 {loop['c2'] * 1e12:.2f} pF (benches/model.py --loop-only, schematic), step_model.txt")
-            print(f"step_error_pct = {error:.2f}")
-            continue
-        if run.name in ("full", "settle"):
-            result = measure_settling(folder, vdd, run)
-            print(f"settle_ns = {result['settle_ns']:.1f}")
-            print(f"residual_pp_ps = {result['residual_pp_ps']:.2f}")
-            print(f"{run.name}_cpu_s = {cpu:.1f}")
-            print(f"{run.name}_steps_per_vco_cycle = {steps:.1f}")
-            if run.name == "full":
-                print(f"power_mw = {figures['power_mw']:.3f}")
-        else:
-            result = measure_lock(folder, vdd)
+        try:
+            report_run(run, folders[run.name], results[run.name], corner, vdd, preset, base,
+                       None if args.measure_only else model_failure)
+        except (BenchError, ValueError) as error:
+            unmeasured.append(run.name)
+            print(f"# {run.name} run at {corner}: measurement failed: {error}")
+            print(f"loop bench: {run.name} run at {corner}: measurement failed: {error}", file=sys.stderr)
+    if unmeasured:
+        print(f"# runs without figures: {', '.join(unmeasured)}")
+
+
+def report_run(run, folder, result_and_cpu, corner, vdd, preset, base, model_failure):
+    """Measure one finished run and print its figures."""
+    figures, cpu = result_and_cpu
+    steps = steps_per_cycle(figures, run)
+    label = {"full": "full transistor run", "lock": "lock run on transistors",
+             "settle": "settling run, oscillator and divider as fitted stand-ins",
+             "step": "step run from lock, oscillator and divider as fitted stand-ins"}[run.name]
+    if run.behavioural and run.name == "full":
+        label = "development run, stand-ins for " + ", ".join(sorted(run.behavioural))
+    (folder / "label.txt").write_text(f"{label}, {corner}\n")
+    print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, "
+          f"{figures['cosim_reversals']:.0f} co-simulation time reversals, folder {folder}")
+    if run.name == "step":
+        result = measure_step(folder, vdd, run, preset)
+        print(f"# step run: residual {result['baseline_pp_ps']:.1f} ps peak to peak in the "
+              f"{STEP_BASELINE_NS:g} ns before the step, least {result['response'].min() * 1e12:.1f} ps "
+              f"and last {result['response'][-1] * 1e12:.1f} ps after it (step.txt)")
+        print(f"step_cpu_s = {cpu:.1f}")
+        if model_failure:
+            raise BenchError(f"the model's loop parameters failed: {model_failure}")
+        loop = step_model.read_loop(base / "model_loop" / "params.txt", preset["band"], code=preset["icp_code"])
+        model = step_model.step_residual(result["times"], STEP_PS * 1e-12, loop)
+        error = step_model.step_error_pct(result["times"], result["response"], model, STEP_PS * 1e-12,
+                                          span=STEP_SPAN_NS * 1e-9)
+        with open(folder / "step_model.txt", "w") as out:
+            out.write(f"# fb edge time after the first stepped reference edge (ns), measured and model "
+                      f"residual (ps); model of band {loop['band']}, code {loop['code']}, "
+                      f"Icp {loop['icp'] * 1e6:.2f} uA, Kvco {loop['kvco'] / 1e6:.1f} MHz/V\n")
+            for t, r, m in zip(result["times"], result["response"], model):
+                out.write(f"{t * 1e9:.4f} {r * 1e12:.3f} {m * 1e12:.3f}\n")
+        print(f"# model of the step: band {loop['band']}, Icp {loop['icp'] * 1e6:.2f} uA, "
+              f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, R {loop['r'] / 1e3:.2f} kOhm, C1 {loop['c1'] * 1e12:.2f} pF, "
+              f"C2 {loop['c2'] * 1e12:.2f} pF (benches/model.py --loop-only, schematic), step_model.txt")
+        print(f"step_error_pct = {error:.2f}")
+        return
+    if run.name in ("full", "settle"):
+        result = measure_settling(folder, vdd, run)
+        print(f"settle_ns = {result['settle_ns']:.1f}")
+        print(f"residual_pp_ps = {result['residual_pp_ps']:.2f}")
+        print(f"{run.name}_cpu_s = {cpu:.1f}")
+        print(f"{run.name}_steps_per_vco_cycle = {steps:.1f}")
+        if run.name == "full":
             print(f"power_mw = {figures['power_mw']:.3f}")
-            print(f"count_errors = {result['count_errors']}")
-            print(f"sign_errors = {result['sign_errors']}")
-            print(f"lock_cpu_s = {cpu:.1f}")
-            print(f"lock_steps_per_vco_cycle = {steps:.1f}")
-            print(f"# {result['count_cycles']} intervals counted, {result['sign_cycles']} corrections judged")
+    else:
+        result = measure_lock(folder, vdd)
+        print(f"power_mw = {figures['power_mw']:.3f}")
+        print(f"count_errors = {result['count_errors']}")
+        print(f"sign_errors = {result['sign_errors']}")
+        print(f"lock_cpu_s = {cpu:.1f}")
+        print(f"lock_steps_per_vco_cycle = {steps:.1f}")
+        print(f"# {result['count_cycles']} intervals counted, {result['sign_cycles']} corrections judged")
 
 
 if __name__ == "__main__":

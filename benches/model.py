@@ -295,6 +295,19 @@ def measure_ring_noise(folder):
     return spectra[0][0], power
 
 
+def measure_ring_period(folder, vdd, expected):
+    """The ring's period over the ten cycles after the kicks' quiet start."""
+    data = columns(folder / "isf_period.txt", ["tap"])
+    edges = measure.crossings(data["time"], data["tap"], vdd / 2, True, "tap")
+    late = edges[edges >= decks.isf_kick_times(expected)[0] - expected / 2]
+    if late.size < 8:
+        raise BenchError(f"ring period probe: {late.size} tap edges after the quiet start, need 8")
+    period = float(np.mean(np.diff(late)))
+    if not 0.8 * expected < period < 1.25 * expected:
+        raise BenchError(f"ring period probe: {period * 1e12:.1f} ps against {expected * 1e12:.1f} ps expected")
+    return period
+
+
 def measure_isf(folder, vdd, period):
     """One node's impulse sensitivity (s/C): half the shift of a differential kick."""
     data = columns(folder / "isf.txt", ["tap"])
@@ -469,6 +482,12 @@ def main():
         lines = saved.read_text().splitlines() if saved.exists() else []
         run.cpu = {k: float(v) for k, v in (line.split() for line in lines)}
     else:
+        # The curves read about 1% slow, and a ring 1% off the kicks' period
+        # swept only a quarter of its cycle at ss, so the kicks are timed on
+        # the ring's own period at the lock point.
+        run.start("isf_period", decks.isf(header, vdd, band, v_lock, period, probe=True))
+        run.wait("isf_period")
+        period = measure_ring_period(folder / "isf_period", vdd, period)
         run.start("isf", decks.isf(header, vdd, band, v_lock, period))
         run.start("dac", decks.dac_window(header, vdd, code, windows))
         run.start("pump_noise", decks.pump_noise(header, vdd, code))
@@ -476,6 +495,8 @@ def main():
         run.finish()
         (folder / "cpu_s.txt").write_text("".join(f"{k} {v:.1f}\n" for k, v in run.cpu.items()))
 
+    if args.measure_only:
+        period = measure_ring_period(folder / "isf_period", vdd, period)
     pump_up, pump_dn = measure_pump(folder / "pump")
     icp = (pump_up[code] + pump_dn[code]) / 2
     dac = measure_dac(folder, vdd, icp, windows)

@@ -438,3 +438,17 @@ block.
        carries the buffer. A buffer with more input transconductance, or
        idle units dumped where they do not load dummy, is the mend to try;
        neither was simulated.
+   * - model bench
+     - The jitter estimate at ss rose from 13.6 to 15.5 ps, over its row, when
+       the bench's decks changed, and to 21.8 ps when the kicks were timed on
+       the ring. The ISF kicks were timed on 1/f0, but the tuning curves read
+       about 1% slow, so the ring at the lock point ran 1% off that period
+       and the 20 kicks swept only phases 0.59 to 0.84 of the cycle (mean
+       ISF 317 s/C). Timed on the ring's own period they covered the cycle,
+       but the ring's period still drifted by a few parts in 10^4 while its
+       bias settled, which added the same shift to every kick (mean -537
+       s/C, 1/f^3 corner 87 MHz).
+     - A probe run without kicks measures the ring's period at the lock
+       point, and the kicks are timed on it. Each kick's shift is fitted with
+       one level on each side and a slope shared by both. The mean ISF is
+       then -9.6 s/C and the jitter 6.37 ps at ss (model estimate).

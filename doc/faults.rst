@@ -30,7 +30,7 @@ The faults planted so far are listed in the next table.
    * - filter_zero_resistor_half
      - loop_filter
      - The zero resistor is drawn 11.12 um long instead of 22.24 um.
-     - bandwidth or jitter (model bench), once met without it (section 3)
+     - none yet: not named in signoff/coufrac.toml (section 3)
    * - icp_table_no_reset
      - logic (regs)
      - The pump code table is left out of the register reset.
@@ -187,6 +187,20 @@ is lost if the ring becomes about a third quieter. A fault can only be
 counted as caught on a row that passes without it, so this fault is caught
 by signoff once the bandwidth row (or the jitter row) is met at every
 corner of that row.
+
+The model bench's ring line was mended afterwards (doc/model_bench.rst):
+the kicks are now timed on the ring's own period and a drifting period is
+fitted out. At the same commit the bench then gives 6.37 ps at ss without
+the patch and 7.60 ps with it, with bandwidth 1.04 to 1.11 MHz and phase
+margin 50.3 to 51.8 degrees (``signoff sim signoff/coufrac.toml model
+--corner ss`` in a copy with and without the patch). The jitter row
+therefore no longer catches the slip, and bandwidth and phase margin still
+miss at ff without it, so the fault is kept as a patch but not named in
+signoff/coufrac.toml, and signoff/pending lists it under fault_circuit_model.
+
+With the divider bench of this round, which counts the first 21 fb periods,
+the divider fault gives 22 pre errors of 22 at tt, with 0 count errors and an
+fb high time of 7.01 tap cycles (``signoff sim`` in a copy with the patch).
 
 4 Logic fault
 =============

@@ -37,9 +37,11 @@ constant half cycle holds it in lock.
 
 The presets (benches/loop_presets.toml) come from the block benches at each
 corner. tools/loop_presets.py runs the whole core with vctrl held at five
-points across the window and writes the preset band's tuning curve and the
-divider's delays from the launching tap edge to fb and pre, which fit the
-stand-ins of the settling run. The table gives them (schematic).
+points across the window, with the model sections that signoff loads at the
+corner (resistors and capacitors high at ss, low at ff), and writes the preset
+band's tuning curve and the divider's delays from the launching tap edge to
+fb and pre, which fit the stand-ins of the settling and step runs. The pump
+code is the reset table's for the band. The table gives them (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -51,24 +53,24 @@ stand-ins of the settling run. The table gives them (schematic).
      - ff
    * - band
      - 10
-     - 13
-     - 8
+     - 15
+     - 7
    * - vctrl at 760.04 MHz
      - 0.936 V
-     - 0.934 V
-     - 1.057 V
-   * - pump code (Icp at the corner, bias bench)
+     - 0.789 V
+     - 0.794 V
+   * - pump code (Icp at the corner)
      - 7 (53.1 uA)
-     - 6 (42.1 uA)
-     - 5 (55.4 uA)
-   * - source and sink trims (pump_dac bench, nominal)
+     - 9 (50.0 uA)
+     - 8 (66.5 uA)
+   * - source and sink trims (pump_dac bench, nominal, earlier cell)
      - 46, 26
      - 52, 31
      - 38, 20
    * - tap to fb and to pre in the core
      - 530, 527 ps
      - 686, 683 ps
-     - 429, 421 ps
+     - 428, 421 ps
 
 2 Residual and figures
 ======================
@@ -159,15 +161,15 @@ is clocked only around its window (doc/cells/pump_dac.rst).
 4 Results
 =========
 
-The runs below were made by hand with ``python3 benches/loop.py --form two-run
---corner X`` on the schematic, in working copies of the project, with the
-first repaired pump_dac cell and the trims its bench found (49 and 24 at tt,
-54 and 26 at ss, 41 and 20 at ff). The pump_dac cell was repaired once more
-afterwards (doc/cells/pump_dac.rst), and the presets above hold its trims; the
-loop has not been run by hand with it. The first tt
-settling run used 2400 ns and a host that began its writes two reference
-cycles later than the committed one, so its start lies about 100 ns later.
-The table gives the figures and the CPU time of each run.
+The runs below are on the schematic, with the pump_dac cell whose dummy
+buffer has short tails and the sequencer that runs BIAS on a manual start.
+The settling and step runs at tt were made by hand with ``python3
+benches/loop.py --form settle`` and ``--form step`` in a working copy of the
+project (tt is the kit's typical library, as signoff's tt is). The lock runs
+were made with ``signoff sim signoff/coufrac.toml loop --corner X`` in
+working copies whose bench ran ``--form lock``, so they use signoff's
+corner sections and the presets refitted with them. The table gives the
+figures and the CPU time of each run.
 
 .. list-table::
    :header-rows: 1
@@ -177,26 +179,30 @@ The table gives the figures and the CPU time of each run.
      - tt
      - ss
      - ff
-   * - settle_ns (settling run)
-     - 10000, not settled at 2400 ns
-     - 10000, not settled at 2000 ns
-     - 10000, not settled at 2000 ns
+   * - settle_ns (settling run, 2400 ns)
+     - 10000, not settled
+     - not run
+     - not run
    * - residual_pp_ps (settling run)
-     - 812.5
-     - 2318.4
-     - 935.9
+     - 587.5
+     - not run
+     - not run
    * - settling run, CPU seconds
-     - 2,978 (2400 ns)
-     - 2,165 (2000 ns)
-     - 2,659 (2000 ns)
-   * - settling run, steps a VCO cycle
-     - 34.5
-     - 31.6
-     - 37.1
+     - 2,935
+     -
+     -
+   * - step_error_pct (step run against the model)
+     - 45.2
+     - not run
+     - not run
+   * - step run and model parameters, CPU seconds
+     - 1,464 and 96
+     -
+     -
    * - power_mw (lock run)
-     - 4.069
-     - 3.401
-     - 4.494
+     - 5.310
+     - 4.474
+     - 6.826
    * - count_errors (lock run)
      - 0
      - 0
@@ -206,28 +212,36 @@ The table gives the figures and the CPU time of each run.
      - 0 of 10
      - 0 of 10
    * - lock run, CPU seconds
-     - 1,156
-     - 926
-     - 1,389
+     - 1,129
+     - 914
+     - 1,367
 
-The ss and ff runs behave as the tt run does. In the tt settling run
-(doc/plots/lock_settle_tt.png) the pump starts to act
-about 0.8 us into the run, once the host has written the registers, the
-sequencer has enabled the bias and the bias has come up. By then the
-free-running stand-in oscillator, 50 mV fast, has put fb several nanoseconds
-from ref, so the loop pulls vctrl down to the window's lower end and slips
-cycles before it acquires. After 1.8 us vctrl rests near its lock value, but
-the residual still drifts through the band, from +400 ps at 2.0 us to -350 ps
-at 2.4 us, with one step of vctrl of 14 mV at 2.15 us whose cause was not
-traced. The lock rows therefore stay open. The DAC codes of this run lie
-within -19 to -16, at 0 and at +14, because the trim logic switches the dither
-off this close to an integer N, so the run does not exercise the large codes
-behind the first loop's kicks.
+In the settling run at tt (doc/plots/lock_settle_tt.png) the host's writes
+end and en rises at 0.27 us, and the pump has its
+current about 0.4 us later. By then the stand-in oscillator, which runs from
+the start 50 mV fast, has put fb 5 to 10 ns from ref. The phase detector
+then drives vctrl down to 0.15 V and C1 from 0.986 V to 0.845 V before the
+loop acquires, and the residual returns through the slow tail of the loop's
+zero (R times C1 is 0.48 us): it is still drifting by 24 ps a cycle at
+2.4 us. From that drift the loop would settle near 2.6 us, which a run of
+about 3.2 us would show, against 3000 ns allowed. The cause is the start, not
+the pump: a start-up deck of bias, pump_dac and the loop filter with the
+pump's inputs idle moves vctrl by less than 10 mV as the pump's biases come
+up. The loop's power in lock rose from 4.07 to 5.31 mW at tt with the short
+tails of the dummy buffer, which carry more current than the long ones did
+for the same gate voltage.
 
-The settling run takes 2,978 CPU s for 2400 ns at tt and 2,165 to 2,659 CPU s
-for 2000 ns at ss and ff, against 25 CPU minutes (1,500 s) that the plan allows, because the repaired pump_dac and bias cells
-cost more per time step (about 0.09 s a step against 0.04 s before). The
-counter's gated clock and the saved vectors did not make up for it.
+The step run starts in lock, with the reference half a VCO cycle after the
+stand-in divider's first fb edge, and steps the reference phase by 100 ps at
+500 ns. Its residual before the step sits at -0.67 ns, half a VCO cycle, as
+the DAC's constant half cycle sets it, but still drifts by about 5 ps a cycle
+from the start's 220 ps error. After the step the residual falls from -124 ps
+to -67 ps over five edges, where the model of the same loop (model/step.py,
+with Icp 52.4 uA, Kvco 282 MHz/V, R 11.0 kOhm, C1 44.0 pF and C2 3.0 pF
+measured at tt by ``benches/model.py --loop-only``) falls from -100 ps to
+-28 ps and then overshoots by 18 ps. The transistor loop's first corrections
+are therefore about half the model's, and step_error_pct is 45.2% against
+20% allowed. The cause is not yet found.
 
 5 Development loop
 ==================

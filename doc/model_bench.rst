@@ -115,8 +115,14 @@ point read 1% to 7% high for the same reason.
 
 The ring's impulse sensitivity h is the edge shift per coulomb of a kick
 (s/C): the lag of the tap edges behind a clock of the period of the last six
-periods before the first kick (14 periods after the start), averaged over the
-edges before a kick and over those two periods after it. Each kick moves the
+periods before the first kick (14 periods after the start), fitted over the
+edges before a kick and over those two periods after it with one level on
+each side and a slope shared by both. The slope takes out a period that
+still drifts by a few parts in 10^4 while the ring's bias settles, which
+would otherwise add the same shift to every kick and so to h_0. The kicks are
+timed on the ring's own period at the lock point, which a probe run without
+kicks measures first: the tuning curves read about 1% slow, and kicks timed
+on 1/f0 swept only a quarter of the cycle at ss. Each kick moves the
 same charge into rp and out of rn, as a device of the output stage does, so
 it leaves the ring's common mode alone. The two rails respond alike, so one
 node's sensitivity is half the measured shift. Its mean h_0 and the
@@ -481,8 +487,11 @@ figures should know.
 * The ISF deck's ring is not settled when its kicks start. Two runs with the
   real flops, at 0.9762 and 0.9755 V at tt, gave a mean ISF of -83.3 and
   -95.8 s/C and a reference period that differed by 1%, far more than 0.7 mV
-  explains. The mean therefore carries an uncertainty of about 15%, and the
-  serializer pins as capacitors (-75.9 s/C) lie within it.
+  explains. Under signoff's ss sections the kicks, timed on 1/f0, then swept
+  only phases 0.59 to 0.84 of the cycle, and the mean read 317 s/C (jitter
+  15.5 ps); timed on the ring's own period they covered the cycle but the
+  mean read -537 s/C (21.8 ps), a common offset from the drifting period.
+  The probe run and the shared slope of the fit are the mend.
 * The pump deck changes the code 40 ns before each slot, inside the last
   down current average of the slot before (340 to 375 ns into it), and each
   code follows the one below it by 240 ns, which its up current has not

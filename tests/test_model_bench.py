@@ -214,6 +214,27 @@ def test_impulse_sensitivity_of_a_known_oscillator():
     assert rms == pytest.approx(1e3 * np.sqrt(0.04 + 0.5), rel=0.05)
 
 
+def test_impulse_sensitivity_takes_out_a_drifting_period():
+    # The ring's period still drifts by 3 parts in 10^4 over the run; the
+    # kicks' own shifts must come out as they are, with no common offset.
+    period, charge = 1.3e-9, 2e-15
+    kicks = np.array(decks.isf_kick_times(period)) + 0.37 * period
+    sensitivity = lambda phase: 1e3 * (0.2 + np.sin(2 * np.pi * phase))  # noqa: E731 s/C
+    edges, lag, t, n = [], 0.0, 0.0, 0
+    pending = list(kicks)
+    while t < kicks[-1] + 8 * period:
+        while pending and pending[0] < t:
+            kick = pending.pop(0)
+            lag += sensitivity(((kick - edges[-1]) / period) % 1.0) * charge
+        edges.append(t + lag)
+        n += 1
+        t += period * (1 + 3e-4 * min(n, 200) / 200)
+    phases, shifts, _ = measure.impulse_sensitivity(np.array(edges), kicks, charge)
+    assert np.allclose(shifts, sensitivity(phases), atol=30)
+    mean, _ = measure.circular_moments(phases, shifts)
+    assert mean == pytest.approx(200, abs=20)
+
+
 def test_impulse_sensitivity_needs_quiet_edges():
     with pytest.raises(ValueError):
         measure.impulse_sensitivity(np.arange(20) * 1e-9, np.array([1.5e-9, 9.5e-9]), 1e-15)

@@ -148,3 +148,41 @@ def test_dac_deck_runs_both_trim_settings_from_their_own_operating_points():
 def test_dac_deck_refuses_a_falling_trim_bit():
     with pytest.raises(ValueError):
         decks.dac_window(["* header"], VDD, 7, [18.7e-9, 37.1e-9], {"dac": (48, 48), "dac_step": (32, 32)})
+
+
+# ------------------------------------------------------------------------------
+# Ring period before the kicks
+# ------------------------------------------------------------------------------
+
+def ring_tap(path, period, start_period):
+    """tap of a ring that runs at start_period and then at period from 10 ns."""
+    t = np.arange(0, decks.isf_kick_times(period)[0] + 12 * period, 2e-12)
+    frequency = np.where(t < 10e-9, 1 / start_period, 1 / period)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
+    write_columns(path, [t, np.where(phase % 1.0 < 0.5, 0.0, VDD)])
+
+
+@pytest.mark.parametrize("error", [-0.02, 0.01])
+def test_ring_period_probe_reads_the_ring_not_the_schedule(tmp_path, error):
+    expected = 1.3e-9
+    actual = expected * (1 + error)
+    ring_tap(tmp_path / "isf_period.txt", actual, expected)
+    assert bench.measure_ring_period(tmp_path, VDD, expected) == pytest.approx(actual, rel=2e-3)
+
+
+def test_ring_period_probe_fails_without_its_output(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.measure_ring_period(tmp_path, VDD, 1.3e-9)
+
+
+def test_ring_period_probe_fails_on_a_ring_far_off(tmp_path):
+    ring_tap(tmp_path / "isf_period.txt", 2.0e-9, 2.0e-9)
+    with pytest.raises(bench.BenchError):
+        bench.measure_ring_period(tmp_path, VDD, 1.3e-9)
+
+
+def test_probe_deck_has_no_kicks_and_the_kicked_deck_has_twenty():
+    probe = decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9, probe=True)
+    kicked = decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9)
+    assert "ikick rn rp 0" in probe and "wrdata isf_period.txt" in probe
+    assert kicked.count("2.000000e-04") == decks.ISF_KICKS and "wrdata isf.txt" in kicked

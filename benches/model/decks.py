@@ -532,11 +532,13 @@ def isf_kick_times(period):
     return [start + k * (ISF_SPACING + 1 / ISF_KICKS) * period for k in range(ISF_KICKS)]
 
 
-def isf(header, vdd, band, vctrl, period):
+def isf(header, vdd, band, vctrl, period, probe=False):
     """Small differential charge kicks at phases spread across the cycle.
 
     Each kick moves the same charge into rp and out of rn, as a device of the
-    output stage does, so the ring's common mode is left alone.
+    output stage does, so the ring's common mode is left alone. The probe is
+    the same run without kicks, up to the first kick and ten cycles more: it
+    gives the ring's own period at vctrl, on which the kicks are then timed.
     """
     lines = title_and_header("model bench: impulse sensitivity of the ring", header, vdd)
     lines += bias_block(icp_code=8, vdd=vdd)
@@ -544,13 +546,15 @@ def isf(header, vdd, band, vctrl, period):
     lines += oscillator(vdd, band)
     peak = 2 * ISF_CHARGE / ISF_WIDTH
     points = ["0 0"]
-    for t in isf_kick_times(period):
+    for t in ([] if probe else isf_kick_times(period)):
         points += [f"{t * 1e9:.5f}n 0", f"{(t + ISF_WIDTH / 2) * 1e9:.5f}n {peak:.6e}",
                    f"{(t + ISF_WIDTH) * 1e9:.5f}n 0"]
-    lines += [f"ikick rn rp pwl({' '.join(points)})", ".ic v(xvco.ring_a1)=0"]
-    stop = isf_kick_times(period)[-1] + (ISF_SPACING - 0.5) * period
+    lines += [f"ikick rn rp pwl({' '.join(points)})" if not probe else "ikick rn rp 0",
+              ".ic v(xvco.ring_a1)=0"]
+    stop = isf_kick_times(period)[0] + 10 * period if probe else isf_kick_times(period)[-1] + (ISF_SPACING - 0.5) * period
     step = period / ISF_STEPS
+    output = "isf_period.txt" if probe else "isf.txt"
     body = ["save v(tap)",
             f"tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p",
-            "wrdata isf.txt v(tap)"]
+            f"wrdata {output} v(tap)"]
     return "\n".join(lines + control(body))

@@ -251,10 +251,13 @@ def white_and_corner(f, density, white_at=(5e6, 50e6)):
 def impulse_sensitivity(edges, kick_times, charge, settle=2):
     """Edge shift a coulomb (s/C) and phase of each kick, from one kicked run.
 
-    The period comes from the last six periods before the first kick. Each edge's lag
-    behind a clock of that period is averaged over the edges before a kick
-    and over those after it, skipping settle periods after every kick, and
-    the shift is the change of that lag.
+    The period comes from the last six periods before the first kick. Each
+    edge's lag behind a clock of that period is fitted over the edges before
+    a kick and over those after it, skipping settle periods after every kick,
+    with one level on each side and a slope shared by both, and the shift is
+    the change of level at the kick. The slope takes out a ring whose period
+    still drifts by a few parts in 10^4 while its bias settles, which would
+    otherwise add the same shift to every kick.
     """
     edges = _array(edges, "edges", 8)
     kicks = _array(kick_times, "kick times", 2)
@@ -269,9 +272,14 @@ def impulse_sensitivity(edges, kick_times, charge, settle=2):
         stop = kicks[k + 1] if k + 1 < kicks.size else edges[-1] + period / 2
         before = (edges >= start) & (edges < kick)
         after = (edges >= kick + settle * period) & (edges < stop)
-        if before.sum() < 1 or after.sum() < 1:
+        if before.sum() < 1 or after.sum() < 1 or before.sum() + after.sum() < 3:
             raise ValueError(f"kick {k}: {before.sum()} edges before and {after.sum()} after it")
-        shifts.append((lag[after].mean() - lag[before].mean()) / charge)
+        side = np.concatenate([np.zeros(before.sum()), np.ones(after.sum())])
+        times = np.concatenate([edges[before], edges[after]]) - kick
+        design = np.column_stack([1 - side, side, times / period])
+        (level_before, level_after, _), *_ = np.linalg.lstsq(design, np.concatenate([lag[before], lag[after]]),
+                                                            rcond=None)
+        shifts.append((level_after - level_before) / charge)
         last = edges[edges < kick][-1]
         phases.append(((kick - last) / period) % 1.0)
     return np.array(phases), np.array(shifts), period

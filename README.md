@@ -24,46 +24,50 @@ reference cycle (quantization-error cancellation).
 Every figure below is from the schematic (no block is drawn yet) or from the
 model, as its row says, and names the run that made it. The runs were made by
 hand while the blocks were repaired: `signoff sim signoff/coufrac.toml BENCH
---corner X` for a block bench, `python3 benches/loop.py --form two-run
---corner X` for the loop bench, and `python3 benches/model.py --corner X` for
-the model bench (with the kit's typical resistor sections at ss and ff).
+--corner X` for a block bench and the model bench, and `python3
+benches/loop.py --form settle` (or `step`) at tt for the loop's stand-in
+runs.
 signoff/pending lists what is not met yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lowest band frequency | 322.2 MHz at ss | at most 640 MHz | schematic, vco bench fed by the bias cell, `signoff sim ... vco --corner ss` |
-| highest band frequency | 907.9 MHz at ss | at least 800 MHz | same run |
-| adjacent band overlap | 15.8% least at ss | at least 3% | same run |
-| settling of the residual | not met: not settled within the run at tt, ss and ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, coufrac_ctrl started through its registers), 2400 ns at tt and 2000 ns at ss and ff |
-| residual peak to peak, 20 cycles | not met: 812 ps at tt, 2318 ps at ss, 936 ps at ff | at most 150 ps | same runs |
-| power of the loop | 4.07 mW at tt (3.40 at ss, 4.49 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors) |
-| fb count against the logged ratios | 0 errors at tt, ss and ff by hand; at ss under signoff's corner sections the lock run starts out of lock and cannot be judged | 0 errors | same runs, and the clean-clone `signoff run` of this round |
+| lowest band frequency | 322.0 MHz at ss | at most 640 MHz | schematic, vco bench fed by the bias cell, `signoff sim ... vco --corner ss` |
+| highest band frequency | 910.2 MHz at ss | at least 800 MHz | same run |
+| adjacent band overlap | 15.9% least at ss | at least 3% | same run |
+| settling of the residual | not met: not settled within the 2400 ns run at tt | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, coufrac_ctrl started through its registers), by hand at tt |
+| residual peak to peak, 20 cycles | not met: 588 ps at tt | at most 150 ps | same run |
+| model against transistors, reference phase step | not met: 45.2% at tt | at most 20% | schematic step run of the loop bench against model/step.py with the loop's parameters measured at tt, by hand |
+| power of the loop | 5.31 mW at tt (4.47 at ss, 6.83 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), `signoff sim ... loop` with the lock form |
+| fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs, under signoff's corner sections with the presets refitted to them |
 | corrections of the wrong sign | 0 of 10 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
-| pump against DAC charge after trim | not met: 6.5% at tt, 8.2% at ss, 4.5% at ff (10.7% at tt in 2 mismatch samples) | at most 5% | schematic, pump_dac bench, one nominal run a corner and `--samples 2` at tt |
-| pump up against down | 0.08 to 1.27% nominal, not met under mismatch: 2.5% in one of 2 samples at tt | within 2% | same runs |
+| pump against DAC charge after trim | not met: 9.2% at tt, 9.5% at ss, 5.1% at ff (8.3% at tt in 2 mismatch samples) | at most 5% | schematic, pump_dac bench, one nominal run a corner and `--samples 2` at tt |
+| pump up against down | 0.04 to 1.41% nominal, not met under mismatch: 2.07% in one of 2 samples at tt | within 2% | same runs |
 | DAC window width and centre | 4.006 to 4.032 tap cycles, centre -0.042 to -0.019 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
 | Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
 | divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |
-| bandwidth, bands usable at the corner | not met: 1.67 to 1.98 MHz at tt, 1.65 to 1.80 at ss, 1.16 to 2.21 at ff (band 12) | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench in the clean-clone `signoff run` of this round |
-| phase margin | not met: 53.9 degrees at ff in band 12 (58.5 by hand with typical sections); 61.3 least at tt and ss | at least 55 degrees | model bench in the clean-clone `signoff run` of this round, and by hand |
-| integrated jitter, 10 kHz to 20 MHz, ss | 13.6 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, model bench at ss in the same signoff run |
-| fractional spur at 39.06 kHz | -61.5 dBc worst (tt) | at most -35 dBc | model bench |
-| lock from power-up | 15.8 us worst (tt) | at most 20 us | model, real-number loop around coufrac_ctrl |
-| logic bench | not met: 4 of 36 cases fail | 0 failures | model, `make logic-bench` |
+| bandwidth, bands usable at the corner | not met: 1.66 to 1.98 MHz at tt and ss, 1.16 to 2.21 at ff (the band that reaches 800 MHz only at the bottom of the window) | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench under signoff |
+| phase margin | not met: 53.9 to 54.0 degrees at ff in that band; 61.3 least at tt and ss | at least 55 degrees | same runs |
+| integrated jitter, 10 kHz to 20 MHz, ss | 6.37 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, `signoff sim ... model --corner ss` |
+| fractional spur at 39.06 kHz | -61.8 dBc at ss | at most -35 dBc | same run |
+| lock from power-up | 12.9 us at ss | at most 20 us | model, real-number loop around coufrac_ctrl, same run |
+| logic bench | not met: 4 of 36 cases fail | 0 failures | model, `python3 benches/logic/run.py` |
 | unknown outputs after reset | 0 | 0 | Icarus, benches/reset/reset.py |
 | estimated area | 73,000 um2 (device area 38,800 um2) | none | schematic device areas times layout factors, `make area` |
 
 The repaired pump_dac steers every DAC unit between the output and a dump
 instead of switching it, so a code step no longer starves the DAC, and the
-lock runs on transistors count and correct right at every corner. The
-settling runs still fail their rows: coufrac_ctrl now drives the loop and,
-started through its registers, keeps the bias and the oscillator off while the
-host writes, so the pump starts about 0.8 us into the run from an arbitrary
-phase, slips cycles and is still pulling in at the run's end (doc/loop.rst,
-doc/plots/lock_settle_tt.png). The full transistor run (`make loop-full`) takes
-over four CPU hours a corner and has not been run. Layout and the flow of the
-logic are not built yet.
+lock runs on transistors count and correct right at every corner. Its dummy
+buffer's tails are now short, so the pump has its current about 0.4 us after
+en rather than 1.2 us, and a manual start runs BIAS before the running state.
+The settling run still fails its rows: the stand-in oscillator runs free
+before the pump has its current, so the loop acquires from an arbitrary
+phase and settles through the slow tail of its zero, near 2.6 us by the
+drift at the run's end (doc/loop.rst). The step run from lock responds about
+half as fast as the model of the same loop at first. The full transistor run
+(`make loop-full`) takes over four CPU hours a corner and has not been run.
+Layout and the flow of the logic are not built yet. Three planted faults
+(doc/faults.rst) are named in signoff/coufrac.toml.
 
 ## 2 Set-up and use
 
@@ -78,7 +82,7 @@ Two commands do all the work:
 
 | command | what it does |
 |---|---|
-| `make loop` | Runs the loop bench at the typical corner in the form that CI runs (the settling run with fitted stand-ins for the oscillator and divider, and ten reference cycles on transistors, side by side) and writes doc/plots/lock_transient_tt.png. `make loop CORNER=ss` runs another corner. |
+| `make loop` | Runs the loop bench at the typical corner in the form that CI runs (the settling run and the reference phase step run with fitted stand-ins for the oscillator and divider, ten reference cycles on transistors, and the model's step response from the loop's parameters at the corner) and writes doc/plots/lock_transient_tt.png. `make loop CORNER=ss` runs another corner. |
 | `make test` | Builds the logic and the real-number model and runs the tests (pytest). This is the command that CI runs. |
 
 Other targets serve the design work. `make loop-full` runs the whole
@@ -101,4 +105,4 @@ development loop with behavioural stand-ins (doc/loop.rst).
 | tools/ | measurements used by the benches, the pump code table, the loop presets, the area estimate and plots |
 | tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the datasheet (doc/datasheet.rst), datasheet sections of each block, the loop, logic and model, the design review table and the design failures |
+| doc/ | the datasheet (doc/datasheet.rst), datasheet sections of each block, the loop, logic and model, the design review table, the planted faults (doc/faults.rst) and the design failures |

@@ -63,7 +63,7 @@ FRAC             = 16384                   # 1/1024 in units of 2^-24
 N_TOTAL          = N_INT + FRAC / 2**24
 RUN_NS           = 4000.0
 STEP_NS          = 2800.0                  # reference phase step
-SETTLE_RUN_NS    = 2400.0                  # unsettled ends report above the limit
+SETTLE_RUN_NS    = 1500.0                  # unsettled ends report above the limit
 STEP_RUN_NS      = 1150.0
 STEP_AT_NS       = 500.0                   # step run: reference phase step
 STEP_BASELINE_NS = 150.0                   # step run: residual mean before the step
@@ -718,16 +718,16 @@ def main():
             cpu_file = folders[run.name] / "cpu_s.txt"
             results[run.name] = (figures, float(cpu_file.read_text()) if cpu_file.exists() else float("nan"))
     else:
-        # The settling run is the longest, so it takes one core and the
-        # others follow one another on a second, the model's loop parameters
-        # last.
+        # The settling and step runs take a core each, and the lock run and
+        # the model's loop parameters follow one another on a third.
         jobs = {run.name: (lambda r=run, d=prepare(folders[run.name], corner, vdd, preset, run, header_for(run)):
                            start_ngspice(folders[r.name], d)) for run in runs}
         if "step" in names and not args.smoke:
             jobs["model"] = lambda: start_model(base / "model_loop", corner, preset)
-        others = [name for name in jobs if name != "settle"]
-        running = {name: jobs[name]() for name in (["settle"] if "settle" in jobs else []) + others[:1]}
-        queue = others[1:]
+        alone = [name for name in ("settle", "step") if name in jobs]
+        queued = [name for name in jobs if name not in alone]
+        running = {name: jobs[name]() for name in alone + queued[:1]}
+        queue = queued[1:]
         failures = []
         model_failure = None
         while running:
@@ -745,7 +745,7 @@ def main():
                     results[name] = (figures, cpu)
             except BenchError as error:
                 failures.append(str(error))
-            if name != "settle" and queue:
+            if name not in alone and queue:
                 following = queue.pop(0)
                 running[following] = jobs[following]()
         if failures:

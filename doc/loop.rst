@@ -133,17 +133,19 @@ follow one another on a third.
        The oscillator is an XSPICE d_osc whose frequency follows the preset
        band's tuning curve in the core at the corner, and the divider counts
        tap edges in the logic's Icarus instance with the core's delays.
-       coufrac_ctrl with its host writes, 1500 ns from the preset start, at
+       coufrac_ctrl with its host writes, 1200 ns from the preset start, at
        most 100 ps a step. The runs by hand below used 2400 ns. With the
-       present start the loop cannot settle within 1500 ns, and at ff the
-       2400 ns run took about 1.5 times the CPU time of tt, past the bench's
-       time limit in CI, so the bench runs the shorter form until the start
-       is mended.
+       present start the loop cannot settle within 1200 ns, and at ff the
+       settling run takes about 1.5 times the CPU time of tt, which took the
+       2400 ns and 1500 ns forms towards the bench's and CI's time limits,
+       so the bench runs the shorter form until the start is mended.
      - settle_ns, residual_pp_ps
    * - step
      - The settling run's circuit and stand-ins, modulator and DAC code with
        tie-cell presets, started in lock, with the reference phase stepped
-       by 100 ps at 500 ns, 1150 ns in all. The model's residual after the
+       by 100 ps at 400 ns, 950 ns in all, compared with the model over the
+       500 ns after the step (the run by hand below stepped at 500 ns and
+       compared over 600 ns). The model's residual after the
        same step comes from the linear loop of model/step.py with the
        loop's parameters measured at the corner.
      - step_error_pct

@@ -194,19 +194,29 @@ def test_noise_must_be_positive():
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
 
-def test_impulse_sensitivity_of_a_known_oscillator():
-    period, charge = 1.3e-9, 2e-15
-    kicks = np.array(decks.isf_kick_times(period)) + 0.37 * period
-    sensitivity = lambda phase: 1e3 * (0.2 + np.sin(2 * np.pi * phase))  # noqa: E731 s/C
-    edges, lag, t = [], 0.0, 0.0
+def kicked_edges(period, charge, kicks, sensitivity, drift=0.0):
+    """Rising edges of an oscillator whose phase each kick shifts by sensitivity times charge.
+
+    Its period grows by `drift` over the first 200 cycles and then holds.
+    """
+    edges, lag, t, n = [], 0.0, 0.0, 0
     pending = list(kicks)
     while t < kicks[-1] + 8 * period:
         while pending and pending[0] < t:
             kick = pending.pop(0)
             lag += sensitivity(((kick - edges[-1]) / period) % 1.0) * charge
         edges.append(t + lag)
-        t += period
-    phases, shifts, found = measure.impulse_sensitivity(np.array(edges), kicks, charge)
+        n += 1
+        t += period * (1 + drift * min(n, 200) / 200)
+    return np.array(edges)
+
+
+def test_impulse_sensitivity_of_a_known_oscillator():
+    period, charge = 1.3e-9, 2e-15
+    kicks = np.array(decks.isf_kick_times(period)) + 0.37 * period
+    sensitivity = lambda phase: 1e3 * (0.2 + np.sin(2 * np.pi * phase))  # noqa: E731 s/C
+    edges = kicked_edges(period, charge, kicks, sensitivity)
+    phases, shifts, found = measure.impulse_sensitivity(edges, kicks, charge)
     assert found == pytest.approx(period, rel=1e-9)
     assert np.allclose(shifts, sensitivity(phases), atol=1e-3)
     mean, rms = measure.circular_moments(phases, shifts)
@@ -220,16 +230,8 @@ def test_impulse_sensitivity_takes_out_a_drifting_period():
     period, charge = 1.3e-9, 2e-15
     kicks = np.array(decks.isf_kick_times(period)) + 0.37 * period
     sensitivity = lambda phase: 1e3 * (0.2 + np.sin(2 * np.pi * phase))  # noqa: E731 s/C
-    edges, lag, t, n = [], 0.0, 0.0, 0
-    pending = list(kicks)
-    while t < kicks[-1] + 8 * period:
-        while pending and pending[0] < t:
-            kick = pending.pop(0)
-            lag += sensitivity(((kick - edges[-1]) / period) % 1.0) * charge
-        edges.append(t + lag)
-        n += 1
-        t += period * (1 + 3e-4 * min(n, 200) / 200)
-    phases, shifts, _ = measure.impulse_sensitivity(np.array(edges), kicks, charge)
+    edges = kicked_edges(period, charge, kicks, sensitivity, drift=3e-4)
+    phases, shifts, _ = measure.impulse_sensitivity(edges, kicks, charge)
     assert np.allclose(shifts, sensitivity(phases), atol=30)
     mean, _ = measure.circular_moments(phases, shifts)
     assert mean == pytest.approx(200, abs=20)

@@ -4,12 +4,16 @@
 # ------------------------------------------------------------------------------
 """Residual of the linear loop model after a reference phase step.
 
-The loop bench steps the reference phase in its settling run and compares
-the residual at each fb edge after the step with this model's:
+The loop bench steps the reference phase in its step run and compares the
+residual at each fb edge after the step with this model's. The measured
+response is the step run's residual less that of its twin, the same deck
+without the step, so that what the start and the modulator leave in the
+residual drops out:
 
     loop = step.read_loop("build/model/loop/tt/params.txt", band=10)
-    model = step.step_residual(fb_times, 100e-12, loop)
-    error = step.step_error_pct(fb_times, measured, model, 100e-12)
+    measured = step.twin_response(times, residual, twin_times, twin_residual, start)
+    model = step.step_residual(measured["times"], 100e-12, loop)
+    error = step.step_error_pct(measured["times"], measured["response"], model, 100e-12)
 
 The model is sampled. Each fb edge k leaves a time error e_k = s - a_k
 between the stepped reference and fb, and the pump delivers Icp e_k as a
@@ -44,6 +48,9 @@ import budget  # noqa: E402
 
 N_LOCK      = budget.N_LOCK             # 19 + 1/1024, the settling run's word
 SPAN        = 1e-6                      # step_error_pct window after the step
+TWIN_EDGE   = 1e-12                     # twins' fb edges before the step, s
+TWIN_LEVEL  = 1e-12                     # twins' residuals before the step, s
+TWIN_LEAST  = 4                         # edges before the step that show the twins agree
 FIT_ORDERS  = range(1, 5)               # rational orders tried for s^2 G(s)
 FIT_LIMIT   = 1e-7                      # relative misfit a fit must reach
 FIT_GRID    = (1e2, 1e11, 240)          # fit frequencies, Hz: low, high, points
@@ -213,6 +220,50 @@ def uniform_times(count, loop, first=0.0):
 
 
 # ------------------------------------------------------------------------------
+# Measured response
+# ------------------------------------------------------------------------------
+
+def twin_response(times, residual, twin_times, twin_residual, start):
+    """Step run's residual less its twin's at each fb edge from start on (s).
+
+    The twin is the same deck without the step. Both are identical up to
+    the step, so their fb edges are paired by index, and before start they
+    must agree within TWIN_EDGE in time and TWIN_LEVEL in residual on at
+    least TWIN_LEAST edges. Returns times (from the first edge at or after
+    start), response, and before, the largest difference before start.
+    """
+    times = edge_times(times, "step run times", least=TWIN_LEAST + 1)
+    twin_times = edge_times(twin_times, "twin times", least=TWIN_LEAST + 1)
+    pairs = {}
+    for name, values, size in (("step run", residual, times.size), ("twin", twin_residual, twin_times.size)):
+        values = np.asarray(values, dtype=float) if values is not None else np.array([])
+        if values.shape != (size,):
+            raise ValueError(f"{name}: {size} times and {values.size} residuals")
+        if not np.isfinite(values).all():
+            raise ValueError(f"{name}: a residual is not finite")
+        pairs[name] = values
+    if not np.isfinite(start):
+        raise ValueError(f"start {start} is not finite")
+
+    # paired by index; the runs may end one edge apart
+    count = min(times.size, twin_times.size)
+    if abs(times.size - twin_times.size) > 1:
+        raise ValueError(f"step run has {times.size} edges and its twin {twin_times.size}")
+    times, twin_times = times[:count], twin_times[:count]
+    difference = pairs["step run"][:count] - pairs["twin"][:count]
+    before = times < start
+    if before.sum() < TWIN_LEAST or (~before).sum() < 2:
+        raise ValueError(f"{before.sum()} edges before {start * 1e9:.3f} ns and {(~before).sum()} after it")
+    skew = np.max(np.abs(times[before] - twin_times[before]))
+    if skew > TWIN_EDGE:
+        raise ValueError(f"fb edges of the twins differ by {skew * 1e12:.3f} ps before the step")
+    level = np.max(np.abs(difference[before]))
+    if level > TWIN_LEVEL:
+        raise ValueError(f"residuals of the twins differ by {level * 1e12:.3f} ps before the step")
+    return {"times": times[~before], "response": difference[~before], "before": float(level)}
+
+
+# ------------------------------------------------------------------------------
 # Agreement
 # ------------------------------------------------------------------------------
 
@@ -223,7 +274,7 @@ def step_error_pct(measured_times, measured_residual, model_residual, step, span
     whose reference edge carries the step. The difference is taken at every
     edge within span (1 us) of that first edge, and its largest magnitude is
     given as a percentage of |step|. Both residuals are in seconds, the
-    measured one less its mean before the step. The record must cover the
+    measured one from twin_response. The record must cover the
     span to within one and a half edge intervals, and every value must be
     finite.
     """

@@ -137,6 +137,90 @@ def test_read_loop_fails_on_a_bad_file_or_band(name, band):
 
 
 # ------------------------------------------------------------------------------
+# Measured response from a step run and its twin
+# ------------------------------------------------------------------------------
+
+def twin_pair(count=40, first=12):
+    """A twin's residual with a start drift and a modulator pattern, and the step run on top of it."""
+    times = step.uniform_times(count, LOOP, first=100e-9) + 0.3e-9 * (np.arange(count) % 3)
+    index = np.arange(count)
+    twin = -650e-12 + 180e-12 * np.exp(-index / 9) + 6e-12 * (-1.0) ** index
+    response = np.zeros(count)
+    response[first:] = step.step_residual(times[first:], STEP, LOOP)
+    stepped_times = times.copy()
+    stepped_times[first + 1:] += 1e-12 * np.arange(1, count - first)      # edges move after the step
+    return times, twin, stepped_times, twin + response, response, times[first] - T_REF / 2
+
+
+def test_twin_response_of_a_known_pair():
+    times, twin, stepped_times, stepped, response, start = twin_pair()
+    result = step.twin_response(stepped_times, stepped, times, twin, start)
+    assert result["before"] == 0.0
+    assert np.array_equal(result["times"], stepped_times[12:])
+    assert np.max(np.abs(result["response"] - response[12:])) < 1e-18
+    assert result["response"][0] == pytest.approx(-STEP)
+    model = step.step_residual(result["times"], STEP, LOOP)
+    assert step.step_error_pct(result["times"], result["response"], model, STEP, span=0.6e-6) < 0.5
+
+
+def test_twin_response_with_the_runs_swapped_reads_minus_the_step():
+    times, twin, stepped_times, stepped, response, start = twin_pair()
+    result = step.twin_response(times, twin, stepped_times, stepped, start)
+    assert result["response"][0] == pytest.approx(STEP)
+    model = step.step_residual(result["times"], STEP, LOOP)
+    assert step.step_error_pct(result["times"], result["response"], model, STEP, span=0.6e-6) == pytest.approx(200, rel=1e-3)
+
+
+def test_twin_response_keeps_what_the_step_moved_and_nothing_else():
+    # the mean before the step would leave the start drift in; the twin takes it out
+    times, twin, stepped_times, stepped, response, start = twin_pair()
+    before = times < start
+    old_style = stepped - stepped[before][-4:].mean()
+    model = step.step_residual(stepped_times[~before], STEP, LOOP)
+    assert step.step_error_pct(stepped_times[~before], old_style[~before], model, STEP, span=0.6e-6) > 10
+
+
+def test_twin_response_ends_one_edge_apart():
+    times, twin, stepped_times, stepped, response, start = twin_pair()
+    result = step.twin_response(stepped_times, stepped, times[:-1], twin[:-1], start)
+    assert result["times"].size == times.size - 13
+
+
+def test_twins_that_differ_before_the_step_fail():
+    times, twin, stepped_times, stepped, response, start = twin_pair()
+    slightly = stepped.copy()
+    slightly[3] += 0.5e-12
+    assert step.twin_response(stepped_times, slightly, times, twin, start)["before"] == pytest.approx(0.5e-12)
+    apart = stepped.copy()
+    apart[3] += 2e-12
+    with pytest.raises(ValueError):
+        step.twin_response(stepped_times, apart, times, twin, start)
+    moved = stepped_times.copy()
+    moved[5] += 2e-12
+    with pytest.raises(ValueError):
+        step.twin_response(moved, stepped, times, twin, start)
+
+
+def test_twin_response_fails_on_missing_or_garbled_input():
+    times, twin, stepped_times, stepped, response, start = twin_pair()
+    bad_inputs = [
+        (None, stepped, times, twin, start),
+        (stepped_times, None, times, twin, start),
+        (stepped_times, stepped, [], twin, start),
+        (stepped_times, stepped, times, twin[:-1], start),
+        (stepped_times, stepped, times[:-2], twin[:-2], start),            # two edges apart
+        (stepped_times[::-1], stepped, times, twin, start),
+        (stepped_times, np.where(times > 300e-9, np.nan, stepped), times, twin, start),
+        (stepped_times, stepped, times, twin, float("nan")),
+        (stepped_times, stepped, times, twin, times[2]),                    # too few edges before
+        (stepped_times, stepped, times, twin, times[-1] + 1e-9),            # none after
+    ]
+    for arguments in bad_inputs:
+        with pytest.raises(ValueError):
+            step.twin_response(*arguments)
+
+
+# ------------------------------------------------------------------------------
 # Agreement
 # ------------------------------------------------------------------------------
 

@@ -293,20 +293,25 @@ rtk5      tk5s     tk5      1k
 + v(xdut.tapb)=0        v(xdut.win)=0
 + v(xdut.winb)=1.8
 
-* bias, pump and dummy buffer
+* bias, pump and dummy buffer; the runs set the nodes that follow vctrl
+.param startdummy = 0.9
+.param startdncom = 0.83
+.param startftn   = 0.301
+.param startftp   = 1.55
+.param startupcom = 1.066
 .nodeset
-+ v(xdut.dncom)=0.83   v(xdut.dnm)=0.32
-+ v(xdut.dummy)=0.9    v(xdut.fba)=0.306
-+ v(xdut.fbb)=0.308    v(xdut.fta)=1.508
-+ v(xdut.ftb)=1.509    v(xdut.ftn)=0.301
-+ v(xdut.ftp)=1.55     v(xdut.fx)=0.731
-+ v(xdut.nb)=0.605     v(xdut.nbdac)=0.632
-+ v(xdut.nref)=0.318   v(xdut.pbdac)=0.69
-+ v(xdut.pcopy)=1.492  v(xdut.pref)=1.493
-+ v(xdut.snkout)=0.9   v(xdut.srcout)=0.9
-+ v(xdut.upcom)=1.066  v(xdut.upm)=1.495
-+ v(xdut.vbnc)=0.976   v(xdut.vbpc)=0.477
-+ v(bref)=0.688        v(i_pd)=0.717
++ v(xdut.dncom)={startdncom}    v(xdut.dnm)=0.32
++ v(xdut.dummy)={startdummy}    v(xdut.fba)=0.306
++ v(xdut.fbb)=0.308             v(xdut.fta)=1.508
++ v(xdut.ftb)=1.509             v(xdut.ftn)={startftn}
++ v(xdut.ftp)={startftp}        v(xdut.fx)=0.731
++ v(xdut.nb)=0.605              v(xdut.nbdac)=0.632
++ v(xdut.nref)=0.318            v(xdut.pbdac)=0.69
++ v(xdut.pcopy)=1.492           v(xdut.pref)=1.493
++ v(xdut.snkout)={startdummy}   v(xdut.srcout)={startdummy}
++ v(xdut.upcom)={startupcom}    v(xdut.upm)=1.495
++ v(xdut.vbnc)=0.976            v(xdut.vbpc)=0.477
++ v(bref)=0.688                 v(i_pd)=0.717
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -540,60 +545,111 @@ destroy all
 * opposite full scale for both halves. The pfd pulses carry the phase error
 * of the code around fb. Up and then dn are held on after the last case for
 * the static currents, where they cannot disturb dummy before a case.
-set bitindex = 0
-foreach weight 1 2 4 8 16 32
-  let bitvalue = floor($trimsink/$weight) - 2*floor($trimsink/(2*$weight))
-  alter vtk$bitindex dc = 0
-  if bitvalue gt 0.5
-    alter vtk$bitindex dc = $vhi
-  end
-  let bitvalue = floor($trimsource/$weight) - 2*floor($trimsource/(2*$weight))
-  alter vts$bitindex dc = 0
-  if bitvalue gt 0.5
-    alter vts$bitindex dc = $vhi
-  end
-  let nextindex = $bitindex + 1
-  set bitindex = "$&nextindex"
-end
-alter vsign dc = 0
-alter vdacen dc = $vhi
-alter vdacen pwl = [ 0 $vhi ]
-let line = 0
-while line lt 48
-  alter vth$&line dc = 0
-  let line = line + 1
-end
-
-* The base pulse and its charge end before the first code step.
-let baseend = $fbfirst - $codelead - 0.1e-9
-set baseend = "$&baseend"
-let tend = $fbfirst + 3*$fbperiod + 12e-9
-set tstop = "$&tend"
 set reportdelays = 1
 set pointindex = 0
 foreach vpoint $vlow $half $vtop
+
+  * Starting values of the nodes that follow vctrl, from the operating
+  * points at tt. With those of vmid the points at 0.5 V and vdd - 0.5 V
+  * took about 2800 iterations of gmin stepping each, about 20 CPU s.
+  alterparam startdummy=$vpoint
+  if $pointindex eq 0
+    alterparam startdncom=0.487
+    alterparam startftn=0.038
+    alterparam startftp=1.308
+    alterparam startupcom=1.011
+  end
+  if $pointindex eq 1
+    alterparam startdncom=0.83
+    alterparam startftn=0.301
+    alterparam startftp=1.55
+    alterparam startupcom=1.066
+  end
+  if $pointindex eq 2
+    alterparam startdncom=0.89
+    alterparam startftn=0.706
+    alterparam startftp=1.791
+    alterparam startupcom=1.34
+  end
+  reset
+  save vctl#branch vdut#branch v(vctrl) v(tap) v(pre) v(fb) v(xdut.win) v(xdut.dummy)
+
+  * trims, enable and idle code; reset drops every earlier alter
+  set bitindex = 0
+  foreach weight 1 2 4 8 16 32
+    let bitvalue = floor($trimsink/$weight) - 2*floor($trimsink/(2*$weight))
+    alter vtk$bitindex dc = 0
+    if bitvalue gt 0.5
+      alter vtk$bitindex dc = $vhi
+    end
+    let bitvalue = floor($trimsource/$weight) - 2*floor($trimsource/(2*$weight))
+    alter vts$bitindex dc = 0
+    if bitvalue gt 0.5
+      alter vts$bitindex dc = $vhi
+    end
+    let nextindex = $bitindex + 1
+    set bitindex = "$&nextindex"
+  end
+  alter vsign dc = 0
+  alter vdacen dc = $vhi
+  alter vdacen pwl = [ 0 $vhi ]
   alter vctl dc = $vpoint
   alter vctl pwl = [ 0 $vpoint ]
-  * compose reads "8 -8" as one expression, so codes are built from sizes
-  * and signs
-  compose sizes values 8 8 48 48
-  compose senses values 1 0 1 0
-  if $pointindex eq 1
-    compose sizes values 48 48 8 8
-    compose senses values 0 1 0 1
-  end
-  let codes = sizes*(2*senses - 1)
 
-  * code lines and sign
-  let line = 0
-  while line lt 48
+  * The cases are placed on run 1's fb edges, and the run pauses at its
+  * own first pre to check them. Its operating point may leave the divider
+  * in another state, a whole fb period or some tap cycles away. The run is
+  * then placed anew on its own fb edges and repeated from the same
+  * operating point, which starts the divider in the same state.
+  set runfirst = "$fbfirst"
+  let placed = 0
+  let attempt = 0
+  while placed eq 0
+
+    * The base pulse and its charge end before the first code step.
+    let baseend = $runfirst - $codelead - 0.1e-9
+    set baseend = "$&baseend"
+    let tend = $runfirst + 3*$fbperiod + 12e-9
+    set tstop = "$&tend"
+
+    * compose reads "8 -8" as one expression, so codes are built from sizes
+    * and signs
+    compose sizes values 8 8 48 48
+    compose senses values 1 0 1 0
+    if $pointindex eq 1
+      compose sizes values 48 48 8 8
+      compose senses values 0 1 0 1
+    end
+    let codes = sizes*(2*senses - 1)
+
+    * code lines and sign
+    let line = 0
+    while line lt 48
+      set pw = "0 0"
+      let level = 0
+      let n = 0
+      while n lt 4
+        let newlevel = abs(codes[n]) gt line
+        if newlevel ne level
+          let tc = $runfirst + n*$fbperiod - $codelead
+          let td = tc + 100e-12
+          let va = level*vhigh
+          let vb = newlevel*vhigh
+          set pw = "$pw $&tc $&va $&td $&vb"
+        end
+        let level = newlevel
+        let n = n + 1
+      end
+      alter vth$&line pwl = [ $pw ]
+      let line = line + 1
+    end
     set pw = "0 0"
     let level = 0
     let n = 0
     while n lt 4
-      let newlevel = abs(codes[n]) gt line
+      let newlevel = codes[n] gt 0
       if newlevel ne level
-        let tc = $fbfirst + n*$fbperiod - $codelead
+        let tc = $runfirst + n*$fbperiod - $codelead
         let td = tc + 100e-12
         let va = level*vhigh
         let vb = newlevel*vhigh
@@ -602,81 +658,93 @@ foreach vpoint $vlow $half $vtop
       let level = newlevel
       let n = n + 1
     end
-    alter vth$&line pwl = [ $pw ]
-    let line = line + 1
-  end
-  set pw = "0 0"
-  let level = 0
-  let n = 0
-  while n lt 4
-    let newlevel = codes[n] gt 0
-    if newlevel ne level
-      let tc = $fbfirst + n*$fbperiod - $codelead
-      let td = tc + 100e-12
-      let va = level*vhigh
-      let vb = newlevel*vhigh
-      set pw = "$pw $&tc $&va $&td $&vb"
-    end
-    let level = newlevel
-    let n = n + 1
-  end
-  alter vsign pwl = [ $pw ]
+    alter vsign pwl = [ $pw ]
 
-  * lead-in: base pulses
-  let ua = 1.0e-9
-  let ub = ua + $width
-  let pa = ua + $edge
-  let pb = ub - $edge
-  set pwup = "0 $vhi $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
-  set pwupb = "0 0 $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
-  set pwdn = "0 $vhi $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
-  set pwdnb = "0 0 $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
+    * lead-in: base pulses
+    let ua = 1.0e-9
+    let ub = ua + $width
+    let pa = ua + $edge
+    let pb = ub - $edge
+    set pwup = "0 $vhi $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
+    set pwupb = "0 0 $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
+    set pwdn = "0 $vhi $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
+    set pwdnb = "0 0 $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
 
-  * pfd pulses of each case
-  let n = 0
-  while n lt 4
-    let fn = $fbfirst + n*$fbperiod
-    let shift = abs(codes[n])/32*$tvco
-    let ua = fn - shift
-    let ub = fn + $width
-    let da = fn
-    let db = fn + $width
-    if codes[n] lt 0
-      let ua = fn + shift
-      let ub = fn + shift + $width
-      let db = ub
+    * pfd pulses of each case
+    let n = 0
+    while n lt 4
+      let fn = $runfirst + n*$fbperiod
+      let shift = abs(codes[n])/32*$tvco
+      let ua = fn - shift
+      let ub = fn + $width
+      let da = fn
+      let db = fn + $width
+      if codes[n] lt 0
+        let ua = fn + shift
+        let ub = fn + shift + $width
+        let db = ub
+      end
+      let pa = ua + $edge
+      let pb = ub - $edge
+      set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
+      set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
+      let pa = da + $edge
+      let pb = db - $edge
+      set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
+      set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
+      let n = n + 1
     end
+
+    * up and then dn held on after the last case, for the static currents
+    let fn = $runfirst + 3*$fbperiod
+    let ua = fn + 4.5e-9
+    let ub = fn + 8.0e-9
     let pa = ua + $edge
     let pb = ub - $edge
     set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
     set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
+    let da = fn + 8.3e-9
+    let db = fn + 11.8e-9
     let pa = da + $edge
     let pb = db - $edge
     set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
     set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
-    let n = n + 1
+    alter vupsrc pwl = [ $pwup ]
+    alter vupbsrc pwl = [ $pwupb ]
+    alter vdnsrc pwl = [ $pwdn ]
+    alter vdnbsrc pwl = [ $pwdnb ]
+
+    stop when v(pre) > $half
+    tran 10p $tstop 0 50p
+    let last = length(time) - 1
+    let prenow = v(pre)[last]
+    if (last lt 2) or (prenow lt $half)
+      echo "Error: the run at vctrl $vpoint found no rising pre"
+      quit 1
+    end
+    let tpre = time[last] - (prenow - $half)*(time[last] - time[last - 1])/(prenow - v(pre)[last - 1])
+    let fbrun = tpre + 3*$tvco
+    let periods = floor(($runfirst - fbrun)/$fbperiod + 0.5)
+    let slip = abs(fbrun + periods*$fbperiod - $runfirst)
+    if (periods ge 0) and (slip lt 0.3*$tvco)
+      let placed = 1
+    else
+      if attempt gt 0
+        echo "Error: the run at vctrl $vpoint repeated from its operating point put fb at $&fbrun, expected at $runfirst"
+        quit 1
+      end
+      let attempt = 1
+      let newfirst = fbrun
+      if fbrun lt 15.5e-9
+        let newfirst = fbrun + $fbperiod
+      end
+      set runfirst = "$&newfirst"
+      echo "note: the divider starts in another state at vctrl $vpoint, first case moved to $runfirst"
+      delete all
+    end
   end
-
-  * up and then dn held on after the last case, for the static currents
-  let fn = $fbfirst + 3*$fbperiod
-  let ua = fn + 4.5e-9
-  let ub = fn + 8.0e-9
-  let pa = ua + $edge
-  let pb = ub - $edge
-  set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
-  set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
-  let da = fn + 8.3e-9
-  let db = fn + 11.8e-9
-  let pa = da + $edge
-  let pb = db - $edge
-  set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
-  set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
-  alter vupsrc pwl = [ $pwup ]
-  alter vupbsrc pwl = [ $pwupb ]
-  alter vdnsrc pwl = [ $pwdn ]
-  alter vdnbsrc pwl = [ $pwdnb ]
-
-  tran 10p $tstop 0 50p
+  delete all
+  resume
 
   let startbad = (abs(i(vctl)[0]) gt 1e-6) + (abs(v(xdut.dummy)[0] - v(vctrl)[0]) gt 0.02)
   if startbad gt 0
@@ -719,7 +787,7 @@ foreach vpoint $vlow $half $vtop
   meas tran vctrlidle avg v(vctrl) from=$&ta to=$baseend
   let offsetmv = 1e3*(dummyidle - vctrlidle)
   echo "dummy_offset_mv = $&offsetmv"
-  let fn = $fbfirst + 3*$fbperiod
+  let fn = $runfirst + 3*$fbperiod
   let ta = fn + 7.0e-9
   let tb = fn + 8.0e-9
   meas tran iup avg i(vctl) from=$&ta to=$&tb
@@ -733,7 +801,7 @@ foreach vpoint $vlow $half $vtop
   * each case, against the base and the pump's own charge
   let n = 0
   while n lt 4
-    let fn = $fbfirst + n*$fbperiod
+    let fn = $runfirst + n*$fbperiod
     let ta = fn - 1e-9
     let fbnow = -1
     meas tran fbnow when v(fb)=$half rise=1 td=$&ta
@@ -763,8 +831,8 @@ foreach vpoint $vlow $half $vtop
   end
 
   * average power of the cell over the cases
-  let ta = $fbfirst - $reach
-  let tb = $fbfirst + 3*$fbperiod + $reach
+  let ta = $runfirst - $reach
+  let tb = $runfirst + 3*$fbperiod + $reach
   meas tran idut avg i(vdut) from=$&ta to=$&tb
   let power = 1e6*vhigh*idut
   echo "pump_dac_uw = $&power"

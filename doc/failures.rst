@@ -332,9 +332,14 @@ block.
        still pulling in at 2.0 us (tt, ss and ff) and 2.4 us (tt). The logic
        keeps the bias and the oscillator off while the host writes, and the
        stand-in oscillator runs free 50 mV fast meanwhile.
-     - Not mended. The host's writes were cut from eight to six and begin
-       two reference edges after reset. The run needs a start that keeps
-       the preset phase, or more length (pending key loop_start).
+     - The settling run now begins from the architecture's preset start:
+       band, pump code and trims on kit tie cells, the bias running from the
+       operating point, the modulator and DAC code co-simulated, vctrl 50 mV
+       above its lock value and the reference 0.5 ns ahead of its lock
+       position. At tt the loop then settles at 1141 ns with 147 ps peak to
+       peak over the last 20 cycles of a 1600 ns run (by hand, schematic,
+       1857 CPU s), so the run is 1900 ns long. The full run keeps the
+       manual start through coufrac_ctrl.
    * - residual measurement
      - The check that pairs the logic log with the fb edges failed on a loop
        still pulling in at ss: with a ratio that changes only now and then,
@@ -452,3 +457,30 @@ block.
        point, and the kicks are timed on it. Each kick's shift is fitted with
        one level on each side and a slope shared by both. The mean ISF is
        then -9.6 s/C and the jitter 6.37 ps at ss (model estimate).
+   * - loop bench
+     - The step run read 45.2% at tt against the model by hand (104.6% at tt
+       and 3682% at ff in a sign-off run). Its logic keeps the DAC code at
+       zero in reset, so the first three fb edges met a reference placed half
+       a VCO cycle after them with nothing to cancel the down pulse, about
+       40 fC each. The loop then pulled in from about 250 ps and was still
+       drifting by about 5 ps a cycle at the step, and the residual's mean
+       before the step removed neither that drift nor the modulator's
+       pattern of a few ps from edge to edge.
+     - Reference edges on fb until the DAC acts, and the response taken as
+       the step run's residual less that of a twin run without the step
+       (model/step.py, twin_response). 3.55% at tt (schematic, by hand).
+   * - pump_dac bench
+     - A clean-clone sign-off run stopped at tt in mismatch sample 8 with
+       "fb edge 0 at 34.6 ns, expected at 16.2 ns", and a rerun of the
+       eight samples stopped the same way in the run at vdd - 0.5 V. The
+       case runs took their times from the first run's fb edges, but the
+       runs at 0.5 V and vdd - 0.5 V found their operating points by about
+       2800 iterations of gmin stepping from starting values made for vmid,
+       which can leave the divider's dynamic nodes in another state, here
+       one fb period later.
+     - Each case run pauses at its first pre. When its fb does not fall on
+       the first run's edges, the run is placed on its own edges and
+       repeated from the same operating point. The nodes that follow vctrl
+       get starting values for each control voltage, so Newton converges
+       in about 30 iterations at every point (tt), and sample 8 runs through
+       on the first run's edges.

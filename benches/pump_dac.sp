@@ -418,6 +418,15 @@ alter vdacen pwl = [ 0 0 ]
 * next two fb edges.
 stop when v(pre) > $half
 tran 10p 62e-9 0 50p
+if length(time) lt 3
+  * pre high from the operating point: wait for it to fall and rise again
+  delete all
+  stop when v(pre) < $half
+  resume
+  delete all
+  stop when v(pre) > $half
+  resume
+end
 let last = length(time) - 1
 let prenow = v(pre)[last]
 if (last lt 2) or (prenow lt $half)
@@ -716,6 +725,14 @@ foreach vpoint $vlow $half $vtop
 
     stop when v(pre) > $half
     tran 10p $tstop 0 50p
+    if length(time) lt 3
+      delete all
+      stop when v(pre) < $half
+      resume
+      delete all
+      stop when v(pre) > $half
+      resume
+    end
     let last = length(time) - 1
     let prenow = v(pre)[last]
     if (last lt 2) or (prenow lt $half)

@@ -513,6 +513,10 @@ if f0 lt 15.5e-9
 end
 set fbfirst = "$&fbfirst"
 
+* fb less three tap cycles after pre, for a run placed on its own pre
+let prefb = f1 - $fbguess
+set prefb = "$&prefb"
+
 meas tran qneg  integ i(vctl) from=0.5e-9 to=4.7e-9
 meas tran qpos  integ i(vctl) from=4.7e-9 to=8.9e-9
 meas tran qbase integ i(vctl) from=8.9e-9 to=13.1e-9
@@ -740,7 +744,7 @@ foreach vpoint $vlow $half $vtop
       quit 1
     end
     let tpre = time[last] - (prenow - $half)*(time[last] - time[last - 1])/(prenow - v(pre)[last - 1])
-    let fbrun = tpre + 3*$tvco
+    let fbrun = tpre + 3*$tvco + $prefb
     let periods = floor(($runfirst - fbrun)/$fbperiod + 0.5)
     let slip = abs(fbrun + periods*$fbperiod - $runfirst)
     if (periods ge 0) and (slip lt 0.3*$tvco)

@@ -459,16 +459,18 @@ block.
        then -9.6 s/C and the jitter 6.37 ps at ss (model estimate).
    * - loop bench
      - The step run read 45.2% at tt against the model by hand (104.6% at tt
-       and 3682% at ff in a sign-off run). Its logic keeps the DAC code at
-       zero in reset, so the first three fb edges met a reference placed half
-       a VCO cycle after them with nothing to cancel the down pulse, about
-       40 fC each. The loop then pulled in from about 250 ps and was still
+       and 3682% at ff in the last clean sign-off run). Its logic keeps the
+       DAC code at zero in reset, so the first three fb edges met a reference
+       placed half a VCO cycle after them with nothing to cancel the down
+       pulse, about 40 fC each. The loop then pulled in from about 250 ps and was still
        drifting by about 5 ps a cycle at the step, and the residual's mean
        before the step removed neither that drift nor the modulator's
        pattern of a few ps from edge to edge.
      - Reference edges on fb until the DAC acts, and the response taken as
        the step run's residual less that of a twin run without the step
-       (model/step.py, twin_response). 3.55% at tt (schematic, by hand).
+       (model/step.py, twin_response), with the step run's reference edges
+       taken as the twin's plus the step. 2.63% at tt and 10.24% at ff
+       (schematic, by hand).
    * - pump_dac bench
      - A clean-clone sign-off run stopped at tt in mismatch sample 8 with
        "fb edge 0 at 34.6 ns, expected at 16.2 ns", and a rerun of the

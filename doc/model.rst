@@ -481,3 +481,146 @@ the run. It also
 tests the bench's parameter reader, its trim checks, and that a case whose
 run stops or prints no figures fails. All 54 tests passed in the run of this
 section.
+
+8 Agreement with the transistor loop
+------------------------------------
+
+8.1 Comparison
+~~~~~~~~~~~~~~
+
+The row model_agreement compares the linear loop model of model/step.py (the
+model bench datasheet, section 8) with the loop bench's step run on the
+response to a reference phase step of 100 ps. The step run has every block as
+transistors except the oscillator and the divider, which are stand-ins fitted
+to the core at the corner, and the model takes Icp, Kvco, R, C1 and C2 from
+``benches/model.py --loop-only`` at the same corner. The figure step_error_pct
+is the largest difference of the two residuals over the 500 ns after the
+step, in per cent of the step.
+
+The measured response is the step run's residual at each fb edge less the
+residual of its twin, the same deck with the reference left unstepped. The
+two runs are identical up to the step, so their fb edges are paired by index,
+and twin_response in model/step.py requires the pair to agree within 1 ps in
+edge time and residual before the step, which shows that they are twins.
+What the start and the modulator leave in the residual is the same in both
+runs and drops out, while the step's own response remains.
+
+The step run's reference edges are taken as the twin's plus the step
+(stepped_reference in model/step.py), because the two reference sources
+differ by the step alone and drive the same buffer and load. Read off the
+saved waveform, the buffered edges moved by 94.9 to 102.2 ps for the 100 ps
+step (ff), which is the linear interpolation between the simulator's time
+points across a fast edge. The function requires the edges read off the
+step run to agree with the twin's plus the step within 10 ps, so a step of
+the wrong size, sign or cycle fails.
+
+8.2 Why the residual's mean was not enough
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first step runs took the response as the residual less its mean before
+the step. That left two terms in it that the model does not carry.
+
+* The start. The step run's logic holds the DAC code at zero in reset
+  (60 ns), and the first code is latched on the first falling reference edge
+  after it, so the first three fb edges are not served by the DAC. The
+  reference was placed half a VCO cycle after fb, as lock with the DAC holds
+  it, so each of those edges gave a down pulse of about 0.7 ns (about 40 fC)
+  with nothing to cancel it. vctrl fell by about 14 mV, and the loop then
+  pulled in from about 250 ps through the slow tail of its zero. At the step
+  (500 ns, tt) the residual still drifted by about 5.6 ps a cycle against a
+  first correction of 11.4 ps in the model, so the transistor loop's first
+  corrections read about half the model's (45.2%).
+* The modulator's pattern. The residual carries a few ps from edge to edge
+  that follow D (the pump's charge resting on C2 before the DAC's), and a
+  mean over a few edges before the step does not remove it from the edges
+  after it.
+
+The step run now places the reference edges on fb until the DAC acts, which
+leaves a start error of about 70 ps at tt (the reference buffer's delay and
+the static phase offset), and the twin removes what is left. Neither alone is
+enough: the same step runs judged by the residual's mean over the 100 ns
+before the step read 32.1% at tt and 32.9% at ff.
+
+A development run with every block as a stand-in (``--form step
+--behavioural all``, with the stand-ins' own Icp of 87.5 uA, the fitted
+curve's 289.0 MHz/V and the ideal filter in the model) separates the
+measurement from the circuit. The step at 400 ns with the residual's mean
+gave 16.4%, and the same run with the reference on fb until the DAC acts gave
+28.9%, because the development loop's phase detector reads the reference
+after a second kit buffer, so it holds lock about 100 ps from the point that
+the start aims at, and its pattern is about 10 ps. The twin took it to 2.7%
+(step at 200 ns), so the model reproduces a loop whose blocks follow its own
+equations.
+
+8.3 Results
+~~~~~~~~~~~
+
+The runs below were made by hand with a working copy of the loop bench that
+starts the step run with the reference on fb until the DAC acts, steps the
+reference at 200 ns in runs of 750 ns and subtracts the twin (schematic, the
+kit's corner libraries with the bench's supply and temperature, one ngspice
+thread a run). The model's parameters come from --loop-only runs of the same
+cells at the same corner (tt 52.36 uA, 282.3 MHz/V, 11.00 kOhm; ff 56.94 uA,
+302.9 MHz/V, 10.87 kOhm; C1 44.02 pF and C2 3.00 pF at both). The table gives
+the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic against the model)
+     - tt
+     - ss
+     - ff
+   * - step_error_pct, step run less its twin
+     - 2.63
+     - not run
+     - 10.24
+   * - the same with the step run's own reference edges
+     - 3.55
+     - not run
+     - 9.45
+   * - the same step run less its mean over the 100 ns before the step
+     - 32.1
+     - not run
+     - 32.9
+   * - step run and twin, CPU seconds
+     - 917 and 925
+     - not run
+     - 1,117 and 1,037
+   * - --loop-only, CPU seconds
+     - 96
+     - 76
+     - 83
+   * - earlier step run, less its mean (step at 500 ns, start not mended)
+     - 45.2
+     - not run
+     - not run
+
+At tt the step run and its twin differ by 0.000 ps before the step, and the
+response lies within 2.6 ps of the model's at every edge of the 500 ns
+(overshoot +20.9 ps against +17.8 ps). At ff the response lags the model by
+up to 10.2 ps over the first 300 ns and then agrees within 3 ps.
+
+The filter's charge and the oscillator's frequency were read from the same
+pairs (step run less twin). The charge that the step adds in each cycle,
+from vctrl and C1 between the middles of the cycles with the filter's
+nominal capacitors, is 50.8 uA times the time error at tt and 50.1 uA at ff.
+The stand-in oscillator's frequency moves by 289 MHz/V of the cycle's mean
+vctrl at tt and 298 MHz/V at ff, against the model's 282.3 and 302.9 MHz/V
+from the vco deck's curves. A deck of bias and pump_dac alone, with the DAC
+idle, vctrl held at the lock voltage and up and down pulses of 0.55 and
+0.75 ns with a 0.3 ns overlap, gives 52.6 and 53.2 uA (up, down) for the
+charge per added pulse width at tt and 56.2 and 56.8 uA at ff, within 2% of
+the static currents. At tt the products Icp Kvco of loop and model differ by
+0.7%. At ff the loop's charge per unit error is about 12% below the pump's
+own, which accounts for the lag. Its cause is not found. The DAC's window,
+which overlaps the pump's pulse in the loop and not in that deck, was not
+tested.
+
+ss was not run. By hand, the kit's ss library puts the model bench's band 15
+at 758.3 MHz at the bottom of the control window, where its slope is
+160 MHz/V, while the stand-in's curve, fitted under signoff's ss sections,
+locks at 0.789 V with 237 MHz/V, so a comparison by hand at ss would set
+two curves of different corners against each other. Under signoff both come
+from the same sections.

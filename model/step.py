@@ -8,9 +8,11 @@ The loop bench steps the reference phase in its step run and compares the
 residual at each fb edge after the step with this model's. The measured
 response is the step run's residual less that of its twin, the same deck
 without the step, so that what the start and the modulator leave in the
-residual drops out:
+residual drops out. The step run's residual is taken against the twin's
+reference edges plus the step:
 
     loop = step.read_loop("build/model/loop/tt/params.txt", band=10)
+    reference = step.stepped_reference(twin_reference, reference, 100e-12, first)
     measured = step.twin_response(times, residual, twin_times, twin_residual, start)
     model = step.step_residual(measured["times"], 100e-12, loop)
     error = step.step_error_pct(measured["times"], measured["response"], model, 100e-12)
@@ -51,6 +53,7 @@ SPAN        = 1e-6                      # step_error_pct window after the step
 TWIN_EDGE   = 1e-12                     # twins' fb edges before the step, s
 TWIN_LEVEL  = 1e-12                     # twins' residuals before the step, s
 TWIN_LEAST  = 4                         # edges before the step that show the twins agree
+TWIN_REF    = 10e-12                    # step run's reference edges against the twin's plus the step, s
 FIT_ORDERS  = range(1, 5)               # rational orders tried for s^2 G(s)
 FIT_LIMIT   = 1e-7                      # relative misfit a fit must reach
 FIT_GRID    = (1e2, 1e11, 240)          # fit frequencies, Hz: low, high, points
@@ -222,6 +225,32 @@ def uniform_times(count, loop, first=0.0):
 # ------------------------------------------------------------------------------
 # Measured response
 # ------------------------------------------------------------------------------
+
+def stepped_reference(twin_edges, edges, step, first, tolerance=TWIN_REF):
+    """The step run's reference edges as the twin's plus the step from first on (s).
+
+    The two runs' reference sources differ by the step alone and their
+    buffers carry the same load, so this is exact, whereas edges read from
+    the saved waveform scatter by a few ps where the simulator's time points
+    fall across the edge. The step run's own edges must agree within
+    tolerance, which shows that the step is where it is assumed.
+    """
+    twin_edges = edge_times(twin_edges, "twin reference edges")
+    edges = edge_times(edges, "step run reference edges")
+    if not np.isfinite(step) or step == 0 or not np.isfinite(first):
+        raise ValueError(f"step {step} at {first} is not a nonzero step at a finite time")
+    count = min(twin_edges.size, edges.size)
+    if abs(twin_edges.size - edges.size) > 1:
+        raise ValueError(f"twin has {twin_edges.size} reference edges and the step run {edges.size}")
+    period = float(np.median(np.diff(twin_edges)))
+    stepped = twin_edges + step * (twin_edges >= first - period / 4)
+    if not (twin_edges >= first - period / 4).any():
+        raise ValueError(f"no reference edge at or after {first * 1e9:.3f} ns")
+    apart = np.max(np.abs(edges[:count] - stepped[:count]))
+    if apart > tolerance:
+        raise ValueError(f"step run's reference edges lie {apart * 1e12:.1f} ps from the twin's plus the step")
+    return stepped
+
 
 def twin_response(times, residual, twin_times, twin_residual, start):
     """Step run's residual less its twin's at each fb edge from start on (s).

@@ -220,6 +220,40 @@ def test_twin_response_fails_on_missing_or_garbled_input():
             step.twin_response(*arguments)
 
 
+def test_stepped_reference_of_a_known_pair():
+    twin = 17.1e-9 + np.arange(30) * T_REF
+    first = twin[8]
+    scatter = 3e-12 * np.sin(np.arange(30))                           # read off coarse time points
+    measured = twin + STEP * (np.arange(30) >= 8) + scatter
+    stepped = step.stepped_reference(twin, measured, STEP, first)
+    assert np.array_equal(stepped[:8], twin[:8])
+    assert np.allclose(stepped[8:] - twin[8:], STEP, rtol=0, atol=1e-21)
+    # a step of the other sign is not the one that was run
+    with pytest.raises(ValueError):
+        step.stepped_reference(twin, measured, -STEP, first)
+    # nor is a step one edge late
+    with pytest.raises(ValueError):
+        step.stepped_reference(twin, measured, STEP, twin[9])
+
+
+def test_stepped_reference_fails_on_missing_or_garbled_input():
+    twin = 17.1e-9 + np.arange(30) * T_REF
+    measured = twin + STEP * (np.arange(30) >= 8)
+    bad_inputs = [
+        (None, measured, STEP, twin[8]),
+        (twin, [], STEP, twin[8]),
+        (twin, measured[:-3], STEP, twin[8]),
+        (twin[::-1], measured, STEP, twin[8]),
+        (twin, np.where(np.arange(30) == 4, np.nan, measured), STEP, twin[8]),
+        (twin, measured, 0.0, twin[8]),
+        (twin, measured, STEP, float("nan")),
+        (twin, measured + STEP, STEP, twin[-1] + T_REF),                # no edge after first
+    ]
+    for arguments in bad_inputs:
+        with pytest.raises(ValueError):
+            step.stepped_reference(*arguments)
+
+
 # ------------------------------------------------------------------------------
 # Agreement
 # ------------------------------------------------------------------------------

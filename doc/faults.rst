@@ -35,6 +35,10 @@ The faults planted so far are listed in the next table.
      - logic (regs)
      - The pump code table is left out of the register reset.
      - logic_reset (reset test)
+   * - pump_dac_source_diode_half
+     - pump_dac
+     - The source half's unit diode keeps four of its eight fingers.
+     - jitter (model bench at ss)
 
 The specification asks for a fourth fault in the layout. The pump_dac cell is
 not drawn yet, so that fault is not planted and stands in signoff/pending
@@ -196,7 +200,8 @@ margin 50.3 to 51.8 degrees (``signoff sim signoff/coufrac.toml model
 --corner ss`` in a copy with and without the patch). The jitter row
 therefore no longer catches the slip, and bandwidth and phase margin still
 miss at ff without it, so the fault is kept as a patch but not named in
-signoff/coufrac.toml, and signoff/pending lists it under fault_circuit_model.
+signoff/coufrac.toml. The circuit fault that moves a row of the model is the
+pump and DAC fault of section 5.
 
 With the divider bench of this round, which counts the first 21 fb periods,
 the divider fault gives 22 pre errors of 22 at tt, with 0 count errors and an
@@ -210,3 +215,77 @@ code table out of its reset, so the pump code in use is unknown after reset.
 The reset test in Icarus reports 4 unknown outputs with the patch and 0
 without it, both run with ``signoff sim signoff/coufrac.toml reset`` in
 copies of the project at commit 8ef7fc7 (about 2 CPU s each).
+
+5 Pump and DAC fault
+====================
+
+The source half of the cancellation DAC mirrors its units from a PMOS diode
+of eight fingers, each the size of one source unit, so a unit carries an
+eighth of the current that the base and trim branches feed the diode. In
+tests/faults/pump_dac_source_diode_half.patch the diode keeps four fingers
+(xpdiode4 to xpdiode7 are left out), as if the list had been cut short when
+it was copied, and the label on the first finger still reads 8 source units.
+Each source unit then carries about twice its current, and the source half's
+gain lies beyond the reach of its trim, which at ss spans 32 codes of
+0.50% (16%) on either side of its middle code. The sink half's devices do
+not change.
+
+The model bench measures each half's charge in its DAC window runs, at the
+middle trim code and 16 codes above it, and the noise budget takes for each
+half the trim code that leaves the smallest gain error. The error that
+remains in the source half enters the mismatch source of the jitter
+estimate, which follows the difference between the two halves. The
+specification's jitter row (at most 15 ps rms at the slow corner) runs at ss
+alone, so the fault reruns one model bench.
+
+The figures in the next table come from the model bench (model, from
+schematic blocks; jitter is an estimate from simulated sensitivities and
+device noise), run with ``signoff sim signoff/coufrac.toml model --corner
+ss`` in two copies of the project at commit ddf651a, one with the patch
+applied and one without, at the same time on a machine shared with other
+simulations. The CPU time is the sum over the bench's ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Run at ss
+     - Source unit (Icp/128)
+     - Sink unit (Icp/128)
+     - Source error after trim
+     - Jitter (ps rms)
+     - Mismatch share (ps rms)
+     - Model CPU (s)
+   * - with the patch
+     - 1.910
+     - 0.966
+     - +60.7%
+     - 48.3
+     - 47.9
+     - 634
+   * - without the patch
+     - 0.934
+     - 1.005
+     - -0.03%
+     - 6.37
+     - 0.09
+     - 583
+
+The jitter row therefore fails with the patch, at 3.2 times its limit, and
+passes without it, at 0.42 times its limit. The other sources of the
+budget move by less than 0.2 ps, and bandwidth and phase margin do not
+change, because the pump and the filter are not touched. With the patch the
+same run also gives a spur of -46.3 dBc (-61.8 dBc without), which still
+meets its row, a cancellation of 10.3 dB (23.1 dB without), and a lock time
+that the real-number loop model reports as never (1000 us, 12.9 us without).
+The model takes one unit ratio for both halves, the mean of the two, and its
+loop did not declare lock within the 30 us run, and its trims ended at
+their middle code. Only the jitter row is named for this fault. The
+fractional spur and lock time rows run at every corner, so a fault entry on
+them would cost three model benches, and the ff and tt corners were not run
+with the patch.
+
+The sink half's unit, measured as a ratio to the pump current, moved from
+1.005/128 to 0.966/128 with the patch although its devices are unchanged.
+The cause was not looked into.
+

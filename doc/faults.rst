@@ -287,5 +287,8 @@ with the patch.
 
 The sink half's unit, measured as a ratio to the pump current, moved from
 1.005/128 to 0.966/128 with the patch although its devices are unchanged.
-The cause was not looked into.
+The sink window's charge at the middle trim code fell from 66.6 fC to
+63.8 fC in the same runs. The source units dump into the dummy node outside
+their window, so a shift of the dummy node's voltage is a likely cause, but
+that node was not saved and the cause is not confirmed.
 

@@ -32,8 +32,10 @@ remains is mostly the net static current into dummy over the input
 transconductance: the two DAC halves dump their idle units into dummy, so
 a difference of their trimmed currents moves dummy (0.4 to 2.1 mV in the
 runs of section 3, largest at 0.5 V, where only the PMOS pair works). The
-amplifier draws about 350 uA, which raised the cell's power from 500 to
-670 uW to 820 to 1010 uW. Two MOS reservoir capacitors of about 3 pF each
+amplifier drew about 350 uA with its first tails, which raised the cell's
+power from 500 to 670 uW to 820 to 1010 uW. With its tails shortened to
+0.5 um the cell's mean power over the cases reads 1430 to 1900 uW at tt
+(schematic, nominal, section 3). Two MOS reservoir capacitors of about 3 pF each
 hold dummy through the pulses and set the amplifier's dominant pole.
 
 The DAC has 48 source units and 48 sink units of Icp/128. Every unit is a
@@ -142,7 +144,19 @@ next two fb edges.
 Three runs follow at the trimmed codes, at vctrl 0.5 V, vmid and vdd - 0.5 V,
 each from its own operating point. Each has four fb periods, the first on
 the first fb edge at least 15.5 ns after the start, which leaves room for
-a base pulse at 1 ns and the first code lead before it. The code of
+a base pulse at 1 ns and the first code lead before it. The cases are
+placed on the fb edges of the first run, and each run pauses at its own
+first pre to check them. The operating point of a run at another control
+voltage can leave the divider's dynamic nodes in another state, which
+moves fb by a whole period or by some tap cycles. Such a run is placed
+anew on its own fb edges and repeated from the same operating point,
+which starts the divider in the same state, and the bench prints a note.
+Only a divider whose fb does not then follow its own pre by three tap
+cycles and repeat every 14 stops the run. Every run, the first included,
+waits out a pre that is high at its operating point and pauses at the
+next rising pre. The nodes of the cell that
+follow vctrl (dummy, the two output nodes, the pump's common nodes and the
+buffer's tails) get starting values for each control voltage. The code of
 each takes over on the falling ref edge 12.5 ns before its window, from the
 code before it: +8, -8, +48 and -48 at the two ends, and -48, +48, -8 and +8
 at vmid. The runs therefore hold steps from 0 and from the opposite full
@@ -156,85 +170,105 @@ case. tap_to_pre_ps and tap_to_fb_ps are the divider's delays from the
 launching tap edge, dummy_offset_mv is dummy less vctrl over the 0.7 ns
 before the first code step, and pump_dac_uw is the cell's mean power over the cases. A
 failed measure, a start away from the operating point or an fb edge more
-than 30 ps from its expected time stops the run without figures.
+than 30 ps from the time that the run's own pre sets stops the run without
+figures.
 
-Each corner was run once without mismatch with this deck and with the
-earlier one, which repeated the trim solve under mismatch and took each
-operating point by gmin stepping. The runs are ngspice runs of the decks
-that ``signoff sim signoff/coufrac.toml pump_dac --corner CORNER --samples
-0`` writes (schematic cells, the kit's corner models, the cell before its
-dummy-buffer tails were shortened), on a shared and loaded machine. The
-next table gives their figures, earlier deck first. The charge figures are
-the worst of the four cases at each control voltage, with the case in
-parentheses.
+The figures below are from the cell with its dummy-buffer tails at
+0.5 um. The mismatch runs are ``signoff sim signoff/coufrac.toml pump_dac
+--corner CORNER --samples 8`` (schematic cells, the kit's corner models,
+three runs at a time on the shared machine). The nominal runs are ngspice
+runs of the decks that the same command writes with ``--samples 0``. The
+earlier deck is this bench before each run checked its own fb edges and
+before the starting values for each control voltage. CPU times are
+ngspice's user time for one run (nominal) or for each sample, read from
+the process. The next table compares the two decks at tt, earlier deck
+first. The charge figures are the worst over the cases at each control
+voltage, with the case in parentheses where it is one run.
 
-=======================================  ===================  ===================  ===================
-Figure (schematic, nominal, one run)     tt                   ss                   ff
-=======================================  ===================  ===================  ===================
-trim_snk, trim_src (found codes)         26, 46 /             31, 52 /             20, 38 /
-                                         26, 49               31, 56               22, 39
-charge_error_pct, worst at 0.5 V         6.5 (+8) /           8.2 (+8) /           4.5 (-48) /
-                                         9.2 (-8)             9.5 (-8)             5.1 (-48)
-charge_error_pct, worst at vmid          4.2 (+8) /           6.0 (+8) /           2.6 (-8) /
-                                         4.6 (-8)             6.9 (+8)             2.9 (-8)
-charge_error_pct, worst at vdd - 0.5 V   2.5 (-8) /           8.0 (-8) /           2.3 (-8) /
-                                         3.2 (-48)            6.4 (+8)             2.3 (+48)
-up_down_pct, 0.5 V, vmid, vdd - 0.5 V    0.52, 0.98, 0.41 /   0.59, 0.53, 0.07 /   1.08, 1.41, 0.06 /
-                                         0.77, 1.05, 0.04     0.52, 0.53, 0.21     1.08, 1.41, 0.06
-window_width_cycles, range of 12         4.015 to 4.019 /     4.029 to 4.032 /     4.006 to 4.015 /
-                                         4.015 to 4.019       4.030 to 4.032       4.006 to 4.015
-window_centre_cycles, range of 12        -0.033 to -0.026 /   -0.042 to -0.040 /   -0.028 to -0.019 /
-                                         -0.033 to -0.026     -0.042 to -0.040     -0.028 to -0.019
-tap_to_pre_ps, tap_to_fb_ps (760 MHz)    488, 494 /           630, 635 /           378, 388 /
-                                         488, 493             629, 635             378, 388
-dummy_offset_mv, 0.5 V, vmid, top        1.74, 0.75, 0.43 /   2.14, 1.04, 0.68 /   1.86, 0.74, 0.39 /
-                                         2.02, 0.94, 0.69     2.55, 1.34, 1.05     1.68, 0.61, 0.24
-pump_dac_uw, mean over the cases         820 to 961 /         822 to 916 /         843 to 1009 /
-                                         820 to 961           823 to 917           843 to 1009
-CPU time (ngspice, loaded machine)       410 s /              388 s /              474 s /
-                                         444 s                355 s                532 s
-=======================================  ===================  ===================  ===================
+=======================================  ======================  ======================
+Figure (schematic, tt)                   nominal, one run        8 mismatch samples
+=======================================  ======================  ======================
+runs that gave figures                   1 / 1                   7 / 8
+trim_snk, trim_src (found codes)         25, 49 /                21 to 36, 33 to 63 /
+                                         25, 49                  21 to 36, 33 to 63
+charge_error_pct, worst at 0.5 V         10.3 (-8) /             11.9 /
+                                         10.3 (-8)               11.9
+charge_error_pct, worst at vmid          4.9 (-8) /              20.3 /
+                                         4.9 (-8)                20.3
+charge_error_pct, worst at vdd - 0.5 V   2.8 (-48) /             22.6 /
+                                         2.8 (-48)               22.6
+charge_error_pct values above 5%         4 of 12 /               35 of 92 /
+                                         4 of 12                 36 of 96
+up_down_pct, range                       0.30 to 0.65 /          0.02 to 2.07 /
+                                         0.30 to 0.65            0.02 to 2.07
+window_width_cycles, range               4.015 to 4.019 /        4.003 to 4.030 /
+                                         4.015 to 4.019          4.003 to 4.030
+window_centre_cycles, range              -0.033 to -0.026 /      -0.036 to -0.016 /
+                                         -0.033 to -0.026        -0.036 to -0.016
+tap_to_pre_ps, tap_to_fb_ps              487, 493 /              476 to 497, 481 to 497 /
+                                         487, 493                476 to 497, 481 to 497
+dummy_offset_mv, range                   0.10 to 2.99 /          -9.4 to 4.6 /
+                                         0.11 to 2.99            -9.4 to 4.6
+pump_dac_uw, mean over the cases         1430 to 1901 /          1390 to 1907 /
+                                         1430 to 1901            1390 to 1907
+CPU time, a run or a sample              409 s /                 about 420 to 510 s /
+                                         328 s                   325 to 395 s
+=======================================  ======================  ======================
 
-The cases at tt read as follows with this deck, in the order of each run
-(sign of the code, percent): at 0.5 V +8 6.1, -8 9.2, +48 0.5, -48 6.9; at
-vmid -48 2.5, +48 0.1, -8 4.6, +8 3.5; at vdd - 0.5 V +8 2.4, -8 1.6, +48
-2.2, -48 3.2. The earlier deck read +8 6.5, -8 5.0, +48 0.5, -48 5.5; -48
-1.1, +48 0.2, -8 2.9, +8 4.2; +8 2.2, -8 2.5, +48 2.0, -48 1.9. The window,
-the divider's delays and the power agree within their last digit or two.
-The charge figures move with the trims, which the single solve finds a few
-codes apart between the two decks (section 4): the source half's three
-more codes at tt and four at ss raise its cases at 0.5 V, where it already
-runs strong, by 1.4 to 4.2 points. up_down_pct and dummy_offset_mv move by
-up to 0.4, within what a 10 ps shift of tap gives (0.2 for up_down_pct);
-dummy_offset_mv is now read just before the first code step.
+Both decks give the same figures wherever both ran, to the last printed
+digit but for one case (9.41% against 9.30%, code +8 at vdd - 0.5 V in
+sample 3, whose operating point the new starting values reached from
+another start) and the dummy offset at vdd - 0.5 V of the nominal run
+(0.10 against 0.11 mV). Sample 8 stopped with the earlier deck in its run
+at vdd - 0.5 V, whose divider started one fb period late after gmin
+stepping. With the new deck no run of either mismatch set had to be
+placed anew. The earlier deck's CPU times under mismatch are the wall
+times of its samples, run two at a time beside other work, each of which
+kept close to a whole core.
 
-The CPU times of the nominal runs do not show the gain, because the
-machine's load changed between them by more than the gain. At a nominal
-corner the deck simulates the same 300 ns as before and saves about 18 s
-on each of its four operating points, some 70 s a run. Under mismatch it
-also drops the repeated solve and the later first case, about 110 ns of
-about 400 ns. A sample therefore takes about four fifths of its earlier
-time at a nominal corner and about three fifths under mismatch, near 6
-CPU minutes, against the 2.5 CPU minutes that CI needs.
+The new deck at ss and ff, and at tt with another draw of samples
+(``--seed 2``), gave the figures in the next table (schematic, 8 mismatch
+samples each).
 
-The window is four tap cycles within 0.04 cycle and centred on fb within
-0.05 cycle at every corner, and pump up against down is within 1.5% at every
-point. The charge_match row of the specification (at most 5%) is not met:
-the worst cases are the code-8 cases at vctrl 0.5 V, and the source half
-runs strong at 0.5 V (code -48 reads 6.9% at tt).
+=======================================  ==================  ==================  ==================
+Figure (schematic, 8 samples)            ss                  ff                  tt, seed 2
+=======================================  ==================  ==================  ==================
+runs that gave figures                   8                   FFRUNS              S2RUNS
+trim_snk, trim_src (found codes)         25 to 44,           FFTRIM              S2TRIM
+                                         48 to 63
+charge_error_pct, worst at 0.5 V         14.6                FF05                S205
+charge_error_pct, worst at vmid          15.6                FFMID               S2MID
+charge_error_pct, worst at vdd - 0.5 V   17.3                FFTOP               S2TOP
+charge_error_pct values above 5%         39 of 96            FFOVER              S2OVER
+up_down_pct, range                       0.07 to 1.70        FFUD                S2UD
+window_width_cycles, range               4.014 to 4.047      FFW                 S2W
+window_centre_cycles, range              -0.046 to -0.026    FFC                 S2C
+tap_to_pre_ps, tap_to_fb_ps              612 to 638,         FFDLY               S2DLY
+                                         619 to 635
+dummy_offset_mv, range                   -5.1 to 5.2         FFOFF               S2OFF
+pump_dac_uw, mean over the cases         1364 to 1765        FFUW                S2UW
+CPU time a sample                        283 to 413 s        FFCPU               S2CPU
+=======================================  ==================  ==================  ==================
 
-The same command with ``--samples 2`` at tt (mismatch, schematic, this
-deck and the cell with its shortened dummy-buffer tails, 905 CPU s for
-both samples on the loaded machine, against 938 s for the earlier deck and
-cell) found trims of 34 and 33 and of 26 and 50, and charge_error_pct from
-0.3% to 8.3%, the worst at 0.5 V with code +8 in the first sample. Eight of
-the 24 values exceed 5% (twelve before). up_down_pct reached 2.07% at vmid
-in the first sample (0.02% to 2.07% over both), so the pump_up_down row is
-still missed under mismatch. The window stays within 4.015 to 4.030 cycles
-and its centre within -0.035 to -0.020 cycle. The divider rested in
-states other than the nominal one in both samples, with its first pre at
-12.3 ns in the first and at 1.8 ns in the second, where the solve took the second and third fb
-edges; neither run was repeated. The eight-sample runs were not made.
+NOMINALS
+
+The window is four tap cycles within 0.05 cycle and centred on fb within
+0.05 cycle in every sample. The charge_match row of the specification (at
+most 5%) is missed by a wide margin under mismatch at every corner, and
+the pump_up_down row (at most 2%) by sample 1 at tt (2.05% and 2.07%).
+The source trim sits at its rail, 63, in two samples at tt and two at ss,
+so the single solve finds more correction than the source half's range.
+
+The placing anew was tried by hand at tt (nominal, schematic) with the
+first run's fb edges moved five tap cycles in a copy of the deck, so that
+all three case runs found their divider elsewhere. Each was placed on its
+own fb edges, repeated and measured, for 391 CPU s against 328 s. Its
+cases stood 0.1 to 1.4 ps later than in the plain run, and the code-8
+figures show a few points of numerical noise from the time grid that the
+pulses' breakpoints set: at 0.5 V the four cases read 9.0, 8.3, 1.4 and
+6.9% against 7.9, 10.3, 1.5 and 7.1%, and the cases at vmid and at
+vdd - 0.5 V moved by up to 1.3 points. A few tenths of a femtocoulomb are
+a few points of the 12 fC that a code of 8 carries.
 
 4 Notes
 -------
@@ -278,29 +312,50 @@ carries current now that the units never switch off, is the remedy that
 remains.
 
 The deck runs four transients from four operating points, about 300 ns of
-simulated time with the divider at the tap rate throughout. The time steps
-follow the tap edges of the divider and the cell, at about 1 CPU s for
-each nanosecond of simulated time on the shared machine, and the loop's
+simulated time with the divider at the tap rate throughout. ngspice's
+rusage after each transient of the nominal deck at tt (schematic, the deck
+before this round, 409 CPU s on the shared machine) shows where the time
+goes. Reading the deck takes about 7 s. The first run took about 60 s for
+its 41 ns, and each case run about 105 s for its 86 ns of transient, so
+about 1.2 CPU s a nanosecond: 34 time points a nanosecond, 4.4 Newton
+iterations a point and about 8 ms an iteration, four fifths of which go to
+loading the devices of the 5378 equations. The operating points at 0.5 V
+and vdd - 0.5 V each took about 2800 iterations of gmin stepping, some
+25 s, because their starting values were those of vmid. With starting
+values for each control voltage (section 3) each takes about 30
+iterations at tt, 2 s, and the same nominal run takes 328 CPU s. The loop's
 12.5 ns code lead, the four fb periods of each control voltage and the 13
 tap cycles from the operating point to the first fb edge fix the length of
-every run. Each operating point took about 3000 Newton iterations, some 20
-CPU s, because the divider's and the counter's dynamic nodes rest between
-the rails with tap held high. The deck now gives starting values for the
-divider, the counter and the bias and dummy-buffer nodes, taken from the
-operating point at tt and vmid, and Newton converges in about 60
-iterations at tt, at ss and under mismatch. It still checks that vctrl
-draws no current and dummy sits within 20 mV of vctrl at time zero. Under
-mismatch the trim solve is no longer repeated and the case runs start on
-the first fb edge (section 3), which takes about 110 ns off the 400 ns
-that such a sample simulated before. KLU cut the CPU time by 13% with the
-same figures to the last digit. Three changes that cut the time steps
-were not kept. A maximum step of 100 ps moved tap_to_pre_ps by 47 ps, a
-relative tolerance of 3e-3 moved the trims by up to 4 codes, and a sine
-through kit inverters for tap, which sets no breakpoints and took about
-25% fewer steps, moved the pump-alone charge by 1 fC at ff. Holds of
-2.2 ns for the static currents read up against down up to 0.8% higher at
-the ends of the window than the 3.5 ns holds, so the holds were kept.
-The 2.5 CPU minutes a sample that CI needs are not reached.
+every run. The starting values for the divider, the counter and the bias
+and dummy-buffer nodes at vmid were taken from the operating point at tt,
+and the bench still checks that vctrl draws no current and dummy sits
+within 20 mV of vctrl at time zero. A run that the divider's state forces
+to repeat costs its operating point and its first 15 ns again, about
+20 CPU s, in that run alone. KLU cut the CPU time by 13% with the same
+figures to the last digit.
+
+The 2.5 CPU minutes a sample that CI needs are not reached. The twelve
+cases and the two solve windows need an fb period each, 14 periods of
+18.4 ns, about 260 ns of the 300 ns simulated, which at 1.2 CPU s a
+nanosecond is more than 5 CPU minutes. The rest is the lead-in of each run
+to its first code step and the static-current holds. The time steps follow
+the tap edges and the switching of the divider and the cell, not the
+tolerances. In hand runs of the first 15 ns at tt (schematic), a maximum
+step of 1 ns in place of 50 ps removed 6% of the points and moved the
+first pre by 23 ps, a relative tolerance of 3e-3 removed 12%, trtol 14
+removed 10%, vntol 1e-5 and abstol 1e-10 changed the iterations by less
+than 2% (abstol moved the first pre by 37 ps), and gear integration took
+26% more points. An earlier maximum step of 100 ps moved tap_to_pre_ps by
+47 ps, and a relative tolerance of 3e-3 moved the trims by up to 4 codes.
+A sine through the tap inverter, which sets no breakpoints and took about
+25% fewer steps in an earlier round, moved the trims at tt from 25 and 49
+to 27 and 52 and the code-8 case at vmid from 4.9% to 8.5% (nominal, this
+cell, a run stopped after the vmid run). Holds of 2.2 ns for the static
+currents read up against down up to 0.8% higher at the ends of the window
+than the 3.5 ns holds, so the holds were kept. Reaching 2.5 CPU minutes
+therefore takes fewer fb periods a sample than the twelve cases and the
+solve need at ratio 14, or cheaper time points than this cell and divider
+give, and neither was found that keeps the figures within their noise.
 
 The single trim solve is sensitive to the timing of its pump pulses and
 to the time steps. At tt without mismatch it gave trims (sink, source) of

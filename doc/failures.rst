@@ -486,3 +486,19 @@ block.
        get starting values for each control voltage, so Newton converges
        in about 30 iterations at every point (tt), and sample 8 runs through
        on the first run's edges.
+   * - loop bench
+     - The settling deck's start depended on its time steps. The PFD's
+       operating point has both state nodes near 0.8 V and up and dn high,
+       and the flops resolve about 6 ns into the run. With the bench's
+       100 ps maximum step both went idle, but with 250 ps, or with gear
+       integration, the up flop won and held the pump on until the first fb
+       edge, which drove vctrl 140 mV up and moved the fb edges by about
+       1.8 ns within 150 ns (tt, schematic, settling deck by hand). Any
+       change of step sizes could therefore change the run's start.
+     - The PFD's state nodes are set high by .ic, so the PFD starts idle,
+       as its reset leaves it. With that start a settling deck run with
+       250 ps steps kept its fb edges within 6 ps of the 100 ps run over
+       800 ns, where a 0.01% change of the step limit alone moved them by
+       5 ps (tt, schematic, by hand). The .ic is proposed for every form of
+       benches/loop.py and is not yet in the bench; the step and lock decks
+       were not rerun with it.

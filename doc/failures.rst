@@ -496,9 +496,9 @@ block.
        1.8 ns within 150 ns (tt, schematic, settling deck by hand). Any
        change of step sizes could therefore change the run's start.
      - The PFD's state nodes are set high by .ic, so the PFD starts idle,
-       as its reset leaves it. With that start a settling deck run with
-       250 ps steps kept its fb edges within 6 ps of the 100 ps run over
-       800 ns, where a 0.01% change of the step limit alone moved them by
-       5 ps (tt, schematic, by hand). The .ic is proposed for every form of
-       benches/loop.py and is not yet in the bench; the step and lock decks
-       were not rerun with it.
+       as its reset leaves it. With that start a settling deck run with a
+       250 ps step limit, vntol 1e-5 and abstol 1e-10 kept its fb edges
+       within 6 ps of the 100 ps run over 800 ns, where a 0.01% change of
+       the step limit alone moved them by 5 ps (tt, schematic, by hand).
+       The .ic is proposed for every form of benches/loop.py and is not yet
+       in the bench. The step and lock decks were not rerun with it.

@@ -612,11 +612,14 @@ from the vco deck's curves. A deck of bias and pump_dac alone, with the DAC
 idle, vctrl held at the lock voltage and up and down pulses of 0.55 and
 0.75 ns with a 0.3 ns overlap, gives 52.6 and 53.2 uA (up, down) for the
 charge per added pulse width at tt and 56.2 and 56.8 uA at ff, within 2% of
-the static currents. At tt the products Icp Kvco of loop and model differ by
-0.7%. At ff the loop's charge per unit error is about 12% below the pump's
-own, which accounts for the lag. Its cause is not found. The DAC's window,
-which overlaps the pump's pulse in the loop and not in that deck, was not
-tested.
+the static currents. The same deck with the DAC's window running on a tap
+clock around each pulse, 16 sink units on at the loop's trims and an up pulse
+ending on fb, gives 52.4 uA at tt and 56.1 uA at ff, so the window's overlap
+with the pump's pulse does not change it either. At tt the products Icp Kvco
+of loop and model differ by 0.7%. At ff the loop's charge per unit error is
+about 12% below the pump's own, which accounts for the lag, and its cause is
+not found. These decks were run by hand outside the benches (about 3 CPU
+minutes each without the window and 17 with it).
 
 ss was not run. By hand, the kit's ss library puts the model bench's band 15
 at 758.3 MHz at the bottom of the control window, where its slope is

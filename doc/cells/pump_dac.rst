@@ -233,31 +233,39 @@ samples each).
 =======================================  ==================  ==================  ==================
 Figure (schematic, 8 samples)            ss                  ff                  tt, seed 2
 =======================================  ==================  ==================  ==================
-runs that gave figures                   8                   FFRUNS              S2RUNS
-trim_snk, trim_src (found codes)         25 to 44,           FFTRIM              S2TRIM
-                                         48 to 63
-charge_error_pct, worst at 0.5 V         14.6                FF05                S205
-charge_error_pct, worst at vmid          15.6                FFMID               S2MID
-charge_error_pct, worst at vdd - 0.5 V   17.3                FFTOP               S2TOP
-charge_error_pct values above 5%         39 of 96            FFOVER              S2OVER
-up_down_pct, range                       0.07 to 1.70        FFUD                S2UD
-window_width_cycles, range               4.014 to 4.047      FFW                 S2W
-window_centre_cycles, range              -0.046 to -0.026    FFC                 S2C
-tap_to_pre_ps, tap_to_fb_ps              612 to 638,         FFDLY               S2DLY
-                                         619 to 635
-dummy_offset_mv, range                   -5.1 to 5.2         FFOFF               S2OFF
-pump_dac_uw, mean over the cases         1364 to 1765        FFUW                S2UW
-CPU time a sample                        283 to 413 s        FFCPU               S2CPU
+runs that gave figures                   8                   8                   8
+trim_snk, trim_src (found codes)         25 to 44,           17 to 26,           20 to 39,
+                                         48 to 63            18 to 63            16 to 63
+charge_error_pct, worst at 0.5 V         14.6                16.2                14.4
+charge_error_pct, worst at vmid          15.6                12.1                8.5
+charge_error_pct, worst at vdd - 0.5 V   17.3                30.6                28.3
+charge_error_pct values above 5%         39 of 96            39 of 96            44 of 96
+up_down_pct, range                       0.07 to 1.70        0.07 to 2.63        0.00 to 2.19
+window_width_cycles, range               4.014 to 4.047      3.994 to 4.022      4.002 to 4.022
+window_centre_cycles, range              -0.046 to -0.026    -0.032 to -0.011    -0.051 to -0.009
+tap_to_pre_ps, tap_to_fb_ps              612 to 638,         372 to 397,         463 to 506,
+                                         619 to 635          382 to 396          465 to 505
+dummy_offset_mv, range                   -5.1 to 5.2         -14.9 to 4.9        -10.3 to 6.6
+pump_dac_uw, mean over the cases         1364 to 1765        1476 to 2107        1399 to 1901
+CPU time a sample                        283 to 413 s        420 to 494 s        306 to 333 s
 =======================================  ==================  ==================  ==================
 
-NOMINALS
+The nominal runs at ss and ff were not repeated with this cell in this
+round. The first run and the vmid run of the new deck are the same
+transients as before, and the nominal run at tt gave the same figures
+with both decks.
 
 The window is four tap cycles within 0.05 cycle and centred on fb within
-0.05 cycle in every sample. The charge_match row of the specification (at
-most 5%) is missed by a wide margin under mismatch at every corner, and
-the pump_up_down row (at most 2%) by sample 1 at tt (2.05% and 2.07%).
-The source trim sits at its rail, 63, in two samples at tt and two at ss,
-so the single solve finds more correction than the source half's range.
+0.06 cycle in every sample, and no run of the 32 samples stopped or had
+to be placed anew. The charge_match row of the specification (at
+most 5%) is missed by a wide margin under mismatch at every corner, worst
+at ff (30.6%, code -8 at vdd - 0.5 V in sample 5, where dummy sat 14.9 mV
+below vctrl). The pump_up_down row (at most 2%) is missed by sample 1 at
+tt (2.05% and 2.07%), by three values in the second draw at tt (up to
+2.19%) and by six values at ff (up to 2.63%). The source trim sits at
+its rail, 63, in two samples at tt, two at ss, one at ff and one in the
+second draw at tt, so the single solve asks for more correction than the
+source half's range.
 
 The placing anew was tried by hand at tt (nominal, schematic) with the
 first run's fb edges moved five tap cycles in a copy of the deck, so that
@@ -323,7 +331,9 @@ loading the devices of the 5378 equations. The operating points at 0.5 V
 and vdd - 0.5 V each took about 2800 iterations of gmin stepping, some
 25 s, because their starting values were those of vmid. With starting
 values for each control voltage (section 3) each takes about 30
-iterations at tt, 2 s, and the same nominal run takes 328 CPU s. The loop's
+iterations at tt, 2 s, and the same nominal run takes 328 CPU s. A
+mismatch sample takes 325 to 395 CPU s at tt, 283 to 413 s at ss and 420
+to 494 s at ff, the slowest corner, three runs at a time (section 3). The loop's
 12.5 ns code lead, the four fb periods of each control voltage and the 13
 tap cycles from the operating point to the first fb edge fix the length of
 every run. The starting values for the divider, the counter and the bias

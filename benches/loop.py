@@ -6,21 +6,29 @@
 
 Four forms of the run, all in cancelled mode at N = 19 + 1/1024:
 
-  full      every block as transistors, 4 us from the preset start
-  settle    the same start without the phase step, with the oscillator and
-            divider as stand-ins fitted to their benches at the corner
+  full      every block as transistors, 4 us from the host's writes and a
+            manual start, with a phase step
+  settle    the preset start, without the phase step, with the oscillator
+            and divider as stand-ins fitted to their benches at the corner
   step      the same stand-ins, started in lock, with the reference phase
-            step of 100 ps; its residual is compared with the model's
+            step of 100 ps; its residual less that of its twin, the same
+            deck without the step, is compared with the model's
   lock      every block as transistors, ten reference cycles from the lock
             control voltage, judged for the fb count and the sign of each
             correction
 
-The full and settling runs co-simulate the control logic, coufrac_ctrl,
-which the host presets through its registers (band override, the band's pump
-code, both trims, the word) before a manual start in cancelled mode. The
-step and lock runs start in lock, so they run the parts of the logic that act
-there, the modulator and the DAC code, with the presets on kit tie cells:
-coufrac_ctrl holds the oscillator off while the host writes.
+The full run co-simulates the control logic, coufrac_ctrl, which the host
+presets through its registers (band override, the band's pump code, both
+trims, the word) before a manual start in cancelled mode. Its sequencer then
+spends 40 reference cycles in BIAS, and the loop runs there in integer mode
+from whatever phase the oscillator has reached, so that run cannot start
+from a preset phase error. The settling, step and lock runs start from the
+preset start instead: the band, pump code and trims on kit tie cells, the
+bias running from the operating point, and the parts of the logic that act
+in a running cancelled loop co-simulated, the modulator and the DAC code.
+The settling run starts 50 mV above the lock control voltage with the
+reference 0.5 ns early; the step and lock runs start at the lock control
+voltage.
 
 The full run takes longer than 30 minutes a corner, so signoff runs
 `--form two-run` (the settling and step run, here as two runs, and the lock
@@ -46,7 +54,6 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-
 sys.path.insert(0, str(ROOT / "model"))
 
 import lock_checks  # noqa: E402
@@ -63,13 +70,13 @@ FRAC             = 16384                   # 1/1024 in units of 2^-24
 N_TOTAL          = N_INT + FRAC / 2**24
 RUN_NS           = 4000.0
 STEP_NS          = 2800.0                  # reference phase step
-SETTLE_RUN_NS    = 1200.0                  # unsettled ends report above the limit
-STEP_RUN_NS      = 950.0 
-STEP_AT_NS       = 400.0                   # step run: reference phase step
-STEP_BASELINE_NS = 150.0                   # step run: residual mean before the step
+SETTLE_RUN_NS    = 1900.0                  # unsettled ends report above the limit
+STEP_RUN_NS      = 750.0                   # step run and its twin
+STEP_AT_NS       = 200.0                   # step run: reference phase step
 STEP_SPAN_NS     = 500.0                   # step run: compared with the model
 STEP_PS          = 100.0
 FIRST_REF_NS     = 24.5                    # 0.5 ns ahead of the first nominal fb edge
+REF_EARLY_NS     = 0.5                     # preset start: reference ahead of lock
 RESET_NS         = 60.0                    # mash2 resets on fb, so this spans two fb edges
 LOCK_RUN_NS      = 360.0                   # ten reference cycles after the reset
 SMOKE_RUN_NS     = 5.0
@@ -126,7 +133,7 @@ class Form:
 
     def __init__(self, name, behavioural, run_ns, step_ns, vctrl_offset, tmax_ps):
         self.name = name
-        self.controller = name not in ("lock", "step")
+        self.controller = name == "full"
         self.behavioural = set(behavioural)
         self.run_ns = run_ns
         self.step_ns = step_ns
@@ -146,10 +153,10 @@ def form(name, behavioural=()):
             tmax = SETTLE_TMAX_PS
         return Form("full", behavioural, RUN_NS, STEP_NS, VCTRL_OFFSET, tmax)
     if name == "settle":
-        # No phase step: it serves the comparison with the model, not yet built.
         return Form("settle", {"vco", "divider"}, SETTLE_RUN_NS, None, VCTRL_OFFSET, SETTLE_TMAX_PS)
-    if name == "step":
-        return Form("step", {"vco", "divider"}, STEP_RUN_NS, STEP_AT_NS, 0.0, SETTLE_TMAX_PS)
+    if name in ("step", "twin"):
+        # The twin is the step run's deck without the step.
+        return Form(name, {"vco", "divider"} | set(behavioural), STEP_RUN_NS, STEP_AT_NS, 0.0, SETTLE_TMAX_PS)
     if name == "lock":
         return Form("lock", (), LOCK_RUN_NS, None, 0.0, t_vco_ps / STEPS_PER_VCO)
     raise BenchError(f"unknown form {name}")
@@ -159,13 +166,20 @@ def form(name, behavioural=()):
 # Reference
 # ------------------------------------------------------------------------------
 
-def reference_pwl(vdd, run_ns, step_ns, step_ps, first_ns=FIRST_REF_NS, edge_ps=100.0):
-    """40 MHz reference with 100 ps edges from first_ns and a phase step at step_ns."""
+def reference_pwl(vdd, run_ns, step_ns, step_ps, first_ns=FIRST_REF_NS, edge_ps=100.0, early_until_ns=None):
+    """40 MHz reference with 100 ps edges from first_ns and a phase step at step_ns.
+
+    Edges before early_until_ns come half a VCO cycle early, on fb, because
+    the DAC does not carry its constant half cycle for them yet.
+    """
     period = 1e9 / F_REF
+    half_vco = 0.5e9 / (F_REF * N_TOTAL)
     points = [(0.0, 0.0)]
     t = first_ns
     while t < run_ns:
         shift = step_ps * 1e-3 if step_ns is not None and t >= step_ns else 0.0
+        if early_until_ns is not None and t < early_until_ns:
+            shift -= half_vco
         rise = t + shift
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge_ps * 1e-3, vdd),
@@ -175,19 +189,36 @@ def reference_pwl(vdd, run_ns, step_ns, step_ps, first_ns=FIRST_REF_NS, edge_ps=
     return f"pwl({body})"
 
 
-def first_ref_ns(run, preset):
-    """First reference edge: 0.5 ns ahead of the first nominal fb edge, or in lock for the step run.
+def dac_start_ns(run):
+    """Reference edges before this time meet fb edges that the DAC does not serve.
 
-    The step run starts at the lock control voltage, so its first reference
-    edge is put where lock holds it: half a VCO cycle after the stand-in
-    divider's first fb edge, because the DAC's code carries a constant half
-    cycle. That edge comes 12.5 VCO cycles and the fitted fb delay after the
-    start (the stand-in oscillator's first rising edge comes half a cycle in).
+    The step run's logic holds the DAC code at zero in reset, and dac_code
+    latches its first code on the first falling reference edge after it, for
+    the fb edge of the next cycle. A reference edge half a VCO cycle after fb
+    would give each earlier edge a down pulse of that width with nothing to
+    cancel it, about 40 fC, which moved vctrl by 14 mV and the loop's phase
+    by 250 ps at tt before the DAC acted.
     """
-    if run.name != "step":
+    if run.name not in ("step", "twin"):
+        return None
+    return RESET_NS + 0.1 + 0.5e9 / F_REF
+
+
+def first_ref_ns(run, preset):
+    """First reference edge: where lock holds it, and 0.5 ns earlier for the settling run.
+
+    Lock holds the reference half a VCO cycle after the stand-in divider's
+    first fb edge, because the DAC's code carries a constant half cycle.
+    That edge comes 12.5 VCO cycles and the fitted fb delay after the start
+    (the stand-in oscillator's first rising edge comes half a cycle in). The
+    full run's transistor divider has no such fitted edge, so its reference
+    starts 0.5 ns ahead of the first nominal fb edge.
+    """
+    if run.name not in ("step", "twin", "settle"):
         return FIRST_REF_NS
     t_vco_ns = 1e9 / (F_REF * N_TOTAL)
-    return 13.0 * t_vco_ns + preset["fb_delay_ps"] * 1e-3
+    lock_ns = 13.0 * t_vco_ns + preset["fb_delay_ps"] * 1e-3
+    return lock_ns - REF_EARLY_NS if run.name == "settle" else lock_ns
 
 
 # ------------------------------------------------------------------------------
@@ -433,6 +464,7 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
     saved = [probes[name] for name in WAVES]
     run_ns = SMOKE_RUN_NS if run.smoke else run.run_ns
     window_end = run.step_ns if run.step_ns is not None else run.run_ns
+    step_ps = 0.0 if run.name == "twin" else STEP_PS
     initial = [f"v({probes['vctrl']})={preset['vctrl_lock'] + run.vctrl_offset:.4f}"]
     if "ring" in probes:
         # The symmetric operating point of the ring is metastable, so one node starts low.
@@ -451,7 +483,7 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
         "vss     vss     0 0",
         f"vdd_ser vdd_ser 0 {vdd:.4f}",
         "vser_d  ser_d   0 0",
-        f"vref    ref_src 0 {reference_pwl(vdd, run.run_ns, run.step_ns, STEP_PS, first_ref_ns(run, preset))}",
+        f"vref    ref_src 0 {reference_pwl(vdd, run.run_ns, run.step_ns, step_ps, first_ref_ns(run, preset), early_until_ns=dac_start_ns(run))}",
         "rref    ref_src ref_in 100",
         f"vreset  reset_src 0 pwl(0 {vdd:.4f} {RESET_NS}n {vdd:.4f} {RESET_NS + 0.1}n 0)",
         "",
@@ -609,31 +641,33 @@ def measure_lock(run_dir, vdd):
             "count_cycles": intervals}
 
 
-def measure_step(run_dir, vdd, run, preset):
-    """Residual after the reference phase step, less its mean before it, in step.txt."""
-    _, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
-    _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
-    times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
+def measure_step(run_dir, twin_dir, vdd, run, preset):
+    """Residual after the reference phase step less the twin's, in step.txt (model/step.py)."""
     # The first reference edge that carries the step, and the fb edges
     # paired with it and after it (fb lies within half a period of its edge).
     period = 1 / F_REF
     start = first_ref_ns(run, preset)
     first = (start + np.ceil((run.step_ns - start) / (period * 1e9) - 1e-9) * period * 1e9) * 1e-9
-    step = first - period / 2
-    before = (times < step) & (times >= step - STEP_BASELINE_NS * 1e-9)
-    after = times >= step
-    if before.sum() < 4 or after.sum() < 8:
-        raise BenchError(f"step run: {before.sum()} fb edges in the {STEP_BASELINE_NS:g} ns before the step "
-                         f"and {after.sum()} after it, too few")
-    baseline = values[before].mean()
-    response = values[after] - baseline
+    _, twin_ref, twin_fb = edges_after_reset(twin_dir, vdd)
+    _, ratios, d_values = residual.read_logic_log(twin_dir / "logic.log")
+    twin_times, twin_values = residual.residuals(twin_ref, twin_fb, ratios, d_values)
+    # Reference edges read off the saved waveform scatter by a few ps, so the
+    # step run's are the twin's plus the step.
+    _, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
+    ref_edges = step_model.stepped_reference(twin_ref, ref_edges, STEP_PS * 1e-12, first)
+    _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
+    times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
+    result = step_model.twin_response(times, values, twin_times, twin_values, first - period / 2)
+    if result["times"].size < 8:
+        raise BenchError(f"step run: {result['times'].size} fb edges after the step, too few")
     with open(run_dir / "step.txt", "w") as out:
         out.write("# fb edge time after the first stepped reference edge (ns), "
-                  "residual less its mean before the step (ps)\n")
-        for t, r in zip(times[after] - first, response):
+                  "residual less the twin's (ps)\n")
+        for t, r in zip(result["times"] - first, result["response"]):
             out.write(f"{t * 1e9:.4f} {r * 1e12:.3f}\n")
-    return {"times": times[after] - first, "response": response,
-            "baseline_pp_ps": np.ptp(values[before]) * 1e12}
+    before = values[times < first - period / 2]
+    return {"times": result["times"] - first, "response": result["response"],
+            "before_ps": result["before"] * 1e12, "start_pp_ps": np.ptp(before) * 1e12}
 
 
 def prepare(run_dir, corner, vdd, preset, run, header):
@@ -694,12 +728,14 @@ def main():
     unknown = behavioural - set(SWAPPABLE)
     if unknown:
         raise BenchError(f"cannot replace {sorted(unknown)}; choose from {SWAPPABLE}")
-    if behavioural and args.form != "full":
-        raise BenchError("--behavioural goes with --form full")
+    if behavioural and args.form not in ("full", "step"):
+        raise BenchError("--behavioural goes with --form full or --form step")
     if behavioural and "SIGNOFF_DIR" in os.environ:
         raise BenchError("development variants never run under signoff")
 
     names = ["settle", "step", "lock"] if args.form == "two-run" else [args.form]
+    if "step" in names:
+        names.insert(names.index("step") + 1, "twin")
     runs = [form(name, behavioural) for name in names]
     for run in runs:
         run.smoke = args.smoke
@@ -718,13 +754,14 @@ def main():
             cpu_file = folders[run.name] / "cpu_s.txt"
             results[run.name] = (figures, float(cpu_file.read_text()) if cpu_file.exists() else float("nan"))
     else:
-        # The settling and step runs take a core each, and the lock run and
-        # the model's loop parameters follow one another on a third.
+        # The settling run, the step run and its twin take a core each, and
+        # the lock run and the model's loop parameters follow one another on
+        # a fourth.
         jobs = {run.name: (lambda r=run, d=prepare(folders[run.name], corner, vdd, preset, run, header_for(run)):
                            start_ngspice(folders[r.name], d)) for run in runs}
-        if "step" in names and not args.smoke:
+        if "step" in names and not args.smoke and "pfd" not in behavioural:
             jobs["model"] = lambda: start_model(base / "model_loop", corner, preset)
-        alone = [name for name in ("settle", "step") if name in jobs]
+        alone = [name for name in ("settle", "step", "twin") if name in jobs]
         queued = [name for name in jobs if name not in alone]
         running = {name: jobs[name]() for name in alone + queued[:1]}
         queue = queued[1:]
@@ -763,7 +800,7 @@ def main():
     unmeasured = []
     for run in runs:
         try:
-            report_run(run, folders[run.name], results[run.name], corner, vdd, preset, base,
+            report_run(run, folders, results[run.name], corner, vdd, preset, base,
                        None if args.measure_only else model_failure)
         except (BenchError, ValueError) as error:
             unmeasured.append(run.name)
@@ -773,27 +810,48 @@ def main():
         print(f"# runs without figures: {', '.join(unmeasured)}")
 
 
-def report_run(run, folder, result_and_cpu, corner, vdd, preset, base, model_failure):
+def development_loop(preset):
+    """Loop parameters of the stand-ins: pump of 12.5 uA a code, the ideal filter, the fitted curve."""
+    curve_v, curve_f = np.array(preset["vco_vctrl"]), np.array(preset["vco_mhz"]) * 1e6
+    f0 = F_REF * N_TOTAL
+    i = int(np.clip(np.searchsorted(curve_f, f0), 1, curve_f.size - 1))
+    return {"icp": 12.5e-6 * preset["icp_code"], "kvco": (curve_f[i] - curve_f[i - 1]) / (curve_v[i] - curve_v[i - 1]),
+            "n": N_TOTAL, "r": 11e3, "c1": C1_NOMINAL, "c2": C2_NOMINAL, "f_ref": F_REF,
+            "band": preset["band"], "code": preset["icp_code"]}
+
+
+def report_run(run, folders, result_and_cpu, corner, vdd, preset, base, model_failure):
     """Measure one finished run and print its figures."""
+    folder = folders[run.name]
     figures, cpu = result_and_cpu
     steps = steps_per_cycle(figures, run)
     label = {"full": "full transistor run", "lock": "lock run on transistors",
              "settle": "settling run, oscillator and divider as fitted stand-ins",
-             "step": "step run from lock, oscillator and divider as fitted stand-ins"}[run.name]
-    if run.behavioural and run.name == "full":
+             "step": "step run from lock, oscillator and divider as fitted stand-ins",
+             "twin": "twin of the step run without the step"}[run.name]
+    if run.behavioural - {"vco", "divider"} or (run.behavioural and run.name == "full"):
         label = "development run, stand-ins for " + ", ".join(sorted(run.behavioural))
     (folder / "label.txt").write_text(f"{label}, {corner}\n")
     print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, "
           f"{figures['cosim_reversals']:.0f} co-simulation time reversals, folder {folder}")
+    if run.name == "twin":
+        print(f"twin_cpu_s = {cpu:.1f}")
+        return
     if run.name == "step":
-        result = measure_step(folder, vdd, run, preset)
-        print(f"# step run: residual {result['baseline_pp_ps']:.1f} ps peak to peak in the "
-              f"{STEP_BASELINE_NS:g} ns before the step, least {result['response'].min() * 1e12:.1f} ps "
-              f"and last {result['response'][-1] * 1e12:.1f} ps after it (step.txt)")
+        result = measure_step(folder, folders["twin"], vdd, run, preset)
+        print(f"# step run: residual {result['start_pp_ps']:.1f} ps peak to peak from the DAC's start to the "
+              f"step, {result['before_ps']:.3f} ps from the twin's before the step; less the twin's, least "
+              f"{result['response'].min() * 1e12:.1f} ps and last {result['response'][-1] * 1e12:.1f} ps "
+              f"after it (step.txt)")
         print(f"step_cpu_s = {cpu:.1f}")
         if model_failure:
             raise BenchError(f"the model's loop parameters failed: {model_failure}")
-        loop = step_model.read_loop(base / "model_loop" / "params.txt", preset["band"], code=preset["icp_code"])
+        source = "benches/model.py --loop-only, schematic"
+        if "pfd" in run.behavioural:
+            loop = development_loop(preset)
+            source = "the stand-ins' own values"
+        else:
+            loop = step_model.read_loop(base / "model_loop" / "params.txt", preset["band"], code=preset["icp_code"])
         model = step_model.step_residual(result["times"], STEP_PS * 1e-12, loop)
         error = step_model.step_error_pct(result["times"], result["response"], model, STEP_PS * 1e-12,
                                           span=STEP_SPAN_NS * 1e-9)
@@ -805,7 +863,7 @@ def report_run(run, folder, result_and_cpu, corner, vdd, preset, base, model_fai
                 out.write(f"{t * 1e9:.4f} {r * 1e12:.3f} {m * 1e12:.3f}\n")
         print(f"# model of the step: band {loop['band']}, Icp {loop['icp'] * 1e6:.2f} uA, "
               f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, R {loop['r'] / 1e3:.2f} kOhm, C1 {loop['c1'] * 1e12:.2f} pF, "
-              f"C2 {loop['c2'] * 1e12:.2f} pF (benches/model.py --loop-only, schematic), step_model.txt")
+              f"C2 {loop['c2'] * 1e12:.2f} pF ({source}), step_model.txt")
         print(f"step_error_pct = {error:.2f}")
         return
     if run.name in ("full", "settle"):

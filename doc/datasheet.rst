@@ -258,14 +258,14 @@ Divider wrong counts, 14 to 23      0                 0                 0       
 Early/late wrong decisions          0                 0                 0                 0                early_late bench, signoff sim, schematic
 PFD minimum pulse (ps)              193               247               147               none             pfd bench, signoff sim, schematic
 Output duty cycle (%)               48.69 to 50.55    48.81 to 51.38    48.84 to 50.31    47 to 53         buffer bench, 8 samples, schematic
-Pump against DAC charge (%)         not met, 15.2     not met, 15.9     not met, 14.2     at most 5        pump_dac bench, 8 samples, schematic
-Pump up against down (%)            0.96 to 3.99      0.12 to 2.60      2.34 to 6.38      2, design only   pump_dac bench, 8 samples, schematic
+Pump against DAC charge (%)         not met, 22.6     not met, 17.3     not met, 30.6     at most 5        pump_dac bench, 8 samples, schematic
+Pump up against down (%)            0.02 to 2.07      0.07 to 1.70      0.07 to 2.63      2, design only   pump_dac bench, 8 samples, schematic
 i_pd at code 8, earlier bias (uA)   25.00             24.91             25.44             none             bias bench, signoff sim, schematic
-Settling of the residual (ns)       not met, 3200     not met, 3200     not met, 3200     at most 3000     loop bench, settling run, schematic
-Residual, 20 cycles p-p (ps)        not met, 251.3    not met, 268.2    not met, 224.6    at most 150      loop bench, settling run, schematic
+Settling of the residual (ns)       1266.4            1417.9            991.4             at most 3000     loop bench, settling run, schematic
+Residual, 20 cycles p-p (ps)        63.47             135.85            11.52             at most 150      loop bench, settling run, schematic
 Loop fb count errors                0                 0                 0                 0                loop bench, lock run, schematic
-Loop correction sign errors         3 of 10           0 of 10           1 of 9            0                loop bench, lock run, schematic
-Power of the loop (mW)              3.864             3.352             4.228             at most 32 (tt)  loop bench, lock run, schematic
+Loop correction sign errors         0 of 10           0 of 10           0 of 10           0                loop bench, lock run, schematic
+Power of the loop (mW)              5.310             4.474             6.826             at most 32 (tt)  loop bench, lock run, schematic
 ==================================  ================  ================  ================  ===============  ==========================================
 
 The pump current row is i_pd of the earlier beta-multiplier bias, which
@@ -274,17 +274,14 @@ figure has no row of its own,
 and its 2% is the loop design's. In the settling run of
 the loop bench the oscillator and the divider are behavioural stand-ins
 fitted to their benches at the corner, and every other block is
-transistors, which is the specification's two-run form. The settling figure
-of 3200 ns is the run's length, because the residual never stayed within
-75 ps. The lock run has every block as transistors for ten reference cycles
-from lock. The whole transistor loop (``make loop-full``) takes about 2.3 CPU
-hours a corner and was stopped at 666 ns, so it gives no figure yet.
-
-The loop pulls in within about 0.3 us at tt and ss and 1 us at ff, but every
-fb edge whose predicted error is near 1.9 cycles (DAC code +45 or +46) leaves
-a kick of 150 to 280 ps, and the lock rows stay open until its cause is
-found. The correction sign test does not yet allow for the loop's static
-charge offset of about 45 fC a cycle, so its row is open as well.
+transistors, which is the specification's two-run form. It runs 1900 ns from
+the preset start (vctrl 50 mV above its lock value, the reference 0.5 ns
+early), with ``signoff sim`` in working copies whose loop bench ran the
+settling form. The lock run has every block as transistors for ten reference
+cycles from the lock control voltage (the previous round's runs, same cells).
+The whole transistor loop (``make loop-full``) takes over four CPU hours a
+corner and has not been run to its end, so it gives no figure yet. The loop
+correction sign test allows for the loop's static charge offset.
 
 The control logic's figures are from the RTL, not from a circuit. The reset
 test (benches/reset/reset.py, Icarus) printed no unknown output after reset

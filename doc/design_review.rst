@@ -225,8 +225,9 @@ fix taken into the design and the run that covers it.
        what it reads, and a shorter run reports an unsettled end above the
        limit.
      - The settling run's CPU time at every corner (doc/loop.rst): not met,
-       2,165 to 2,978 CPU s, because the repaired cells cost more a step
-       (pending key ``loop_start``).
+       2,230 to 2,768 CPU s for the 1900 ns run that the preset start needs,
+       because the repaired cells cost more a step (pending key
+       ``ci_time``).
    * - DR-17
      - An LMS accumulator chosen by the sign of D_mash mixes both halves'
        errors, so the trims end far from their targets.

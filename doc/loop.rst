@@ -14,26 +14,31 @@ coufrac_core. The reference enters through a kit buffer
 source resistance, and each output phase drives four sky130_fd_sc_hd__dfxtp_1
 clock pins and 50 fF of wire.
 
-In the settling run and the full run the co-simulated logic is coufrac_ctrl
-itself (benches/loop_logic.sv). A small host in the same Icarus instance writes
-its registers after reset: the band override with the preset band, that band's
+In the full run the co-simulated logic is coufrac_ctrl itself
+(benches/loop_logic.sv). A small host in the same Icarus instance writes its
+registers after reset: the band override with the preset band, that band's
 pump code, both trims, the fraction, and then ctrl with cancelled mode and
 start. With the band override set, start runs BIAS for 40 reference cycles
 and then goes to the running state of the mode, so band search and the LMS
 trim's convergence are skipped, while the sequencer, lock detection and the
 LMS act during the run as in the product. coufrac_ctrl keeps the bias off
-until that start, so these runs begin from the preset control voltage (50 mV
-above its lock value), and the loop acquires in integer mode once the pump
-has its current, before the running state turns on the modulator, the DAC
-and the trim loop.
+until that start, and the loop acquires in integer mode during BIAS from
+whatever phase the oscillator has reached once the pump has its current, so
+the full run cannot begin from a preset phase error.
 
-The step and lock runs must start in lock, which the manual start cannot
-give, because the bias is off while the host writes. They therefore run the
-parts of the logic that act there, the modulator and the DAC code
-(benches/lock_logic.sv), with the band, pump code and trims on kit tie cells,
-from the lock control voltage. The step run's first reference edge lies half
-a VCO cycle after the stand-in divider's first fb edge, where the DAC's
-constant half cycle holds it in lock.
+The settling, step and lock runs begin from the preset start of the
+architecture's verification section: the band, pump code and trims on kit tie
+cells, the bias and pump running from the operating point, and the parts of
+the logic that act in a running cancelled loop co-simulated, the modulator
+and the DAC code (benches/lock_logic.sv). The trims hold their presets, so
+the LMS, whose first steps come every 8 of its samples, is left out of these
+runs. Lock holds the reference half a VCO cycle after the stand-in divider's
+fb edge, where the DAC's constant half cycle puts it. The step and lock runs
+start there at the lock control voltage. The settling run starts with the
+control voltage 50 mV above its lock value and the first reference edge
+0.5 ns before that position, so the fast oscillator first closes that lead
+and then builds a lag of up to about 1.7 ns, which the loop's integral path
+removes.
 
 The presets (benches/loop_presets.toml) come from the block benches at each
 corner. tools/loop_presets.py runs the whole core with vctrl held at five
@@ -133,21 +138,20 @@ follow one another on a third.
        The oscillator is an XSPICE d_osc whose frequency follows the preset
        band's tuning curve in the core at the corner, and the divider counts
        tap edges in the logic's Icarus instance with the core's delays.
-       coufrac_ctrl with its host writes, 1200 ns from the preset start, at
-       most 100 ps a step. The runs by hand below used 2400 ns. With the
-       present start the loop cannot settle within 1200 ns, and at ff the
-       settling run takes about 1.5 times the CPU time of tt, which took the
-       2400 ns and 1500 ns forms towards the bench's and CI's time limits,
-       so the bench runs the shorter form until the start is mended.
+       Modulator and DAC code with tie-cell presets, 1900 ns from the
+       preset start, at most 100 ps a step.
      - settle_ns, residual_pp_ps
    * - step
      - The settling run's circuit and stand-ins, modulator and DAC code with
        tie-cell presets, started in lock, with the reference phase stepped
-       by 100 ps at 400 ns, 950 ns in all, compared with the model over the
-       500 ns after the step (the run by hand below stepped at 500 ns and
-       compared over 600 ns). The model's residual after the
-       same step comes from the linear loop of model/step.py with the
-       loop's parameters measured at the corner.
+       by 100 ps at 200 ns, 750 ns in all. A twin run, the same deck without
+       the step, runs beside it, and the response is the step run's residual
+       less the twin's, compared with the model over the 500 ns after the
+       step (model/step.py, twin_response). The reference edges sit on fb
+       until the DAC acts, because the logic holds the DAC code at zero in
+       reset, and half a VCO cycle after it from then on. The model's
+       residual after the same step comes from the linear loop of
+       model/step.py with the loop's parameters measured at the corner.
      - step_error_pct
    * - lock
      - Every block as transistors, modulator and DAC code with tie-cell
@@ -161,21 +165,26 @@ follow one another on a third.
      - settle_ns, residual_pp_ps, power_mw
 
 The decks use trapezoidal integration, the KLU solver and reltol 3e-3, and
-save only the vectors that the bench reads. The pump_dac cell's pulse counter
+save only the vectors that the bench reads. In a 150 ns segment of the
+settling run at tt (by hand, schematic) 76% of the transient's time goes to
+evaluating devices, and the 77 code-line buffers and the 96 DAC units cost
+about a third each, although they change once a reference cycle. trtol has no
+effect in decks with XSPICE event parts (ngspice 45), so reltol sets the
+step. A step limit of 250 ps with vntol 1e-5 and abstol 1e-10 cut the CPU
+time of an 800 ns segment by 15% and moved fb edges by up to 6 ps, and was
+not adopted. The pump_dac cell's pulse counter
 is clocked only around its window (doc/cells/pump_dac.rst).
 
 4 Results
 =========
 
-The runs below are on the schematic, with the pump_dac cell whose dummy
-buffer has short tails and the sequencer that runs BIAS on a manual start.
-The settling and step runs at tt were made by hand with ``python3
-benches/loop.py --form settle`` and ``--form step`` in a working copy of the
-project (tt is the kit's typical library, as signoff's tt is). The lock runs
-were made with ``signoff sim signoff/coufrac.toml loop --corner X`` in
-working copies whose bench ran ``--form lock``, so they use signoff's
-corner sections and the presets refitted with them. The table gives the
-figures and the CPU time of each run.
+The runs below are on the schematic. Each was made with ``signoff sim
+signoff/coufrac.toml loop --corner X`` in a working copy whose loop bench
+ran one form (``--form settle``, ``--form step`` or ``--form lock``), so
+they use signoff's corner sections and the presets refitted with them; the
+lock runs are the previous round's, on the same cells. The table gives the
+figures and the CPU time of each run, on a machine with about ten runs at
+once.
 
 .. list-table::
    :header-rows: 1
@@ -185,26 +194,26 @@ figures and the CPU time of each run.
      - tt
      - ss
      - ff
-   * - settle_ns (settling run, 2400 ns)
-     - 10000, not settled
-     - not run
-     - not run
+   * - settle_ns (settling run, 1900 ns)
+     - 1266.4
+     - 1417.9
+     - 991.4
    * - residual_pp_ps (settling run)
-     - 587.5
-     - not run
-     - not run
-   * - settling run, CPU seconds
-     - 2,935
-     -
-     -
-   * - step_error_pct (step run against the model)
-     - 45.2
-     - not run
-     - not run
-   * - step run and model parameters, CPU seconds
-     - 1,464 and 96
-     -
-     -
+     - 63.47
+     - 135.85
+     - 11.52
+   * - settling run, CPU seconds and steps a VCO cycle
+     - 2,460 and 34.9
+     - 2,230 and 32.5
+     - 2,768 and 37.2
+   * - step_error_pct (step run less its twin, against the model)
+     - 3.84
+     - 5.98
+     - 6.35
+   * - step run and twin, CPU seconds
+     - 993 and 988
+     - 875 and 888
+     - 1,124 and 1,122
    * - power_mw (lock run)
      - 5.310
      - 4.474
@@ -222,32 +231,25 @@ figures and the CPU time of each run.
      - 914
      - 1,367
 
-In the settling run at tt (doc/plots/lock_settle_tt.png) the host's writes
-end and en rises at 0.27 us, and the pump has its
-current about 0.4 us later. By then the stand-in oscillator, which runs from
-the start 50 mV fast, has put fb 5 to 10 ns from ref. The phase detector
-then drives vctrl down to 0.15 V and C1 from 0.986 V to 0.845 V before the
-loop acquires, and the residual returns through the slow tail of the loop's
-zero (R times C1 is 0.48 us): it is still drifting by 24 ps a cycle at
-2.4 us. From that drift the loop would settle near 2.6 us, which a run of
-about 3.2 us would show, against 3000 ns allowed. The cause is the start, not
-the pump: a start-up deck of bias, pump_dac and the loop filter with the
-pump's inputs idle moves vctrl by less than 10 mV as the pump's biases come
-up. The loop's power in lock rose from 4.07 to 5.31 mW at tt with the short
-tails of the dummy buffer, which carry more current than the long ones did
-for the same gate voltage.
+In the settling run at tt (doc/plots/lock_transient_tt.png) the oscillator
+starts 50 mV fast, which moves fb about 0.46 ns earlier each reference
+cycle, so the reference's 0.5 ns lead is gone within the first two cycles
+and the first edge measured after the logic's reset already reads about
+-0.85 ns. The residual reaches about -1.7 ns at 0.27 us, while the pump
+removes the control voltage's excess from C1. It returns through the slow
+tail of the loop's zero (R times C1 is 0.48 us) and leaves the 75 ps band for
+the last time at 1.27 us. During the reset the DAC code is zero, so those
+first edges also carry the pump's half-cycle charge uncancelled. At ss
+the tail is slowest: the residual still rises by about 5 ps a cycle over the
+last 20 cycles, which is the 136 ps peak to peak. The step run's start with
+reference edges on fb until the DAC acts (section 3) was not applied to the
+settling run.
 
-The step run starts in lock, with the reference half a VCO cycle after the
-stand-in divider's first fb edge, and steps the reference phase by 100 ps at
-500 ns. Its residual before the step sits at -0.67 ns, half a VCO cycle, as
-the DAC's constant half cycle sets it, but still drifts by about 5 ps a cycle
-from the start's 220 ps error. After the step the residual falls from -124 ps
-to -67 ps over five edges, where the model of the same loop (model/step.py,
-with Icp 52.4 uA, Kvco 282 MHz/V, R 11.0 kOhm, C1 44.0 pF and C2 3.0 pF
-measured at tt by ``benches/model.py --loop-only``) falls from -100 ps to
--28 ps and then overshoots by 18 ps. The transistor loop's first corrections
-are therefore about half the model's, and step_error_pct is 45.2% against
-20% allowed. The cause is not yet found.
+The step run and its twin agree before the step, so the twin removes the
+drift of the start and the modulator's pattern from the response. The cause
+of the earlier 45.2% at tt, a step run that was not in lock and a response
+taken against the residual's mean before the step, is given in
+doc/model.rst.
 
 5 Development loop
 ==================

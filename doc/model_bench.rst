@@ -502,9 +502,9 @@ figures should know.
 8 Reference phase step
 ======================
 
-The loop bench steps the reference phase by 100 ps in its settling run and
-judges the row model_agreement on the residual at each fb edge after the
-step. model/step.py gives the linear loop model's residual at the same edges.
+The loop bench steps the reference phase by 100 ps in its step run, which
+starts in lock, and judges the row model_agreement on the residual at each
+fb edge after the step, less the residual of a twin run without the step. model/step.py gives the linear loop model's residual at the same edges.
 Each fb edge k leaves a time error e_k = s - a_k between the stepped
 reference and fb, and the pump delivers the charge Icp e_k as a short pulse at
 that edge. a_k is the delay of fb edge k that the charges of the earlier
@@ -547,8 +547,8 @@ step_error_pct(times, measured, model, step)   largest magnitude of measured les
 
 The loop bench measures the parameters at its corner and calls the functions
 as follows, with times and measured from the first fb edge whose reference
-edge is delayed, and measured less its mean before the step
-(tools/residual.py)::
+edge is delayed, and measured as the step run's residual less the twin's
+(model/step.py, stepped_reference and twin_response, doc/model.rst)::
 
     python3 benches/model.py --loop-only BAND [--code CODE] [--out DIR]
 

@@ -43,7 +43,9 @@ def main():
     bottom.axhspan(-75, 75, color="green", alpha=0.1)
     bottom.set_ylabel("residual (ps)")
     bottom.set_xlabel("time (us)")
-    bottom.set_ylim(-400, 400)
+    # The whole excursion, and never less than twice the band.
+    reach = max(200.0, float(np.abs(table[:, 1]).max()) * 1.1)
+    bottom.set_ylim(-reach, reach)
     bottom.grid(alpha=0.3)
 
     figure.tight_layout()

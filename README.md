@@ -24,9 +24,8 @@ reference cycle (quantization-error cancellation).
 Every figure below is from the schematic (no block is drawn yet) or from the
 model, as its row says, and names the run that made it. The runs were made by
 hand while the blocks were repaired: `signoff sim signoff/coufrac.toml BENCH
---corner X` for a block bench and the model bench, and `python3
-benches/loop.py --form settle` (or `step`) at tt for the loop's stand-in
-runs.
+--corner X` for a block bench, the model bench and the loop bench's forms
+(in working copies whose loop bench ran one form).
 signoff/pending lists what is not met yet.
 
 | figure | value | limit | run |
@@ -34,15 +33,15 @@ signoff/pending lists what is not met yet.
 | lowest band frequency | 322.0 MHz at ss | at most 640 MHz | schematic, vco bench fed by the bias cell, `signoff sim ... vco --corner ss` |
 | highest band frequency | 910.2 MHz at ss | at least 800 MHz | same run |
 | adjacent band overlap | 15.9% least at ss | at least 3% | same run |
-| settling of the residual | not met: not settled within the 2400 ns run at tt | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, coufrac_ctrl started through its registers), by hand at tt |
-| residual peak to peak, 20 cycles | not met: 588 ps at tt | at most 150 ps | same run |
-| model against transistors, reference phase step | not met: 45.2% at tt | at most 20% | schematic step run of the loop bench against model/step.py with the loop's parameters measured at tt, by hand |
+| settling of the residual | 1266 ns at tt, 1418 ns at ss, 991 ns at ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, preset start with vctrl 50 mV high and the reference 0.5 ns early, 1900 ns), `signoff sim ... loop --corner X` with the settling form |
+| residual peak to peak, 20 cycles | 63.5 ps at tt, 135.9 ps at ss, 11.5 ps at ff | at most 150 ps | same runs |
+| model against transistors, reference phase step | 3.84% at tt, 5.98% at ss, 6.35% at ff | at most 20% | schematic step run of the loop bench less its twin without the step, against model/step.py with the loop's parameters measured at the corner, `signoff sim ... loop --corner X` with the step form |
 | power of the loop | 5.31 mW at tt (4.47 at ss, 6.83 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), `signoff sim ... loop` with the lock form |
 | fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs, under signoff's corner sections with the presets refitted to them |
 | corrections of the wrong sign | 0 of 10 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
-| pump against DAC charge after trim | not met: 9.2% at tt, 9.5% at ss, 5.1% at ff (8.3% at tt in 2 mismatch samples) | at most 5% | schematic, pump_dac bench, one nominal run a corner and `--samples 2` at tt |
-| pump up against down | 0.04 to 1.41% nominal, not met under mismatch: 2.07% in one of 2 samples at tt | within 2% | same runs |
-| DAC window width and centre | 4.006 to 4.032 tap cycles, centre -0.042 to -0.019 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
+| pump against DAC charge after trim | not met: 22.6% at tt, 17.3% at ss, 30.6% at ff in 8 mismatch samples each (10.3% at tt nominal) | at most 5% | schematic, pump_dac bench, `signoff sim ... pump_dac --corner X --samples 8` |
+| pump up against down | not met under mismatch: 2.63% at ff, 2.07% at tt, within 1.70% at ss (0.30 to 0.65% at tt nominal) | within 2% | same runs |
+| DAC window width and centre | 3.994 to 4.047 tap cycles, centre -0.046 to -0.011 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
 | Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
 | divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |
@@ -57,14 +56,12 @@ signoff/pending lists what is not met yet.
 
 The repaired pump_dac steers every DAC unit between the output and a dump
 instead of switching it, so a code step no longer starves the DAC, and the
-lock runs on transistors count and correct right at every corner. Its dummy
-buffer's tails are now short, so the pump has its current about 0.4 us after
-en rather than 1.2 us, and a manual start runs BIAS before the running state.
-The settling run still fails its rows: the stand-in oscillator runs free
-before the pump has its current, so the loop acquires from an arbitrary
-phase and settles through the slow tail of its zero, near 2.6 us by the
-drift at the run's end (doc/loop.rst). The step run from lock responds about
-half as fast as the model of the same loop at first. The full transistor run
+lock runs on transistors count and correct right at every corner. The
+settling run starts from the architecture's preset start (band, pump code
+and trims preset, the bias running, vctrl 50 mV from its lock value, the
+reference 0.5 ns early, cancelled mode) and settles within 1.5 us at every
+corner. The step run, started in lock, is compared with the model as its
+residual less that of a twin run without the step. The full transistor run
 (`make loop-full`) takes over four CPU hours a corner and has not been run.
 Layout and the flow of the logic are not built yet. Three planted faults
 (doc/faults.rst) are named in signoff/coufrac.toml.

@@ -160,6 +160,23 @@ Power (divider_mw)                    0.24 mW       0.26 mW
 CPU time of the command               344 s         290 s
 ====================================  ============  ============
 
+The present cell, with fb three tap flops after pre, and the present bench
+(the first 21 periods of the pattern) were run again at the same two
+crossings on 2026-12-21, with the same two commands and ``--out`` folders of
+their own, one ngspice thread each on a shared machine. Both pass every
+row of the divider. Their figures, from the schematic, are given in the
+next table.
+
+====================================  ============  ============
+Figure                                ss, -40 C     ff, 125 C
+====================================  ============  ============
+Wrong period counts (count_errors)    0             0
+fb edges without pre (pre_errors)     0             0
+Shortest fb high time (cycles)        7.00          7.00
+Power (divider_mw)                    0.26 mW       0.28 mW
+Wall time of the run                  179 s         282 s
+====================================  ============  ============
+
 4 Limitations
 -------------
 

@@ -171,19 +171,32 @@ def measure_curves(folder, vdd, groups=decks.CURVE_GROUPS):
     return np.array(controls), table
 
 
-def lock_point(controls, table, target):
-    """Band that reaches target nearest mid-window, and its control voltage."""
-    best = None
-    middle = (controls[0] + controls[-1]) / 2
-    for band in range(16):
-        curve = table[band]
-        if (np.diff(curve) > 0).all() and curve[0] <= target <= curve[-1]:
-            v = measure.control_for(curve, controls, target)
-            if best is None or abs(v - middle) < abs(best[1] - middle):
-                best = (band, v)
-    if best is None:
-        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz")
-    return best
+def lock_point(controls, table, target, vmid):
+    """Band that band search keeps for target, and the control voltage where it gives target.
+
+    The counts are taken as exact fractions, so the band is the nearer one at
+    vmid of the pair that brackets target.
+    """
+    frequencies = [float(np.interp(vmid, controls, table[band])) for band in range(16)]
+    (band,) = budget.bands_chosen(frequencies, target, decks.F_REF, exact=True)
+    curve = table[band]
+    if not ((np.diff(curve) > 0).all() and curve[0] <= target <= curve[-1]):
+        raise BenchError(f"band search keeps band {band} for {target / 1e6:.1f} MHz, which it does not reach "
+                         f"inside the control window ({curve[0] / 1e6:.1f} to {curve[-1] / 1e6:.1f} MHz)")
+    return band, measure.control_for(curve, controls, target)
+
+
+def check_saved_band(folder, band, code):
+    """The saved run's isf, noise and DAC decks ran at its own lock band and code."""
+    try:
+        saved = budget.read_params(folder / "measured.txt", ["lock_band"])
+    except ValueError as error:
+        raise BenchError(f"cannot measure again without the saved lock band: {error}") from None
+    first = re.search(r"icp code (\d+)", (folder / "measured.txt").read_text())
+    if int(saved["lock_band"]) != band or first is None or int(first.group(1)) != code:
+        raise BenchError(f"the saved run's decks ran at band {int(saved['lock_band'])}"
+                         f"{' code ' + first.group(1) if first else ''}, but band {band} code {code} is the lock "
+                         f"band now, so it must be simulated again")
 
 
 def measure_pump(folder, codes=range(16)):
@@ -473,9 +486,11 @@ def main():
         run.start("filter", decks.loop_filter(header, vdd))
         run.wait(*decks.CURVE_GROUPS)
     controls, curves = measure_curves(folder, vdd)
-    band, v_lock = lock_point(controls, curves, f_lock)
+    band, v_lock = lock_point(controls, curves, f_lock, vdd / 2)
     code = table[band]
     period = t_vco
+    if args.measure_only:
+        check_saved_band(folder, band, code)
 
     if args.measure_only:
         saved = folder / "cpu_s.txt"

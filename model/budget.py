@@ -27,19 +27,23 @@ import cycle  # noqa: E402
 # Constants
 # ------------------------------------------------------------------------------
 
-BOLTZMANN     = 1.380649e-23
-N_INT         = 19
-FRACTION      = 1 << 14                 # 1/1024 in units of 2^-24
-N_LOCK        = N_INT + FRACTION / 2**24
-SPAN          = (10e3, 20e6)            # jitter integration, Hz
-OUTPUT_RANGE  = (640e6, 800e6)
-TRIM_ACCURACY = 0.01                    # LMS trim within 1%
-REFERENCE_DBC = -150.0                  # crystal floor, assumed
-CYCLES        = 1 << 17                 # reference cycles of the cycle model
-SPUR_PERIOD   = 1024                    # cycles a period of the 39.06 kHz line
-CANCEL_BAND   = (8e6, 12e6)             # around the 10 MHz offset
-RING_NODES    = 6                       # rp, rn and the a and b rails of two stages
-ISF_HARMONICS = 9                       # what 20 kicks a cycle resolve in full
+BOLTZMANN         = 1.380649e-23
+N_INT             = 19
+FRACTION          = 1 << 14                 # 1/1024 in units of 2^-24
+N_LOCK            = N_INT + FRACTION / 2**24
+SPAN              = (10e3, 20e6)            # jitter integration, Hz
+OUTPUT_RANGE      = (640e6, 800e6)
+TRIM_ACCURACY     = 0.01                    # LMS trim within 1%
+REFERENCE_DBC     = -150.0                  # crystal floor, assumed
+CYCLES            = 1 << 17                 # reference cycles of the cycle model
+SPUR_PERIOD       = 1024                    # cycles a period of the 39.06 kHz line
+CANCEL_BAND       = (8e6, 12e6)             # around the 10 MHz offset
+RING_NODES        = 6                       # rp, rn and the a and b rails of two stages
+ISF_HARMONICS     = 9                       # what 20 kicks a cycle resolve in full
+SEARCH_CYCLES     = (32, 32, 32, 64, 64)    # reference cycles counted at each band search step
+SEARCH_STEP       = 1e6                     # grid of lock frequencies figured, Hz
+PHASE_SPREAD      = 1.5                     # fb edge from its mean during BAND, VCO cycles
+NOMINAL_BANDWIDTH = 2.0e6                   # the specification's loop bandwidth
 
 PARAMETERS = (["vdd_v", "f_ref_hz", "r_ohm", "c1_f", "c2_f", "vmid_v"]
               + [f"vco_vctrl_v{j}" for j in range(5)]
@@ -238,18 +242,8 @@ def loop_of(params, band, table, frequency, n):
 
 
 def band_figures(params, table):
-    """Loop figures of every usable band at its lock frequency, N = f / f_ref there."""
-    rows = []
-    for band in range(16):
-        if not usable(params, band):
-            continue
-        frequency = lock_frequency(params, band)
-        n = frequency / params["f_ref_hz"]
-        gain = loop_of(params, band, table, frequency, n)
-        closed = lambda f, gain=gain: gain(f) / (1 + gain(f))  # noqa: E731
-        rows.append({"band": band, "frequency": frequency, "n": n, "vctrl": control_at(params, band, frequency),
-                     "kvco": kvco_at(params, band, frequency), "icp": icp_of(params, table[band]),
-                     "bandwidth": bandwidth(closed), "margin": phase_margin(gain), "crossover": crossover(gain)})
+    """Loop figures of every usable band where it locks nearest mid-window, N = f / f_ref there."""
+    rows = [figure(params, band, table, lock_frequency(params, band)) for band in range(16) if usable(params, band)]
     if not rows:
         raise ValueError("no band reaches the output range inside the control window")
     return rows
@@ -257,6 +251,118 @@ def band_figures(params, table):
 
 def left_out(params):
     return [(band, *band_span(params, band)) for band in range(16) if not usable(params, band)]
+
+
+# ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+
+def search(counts, windows=SEARCH_CYCLES):
+    """Every band in which the BAND state of rtl/sequencer.sv can end.
+
+    counts(band, window) gives each fb count that a window of that many
+    reference cycles may read in the band. Steps 0 to 2 start from band 8 and
+    keep or clear one bit from the top, as the count falls short of the window
+    or not, and set the next. Step 3 measures the odd band left, step 4 the
+    band above it if that count was short and the band below if not, and the
+    count nearer the window wins, step 3's band on a tie.
+    """
+    found = set()
+
+    def step(k, trial, best):
+        window = windows[k]
+        for count in counts(trial, window):
+            slow = count < window
+            difference = abs(count - window)
+            if k < 3:
+                bit = 8 >> k
+                step(k + 1, (trial if slow else trial & ~bit) | bit >> 1, None)
+            elif k == 3:
+                step(4, min(trial + 1, 15) if slow else trial - 1, (difference, trial))
+            else:
+                found.add(trial if difference < best[0] else best[1])
+
+    step(0, 8, None)
+    return found
+
+
+def vmid_frequencies(params):
+    """Each band's frequency with vctrl held at vmid, as band search sees it."""
+    frequencies = []
+    for band in range(16):
+        controls, f = curve(params, band)
+        frequencies.append(float(np.interp(params["vmid_v"], controls, f)))
+    return frequencies
+
+
+def bands_chosen(vmid, target, f_ref, exact=False):
+    """Bands that band search can choose for target, from the bands' frequencies at vmid.
+
+    A window of w reference cycles holds w f / target fb periods. It reads the
+    floor or the ceiling of that, and one edge more or fewer where the
+    modulator's phase error (PHASE_SPREAD VCO cycles either way) moves an
+    edge across its end. exact reads the fraction itself, so band search then
+    ends in the band whose frequency at vmid is nearer the target of the
+    bracketing two.
+    """
+    if not target > 0 or len(vmid) != 16 or not all(math.isfinite(f) and f > 0 for f in vmid):
+        raise ValueError("band search needs a positive target and 16 positive frequencies at vmid")
+    spread = 0.0 if exact else 2 * PHASE_SPREAD * f_ref / target
+
+    def counts(band, window):
+        periods = window * vmid[band] / target
+        if exact:
+            return [periods]
+        return range(math.floor(periods - spread), math.ceil(periods + spread) + 1)
+
+    return search(counts)
+
+
+def reaches(params, band, frequency):
+    """True where a rising segment of the band's tuning curve holds frequency."""
+    controls, f = curve(params, band)
+    return any(f[j + 1] > f[j] and f[j] <= frequency <= f[j + 1] for j in range(len(controls) - 1))
+
+
+def figure(params, band, table, frequency):
+    """Loop figures of a band locked at frequency, N = f / f_ref there."""
+    n = frequency / params["f_ref_hz"]
+    gain = loop_of(params, band, table, frequency, n)
+    closed = lambda f: gain(f) / (1 + gain(f))  # noqa: E731
+    return {"band": band, "frequency": frequency, "n": n, "vctrl": control_at(params, band, frequency),
+            "kvco": kvco_at(params, band, frequency), "icp": icp_of(params, table[band]),
+            "bandwidth": bandwidth(closed), "margin": phase_margin(gain), "crossover": crossover(gain)}
+
+
+def searched_figures(params, table, step=SEARCH_STEP):
+    """Loop figures of every band that band search chooses somewhere in the output range.
+
+    Each band is figured at every frequency of a grid over the range where
+    band search can choose it. Its bandwidth is the one farthest from the
+    nominal 2 MHz, its margin the least. A band chosen where it cannot lock
+    fails.
+    """
+    grid = np.linspace(OUTPUT_RANGE[0], OUTPUT_RANGE[1], int(round((OUTPUT_RANGE[1] - OUTPUT_RANGE[0]) / step)) + 1)
+    vmid = vmid_frequencies(params)
+    served = {}
+    for frequency in grid:
+        for band in bands_chosen(vmid, frequency, params["f_ref_hz"]):
+            served.setdefault(band, []).append(float(frequency))
+    rows = []
+    for band in sorted(served):
+        points = []
+        for frequency in served[band]:
+            if not reaches(params, band, frequency):
+                raise ValueError(f"band search can choose band {band} for {frequency / 1e6:.1f} MHz, which the band "
+                                 f"reaches nowhere inside the control window")
+            points.append(figure(params, band, table, frequency))
+        worst = max(points, key=lambda p: abs(p["bandwidth"] - NOMINAL_BANDWIDTH))
+        least = min(points, key=lambda p: p["margin"])
+        rows.append({"band": band, "low": served[band][0], "high": served[band][-1], "points": points,
+                     "icp": worst["icp"], "bandwidth": worst["bandwidth"], "margin": least["margin"],
+                     "sampled": min(p["margin"] - math.degrees(math.pi * p["crossover"] / params["f_ref_hz"])
+                                    for p in points)})
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -449,22 +555,33 @@ def cancellation_db(params, table, f, densities, seq):
 
 def run(params, table, folder=None):
     """Lines to print: per-band loop figures, jitter by source, spur, cancellation."""
-    out = ["# bandwidth and margin of each band the band search can choose here: one that reaches 640 to 800 MHz "
-           "inside the control window, taken where it locks nearest the window's middle, with the local Kvco and "
-           "N = f / f_ref there (model)"]
-    rows = band_figures(params, table)
+    out = ["# bandwidth and margin of each band that band search chooses for some frequency of 640 to 800 MHz, "
+           "figured at every MHz where it can choose that band (the binary steps at vmid, counts of 32 and 64 "
+           "cycles, one count either way, the modulator's phase error), with the local Kvco and N = f / f_ref; "
+           "the figure printed is the bandwidth farthest from 2 MHz and the least margin (model)"]
+    rows = searched_figures(params, table)
     for row in rows:
-        out.append(f"# band {row['band']:2d}: locks at {row['frequency'] / 1e6:.1f} MHz (N {row['n']:.2f}, vctrl "
-                   f"{row['vctrl']:.3f} V), Kvco {row['kvco'] / 1e6:.1f} MHz/V, icp code {table[row['band']]:2d} "
-                   f"({row['icp'] * 1e6:.2f} uA), bandwidth {row['bandwidth'] / 1e6:.3f} MHz, margin "
-                   f"{row['margin']:.1f} deg, crossover {row['crossover'] / 1e6:.3f} MHz (model)")
+        points = row["points"]
+        out.append(f"# band {row['band']:2d}: chosen for {row['low'] / 1e6:.0f} to {row['high'] / 1e6:.0f} MHz, vctrl "
+                   f"{min(p['vctrl'] for p in points):.3f} to {max(p['vctrl'] for p in points):.3f} V, Kvco "
+                   f"{min(p['kvco'] for p in points) / 1e6:.1f} to {max(p['kvco'] for p in points) / 1e6:.1f} MHz/V, "
+                   f"icp code {table[row['band']]:2d} ({row['icp'] * 1e6:.2f} uA), bandwidth "
+                   f"{min(p['bandwidth'] for p in points) / 1e6:.3f} to {max(p['bandwidth'] for p in points) / 1e6:.3f} "
+                   f"MHz, margin {row['margin']:.1f} deg or more (model)")
+    chosen = {row["band"] for row in rows}
+    never = [row for row in band_figures(params, table) if row["band"] not in chosen]
+    out.append("# bands that reach 640 to 800 MHz inside the control window but that band search never chooses, "
+               "where they would lock nearest mid-window: "
+               + (", ".join(f"{r['band']} ({r['frequency'] / 1e6:.1f} MHz at {r['vctrl']:.3f} V, Kvco "
+                            f"{r['kvco'] / 1e6:.1f} MHz/V, {r['bandwidth'] / 1e6:.3f} MHz, {r['margin']:.1f} deg)"
+                            for r in never) or "none"))
     unused = left_out(params)
     out.append("# bands left out, no frequency of 640 to 800 MHz inside the control window: "
                + (", ".join(f"{b} ({lo / 1e6:.1f} to {hi / 1e6:.1f} MHz)" for b, lo, hi in unused) or "none"))
     out += [f"bandwidth_mhz = {row['bandwidth'] / 1e6:.4f}" for row in rows]
     out += [f"phase_margin_deg = {row['margin']:.3f}" for row in rows]
     f_ref = params["f_ref_hz"]
-    sampled = [row["margin"] - math.degrees(math.pi * row["crossover"] / f_ref) for row in rows]
+    sampled = [row["sampled"] for row in rows]
     out.append(f"# phase margin with the half-cycle sampling delay of the pfd: {min(sampled):.1f} to {max(sampled):.1f} deg (model)")
 
     f = np.logspace(math.log10(SPAN[0]), math.log10(SPAN[1]), 3000)

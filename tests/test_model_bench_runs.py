@@ -186,3 +186,50 @@ def test_probe_deck_has_no_kicks_and_the_kicked_deck_has_twenty():
     kicked = decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9)
     assert "ikick rn rp 0" in probe and "wrdata isf_period.txt" in probe
     assert kicked.count("2.000000e-04") == decks.ISF_KICKS and "wrdata isf.txt" in kicked
+
+
+# ------------------------------------------------------------------------------
+# Lock band
+# ------------------------------------------------------------------------------
+
+CONTROLS = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+
+
+def lock_curves():
+    """Bands 70 MHz apart at vmid (0.9 V) with 280 MHz/V, but band 10 at 765 MHz with 400 MHz/V."""
+    middles = [620 + 70 * (k - 7) if k < 10 else 880 + 70 * (k - 10) for k in range(16)]
+    table = np.array([[m + 56 * (j - 2) for j in range(5)] for m in middles])
+    table[10] = [765 + 80 * (j - 2) for j in range(5)]
+    return table * 1e6
+
+
+@pytest.mark.parametrize("target, band", [(740, 9), (700, 8), (800, 10), (640, 7)])
+def test_lock_band_is_the_one_band_search_keeps(target, band):
+    # for 740 MHz band 10 would lock nearer mid-window (0.84 V against 0.80 V),
+    # but band search keeps band 9, which is nearer at vmid
+    table = lock_curves()
+    found, v_lock = bench.lock_point(CONTROLS, table, target * 1e6, 0.9)
+    assert found == band
+    assert np.interp(v_lock, CONTROLS, table[band]) == pytest.approx(target * 1e6, rel=1e-6)
+
+
+def test_lock_band_that_does_not_reach_the_target_fails():
+    table = lock_curves()
+    table[9] = np.array([750, 752, 754, 756, 758]) * 1e6    # nearest at vmid for 757, never reaches it
+    with pytest.raises(bench.BenchError, match="band 9"):
+        bench.lock_point(CONTROLS, table, 759e6, 0.9)
+
+
+@pytest.mark.parametrize("band, code, fails", [(8, 5, False), (7, 5, True), (8, 6, True)])
+def test_measuring_again_needs_the_saved_lock_band(tmp_path, band, code, fails):
+    (tmp_path / "measured.txt").write_text("# lock band 8 at 0.859 V for 760.039 MHz, icp code 5\nlock_band = 8\n")
+    if fails:
+        with pytest.raises(bench.BenchError, match="simulated again"):
+            bench.check_saved_band(tmp_path, band, code)
+    else:
+        bench.check_saved_band(tmp_path, band, code)
+
+
+def test_measuring_again_fails_without_the_saved_parameters(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.check_saved_band(tmp_path, 8, 5)

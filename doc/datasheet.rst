@@ -396,11 +396,8 @@ The tuning curves at tt are shown in the next figure.
 
    Tuning curves of the 16 bands at tt across the control window, with 640
    to 800 MHz shaded (schematic, the model bench's curves deck with the
-   core's loads). The plot was drawn from a run of the model bench by hand
-   at tt in its earlier form (commit 1ce3341), not from the sign-off run,
-   whose curves lie within about 1% of it (highest band at vdd - 0.5 V
-   1099.6 MHz against 1109.6 MHz, lowest at 0.5 V 358.6 MHz against
-   361.6 MHz).
+   core's loads). benches/model/plots.py drew it from the model bench at tt
+   of the clean-clone sign-off run of d67ad12.
 
 6.3 Jitter by source
 --------------------
@@ -439,13 +436,11 @@ The phase noise by source is shown in the next figure.
 
 .. figure:: plots/phase_noise_by_source.png
 
-   Phase noise by source at N = 19 + 1/1024 and ss (model estimate), with
-   the timing kick drawn heavy. The plot was drawn from a run of the model
-   bench by hand at ss in its earlier form (commit 1ce3341), with the kit's
-   typical resistor section and the ring's impulse sensitivity from kicks
-   that were not yet timed on the ring's own period. Its vco line is about
-   10 dB above the sign-off run's near 1 MHz, and its total is 13.0 ps
-   against the 6.37 ps above. It does not show the sign-off run's figures.
+   Phase noise by source at N = 19 + 1/1024 and ss (model estimate from
+   simulated sensitivities and device noise), with the timing kick drawn
+   heavy. benches/model/plots.py drew it from the model bench at ss of the
+   clean-clone sign-off run of d67ad12, whose integrated jitter is the
+   6.37 ps above.
 
 6.4 Figures of runs by hand
 ---------------------------

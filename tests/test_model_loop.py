@@ -156,6 +156,30 @@ def test_reader_needs_the_file():
 
 
 # ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(ROOT / "model"))
+
+import budget  # noqa: E402
+
+
+@pytest.mark.parametrize("mhz", [640, 662, 700, 731, 760.04, 777, 800])
+def test_band_search_ends_where_the_bandwidth_figures_expect(harness, tmp_path, mhz):
+    # the real sequencer and band_search around the model, with its noise and
+    # the modulator running, end in a band that the bench figures there
+    typical = budget.read_params(TYPICAL, budget.PARAMETERS)
+    allowed = budget.bands_chosen(budget.vmid_frequencies(typical), mhz * 1e6, typical["f_ref_hz"])
+    ratio = mhz * 1e6 / typical["f_ref_hz"]
+    n_int = int(ratio)
+    frac = round((ratio - n_int) * 2 ** 24)
+    for seed in (1, 2):
+        found = figures_of(run(harness, tmp_path, n_int=n_int, frac=frac, mode=1, run_us=10, noise=1,
+                               seed=seed, residual="none"))
+        assert int(found["band"]) in allowed, (found["band"], allowed)
+
+
+# ------------------------------------------------------------------------------
 # Bench checks
 # ------------------------------------------------------------------------------
 

@@ -502,3 +502,17 @@ block.
        the step limit alone moved them by 5 ps (tt, schematic, by hand).
        The .ic is proposed for every form of benches/loop.py and is not yet
        in the bench. The step and lock decks were not rerun with it.
+   * - model bench
+     - The bandwidth and phase margin rows failed at ff in band 10 (1.17 MHz
+       and 54.1 degrees, model). The bench judged every band that reaches
+       640 to 800 MHz inside the control window, each where it locks nearest
+       mid-window, and band 10 reaches 800 MHz only at 0.511 V, where its
+       Kvco is 157 MHz/V. Band search compares the bands at vmid, where
+       band 10 runs at 912.5 MHz, and keeps band 7 or 8 for every frequency
+       up to 800 MHz, so the loop never locks in band 10 there.
+     - The bench follows the sequencer's band search on the measured curves,
+       with its windows and every count a window may read, and figures each
+       band at each frequency where band search can choose it. At ff bands 3
+       to 8 then give 2.10 to 2.23 MHz and at least 61.0 degrees (model,
+       signoff sim at ff). A test runs the sequencer in Icarus on 60 tables
+       of counts and requires the same band in each.

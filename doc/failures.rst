@@ -516,3 +516,25 @@ block.
        to 8 then give 2.10 to 2.23 MHz and at least 61.0 degrees (model,
        signoff sim at ff). A test runs the sequencer in Icarus on 60 tables
        of counts and requires the same band in each.
+   * - lms_trim, logic bench
+     - With an accumulator for each half, the trims settled 3 to 13 steps
+       from the charge match at 19 + 1/1024 and 19.3719 (model). The pump's
+       charge rests on C2 before the DAC's, and that kick, quadratic in the
+       code, reads as a weak sink half on sink samples and a strong source
+       half on source samples, so only the sum of the halves is free of it.
+       At 19.3719 the source half has no class of its own, and only the
+       sink class, 13% of the samples at one step each 0.25 ms, told the
+       halves apart.
+     - The dither steps only the sum of the halves. The difference is
+       stepped by the static phase offset at the qualifying edges, read as
+       the early bit against each edge's own predicted side, which the
+       kick's mean does not move. The logic bench passes its 36 cases, and
+       the difference now carries the early/late flop's offset, about 0.3%
+       a ps in the cycle model (doc/logic.rst, gain trim).
+   * - lms_trim, logic bench
+     - With the sum stepped from every class sample, the trims wandered by
+       up to 4 steps and the last quarter's mean at 19 + 1/1024 fell 3.5
+       steps high on each half (model). Most samples were edges whose own
+       predicted error fixed the early bit, so their products were noise.
+     - Only edges whose own predicted error is within 1/128 cycle feed the
+       sum (doc/logic.rst, gain trim).

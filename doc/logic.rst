@@ -197,13 +197,21 @@ lock still needs two exact windows in a row.
 7 Gain trim
 -----------
 
-lms_trim runs on the falling ref edge in CANCEL. A sample is an edge whose
-code is within -1 to +1. Its early bit is multiplied (as plus and minus one)
-by the dither p of the edge before, and the edge before also decides the
-accumulator by its D_mash (m) in the table below.
+lms_trim runs on the falling ref edge in CANCEL. A qualifying edge is an
+edge whose code is within -1 to +1. Two sign-sign accumulators act on the
+trims: the common-mode accumulator raises or lowers both trims together, and
+the difference accumulator raises one and lowers the other. Neither steps a
+half on its own.
+
+The common-mode accumulator takes the early bit of a qualifying edge,
+multiplied (as plus and minus one) by the dither p of the edge before. The
+edge before must belong to one of the classes in the table below by its
+D_mash (m), and the qualifying edge's own predicted error D - 1/2 must lie
+within 1/128 cycle. Elsewhere the early bit is set by that error, so the
+product carries noise and no gain information.
 
 ======================  ===========  ===========================================
-m of the edge before    accumulator  reason
+m of the edge before    class        reason
 ======================  ===========  ===========================================
 m >= 1/2 - 1/32         sink         p moves that code between about 0 and +32
 m <= -1/2 + 1/32        source       p moves that code between about -32 and 0
@@ -211,25 +219,46 @@ abs(m) <= 1/4           both         p moves the code across zero, both halves
 otherwise               none         p mixes the halves at unequal weights
 ======================  ===========  ===========================================
 
-Each accumulator steps its trim (both trims for the middle class) by the sign
-of the sum of its products, every 8 samples for the first 64 steps and every
-64 samples after that. A trim within 3 steps of a rail (0 to 3 or 60 to 63)
-steps every 8 samples at all times, so that a half that cannot converge is
-judged within milliseconds (the middle class does so when either trim is
-there).
+Every class steps both trims, because the pump's charge rests on C2 before
+the DAC's (architecture, quantization-error cancellation). The phase kick
+that this gives is quadratic in the code, so on the sampled edges the dither
+moves it exactly as it moves a gain error of the half that acts. It reads as
+a weak sink half on sink samples and as a strong source half on source
+samples, and only the sum of the halves is free of it (section 7.3).
 
-The difference step below is a design change that the architecture does not
-describe. It is kept for review with its case. A one-sided early bit carries no gain information. The difference of the two
-halves' errors sets a static phase offset at the sampled edges (about a
-quarter of the difference, in cycles, at 19.5), and where that offset exceeds
-the spread of the edges' own requantization offset (0 at 19.5, up to 1.5/32
-cycle elsewhere) the early bit is constant and the products only add noise.
-Every 64 samples of any class therefore also step the difference of the
-halves: 60 or more early samples raise the sink trim and lower the source
-trim by one, 4 or fewer do the opposite. Near the optimum the early bit is
-balanced and this step is idle. Its case is the cycle model of section 7.1
-without it: from opposite rails at 19 + 1/1024 both halves stayed near their
-rails, and the sum stopped at -3.4% at 19.5.
+The difference accumulator takes every qualifying edge. The loop nulls the
+mean charge that the halves leave in each reference cycle through a static
+phase offset, late when the sink half is the stronger. The mean kick is a
+phase step in every cycle, which the filter's integrator takes up like a
+frequency error without a static offset. The static offset therefore
+measures the difference of the halves and not the kick. Each qualifying edge
+votes the early bit (+1 late, -1 early) less the sign of its own predicted
+error (0 when that error is exactly zero), which gives 0 where the bit shows
+the predicted side and 1 or 2 of the offset's sign where it does not. A
+positive sum lowers the sink trim and raises the source trim.
+
+Each accumulator steps by the sign of its sum, every 8 samples for its first
+64 steps and every 64 samples after that. Both step every 8 samples at all
+times while either trim is within 3 steps of a rail (0 to 3 or 60 to 63), so
+that a half that cannot converge is judged within milliseconds. Decisions of
+both accumulators in one cycle add.
+
+The common-mode and difference rule is a design change that the
+architecture does not describe (it asks for an accumulator for each half).
+It is kept for review with its case, the trim cases of the logic bench under
+the rule for each half (section 7.3). The difference is observable wherever
+an edge qualifies, so at 19.5 both halves converge, not only their sum. It
+also carries every static phase offset that does not come from the halves,
+above all the early/late flop's offset. In the cycle model a flop offset of
+10 ps left the source and sink halves at about +1.0% and -2.0% at
+19 + 1/1024 and 19.3719 with 4.5 ps of kick, so the difference moves by
+about 0.3% a ps (model run, 34 s of CPU). The model bench measured the
+flop's offset at -0.36, -0.42 and 0.00 ps at tt, ss and ff (schematic, no
+mismatch), about 0.1% of difference. Under mismatch the early/late datasheet
+found thresholds 2 to 10 ps from zero in four samples, which would move the
+halves apart by up to about 3%. The rule for each half did not depend on the
+flop's offset except at 19.5, but carried the kick's 4% or so between the
+halves (19 + 1/1024).
 
 Trim hold freezes the trims and the accumulators. The trims clamp at 0 and
 63. The dither runs only in CANCEL, and only while an edge within 1/16 cycle
@@ -240,20 +269,18 @@ that a candidate of an earlier word does not count. Near an integer N the
 dither therefore stays off and the trims hold.
 
 The alarm is raised for a trim that sits at a rail, or for a half that
-carries code in more than 409 of 4096 ref cycles and gets no sample in them
-(the middle class counts for both halves). A trim sits at a rail when, of 256
-decisions taken while it is within 3 steps of that rail (its own class, or
-else the middle class), those towards the rail outnumber those away from it
-by at least 16. Decisions taken further away are not counted, and a preset
-write restarts the count. A half beyond the trim range does not hold its
-trim on the rail: in the logic bench the sink half at 1.4 times its nominal
-gain is only 12% strong with its trim at 0, its early bit is nearly
-one-sided, the dither correlation is about -0.08, and the trim steps off the
-rail to 1 or 2 now and then. A rule that cleared its count on every step off
-the rail never fired, and 256 steps at the slow rate would have taken about
-60 ms. With this rule the alarm rose at 5.2 ms for the sink half at 1.4 and
-at 4.3 ms for the source half at 0.7 (model, typical parameters, with
-noise, 19 + 1/1024).
+carries code in more than 409 of 4096 ref cycles and gets no class sample in
+them (the middle class counts for both halves). A trim sits at a rail when,
+of 256 decisions taken while it is within 3 steps of that rail, those whose
+net move of that trim goes towards the rail outnumber those going away from
+it by at least 16. Decisions taken further away are not counted, and a
+preset write restarts the count. A half beyond the trim range does not hold
+its trim on the rail, because noise steps it off now and then. A rule that
+cleared its count on every step off the rail never fired, and 256 steps at
+the slow rate would have taken about 60 ms. In the logic bench the alarm
+rose at 0.89 ms for the sink half at 1.4 and at 0.92 ms for the source half
+at 0.7 (model, typical parameters, with noise, 19 + 1/1024), where the rule
+for each half took 5.2 and 4.3 ms.
 
 7.1 Cycle model
 ~~~~~~~~~~~~~~~
@@ -261,50 +288,58 @@ noise, 19 + 1/1024).
 The rules come from tools/lms_cycle_model.py, a reference-cycle model of the
 modulator, dither and code (bit for bit as the RTL) in a type-II loop (gains
 0.217 and 0.0105 a cycle, 1.5 ps of VCO phase noise a cycle) with native gain
-errors of -4% (source) and +6% (sink) at trim 32. Two rules were tried
-first and dropped. A guard band of 1/32 outside plus and minus 1/2 kept only
-the edges whose own offset was 0 to 1.5/32 cycle, the early bit followed that
-offset, and the trims stopped 3% to 7% from their targets. Without the
-difference step, the halves stayed near the rails from opposite rails at
-19 + 1/1024 and the sum stopped at -3.4% at 19.5 (runs of the same length).
+errors of -4% (source) and +6% (sink) at trim 32. ``--kick-ps`` adds the
+pump-before-DAC kick as a phase step of the given size at a code of 32,
+quadratic in the code.
 
 The table gives the mean gain error of the source and sink halves, in
 percent, over the last quarter of 400,000 reference cycles (10 ms) from each
-pair of starting trims, and in brackets the worst error of that quarter,
-with seed 20261220 and no flop offset (model run, 50 and 41 s of CPU for the
-two halves of the table). A start passes when both means are within 1.5% and
-the worst within 4% (the sum alone at 19.5).
+pair of starting trims, and in brackets the worst error of either half in
+that quarter, with seed 20261220 and no flop offset, without the kick and
+with 4.5 ps of kick (model run, 92 s of CPU for each of the two tables). A
+start passes when both means are within 1.5% and the worst within 4% (the
+sum alone at 19.5).
 
-===============  ==================  ==================  ==================  ===================
-word             from (0, 0)         from (63, 63)       from (0, 63)        from (63, 0)
-===============  ==================  ==================  ==================  ===================
-19 + 1/1024      +1.2, -0.9 (3.3)    +1.2, -0.9 (3.3)    +1.2, -0.9 (3.3)    +1.2, -0.9 (3.3)
-19.5 (sum)       +0.1, -0.1 (1.3)    +0.1, -0.1 (1.3)    +0.1, -0.1 (1.3)    +0.1, -0.1 (1.3)
-19.3719          0.0, +0.2 (3.4)     +0.5, +0.1 (3.4)    -1.1, -0.4 (2.8)    +2.5, -1.5 (5.6)
-16 + 2^-24       held, dither off    held, dither off    held, dither off    held, dither off
-19 + 1 - 2^-24   held, dither off    held, dither off    held, dither off    held, dither off
-20               held, dither off    held, dither off    held, dither off    held, dither off
-===============  ==================  ==================  ==================  ===================
+===============  =====  ==================  ==================  ==================  ==================
+word             kick   from (0, 0)         from (63, 63)       from (0, 63)        from (63, 0)
+===============  =====  ==================  ==================  ==================  ==================
+19 + 1/1024      0      +0.1, +0.1 (2.0)    +0.1, +0.2 (2.0)    +0.1, +0.2 (2.0)    +0.1, +0.2 (2.0)
+19 + 1/1024      4.5    -0.2, -0.1 (2.0)    +0.1, +0.2 (2.0)    -0.1, +0.1 (2.0)    -0.1, +0.1 (2.0)
+19.5             0      -0.1, +0.1 (1.6)    0.0, -0.2 (1.4)     0.0, -0.2 (1.4)     0.0, -0.2 (1.4)
+19.5             4.5    -0.1, +0.1 (2.0)    -0.1, +0.1 (2.0)    +0.1, -0.1 (1.4)    +0.1, -0.1 (1.4)
+19.3719          0      -0.2, -0.4 (2.0)    +0.1, -0.2 (2.0)    -0.2, -0.4 (2.0)    -0.2, -0.4 (2.0)
+19.3719          4.5    0.0, -0.1 (2.0)     0.0, -0.1 (2.0)     0.0, -0.1 (2.0)     0.0, -0.1 (2.0)
+16 + 2^-24       both   held, dither off    held, dither off    held, dither off    held, dither off
+19 + 1 - 2^-24   both   held, dither off    held, dither off    held, dither off    held, dither off
+20               both   held, dither off    held, dither off    held, dither off    held, dither off
+===============  =====  ==================  ==================  ==================  ==================
 
-The starts that converge reach the same trims (41 and 22 at 19 + 1/1024), so
-their rows agree. 19.3719 from (63, 0) fails.
+Every start passes. At 19.3719 no edge before a qualifying edge lies near
+D_mash = -1/2, so the source half has no class of its own, and the
+difference accumulator carries it.
 
-The same runs with a 10 ps flop offset, and with seed 7, give the same
-picture (23 of 24 starts pass, 19.3719 from (63, 0) fails with means of
-+2.7% and -2.3%, and of +2.1% and -1.3%). At 19.3719 the source half gets
-only middle-class samples, which weigh the halves 0.37 to 0.63, and over
-800,000 cycles from (63, 0) its error wanders by up to 4.6% about a mean
-near zero. At 19.5, where the difference of the halves is not observable,
-the difference step drives the static phase offset at the sampled edges to
-zero, so with a flop offset the difference settles where it cancels that
-offset (+1.3% and -1.4% at 10 ps).
+Four rules were tried before and dropped, each with the model's figures in
+runs of the same length. A guard band of 1/32 outside plus and minus 1/2 kept
+only the edges whose own offset was 0 to 1.5/32 cycle, the early bit followed
+that offset, and the trims stopped 3% to 7% from their targets. An
+accumulator for each half without any difference step left the halves near
+their rails from opposite rails at 19 + 1/1024, and the sum stopped at -3.4%
+at 19.5. An accumulator for each half with a difference step on a one-sided
+early bit (60 or more of 64 samples) passed 23 of 24 starts without the kick,
+but 19.3719 from (63, 0) ended at +2.5% and -1.5% (worst 5.6%), and with
+4.5 ps of kick the means at 19 + 1/1024 moved from -0.7% and -0.5% to -2.3%
+and +2.0% (source and sink), the direction and size of the logic bench's
+bias. The common-mode and difference rule without the 1/128 cycle limit on
+the common-mode samples converged in the cycle model but wandered by 4 steps
+in the logic bench (section 7.2).
 
 The mean product of each class against a fixed gain error of one half, the
 other at 0%, is given below for 19 + 1/1024 (100,000 cycles a point, same
-seed, ``lms_cycle_model.py --correlation``, 19 s of CPU). It changes sign at
-zero error for the half's own class, the other class stays within 0.05, and
-it falls again at 20% because the difference of the halves then holds the
-early bit nearly constant, which the difference step removes first.
+seed, ``lms_cycle_model.py --correlation``, 19 s of CPU, run with the rule
+for each half). The products do not depend on the rule. The product changes
+sign at zero error for the half's own class, the other class stays within
+0.05, and it falls again at 20% because the difference of the halves then
+holds the early bit nearly constant.
 
 =========  ====================  ====================
 error      source half in error  sink half in error
@@ -317,21 +352,119 @@ error      source half in error  sink half in error
 +20%       -0.092                -0.098
 =========  ====================  ====================
 
-The convergence at 19.3719 from (63, 0) and the wander of up to 3% to 5%
-stay open against the 1% that the jitter budget assumes for the trim.
+7.2 Logic bench trim cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table above has no phase kick from the pump's charge resting on C2
-before the DAC's (architecture, quantization-error cancellation). The kick
-is quadratic in the code, so the dither moves it exactly as it moves a gain
-error of the half that acts: it adds to the sink half's apparent error and
-subtracts from the source half's, and only the sum of the halves stays free
-of it. ``--kick-ps`` adds it to the model. With 4.5 ps at a code of 32, about
-the harness's figure at typical, the means at 19 + 1/1024 moved from -0.7%
-and -0.5% to -2.3% and +2.0% (source and sink, 200,000 cycles from each of
-the four starts, seed 20261220, model run, 10 s of CPU each), which is the
-direction and size of the logic bench's bias (doc/model.rst, findings). No
-rule of the present trim separates the kick from the difference of the
-halves, so this stays open.
+The logic bench (benches/logic/run.py) closes the loop around the block
+models with the typical parameters, the source half at 0.96 and the sink
+half at 1.05 of nominal gain, and oscillator noise. Its charge match is a
+source trim of 38.7 and a sink trim of 24.4. A case passes when the mean of
+each trim over the last quarter of 8 ms is within 3 steps of its match. The
+table gives the three rules that were run, with the mean trims (source,
+sink) from each rail (model, typical parameters, seed 1).
+
+===============================  ==============  ==============  ==============  ==============  ========
+rule                             19 + 1/1024     19 + 1/1024     19.3719         19.3719         failures
+                                 from (0, 63)    from (63, 0)    from (0, 63)    from (63, 0)    of 36
+===============================  ==============  ==============  ==============  ==============  ========
+each half, one-sided difference  37.1, 31.0      37.8, 30.1      36.5, 35.7      46.2, 11.0      4
+common mode on every class       42.2, 27.8      42.2, 27.8      38.9, 24.4      38.9, 24.4      2
+sample, difference by offset
+the same, common mode within     39.7, 25.3      39.7, 25.3      38.5, 23.9      38.5, 23.9      0
+1/128 cycle of the edge's own
+predicted error
+===============================  ==============  ==============  ==============  ==============  ========
+
+Under the second rule the trims wandered by up to 4 steps about the match
+(the sum of both between 56 and 79 over 8 ms at 19 + 1/1024), because most
+common-mode samples were edges whose own predicted error fixed the early
+bit. The mean of the last quarter then fell 3.5 steps high on each half. The
+third rule keeps the edges within 1/128 cycle (about 10 ps), which are a
+sixth of the qualifying edges at 19 + 1/1024. Both starts end on the same
+trims at each word because the trims meet and follow the same sequence from
+then on.
+
+The third rule was also run with other seeds of the harness, which change
+the oscillator noise. The table gives the mean trims (source, sink) of the
+last quarter (model, typical parameters, one start, the other start giving
+the same trims).
+
+======  ==============  ==============
+seed    19 + 1/1024     19.3719
+======  ==============  ==============
+1       39.7, 25.3      38.5, 23.9
+2       39.1, 24.5      40.1, 25.4
+3       40.2, 25.8      39.0, 24.6
+4       40.8, 26.2      38.7, 24.0
+5       40.8, 26.4      39.7, 25.1
+======  ==============  ==============
+
+Every trim lies within 2.1 steps of its match. At 19 + 1/1024 both halves
+sit 0.4 to 2.1 steps high (1.3 on average, about 0.8%), a bias of the sum
+that the cycle model does not show. The trims do not rest on their means. In
+the last quarter of the seed 1 runs from (63, 0), sampled every 20 us, the
+source trim spanned 38 to 43 and the sink trim 23 to 28 at 19 + 1/1024, and
+35 to 43 and 21 to 27 at 19.3719, up to 4.3 steps (about 2.7%) from the
+match. The jitter budget assumes a trim within 1%, which this wander does
+not meet.
+
+7.3 Trims for each half at 19 + 1/1024 and 19.3719
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Under the rule for each half the trims settled 3 to 13 steps from the charge
+match. The mean fb-minus-ref phase of the sampled edges after a dither of 1,
+less that after a dither of 0, was -3.6 ps on sink samples and +4.0 ps on
+source samples with the trims held at 32 and both halves at nominal gain (no
+noise, 1 ms at 19 + 1/1024, model), and -0.95 and +1.4 ps with the window
+moved onto the pump pulse, which has no kick (doc/model.rst, findings). A 1%
+gain error moves the sink figure by about 1.3 ps, so the kick reads as about
+2% of gain on each half. With the trims held at their match (39 and 24) and
+noise, the sink samples' mean product was +0.023 and the source samples'
+-0.043 over 4 ms (model), so the sink trim rose and the source trim fell. At
+19 + 1/1024 the sink trim ended 6 steps above its match and the source trim
+1 to 2 below it.
+
+At 19.3719 the halves ended at 36.5 and 35.7 from (0, 63) and at 46.2 and
+11.0 from (63, 0). The decisions of each class were traced with a copy of the
+rule that printed them (not kept in the project). At that word the edge
+before a qualifying edge has D_mash of -1/4 to 0 (87% of the samples) or
++3/4 to +1 (13%), never near -1/2. The source half therefore had no class of
+its own, and the middle class weighed it at about 0.7 and the sink half at
+about 0.3 and stepped both. Only the sink class told the halves apart. It got
+1,960 samples in 8 ms, so it made its 64 fast steps in the first 1.3 ms and
+one step each 0.25 ms after them, while the middle class stepped 6 times as
+often. Its samples carried little: with the trims held at 46 and 11 (the
+sink half 8% weak) its mean product was +0.065, against +0.040 at the match
+(3 ms each, model), where the kick alone makes the sink look weak. The
+difference step fired only when 60 of 64 early bits were one-sided.
+
+The trace from (63, 0) is summarized below as the trims at the end of each
+interval and the net steps of each class in it, with the number of
+decisions in brackets (middle class +1 raises both trims, difference +1
+raises the sink trim and lowers the source trim).
+
+=============  ===========  ============  ==============  ============
+interval (ms)  trims        sink class    middle class    difference
+=============  ===========  ============  ==============  ============
+0 to 0.4       62, 23       0 (12)        +15 (75)        +6 (6)
+0.4 to 1       55, 23       +7 (18)       -7 (20)         0 (0)
+1 to 2         55, 18       -7 (31)       +1 (25)         +1 (1)
+2 to 4         48, 14       +1 (9)        -6 (51)         +1 (1)
+4 to 6         45, 9        -4 (8)        0 (51)          +1 (1)
+6 to 8         50, 16       +2 (8)        +4 (52)         0 (0)
+=============  ===========  ============  ==============  ============
+
+The middle class and the difference step lifted the sink trim to 23 in the
+first 0.4 ms while the source trim stayed near 63, and the middle class then
+brought both down together until its 0.7 and 0.3 weights balanced a source
+half 6% to 8% strong against a sink half 5% to 8% weak. From there only the
+sink class could move the difference, and its 25 decisions of the last 6 ms
+came to a net -1 step. From (0, 63) the difference step (21 times in
+the first 1 ms) took the sink trim down to 26 with the source trim at 16,
+and the middle class then lifted both trims by 12 steps in 2 to 8 ms to
+raise the source half, which carried the sink trim 10 steps past its match. The split is the difference of the
+halves left where each start's path put it, because the one class that saw
+it was slow, weak and biased by the kick.
 
 8 Modulator and DAC code
 ------------------------
@@ -527,21 +660,26 @@ them is a circuit figure.
   16 + 2^-24 in cancelled mode with the dither off and no alarm (38 of 38
   checks pass). In its last run BAND took 266 cycles, lock came 502 ref
   cycles (12.6 us) after start, and loss of lock at 1% came in 185 cycles.
-* tests/rtl/tb_lms_trim.sv drives lms_trim alone. It checks each class, the
-  step every 8 samples, the gear shift to 64 samples after 64 steps, hold,
-  the rail alarm after 256 decisions at a rail, an alarm for a trim that
-  steps off its rail one decision in four and none for balanced decisions
-  near a rail, the alarm for a half that carries code without samples and
-  none below 10%, the dither request and the preset loads, the step of the
-  difference on a one-sided early bit, the clamp at 63 and the request
-  dropped when the modulator stops (28 of 28 checks pass).
+* tests/rtl/tb_lms_trim.sv drives lms_trim alone, with the early bit set
+  from the trim's own history registers. It checks the common mode from sink
+  and source samples in both directions, the 1/128 cycle limit on the edge's
+  own predicted error, no sample after an edge of neither class, code 2
+  against code 1, the difference vote for an early bit where the edge is due
+  late and a late bit where it is due early, hold, the gear shift to 64
+  samples after 64 steps, the clamps at 0 and 63, the rail alarm after 256
+  decisions at the rails, an alarm for trims that step off their rails one
+  decision in four and none for balanced decisions near the rails, the alarm
+  for a half that carries code without samples and none below 10%, the
+  dither request and the preset loads (26 of 26 checks pass).
 * benches/reset/reset.py compiles coufrac_ctrl alone with
   benches/reset/reset_tb.sv. Reset rises while every other input is
   unknown, ref and fb then run for four cycles under reset and eight after
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4275 cells, of which 820 are flip-flops (make build/rtl/synth.ok).
+  latch: 4110 cells, of which 782 are flip-flops, with the common-mode and
+  difference trim (4264 and 820 with the rule for each half), by the
+  command of make build/rtl/synth.ok.
 
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and

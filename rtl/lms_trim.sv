@@ -24,13 +24,13 @@ module lms_trim (
 );
 
   // d_mash carries 24 fractional bits.
+  localparam logic signed [26:0] ONE_CYCLE  = 27'sd16777216;
   localparam logic signed [26:0] HALF_CYCLE = 27'sd8388608;
   localparam logic signed [26:0] SPILL      = 27'sd524288;    // one code unit
   localparam logic signed [26:0] SUM_SPAN   = 27'sd4194304;   // 1/4 cycle
   localparam logic signed [26:0] CANDIDATE  = 27'sd1048576;   // 1/16 cycle
+  localparam logic signed [26:0] OWN_SPAN   = 27'sd131072;    // 1/128 cycle
 
-  localparam int BALANCE_SPAN = 64;
-  localparam int BALANCE_SIDE = 60;    // early or late in this many is one-sided
   localparam int RAIL_STEPS   = 256;   // decisions near a rail a judgement
   localparam int RAIL_PUSH    = 16;    // net outward decisions that alarm
   localparam int NEAR_LOW     = 3;     // within three steps of a rail
@@ -63,12 +63,12 @@ module lms_trim (
   // Near D_mash = +1/2 the dither moves the previous code between about 0
   // and +32, so the sink half alone carries it, and near -1/2 the source
   // half. Near 0 it moves the code from about -16 to +16 and the sample sees
-  // both halves, so it steps both trims.
+  // both halves at nearly equal weights.
   logic qualifies;
   logic sample_sink;
   logic sample_source;
   logic sample_sum;
-  logic product;
+  logic sampled;
   logic candidate;
   logic signed [26:0] magnitude;
 
@@ -76,60 +76,86 @@ module lms_trim (
   assign sample_sink   = qualifies && d_mash_before >= HALF_CYCLE - SPILL;
   assign sample_source = qualifies && d_mash_before <= -HALF_CYCLE + SPILL;
   assign sample_sum    = qualifies && d_mash_before >= -SUM_SPAN && d_mash_before <= SUM_SPAN;
-  assign product       = early == p_before;   // 1 for +1, 0 for -1
+  assign sampled       = sample_sink || sample_source || sample_sum;
 
   assign magnitude = d_mash_next < 0 ? -d_mash_next : d_mash_next;
   assign candidate = magnitude >= HALF_CYCLE - CANDIDATE && magnitude <= HALF_CYCLE + CANDIDATE;
 
   // ---------------------------------------------------------------------------
+  // Votes
+  // ---------------------------------------------------------------------------
+
+  // Common mode: the early bit against the dither of the edge before, +1
+  // when they agree (both halves weak), taken only where the edge's own
+  // predicted error leaves the early bit free. The pump's charge rests on
+  // C2 before the DAC's, and that kick is quadratic in the code, so it reads
+  // as a weak sink half on sink samples and as a strong source half on
+  // source samples. It cancels only in the sum of the halves, so the dither
+  // steps the sum alone.
+  //
+  // Difference: the loop nulls the mean charge left by the halves through a
+  // static phase offset, late when the sink half is the stronger, while the
+  // integrator takes up the mean kick without one. The early bit less the
+  // side that the edge's own predicted error D - 1/2 puts it on votes that
+  // offset: +1 or +2 late, -1 or -2 early, 0 on the predicted side.
+  logic signed [26:0] own_error;
+  logic signed [2:0]  agreement;
+  logic signed [2:0]  offset_vote;
+  logic               close;
+
+  assign own_error   = d_mash_next + (p_next ? ONE_CYCLE : 27'sd0) - HALF_CYCLE;
+  assign close       = own_error >= -OWN_SPAN && own_error <= OWN_SPAN;
+  assign agreement   = (early == p_before) ? 3'sd1 : -3'sd1;
+  assign offset_vote = (early ? -3'sd1 : 3'sd1)
+                     - ((own_error > 0) ? 3'sd1 : (own_error < 0) ? -3'sd1 : 3'sd0);
+
+  // ---------------------------------------------------------------------------
   // Accumulators
   // ---------------------------------------------------------------------------
 
-  // Index 0 source, 1 sink, 2 both. A step is a one-cycle pulse of +1
-  // (raise the trim), -1 or 0.
+  // Index 0 common mode, 1 difference. A step is a one-cycle pulse of +1,
+  // -1 or 0: +1 raises both trims, or lowers the sink trim and raises the
+  // source trim.
   localparam int FAST_SAMPLES = 8;
   localparam int SLOW_SAMPLES = 64;
   localparam int FAST_STEPS   = 64;
 
   logic              frozen;
-  logic        [2:0] sampled;
-  logic signed [7:0] total      [3];
-  logic signed [7:0] total_next [3];
-  logic        [6:0] samples    [3];
-  logic        [6:0] steps      [3];
-  logic        [2:0] due;
-  logic signed [1:0] step       [3];
-  logic signed [1:0] step_source;
-  logic signed [1:0] step_sink;
-  logic signed [1:0] step_sum;
-  logic        [2:0] decided;
+  logic        [1:0] taken;
+  logic signed [2:0] vote       [2];
+  logic signed [8:0] total      [2];
+  logic signed [8:0] total_next [2];
+  logic        [6:0] samples    [2];
+  logic        [6:0] steps      [2];
+  logic        [1:0] due;
+  logic signed [1:0] step       [2];
+  logic        [1:0] decided;
   logic              near_source;
   logic              near_sink;
-  logic        [2:0] near;
+  logic              near;
 
   // A trim near a rail steps at the fast rate, so that one which cannot
   // converge reaches the alarm's count in milliseconds, not tens of them.
   assign near_source = trim_source <= 6'(NEAR_LOW) || trim_source >= 6'(NEAR_HIGH);
   assign near_sink   = trim_sink <= 6'(NEAR_LOW) || trim_sink >= 6'(NEAR_HIGH);
-  assign near        = {near_source || near_sink, near_sink, near_source};
+  assign near        = near_source || near_sink;
 
-  assign frozen      = hold || !enable;
-  assign sampled     = {sample_sum, sample_sink, sample_source};
-  assign step_source = step[0];
-  assign step_sink   = step[1];
-  assign step_sum    = step[2];
+  assign frozen  = hold || !enable;
+  assign taken   = {qualifies, sampled && close};
+  assign vote[0] = agreement;
+  assign vote[1] = offset_vote;
 
   always_comb begin
-    for (int index = 0; index < 3; index++) begin
-      total_next[index] = total[index] + (product ? 8'sd1 : -8'sd1);
-      due[index]        = samples[index] == ((steps[index] < 7'(FAST_STEPS) || near[index])
+    for (int index = 0; index < 2; index++) begin
+      total_next[index] = total[index] + 9'(vote[index]);
+      due[index]        = samples[index] == ((steps[index] < 7'(FAST_STEPS) || near)
                                              ? 7'(FAST_SAMPLES - 1) : 7'(SLOW_SAMPLES - 1));
     end
   end
 
   always_ff @(negedge ref_clock or posedge reset) begin
     if (reset) begin
-      for (int index = 0; index < 3; index++) begin
+      for (int index = 0; index < 2; index++) begin
         total[index]   <= '0;
         samples[index] <= '0;
         steps[index]   <= '0;
@@ -138,13 +164,13 @@ module lms_trim (
       decided <= '0;
     end else begin
       decided <= '0;
-      for (int index = 0; index < 3; index++) begin
+      for (int index = 0; index < 2; index++) begin
         step[index] <= '0;
         if (!enable) begin
           total[index]   <= '0;
           samples[index] <= '0;
           steps[index]   <= '0;
-        end else if (sampled[index] && !hold) begin
+        end else if (taken[index] && !hold) begin
           if (due[index]) begin
             decided[index] <= 1'b1;
             step[index]    <= (total_next[index] > 0) ? 2'sd1
@@ -165,41 +191,8 @@ module lms_trim (
   // Trims
   // ---------------------------------------------------------------------------
 
-  // A one-sided early bit carries no gain information. It means a static
-  // phase offset at the sampled edges, which the difference of the halves
-  // sets, so the difference is stepped: sink up and source down when the
-  // sampled edges are early.
-  logic        [5:0] balance_samples;
-  logic        [6:0] balance_early;
-  logic        [6:0] balance_total;
-  logic signed [1:0] shift;
-
-  assign balance_total = balance_early + 7'(early);
-
-  always_ff @(negedge ref_clock or posedge reset) begin
-    if (reset) begin
-      balance_samples <= '0;
-      balance_early   <= '0;
-      shift           <= '0;
-    end else begin
-      shift <= '0;
-      if (!enable) begin
-        balance_samples <= '0;
-        balance_early   <= '0;
-      end else if (sampled != 3'b000 && !hold) begin
-        if (balance_samples == 6'(BALANCE_SPAN - 1)) begin
-          shift <= (balance_total >= 7'(BALANCE_SIDE)) ? 2'sd1
-                 : (balance_total <= 7'(BALANCE_SPAN - BALANCE_SIDE)) ? -2'sd1 : 2'sd0;
-          balance_samples <= '0;
-          balance_early   <= '0;
-        end else begin
-          balance_samples <= balance_samples + 6'd1;
-          balance_early   <= balance_total;
-        end
-      end
-    end
-  end
-
+  logic signed [1:0] step_common;
+  logic signed [1:0] step_difference;
   logic signed [2:0] move_source;
   logic signed [2:0] move_sink;
   logic              stepped_source;
@@ -207,12 +200,14 @@ module lms_trim (
   logic signed [7:0] next_source;
   logic signed [7:0] next_sink;
 
-  assign move_source    = 3'(step_source) + 3'(step_sum) - 3'(shift);
-  assign move_sink      = 3'(step_sink) + 3'(step_sum) + 3'(shift);
-  assign stepped_source = move_source != 0;
-  assign stepped_sink   = move_sink != 0;
-  assign next_source    = $signed({2'b00, trim_source}) + 8'(move_source);
-  assign next_sink      = $signed({2'b00, trim_sink}) + 8'(move_sink);
+  assign step_common     = step[0];
+  assign step_difference = step[1];
+  assign move_source     = 3'(step_common) + 3'(step_difference);
+  assign move_sink       = 3'(step_common) - 3'(step_difference);
+  assign stepped_source  = move_source != 0;
+  assign stepped_sink    = move_sink != 0;
+  assign next_source     = $signed({2'b00, trim_source}) + 8'(move_source);
+  assign next_sink       = $signed({2'b00, trim_sink}) + 8'(move_sink);
 
   // ---------------------------------------------------------------------------
   // Alarm bookkeeping
@@ -224,22 +219,22 @@ module lms_trim (
   logic signed [9:0] push_sink;
   logic        judged_source;
   logic        judged_sink;
-  logic        decided_source;
-  logic        decided_sink;
+  logic        decided_any;
   logic signed [1:0] toward_source;
   logic signed [1:0] toward_sink;
 
-  // A decision of the half's own class, or else of the middle class, taken
-  // near a rail: +1 when it pushes towards that rail, -1 away from it.
-  assign decided_source = decided[0] || decided[2];
-  assign decided_sink   = decided[1] || decided[2];
-  assign toward_source  = toward(trim_source, decided[0] ? step_source : step_sum);
-  assign toward_sink    = toward(trim_sink, decided[1] ? step_sink : step_sum);
+  // A decision of either accumulator taken near a rail: +1 when the half's
+  // net move goes towards that rail, -1 away from it, 0 for none.
+  assign decided_any    = decided != 2'b00;
+  assign toward_source  = toward(trim_source, move_source);
+  assign toward_sink    = toward(trim_sink, move_sink);
   assign judged_source  = rail_source == 9'(RAIL_STEPS - 1);
   assign judged_sink    = rail_sink == 9'(RAIL_STEPS - 1);
 
-  function automatic logic signed [1:0] toward(logic [5:0] trim, logic signed [1:0] move);
-    return (trim <= 6'(NEAR_LOW)) ? -move : move;
+  function automatic logic signed [1:0] toward(logic [5:0] trim, logic signed [2:0] move);
+    logic signed [1:0] direction;
+    direction = (move > 0) ? 2'sd1 : (move < 0) ? -2'sd1 : 2'sd0;
+    return (trim <= 6'(NEAR_LOW)) ? -direction : direction;
   endfunction
 
   logic [11:0] span_cycle;
@@ -309,7 +304,7 @@ module lms_trim (
       if (load_source) begin
         rail_source <= '0;
         push_source <= '0;
-      end else if (!frozen && near_source && decided_source) begin
+      end else if (!frozen && near_source && decided_any) begin
         rail_source <= judged_source ? '0 : rail_source + 9'd1;
         push_source <= judged_source ? '0 : push_source + 10'(toward_source);
         if (judged_source && push_source + 10'(toward_source) >= $signed(10'(RAIL_PUSH)))
@@ -318,7 +313,7 @@ module lms_trim (
       if (load_sink) begin
         rail_sink <= '0;
         push_sink <= '0;
-      end else if (!frozen && near_sink && decided_sink) begin
+      end else if (!frozen && near_sink && decided_any) begin
         rail_sink <= judged_sink ? '0 : rail_sink + 9'd1;
         push_sink <= judged_sink ? '0 : push_sink + 10'(toward_sink);
         if (judged_sink && push_sink + 10'(toward_sink) >= $signed(10'(RAIL_PUSH)))

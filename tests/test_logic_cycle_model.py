@@ -68,3 +68,30 @@ def test_halves_inside_the_trim_range_raise_no_alarm():
     # both halves 16% off, inside the range, trims start at the far rails
     result = model.run(19, 1 << 14, 300_000, (0, 63), 20261220, native=(+0.16, -0.16))
     assert not result["alarm"]
+
+
+def test_offset_vote_against_the_predicted_side():
+    small = ONE // 256
+    assert model.offset_vote(True, +small) == -2     # early, due late
+    assert model.offset_vote(False, -small) == +2    # late, due early
+    assert model.offset_vote(True, -small) == 0
+    assert model.offset_vote(False, +small) == 0
+    assert model.offset_vote(True, 0) == -1
+    assert model.offset_vote(False, 0) == +1
+
+
+def test_kick_leaves_each_half_at_its_match():
+    # 4.5 ps of pump-before-DAC kick at a code of 32, trims from opposite rails
+    result = model.run(19, 1 << 14, 150_000, (0, 63), 20261220, kick_ps=4.5)
+    source, sink, _, _ = model.settled(result)
+    assert abs(source) < 0.015 and abs(sink) < 0.015
+
+
+def test_flop_offset_moves_the_difference_by_its_sign():
+    # fb read late pushes the sink half weak and the source half strong
+    late = model.run(19, 1 << 14, 150_000, (32, 32), 20261220, flop_offset_ps=+10)
+    early = model.run(19, 1 << 14, 150_000, (32, 32), 20261220, flop_offset_ps=-10)
+    late_source, late_sink, _, _ = model.settled(late)
+    early_source, early_sink, _, _ = model.settled(early)
+    assert late_source - late_sink > 0.015
+    assert early_sink - early_source > 0.015

@@ -34,11 +34,10 @@ TRIM_MAX     = 63
 SPILL        = ONE // 32       # other half's share of one unit, at most
 SUM_SPAN     = ONE // 4        # D_mash span of two-half samples
 CANDIDATE    = ONE // 16       # D_mash distance from 1/2 that can qualify
+OWN_SPAN     = ONE // 128      # own predicted error of a common-mode sample
 FAST_SAMPLES = 8               # samples a step, first FAST_STEPS steps
 SLOW_SAMPLES = 64
 FAST_STEPS   = 64
-BALANCE_SPAN = 64              # samples a balance decision
-BALANCE_SIDE = 60              # early or late in this many is one-sided
 RAIL_STEPS   = 256             # decisions near a rail a judgement
 RAIL_PUSH    = 16              # net decisions towards the rail that alarm
 NEAR_LOW     = 3               # within three steps of a rail
@@ -147,8 +146,19 @@ class Accumulator:
 # Loop with trim
 # ------------------------------------------------------------------------------
 
+def offset_vote(early, own_error):
+    """Early bit less the side that the edge's own predicted error puts it on.
+
+    +1 or +2 for a late edge that was due early or on time, -1 or -2 for an
+    early one due late or on time, 0 where the bit shows the predicted side.
+    """
+    late = -1 if early else 1
+    expected = (own_error > 0) - (own_error < 0)
+    return late - expected
+
+
 def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_errors=None,
-        balance=True, flop_offset_ps=0.0, native=(NATIVE_SOURCE, NATIVE_SINK), kick_ps=0.0):
+        flop_offset_ps=0.0, native=(NATIVE_SOURCE, NATIVE_SINK), kick_ps=0.0):
     """Run the loop in cancelled mode, return the trims and statistics."""
     f_vco = f_vco or F_REF * (integer + fraction / ONE)
     noise = NOISE_PS * 1e-12 * f_vco
@@ -163,14 +173,15 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
     walk = rng.standard_normal(cycles) * noise
 
     trim = {"source": trims[0], "sink": trims[1]}
-    accumulators = {name: Accumulator() for name in ("source", "sink", "sum")}
+    common = Accumulator()
+    difference = Accumulator()
     rail_decisions = {"source": 0, "sink": 0}
     rail_push = {"source": 0, "sink": 0}
     silent = {"source": 0, "sink": 0}
     carried = {"source": 0, "sink": 0}
     window = 0
     alarm = False
-    counts = {"source": 0, "sink": 0, "sum": 0, "qualifying": 0}
+    counts = {"source": 0, "sink": 0, "sum": 0, "qualifying": 0, "common": 0}
     products = {name: [] for name in ("source", "sink", "sum")}
     history = []
 
@@ -183,7 +194,7 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
     def near(half):
         return trim[half] <= NEAR_LOW or trim[half] >= NEAR_HIGH
 
-    def judge_rail(half, step):
+    def judge_rail(half, move):
         """Every RAIL_STEPS decisions near a rail, alarm on a net push towards it.
 
         Noise steps a trim at a rail off it now and then, so single steps
@@ -191,15 +202,15 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
         """
         if not near(half):
             return False
+        direction = (move > 0) - (move < 0)
         rail_decisions[half] += 1
-        rail_push[half] += -step if trim[half] <= NEAR_LOW else step
+        rail_push[half] += -direction if trim[half] <= NEAR_LOW else direction
         if rail_decisions[half] < RAIL_STEPS:
             return False
         raised = rail_push[half] >= RAIL_PUSH
         rail_decisions[half] = rail_push[half] = 0
         return raised
 
-    balance_samples = balance_early = 0
     flop_offset = flop_offset_ps * 1e-12 * f_vco
     kick = kick_ps * 1e-12 * f_vco
     theta = integral = 0.0
@@ -208,38 +219,37 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
         c = int(code[n])
         early = theta + offset + flop_offset < 0
 
-        # sample and step
+        # The dither steps the sum of the halves, the static offset their
+        # difference: the pump-before-DAC kick reads as a weak sink half on
+        # sink samples and a strong source half on source samples, so it
+        # cancels only in the sum, and the loop's integrator takes up its
+        # mean without a static phase offset.
         if lms and dither and n > 0 and abs(c) <= 1:
             counts["qualifying"] += 1
+            own_error = int(d[n]) - HALF
+            near_any = near("source") or near("sink")
+            moves = []
             kind = sample_class(int(d_mash[n - 1]))
             if kind is not None:
                 counts[kind] += 1
                 product = (1 if early else -1) * (1 if p[n - 1] else -1)
                 products[kind].append(product)
-                halves = ("source", "sink") if kind == "sum" else (kind,)
-                step = accumulators[kind].take(product, any(near(half) for half in halves))
-                for half in halves:
+                for half in ("source", "sink") if kind == "sum" else (kind,):
                     silent[half] = 0
-                if step is not None:
-                    for half in halves:
-                        alarm |= judge_rail(half, step)
-                        trim[half] = min(max(trim[half] + step, 0), TRIM_MAX)
-
-                # A one-sided early bit carries no gain information. It
-                # means a static phase offset at the sampled edges, which
-                # the halves' difference sets, so the difference is stepped.
-                balance_samples += 1
-                balance_early += early
-                if balance and balance_samples == BALANCE_SPAN:
-                    if balance_early >= BALANCE_SIDE:
-                        shift = 1
-                    elif balance_early <= BALANCE_SPAN - BALANCE_SIDE:
-                        shift = -1
-                    else:
-                        shift = 0
-                    trim["sink"] = min(max(trim["sink"] + shift, 0), TRIM_MAX)
-                    trim["source"] = min(max(trim["source"] - shift, 0), TRIM_MAX)
-                    balance_samples = balance_early = 0
+                if abs(own_error) <= OWN_SPAN:
+                    counts["common"] += 1
+                    step = common.take(product, near_any)
+                    if step is not None:
+                        moves.append((step, step))
+            step = difference.take(offset_vote(early, own_error), near_any)
+            if step is not None:
+                moves.append((step, -step))
+            if moves:
+                net = {"source": sum(move[0] for move in moves),
+                       "sink": sum(move[1] for move in moves)}
+                for half, move in net.items():
+                    alarm |= judge_rail(half, move)
+                    trim[half] = min(max(trim[half] + move, 0), TRIM_MAX)
 
         # no-sample alarm, only for a half that carries code
         if lms and dither:
@@ -328,7 +338,6 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=20261220)
     parser.add_argument("--words", default="all", help="comma-separated word indices")
     parser.add_argument("--flop-offset-ps", type=float, default=0.0)
-    parser.add_argument("--no-balance", action="store_true")
     parser.add_argument("--kick-ps", type=float, default=0.0,
                         help="phase gained at a code of 32 from the pump charge before the DAC's")
     parser.add_argument("--correlation", action="store_true",
@@ -343,7 +352,7 @@ def main(argv=None):
     failures = 0
     print(f"# {args.cycles} reference cycles a run, seed {args.seed}, native errors "
           f"source {NATIVE_SOURCE:+.1%}, sink {NATIVE_SINK:+.1%}, flop offset "
-          f"{args.flop_offset_ps} ps, kick {args.kick_ps} ps, balance {'off' if args.no_balance else 'on'}; mean errors "
+          f"{args.flop_offset_ps} ps, kick {args.kick_ps} ps; mean errors "
           f"over the last quarter")
     print(f"{'word':<16} {'start':>7} {'dither':>6} {'qual':>6} {'src':>5} {'snk':>5} {'sum':>5} "
           f"{'trim src':>8} {'trim snk':>8} {'mean src':>8} {'mean snk':>8} {'worst':>6} {'alarm':>5} "
@@ -352,8 +361,7 @@ def main(argv=None):
         label, integer, fraction = WORDS[index]
         for start in ((0, 0), (TRIM_MAX, TRIM_MAX), (0, TRIM_MAX), (TRIM_MAX, 0)):
             result = run(integer, fraction, args.cycles, start, args.seed,
-                         balance=not args.no_balance, flop_offset_ps=args.flop_offset_ps,
-                         kick_ps=args.kick_ps)
+                         flop_offset_ps=args.flop_offset_ps, kick_ps=args.kick_ps)
             counts = result["counts"]
             if not result["dither"]:
                 observable = "none"

@@ -55,21 +55,35 @@ module tb_lms_trim;
   // Stimulus
   // ---------------------------------------------------------------------------
 
-  // agree 1 makes every product +1 (early equals the dither two edges back),
-  // agree 0 makes every product -1.
-  int  seed = 7;
-  int  forced = -1;   // 0 or 1 holds the early bit
-  bit  agree;
-  logic [1:0] p_line;
+  // The early bit follows a mode. SHOWN puts every edge on the side that its
+  // own predicted error gives and, on an edge close enough for the common
+  // mode, sets the product: agree 1 makes it +1 (early equals the dither of
+  // the edge before), agree 0 makes it -1. FORCED holds the early bit at
+  // forced_early. The trim's own history registers give the predicted error
+  // and that dither.
+  typedef enum {SHOWN, FORCED} early_mode_t;
+
+  localparam logic signed [26:0] OWN_SPAN = 27'sd131072;   // 1/128 cycle
+
+  int          seed = 7;
+  early_mode_t mode = SHOWN;
+  bit          agree;
+  bit          forced_early;
 
   // Inputs change on the rising edge, away from the falling edge that reads.
   task automatic cycles(input int count);
+    logic signed [26:0] own;
     repeat (count) begin
       @(posedge ref_clock);
-      p_line = {p_line[0], p};
-      p      = $urandom(seed) & 1;
-      seed   = seed + 1;
-      early  = (forced >= 0) ? forced[0] : agree ? p_line[1] : !p_line[1];
+      p    = $urandom(seed) & 1;
+      seed = seed + 1;
+      own  = trim.own_error;
+      if (mode == FORCED)
+        early = forced_early;
+      else if (own >= -OWN_SPAN && own <= OWN_SPAN)
+        early = agree ? trim.p_before : !trim.p_before;
+      else
+        early = own < 0;
     end
   endtask
 
@@ -88,30 +102,44 @@ module tb_lms_trim;
     enable = 1'b1;
   endtask
 
-  int gap;
+  // Presets loaded while the trim is disabled, so that no step races them
+  task automatic fresh(input logic [5:0] source, input logic [5:0] sink);
+    enable = 1'b0;
+    cycles(2);
+    load(source, sink);
+    enable = 1'b1;
+  endtask
 
-  // Cycles until either trim moves, -1 if none within limit.
-  task automatic wait_move(input int limit, output int taken);
-    logic [5:0] source;
-    logic [5:0] sink;
-    source = trim_source;
-    sink   = trim_sink;
+  function automatic int trim_sum();
+    return int'(trim_source) + int'(trim_sink);
+  endfunction
+
+  function automatic int trim_difference();
+    return int'(trim_source) - int'(trim_sink);
+  endfunction
+
+  // Cycles until the difference of the trims moves, -1 if not within limit.
+  task automatic wait_difference(input int limit, output int taken);
+    int previous;
+    previous = trim_difference();
     taken  = -1;
     for (int cycle = 1; cycle <= limit; cycle++) begin
       cycles(1);
-      if (trim_source != source || trim_sink != sink) begin
+      if (trim_difference() != previous) begin
         taken = cycle;
         break;
       end
     end
   endtask
 
-  logic [5:0] before_source;
-  logic [5:0] before_sink;
+  int gap;
+  int before_sum;
+  int before_difference;
+  int moves;
 
   initial begin
-    p_line = '0;
-    agree  = 1'b1;
+    agree        = 1'b1;
+    forced_early = 1'b0;
     cycles(3);
     reset     = 1'b0;
     dither_on = 1'b1;
@@ -119,118 +147,129 @@ module tb_lms_trim;
     check("reset trims are 32", trim_source == 32 && trim_sink == 32,
           $sformatf("source %0d, sink %0d", trim_source, trim_sink));
 
-    // Sink side, products +1: the sink trim rises every 8 samples
-    load(6'd20, 6'd10);
-    d_mash = SINK_SIDE;
-    restart();
-    wait_move(40, gap);
-    gap = -1;
-    wait_move(40, gap);
-    check("sink trim steps up every 8 samples", gap == 8 && trim_sink == 12 && trim_source == 20,
-          $sformatf("gap %0d, source %0d, sink %0d", gap, trim_source, trim_sink));
-    cycles(8 * 10);
-    check("ten more steps after 80 samples", trim_sink == 22 && trim_source == 20,
-          $sformatf("sink %0d", trim_sink));
-
-    // Products -1 lower it
+    // Common mode. At D_mash = +1/2 an edge without dither is on time and
+    // its previous edge is a sink sample, so half of the edges are taken.
+    d_mash = CANDIDATE;
+    fresh(6'd20, 6'd30);
+    cycles(8);
+    before_sum = trim_sum();
+    cycles(2 * 8 * 10);
+    check("products of +1 raise both trims, the sum about 2 a step every 8 samples",
+          trim_sum() - before_sum >= 14 && trim_sum() - before_sum <= 26,
+          $sformatf("sum %0d to %0d", before_sum, trim_sum()));
     agree = 1'b0;
-    cycles(8 * 5 + 4);
-    check("products of -1 step the sink trim down", trim_sink >= 17 && trim_sink <= 18,
-          $sformatf("sink %0d", trim_sink));
+    cycles(8);
+    before_sum = trim_sum();
+    cycles(2 * 8 * 6);
+    check("products of -1 lower both", before_sum - trim_sum() >= 8 && before_sum - trim_sum() <= 16,
+          $sformatf("sum %0d to %0d", before_sum, trim_sum()));
 
-    // Source side moves the source trim alone
+    // Source samples step the sum too
+    d_mash = -CANDIDATE;
     agree  = 1'b1;
-    d_mash = SOURCE_SIDE;
-    before_sink = trim_sink;
-    cycles(8 * 4 + 4);
-    check("source side moves the source trim alone",
-          trim_source >= 23 && trim_source <= 24 && trim_sink == before_sink,
-          $sformatf("source %0d, sink %0d", trim_source, trim_sink));
+    cycles(8);
+    before_sum = trim_sum();
+    cycles(2 * 8 * 6);
+    check("source samples of +1 raise both trims", trim_sum() - before_sum >= 8 && trim_sum() - before_sum <= 16,
+          $sformatf("sum %0d to %0d", before_sum, trim_sum()));
 
-    // Middle moves both together
-    d_mash = MIDDLE;
-    agree  = 1'b0;
-    before_source = trim_source;
-    before_sink   = trim_sink;
-    cycles(8 * 3 + 4);
-    check("middle steps both trims together",
-          before_source - trim_source == before_sink - trim_sink
-          && before_source - trim_source >= 2 && before_source - trim_source <= 4,
-          $sformatf("source %0d to %0d, sink %0d to %0d", before_source, trim_source,
-                    before_sink, trim_sink));
+    // An edge whose own predicted error is beyond 1/128 cycle is no sample
+    // of the common mode, and an edge on its predicted side casts no vote.
+    d_mash = CANDIDATE + 2 * OWN_SPAN;
+    cycles(16);
+    before_sum        = trim_sum();
+    before_difference = trim_difference();
+    cycles(8 * 12);
+    check("own error of 1/64 cycle: no common step and no vote",
+          trim_sum() == before_sum && trim_difference() == before_difference,
+          $sformatf("sum %0d to %0d, difference %0d to %0d", before_sum, trim_sum(),
+                    before_difference, trim_difference()));
 
-    // Neither class: no step
+    // Neither class: D_mash of the edge before 0.35, on time at 1/2 after it
     d_mash = NEITHER;
     cycles(4);
-    before_source = trim_source;
-    before_sink   = trim_sink;
-    cycles(8 * 4);
-    check("D_mash 0.35 gives no sample", trim_source == before_source && trim_sink == before_sink,
-          $sformatf("source %0d, sink %0d", trim_source, trim_sink));
+    before_sum = trim_sum();
+    for (int cycle = 0; cycle < 8 * 12; cycle++) begin
+      d_mash = cycle[0] ? NEITHER : CANDIDATE;
+      cycles(1);
+    end
+    check("D_mash 0.35 before an edge on time gives no common sample", trim_sum() == before_sum,
+          $sformatf("sum %0d to %0d", before_sum, trim_sum()));
 
     // A code of 2 does not qualify, a code of 1 does
-    d_mash = SINK_SIDE;
+    d_mash = CANDIDATE;
+    agree  = 1'b1;
     code   = 7'sd2;
-    cycles(8 * 4);
-    check("code 2 gives no sample", trim_sink == before_sink, $sformatf("sink %0d", trim_sink));
+    cycles(4);
+    before_sum = trim_sum();
+    cycles(2 * 8 * 4);
+    check("code 2 gives no sample", trim_sum() == before_sum, $sformatf("sum %0d", trim_sum()));
     code = 7'sd1;
-    cycles(8 * 2 + 2);
-    check("code 1 qualifies", trim_sink != before_sink, $sformatf("sink %0d", trim_sink));
+    cycles(2 * 8 * 3);
+    check("code 1 qualifies", trim_sum() > before_sum, $sformatf("sum %0d to %0d", before_sum, trim_sum()));
     code = '0;
+
+    // Difference. On the sink side every edge is due late, so an early bit
+    // held at 1 votes -2 on every edge: the sink trim rises and the source
+    // trim falls every 8 edges.
+    d_mash       = SINK_SIDE;
+    mode         = FORCED;
+    forced_early = 1'b1;
+    fresh(6'd40, 6'd20);
+    cycles(4);
+    wait_difference(20, gap);
+    gap = -1;
+    wait_difference(20, gap);
+    check("early where due late lowers the difference every 8 samples",
+          gap == 8 && trim_difference() == 16 && trim_sum() == 60,
+          $sformatf("gap %0d, source %0d, sink %0d", gap, trim_source, trim_sink));
+
+    // Late where due early raises it
+    d_mash       = SOURCE_SIDE;
+    forced_early = 1'b0;
+    cycles(4);
+    before_difference = trim_difference();
+    cycles(8 * 5);
+    check("late where due early raises the difference",
+          trim_difference() - before_difference >= 8 && trim_difference() - before_difference <= 12
+          && trim_sum() == 60,
+          $sformatf("difference %0d to %0d, sum %0d", before_difference, trim_difference(), trim_sum()));
 
     // Hold freezes both
     hold = 1'b1;
-    before_sink = trim_sink;
+    before_difference = trim_difference();
     cycles(8 * 4);
-    check("trim hold freezes the trims", trim_sink == before_sink, $sformatf("sink %0d", trim_sink));
+    check("trim hold freezes the trims", trim_difference() == before_difference,
+          $sformatf("difference %0d", trim_difference()));
     hold = 1'b0;
 
-    // Gear shift: 64 steps every 8 samples, then every 64
-    restart();
-    load(6'd32, 6'd63);
-    cycles(8 * 64 + 16);
-    check("64 fast steps take the sink trim from 63 to 0", trim_sink == 0,
-          $sformatf("sink %0d", trim_sink));
-    load(6'd32, 6'd40);
-    wait_move(130, gap);
+    // Gear shift: 64 steps every 8 samples, then every 64. The vote turns
+    // every 64 edges, so the trims stay off the rails.
+    fresh(6'd32, 6'd32);
+    for (int block = 0; block < 9; block++) begin
+      d_mash       = block[0] ? SOURCE_SIDE : SINK_SIDE;
+      forced_early = !block[0];
+      cycles(64);
+    end
+    d_mash       = SINK_SIDE;
+    forced_early = 1'b1;
+    wait_difference(130, gap);
     gap = -1;
-    wait_move(130, gap);
+    wait_difference(130, gap);
     check("after 64 steps a step takes 64 samples", gap == 64, $sformatf("gap %0d samples", gap));
 
-    // One-sided early bit steps the difference: sink up, source down
-    load(6'd32, 6'd32);
-    d_mash = SINK_SIDE;
-    // A block of 64 samples may straddle the change, so one block is let pass
-    // first, and 264 samples then hold four or five whole blocks.
-    forced = 1;
-    cycles(64);
-    before_source = trim_source;
-    cycles(64 * 4 + 8);
-    check("early on every sample lowers the source trim every 64 samples",
-          before_source - trim_source >= 4 && before_source - trim_source <= 5,
-          $sformatf("source %0d to %0d", before_source, trim_source));
-    forced = 0;
-    cycles(64);
-    before_source = trim_source;
-    cycles(64 * 3 + 8);
-    check("late on every sample raises it",
-          trim_source - before_source >= 3 && trim_source - before_source <= 4,
-          $sformatf("source %0d to %0d", before_source, trim_source));
-    forced = -1;
-
-    // Upper rail holds
-    agree = 1'b1;
-    load(6'd32, 6'd62);
-    cycles(64 * 3 + 4);
-    check("sink trim clamps at 63", trim_sink == 63, $sformatf("sink %0d", trim_sink));
-    agree = 1'b0;
+    // Rails hold
+    load(6'd1, 6'd62);
+    cycles(8 * 4 + 4);
+    check("trims clamp at 0 and 63", trim_source == 0 && trim_sink == 63,
+          $sformatf("source %0d, sink %0d", trim_source, trim_sink));
 
     // Rail alarm after 256 decisions near a rail, at the fast rate there
-    load(6'd32, 6'd0);
+    load(6'd0, 6'd63);
     cycles(8 * 250);
-    check("no alarm after 250 decisions at the rail", !alarm, "");
+    check("no alarm after 250 decisions at the rails", !alarm, "");
     cycles(8 * 10);
-    check("alarm after 256 decisions at the rail", alarm, "");
+    check("alarm after 256 decisions at the rails", alarm, "");
     clear_alarm = 1'b1;
     cycles(1);
     clear_alarm = 1'b0;
@@ -238,36 +277,41 @@ module tb_lms_trim;
     check("start clears the alarm", !alarm, "");
 
     // Stepping off the rail now and then still alarms
-    load(6'd32, 6'd0);
+    load(6'd0, 6'd63);
     for (int decision = 0; decision < 300; decision++) begin
-      agree = (decision % 4) == 3;
+      d_mash       = (decision % 4 == 3) ? SOURCE_SIDE : SINK_SIDE;
+      forced_early = (decision % 4 != 3);
       cycles(8);
     end
     check("a trim stepping off the rail one decision in four still alarms",
-          alarm && trim_sink <= 2, $sformatf("sink %0d", trim_sink));
+          alarm && trim_sink >= 61 && trim_source <= 2,
+          $sformatf("source %0d, sink %0d", trim_source, trim_sink));
     clear_alarm = 1'b1;
     cycles(1);
     clear_alarm = 1'b0;
 
     // Balanced decisions at the rail raise none
-    load(6'd32, 6'd1);
+    load(6'd1, 6'd62);
     for (int decision = 0; decision < 600; decision++) begin
-      agree = decision % 2;
+      d_mash       = decision[0] ? SOURCE_SIDE : SINK_SIDE;
+      forced_early = !decision[0];
       cycles(8);
     end
-    check("balanced decisions near the rail raise no alarm", !alarm && trim_sink <= 3,
-          $sformatf("sink %0d", trim_sink));
-    agree = 1'b0;
+    check("balanced decisions near the rails raise no alarm",
+          !alarm && trim_source <= 3 && trim_sink >= 60,
+          $sformatf("source %0d, sink %0d", trim_source, trim_sink));
+    mode = SHOWN;
 
     // Silent alarm: the source half carries code in every cycle, no sample
-    restart();
-    load(6'd32, 6'd32);
     d_mash = NEITHER;
     code   = -7'sd5;
+    fresh(6'd32, 6'd32);
     cycles(4050);
     check("no silent alarm before 4096 cycles", !alarm, "");
     cycles(100);
-    check("silent alarm for a half carrying code without samples", alarm, "");
+    check("silent alarm for a half carrying code without samples", alarm,
+          $sformatf("span %0d, carried %0d, heard %0d", trim.span_cycle, trim.carried_source,
+                    trim.heard_source));
 
     // The same with code in 5% of cycles raises none
     clear_alarm = 1'b1;
@@ -302,7 +346,7 @@ module tb_lms_trim;
     // Disabled: no steps
     enable = 1'b0;
     load(6'd30, 6'd31);
-    d_mash = SINK_SIDE;
+    d_mash = CANDIDATE;
     agree  = 1'b1;
     cycles(200);
     check("disabled trim holds its preset", trim_source == 30 && trim_sink == 31,

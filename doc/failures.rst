@@ -533,7 +533,7 @@ block.
        a ps in the cycle model (doc/logic.rst, gain trim).
    * - lms_trim, logic bench
      - With the sum stepped from every class sample, the trims wandered by
-       up to 4 steps and the last quarter's mean at 19 + 1/1024 fell 3.5
+       up to 9 steps and the last quarter's mean at 19 + 1/1024 fell 3.5
        steps high on each half (model). Most samples were edges whose own
        predicted error fixed the early bit, so their products were noise.
      - Only edges whose own predicted error is within 1/128 cycle feed the

@@ -330,8 +330,8 @@ but 19.3719 from (63, 0) ended at +2.5% and -1.5% (worst 5.6%), and with
 4.5 ps of kick the means at 19 + 1/1024 moved from -0.7% and -0.5% to -2.3%
 and +2.0% (source and sink), the direction and size of the logic bench's
 bias. The common-mode and difference rule without the 1/128 cycle limit on
-the common-mode samples converged in the cycle model but wandered by 4 steps
-in the logic bench (section 7.2).
+the common-mode samples converged in the cycle model but wandered by up to 9
+steps in the logic bench (section 7.2).
 
 The mean product of each class against a fixed gain error of one half, the
 other at 0%, is given below for 19 + 1/1024 (100,000 cycles a point, same
@@ -375,8 +375,9 @@ the same, common mode within     39.7, 25.3      39.7, 25.3      38.5, 23.9     
 predicted error
 ===============================  ==============  ==============  ==============  ==============  ========
 
-Under the second rule the trims wandered by up to 4 steps about the match
-(the sum of both between 56 and 79 over 8 ms at 19 + 1/1024), because most
+Under the second rule the trims wandered by up to 9 steps from the match
+(the sum of both between 57 and 79 from 0.25 ms on at 19 + 1/1024, against
+63.1), because most
 common-mode samples were edges whose own predicted error fixed the early
 bit. The mean of the last quarter then fell 3.5 steps high on each half. The
 third rule keeps the edges within 1/128 cycle (about 10 ps), which are a
@@ -406,7 +407,10 @@ the last quarter of the seed 1 runs from (63, 0), sampled every 20 us, the
 source trim spanned 38 to 43 and the sink trim 23 to 28 at 19 + 1/1024, and
 35 to 43 and 21 to 27 at 19.3719, up to 4.3 steps (about 2.7%) from the
 match. The jitter budget assumes a trim within 1%, which this wander does
-not meet.
+not meet. From the rails both trims first came within 3 steps of their match
+0.21 ms (from (63, 0)) and 0.31 ms (from (0, 63)) after the start at
+19 + 1/1024, and 0.43 and 0.25 ms at 19.3719 (seed 1, trims read every
+10 us, lock at about 14 us included, model).
 
 7.3 Trims for each half at 19 + 1/1024 and 19.3719
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -256,9 +256,12 @@ about 0.3% a ps (model run, 34 s of CPU). The model bench measured the
 flop's offset at -0.36, -0.42 and 0.00 ps at tt, ss and ff (schematic, no
 mismatch), about 0.1% of difference. Under mismatch the early/late datasheet
 found thresholds 2 to 10 ps from zero in four samples, which would move the
-halves apart by up to about 3%. The rule for each half did not depend on the
-flop's offset except at 19.5, but carried the kick's 4% or so between the
-halves (19 + 1/1024).
+halves apart by up to about 3%. In the logic bench a flop offset of 10 ps (a copy
+of the typical parameters with early_offset_ps = 10, not kept) left the
+trims at 44.3 and 24.9 from (63, 0) at 19 + 1/1024, the source trim 5.6
+steps from its match. The rule for each half did not depend on the flop's
+offset except at 19.5, but carried about 4% between the halves from the
+kick at 19 + 1/1024.
 
 Trim hold freezes the trims and the accumulators. The trims clamp at 0 and
 63. The dither runs only in CANCEL, and only while an edge within 1/16 cycle
@@ -681,7 +684,7 @@ them is a circuit figure.
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4110 cells, of which 782 are flip-flops, with the common-mode and
+  latch: 4141 cells, of which 782 are flip-flops, with the common-mode and
   difference trim (4264 and 820 with the rule for each half), by the
   command of make build/rtl/synth.ok.
 

@@ -35,10 +35,12 @@ in a transient.
 Every input reaches its block through a kit buffer with 100 ps (tap 60 ps)
 edges, and every block drives the load it has in coufrac_core. Static code
 lines share one high and one low kit buffer, because a buffer a line doubled
-the run time. The lock point is the band that reaches 760.04 MHz
-(N = 19 + 1/1024) nearest the middle of the control window, and the pump code
-of a run is that band's entry in ICP_TABLE (rtl/icp_table.svh). The decks are
-listed in the next table.
+the run time. The lock point is the band that band search keeps for
+760.04 MHz (N = 19 + 1/1024) when each count is taken as its exact fraction,
+which is the nearer at vmid of the two bands that bracket that frequency
+(section 3), at the control voltage where that band gives 760.04 MHz. The
+pump code of a run is that band's entry in ICP_TABLE (rtl/icp_table.svh). The
+decks are listed in the next table.
 
 ==========  =======================================================================  ==========================================
 deck        stimulus and load                                                        figures
@@ -59,14 +61,15 @@ dac         bias, divider and pump_dac, DAC code 32 units; the sign rests on the
             operating point at 32 and at 48 in two transients of one ngspice run
             (dac.txt, dac_step.txt); DAC current into a source at vdd/2
 pfd         ref and fb with skews from -600 to +600 ps into pfd and early_late;      pfd_min_pulse_ps, pfd_reset_ps,
-            the pump_dac switch gates as 25 and 15 fF                                  early_offset_ps
+            the pump_dac switch gates as 25 and 15 fF                                early_offset_ps
 filter      loop_filter admittance, 1 kHz to 10 GHz                                  r_ohm, c1_f, c2_f
 pump_noise  .noise of bias and pump_dac with up and down on, vctrl held at vdd/2     icp_noise_a_rthz and its 1/f corner
             through a noiseless 1 kOhm
-ring_noise  .noise of bias and vco with rp and rn clamped through noiseless 100 Ohm  ring node current noise, 1 kHz to 10 GHz
-            at the two states of a transition (rp pulled down, rp pulled up)
-isf         bias and vco at the lock point, 20 differential kicks (2 fC into rp     impulse sensitivity, its mean and its
-            and out of rn) at phases spread over the cycle, 100 steps a cycle         first nine harmonics
+ring_noise  .noise of bias and vco with rp and rn clamped through noiseless          ring node current noise, 1 kHz to 10 GHz
+            100 Ohm at the two states of a transition (rp pulled down, rp pulled
+            up)
+isf         bias and vco at the lock point, 20 differential kicks (2 fC into rp      impulse sensitivity, its mean and its
+            and out of rn) at phases spread over the cycle, 100 steps a cycle        first nine harmonics
 ==========  =======================================================================  ==========================================
 
 The window width is the time between the half-height crossings of the DAC
@@ -156,26 +159,62 @@ filter impedance and open-loop gain are
     G(s) = Icp Kvco Z(s) / (N s)
 
 and the closed-loop response from reference phase to output phase is
-N G / (1 + G). The bandwidth and margin rows hold at every band the loop can
-use at the corner. A band whose tuning curve reaches no frequency of 640 to
-800 MHz inside the control window (0.5 V to vdd - 0.5 V) at that corner is
-never chosen by the band search there, so the bench leaves it out and lists
-it, with its span, on a '#' line. Every other band is kept, including bands
-that the band search would reach only at an end of the range. Each band kept
-is taken where it would lock: the frequency within 640 to 800 MHz whose
-control voltage lies nearest the middle of the window, which is the band's
-frequency at mid-window when that lies inside the range and 640 or 800 MHz
-otherwise. N is that frequency over f_ref, Kvco is the local slope of the
-tuning curve there (interpolated between the slopes of the segments either
-side), and Icp is the mean of the measured up and down currents at the
-band's ICP_TABLE code. R, C1 and C2 are the filter deck's. bandwidth_mhz is
-printed once for each band kept, as the highest frequency at which
-|G / (1 + G)| is still 1/sqrt(2), and phase_margin_deg likewise as
-180 + arg G at |G| = 1. A '#' line for each band gives its lock frequency,
-N, control voltage, Kvco, code and Icp, and another gives the margin less
-the pfd's half-cycle sampling delay (pi fc / f_ref), which the continuous
-model leaves out. The noise budget, spur and cancellation use the lock band
-at 760.04 MHz with N = 19 + 1/1024.
+N G / (1 + G). The bandwidth and margin rows hold at every band that band
+search can choose at the corner, at each frequency of 640 to 800 MHz for
+which it can choose that band. The bench follows the BAND state of
+rtl/sequencer.sv on the measured tuning curves. With vctrl held at vmid, four
+binary steps start from band 8 and keep or clear one bit from the top as the
+fb count falls short of the window or not (windows of 32, 32, 32 and 64
+reference cycles), and a fifth step measures the other band of the bracket
+over 64 cycles and keeps the band whose count is nearer the window, the
+fourth step's band on a tie. A window of w cycles in a band whose frequency at
+vmid is f holds w f / f_target fb periods. It reads the floor or the ceiling
+of that, or one edge more or fewer where the modulator's phase error (taken
+as 1.5 VCO cycles either way of its mean at each edge) moves an edge across an
+end of the window. The bench follows every outcome of those counts, so near
+the middle of a bracket both bands are kept, and it does so for every MHz of
+640 to 800 MHz.
+
+Each band is figured at every frequency at which band search can choose it.
+N is that frequency over f_ref, Kvco is the local slope of the tuning curve
+where the band gives it (interpolated between the slopes of the segments
+either side), and Icp is the mean of the measured up and down currents at the
+band's ICP_TABLE code. R, C1 and C2 are the filter deck's. The bandwidth is the
+highest frequency at which the magnitude of G / (1 + G) is still 1/sqrt(2),
+and the margin is 180 + arg G where the magnitude of G is 1. bandwidth_mhz is
+printed once for each band chosen, its value farthest from 2 MHz over those
+frequencies, and phase_margin_deg once, its least value. A band that band search can choose at a frequency that
+the band reaches nowhere inside the control window (0.5 V to vdd - 0.5 V)
+fails the bench, because the loop could not lock there. '#' lines give, for
+each band chosen, its frequencies, control voltages, Kvco, code, Icp and the
+span of its bandwidth. Further '#' lines list the bands that reach the range
+inside the window but that band search never chooses, with the figures that
+they would have where they lock nearest mid-window, and the bands that reach
+no frequency of the range. Another gives the margin less the pfd's
+half-cycle sampling delay (pi fc / f_ref), which the continuous model leaves
+out. The noise budget, spur and cancellation use the lock band at 760.04 MHz
+with N = 19 + 1/1024.
+
+The bench judged every band that reaches 640 to 800 MHz inside the window
+until this section was written so, each where it locks nearest mid-window.
+That figured loops that never occur. A band whose frequency at vmid lies far
+from a frequency is not kept by band search there while a band nearer at vmid
+brackets it, so the loop never locks in it at that frequency, however far its
+tuning curve reaches. At ff band 10 reaches 800 MHz at 0.511 V, where its
+Kvco is 157 MHz/V (1.17 MHz and 54.1 degrees), but its frequency at vmid is
+912.5 MHz, and band search keeps band 7 or band 8 (786.3 and 788.2 MHz at
+vmid) for every frequency up to 800 MHz. Section 10 gives the figures before
+and after. tests/test_model_search.py checks the search on frequency ladders
+with known answers in both orders, a band 8 that sends the first step to the
+wrong half, the two bands kept near the middle of a bracket, the windows of
+each step, and bad input. It runs rtl/sequencer.sv in Icarus on 60 tables of
+counts (ladders, ladders with two neighbours swapped, and random counts) and
+requires the band that the sequencer keeps to be the one the bench finds in
+every case. It also checks that a band reaching 800 MHz only at a flat bottom
+is left out, that each band's frequencies meet its neighbours' halfway at vmid
+within a count, that the printed bandwidth is the one farthest from 2 MHz
+with all points below and with all above, and that a band chosen where it
+cannot lock fails.
 
 4 Noise budget
 ==============
@@ -202,14 +241,14 @@ timing_kick        pump charge Icp e on C2 until the DAC's, whose centre lies e/
                    (w the window centre): step Kvco Icp e (e/2 + w T) / (C2 f0) at the oscillator
 requantization     x = e - c T / 32
 pump_dac_noise     pump density with both on, white part times the duty (t_min f_ref +
-                   mean |e| f_ref / 2 for the pump, and dac_unit_ratio mean|c| 4 T f_ref / 2 for
-                   the DAC), flicker part times the duty squared; times (2 pi N / Icp)^2 |G/(1+G)|^2
+                   mean abs(e) f_ref / 2 for the pump, and dac_unit_ratio mean abs(c) 4 T f_ref / 2 for
+                   the DAC), flicker part times the duty squared; times (2 pi N / Icp)^2 abs(G/(1+G))^2
 mismatch           DAC halves after trim: the trim that best matches each half to the pump
                    current it opposes (sink to up, source to down) from the measured unit
-                   currents and trim steps; x = (eps_sink - eps_source) / 2 |c| T / 32
+                   currents and trim steps; x = (eps_sink - eps_source) / 2 abs(c) T / 32
 filter_resistor    4 k T R through the filter's divider (1 / s C2) / (R + 1 / s C1 + 1 / s C2),
                    times (Kvco / f)^2 |1 / (1 + G)|^2, at the corner's temperature
-reference          an assumed crystal floor of -150 dBc/Hz, times N^2 |G / (1 + G)|^2
+reference          an assumed crystal floor of -150 dBc/Hz, times N^2 abs(G / (1 + G))^2
 =================  ===========================================================================
 
 spur_dbc is the line at f_ref / 1024 (39.06 kHz) of the residue after trim
@@ -228,6 +267,9 @@ an error before its first simulation; ``make model`` builds it, and CI runs
 
 5 Results
 =========
+
+Section 10 gives the bandwidth and margin rows as the bench now figures them,
+from signoff's runs at each corner.
 
 The figures below come from the bench's earlier form, before the changes of
 section 9, which compares that form with the present one at each corner. They
@@ -656,3 +698,86 @@ buffer tail length), so Icp at code 6 rose by 1.2%, the pump noise density by
 13% and the bandwidths by 1.0% to 1.5%; the after bench's pump noise deck gives
 the before figure exactly with the former cell. The figures of the blocks
 that did not change at ff moved as at tt.
+
+10 Bands that band search chooses
+=================================
+
+The bandwidth and margin rows were run before and after the bench came to
+figure each band where band search chooses it (section 3), with
+``signoff sim signoff/coufrac.toml model --corner C --out DIR``. Before is
+commit d67ad12, from the clean-clone sign-off run of that commit at tt and ss
+and a run at ff in build/bandwidth/ff_before. After is the bench of commit
+6d6bca8, in build/bandwidth/tt, ss and ff. Block figures are from the
+schematic, loop figures from the model, and jitter is an estimate. The blocks did not change
+between the two, and the block figures agree, except at ff for those of the
+ISF, ring noise, pump noise and DAC decks, which run at the lock band and its
+code, both of which moved there. The figures are given in the next table.
+
+==================================  ==============  ==============  ==============  ==============  ==============  ==============
+figure                              tt before       tt after        ss before       ss after        ff before       ff after
+==================================  ==============  ==============  ==============  ==============  ==============  ==============
+bands figured                       5 to 13         7 to 12         10 to 15        11 to 15        2 to 10         3 to 8
+bandwidth_mhz printed (MHz)         1.685 to 2.007  1.826 to 1.991  1.686 to 1.843  1.525 to 1.831  1.173 to 2.222  2.119 to 2.232
+bandwidth at every point (MHz)      as printed      1.826 to 2.007  as printed      1.525 to 1.858  as printed      2.099 to 2.232
+phase_margin_deg (deg)              61.34 to 61.64  61.55 to 61.64  61.23 to 61.51  61.20 to 61.41  54.14 to 61.28  61.02 to 61.23
+margin less the pfd's delay (deg)   55.8 to 56.3    55.8 to 56.0    55.9 to 56.6    55.9 to 56.4    50.6 to 54.8    54.7 to 54.8
+lock band at 760.04 MHz             10              10              15              15              8               7
+jitter estimate (ps)                6.46            6.46            6.37            6.37            7.87            7.54
+CPU time of the run (s)             629             617             615             499             579             610
+==================================  ==============  ==============  ==============  ==============  ==============  ==============
+
+The frequencies at which band search can choose each band after the change,
+and the span of its bandwidth there, are given in the next table (model).
+
+====  ========================  ========================  ========================
+band  tt (MHz; MHz)             ss (MHz; MHz)             ff (MHz; MHz)
+====  ========================  ========================  ========================
+3     never chosen              never chosen              640 to 647; 2.11 to 2.12
+4     never chosen              never chosen              640 to 654; 2.15
+5     never chosen              never chosen              642 to 708; 2.16 to 2.22
+6     never chosen              never chosen              694 to 760; 2.20 to 2.23
+7     640 to 672; 1.92 to 2.01  never chosen              745 to 800; 2.10 to 2.23
+8     640 to 672; 1.93          never chosen              785 to 800; 2.11 to 2.12
+9     658 to 725; 1.92 to 2.00  never chosen              never chosen
+10    711 to 769; 1.95 to 1.98  never chosen              never chosen
+11    755 to 800; 1.83 to 1.96  640 to 679; 1.52 to 1.75  never chosen
+12    790 to 800; 1.99 to 2.00  643 to 679; 1.83 to 1.86  never chosen
+13    never chosen              664 to 720; 1.70 to 1.77  never chosen
+14    never chosen              706 to 757; 1.62 to 1.77  never chosen
+15    never chosen              743 to 800; 1.66 to 1.82  never chosen
+====  ========================  ========================  ========================
+
+These runs show the following.
+
+* At ff band 10 was figured at 800 MHz at 0.511 V, where its Kvco is
+  157.4 MHz/V (1.173 MHz, 54.1 degrees). Band search never chooses it: at
+  vmid it runs at 912.5 MHz, and for every frequency up to 800 MHz band
+  search keeps band 7 or 8 (786.3 and 788.2 MHz at vmid). Bands 2 and 9 are
+  never chosen either. Bands 3 to 8 give 2.10 to 2.23 MHz and at least
+  61.0 degrees, and both rows are met at ff.
+* A band that band search keeps lies within about half a band step of the
+  target at vmid, so the loop locks at 0.70 to 1.07 V at every corner, where
+  Kvco is within 272 to 355 MHz/V at ff, 229 to 321 MHz/V at tt and 182 to
+  250 MHz/V at ss.
+* The least bandwidth is now at ss, in band 11, which band search keeps up
+  to 679 MHz. There it locks at 1.062 V with 182 MHz/V, and gives
+  1.525 MHz, 1.7% above the row. The bench before figured band 11 only at
+  640 MHz (1.748 MHz). The table follows typical gains, and band 11 serves
+  755 to 800 MHz at tt and 640 to 679 MHz at ss, so one code cannot centre
+  both.
+* At ff the lock band of the noise budget moved from 8 to 7. Band search
+  keeps band 7 for 760.04 MHz (786.3 MHz at vmid against 723.4 MHz for
+  band 6), where the former rule took band 8, which locks there nearer
+  mid-window. The ISF, ring noise and DAC decks ran at band 7 and its code 8,
+  and the jitter estimate went from 7.87 to 7.54 ps (ring line
+  -98.5 to -101.0 dBc/Hz at 1 MHz).
+* The margin less the pfd's half-cycle sampling delay, which the continuous
+  model leaves out and no row judges, is 54.7 degrees at ff in the bands
+  chosen, because their crossover reaches 1.47 MHz there.
+
+The real-number loop model, whose sequencer and band_search are the RTL,
+ended in a band that the bench allows at 81 frequencies from 640 to 800 MHz
+with three noise seeds each at every corner, with each corner's parameters of
+the clean-clone sign-off run (by hand, a scratch script). The test
+tests/test_model_loop.py repeats this at seven frequencies and two seeds with
+model/typical_params.txt.

@@ -415,6 +415,27 @@ not meet. From the rails both trims first came within 3 steps of their match
 19 + 1/1024, and 0.43 and 0.25 ms at 19.3719 (seed 1, trims read every
 10 us, lock at about 14 us included, model).
 
+A variant with an accumulator for each half was also run in the logic bench
+and is not adopted. Its classes and products use the dither of the edge two
+before the qualifying edge, with the 1/128 cycle limit, and the difference
+accumulator above steps only when its sum exceeds 2 of 8 or 16 of 64 votes.
+The products were measured first with the trims held (4 ms, noise, model,
+a copy of the harness that also counts products two edges back, not kept).
+With both halves at nominal gain and trim 32 the mean products, which are
+kick and other bias alone, were +0.020 (sink) and -0.037 (source) one edge
+back and +0.011 and -0.006 two edges back. Moving the sink trim 8 steps up
+changed the sink product by -0.046 one edge back and by -0.076 two edges
+back. Two edges back the bias is therefore about a step or less on each
+half, against 3 to 6 steps one edge back, and the gain signal is 1.65 times
+larger. The
+variant passed all 36 cases of the logic bench (alarms at 1.46 and 1.23 ms),
+its trims at seeds 1 to 5 lay within 2.0 steps of the match, and with the
+early/late offset at +10 and -10 ps they lay within 2.7 steps (source trim
+40.3 and sink trim 27.1 at worst), where the adopted rule left the source
+trim 5.6 steps off at +10 ps. The cause of the smaller bias two edges back
+is not found, and the cycle model, whose filter has no memory on C2, cannot
+show it, so the variant stays a lead for the next change of the rule.
+
 7.3 Trims for each half at 19 + 1/1024 and 19.3719
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

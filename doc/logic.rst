@@ -281,7 +281,7 @@ preset write restarts the count. A half beyond the trim range does not hold
 its trim on the rail, because noise steps it off now and then. A rule that
 cleared its count on every step off the rail never fired, and 256 steps at
 the slow rate would have taken about 60 ms. In the logic bench the alarm
-rose at 0.89 ms for the sink half at 1.4 and at 0.92 ms for the source half
+rose at 1.69 ms for the sink half at 1.4 and at 1.28 ms for the source half
 at 0.7 (model, typical parameters, with noise, 19 + 1/1024), where the rule
 for each half took 5.2 and 4.3 ms.
 

@@ -312,17 +312,34 @@ because the flow script of the logic is not built. The project's sampled rows
 on the pump_dac bench judge the typical corner's samples, and the same run
 printed the figures in parentheses at ss and ff.
 
-Bandwidth and phase margin are given for each band that the band search can
-choose at the corner (bands 5 to 13 at tt, 10 to 15 at ss and 2 to 10 at
-ff), at the frequency within 640 to 800 MHz where that band locks nearest the
-middle of the control window, with the local Kvco there. Both rows are missed
-by one band at ff. Band 10 reaches the range only at 800 MHz with vctrl at
-0.511 V, near the bottom of the window, where its Kvco is 157 MHz/V, and gives
-1.173 MHz and 54.1 degrees. Every other band at every corner gives 1.69 to
-2.22 MHz and at least 60.6 degrees. The model is continuous in time, and the
+In the sign-off run the model bench gave bandwidth and phase margin for each
+band that could reach 640 to 800 MHz at the corner, at the frequency where
+it locks nearest the middle of the control window. Both rows were missed by
+one band at ff. Band 10 reaches the range only at 800 MHz with vctrl at
+0.511 V, where its Kvco is 157 MHz/V, and gave 1.173 MHz and 54.1 degrees.
+Band search never keeps band 10 at ff, because at vmid it runs at 912.5 MHz
+and bands 7 and 8 lie nearer every frequency up to 800 MHz. The model bench
+now follows the sequencer's band search on the measured tuning curves and
+figures each band at every frequency where the search keeps it (section 3 of
+the model bench's datasheet). Run by hand with that bench
+(``signoff sim signoff/coufrac.toml model --corner X``, model from the
+schematic blocks), the rows are met at every corner, as the next table gives.
+
+====================  ==============  ==============  ==============  ==============
+Figure (model)        tt              ss              ff              Limit
+====================  ==============  ==============  ==============  ==============
+Bands figured         7 to 12         11 to 15        3 to 8          none
+Bandwidth (MHz)       1.83 to 1.99    1.53 to 1.83    2.12 to 2.23    1.5 to 2.5
+Phase margin (deg)    61.6 least      61.2 least      61.0 least      at least 55
+Jitter (ps rms)       (6.46)          6.37            (7.54)          at most 15
+====================  ==============  ==============  ==============  ==============
+
+The least bandwidth is band 11 at ss, which band search keeps up to 679 MHz,
+where it locks at vctrl 1.062 V with 182 MHz/V and gives 1.525 MHz, 1.7%
+inside the limit. The pump code table is indexed by band and written from
+the typical corner's Kvco, so it cannot centre band 11 at both tt and ss. The
 margin less the pfd's half-cycle sampling delay, which the bench prints
-without judging it, is 55.8 to 56.3 degrees at tt, 55.9 to 56.6 degrees at ss
-and 50.6 to 54.8 degrees at ff.
+without judging it, is 54.7 degrees at ff.
 
 The jitter row is judged at ss alone, as the specification sets it, and asks
 for the pump_dac cell extracted. That cell is not drawn yet, so the 6.37 ps
@@ -642,12 +659,11 @@ schematic.
 * The pump's up and down currents differ by up to 2.07% at tt and 2.63% at ff
   under mismatch against the 2% limit (sign-off run), and by up to 2.19% in a
   second draw of samples at tt (by hand).
-* Bandwidth and phase margin are missed at ff in band 10, which reaches 800
-  MHz only near the bottom of the control window (1.173 MHz, 54.1 degrees,
-  model). The pump code table is indexed by band and written from the typical
-  corner's Kvco, so it cannot follow the spread of Kvco between corners. With
-  the pfd's sampling delay the margin at ff falls to 50.6 to 54.8 degrees
-  (model, not judged).
+* The pump code table is indexed by band and written from the typical
+  corner's Kvco, so it cannot follow the spread of Kvco between corners.
+  The bandwidth of band 11 at ss, 1.525 MHz, lies 1.7% inside its limit
+  (model, by hand), and with the pfd's sampling delay the margin at ff falls
+  to 54.7 degrees (model, not judged).
 * Kvco at 760 MHz is 283, 266 and 328 MHz/V at tt, ss and ff in the vco bench
   (by hand, doc/cells/vco.rst), above the 150 to 250 MHz/V first planned, and
   over every band and corner it runs from 141 to 484 MHz/V.

@@ -45,8 +45,8 @@ signoff/pending lists what is not met yet.
 | Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
 | divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |
-| bandwidth, bands usable at the corner | not met: 1.66 to 1.98 MHz at tt and ss, 1.16 to 2.21 at ff (the band that reaches 800 MHz only at the bottom of the window) | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench under signoff |
-| phase margin | not met: 53.9 to 54.0 degrees at ff in that band; 61.3 least at tt and ss | at least 55 degrees | same runs |
+| bandwidth, each band at the frequencies where band search keeps it | 1.83 to 1.99 MHz at tt, 1.53 to 1.83 at ss, 2.12 to 2.23 at ff | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench following the sequencer's band search, `signoff sim ... model --corner X` |
+| phase margin | 61.6 degrees least at tt, 61.2 at ss, 61.0 at ff | at least 55 degrees | same runs |
 | integrated jitter, 10 kHz to 20 MHz, ss | 6.37 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, `signoff sim ... model --corner ss` |
 | fractional spur at 39.06 kHz | -61.8 dBc at ss | at most -35 dBc | same run |
 | lock from power-up | 12.9 us at ss | at most 20 us | model, real-number loop around coufrac_ctrl, same run |

@@ -203,6 +203,15 @@ miss at ff without it, so the fault is kept as a patch but not named in
 signoff/coufrac.toml. The circuit fault that moves a row of the model is the
 pump and DAC fault of section 5.
 
+Since the model bench follows the sequencer's band search (doc/model_bench.rst),
+the bandwidth and phase margin rows are met at every corner without the
+patch (1.53 to 2.23 MHz and at least 61.0 degrees, by hand at tt, ss and ff,
+model). An estimate by hand with the measured R halved, not a patched run,
+gives 0.95 to 1.46 MHz and 42.6 to 47.2 degrees at every corner, so an entry
+on either row would now catch the slip. It is still not named: the pump and
+DAC fault already moves a model row, and an entry here would add three model
+bench runs to each sign-off run.
+
 With the divider bench of this round, which counts the first 21 fb periods,
 the divider fault gives 22 pre errors of 22 at tt, with 0 count errors and an
 fb high time of 7.01 tap cycles (``signoff sim`` in a copy with the patch).

@@ -667,15 +667,17 @@ schematic.
 * Kvco at 760 MHz is 283, 266 and 328 MHz/V at tt, ss and ff in the vco bench
   (by hand, doc/cells/vco.rst), above the 150 to 250 MHz/V first planned, and
   over every band and corner it runs from 141 to 484 MHz/V.
-* The control logic's bench fails 4 of its 36 cases (sign-off run, model).
-  From the rails at 19 + 1/1024 and 19.3719 the trims settle 3 to 13 steps
-  from the charge match. The pump's charge rests on C2 before the DAC's, and
-  the phase kick this gives acts on each half like a gain error, so only the
-  sum of the halves converges. At 19.3719 from trims 63 and 0 the halves end
-  far apart for a reason not yet found. The trim's cycle model wanders by 3%
-  to 5% at that word against the 1% that the jitter budget assumes. The
-  difference step of the trim and its rail alarm rule go beyond the design
-  review and have not been reviewed.
+* The control logic's bench failed 4 of its 36 cases in the sign-off run
+  (model), where the trims settled 3 to 13 steps from the charge match from
+  the rails at 19 + 1/1024 and 19.3719. With the present trim rule, which
+  steps the sum of the halves and their difference by separate
+  accumulators, it fails none (``signoff sim``, model, by hand). The
+  difference now carries the early/late flop's offset, about 0.3% a
+  picosecond: a 10 ps offset left the source trim 5.6 steps off in the
+  logic bench, and four mismatch samples of the flop gave 2 to 10 ps. The
+  trims wander by up to 4.3 steps (2.7%) about their means against the 1%
+  that the jitter budget assumes. The trim rule and its rail alarm go
+  beyond the design review and have not been reviewed.
 * The flow script of the logic is not built, so setup slack, hold slack and
   routing are not measured.
 * No block is drawn. The jitter row holds on the schematic only, and the

@@ -265,7 +265,9 @@ fix taken into the design and the run that covers it.
      - The model's bandwidth and phase margin rows at every band and corner.
 
 The logic added two rules that the plan does not hold and that have not been
-reviewed: lms_trim steps the difference of the two halves when 60 of 64
-samples are one-sided, and it judges the rail alarm over the decisions taken
-within three steps of a rail (doc/logic.rst). They stand in signoff/pending
+reviewed: lms_trim steps the sum of the two halves by the dither
+correlation of edges near their own predicted error and their difference by
+the static phase offset read against each edge's predicted side, and it
+judges the rail alarm over the decisions taken within three steps of a rail
+(doc/logic.rst). They stand in signoff/pending
 under the key ``logic`` until they are reviewed.

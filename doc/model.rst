@@ -363,19 +363,19 @@ for the 36 cases and about 40 CPU s for the build).
      - trims from the rails with the source half 0.96 and the sink half 1.05,
        means of the last 2 ms of
        8 ms within 3 steps of ideal
-     - failed, 37.1 and 31.0 (ideal 38.7 and 24.4)
+     - passed, 39.7 and 25.3 (ideal 38.7 and 24.4)
    * - trim_19+1/1024_from_63_0
      - the same from the other rails
-     - failed, 37.8 and 30.1
+     - passed, 39.7 and 25.3
    * - trim_19.3719_from_0_63
      - the same at 19.3719
-     - failed, 36.5 and 35.7
+     - passed, 38.5 and 23.9
    * - trim_19.3719_from_63_0
      - the same from the other rails
-     - failed, 46.2 and 11.0
+     - passed, 38.5 and 23.9
    * - trim_19.5_from_0_0, _63_63
      - sum of the trims within 6 steps of the ideal sum
-     - passed, 39.1 and 25.1 from both
+     - passed, 39.6 and 24.8, 39.3 and 25.2
    * - trim_hold_*
      - trims preset to 20 and 44 hold at 16 + 2^-24, 20 - 2^-24 and 20, no
        alarm in 200 us
@@ -383,16 +383,16 @@ for the 36 cases and about 40 CPU s for the build).
    * - correlation_source_0.8, _1.2
      - source half 0.8 or 1.2 with the trims held for 1.5 ms: the source
        correlation is positive at 0.8 and negative at 1.2 (DR-2)
-     - passed, +0.071 and -0.089
+     - passed, +0.069 and -0.076
    * - correlation_sink_0.8, _1.2
      - the same for the sink half
-     - passed, +0.102 and -0.051
+     - passed, +0.122 and -0.078
    * - trim_alarm_sink_strong
      - sink half 1.4, outside the trim, alarm within 10 ms
-     - passed, alarm at 5.20 ms
+     - passed, alarm at 1.69 ms
    * - trim_alarm_source_weak
      - source half 0.7, outside the trim, alarm within 10 ms
-     - passed, alarm at 4.32 ms
+     - passed, alarm at 1.28 ms
    * - refused_writes
      - n_int 21, 15, mode 3 and n_int 20 with a fraction refused in lock,
        setting kept, no restart
@@ -401,15 +401,18 @@ for the 36 cases and about 40 CPU s for the build).
      - a fraction written at 20 refused
      - passed
 
-The bench printed failures = 4 and trim_alarm_cases = 2. Before the changes
-of the rail alarm, the lock judgement and the band requests it printed
-failures = 7 and trim_alarm_cases = 0.
+The bench printed failures = 0 and trim_alarm_cases = 2 with the present
+trim rule (``signoff sim signoff/coufrac.toml logic``, 208 CPU s, model), in
+which one accumulator steps the sum of the halves and one their difference
+(doc/logic.rst, gain trim). With the earlier rule, which stepped each half
+on its own samples, it printed failures = 4, and before the changes of the
+rail alarm, the lock judgement and the band requests failures = 7 and
+trim_alarm_cases = 0.
 
 6 Findings
 ----------
 
-The model showed three faults of the design. Two are mended in the logic and
-one stays open as four failed cases.
+The model showed three faults of the design, each mended in the logic.
 
 The trim alarm was never raised for a DAC half outside the trim range. With
 the sink half at 1.4 the sink trim reached 0 after about 2.2 ms but stepped
@@ -456,8 +459,12 @@ without the kick. The logic's cycle model finds the same bias once it
 carries the kick (doc/logic.rst, cycle model). Only the sum of the halves is
 free of the kick in the present trim, so the sum converges and the halves
 do not. At 19.3719 the halves also end far apart from opposite rails
-(sink 11.0 and 35.7), a convergence fault that is not yet found. The trim
-cases stay as failed cases.
+(sink 11.0 and 35.7). A trace of the earlier rule's decisions found the
+cause: at 19.3719 no sampled edge follows one near -1/2, so the source half
+had no class of its own, and only the slow sink class told the halves apart
+(doc/logic.rst, gain trim). The present rule steps the sum by the dither
+correlation of edges near their own predicted error, where the kick cancels,
+and the difference by the static phase offset, and every trim case passes.
 
 7 Tests
 -------

@@ -50,7 +50,7 @@ signoff/pending lists what is not met yet.
 | integrated jitter, 10 kHz to 20 MHz, ss | 6.37 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, `signoff sim ... model --corner ss` |
 | fractional spur at 39.06 kHz | -61.8 dBc at ss | at most -35 dBc | same run |
 | lock from power-up | 12.9 us at ss | at most 20 us | model, real-number loop around coufrac_ctrl, same run |
-| logic bench | not met: 4 of 36 cases fail | 0 failures | model, `python3 benches/logic/run.py` |
+| logic bench | 0 of 36 cases fail, 2 trim alarm cases | 0 failures | model, `signoff sim ... logic` |
 | unknown outputs after reset | 0 | 0 | Icarus, benches/reset/reset.py |
 | estimated area | 73,000 um2 (device area 38,800 um2) | none | schematic device areas times layout factors, `make area` |
 

@@ -79,8 +79,14 @@ FIRST_REF_NS     = 24.5                    # 0.5 ns ahead of the first nominal f
 REF_EARLY_NS     = 0.5                     # preset start: reference ahead of lock
 RESET_NS         = 60.0                    # mash2 resets on fb, so this spans two fb edges
 LOCK_RUN_NS      = 360.0                   # ten reference cycles after the reset
+LOCK_PROBE_NS    = 8.0                     # lock run: the divider's start-up fb edges
 SMOKE_RUN_NS     = 5.0
 SETTLE_TMAX_PS   = 100.0                   # stand-in oscillator: edges are breakpoints
+SETTLING_TMAX_PS = 250.0                   # settling run alone, with SETTLING_OPTIONS
+# Settling run: looser absolute tolerances, and trtol 2 where ngspice sets 1
+# for a deck with XSPICE parts (doc/loop.rst, section 3).
+SETTLING_OPTIONS = "vntol=1e-5 abstol=1e-10 xtrtol=2"
+BRIDGE_EDGE_PS   = 50.0                    # dac_bridge edges, 0 to 100%
 VCTRL_OFFSET     = 0.050                   # start 50 mV from the lock value
 STEPS_PER_VCO    = 50
 KIT              = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -108,7 +114,7 @@ def presets(corner):
         raise BenchError(f"benches/loop_presets.toml has no corner {corner}")
     entry = table[corner]
     for key in ("band", "vctrl_lock", "icp_code", "trim_src", "trim_snk",
-                "vco_vctrl", "vco_mhz", "fb_delay_ps", "pre_delay_ps"):
+                "vco_vctrl", "vco_mhz", "fb_delay_ps", "pre_delay_ps", "tap_rise_ps", "tap_fall_ps"):
         if key not in entry:
             raise BenchError(f"benches/loop_presets.toml [{corner}] has no {key}")
     for key, top in (("band", 15), ("icp_code", 15), ("trim_src", 63), ("trim_snk", 63)):
@@ -131,7 +137,7 @@ def bits(value, width):
 class Form:
     smoke = False
 
-    def __init__(self, name, behavioural, run_ns, step_ns, vctrl_offset, tmax_ps):
+    def __init__(self, name, behavioural, run_ns, step_ns, vctrl_offset, tmax_ps, options=""):
         self.name = name
         self.controller = name == "full"
         self.behavioural = set(behavioural)
@@ -139,6 +145,8 @@ class Form:
         self.step_ns = step_ns
         self.vctrl_offset = vctrl_offset
         self.tmax_ps = tmax_ps
+        self.options = options
+        self.first_ref_ns = None             # lock run: placed on its divider's fb
 
     @property
     def development(self):
@@ -153,7 +161,8 @@ def form(name, behavioural=()):
             tmax = SETTLE_TMAX_PS
         return Form("full", behavioural, RUN_NS, STEP_NS, VCTRL_OFFSET, tmax)
     if name == "settle":
-        return Form("settle", {"vco", "divider"}, SETTLE_RUN_NS, None, VCTRL_OFFSET, SETTLE_TMAX_PS)
+        return Form("settle", {"vco", "divider"}, SETTLE_RUN_NS, None, VCTRL_OFFSET, SETTLING_TMAX_PS,
+                    SETTLING_OPTIONS)
     if name in ("step", "twin"):
         # The twin is the step run's deck without the step.
         return Form(name, {"vco", "divider"} | set(behavioural), STEP_RUN_NS, STEP_AT_NS, 0.0, SETTLE_TMAX_PS)
@@ -199,7 +208,7 @@ def dac_start_ns(run):
     cancel it, about 40 fC, which moved vctrl by 14 mV and the loop's phase
     by 250 ps at tt before the DAC acted.
     """
-    if run.name not in ("step", "twin"):
+    if run.name not in ("step", "twin", "lock"):
         return None
     return RESET_NS + 0.1 + 0.5e9 / F_REF
 
@@ -212,12 +221,15 @@ def first_ref_ns(run, preset):
     That edge comes 12.5 VCO cycles and the fitted fb delay after the start
     (the stand-in oscillator's first rising edge comes half a cycle in). The
     full run's transistor divider has no such fitted edge, so its reference
-    starts 0.5 ns ahead of the first nominal fb edge.
+    starts 0.5 ns ahead of the first nominal fb edge. The lock run's is
+    placed on its own divider's fb edges (lock_start).
     """
+    if run.first_ref_ns is not None:
+        return run.first_ref_ns
     if run.name not in ("step", "twin", "settle"):
         return FIRST_REF_NS
     t_vco_ns = 1e9 / (F_REF * N_TOTAL)
-    lock_ns = 13.0 * t_vco_ns + preset["fb_delay_ps"] * 1e-3
+    lock_ns = 13.0 * t_vco_ns + (preset["fb_delay_ps"] + tap_lag_ps(run, preset)) * 1e-3
     return lock_ns - REF_EARLY_NS if run.name == "settle" else lock_ns
 
 
@@ -256,8 +268,8 @@ def compile_logic(run_dir, run, preset):
         values |= {"CONTROLLER": int(run.controller),
                    "BEH_DIVIDER": int("divider" in run.behavioural),
                    "BEH_PFD": int("pfd" in run.behavioural),
-                   "FB_DELAY_PS": int(preset["fb_delay_ps"]),
-                   "PRE_DELAY_PS": int(preset["pre_delay_ps"])}
+                   "FB_DELAY_PS": logic_delays_ps(run, preset)[0],
+                   "PRE_DELAY_PS": logic_delays_ps(run, preset)[1]}
     params = [f"-P{top}.{name}={int(value)}" for name, value in values.items()]
     output = run_dir / f"{top}.vvp"
     command = ["iverilog", "-g2012", *includes, "-s", top, *params, "-o", str(output), *map(str, sources)]
@@ -271,11 +283,35 @@ def compile_logic(run_dir, run, preset):
 # Deck
 # ------------------------------------------------------------------------------
 
+def tap_ramps_ps(preset):
+    """0 to 100% rise and fall of the stand-in's tap: the core's 10 to 90% edges over 0.8."""
+    return preset["tap_rise_ps"] / 0.8, preset["tap_fall_ps"] / 0.8
+
+
+def tap_lag_ps(run, preset):
+    """How much later the stand-in's tap crosses mid-rail than a logic bridge's edge.
+
+    The stand-in oscillator's tap has the core's slower edges, so the logic
+    fires fb and pre that much later after its tap event, and the reference
+    moves with them: every analog edge then keeps its fitted place.
+    """
+    if "vco" not in run.behavioural:
+        return 0.0
+    return (tap_ramps_ps(preset)[0] - BRIDGE_EDGE_PS) / 2
+
+
+def logic_delays_ps(run, preset):
+    """Delays from the tap event to fb and pre in the stand-in divider, whole ps."""
+    lag = tap_lag_ps(run, preset)
+    return round(preset["fb_delay_ps"] + lag), round(preset["pre_delay_ps"] + lag)
+
+
 def bridge_models(vdd):
     # An unknown logic output drives 0 V, not mid-rail, before the first reset.
     return [
         f".model to_logic   adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p",
+        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 "
+        f"t_rise={BRIDGE_EDGE_PS:g}p t_fall={BRIDGE_EDGE_PS:g}p",
     ]
 
 
@@ -349,7 +385,7 @@ def transistor_body(preset, controller):
         *serializer_load("clk_n"),
     ]
     probes = {"ref": "xcore.ref", "fb": "xcore.fb", "vctrl": "vctrl", "tap": "xcore.tap",
-              "c1": "xcore.xfilter.zero", "ring": "xcore.xvco.ring_a1"}
+              "c1": "xcore.xfilter.zero", "ring": "xcore.xvco.ring_a1", "pfd": "xcore.xpfd"}
     return lines, probes
 
 
@@ -382,7 +418,10 @@ def development_body(vdd, preset, behavioural, controller=True):
             "avco vctrl tap_d vco_model",
             f".model vco_model d_osc cntl_array=[{control}] freq_array=[{frequency}] "
             "duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
-            "atap_out [tap_d] [tap] from_logic",
+            # tap with the core's edges: the pump's clock gate sees them
+            "atap_out [tap_d] [tap] from_tap",
+            f".model from_tap dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 "
+            f"t_rise={tap_ramps_ps(preset)[0]:.0f}p t_fall={tap_ramps_ps(preset)[1]:.0f}p",
         ]
     else:
         need_bias = True
@@ -418,6 +457,7 @@ def development_body(vdd, preset, behavioural, controller=True):
         ]
     else:
         need_bias = True
+        probes["pfd"] = "xpfd"
         lines += [
             "xpfd ref fb up upb dn dnb vdd vss pfd",
             "xearly ref fb early vdd vss early_late",
@@ -442,7 +482,12 @@ def development_body(vdd, preset, behavioural, controller=True):
     ties = {} if controller else preset_nets(preset)
     if ties:
         lines += [TIE_CELL]
-    lines += [f"xbuf_{n} {ties.get(n, n)} vss vss vdd vdd {n}_b sky130_fd_sc_hd__buf_1" for n in LOGIC_OUTPUTS]
+    # A stand-in oscillator takes no band and a stand-in divider no ratio, so
+    # those lines get no buffer.
+    unloaded = ({f"b{i}" for i in range(4)} if "vco" in behavioural else set()) \
+        | ({f"p{i}" for i in range(5)} if "divider" in behavioural else set())
+    lines += [f"xbuf_{n} {ties.get(n, n)} vss vss vdd vdd {n}_b sky130_fd_sc_hd__buf_1"
+              for n in LOGIC_OUTPUTS if n not in unloaded]
     if "pfd" in behavioural:
         lines += ["vearly early 0 0"]
     lines += ["aearly_in [early] [early_d] to_logic"]
@@ -469,12 +514,17 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
     if "ring" in probes:
         # The symmetric operating point of the ring is metastable, so one node starts low.
         initial.append(f"v({probes['ring']})=0")
+    if "pfd" in probes:
+        # The PFD's operating point has both state nodes at mid-rail, so each
+        # starts idle, as a reset leaves it: left free, the run's step sizes
+        # decided which flop won, and a won up held the pump on until fb.
+        initial += [f"v({probes['pfd']}.state_up)={vdd:.4f}", f"v({probes['pfd']}.state_dn)={vdd:.4f}"]
     lines = [
         f"coufrac closed loop at {corner}, N = 19 + 1/1024, cancelled mode, {run.name} form",
         *header,
         # reltol 3e-3 cuts the rejected steps of the loop by two thirds
         # (doc/loop.rst).
-        ".option method=trap klu reltol=3e-3",
+        ".option method=trap klu reltol=3e-3" + (f" {run.options}" if run.options else ""),
         "",
         "* ------------------------------------------------------------------------------",
         "* Supplies and reference",
@@ -670,9 +720,40 @@ def measure_step(run_dir, twin_dir, vdd, run, preset):
             "before_ps": result["before"] * 1e12, "start_pp_ps": np.ptp(before) * 1e12}
 
 
+def lock_start(run_dir, corner, vdd, preset, run, vvp, header):
+    """The lock run's first reference edge, half a VCO cycle after its divider's fb.
+
+    The transistor divider gives fb edges about 1 and 3.5 ns after the start
+    and then every ratio. A reference that began at the nominal 24.5 ns met
+    those edges some 23 ns late, and the down pulse that long pulled vctrl
+    over 200 mV from its lock value before the first reference edge. A
+    probe run of the same deck, its reference held low, finds the last fb
+    edge within LOCK_PROBE_NS, and the reference then starts on it: its
+    edges sit on fb until the DAC acts (dac_start_ns) and half a VCO cycle
+    after fb from then on, as in the step run.
+    """
+    probe = Form("lock", run.behavioural, LOCK_PROBE_NS, None, run.vctrl_offset, run.tmax_ps, run.options)
+    probe.first_ref_ns = 10 * LOCK_PROBE_NS
+    folder = run_dir / "probe"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = write_deck(folder, corner, vdd, preset, probe, vvp, header)
+    process = start_ngspice(folder, deck)
+    code = process.wait()
+    if code != 0:
+        raise BenchError(f"lock probe: ngspice exited with {code}; see {folder / 'ngspice.log'}")
+    data = residual.read_wrdata(folder / "edges.txt", WAVES)
+    fb = residual.rising_edges(data["time"], data["fb"], vdd / 2, "fb")
+    fb = fb[fb < LOCK_PROBE_NS * 1e-9]
+    if fb.size == 0:
+        raise BenchError(f"lock probe: no fb edge within {LOCK_PROBE_NS:g} ns; see {folder}")
+    return fb[-1] * 1e9 + 0.5e9 / (F_REF * N_TOTAL)
+
+
 def prepare(run_dir, corner, vdd, preset, run, header):
     run_dir.mkdir(parents=True, exist_ok=True)
     vvp = compile_logic(run_dir, run, preset)
+    if run.name == "lock" and not run.smoke:
+        run.first_ref_ns = lock_start(run_dir, corner, vdd, preset, run, vvp, header)
     return write_deck(run_dir, corner, vdd, preset, run, vvp, header)
 
 

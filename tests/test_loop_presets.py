@@ -155,3 +155,95 @@ def test_model_sections(corner, process, res, cap):
 def test_unknown_corner():
     with pytest.raises(KeyError):
         tool.model_header("nokit")
+
+# ------------------------------------------------------------------------------
+# Tap edges
+# ------------------------------------------------------------------------------
+
+def edge_waves(rise, fall):
+    """tap with linear edges of its own 0 to 100% rise and fall."""
+    t = np.arange(0.0, RUN, 1e-12)
+    starts = np.arange(0.3e-9, RUN - TAP, TAP)
+    v = np.zeros_like(t)
+    for start in starts:
+        v = np.where((t >= start) & (t < start + rise), (t - start) / rise, v)
+        v = np.where((t >= start + rise) & (t < start + TAP / 2), 1.0, v)
+        v = np.where((t >= start + TAP / 2) & (t < start + TAP / 2 + fall),
+                     1.0 - (t - start - TAP / 2) / fall, v)
+    return t, {"tap": v * VDD, "fb": np.zeros_like(t), "pre": np.zeros_like(t)}
+
+
+def test_tap_edges_known_answer(tmp_path):
+    # 10 to 90% of a linear edge is 0.8 of it
+    rise, fall = tool.tap_edges(write_waves(tmp_path, *edge_waves(200e-12, 100e-12)), VDD)
+    assert rise == pytest.approx(160e-12, abs=2e-12)
+    assert fall == pytest.approx(80e-12, abs=2e-12)
+
+
+def test_tap_edges_in_both_orders(tmp_path):
+    rise, fall = tool.tap_edges(write_waves(tmp_path, *edge_waves(100e-12, 200e-12)), VDD)
+    assert (rise, fall) == pytest.approx((80e-12, 160e-12), abs=2e-12)
+
+
+def test_tap_edges_need_a_running_tap(tmp_path):
+    t, columns = edge_waves(200e-12, 100e-12)
+    columns["tap"] = np.where(t < 10e-9, columns["tap"], 0.0)
+    with pytest.raises(ValueError, match="whole tap"):
+        tool.tap_edges(write_waves(tmp_path, t, columns), VDD)
+
+
+def test_tap_edges_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        tool.tap_edges(tmp_path, VDD)
+
+# ------------------------------------------------------------------------------
+# The bench's tap stand-in
+# ------------------------------------------------------------------------------
+
+import loop  # noqa: E402
+
+PRESET = {"band": 10, "vctrl_lock": 0.936, "icp_code": 7, "trim_src": 49, "trim_snk": 25,
+          "vco_vctrl": [0.5, 1.3], "vco_mhz": [665.5, 862.2], "fb_delay_ps": 530,
+          "pre_delay_ps": 527, "tap_rise_ps": 160, "tap_fall_ps": 80}
+
+
+def test_stand_in_tap_takes_the_core_edges():
+    lines, _ = loop.development_body(1.8, PRESET, {"vco", "divider"}, controller=False)
+    model = [line for line in lines if line.startswith(".model from_tap")]
+    assert len(model) == 1 and "t_rise=200p t_fall=100p" in model[0]
+    assert "atap_out [tap_d] [tap] from_tap" in lines
+
+
+def test_fb_pre_and_reference_follow_the_tap_edge():
+    # A 200 ps ramp crosses mid-rail 75 ps after a 50 ps bridge edge would.
+    run = loop.form("settle")
+    assert loop.tap_lag_ps(run, PRESET) == pytest.approx(75.0)
+    assert loop.logic_delays_ps(run, PRESET) == (605, 602)
+    swapped = dict(PRESET, tap_rise_ps=80, tap_fall_ps=160)
+    assert loop.tap_lag_ps(run, swapped) == pytest.approx(25.0)
+    moved = loop.first_ref_ns(run, PRESET) - loop.first_ref_ns(run, dict(PRESET, tap_rise_ps=40))
+    assert moved == pytest.approx(0.075, abs=1e-9)
+
+
+def test_transistor_oscillator_gets_no_tap_lag():
+    assert loop.tap_lag_ps(loop.form("lock"), PRESET) == 0.0
+
+
+def test_presets_need_the_tap_edges(tmp_path, monkeypatch):
+    text = (ROOT / "benches/loop_presets.toml").read_text()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/loop_presets.toml").write_text(
+        "\n".join(line for line in text.splitlines() if not line.startswith("tap_fall_ps")) + "\n")
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.BenchError, match="tap_fall_ps"):
+        loop.presets("tt")
+
+
+def test_lock_run_reference_starts_where_it_is_placed():
+    run = loop.form("lock")
+    assert loop.first_ref_ns(run, PRESET) == loop.FIRST_REF_NS
+    run.first_ref_ns = 4.2
+    assert loop.first_ref_ns(run, PRESET) == 4.2
+    # its edges sit on fb until the DAC acts, as the step run's do
+    assert loop.dac_start_ns(run) == loop.dac_start_ns(loop.form("step"))
+    assert loop.dac_start_ns(loop.form("settle")) is None

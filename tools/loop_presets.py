@@ -7,10 +7,11 @@
 The loop bench's settling run replaces the oscillator and the divider by
 stand-ins. This script fits them to the transistor core at one corner: it
 holds vctrl at five points across the window, runs the whole core with every
-load it has in the loop, and reads the tap frequency and the delays from a
-tap edge to fb and to pre. The models are those of signoff's corner, with its
-resistor and capacitor sections. It prints the lines of benches/loop_presets.toml
-for the corner; band, pump code and trims are given on the command line.
+load it has in the loop, and reads the tap frequency, the delays from a tap
+edge to fb and to pre, and tap's 10 to 90% edges. The models are those of
+signoff's corner, with its resistor and capacitor sections. It prints the
+lines of benches/loop_presets.toml for the corner; band, pump code and trims
+are given on the command line.
 
     python3 tools/loop_presets.py --corner tt --band 10 --out build/presets/tt
 """
@@ -145,6 +146,31 @@ def measure(folder, vdd):
     return frequency, delay(fb, "fb"), delay(pre, "pre")
 
 
+def crossings(time, wave, level, rising):
+    """Times at which a wave crosses a level in one direction, interpolated."""
+    below = wave < level
+    index = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def tap_edges(folder, vdd):
+    """Median 10 to 90% rise and 90 to 10% fall of tap over the settled part."""
+    data = residual.read_wrdata(folder / "waves.txt", ["tap", "fb", "pre"])
+    time, tap = data["time"], data["tap"]
+    edges = []
+    for rising, start, end in ((True, 0.1, 0.9), (False, 0.9, 0.1)):
+        first = crossings(time, tap, start * vdd, rising)
+        last = crossings(time, tap, end * vdd, rising)
+        first = first[first > SKIP_NS * 1e-9]
+        after = np.searchsorted(last, first)
+        kept = after < last.size
+        if kept.sum() < 10:
+            raise ValueError(f"{folder}: {kept.sum()} whole tap {'rises' if rising else 'falls'} "
+                             f"after {SKIP_NS} ns")
+        edges.append(float(np.median(last[after[kept]] - first[kept])))
+    return edges[0], edges[1]
+
+
 def run_point(folder, corner, vctrl, ties):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "core.sp").write_text(deck(corner, vctrl, ties))
@@ -153,7 +179,7 @@ def run_point(folder, corner, vctrl, ties):
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     if code != 0:
         raise RuntimeError(f"ngspice exited with {code}; see {folder / 'ngspice.log'}")
-    return measure(folder, CORNERS[corner][0])
+    return measure(folder, CORNERS[corner][0]) + tap_edges(folder, CORNERS[corner][0])
 
 
 def main():
@@ -186,6 +212,8 @@ def main():
     lock = float(np.interp(TARGET, frequency, points))
     fb_delay = np.mean([r[1] for r in results])
     pre_delay = np.mean([r[2] for r in results])
+    tap_rise = np.interp(lock, points, [r[3] for r in results])
+    tap_fall = np.interp(lock, points, [r[4] for r in results])
 
     print(f"# written by tools/loop_presets.py at {args.corner}, band {args.band}, ratio {RATIO}")
     print(f"band         = {args.band}")
@@ -197,6 +225,8 @@ def main():
     print("vco_mhz      = [" + ", ".join(f"{f / 1e6:.1f}" for f in frequency) + "]")
     print(f"fb_delay_ps  = {fb_delay * 1e12:.0f}")
     print(f"pre_delay_ps = {pre_delay * 1e12:.0f}")
+    print(f"tap_rise_ps  = {tap_rise * 1e12:.0f}")
+    print(f"tap_fall_ps  = {tap_fall * 1e12:.0f}")
 
 
 if __name__ == "__main__":

@@ -296,21 +296,24 @@ rtk5      tk5s     tk5      1k
 * bias, pump and dummy buffer; the runs set the nodes that follow vctrl
 .param startdummy = 0.9
 .param startdncom = 0.83
-.param startftn   = 0.301
-.param startftp   = 1.55
+.param startftn   = 0.343
+.param startftp   = 1.536
 .param startupcom = 1.066
 .nodeset
 + v(xdut.dncom)={startdncom}    v(xdut.dnm)=0.32
-+ v(xdut.dummy)={startdummy}    v(xdut.fba)=0.306
-+ v(xdut.fbb)=0.308             v(xdut.fta)=1.508
-+ v(xdut.ftb)=1.509             v(xdut.ftn)={startftn}
-+ v(xdut.ftp)={startftp}        v(xdut.fx)=0.731
++ v(xdut.dummy)={startdummy}    v(xdut.fba)=0.298
++ v(xdut.fbb)=0.299             v(xdut.fta)=1.518
++ v(xdut.ftb)=1.519             v(xdut.ftn)={startftn}
++ v(xdut.ftp)={startftp}        v(xdut.fx)=0.709
 + v(xdut.nb)=0.605              v(xdut.nbdac)=0.632
 + v(xdut.nref)=0.318            v(xdut.pbdac)=0.69
 + v(xdut.pcopy)=1.492           v(xdut.pref)=1.493
 + v(xdut.snkout)={startdummy}   v(xdut.srcout)={startdummy}
 + v(xdut.upcom)={startupcom}    v(xdut.upm)=1.495
 + v(xdut.vbnc)=0.976            v(xdut.vbpc)=0.477
++ v(xdut.nu)=0.592              v(xdut.pu)=0.710
++ v(xdut.ncm)=0.319             v(xdut.uprefm)=1.492
++ v(xdut.pcu)=1.492             v(xdut.nrefu)=0.317
 + v(bref)=0.688                 v(i_pd)=0.717
 
 * ------------------------------------------------------------------------------
@@ -568,20 +571,20 @@ foreach vpoint $vlow $half $vtop
   alterparam startdummy=$vpoint
   if $pointindex eq 0
     alterparam startdncom=0.487
-    alterparam startftn=0.038
-    alterparam startftp=1.308
+    alterparam startftn=0.028
+    alterparam startftp=1.208
     alterparam startupcom=1.011
   end
   if $pointindex eq 1
     alterparam startdncom=0.83
-    alterparam startftn=0.301
-    alterparam startftp=1.55
+    alterparam startftn=0.343
+    alterparam startftp=1.536
     alterparam startupcom=1.066
   end
   if $pointindex eq 2
     alterparam startdncom=0.89
-    alterparam startftn=0.706
-    alterparam startftp=1.791
+    alterparam startftn=0.686
+    alterparam startftp=1.778
     alterparam startupcom=1.34
   end
   reset

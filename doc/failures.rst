@@ -538,3 +538,47 @@ block.
        predicted error fixed the early bit, so their products were noise.
      - Only edges whose own predicted error is within 1/128 cycle feed the
        sum (doc/logic.rst, gain trim).
+   * - pump_dac
+     - Pump up against down reached 2.63% at ff in 8 mismatch samples. The
+       up/down match rested on two mirror pairs of 2 um devices, xpcopy
+       with xup on i_pd and xnref with xdn on nb, and the copy and the NMOS
+       reference were small (200 and 80 um2). Operating points of the pump
+       alone gave a sigma of 1.25% at tt and 1.50% at ff (40 draws each).
+     - The up source mirrors a copy of the down current, so the match rests
+       on xncopy with xdn and xupref with xup, each pair 4 um long at the
+       density of the devices it replaces and loading neither i_pd nor nb.
+       The same operating points give 0.33% at tt and 0.40% at ff.
+   * - pump_dac
+     - dummy sat up to 14.9 mV below vctrl at vdd - 0.5 V under mismatch.
+       The buffer's short folding sources and tails ran far from their
+       ratios to the mirrors: the folding sources carried 290 uA each and
+       the NMOS tail 29 uA, so at vdd - 0.5 V, where the NMOS pair alone
+       works, the folding pair's mismatch over the pair's 0.3 mS set
+       6 mV of offset (sigma, buffer alone, tt).
+     - Tails and folding sources sized from the operating point (about
+       1.7 and 1.6 Icp at vmid, folding sources 2.6 Icp), folding sources
+       1 um and the wide-swing mirror 2 um long for matching, NMOS pair
+       twice as wide. The offset sigma is 1.1 to 1.4 mV at every control voltage
+       and corner, and the buffer with the shared mirror draws about
+       430 uA against 930 uA at vmid.
+   * - loop bench
+     - The settling run took 2,230 to 2,768 CPU s a corner against the 25
+       CPU minutes of the budget (sign-off run of the two-run form,
+       schematic). ngspice 45 sets trtol to 1 in any deck with XSPICE parts
+       and ignores ``.option trtol``, so the truncation error test was seven
+       times tighter than its default, and each tap edge cost about 3.4
+       rejected steps in the pump_dac cell's clock gate.
+     - The settling run takes trtol 2 through ``.option xtrtol=2``, a 250 ps
+       step limit, vntol 1e-5 and abstol 1e-10, the stand-in tap gets the
+       core's edges, and the PFD starts idle by .ic in every form. 1,588 to
+       2,181 CPU s with the same settle_ns (sign-off runs of the settling
+       form, schematic, doc/loop.rst). trtol 3 moved fb edges by 10 ps in
+       150 ns and was not taken.
+   * - loop bench
+     - The lock run's transistor divider gave fb edges about 1 and 3.5 ns
+       after the start, some 23 ns before the first reference edge, so a
+       down pulse that long pulled vctrl from 0.936 V to 0.70 V before the
+       first reference edge (tt, schematic).
+     - A probe run finds the divider's fb edges and the reference starts on
+       the last one within 8 ns. The run still re-acquires, because the
+       divider's first count is 29 tap cycles; that cause is open.

@@ -13,30 +13,51 @@ cell is sized for Icp from 35 to 80 uA, about 50 uA at lock (i_pd of 12.5 uA).
 
 The pump is current steering. The up and down sources are cascoded mirrors
 that always conduct, and a switch pair sends each current either to vctrl or
-to the dummy node. Each output cascode is four copies of its reference
-cascode, at the same length and current density, so the mirror devices of
-reference and output see the same drain voltage. The cascode biases are weak
-diodes that leave between 0.26 and 0.40 V across every mirror device at the
-three corners and keep both output cascodes saturated at vctrl 0.5 V and
-vdd - 0.5 V (schematic operating points). The gate drives are sized so that
-each switch turns on faster than its partner turns off, so a pair makes
-before it breaks.
+to the dummy node. The up source mirrors a copy of the down current. A second
+copy of the i_pd mirror feeds an NMOS diode of its own (nu), which drives the
+down source xdn and an equal device xncopy, whose current feeds the PMOS
+diode xupref of the up source xup. Up against down therefore rests on two
+pairs alone, xncopy with xdn and xupref with xup, and the diodes before
+them set Icp but not the match. Both pairs are 4 um long at the current
+density of the 2 um devices that they replace, and neither loads i_pd or
+nb. In operating points of the pump section alone under mismatch (40
+draws a corner, schematic), the sigma of up against down fell from 1.25%
+to 0.33% at tt, from 1.00% to 0.27% at ss and from 1.50% to 0.40% at ff,
+with Icp at 50.0 uA at all three corners. The new branches draw 62.5 uA. Each output
+cascode is four copies of its reference cascode, at the same length and
+current density, so the mirror devices of reference and output see the
+same drain voltage. The cascode biases are weak diodes that leave between
+0.26 and 0.40 V across every mirror device at the three corners and keep
+both output cascodes saturated at vctrl 0.5 V and vdd - 0.5 V (schematic
+operating points). The gate drives are sized so that each switch turns on
+faster than its partner turns off, so a pair makes before it breaks.
 
 The dummy node is held at vctrl by a folded cascode amplifier in unity
-gain. An NMOS and a PMOS input pair, each on a tail of 2 Icp, feed the two
-folding nodes, so either pair alone covers one end of the control window.
-The cascodes run at the densities of the pump's reference cascodes from the
-same bias lines, and the bottom mirror is a wide-swing mirror, so the two
-sides of the amplifier see nearly the same drain voltages. The offset that
-remains is mostly the net static current into dummy over the input
-transconductance: the two DAC halves dump their idle units into dummy, so
-a difference of their trimmed currents moves dummy (0.4 to 2.1 mV in the
-runs of section 3, largest at 0.5 V, where only the PMOS pair works). The
-amplifier drew about 350 uA with its first tails, which raised the cell's
-power from 500 to 670 uW to 820 to 1010 uW. With its tails shortened to
-0.5 um the cell's mean power over the cases reads 1430 to 1900 uW at tt
-(schematic, nominal, section 3). Two MOS reservoir capacitors of about 3 pF each
-hold dummy through the pulses and set the amplifier's dominant pole.
+gain. An NMOS and a PMOS input pair feed the two folding nodes, so either
+pair alone covers one end of the control window. The cascodes run at the
+densities of the pump's reference cascodes from the same bias lines, and
+the bottom mirror is a wide-swing mirror, so the two sides of the amplifier
+see nearly the same drain voltages. The tails and folding sources are
+short devices, which run far from their ratio to the 2 um mirrors, so they
+are sized from the operating point. At vmid and tt the NMOS tail carries
+about 1.7 Icp, the PMOS tail 1.6 Icp and each folding source 2.6 Icp. The
+earlier sizes, drawn as ratios, ran the folding sources at 5.8 Icp and the
+NMOS tail at 0.6 Icp, so at vdd - 0.5 V, where the NMOS pair alone works,
+the folding pair's mismatch over the pair's 0.3 mS set an offset of 6 mV
+(sigma), and the buffer with the shared mirror drew about 930 uA at vmid. The folding sources are now 1 um
+and the wide-swing mirror 2 um long for matching, and the NMOS pair is
+twice as wide. In operating points of the buffer alone under mismatch (16
+to 20 draws a corner, schematic), the offset's sigma is 1.1 to 1.4 mV at
+each of the three control voltages and corners, against 2.3, 2.3 and
+6.0 mV at tt before, and the buffer with the shared mirror draws about
+430 uA at vmid and tt. The offset that remains is mostly the net static
+current into dummy over the input transconductance: the two DAC halves dump
+their idle units into dummy, so a difference of their trimmed currents
+moves dummy, most at 0.5 V, where only the PMOS pair works. The cell's mean
+power over the cases reads 955 to 1072 uW at tt (schematic, nominal,
+section 3), against 1430 to 1900 uW with the earlier buffer. Two MOS
+reservoir capacitors of about 3 pF each hold dummy through the pulses and
+set the amplifier's dominant pole.
 
 The DAC has 48 source units and 48 sink units of Icp/128. Every unit is a
 long-channel mirror device that conducts at all times. Its thermometer line
@@ -85,7 +106,7 @@ windows. While pre is low the five flops are held at rest by one device each,
 so the dynamic flops keep no state across the idle time. hold stops pump and
 DAC and ties vctrl to vmid through a transmission gate of about 400 Ohm.
 
-The cell has 698 transistors, 384 of which are the DAC units, their steering
+The cell has 706 transistors, 384 of which are the DAC units, their steering
 switches and the code line inverters.
 
 2 Ports
@@ -173,8 +194,9 @@ failed measure, a start away from the operating point or an fb edge more
 than 30 ps from the time that the run's own pre sets stops the run without
 figures.
 
-The figures below are from the cell with its dummy-buffer tails at
-0.5 um. The mismatch runs are ``signoff sim signoff/coufrac.toml pump_dac
+The figures below, up to the cell of this round, are from the earlier
+cell, with its dummy-buffer tails at 0.5 um and the pump mirrors of the
+first repair. The mismatch runs are ``signoff sim signoff/coufrac.toml pump_dac
 --corner CORNER --samples 8`` (schematic cells, the kit's corner models,
 three runs at a time on the shared machine). The nominal runs are ngspice
 runs of the decks that the same command writes with ``--samples 0``. The
@@ -277,6 +299,80 @@ pulses' breakpoints set: at 0.5 V the four cases read 9.0, 8.3, 1.4 and
 6.9% against 7.9, 10.3, 1.5 and 7.1%, and the cases at vmid and at
 vdd - 0.5 V moved by up to 1.3 points. A few tenths of a femtocoulomb are
 a few points of the 12 fC that a code of 8 carries.
+
+The cell of this round has the pump references and the resized dummy
+buffer of section 1. Its figures are in the next table, each from
+``signoff sim signoff/coufrac.toml pump_dac --corner CORNER --samples 8``
+run on a copy of the project (schematic cells, the kit's corner models,
+three runs at a time on a machine loaded by other work) and from ngspice
+runs of the same decks with mismatch off (nominal). The sampled runs at
+tt and the nominal runs used the bench with the earlier starting values of
+the dummy buffer's nodes, the sampled runs at ss and ff the bench as kept
+(section 4). The earlier cell's figures
+from the tables above stand beside them. The two cells draw their mismatch
+in another order, because the new devices come before the DAC in the
+netlist, so the samples of the two cells are different draws.
+
+=======================================  =================  =================  =================  =================
+Figure (schematic)                       tt, earlier        tt, 8 samples      ss, 8 samples      ff, 8 samples
+                                         cell, 8 samples    this cell          this cell          this cell
+=======================================  =================  =================  =================  =================
+runs that gave figures                   8                  8                  8                  8
+trim_snk, trim_src (found codes)         21 to 36,          25 to 52,          29 to 48,          19 to 39,
+                                         33 to 63           7 to 57            24 to 59           0 to 46
+charge_error_pct, worst at 0.5 V         11.9               19.7               11.7               18.7
+charge_error_pct, worst at vmid          20.3               8.5                8.6                15.5
+charge_error_pct, worst at vdd - 0.5 V   22.6               26.6               22.3               23.2
+charge_error_pct values above 5%         36 of 96           46 of 96           39 of 96           37 of 96
+up_down_pct, range                       0.02 to 2.07       0.05 to 0.98       0.01 to 0.43       0.07 to 1.74
+window_width_cycles, range               4.003 to 4.030     4.003 to 4.021     4.012 to 4.032     3.993 to 4.014
+window_centre_cycles, range              -0.036 to -0.016   -0.038 to -0.011   -0.046 to -0.017   -0.034 to -0.007
+dummy_offset_mv, range                   -9.4 to 4.6        -5.3 to 0.5        -3.7 to 1.8        -5.2 to 1.8
+pump_dac_uw, mean over the cases         1390 to 1907       924 to 1078        874 to 980         997 to 1186
+CPU time a sample                        325 to 395 s       549 s (one timed)  271 to 472 s       419 to 552 s
+=======================================  =================  =================  =================  =================
+
+The earlier cell gave, in 8 samples each, up_down_pct up to 1.70% at ss,
+2.63% at ff and 2.19% at tt with ``--seed 2``, charge_error_pct up to
+17.3% at ss, 30.6% at ff and 28.3% at tt with ``--seed 2``, and
+dummy_offset_mv from -14.9 to 6.6 mV over those three sets (table above).
+The nominal runs of this cell gave the figures in the next table.
+
+=======================================  ==============  ==============  ==============
+Figure (schematic, nominal)              tt              ss              ff
+=======================================  ==============  ==============  ==============
+trim_snk, trim_src (found codes)         26, 49          32, 55          22, 39
+charge_error_pct, worst at 0.5 V         8.9 (-8)        8.4 (+8)        4.7 (-48)
+charge_error_pct, worst at vmid          4.5 (-8)        6.4 (+8)        2.7 (-8)
+charge_error_pct, worst at vdd - 0.5 V   3.2 (-48)       6.5 (-8)        2.3 (+48)
+charge_error_pct values above 5%         3 of 12         6 of 12         0 of 12
+up_down_pct, range                       0.03 to 0.70    0.07 to 0.14    0.06 to 1.09
+dummy_offset_mv, range                   0.7 to 1.8      0.9 to 2.1      0.1 to 1.4
+pump_dac_uw, mean over the cases         955 to 1072     898 to 975      1034 to 1180
+CPU time of the run                      416 s           290 s           444 s
+=======================================  ==============  ==============  ==============
+
+The earlier cell's nominal run at tt gave trims of 25 and 49, charge
+errors of up to 10.3% at 0.5 V, 4.9% at vmid and 2.8% at vdd - 0.5 V (4 of
+12 above 5%), up_down_pct of 0.30 to 0.65 and 1430 to 1901 uW, in 328 CPU
+s. The nominal runs at ss and ff of the earlier cell were not run.
+
+The pump_up_down row (at most 2%) is met in the 8 samples of every corner,
+worst 1.74% at ff (vmid), against 2.07% at tt, 1.70% at ss and 2.63% at ff
+before. At ff the static holds read 0.75 to 1.74% at vmid in every sample
+and 1.09% in the nominal run, where the operating point of the pump
+section gives 0.03%, so most of the margin left at ff goes to the holds'
+reading of a current still settling after the switches and dummy move;
+that part was not split. CPU times of the sampled runs were read from the
+process table every 5 s (at tt only sample 8, whose deck still had the
+earlier starting values). The bench as kept ran the nominal deck at tt in
+313 CPU s with the same figures as the earlier starting values gave (trims
+26 and 49, every charge error within 0.05 point).
+
+The charge_match row (at most 5%) is still missed at every corner, by as
+much as before. The single trim solve lands far from the nominal codes
+under mismatch in both cells (source codes from 0 to 63), and the cases of
+the half whose code is far off carry most of the misses (section 4).
 
 4 Notes
 -------
@@ -402,3 +498,71 @@ what it leaves in the code-24 windows for a gain error. Unit mismatch
 beyond the trim range is ruled out by the code-48 cases at vmid. Neither
 the offset during the windows nor a mend (more input transconductance, or
 a dump for the idle units that does not load dummy) was simulated.
+
+The largest contributor to the charge error under mismatch was split in one
+sample, sample 5 at tt of the earlier cell (worst case 22.6%), by running
+its deck twice outside sign-off: as signoff wrote it, which gave its
+figures again to the last digit, and in a scratch copy in which a
+controlled source held dummy at vctrl and the buffer drove a node of its
+own. That copy is a diagnostic, not a design. The signed errors of the
+four cases at vdd - 0.5 V moved from -17.6, -22.6, -10.6 and -8.4% to
+-5.6, -12.9, -8.9 and -7.1%, while those at vmid and 0.5 V moved by at
+most 2.2 points, and the trims moved from 32 and 36 to 34 and 32. Dummy
+sat 9.4 mV below vctrl at vdd - 0.5 V in that sample, which cost the
+code-8 cases 10 to 12 points, about 1.3 fC a window, or about 0.14 fC a
+millivolt. The buffer's offset was therefore the largest single contributor
+where the error was worst. Operating points of that sample showed why: the
+folding sources carried 290 uA each and the NMOS tail 29 uA, so at
+vdd - 0.5 V the NMOS pair, alone at 0.3 mS, had to answer a 3.5 uA
+difference of the folding pair (section 1).
+
+Sample 3 at tt of this cell's draws was run with the earlier buffer and
+the new pump references as well (a scratch copy of its deck, the same
+draws), which isolates the buffer. The next table gives its charge errors
+in the bench's order of cases at each control voltage.
+
+==================  ==========================  ==========================
+Control voltage     earlier buffer              this buffer
+==================  ==========================  ==========================
+0.5 V               0.6, 17.8, 4.1, 13.8        2.4, 19.7, 4.7, 14.3
+vmid                8.7, 3.4, 6.7, 2.7          8.5, 3.2, 7.4, 1.8
+vdd - 0.5 V         16.4, 30.8, 9.9, 19.1       5.1, 21.8, 7.3, 16.2
+dummy_offset_mv     -2.2, -4.3, -11.9           -3.7, -3.4, -4.6
+pump_dac_uw         1970, 1940, 1510            1049, 1047, 936
+==================  ==========================  ==========================
+
+The new buffer takes 9 points off the worst case at vdd - 0.5 V and
+costs up to 2 points at 0.5 V, where the PMOS pair's tail is now 1.6 Icp
+and a static current into dummy moves it further. Both runs found the
+trims 35 and 7.
+
+The trims are the larger part of what remains. In that sample the source
+half's current at trim 32 stands 1.6% above its nominal share of the
+pump's (operating points of the bench deck: 18.76 uA for 48 units against
+49.60 uA of up, nominal 18.65 against 50.11 uA), yet the single solve put
+its code at 7 against 49 at nominal, 42 codes or about 21%. The -48 case
+at vmid then reads 8.5% and the -8 case at 0.5 V 19.7%. A charge of about
+10 fC in the source window at code 24 that the static currents do not
+explain therefore sets the source code in this sample, and the spread of
+the found codes (source 7 to 57 at tt) comes from it, not from the mirrors
+(the unit and trim mismatch is about 2% sigma by hand from the kit's
+mismatch coefficients). Its source was not found
+in this round. It scales with the code at vmid, so it is not dummy's
+offset, and the cases of the half whose code landed far from nominal carry
+most of the misses. The same sample 5 at tt of this cell's draws, run
+with the earlier pump mirrors in place of the new ones (the new devices
+left in the netlist, so the DAC draws the same), found source code 10
+against 11 with the new mirrors, so the low source codes of this round's
+samples come with the DAC's draws and not with the pump's references. The
+devices with the largest mismatch in the DAC's
+path are the minimum-size steering switches and window gates (threshold
+sigma of 13 to 23 mV), whose charge at the window edges was not
+simulated alone.
+
+The buffer's new sizes left the bench's starting values of the folding
+nodes 10 to 40 mV off, and every operating point then took gmin stepping
+(the nominal run at tt took 416 CPU s against 328 s, on a machine loaded
+by other work). The starting values of the deck are now those of this
+cell's operating points at tt, with starting values for the new pump
+nodes. The nominal run at tt then took 313 CPU s with the same trims and
+every figure within 0.05 point (section 3).

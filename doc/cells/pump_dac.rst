@@ -552,7 +552,9 @@ offset, and the cases of the half whose code landed far from nominal carry
 most of the misses. The same sample 5 at tt of this cell's draws, run
 with the earlier pump mirrors in place of the new ones (the new devices
 left in the netlist, so the DAC draws the same), found source code 10
-against 11 with the new mirrors, so the low source codes of this round's
+against 11 with the new mirrors, and its twelve cases read within 0.3
+point of theirs (worst 26.9% against 26.6%), so the low source codes and
+the large errors of this round's
 samples come with the DAC's draws and not with the pump's references. The
 devices with the largest mismatch in the DAC's
 path are the minimum-size steering switches and window gates (threshold

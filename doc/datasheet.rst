@@ -656,9 +656,14 @@ schematic.
   dummy node's offset from vctrl moves with the code, because the idle units
   of both halves dump into it, and reached 14.9 mV at ff. The cause is not
   settled (doc/cells/pump_dac.rst).
-* The pump's up and down currents differ by up to 2.07% at tt and 2.63% at ff
-  under mismatch against the 2% limit (sign-off run), and by up to 2.19% in a
-  second draw of samples at tt (by hand).
+* The pump's up and down currents differed by up to 2.07% at tt and 2.63% at
+  ff under mismatch in the sign-off run. With the up source mirroring a copy
+  of the down current (commit f3ac513) they differ by at most 0.98% at tt,
+  0.43% at ss and 1.74% at ff (8 mismatch samples a corner, by hand under
+  signoff sim), and the pump_dac cell's mean power over the cases fell to
+  0.92 to 1.08 mW at tt (doc/cells/pump_dac.rst). The charge figures of that
+  cell are 26.6% at tt, 22.3% at ss and 23.2% at ff, the third recorded
+  attempt on that row (doc/attempts.rst).
 * The pump code table is indexed by band and written from the typical
   corner's Kvco, so it cannot follow the spread of Kvco between corners.
   The bandwidth of band 11 at ss, 1.525 MHz, lies 1.7% inside its limit

@@ -39,9 +39,9 @@ signoff/pending lists what is not met yet.
 | power of the loop | 5.31 mW at tt (4.47 at ss, 6.83 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), `signoff sim ... loop` with the lock form |
 | fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs, under signoff's corner sections with the presets refitted to them |
 | corrections of the wrong sign | 0 of 10 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
-| pump against DAC charge after trim | not met: 22.6% at tt, 17.3% at ss, 30.6% at ff in 8 mismatch samples each (10.3% at tt nominal) | at most 5% | schematic, pump_dac bench, `signoff sim ... pump_dac --corner X --samples 8` |
-| pump up against down | not met under mismatch: 2.63% at ff, 2.07% at tt, within 1.70% at ss (0.30 to 0.65% at tt nominal) | within 2% | same runs |
-| DAC window width and centre | 3.994 to 4.047 tap cycles, centre -0.046 to -0.011 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
+| pump against DAC charge after trim | not met after three attempts (doc/attempts.rst): 26.6% at tt, 22.3% at ss, 23.2% at ff in 8 mismatch samples each (8.9% at tt nominal) | at most 5% | schematic, pump_dac bench, `signoff sim ... pump_dac --corner X --samples 8` |
+| pump up against down | 0.98% at tt, 0.43% at ss, 1.74% at ff, worst of 8 mismatch samples | within 2% | same runs |
+| DAC window width and centre | 3.993 to 4.032 tap cycles, centre -0.046 to -0.007 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
 | Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
 | divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |

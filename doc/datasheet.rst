@@ -607,7 +607,8 @@ without an area rule and on a missing file.
 ----------------
 
 The next table gives the result of the command on the cells of commit
-d67ad12, the sign-off run's. Areas are in um2, and the tool took under 1 s
+415facc, which holds the pump_dac cell with its pump references through
+4 um pairs (commit f3ac513). Areas are in um2, and the tool took under 1 s
 of CPU. The coufrac_core row counts only its kit buffers, and the last row
 adds every block.
 
@@ -620,20 +621,22 @@ divider                     186      102.8     0         0         0         0  
 early_late                  56       62.5      0         0         0         0         188
 loop_filter                 28       0         23,269.8  15.3      0         0         30,281
 pfd                         60       83.9      0         0         0         0         252
-pump_dac                    698      12,576.7  0         0         0         0         37,730
+pump_dac                    706      23,676.3  0         0         0         0         71,029
 vco                         84       371.6     0         8.4       0         0         1,132
 coufrac_core, buffers       81       0         0         0         0         309.0     386
-coufrac_core with blocks    1,466    14,687.5  24,569.8  393.7     404.0     309.0     77,662
+coufrac_core with blocks    1,474    25,787.1  24,569.8  393.7     404.0     309.0     110,961
 ==========================  =======  ========  ========  ========  ========  ========  ========
 
-The device area of the whole IP is 40,364 um2 and the estimate is about
-77,700 um2, or 0.078 mm2. The pump_dac (49% of the estimate) and the loop
-filter's MIM (39%) dominate. About 38% of the pump_dac's device area is its
-96 DAC units and their bias diodes, all 8 um long for matching. Most of the
-rest is the pump's long mirror devices (the up source alone is 400 um by
-2 um and the down sink 160 um by 2 um), the folded cascode amplifier that
-holds the dummy node and its two MOS reservoir capacitors of 80 um by 10 um.
-The bias's share comes from its nine pnp devices of the kit's fixed 6.7 um
+The device area of the whole IP is 51,464 um2 and the estimate is about
+111,000 um2, or 0.111 mm2. The pump_dac (64% of the estimate) and the loop
+filter's MIM (27%) dominate. The pump_dac's device area doubled with its
+pump references (commit f3ac513): up against down now rests on two pairs of
+4 um devices at the current density of the 2 um devices they replaced, sized
+for matching, and that took the worst up against down figure under mismatch
+from 2.63% to 1.74%. The rest is the 96 DAC units and their bias diodes, all
+8 um long for matching, the folded cascode amplifier that holds the dummy
+node and its two MOS reservoir capacitors of 80 um by 10 um. At the cells of
+commit d67ad12 the estimate was 77,700 um2. The bias's share comes from its nine pnp devices of the kit's fixed 6.7 um
 square layout, its MIM compensation and its long resistors. MIM capacitors
 sit between metal 3 and metal 4, so part of the filter could be placed over
 the transistors. The estimate does not assume this, because the filter node

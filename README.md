@@ -52,7 +52,7 @@ signoff/pending lists what is not met yet.
 | lock from power-up | 12.9 us at ss | at most 20 us | model, real-number loop around coufrac_ctrl, same run |
 | logic bench | 0 of 36 cases fail, 2 trim alarm cases | 0 failures | model, `signoff sim ... logic` |
 | unknown outputs after reset | 0 | 0 | Icarus, benches/reset/reset.py |
-| estimated area | 73,000 um2 (device area 38,800 um2) | none | schematic device areas times layout factors, `make area` |
+| estimated area | 111,000 um2 (device area 51,500 um2) | none | schematic device areas times layout factors, `make area` |
 
 The repaired pump_dac steers every DAC unit between the output and a dump
 instead of switching it, so a code step no longer starves the DAC, and the

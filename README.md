@@ -102,4 +102,4 @@ development loop with behavioural stand-ins (doc/loop.rst).
 | tools/ | measurements used by the benches, the pump code table, the loop presets, the area estimate and plots |
 | tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the datasheet (doc/datasheet.rst), datasheet sections of each block, the loop, logic and model, the design review table, the planted faults (doc/faults.rst) and the design failures |
+| doc/ | the datasheet (doc/datasheet.rst), datasheet sections of each block, the loop, logic and model, the design review table, the planted faults (doc/faults.rst), the attempts on missed rows (doc/attempts.rst) and the design failures |

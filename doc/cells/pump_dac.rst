@@ -374,6 +374,35 @@ much as before. The single trim solve lands far from the nominal codes
 under mismatch in both cells (source codes from 0 to 63), and the cases of
 the half whose code is far off carry most of the misses (section 4).
 
+
+The cell of commit f3ac513 was run once at each crossing of the
+specification's supply and temperature ranges, without mismatch, with
+``signoff sim signoff/coufrac.toml pump_dac --corner ss --samples 0 --at
+temp=-40`` (slow and cold at 1.71 V, resistors and MIM high) and ``--corner
+ff --samples 0 --at temp=125 --at vdd=1.71`` (fast and hot at low supply,
+resistors and MIM low), one ngspice thread each on a shared machine. Their
+figures, from the schematic, are given in the next table.
+
+=======================================  =================  =================
+Figure (schematic, nominal)              ss, -40 C, 1.71 V  ff, 125 C, 1.71 V
+=======================================  =================  =================
+trim_snk, trim_src (found codes)         28, 63             23, 39
+charge_error_pct, worst                  9.0                9.5
+charge_error_pct values above 5%         5 of 12            5 of 12
+up_down_pct, range                       0.07 to 0.90       0.03 to 0.20
+window_width_cycles, range               4.013 to 4.015     4.024 to 4.026
+window_centre_cycles, range              -0.054 to -0.053   -0.021 to -0.016
+tap_to_pre_ps, tap_to_fb_ps              644, 659           460, 460
+dummy_offset_mv, range                   0.11 to 1.11       0.75 to 1.96
+pump_dac_uw, mean over the cases         854 to 979         1002 to 1033
+Wall time of the run                     409 s              312 s
+=======================================  =================  =================
+
+Up against down and the window hold at both crossings. The charge error
+misses its 5% as at the sign-off corners, and when slow and cold the source
+trim sits at its rail of 63, so the source half's range does not reach what
+the single-code solve asks for there.
+
 4 Notes
 -------
 

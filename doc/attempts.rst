@@ -37,7 +37,8 @@ Attempt  Commit      Change                                       Figure and run
 The third attempt found that band search never keeps the failing band at
 ff: at vmid it runs at 912.5 MHz, and bands 7 and 8 lie nearer every
 frequency up to 800 MHz (doc/model_bench.rst). The least bandwidth is now
-band 11 at ss, 1.525 MHz, 1.7% inside the limit.
+band 11 at ss, 1.525 MHz, 1.7% inside the limit, and 1.515 MHz (1.0%)
+with the pump_dac cell of commit f3ac513 (model bench at ss by hand).
 
 2.2 Logic bench
 ^^^^^^^^^^^^^^^

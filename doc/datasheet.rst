@@ -336,7 +336,10 @@ Jitter (ps rms)       (6.46)          6.37            (7.54)          at most 15
 
 The least bandwidth is band 11 at ss, which band search keeps up to 679 MHz,
 where it locks at vctrl 1.062 V with 182 MHz/V and gives 1.525 MHz, 1.7%
-inside the limit. The pump code table is indexed by band and written from
+inside the limit. With the pump_dac cell of commit f3ac513 the same bench at
+ss gives 1.515 to 1.813 MHz, 1.0% inside the limit, at least 61.2 degrees
+and 6.35 ps (``signoff sim signoff/coufrac.toml model --corner ss``, by
+hand, model). The pump code table is indexed by band and written from
 the typical corner's Kvco, so it cannot centre band 11 at both tt and ss. The
 margin less the pfd's half-cycle sampling delay, which the bench prints
 without judging it, is 54.7 degrees at ff.
@@ -669,8 +672,8 @@ schematic.
   attempt on that row (doc/attempts.rst).
 * The pump code table is indexed by band and written from the typical
   corner's Kvco, so it cannot follow the spread of Kvco between corners.
-  The bandwidth of band 11 at ss, 1.525 MHz, lies 1.7% inside its limit
-  (model, by hand), and with the pfd's sampling delay the margin at ff falls
+  The bandwidth of band 11 at ss, 1.515 MHz with the present pump_dac cell,
+  lies 1.0% inside its limit (model, by hand), and with the pfd's sampling delay the margin at ff falls
   to 54.7 degrees (model, not judged).
 * Kvco at 760 MHz is 283, 266 and 328 MHz/V at tt, ss and ff in the vco bench
   (by hand, doc/cells/vco.rst), above the 150 to 250 MHz/V first planned, and

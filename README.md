@@ -45,7 +45,7 @@ signoff/pending lists what is not met yet.
 | Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
 | divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |
-| bandwidth, each band at the frequencies where band search keeps it | 1.83 to 1.99 MHz at tt, 1.53 to 1.83 at ss, 2.12 to 2.23 at ff | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench following the sequencer's band search, `signoff sim ... model --corner X` |
+| bandwidth, each band at the frequencies where band search keeps it | 1.83 to 1.99 MHz at tt, 1.51 to 1.81 at ss (with the present pump_dac cell), 2.12 to 2.23 at ff | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench following the sequencer's band search, `signoff sim ... model --corner X` |
 | phase margin | 61.6 degrees least at tt, 61.2 at ss, 61.0 at ff | at least 55 degrees | same runs |
 | integrated jitter, 10 kHz to 20 MHz, ss | 6.37 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, `signoff sim ... model --corner ss` |
 | fractional spur at 39.06 kHz | -61.8 dBc at ss | at most -35 dBc | same run |

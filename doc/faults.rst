@@ -281,7 +281,12 @@ simulations. The CPU time is the sum over the bench's ngspice runs.
      - 583
 
 The jitter row therefore fails with the patch, at 3.2 times its limit, and
-passes without it, at 0.42 times its limit. The other sources of the
+passes without it, at 0.42 times its limit. On the pump_dac cell of commit
+f3ac513, whose pump references pass through 4 um pairs, the patch was taken
+on the new cell with the same change, and the same two runs at ss (by hand,
+model, one copy patched) gave 46.7 ps with the patch and 6.35 ps without,
+with a cancellation of 10.6 dB against 23.1 dB and the lock time again
+reported as never. The other sources of the
 budget move by less than 0.2 ps, and bandwidth and phase margin do not
 change, because the pump and the filter are not touched. With the patch the
 same run also gives a spur of -46.3 dBc (-61.8 dBc without), which still

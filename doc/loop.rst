@@ -38,15 +38,39 @@ start there at the lock control voltage. The settling run starts with the
 control voltage 50 mV above its lock value and the first reference edge
 0.5 ns before that position, so the fast oscillator first closes that lead
 and then builds a lag of up to about 1.7 ns, which the loop's integral path
-removes.
+removes. The PFD's operating point has both state nodes near mid-rail, so
+every form starts them high by .ic, idle as a reset leaves them.
+
+The lock run's transistor divider gives its first fb edges about 1 and 3.5
+ns after the start, and then one every ratio. A probe run of the same deck
+with the reference held low finds the last fb edge within its first 8 ns,
+and the reference starts on that edge. As in the step run, the reference
+edges sit on fb until the DAC acts and half a VCO cycle after it from then
+on. The first fb edge still meets no reference edge and leaves a down pulse
+of about 2.5 ns. The divider's first count after those two edges is 29 tap
+cycles rather than 19 (tt, schematic, lock run of section 4), so that fb
+edge comes about 13.5 ns after its reference edge and the lock run still
+re-acquires: at tt vctrl rose from 0.936 V to 1.15 V by 100 ns and was at
+1.00 V at the end. The cause of the long first count, the divider's state
+after its start or the ratio lines, which the modulator holds unknown until
+its first fb edge and the bridge drives low, was not found.
 
 The presets (benches/loop_presets.toml) come from the block benches at each
 corner. tools/loop_presets.py runs the whole core with vctrl held at five
 points across the window, with the model sections that signoff loads at the
-corner (resistors and capacitors high at ss, low at ff), and writes the preset
-band's tuning curve and the divider's delays from the launching tap edge to
-fb and pre, which fit the stand-ins of the settling and step runs. The pump
-code is the reset table's for the band. The table gives them (schematic).
+corner (resistors and capacitors high at ss, low at ff), and writes the
+preset band's tuning curve, the divider's delays from the launching tap edge
+to fb and pre, and tap's 10 to 90% edges, which fit the stand-ins of the
+settling and step runs. The stand-in oscillator's tap has the core's edges,
+because the pump_dac cell's clock gate reads tap on every cycle. Its slower
+edge crosses mid-rail later after the oscillator's event than a 50 ps bridge
+edge would, so the stand-in divider fires fb and pre that much later and the
+reference moves with them, and every analog edge keeps its fitted place. The
+pump code is the reset table's for the band, and the trims are the nominal
+codes that the pump_dac bench found for the present cell at each corner
+(doc/cells/pump_dac.rst). The table gives them (schematic). The tap edges
+were read from the lock runs of the sign-off run of the two-run form before
+this change (schematic), not yet from tools/loop_presets.py.
 
 .. list-table::
    :header-rows: 1
@@ -68,14 +92,18 @@ code is the reset table's for the band. The table gives them (schematic).
      - 7 (53.1 uA)
      - 9 (50.0 uA)
      - 8 (66.5 uA)
-   * - source and sink trims (pump_dac bench, nominal, earlier cell)
-     - 46, 26
-     - 52, 31
-     - 38, 20
+   * - source and sink trims (pump_dac bench, nominal)
+     - 49, 26
+     - 55, 32
+     - 39, 22
    * - tap to fb and to pre in the core
      - 530, 527 ps
      - 686, 683 ps
      - 428, 421 ps
+   * - tap's 10 to 90% rise and fall in the core
+     - 137, 102 ps
+     - 166, 134 ps
+     - 119, 85 ps
 
 2 Residual and figures
 ======================
@@ -139,7 +167,8 @@ follow one another on a third.
        band's tuning curve in the core at the corner, and the divider counts
        tap edges in the logic's Icarus instance with the core's delays.
        Modulator and DAC code with tie-cell presets, 1900 ns from the
-       preset start, at most 100 ps a step.
+       preset start, at most 250 ps a step, trtol 2, vntol 1e-5 and abstol
+       1e-10.
      - settle_ns, residual_pp_ps
    * - step
      - The settling run's circuit and stand-ins, modulator and DAC code with
@@ -156,7 +185,8 @@ follow one another on a third.
    * - lock
      - Every block as transistors, modulator and DAC code with tie-cell
        presets. Ten reference cycles after the reset, from the lock control
-       voltage, at least 50 steps a VCO cycle.
+       voltage with the reference placed on the divider's fb edges, at
+       least 50 steps a VCO cycle.
      - power_mw, count_errors, sign_errors
    * - full
      - Every block as transistors, coufrac_ctrl with its host writes, 4 us
@@ -165,15 +195,108 @@ follow one another on a third.
      - settle_ns, residual_pp_ps, power_mw
 
 The decks use trapezoidal integration, the KLU solver and reltol 3e-3, and
-save only the vectors that the bench reads. In a 150 ns segment of the
-settling run at tt (by hand, schematic) 76% of the transient's time goes to
-evaluating devices, and the 77 code-line buffers and the 96 DAC units cost
-about a third each, although they change once a reference cycle. trtol has no
-effect in decks with XSPICE event parts (ngspice 45), so reltol sets the
-step. A step limit of 250 ps with vntol 1e-5 and abstol 1e-10 cut the CPU
-time of an 800 ns segment by 15% and moved fb edges by up to 6 ps, and was
-not adopted. The pump_dac cell's pulse counter
-is clocked only around its window (doc/cells/pump_dac.rst).
+save only the vectors that the bench reads. ngspice 45 sets trtol to 1 in a
+deck with XSPICE parts, whatever ``.option trtol`` says, and takes another
+value only from ``.option xtrtol``. The settling run uses xtrtol 2, a step
+limit of 250 ps, vntol 1e-5 and abstol 1e-10. The step and lock runs keep
+trtol 1 and their step limits of 100 ps and a fiftieth of a VCO cycle. In a
+150 ns segment of the settling run at tt (by hand, schematic) 76% of the
+transient's time goes to evaluating devices, and the 77 code-line buffers
+and the 96 DAC units cost about a third each, although they change once a
+reference cycle. The pump_dac cell's pulse counter is clocked only around
+its window (doc/cells/pump_dac.rst), but its clock gate, the tap inverter
+and the latch before it, switches on every tap edge.
+
+The next table compares 150 ns segments of the settling deck at tt
+(schematic, ngspice by hand, with the PFD started idle and the earlier trims
+46 and 26). Each row changes the first row as it says. The fb shift is the
+largest difference of an fb edge from the first row, and where the tap edge
+moved fb, pre and the reference with it, the largest difference of fb less
+its reference edge. CPU seconds were read on a machine with about ten runs
+at once and vary with its load, so the Newton iterations are the steadier
+measure. In this segment a 0.01% change of the step limit moves fb by 2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 14 16
+
+   * - Deck (150 ns, tt)
+     - CPU s
+     - time points
+     - rejected
+     - iterations
+     - fb shift
+   * - 100 ps step limit, trtol 1
+     - 244.7
+     - 3,946
+     - 1,000
+     - 18,826
+     - none
+   * - 250 ps, vntol 1e-5, abstol 1e-10, no buffers on the band and ratio
+       lines, which no stand-in reads
+     - 208.5
+     - 3,695
+     - 976
+     - 17,842
+     - 2 ps
+   * - the same and trtol 2
+     - 196.5
+     - 3,020
+     - 684
+     - 15,057
+     - 1 ps
+   * - the same and trtol 3
+     - 172.2
+     - 2,633
+     - 539
+     - 13,501
+     - 10 ps
+   * - the same and trtol 7 (the ngspice default without XSPICE parts)
+     - 151.9
+     - 2,116
+     - 335
+     - 11,192
+     - 22 ps
+   * - trtol 2 and tap with the core's edges (171 ps rise and 128 ps fall
+       from 0 to 100%), fb, pre and reference moved with it (the bench)
+     - 188.7
+     - 2,841
+     - 684
+     - 14,267
+     - 7 ps in fb less reference
+   * - second row, tap with 170 ps edges alone
+     - 216.5
+     - 3,450
+     - 974
+     - 17,135
+     - 4 ps (tap 64 ps)
+   * - second row, tap with 1 ps edges
+     - 252.1
+     - 4,543
+     - 1,208
+     - 20,955
+     - 2 ps (tap 25 ps)
+   * - second row, a time point forced at the end of each tap edge
+     - 226.3
+     - 4,308
+     - 892
+     - 19,205
+     - 6 ps
+
+Without its tap input the pump_dac cell rejected 207 steps in this segment
+against 996 (the earlier study, 100 ps step limit), so tap costs about 3.4
+rejected steps an edge. The bridge posts a breakpoint where its ramp starts,
+which cuts the next step to a tenth, and the steps then double. The tap
+inverter, the latch and the gate switch in the 20 to 60 ps after the ramp,
+and the doubled steps across them fail the truncation error test. The
+bridge posts no breakpoint at the ramp's end: the time points step over it.
+A copy of tap delayed by the ramp into a bridge that loads nothing of the IP
+forced a time point there, which cut the rejected steps by 9% but added 17%
+of time points; a digital copy alone forced none. A 1 ps edge made it worse.
+The core's own edge cut time points and iterations by about 5%, and trtol 2
+cut the rejected steps by 30% and the iterations by 16%. Neither removes the
+cost of the clock gate's switching, which is the transistors' own. bypass
+and interpolation moved fb edges by up to 26 ps and are not used.
 
 4 Results
 =========
@@ -181,10 +304,11 @@ is clocked only around its window (doc/cells/pump_dac.rst).
 The runs below are on the schematic. Each was made with ``signoff sim
 signoff/coufrac.toml loop --corner X`` in a working copy whose loop bench
 ran one form (``--form settle``, ``--form step`` or ``--form lock``), so
-they use signoff's corner sections and the presets refitted with them; the
-lock runs are the previous round's, on the same cells. The table gives the
-figures and the CPU time of each run, on a machine with about ten runs at
-once.
+they use signoff's corner sections and the presets refitted with them, on a
+machine with about ten runs at once. The next table gives the figures of
+the bench as it stands, with the present pump_dac cell and its trims
+(section 1). Where a run of the present cell is missing, the figure of this
+bench with the earlier cell follows in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -195,61 +319,129 @@ once.
      - ss
      - ff
    * - settle_ns (settling run, 1900 ns)
-     - 1266.4
+     - 1266.5
      - 1417.9
      - 991.4
    * - residual_pp_ps (settling run)
-     - 63.47
-     - 135.85
-     - 11.52
+     - 60.54
+     - 139.95
+     - 25.67
    * - settling run, CPU seconds and steps a VCO cycle
-     - 2,460 and 34.9
-     - 2,230 and 32.5
-     - 2,768 and 37.2
+     - 1,843 and 25.1
+     - 1,597 and 23.1
+     - 2,189 and 27.8
    * - step_error_pct (step run less its twin, against the model)
-     - 3.84
-     - 5.98
-     - 6.35
+     - 3.55
+     - not run
+     - not run
    * - step run and twin, CPU seconds
-     - 993 and 988
-     - 875 and 888
-     - 1,124 and 1,122
+     - 830 and 842
+     - not run
+     - not run
    * - power_mw (lock run)
-     - 5.310
-     - 4.474
-     - 6.826
+     - 4.586
+     - 3.782
+     - 5.809
    * - count_errors (lock run)
      - 0
      - 0
      - 0
    * - sign_errors (lock run)
-     - 0 of 10
-     - 0 of 10
-     - 0 of 10
+     - 0 of 8
+     - 0 of 8
+     - 0 of 8
    * - lock run, CPU seconds
-     - 1,129
-     - 914
-     - 1,367
+     - 0PU
+     - 0PU
+     - 0PU
 
-In the settling run at tt (doc/plots/lock_transient_tt.png) the oscillator
-starts 50 mV fast, which moves fb about 0.46 ns earlier each reference
-cycle, so the reference's 0.5 ns lead is gone within the first two cycles
-and the first edge measured after the logic's reset already reads about
--0.85 ns. The residual reaches about -1.7 ns at 0.27 us, while the pump
-removes the control voltage's excess from C1. It returns through the slow
-tail of the loop's zero (R times C1 is 0.48 us) and leaves the 75 ps band for
-the last time at 1.27 us. During the reset the DAC code is zero, so those
-first edges also carry the pump's half-cycle charge uncancelled. At ss
-the tail is slowest: the residual still rises by about 5 ps a cycle over the
-last 20 cycles, which is the 136 ps peak to peak. The step run's start with
-reference edges on fb until the DAC acts (section 3) was not applied to the
-settling run.
+The next table compares the settling run of the previous round (100 ps
+step limit, trtol 1, 50 ps tap edges, the PFD left to its operating point,
+the earlier cell and trims 46 and 26, 52 and 31, 38 and 20) with this
+bench on the earlier cell (trims 49 and 25, 56 and 31, 39 and 22) and on
+the present cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Settling run (schematic, 1900 ns)
+     - tt
+     - ss
+     - ff
+   * - previous round: settle_ns, residual_pp_ps
+     - 1266.4, 63.47
+     - 1417.9, 135.85
+     - 991.4, 11.52
+   * - previous round: CPU s, steps a VCO cycle
+     - 2,460, 34.9
+     - 2,230, 32.5
+     - 2,768, 37.2
+   * - this bench, earlier cell: settle_ns, residual_pp_ps
+     - 1266.5, 62.16
+     - 1417.9, 135.36
+     - 991.4, 22.61
+   * - this bench, earlier cell: CPU s, steps a VCO cycle
+     - 1,809, 25.1
+     - 1,588, 23.1
+     - 2,181, 27.9
+   * - this bench, present cell: settle_ns, residual_pp_ps
+     - 1266.5, 60.54
+     - 1417.9, 139.95
+     - 991.4, 25.67
+   * - this bench, present cell: CPU s, steps a VCO cycle
+     - 1,843, 25.1
+     - 1,597, 23.1
+     - 2,189, 27.8
+
+The settling run's time steps fell by a quarter to a third and its CPU time
+by 21% to 29%, but tt and ff still take more than the 1,500 CPU s that 25
+CPU minutes allow, on this busy machine: 1,843 and 2,189 CPU s with the
+present cell. With the present cell settle_ns is the same and residual_pp_ps
+moved by at most 5 ps, and 25.67 ps at ff against the previous round's 11.52
+ps is still far inside the 150 ps row. Against the previous round the
+residual of every fb edge moved by at most 14 ps at tt and ss (during the
+first 0.3 us, where it reaches 1.7 ns) and by at most 5 ps over the last 20
+edges, with the trims, the tap edge and the numerics changed together.
+
+The settling run stays 1900 ns long. At ss the residual's tail still rises
+by about 8 ps a cycle from 1.2 to 1.7 us, so the 20 cycles before the end
+of a shorter run span more: taken from the ss run of the previous round, a
+run of 1850 ns reads 151 ps peak to peak and one of 1800 ns or less leaves
+the band within its last cycles and reports unsettled (10,000 ns), where
+1900 ns gives 136 ps. A run 300 ns beyond the latest settle_ns (1,718 ns)
+would therefore fail the residual row at ss. settle_ns itself follows the
+run's length where the tail is that slow, because the band is taken about
+the mean of the last 20 cycles: at tt it reads 1141 ns for a 1600 ns run
+and 1266 ns for 1900 ns.
+
+In the settling run at tt (doc/plots/lock_transient_tt.png, this bench on
+the present cell) the oscillator starts 50 mV fast, which moves fb about
+0.46 ns earlier each reference cycle, so the reference's 0.5 ns lead is gone
+within the first two cycles and the first edge measured after the logic's
+reset already reads about -0.85 ns. The residual reaches about -1.7 ns at
+0.27 us, while the pump removes the control voltage's excess from C1. It
+returns through the slow tail of the loop's zero (R times C1 is 0.48 us) and
+leaves the 75 ps band for the last time at 1.27 us. During the reset the
+DAC code is zero, so those first edges also carry the pump's half-cycle
+charge uncancelled. The step run's start with reference edges on fb until
+the DAC acts (section 3) was not applied to the settling run.
 
 The step run and its twin agree before the step, so the twin removes the
-drift of the start and the modulator's pattern from the response. The cause
+drift of the start and the modulator's pattern from the response. At tt the
+step run with the core's tap edges, the PFD started idle and the present
+cell gave 3.55% against the previous round's 3.84%, in 830 and 842 CPU s
+against 993 and 988. The step runs at ss and ff were not repeated. The cause
 of the earlier 45.2% at tt, a step run that was not in lock and a response
 taken against the residual's mean before the step, is given in
 doc/model.rst.
+
+The lock runs start the reference on the divider's second fb edge (section
+1), and still re-acquire after the divider's first count of 29 tap cycles.
+They judged the sign of 8 corrections each, where the previous round's
+judged 10, and counted 12 intervals, all right. The present cell draws less
+than the earlier one (doc/cells/pump_dac.rst), and power_mw at tt fell from
+5.304 mW with the earlier cell and this bench to 4.586 mW.
 
 5 Development loop
 ==================

@@ -34,11 +34,11 @@ signoff/pending lists what is not met yet.
 | highest band frequency | 910.2 MHz at ss | at least 800 MHz | same run |
 | adjacent band overlap | 15.9% least at ss | at least 3% | same run |
 | settling of the residual | 1266 ns at tt, 1418 ns at ss, 991 ns at ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, preset start with vctrl 50 mV high and the reference 0.5 ns early, 1900 ns), `signoff sim ... loop --corner X` with the settling form |
-| residual peak to peak, 20 cycles | 63.5 ps at tt, 135.9 ps at ss, 11.5 ps at ff | at most 150 ps | same runs |
-| model against transistors, reference phase step | 3.84% at tt, 5.98% at ss, 6.35% at ff | at most 20% | schematic step run of the loop bench less its twin without the step, against model/step.py with the loop's parameters measured at the corner, `signoff sim ... loop --corner X` with the step form |
-| power of the loop | 5.31 mW at tt (4.47 at ss, 6.83 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), `signoff sim ... loop` with the lock form |
+| residual peak to peak, 20 cycles | 60.5 ps at tt, 140.0 ps at ss, 25.7 ps at ff | at most 150 ps | same runs, with the present pump_dac cell |
+| model against transistors, reference phase step | 3.55% at tt with the present bench and pump_dac cell; 5.98% at ss and 6.35% at ff with the previous bench | at most 20% | schematic step run of the loop bench less its twin without the step, against model/step.py with the loop's parameters measured at the corner, `signoff sim ... loop --corner X` with the step form |
+| power of the loop | 4.59 mW at tt (3.78 at ss, 5.81 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), `signoff sim ... loop` with the lock form |
 | fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs, under signoff's corner sections with the presets refitted to them |
-| corrections of the wrong sign | 0 of 10 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
+| corrections of the wrong sign | 0 of 8 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
 | pump against DAC charge after trim | not met after three attempts (doc/attempts.rst): 26.6% at tt, 22.3% at ss, 23.2% at ff in 8 mismatch samples each (8.9% at tt nominal) | at most 5% | schematic, pump_dac bench, `signoff sim ... pump_dac --corner X --samples 8` |
 | pump up against down | 0.98% at tt, 0.43% at ss, 1.74% at ff, worst of 8 mismatch samples | within 2% | same runs |
 | DAC window width and centre | 3.993 to 4.032 tap cycles, centre -0.046 to -0.007 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |

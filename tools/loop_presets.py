@@ -146,21 +146,16 @@ def measure(folder, vdd):
     return frequency, delay(fb, "fb"), delay(pre, "pre")
 
 
-def crossings(time, wave, level, rising):
-    """Times at which a wave crosses a level in one direction, interpolated."""
-    below = wave < level
-    index = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
-
-
 def tap_edges(folder, vdd):
     """Median 10 to 90% rise and 90 to 10% fall of tap over the settled part."""
     data = residual.read_wrdata(folder / "waves.txt", ["tap", "fb", "pre"])
     time, tap = data["time"], data["tap"]
     edges = []
     for rising, start, end in ((True, 0.1, 0.9), (False, 0.9, 0.1)):
-        first = crossings(time, tap, start * vdd, rising)
-        last = crossings(time, tap, end * vdd, rising)
+        # a fall of tap through a level is a rise of -tap through -level
+        sign = 1.0 if rising else -1.0
+        first = residual.rising_edges(time, sign * tap, sign * start * vdd, "tap")
+        last = residual.rising_edges(time, sign * tap, sign * end * vdd, "tap")
         first = first[first > SKIP_NS * 1e-9]
         after = np.searchsorted(last, first)
         kept = after < last.size

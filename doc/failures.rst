@@ -247,6 +247,14 @@ block.
        for about 40 ns, since the followers slew 7 pF of reservoir at
        1.5 Icp, and the first case after each step read far off.
      - Each control voltage has its own run from its own operating point.
+   * - pump_dac bench
+     - No time-step or tolerance setting halved a run's CPU time with the
+       same figures. A 2% change of the step limit moved a charge error by
+       1.4 points and the source trim by 3 codes, because the single trim
+       solve and the code-8 cases read fractions of a femtocoulomb that
+       follow the time grid, and all settings together saved only 25%.
+     - Open. The bench is kept as it was (pump_dac datasheet, section 4,
+       Notes).
    * - model bench
      - The first tuning-curve deck ran one transient for each band and
        control point. Each transient solved its own operating point by gmin

@@ -506,6 +506,59 @@ points. A solve that takes two codes on each half, so that a charge that
 does not scale with the code no longer reads as a gain error, would
 settle this and needs one more window a half.
 
+A run of half the CPU time with the same figures was looked for once more
+with this cell (schematic, tt, no mismatch, 21 December 2026). The runs
+were by hand, on the deck that ``signoff sim signoff/coufrac.toml pump_dac
+--corner tt --samples 0`` writes, with signoff's ngspice start-up file,
+one thread each and two at a time on a machine loaded by other work. That
+command itself took 298 CPU s at tt and 254 s with ``--corner ss``, with
+the figures of section 3. Without the start-up file the same deck found a
+sink trim of 28 against 26, so hand runs need it. ngspice's rusage after
+each transient gave 1404 time points and 46 s for the first run, and about
+2950 points and 97 s for each case run, with 4.4 Newton iterations a point
+and 78% of the time spent loading the devices, whose transistors are the
+cell's 706, the divider's 186 and a few kit cells. The points follow the
+tap, about 43 a tap cycle. About 8 come after each tap edge, where each
+breakpoint of the tap source cuts the step to a tenth, and the rest sit at
+or near the 50 ps step limit, where the
+truncation error holds them even when the limit is raised. Each operating
+point takes about 30 iterations, the deck saves only the vectors it reads,
+and no run of the nominal decks at tt and ss was placed anew, so none of
+those leaves a saving.
+
+The next table gives runs with one setting changed from the deck as kept,
+and a last run with the step limit of 200 ps, vntol 1e-5, abstol 1e-10,
+reltol 3e-3 and trtol 14 together. The points are those of the case run at
+0.5 V, and the last column is the largest change of a charge_error_pct
+value against the deck as kept, in percentage points.
+
+========================================  ======  ======  =============  ============  ==============
+Deck (schematic, tt, nominal)             CPU s   points  tap_to_pre_ps  trims (sink,  largest charge
+                                                                         source)       change
+========================================  ======  ======  =============  ============  ==============
+as kept, with rusage                      323     2950    487.3          26, 49        none
+step limit 25 ps                          418     4370    475.1          24, 48        4.5
+step limit 49 ps                          316     3007    488.0          25, 52        2.5
+step limit 49 ps in the case runs only    310     2975    486.7          26, 49        1.4
+step limit 100 ps                         315     2796    514.0          27, 38        8.2
+step limit 200 ps                         320     2798    514.2          27, 38        8.2
+vntol 1e-5 and abstol 1e-10               308     2950    487.3          28, 49        1.8
+all together, reltol 3e-3 and trtol 14    243     1919    475.8          2, 0          27.3
+========================================  ======  ======  =============  ============  ==============
+
+The step limit of 49 ps in the case runs alone, with the trims held, moved
+the code -8 case at 0.5 V from 8.96% to 7.60% and the window centres by up
+to 0.009 cycle, and the same limit in every run moved the source trim by 3
+codes. The figures therefore carry a noise from the time grid of more than
+a point in the charge error and a few codes in the single solve, and a
+change of 2% in the step is enough to show it. Agreement within 0.3 point
+and the same trims holds only for a deck with the same time grid, and the
+largest saving of the time-step settings, 25% with all of them together,
+put both trims at or near the bottom of their range. The bench is kept as
+it was. A solve on two codes a half (above) would make the trims less
+sensitive to the grid, but the case figures would still move by more than
+a point with the step.
+
 Under mismatch the misses sit at the small codes and at vctrl 0.5 V, not
 where the trim is solved. A clean-clone sign-off run of the earlier deck
 and cell had completed 20 samples (8 at tt, 8 at ss, 4 at ff), and 94 of

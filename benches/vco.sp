@@ -41,19 +41,15 @@ xtapload1 tap    vss    vss    vddl   vddl   tapout1  sky130_fd_sc_hd__inv_2
 xtapload2 tap    vss    vss    vddl   vddl   tapout2  sky130_fd_sc_hd__inv_2
 ctapwire  tap    0      5f
 
-* Output buffer, with the serializer's clock pins and wire on each phase
+* Output buffer, with wire and the serializer's four clock pins on each
+* phase. The pins are their capacitance, 1.33 fF each: the eight dfxtp_1
+* flops held more devices than the ring, the bias cell and the buffer
+* together, and took over half the run time.
 xbuffer   rp     rn     i_buf  clk_p  clk_n  vddl   vss    buffer
 cclkpwire clk_p  0      50f
 cclknwire clk_n  0      50f
-vserial   ser_d  0      0
-xserp0    clk_p  ser_d  vss vss vddl vddl serq_p0 sky130_fd_sc_hd__dfxtp_1
-xserp1    clk_p  ser_d  vss vss vddl vddl serq_p1 sky130_fd_sc_hd__dfxtp_1
-xserp2    clk_p  ser_d  vss vss vddl vddl serq_p2 sky130_fd_sc_hd__dfxtp_1
-xserp3    clk_p  ser_d  vss vss vddl vddl serq_p3 sky130_fd_sc_hd__dfxtp_1
-xsern0    clk_n  ser_d  vss vss vddl vddl serq_n0 sky130_fd_sc_hd__dfxtp_1
-xsern1    clk_n  ser_d  vss vss vddl vddl serq_n1 sky130_fd_sc_hd__dfxtp_1
-xsern2    clk_n  ser_d  vss vss vddl vddl serq_n2 sky130_fd_sc_hd__dfxtp_1
-xsern3    clk_n  ser_d  vss vss vddl vddl serq_n3 sky130_fd_sc_hd__dfxtp_1
+cclkppins clk_p  0      5.32f
+cclknpins clk_n  0      5.32f
 
 * Start every run with ring_a1 held low. The symmetric operating point is
 * metastable and can take many cycles to leave.

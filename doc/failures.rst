@@ -590,3 +590,10 @@ block.
      - A probe run finds the divider's fb edges and the reference starts on
        the last one within 8 ns. The run still re-acquires, because the
        divider's first count is 29 tap cycles; that cause is open.
+   * - vco bench
+     - The bench took 285 to 479 CPU s a corner (signoff sim, schematic,
+       2026-12-21). Its eight sky130_fd_sc_hd__dfxtp_1 flops on the buffer's outputs held
+       192 of its 365 transistors.
+     - The flops are their clock pins' capacitance, 1.33 fF a pin. 128 to
+       196 CPU s with low_mhz and high_mhz within 0.14 MHz, overlap within
+       0.15 points and Kvco within 0.86% (vco datasheet, section 3).

@@ -68,8 +68,8 @@ vdd - 0.5 V in five equal steps, through a 100 Ohm series resistor. The band
 bits come from static sources, and the bias cell at pump code 6 feeds i_vco
 and the buffer's i_buf as in the loop. Tap drives two
 sky130_fd_sc_hd__inv_2 inputs and 5 fF of wire, and rp and rn drive the output
-buffer cell, whose outputs each drive four sky130_fd_sc_hd__dfxtp_1 clock pins
-and 50 fF of wire.
+buffer cell, whose outputs each drive 50 fF of wire and the clock pins of four
+sky130_fd_sc_hd__dfxtp_1 flops as their capacitance, 1.33 fF a pin.
 
 Each of the 80 runs starts from the operating point with one ring node held
 low. The ring's bias lines then settle with a time constant of about 3 ns
@@ -127,6 +127,35 @@ with the same model files, without signoff's start-up settings) settle
 0.6% above the earlier form's reading in band 15 and 0.1% above it in band 0,
 while the present form reads 0.1 to 0.3% below the settled frequency in
 bands 0, 2, 8 and 15 at the first, second, fourth and fifth control points.
+
+The summary table above was run with eight sky130_fd_sc_hd__dfxtp_1 flops on
+the buffer's outputs. The flops held 192 of the bench's 365 transistors, more
+than the ring, the bias cell and the buffer together, and took over half of
+its CPU time. The present bench loads each output with the capacitance of
+its four clock pins, 1.33 fF a pin (2.40 fC an edge at tt), as the model
+bench does. The next table gives the change from the run with flops to the
+run with capacitors. Both come from the schematic with ``signoff sim
+signoff/coufrac.toml vco --corner tt --samples 0 -j 1`` (and ``ss``, ``ff``)
+on 2026-12-21, on the same cells, and the CPU time is that of the whole
+command.
+
+=======================================  ===========  ===========  ===========
+Figure                                   tt           ss           ff
+=======================================  ===========  ===========  ===========
+low_mhz                                  +0.14 MHz    +0.00 MHz    +0.13 MHz
+high_mhz                                 +0.02 MHz    +0.02 MHz    +0.00 MHz
+overlap_pct, largest change              -0.05        -0.06        -0.15
+kvco_mhz_per_v, largest change           +0.61 %      -0.63 %      -0.86 %
+vco_mw                                   -0.05 %      +0.00 %      +0.01 %
+CPU time with flops                      364 s        285 s        479 s
+CPU time with pin capacitors             161 s        128 s        196 s
+=======================================  ===========  ===========  ===========
+
+The overlap changes are in percentage points. The 80 points moved by at most
+0.49, 0.34 and 1.3 MHz at tt, ss and ff (0.19% or less). The Kvco of each
+band comes from two points half the window apart (0.36 to 0.45 V), so it
+carries the largest relative change. The summary table above was not run
+again with the capacitors.
 
 The band and vctrl for 760.04 MHz (N = 19 + 1/1024) are those of the band that
 reaches it nearest the middle of the window, with vctrl and Kvco interpolated

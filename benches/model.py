@@ -171,6 +171,17 @@ def measure_curves(folder, vdd, groups=decks.CURVE_GROUPS):
     return np.array(controls), table
 
 
+def measure_bias(folder):
+    """i_vco and i_buf of the bias cell at the ring decks' code, as sink currents (A)."""
+    data = columns(folder / "bias.txt", ["i_vco", "i_buf"])
+    sinks = (float(data["i_vco"][0]), float(data["i_buf"][0]))
+    if min(sinks) <= 0:
+        raise BenchError(f"bias currents: i_vco {sinks[0]:.4g} A and i_buf {sinks[1]:.4g} A, both must sink")
+    if not (np.allclose(data["i_vco"], sinks[0], rtol=1e-6) and np.allclose(data["i_buf"], sinks[1], rtol=1e-6)):
+        raise BenchError("bias currents: the two rows of the idle sweep differ")
+    return sinks
+
+
 def lock_point(controls, table, target, vmid):
     """Band that band search keeps for target, and the control voltage where it gives target.
 
@@ -395,7 +406,9 @@ def loop_only(args):
     folder.mkdir(parents=True, exist_ok=True)
     run = Runner(folder)
     curve_name = f"curves_b{band}"
-    run.start(curve_name, decks.curves(header, vdd, 8, curve_name, bands=[band]))
+    run.start("bias", decks.bias_currents(header, vdd))
+    run.wait("bias")
+    run.start(curve_name, decks.curves(header, vdd, measure_bias(folder / "bias"), curve_name, bands=[band]))
     # The next slot's code comes 40 ns before its start, inside the down
     # current's average, so a second slot of the same code keeps it still.
     run.start("pump", decks.pump_currents(header, vdd, codes=[code, code]))
@@ -466,9 +479,12 @@ def main():
 
     # curves, pump and probe first; the rest needs the lock band or fb's phase
     if not args.measure_only:
+        run.start("bias", decks.bias_currents(header, vdd))
         run.start("probe", decks.divider_probe(header, vdd))
+        run.wait("bias")
+        sinks = measure_bias(folder / "bias")
         for name in decks.CURVE_GROUPS:
-            run.start(name, decks.curves(header, vdd, 8, name))
+            run.start(name, decks.curves(header, vdd, sinks, name))
         run.wait("probe")
         run.start("pump", decks.pump_currents(header, vdd))
     probe = columns(folder / "probe/probe.txt", ["tap", "fb", "pre"])
@@ -500,10 +516,10 @@ def main():
         # The curves read about 1% slow, and a ring 1% off the kicks' period
         # swept only a quarter of its cycle at ss, so the kicks are timed on
         # the ring's own period at the lock point.
-        run.start("isf_period", decks.isf(header, vdd, band, v_lock, period, probe=True))
+        run.start("isf_period", decks.isf(header, vdd, band, v_lock, period, sinks, probe=True))
         run.wait("isf_period")
         period = measure_ring_period(folder / "isf_period", vdd, period)
-        run.start("isf", decks.isf(header, vdd, band, v_lock, period))
+        run.start("isf", decks.isf(header, vdd, band, v_lock, period, sinks))
         run.start("dac", decks.dac_window(header, vdd, code, windows))
         run.start("pump_noise", decks.pump_noise(header, vdd, code))
         run.start("ring_noise", decks.ring_noise(header, vdd, band, v_lock))

@@ -597,3 +597,26 @@ block.
      - The flops are their clock pins' capacitance, 1.33 fF a pin. 128 to
        196 CPU s with low_mhz and high_mhz within 0.14 MHz, overlap within
        0.15 points and Kvco within 0.86% (vco datasheet, section 3).
+   * - model bench
+     - The bench took 495 to 561 CPU s a corner (signoff sim, schematic,
+       2026-12-21). The ring's decks spent about a third of their time on
+       the bias cell, whose outputs hold still there, the DAC window runs
+       spend about 24 CPU s each on an operating point that needs true gmin
+       stepping, and the tuning curves follow the time grid, so a longer
+       step limit moved a bandwidth by 5%.
+     - The ring's decks take the bias cell's currents from a bias deck as
+       two sinks, the pfd deck takes a 40 ps step limit and the noise decks
+       no extra operating point. 420 to 453 CPU s with every figure within
+       0.4% (real-number model datasheet, section 9). Half was not reached
+       and stays open.
+   * - model bench
+     - The pump deck read the up current 0.5% to 5.2% below the pump's
+       operating point at ss (codes 15 to 1) and the down current up to
+       0.6% below. Each code steps 40 ns before its slot, and the up source,
+       which mirrors a copy of the down current, has not settled 180 ns
+       later. With the settled currents the bandwidths at ss are 0.6% to
+       1.0% higher (model).
+     - Open. An operating point for each code and path costs about 5 CPU s
+       with gmin stepping, twice the deck's time for the 32, and a DC sweep
+       fell back to gmin stepping at nearly every point (real-number model
+       datasheet, section 9.3).

@@ -634,3 +634,126 @@ at 758.3 MHz at the bottom of the control window, where its slope is
 locks at 0.789 V with 237 MHz/V, so a comparison by hand at ss would set
 two curves of different corners against each other. Under signoff both come
 from the same sections.
+
+9 Model bench run time
+----------------------
+
+9.1 Changes
+~~~~~~~~~~~
+
+The model bench (benches/model.py) runs its ngspice decks one after another,
+and its CPU time is their sum. Three changes cut it with the figures of
+section 9.2 kept.
+
+The tuning-curve and impulse decks take the bias cell's i_vco and i_buf as
+two current sinks. A deck of its own solves the bias cell at code 8 with the
+vco and the buffer as its loads, in a sweep of an idle source over two points,
+and the ring's decks read both currents from it in the same bench run. Those
+outputs hold still, and as a cell the bias took about a third of each ring
+deck's time. The ring noise deck keeps the cell, whose noise reaches the
+ring.
+
+The pfd deck takes a 40 ps step limit in place of 20 ps. The two noise
+decks leave the operating point to .noise, which solves its own. Each ran
+one more before every .noise only to print it.
+
+The next things were tried at ss, one also at tt, and not taken.
+
+* A step limit twice as long in the tuning curves cut that deck from 146 to
+  101 CPU s, but moved the slope of a curve's segment by up to 9%, a
+  bandwidth by 5.4% and lock_us by 6.4%. The curves follow the time grid.
+* Pump currents from an operating point for each code and path. Each
+  operating point of the pump deck needs gmin stepping and takes about
+  5 CPU s, so the 32 cost 163 CPU s, twice the transient. A DC sweep of the
+  code and switch lines, ramped between codes and with or without the kit
+  buffers, fell back to gmin stepping at nearly every point. Section 9.3
+  gives what the operating points showed.
+* The DAC runs at 25 steps a tap cycle in place of 50 cut the deck from 181
+  to 144 CPU s at ss with every figure inside its tolerance. At tt, with the
+  divider probe at 12 steps as well, the window read 4.186 in place of
+  4.005 tap cycles and jitter_ps rose by 1.9%, so both steps stay.
+* Each DAC run's operating point needs true gmin stepping, about 24 CPU s
+  at ss. A limit of 1000 iterations, a 1 TOhm shunt on every node, a gmin of
+  1e-10 and source stepping did not shorten it. ``.option bypass=1`` gave a
+  wrong operating point.
+
+9.2 Runs
+~~~~~~~~
+
+Each bench was run with ``signoff sim signoff/coufrac.toml model --corner tt
+--samples 0 -j 1`` (and ``ss``, ``ff``) on 2026-12-21 before and after the
+changes, on the same cells (schematic), while the machine carried other
+runs. The CPU time of each deck, from cpu_s.txt of the run, is given in
+the next table as before to after. The decks that did not change (probe,
+pump, dac) moved by up to 21% between runs, which is the spread that the
+load on the machine gives.
+
+==============  ================  ================  ================
+Deck            tt                ss                ff
+==============  ================  ================  ================
+bias            new, 2 s          new, 2 s          new, 2 s
+probe           12 to 14 s        12 to 10 s        11 to 13 s
+curves          158 to 96 s       146 to 83 s       156 to 119 s
+pump            90 to 78 s        80 to 79 s        77 to 61 s
+pfd             26 to 18 s        20 to 18 s        23 to 13 s
+filter          under 1 s         under 1 s         under 1 s
+isf_period      12 to 8 s         9 to 7 s          12 to 8 s
+isf             43 to 26 s        31 to 24 s        40 to 24 s
+dac             200 to 189 s      181 to 188 s      166 to 194 s
+pump_noise      16 to 7 s         12 to 6 s         19 to 14 s
+ring_noise      3 to 2 s          3 to 1 s          4 to 3 s
+total           561 to 439 s      495 to 420 s      508 to 453 s
+==============  ================  ================  ================
+
+The bench's CPU time fell by 22%, 15% and 11% at tt, ss and ff, short of
+half. The DAC window runs (two transients of 45 ns, each from an operating
+point of about 24 CPU s) and the pump deck now hold two thirds of it, and
+section 9.1 lists what was tried on them.
+
+The figures of the same runs are given in the next table, as before to
+after (model, from the schematic decks). Each bandwidth and margin row is
+that of one band that band search chooses.
+
+=============================  ====================  ====================  ====================
+Figure                         tt                    ss                    ff
+=============================  ====================  ====================  ====================
+bandwidth_mhz, largest change  -0.34%                -0.36%                +0.24%
+phase_margin_deg, largest      +0.00%                -0.01%                -0.01%
+lock_us                        13.700 to 13.700      12.900 to 12.900      12.875 to 12.875
+jitter_ps                      6.4214 to 6.4185      6.3457 to 6.3415      7.5025 to 7.5011
+spur_dbc                       -61.561 to -61.561    -62.219 to -62.219    -61.455 to -61.455
+cancellation_db                22.849 to 22.849      23.137 to 23.137      22.355 to 22.355
+=============================  ====================  ====================  ====================
+
+The bandwidth moves come from the tuning curves, whose points moved by up
+to 0.21 MHz at ss when the bias cell became two sinks (0.7% on one segment
+slope of band 14, deck run by hand under signoff's ss sections).
+
+9.3 Pump currents
+~~~~~~~~~~~~~~~~~
+
+The pump deck holds each code for 400 ns, up for the first half and down for
+the second, and the code steps 40 ns before its slot. The currents from an
+operating point for each code and path, run by hand at ss under signoff's
+corner sections (schematic, 2026-12-21), differ from the deck's as the next
+table shows.
+
+====  ============  ============  ============  ============
+Code  Up, deck      Up, op        Down, deck    Down, op
+====  ============  ============  ============  ============
+0     26.42 uA      26.37 uA      26.35 uA      26.37 uA
+1     27.58 uA      29.00 uA      28.83 uA      29.00 uA
+7     44.06 uA      44.81 uA      44.81 uA      44.81 uA
+15    65.60 uA      65.90 uA      65.92 uA      65.90 uA
+====  ============  ============  ============  ============
+
+At the operating point up and down agree within 0.01% at every code, as the
+up source mirrors a copy of the down current. The deck reads up 0.5% (code
+15) to 5.2% (code 1) low and down up to 0.6% low, because the up source has
+not settled 180 ns after a code step. Code 0 holds from the deck's own
+operating point and agrees within 0.2%. The loop keeps a band's code for
+many reference cycles, so the settled currents are the ones it locks with.
+Measured again with the operating-point currents in place of the deck's,
+the sign-off run's decks at ss give bandwidths 0.6% to 1.0% higher, with the
+other figures within 0.1%. The deck is kept as it was, because no faster way
+to the settled currents was found (section 9.1).

@@ -181,11 +181,61 @@ def test_ring_period_probe_fails_on_a_ring_far_off(tmp_path):
         bench.measure_ring_period(tmp_path, VDD, 1.3e-9)
 
 
+SINKS = (16.5e-6, 16.4e-6)
+
+
 def test_probe_deck_has_no_kicks_and_the_kicked_deck_has_twenty():
-    probe = decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9, probe=True)
-    kicked = decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9)
+    probe = decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9, SINKS, probe=True)
+    kicked = decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9, SINKS)
     assert "ikick rn rp 0" in probe and "wrdata isf_period.txt" in probe
     assert kicked.count("2.000000e-04") == decks.ISF_KICKS and "wrdata isf.txt" in kicked
+
+
+# ------------------------------------------------------------------------------
+# Bias currents of the ring's decks
+# ------------------------------------------------------------------------------
+
+def test_bias_deck_loads_the_cell_as_the_ring_does_and_writes_both_currents():
+    deck = decks.bias_currents(["* header"], VDD).splitlines()
+    bias = next(line for line in deck if line.startswith("xbias"))
+    assert bias.split()[1:8] == ["en", "icp0", "icp1", "icp2", "icp3", "i_pd", "i_vco_bias"]
+    assert any(line.startswith("xvco vctrl") for line in deck)
+    assert any(line.startswith("xbuffer rp rn i_buf") for line in deck)
+    assert "wrdata bias.txt i(vm_vco) i(vm_buf)" in deck
+
+
+def test_ring_decks_take_the_bias_currents_and_hold_no_bias_cell():
+    for deck in (decks.curves(["* header"], VDD, SINKS),
+                 decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9, SINKS),
+                 decks.isf(["* header"], VDD, 10, 0.9, 1.3e-9, SINKS, probe=True)):
+        lines = deck.splitlines()
+        assert not any(line.startswith("xbias") for line in lines)
+        assert "i_vco_sink i_vco 0 dc 1.650000e-05" in lines
+        assert "i_buf_sink i_buf 0 dc 1.640000e-05" in lines
+
+
+def test_bias_currents_of_known_deck_output(tmp_path):
+    write_columns(tmp_path / "bias.txt", [np.array([0.0, 1.0]), np.full(2, 16.5e-6), np.full(2, 16.4e-6)])
+    assert bench.measure_bias(tmp_path) == pytest.approx(SINKS)
+
+
+@pytest.mark.parametrize("rows", [[(16.5e-6, -1e-9), (16.5e-6, -1e-9)], [(16.5e-6, 16.4e-6), (17e-6, 16.4e-6)]])
+def test_bias_currents_fail_on_a_source_or_rows_that_differ(tmp_path, rows):
+    write_columns(tmp_path / "bias.txt", [np.array([0.0, 1.0]), np.array([r[0] for r in rows]),
+                                          np.array([r[1] for r in rows])])
+    with pytest.raises(bench.BenchError):
+        bench.measure_bias(tmp_path)
+
+
+def test_bias_currents_fail_without_the_deck_output(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.measure_bias(tmp_path)
+
+
+def test_noise_decks_leave_the_operating_point_to_noise():
+    for deck in (decks.pump_noise(["* header"], VDD, 7), decks.ring_noise(["* header"], VDD, 10, 0.9)):
+        body = deck.split(".control")[1].splitlines()
+        assert "op" not in body and sum(line.startswith("noise ") for line in body) >= 1
 
 
 # ------------------------------------------------------------------------------

@@ -4,8 +4,10 @@
 """Decks that measure each block at one corner for the loop model.
 
 Every deck drives its block through kit buffers with real edges and loads it
-as coufrac_core does. Decks write their waveforms with wrdata and the model
-bench measures them, so a deck holds no figure of its own.
+as coufrac_core does. The ring's decks take the bias cell's still output
+currents as sinks, from a bias deck run first. Decks write their waveforms
+with wrdata and the model bench measures them, so a deck holds no figure of
+its own.
 """
 
 # ------------------------------------------------------------------------------
@@ -17,6 +19,7 @@ N_LOCK         = 19 + 1 / 1024
 CURVE_POINTS   = 5
 CURVE_MARGIN   = 0.5          # control window inside the rails, V
 STEPS_PER_VCO  = 50
+RING_ICP_CODE  = 8            # bias code of the ring's decks
 ISF_STEPS      = 100          # steps a VCO cycle for the kicks
 ISF_KICKS      = 20
 ISF_SPACING    = 4            # VCO cycles between kicks
@@ -115,6 +118,34 @@ def bias_block(en="en", icp_code=8, vdd=1.8):
     lines = code_lines([(en, 1)] + [(f"icp{i}", b) for i, b in enumerate(bits(icp_code, 4))], vdd)
     lines.append(f"xbias {en} icp0 icp1 icp2 icp3 i_pd i_vco i_buf vmid vdd 0 bias")
     return lines
+
+
+def bias_currents(header, vdd, icp_code=RING_ICP_CODE):
+    """The bias cell's i_vco and i_buf currents into the vco and buffer at an operating point.
+
+    A sweep of an idle source over two points gives the two rows that a
+    wrdata table needs. bias.txt holds i_vco and i_buf.
+    """
+    lines = title_and_header("model bench: bias currents of the ring's decks", header, vdd)
+    lines += code_lines([("en", 1)] + [(f"icp{i}", b) for i, b in enumerate(bits(icp_code, 4))], vdd)
+    lines += ["xbias en icp0 icp1 icp2 icp3 i_pd i_vco_bias i_buf_bias vmid vdd 0 bias",
+              "vm_vco i_vco i_vco_bias 0", "vm_buf i_buf i_buf_bias 0",
+              f"vcontrol vctrl 0 {vdd / 2:.4f}", "v_rows rows 0 0", "r_rows rows 0 1k"]
+    lines += oscillator(vdd, 8)
+    body = ["save i(vm_vco) i(vm_buf)", "dc v_rows 0 1 1", "wrdata bias.txt i(vm_vco) i(vm_buf)"]
+    return "\n".join(lines + control(body))
+
+
+def bias_sinks(vdd, sinks):
+    """en from its kit buffer, and the bias cell's two output currents as sinks.
+
+    The ring's decks take the bias cell's currents from bias_currents. Its
+    outputs hold still, and as a cell it cost a third of each ring deck's
+    time.
+    """
+    i_vco, i_buf = sinks
+    return code_lines([("en", 1)], vdd) + [f"i_vco_sink i_vco 0 dc {i_vco:.6e}",
+                                            f"i_buf_sink i_buf 0 dc {i_buf:.6e}"]
 
 
 SERIALIZER_PIN = 1.33e-15     # dfxtp_1 clock pin, 2.40 fC an edge at tt
@@ -220,13 +251,13 @@ def curve_schedule(vdd, bands=range(16)):
     return slots
 
 
-def curves(header, vdd, icp_code, name="curves", bands=None):
-    """One group of bands at five control points in one transient."""
+def curves(header, vdd, sinks, name="curves", bands=None):
+    """One group of bands at five control points in one transient, bias currents from sinks."""
     bands = CURVE_GROUPS[name] if bands is None else bands
     slots = curve_schedule(vdd, bands)
     controls = curve_points(vdd)
     lines = title_and_header(f"model bench: tuning curves of bands {bands[0]} to {bands[-1]}", header, vdd)
-    lines += bias_block(icp_code=icp_code, vdd=vdd)
+    lines += bias_sinks(vdd, sinks)
     control_points = [(0.0, controls[slots[0][1]])]
     band_points = {i: [(0.0, float(b))] for i, b in enumerate(bits(bands[0], 4))}
     previous = None
@@ -460,7 +491,7 @@ def pfd_early(header, vdd):
               "cg_upb upb 0 25f", "cg_dn dn 0 15f", "cg_dnb dnb 0 15f"]
     stop = ref[-1] + PFD_PERIOD
     body = ["save v(ref) v(fb) v(up) v(dn) v(early)",
-            f"tran 5p {stop * 1e9:.2f}n 0 20p",
+            f"tran 10p {stop * 1e9:.2f}n 0 40p",
             "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(early)"]
     return "\n".join(lines + control(body))
 
@@ -491,8 +522,8 @@ def pump_noise(header, vdd, icp_code):
               f"rclamp clamp vctrl {NOISE_CLAMP:.0f} noisy=0"]
     lines += code_lines([("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0), ("pre", 0), ("tap", 0)], vdd)
     lines += pump_instance(vdd, static=trim_levels(TRIM_MID, TRIM_MID))
-    body = ["op", "print v(vctrl) i(vclamp)", "destroy all",
-            "noise v(vctrl) vclamp dec 10 1k 1g", "setplot noise1",
+    # .noise finds its own operating point, so the deck runs no op before it
+    body = ["noise v(vctrl) vclamp dec 10 1k 1g", "setplot noise1",
             "wrdata pump_noise.txt onoise_spectrum"]
     return "\n".join(lines + control(body))
 
@@ -513,11 +544,9 @@ def ring_noise(header, vdd, band, vctrl):
     lines += ["xvco vctrl b0 b1 b2 b3 en i_vco rp rn tap vdd 0 vco",
               "xbuffer rp rn i_buf clk_p clk_n vdd 0 buffer",
               "cw_rp rp 0 10f", "cw_rn rn 0 10f", "cw_tap tap 0 20f"]
-    body = ["op", "print v(rp) i(vclamp_p)", "destroy all",
-            f"noise v(rp) vclamp_p dec 20 1k {RING_NOISE_TOP:.4g}", "setplot noise1",
+    body = [f"noise v(rp) vclamp_p dec 20 1k {RING_NOISE_TOP:.4g}", "setplot noise1",
             "wrdata ring_noise_down.txt onoise_spectrum", "destroy all",
             "alter vclamp_p dc = 0", f"alter vclamp_n dc = {vdd:.4f}",
-            "op", "print v(rp) i(vclamp_p)", "destroy all",
             f"noise v(rp) vclamp_p dec 20 1k {RING_NOISE_TOP:.4g}", "setplot noise1",
             "wrdata ring_noise_up.txt onoise_spectrum"]
     return "\n".join(lines + control(body))
@@ -532,7 +561,7 @@ def isf_kick_times(period):
     return [start + k * (ISF_SPACING + 1 / ISF_KICKS) * period for k in range(ISF_KICKS)]
 
 
-def isf(header, vdd, band, vctrl, period, probe=False):
+def isf(header, vdd, band, vctrl, period, sinks, probe=False):
     """Small differential charge kicks at phases spread across the cycle.
 
     Each kick moves the same charge into rp and out of rn, as a device of the
@@ -541,7 +570,7 @@ def isf(header, vdd, band, vctrl, period, probe=False):
     gives the ring's own period at vctrl, on which the kicks are then timed.
     """
     lines = title_and_header("model bench: impulse sensitivity of the ring", header, vdd)
-    lines += bias_block(icp_code=8, vdd=vdd)
+    lines += bias_sinks(vdd, sinks)
     lines += [f"vcontrol vc_src 0 {vctrl:.4f}", "rcontrol vc_src vctrl 100"]
     lines += oscillator(vdd, band)
     peak = 2 * ISF_CHARGE / ISF_WIDTH

@@ -45,10 +45,13 @@ decks are listed in the next table.
 ==========  =======================================================================  ==========================================
 deck        stimulus and load                                                        figures
 ==========  =======================================================================  ==========================================
-curves      bias and vco with the output buffer, the serializer's eight clock pins   vco_mhz_bK_vJ (16 bands, five points)
-            and wire; one transient steps the band lines and vctrl (0.5 V to
-            vdd - 0.5 V) through 100 Ohm; four periods settle a point, eight the
-            first point of a band, and three are measured
+bias        bias cell at code 8 with the vco and the output buffer as its loads,     i_vco and i_buf for the ring decks
+            operating point (a sweep of an idle source over two points)
+curves      vco with the output buffer, the serializer's eight clock pins and        vco_mhz_bK_vJ (16 bands, five points)
+            wire, the bias cell's i_vco and i_buf as sinks from the bias deck;
+            one transient steps the band lines and vctrl (0.5 V to vdd - 0.5 V)
+            through 100 Ohm; four periods settle a point, eight the first point
+            of a band, and three are measured
 pump        bias into pump_dac, vctrl held at vdd/2; each pump code for 400 ns,      icp_up_ua_cC, icp_dn_ua_cC
             up steered to vctrl for the first half and down for the second; the
             last 35 ns of each half are averaged
@@ -61,16 +64,22 @@ dac         bias, divider and pump_dac, DAC code 32 units; the sign rests on the
             operating point at 32 and at 48 in two transients of one ngspice run
             (dac.txt, dac_step.txt); DAC current into a source at vdd/2
 pfd         ref and fb with skews from -600 to +600 ps into pfd and early_late;      pfd_min_pulse_ps, pfd_reset_ps,
-            the pump_dac switch gates as 25 and 15 fF                                early_offset_ps
+            the pump_dac switch gates as 25 and 15 fF; 40 ps step limit              early_offset_ps
 filter      loop_filter admittance, 1 kHz to 10 GHz                                  r_ohm, c1_f, c2_f
 pump_noise  .noise of bias and pump_dac with up and down on, vctrl held at vdd/2     icp_noise_a_rthz and its 1/f corner
-            through a noiseless 1 kOhm
+            through a noiseless 1 kOhm; .noise solves its own operating point
 ring_noise  .noise of bias and vco with rp and rn clamped through noiseless          ring node current noise, 1 kHz to 10 GHz
             100 Ohm at the two states of a transition (rp pulled down, rp pulled
-            up)
-isf         bias and vco at the lock point, 20 differential kicks (2 fC into rp      impulse sensitivity, its mean and its
-            and out of rn) at phases spread over the cycle, 100 steps a cycle        first nine harmonics
+            up); the bias cell stays a cell here, since its noise reaches the ring
+isf         vco at the lock point with the bias deck's sinks, 20 differential       impulse sensitivity, its mean and its
+            kicks (2 fC into rp and out of rn) at phases spread over the cycle,      first nine harmonics
+            100 steps a cycle
 ==========  =======================================================================  ==========================================
+
+The bias deck, the sinks of the ring decks, the pfd deck's step limit and the
+noise decks' operating points cut the bench's CPU time by 11% to 22% with its
+figures kept; the runs that show it are in section 9 of Real-number model and logic
+bench.
 
 The window width is the time between the half-height crossings of the DAC
 current pulse, and its centre is taken against the fb edge that the window

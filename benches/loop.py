@@ -164,9 +164,13 @@ def form(name, behavioural=()):
         return Form("settle", {"vco", "divider"}, SETTLE_RUN_NS, None, VCTRL_OFFSET, SETTLING_TMAX_PS,
                     SETTLING_OPTIONS)
     if name in ("step", "twin"):
-        # The twin is the step run's deck without the step.
+        # The twin is the step run's deck without the step. Both keep trtol
+        # 1 and the 100 ps limit: the settling run's numerics moved
+        # step_error_pct by 3 points at tt (doc/loop.rst, section 3).
         return Form(name, {"vco", "divider"} | set(behavioural), STEP_RUN_NS, STEP_AT_NS, 0.0, SETTLE_TMAX_PS)
     if name == "lock":
+        # Keeps trtol 1: the settling run's options left 7 corrections
+        # judged at ff, not 8 (doc/loop.rst, section 3).
         return Form("lock", (), LOCK_RUN_NS, None, 0.0, t_vco_ps / STEPS_PER_VCO)
     raise BenchError(f"unknown form {name}")
 

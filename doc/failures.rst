@@ -590,6 +590,19 @@ block.
      - A probe run finds the divider's fb edges and the reference starts on
        the last one within 8 ns. The run still re-acquires, because the
        divider's first count is 29 tap cycles; that cause is open.
+   * - loop bench
+     - The step run with the settling run's numerics (250 ps step limit,
+       trtol 2, vntol 1e-5, abstol 1e-10) gave step_error_pct 6.55% at tt
+       against 3.55% (sign-off run, schematic, 2026-12-21): its response
+       less the twin's drifted 6.6 ps from the model's in the last 100 ns.
+       A step at 150 ns left three fb edges after the reset to show that
+       the twins agree, and the measurement failed.
+       The lock run with the settling run's options judged 7 corrections at
+       ff rather than 8: one cycle of the re-acquisition had an error of
+       4 ps, below the 30 ps floor.
+     - The step run keeps its 100 ps step limit, trtol 1 and the default
+       tolerances, and its step stays at 200 ns. The lock run keeps trtol 1
+       and the default tolerances (doc/loop.rst, section 3).
    * - vco bench
      - The bench took 285 to 479 CPU s a corner (signoff sim, schematic,
        2026-12-21). Its eight sky130_fd_sc_hd__dfxtp_1 flops on the buffer's outputs held

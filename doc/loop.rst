@@ -199,7 +199,10 @@ save only the vectors that the bench reads. ngspice 45 sets trtol to 1 in a
 deck with XSPICE parts, whatever ``.option trtol`` says, and takes another
 value only from ``.option xtrtol``. The settling run uses xtrtol 2, a step
 limit of 250 ps, vntol 1e-5 and abstol 1e-10. The step and lock runs keep
-trtol 1 and their step limits of 100 ps and a fiftieth of a VCO cycle. In a
+trtol 1, the default tolerances and their step limits of 100 ps and a
+fiftieth of a VCO cycle: the settling run's numerics moved step_error_pct by
+3 points, and its options left the lock run at ff with 7 corrections judged
+rather than 8 (the last table of this section). In a
 150 ns segment of the settling run at tt (by hand, schematic) 76% of the
 transient's time goes to evaluating devices, and the 77 code-line buffers
 and the 96 DAC units cost about a third each, although they change once a
@@ -298,6 +301,132 @@ cut the rejected steps by 30% and the iterations by 16%. Neither removes the
 cost of the clock gate's switching, which is the transistors' own. bypass
 and interpolation moved fb edges by up to 26 ps and are not used.
 
+The next table gives the runs that tried the settling run's numerics and a
+shorter start on the step and lock runs at tt (schematic, 2026-12-21, on a
+machine with six to ten runs at once), and the lock run's sign-off runs at
+ss and ff. Runs by hand used ``python3 benches/loop.py --form step`` or
+``--form lock`` with the kit's corner, and sign-off runs used ``signoff sim
+signoff/coufrac.toml loop --corner X -j 1`` in a working copy whose loop
+bench ran the step or the lock form, with signoff's corner sections. The
+two kinds give different step_error_pct for the same deck (1.96% by hand
+against 3.55% in the last CI run), so each row is compared with the bench's
+own row of its kind. Time points are the accepted ones, and the CPU seconds
+are those of the step run and its twin, or of the one deck run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 11 17
+
+   * - Run (schematic, tt unless named)
+     - CPU s
+     - time points
+     - rejected
+     - iterations
+     - figures
+   * - step run as the bench has it (100 ps, trtol 1, step at 200 ns,
+       750 ns), by hand
+     - 795, 805
+     - 18,446
+     - 4,738
+     - 91,489
+     - step_error_pct 1.96
+   * - step run with the settling run's numerics (250 ps, trtol 2, vntol
+       1e-5, abstol 1e-10), sign-off run
+     - 662, 666
+     - 14,286
+     - 3,501
+     - 72,611
+     - step_error_pct 6.55 (CI 3.55)
+   * - the same with the step at 175 ns and 700 ns in all, sign-off run
+     - 577, 604
+     - 13,325
+     - 3,272
+     - 67,880
+     - step_error_pct 9.18
+   * - the bench's numerics with the step at 175 ns, against the first
+       row's twin, by hand
+     - 783
+     - 18,443
+     - 4,731
+     - 91,484
+     - step_error_pct 2.88
+   * - the first row's twin with the 18 buffers of the tie-cell lines
+       replaced by shorts, by hand
+     - 669
+     - 18,427
+     - 4,697
+     - 91,384
+     - fb edges up to 13 ps from the first row's twin
+   * - the first row's twin with all 68 code-line buffers replaced by
+       shorts, by hand
+     - 568
+     - 18,400
+     - 4,663
+     - 91,060
+     - fb edges up to 10 ps from the first row's twin
+   * - lock run as the bench has it (trtol 1, default tolerances), by hand
+     - 971
+     - 15,515
+     - 2,459
+     - 76,853
+     - power_mw 4.539, 0 count and 0 of 8 sign errors
+   * - lock run with the settling run's options, by hand
+     - 883
+     - 14,210
+     - 520
+     - 63,822
+     - power_mw 4.540, 0 count and 0 of 8 sign errors
+   * - the same, sign-off run at tt
+     - 906
+     - 14,223
+     - 542
+     - 63,925
+     - power_mw 4.586, 0 count and 0 of 8 sign errors
+   * - the same, sign-off run at ss
+     - 830
+     - 14,023
+     - 7
+     - 57,500
+     - power_mw 3.782, 0 count and 0 of 8 sign errors
+   * - the same, sign-off run at ff
+     - 1,066
+     - 14,766
+     - 1,177
+     - 79,186
+     - power_mw 5.810, 0 count and 0 of 7 sign errors
+
+With the settling run's numerics the step run took 21% fewer iterations and
+17% less CPU, but its response less the twin's drifted from the model's by
+6.6 ps in the last 100 ns of the span, where the bench's numerics stayed
+within 2 ps by hand, and step_error_pct rose by 3.0 points at tt, past the
+1.5 points that the figure may move. The step run therefore keeps its
+numerics. With the bench's numerics, a step at 175 ns, which leaves four fb
+edges after the logic's reset to show that the twins agree (the fewest that
+model/step.py accepts), moved step_error_pct by 0.9 points at tt. A run of
+700 ns would save about 7% of the step run's time points. It was not taken,
+because the ss and ff corners were not run with it. A step at 150 ns leaves
+three such edges, and the measurement fails. The lock run's step limit holds
+it near 50 time points a VCO cycle, but with the settling run's options it
+rejected a fifth as many steps and took 17% fewer iterations at tt by hand.
+Its sign-off runs with those options gave power_mw within 0.02% of the last
+CI run's 4.586, 3.782 and 5.809 mW, no count or sign error, and 906, 830 and
+1,066 CPU s, where the last CI run's lock runs took 860 to 1,350 CPU s. At
+ff, however, one cycle of the re-acquisition had an error of 4 ps, below
+the 30 ps at which a correction is judged, so 7 corrections were judged
+rather than 8. The errors of the re-acquisition are nanoseconds wide, and
+the options moved them by 20 to 35 ps at tt, enough to move a cycle across
+that floor. The lock run therefore keeps its numerics.
+
+The bench's step run, its twin and its lock run are therefore those of the
+last CI run, and no change here cut their CPU time. The code-line buffers
+were tried on the twin's deck alone: with the 68 buffers replaced by shorts
+it took 29% less CPU for the same iterations, because each iteration
+evaluated fewer devices, and with the 18 of the tie-cell lines alone 17%,
+though CPU seconds on this machine vary with its load. Both moved fb edges
+by 10 to 13 ps from the twin's, as other small changes of the deck do, and
+neither was run as a step run, so their step_error_pct is not known, and
+the buffers are part of the core that the step run mirrors.
+
 4 Results
 =========
 
@@ -351,9 +480,9 @@ bench with the earlier cell follows in parentheses.
      - 0 of 8
      - 0 of 8
    * - lock run, CPU seconds
-     - 0PU
-     - 0PU
-     - 0PU
+     - not recorded
+     - not recorded
+     - not recorded
 
 The next table compares the settling run of the previous round (100 ps
 step limit, trtol 1, 50 ps tap edges, the PFD left to its operating point,

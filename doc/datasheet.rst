@@ -494,16 +494,21 @@ Modulator and code testbench                61 of 61 checks pass                
 Control logic testbench                     38 of 38 checks pass                 all              RTL in Icarus 13, stub loop
 Trim testbench                              28 of 28 checks pass                 all              RTL in Icarus 13
 Synthesis of coufrac_ctrl                   4275 cells, 820 flops, no latch      none             Yosys with read_slang
-Project tests of the sign-off clone         288 pass, 1 expected failure         all              make test (pytest) before the sign-off run,
-                                                                                                  the failure a listed miss
+Project tests                               338 pass, 1 expected failure         all              make test (pytest), 2026-12-21, the failure a
+                                                                                                  listed miss; CI runs it beside the sign-off
 ==========================================  ===================================  ===============  ===============================================
 
 The crossings are slow and cold at 1.71 V (ss at -40 C) and fast and hot at
-low supply (ff at 125 C and 1.71 V). At both crossings the divider counted
-every period right and the early/late cell made no wrong decision, but the
-divider's crossings ran on its earlier cell, whose fb came two tap flops
-after pre, and neither the divider nor the pump_dac cell has been run at the
-crossings since its repair. The pfd's 150 to 250 ps is a design window and
+low supply (ff at 125 C and 1.71 V). At both crossings the early/late cell
+made no wrong decision. The repaired divider, with fb three tap flops after
+pre, and the repaired pump_dac cell were run again at both crossings on
+2026-12-21 (signoff sim with --at, nominal, schematic). The divider counted
+every period right with pre three tap cycles ahead and a shortest fb high
+time of 7.00 cycles at both. The pump_dac cell held up against down (0.07%
+to 0.90% and 0.03% to 0.20%) and its window (4.013 to 4.026 cycles, centre
+within 0.054 of fb), and missed its charge match as at the sign-off corners
+(9.0% slow and cold with the source trim at its rail of 63, 9.5% fast and
+hot). The pfd's 150 to 250 ps is a design window and
 not a limit of the specification. The stub loop of the control logic
 testbench has an ideal early bit, so its band search of 266 reference cycles
 and its lock 502 reference cycles (12.6 us) after start check the sequences

@@ -30,12 +30,12 @@ signoff/pending lists what is not met yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lowest band frequency | 322.0 MHz at ss | at most 640 MHz | schematic, vco bench fed by the bias cell, `signoff sim ... vco --corner ss` |
+| lowest band frequency | 322.0 MHz at ss | at most 640 MHz | schematic, vco bench fed by the bias cell with the serializer's clock pins as their capacitance, `signoff sim ... vco --corner ss` (2026-12-21) |
 | highest band frequency | 910.2 MHz at ss | at least 800 MHz | same run |
 | adjacent band overlap | 15.9% least at ss | at least 3% | same run |
 | settling of the residual | 1266 ns at tt, 1418 ns at ss, 991 ns at ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, preset start with vctrl 50 mV high and the reference 0.5 ns early, 1900 ns), `signoff sim ... loop --corner X` with the settling form |
 | residual peak to peak, 20 cycles | 60.5 ps at tt, 140.0 ps at ss, 25.7 ps at ff | at most 150 ps | same runs, with the present pump_dac cell |
-| model against transistors, reference phase step | 3.55% at tt with the present bench and pump_dac cell; 5.98% at ss and 6.35% at ff with the previous bench | at most 20% | schematic step run of the loop bench less its twin without the step, against model/step.py with the loop's parameters measured at the corner, `signoff sim ... loop --corner X` with the step form |
+| model against transistors, reference phase step | 3.55% at tt, 4.10% at ss, 9.43% at ff | at most 20% | schematic step run of the loop bench less its twin without the step, against model/step.py with the loop's parameters measured at the corner, in the clean-clone CI run of 2026-12-20 (`.ci/run`, the present bench and pump_dac cell) |
 | power of the loop | 4.59 mW at tt (3.78 at ss, 5.81 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), `signoff sim ... loop` with the lock form |
 | fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs, under signoff's corner sections with the presets refitted to them |
 | corrections of the wrong sign | 0 of 8 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |

@@ -340,10 +340,10 @@ LOGIC_OUTPUTS = (MODULATOR_OUTPUTS + [f"ts{i}" for i in range(6)] + [f"tk{i}" fo
 
 
 def serializer_load(net):
-    lines = [f"cw_{net} {net} 0 50f"]
-    for i in range(4):
-        lines.append(f"xff_{net}_{i} {net} ser_d vss vss vdd_ser vdd_ser ser_q_{net}_{i} sky130_fd_sc_hd__dfxtp_1")
-    return lines
+    # Wire and the serializer's four clock pins, 1.33 fF each as in the vco
+    # bench. As flops they held more devices than the ring and cost a sixth
+    # of the lock run.
+    return [f"cw_{net} {net} 0 50f", f"cpins_{net} {net} 0 5.32f"]
 
 
 def core_ports(nets=None):
@@ -535,8 +535,6 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
         "* ------------------------------------------------------------------------------",
         f"vdd     vdd     0 {vdd:.4f}",
         "vss     vss     0 0",
-        f"vdd_ser vdd_ser 0 {vdd:.4f}",
-        "vser_d  ser_d   0 0",
         f"vref    ref_src 0 {reference_pwl(vdd, run.run_ns, run.step_ns, step_ps, first_ref_ns(run, preset), early_until_ns=dac_start_ns(run))}",
         "rref    ref_src ref_in 100",
         f"vreset  reset_src 0 pwl(0 {vdd:.4f} {RESET_NS}n {vdd:.4f} {RESET_NS + 0.1}n 0)",

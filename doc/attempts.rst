@@ -117,3 +117,18 @@ cut's figures came from an earlier bench with fewer cases and no code steps,
 so they are not compared. The specification's later work,
 dynamic element matching in the DAC, addresses the unit mismatch that the
 two trims cannot remove.
+
+Two runs after the third attempt bear on that charge, and neither is an
+attempt, since the cell did not change. The bench's trim solve moves with
+the simulator's time grid: a maximum step of 49 ps in place of 50 ps moved
+the source trim by 3 codes and one case by 2.5 points at tt (nominal,
+schematic, hand runs of 2026-12-21 recorded in the pump_dac cell's own
+document, section 4). With the tap drawn from a sine through the same kit
+inverter in place of a pulse with 50 ps edges, a scratch copy of the bench
+found the source trim at 36 in place of 49 and a worst case of 6.9% in place
+of 9.0% (tt, nominal, schematic, signoff sim of 2026-12-21), with the sink
+trim unchanged at 26. The source window's charge thus moves with the tap's
+drive by more than the time grid alone moves it, which fits the pulse
+counter's window gates as the source of the unexplained charge. The bench
+keeps the pulse. Which of the two drives gives edges nearer those of the
+core's tap was not measured.

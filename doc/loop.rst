@@ -11,8 +11,9 @@ d_cosim. It reads ref, fb and early through kit buffers and adc_bridge, and its
 outputs reach the blocks through dac_bridge and the kit buffers inside
 coufrac_core. The reference enters through a kit buffer
 (sky130_fd_sc_hd__buf_2) from a 40 MHz source with 100 ps edges and 100 Ohm of
-source resistance, and each output phase drives four sky130_fd_sc_hd__dfxtp_1
-clock pins and 50 fF of wire.
+source resistance, and each output phase drives 50 fF of wire and the
+capacitance of four sky130_fd_sc_hd__dfxtp_1 clock pins, 1.33 fF each, as in
+the vco bench (section 3).
 
 In the full run the co-simulated logic is coufrac_ctrl itself
 (benches/loop_logic.sv). A small host in the same Icarus instance writes its
@@ -426,6 +427,22 @@ though CPU seconds on this machine vary with its load. Both moved fb edges
 by 10 to 13 ps from the twin's, as other small changes of the deck do, and
 neither was run as a step run, so their step_error_pct is not known, and
 the buffers are part of the core that the step run mirrors.
+
+The serializer's eight flops on the buffer outputs of the lock run, 192
+devices on a supply of their own that toggle on every VCO cycle, were then
+replaced by their clock pins' capacitance, 1.33 fF a pin, as the vco bench
+and the model bench's ring decks already load the buffer. The lock run at tt
+by hand gave power_mw 4.539, no count error and 0 of 8 sign errors, as the
+bench with the flops did, in 808 CPU s against 971 (run folders
+build/lead/lock_pins_tt and build/loopspeed/base_lock_tt, 2026-12-21,
+schematic). Its fb edges came up to 12 ps earlier than with the flops, the
+phase that a change of the oscillator's frequency by about 0.02% gathers
+before the loop corrects it, and vctrl differed by at most 0.25 mV. The
+sign-off run of the lock form at ff (signoff sim, 2026-12-21) gave power_mw
+5.809 against the last CI run's 5.809, no count error, 0 of 8 sign errors
+and 1,044 CPU s. The stand-in oscillator of the settling and step runs is
+fitted to the vco bench, which has the same load, so every form of the run
+now drives the same serializer load.
 
 4 Results
 =========

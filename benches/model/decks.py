@@ -37,7 +37,6 @@ RING_NOISE_TOP = 10e9         # above the ninth harmonic, the highest the kicks 
 
 BUF1 = "sky130_fd_sc_hd__buf_1"
 BUF2 = "sky130_fd_sc_hd__buf_2"
-FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
 
 def bits(value, width):

@@ -569,7 +569,8 @@ shortened to 0.5 um so that the pump has its current within BIAS
 include full-scale DAC windows. The whole loop locks at 760.04 MHz in band 10
 at pump code 7 at tt (band 15 at code 9 at ss, band 7 at code 8 at ff), and
 its figure is the mean supply power of coufrac_core over the lock run. The
-serializer's flip-flops have their own supply and are not counted. The whole
+serializer's clock pins load the buffer as capacitance, and the serializer's
+own power is not counted. The whole
 loop uses 17% of the 32 mW limit at tt.
 
 8 Area

@@ -129,7 +129,8 @@ The figures are these.
        end (or before the step of the full run).
    * - power_mw
      - Mean supply power of coufrac_core in lock (lock run). The serializer's
-       flip-flops have their own supply and are not counted.
+       clock pins load the buffer as capacitance, and the serializer's own
+       power is not counted.
    * - count_errors
      - Intervals between fb edges whose count of tap edges differs from the
        ratio that the logic chose (lock run).

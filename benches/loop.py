@@ -55,10 +55,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches/model"))
 
 import lock_checks  # noqa: E402
 import residual  # noqa: E402
 import step as step_model  # noqa: E402
+from decks import serializer_load  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -337,13 +339,6 @@ MODULATOR_OUTPUTS = [f"p{i}" for i in range(5)] + ["sign", "dac_en"] + [f"th{i}"
 # coufrac_ctrl's out_vec up to hold, LSB first
 LOGIC_OUTPUTS = (MODULATOR_OUTPUTS + [f"ts{i}" for i in range(6)] + [f"tk{i}" for i in range(6)]
                  + [f"b{i}" for i in range(4)] + [f"icp{i}" for i in range(4)] + ["en", "hold"])
-
-
-def serializer_load(net):
-    # Wire and the serializer's four clock pins, 1.33 fF each as in the vco
-    # bench. As flops they held more devices than the ring and cost a sixth
-    # of the lock run.
-    return [f"cw_{net} {net} 0 50f", f"cpins_{net} {net} 0 5.32f"]
 
 
 def core_ports(nets=None):

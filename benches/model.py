@@ -101,12 +101,14 @@ class Runner:
         self.cpu = {}
         self.running = {}
 
-    def start(self, name, text):
+    def start(self, name, text, init=()):
         while len(self.running) >= PARALLEL:
             self.wait_any()
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(text)
+        if init:
+            (folder / ".spiceinit").write_text("\n".join(init) + "\n")
         log = open(folder / "ngspice.log", "w")
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -134,11 +136,43 @@ class Runner:
 
 def check_log(folder, name, code):
     text = (folder / "ngspice.log").read_text(errors="replace")
+    # A deck that pauses on 'stop when' logs the pause as doAnalyses, right
+    # after the condition (at ff as 'Too many iterations without
+    # convergence'), and then resumes; that line is no error.
+    text = re.sub(r"(condition met: stop[^\n]*\n)doAnalyses: [^\n]*\n", r"\1", text)
     if code != 0:
         raise BenchError(f"{name}: ngspice exited with {code}; see {folder / 'ngspice.log'}")
     for marker in ("Error", "error:", "Timestep too small", "singular matrix", "doAnalyses"):
         if marker in text:
             raise BenchError(f"{name}: ngspice reported '{marker}'; see {folder / 'ngspice.log'}")
+
+
+def residue_deck(header):
+    """The pump_dac bench's deck at this corner, with the kit cells that $SIGNOFF_NETLIST lacks.
+
+    By hand the header loads the kit's whole cell library.
+    """
+    try:
+        text = decks.residue(header)
+        cells = []
+        if "SIGNOFF_NETLIST" in os.environ:
+            netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
+            cells = decks.kit_cells(text, defined, STD_CELLS)
+        return decks.residue(header, cells)
+    except (ValueError, OSError) as error:
+        raise BenchError(f"residue deck: {error}") from None
+
+
+def measure_residue(folder):
+    """Each half's excess charge over the pump's at every case of the pump_dac deck, and its trims."""
+    try:
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        cases = measure.residue_cases(text)
+    except (ValueError, OSError) as error:
+        raise BenchError(f"residue: {error}") from None
+    trims = dict(re.findall(r"^\s*(trim_snk|trim_src)\s*=\s*(\S+)\s*$", text, re.M))
+    return cases, trims
 
 
 def columns(path, names):
@@ -487,6 +521,7 @@ def main():
             run.start(name, decks.curves(header, vdd, sinks, name))
         run.wait("probe")
         run.start("pump", decks.pump_currents(header, vdd))
+        run.start("residue", residue_deck(header), decks.SPICE_INIT)
     probe = columns(folder / "probe/probe.txt", ["tap", "fb", "pre"])
     fb = measure.crossings(probe["time"], probe["fb"], vdd / 2, True, "fb")
     fb = fb[fb > decks.PROBE_SKIP]
@@ -530,6 +565,7 @@ def main():
         period = measure_ring_period(folder / "isf_period", vdd, period)
     pump_up, pump_dn = measure_pump(folder / "pump")
     icp = (pump_up[code] + pump_dn[code]) / 2
+    cases, trims = measure_residue(folder / "residue")
     dac = measure_dac(folder, vdd, icp, windows)
     pfd = measure_pfd(folder / "pfd", vdd)
     r, c1, c2, misfit = measure_filter(folder / "filter")
@@ -584,7 +620,13 @@ def main():
         "isf_rms_s_per_c": h_rms, "isf_mean_s_per_c": h_mean, "isf_period_s": isf_period,
         **{f"isf_c{n}_s_per_c": c for n, c in enumerate(harmonics, 1)},
         "filter_misfit": misfit,
+        **{f"dac_residue_vctrl_v{j}": v for j, v in enumerate(cases["sink"]["vctrl"])},
     }
+    for half, case in cases.items():
+        for i, size in enumerate(case["codes"]):
+            for j in range(len(case["vctrl"])):
+                extra[f"dac_{half}_k{size}_v{j}_pump_fc"] = case["pump"][i, j] * 1e15
+                extra[f"dac_{half}_k{size}_v{j}_excess_fc"] = case["excess"][i, j] * 1e15
     write_params(folder / "measured.txt", {**values, **extra}, comments + ["measured.txt adds figures the budget needs"])
     np.savetxt(folder / "pump_noise_spectrum.txt", np.column_stack([f_pump, pump_density ** 2]),
                header="frequency (Hz), pump output current noise with up and down on (A^2/Hz)")
@@ -603,6 +645,8 @@ def main():
     print(f"# lock band {band} at {v_lock:.3f} V, icp code {code}, Icp {icp * 1e6:.2f} uA "
           f"(up {pump_up[code] * 1e6:.2f}, down {pump_dn[code] * 1e6:.2f})")
     print(f"# filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (fit within {100 * misfit:.1f}%)")
+    print(f"# DAC residue from the pump_dac bench's deck at this corner, no mismatch: trims sink "
+          f"{trims.get('trim_snk', 'not printed')}, source {trims.get('trim_src', 'not printed')}")
     print(f"# DAC window {dac['window_cycles']:.3f} tap cycles, centre {dac['window_centre_cycles']:+.3f} after fb, "
           f"unit/Icp sink {dac['sink_unit_ratio'] * 128:.4f}/128 source {dac['source_unit_ratio'] * 128:.4f}/128")
     print(f"# ring: L(1 MHz) {vco['dbc_1mhz']:.1f} dBc/Hz, 1/f^3 corner {vco['corner_hz'] / 1e3:.1f} kHz, an estimate "

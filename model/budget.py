@@ -33,7 +33,6 @@ FRACTION          = 1 << 14                 # 1/1024 in units of 2^-24
 N_LOCK            = N_INT + FRACTION / 2**24
 SPAN              = (10e3, 20e6)            # jitter integration, Hz
 OUTPUT_RANGE      = (640e6, 800e6)
-TRIM_ACCURACY     = 0.01                    # LMS trim within 1%
 REFERENCE_DBC     = -150.0                  # crystal floor, assumed
 CYCLES            = 1 << 17                 # reference cycles of the cycle model
 SPUR_PERIOD       = 1024                    # cycles a period of the 39.06 kHz line
@@ -44,6 +43,9 @@ SEARCH_CYCLES     = (32, 32, 32, 64, 64)    # reference cycles counted at each b
 SEARCH_STEP       = 1e6                     # grid of lock frequencies figured, Hz
 PHASE_SPREAD      = 1.5                     # fb edge from its mean during BAND, VCO cycles
 NOMINAL_BANDWIDTH = 2.0e6                   # the specification's loop bandwidth
+RESIDUE_CODES     = (8, 24, 48)             # code magnitudes of the DAC residue cases
+RESIDUE_POINTS    = 3                       # control voltages of the DAC residue cases
+HALVES            = ("sink", "source")      # sink cancels up pulses (code above 0), source down
 
 PARAMETERS = (["vdd_v", "f_ref_hz", "r_ohm", "c1_f", "c2_f", "vmid_v"]
               + [f"vco_vctrl_v{j}" for j in range(5)]
@@ -52,9 +54,11 @@ PARAMETERS = (["vdd_v", "f_ref_hz", "r_ohm", "c1_f", "c2_f", "vmid_v"]
               + ["dac_unit_ratio", "trim_step_pct", "pfd_reset_ps", "pfd_min_pulse_ps",
                  "div_fb_delay_ps", "div_pre_delay_ps", "window_cycles", "window_centre_cycles",
                  "early_offset_ps", "vco_noise_dbc_1mhz", "vco_flicker_corner_hz", "icp_noise_a_rthz"])
-MEASURED = (["temp_c", "lock_band", "dac_sink_unit_ratio", "dac_source_unit_ratio",
-             "trim_sink_step_pct", "trim_source_step_pct", "isf_mean_s_per_c"]
-            + [f"isf_c{n}_s_per_c" for n in range(1, ISF_HARMONICS + 1)])
+RESIDUE = ([f"dac_residue_vctrl_v{j}" for j in range(RESIDUE_POINTS)]
+           + [f"dac_{half}_k{code}_v{j}_{kind}_fc" for half in HALVES for code in RESIDUE_CODES
+              for j in range(RESIDUE_POINTS) for kind in ("pump", "excess")])
+MEASURED = (["temp_c", "lock_band", "lock_vctrl_v", "isf_mean_s_per_c"]
+            + [f"isf_c{n}_s_per_c" for n in range(1, ISF_HARMONICS + 1)] + RESIDUE)
 
 
 # ------------------------------------------------------------------------------
@@ -439,26 +443,119 @@ def jitter_ps(f, phase_density, f0):
     return 1e12 * math.sqrt(integrate(f, phase_density)) / (2 * math.pi * f0)
 
 
-def trimmed_errors(params, band, table):
-    """Gain error of each DAC half after its trim, from the measured currents and trim step.
+# ------------------------------------------------------------------------------
+# DAC residue
+# ------------------------------------------------------------------------------
 
-    The sink half cancels up pulses and is matched to the up current, the
-    source half to the down current. The trim code that leaves the smallest
-    error is taken, as LMS settles within a step of it.
+def residue_of(params, half):
+    """One half's measured cases: vctrl (V), and pump charge and DAC excess (C) as arrays [code, point]."""
+    controls = np.array([params[f"dac_residue_vctrl_v{j}"] for j in range(RESIDUE_POINTS)])
+    if (np.diff(controls) <= 0).any():
+        raise ValueError("the DAC residue's control voltages must rise")
+    shape = (len(RESIDUE_CODES), RESIDUE_POINTS)
+    pump, excess = np.empty(shape), np.empty(shape)
+    for i, code in enumerate(RESIDUE_CODES):
+        for j in range(RESIDUE_POINTS):
+            pump[i, j] = params[f"dac_{half}_k{code}_v{j}_pump_fc"] * 1e-15
+            excess[i, j] = params[f"dac_{half}_k{code}_v{j}_excess_fc"] * 1e-15
+    if (pump <= 0).any():
+        raise ValueError(f"{half} half: a pump charge that is not positive")
+    return controls, pump, excess
+
+
+def residue_fit(params, half):
+    """Gain error and static charge of one half after its trim, and what remains.
+
+    The DAC's excess over the pump's charge at every case is fitted as
+    gain q_pump + static, by least squares over every code and control
+    voltage. The remainder is the excess less the fit at each case.
     """
-    code = table[band]
-    icp = icp_of(params, code)
-    window = params["window_cycles"]
-    errors = {}
-    for half, current, unit, step in (
-            ("sink", params[f"icp_up_ua_c{code}"] * 1e-6, params["dac_sink_unit_ratio"], params["trim_sink_step_pct"]),
-            ("source", params[f"icp_dn_ua_c{code}"] * 1e-6, params["dac_source_unit_ratio"], params["trim_source_step_pct"])):
-        gain = unit * icp * window * 32 / current
-        step = step / 100
-        # every trim code from -32 to +31 about the middle; a step of the
-        # wrong sign or none leaves the half at its own error
-        errors[half] = min((gain * (1 + k * step) - 1 for k in range(-32, 32)), key=abs)
-    return errors
+    _, pump, excess = residue_of(params, half)
+    design = np.column_stack([pump.ravel(), np.ones(pump.size)])
+    (gain, static), *_ = np.linalg.lstsq(design, excess.ravel(), rcond=None)
+    remainder = excess - (gain * pump + static)
+    return {"gain": float(gain), "static": float(static), "remainder": remainder,
+            "remainder_pct": 100 * remainder / pump, "error_pct": 100 * excess / pump}
+
+
+def residue_at(params, half, vctrl):
+    """The half's excess charge as a function of code magnitude at vctrl, in units of one code's pump charge.
+
+    Pump charge and excess are interpolated linearly between the measured
+    control voltages and held at the end points outside them. Between the
+    measured codes the remainder of the fit is interpolated, and outside them
+    it is held, so the function returns each measured case exactly. Code 0
+    steers no unit and leaves no excess.
+    """
+    controls, pump, excess = residue_of(params, half)
+    fit = residue_fit(params, half)
+    codes = np.array(RESIDUE_CODES, dtype=float)
+    pump_v = np.array([np.interp(vctrl, controls, row) for row in pump])
+    excess_v = np.array([np.interp(vctrl, controls, row) for row in excess])
+    unit = float(np.mean(pump_v / codes))
+    remainder = excess_v - (fit["gain"] * pump_v + fit["static"])
+    parts = {"gain": lambda k: fit["gain"] * k,
+             "static": lambda k: np.where(k > 0, fit["static"] / unit, 0.0),
+             "code": lambda k: np.where(k > 0, np.interp(k, codes, remainder) / unit, 0.0)}
+    return parts
+
+
+def dac_residue(params, codes, t_vco, parts=("gain", "static", "code")):
+    """Time error each cycle (s) that the DAC leaves after its trim, at the lock point.
+
+    A cycle of code c asks the DAC for the pump's charge of c/32 VCO cycles.
+    The acting half (sink for c above 0) delivers its excess on top, which
+    leaves the loop -sign(c) excess/Icp; in code units of one code's pump
+    charge that is -sign(c) r(|c|) T/32.
+    """
+    codes = np.asarray(codes)
+    magnitude = np.abs(codes).astype(float)
+    residue = np.zeros(codes.size)
+    for half, acting in (("sink", codes > 0), ("source", codes < 0)):
+        functions = residue_at(params, half, params["lock_vctrl_v"])
+        excess = sum(functions[part](magnitude) for part in parts)
+        residue = np.where(acting, -np.sign(codes) * excess * t_vco / 32, residue)
+    return residue
+
+
+def residue_parts(params, codes, t_vco):
+    """The DAC residue split into the gain common to both halves, the halves' gain difference, static and code parts.
+
+    The four add up to dac_residue; each is figured alone to show what it
+    carries, so their jitters do not add.
+    """
+    codes = np.asarray(codes)
+    sink, source = (residue_fit(params, half)["gain"] for half in HALVES)
+    return {"gain_common": -(sink + source) / 2 * codes * t_vco / 32,
+            "gain_difference": -(sink - source) / 2 * np.abs(codes) * t_vco / 32,
+            "static": dac_residue(params, codes, t_vco, ("static",)),
+            "code": dac_residue(params, codes, t_vco, ("code",))}
+
+
+def residue_lines(params):
+    """'#' lines and figures of the measured DAC residue at the corner."""
+    fits = {half: residue_fit(params, half) for half in HALVES}
+    controls, _, _ = residue_of(params, "sink")
+    out = [f"# DAC charge against the pump's for the same phase error at the trim of matched slope, pump_dac deck "
+           f"at this corner (schematic): excess of the DAC over the pump in per cent of the pump's charge at codes "
+           f"{', '.join(str(c) for c in RESIDUE_CODES)} and vctrl {', '.join(f'{v:.3f}' for v in controls)} V"]
+    for half in HALVES:
+        rows = fits[half]["error_pct"]
+        out.append(f"# {half:<6} " + "; ".join(
+            f"code {code:2d}: " + ", ".join(f"{value:+.2f}" for value in rows[i]) for i, code in enumerate(RESIDUE_CODES)))
+    out.append(f"# residue fit per half over the nine cases: excess = gain x pump charge + static charge; the rest "
+               f"is the code and vctrl dependence; the budget takes every case at the lock point, "
+               f"vctrl {params['lock_vctrl_v']:.3f} V, between the measured points")
+    for half in HALVES:
+        fit = fits[half]
+        out += [f"dac_{half}_gain_error_pct = {100 * fit['gain']:.4f}",
+                f"dac_{half}_static_fc = {fit['static'] * 1e15:.4f}",
+                f"dac_{half}_code_residue_pct = {np.abs(fit['remainder_pct']).max():.4f}"]
+    out.append(f"dac_halves_gain_difference_pct = {100 * (fits['sink']['gain'] - fits['source']['gain']):.4f}")
+    worst = max(HALVES, key=lambda h: np.abs(fits[h]["error_pct"]).max())
+    out.append(f"# largest excess of a case: {worst} half")
+    out.append(f"dac_residue_worst_pct = {np.abs(fits[worst]['error_pct']).max():.4f}")
+    return out
 
 
 def sources(params, table, f):
@@ -480,10 +577,8 @@ def sources(params, table, f):
     seq = cycle.sequences(FRACTION, CYCLES)
     pump_error = (seq["d"] - 0.5) * t_vco
     cancelled = seq["cancelled"] * t_vco
-    trims = trimmed_errors(params, band, table)
-    mismatch = 0.5 * (trims["sink"] - trims["source"]) * np.abs(cancelled)
     requantization = pump_error - cancelled
-    residue = TRIM_ACCURACY * cancelled
+    residue = dac_residue(params, seq["code"], t_vco)
     sep = pump_error / 2 + params["window_centre_cycles"] * t_vco
     kick = kvco * icp * pump_error * sep / (c2 * f0)
 
@@ -508,31 +603,27 @@ def sources(params, table, f):
     divider = (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
     densities = {
         "vco": vco_density(params, f) * np.abs(error) ** 2,
-        "modulator_residue": to_phase * input_referred(residue) * np.abs(closed) ** 2,
+        "dac_residue": to_phase * input_referred(residue) * np.abs(closed) ** 2,
         "timing_kick": to_phase * vco_side(kick) * np.abs(error) ** 2,
         "requantization": to_phase * input_referred(requantization) * np.abs(closed) ** 2,
         "pump_dac_noise": pump_noise * (2 * np.pi / icp) ** 2 * N_LOCK ** 2 * np.abs(closed) ** 2,
-        "mismatch": to_phase * input_referred(mismatch) * np.abs(closed) ** 2,
         "filter_resistor": 4 * BOLTZMANN * temperature * r * np.abs(divider) ** 2 * (kvco / f) ** 2 * np.abs(error) ** 2,
         "reference": 2 * 10 ** (REFERENCE_DBC / 10) * N_LOCK ** 2 * np.abs(closed) ** 2,
     }
-    sequences_out = {"pump_error": pump_error, "requantization": requantization, "mismatch_after_trim": mismatch,
-                     "kick": kick, "trims": trims, "uncancelled": seq["d_fraction_mode"] * t_vco}
+    sequences_out = {"pump_error": pump_error, "requantization": requantization, "dac_residue": residue,
+                     "code": seq["code"], "kick": kick, "uncancelled": seq["d_fraction_mode"] * t_vco}
     return densities, sequences_out
 
 
 def spur_dbc(params, table, seq):
-    """Line at f_ref/1024 of the residue after trim (requantization, trimmed halves, timing kick)."""
+    """Line at f_ref/1024 of the residue after trim (requantization, measured DAC residue, timing kick)."""
     f_ref = params["f_ref_hz"]
     f0 = f_ref * N_LOCK
     f_spur = f_ref / SPUR_PERIOD
     band = int(params["lock_band"])
     gain = loop_of(params, band, table, f0, N_LOCK)(np.array([f_spur]))[0]
     records = (CYCLES // SPUR_PERIOD) * SPUR_PERIOD
-    trims = seq["trims"]
-    cancelled = seq["pump_error"] - seq["requantization"]
-    half_error = np.where(cancelled > 0, trims["sink"], trims["source"])
-    residue = seq["requantization"] + half_error * cancelled
+    residue = seq["requantization"] + seq["dac_residue"]
     line_in = cycle.line(residue[:records], SPUR_PERIOD)
     line_kick = cycle.line(seq["kick"][:records], SPUR_PERIOD) / (1 - np.exp(-2j * np.pi * f_spur / f_ref))
     beta = 2 * np.pi * f0 * abs(line_in * gain / (1 + gain) + line_kick / (1 + gain))
@@ -548,7 +639,7 @@ def cancellation_db(params, table, f, densities, seq):
     closed = np.abs(gain / (1 + gain)) ** 2
     grid, power = cycle.density(seq["uncancelled"], f_ref)
     off = (2 * np.pi * f0) ** 2 * np.interp(f, grid, power) * closed
-    on = sum(densities[k] for k in ("modulator_residue", "timing_kick", "requantization", "mismatch"))
+    on = sum(densities[k] for k in ("dac_residue", "timing_kick", "requantization"))
     inside = (f >= CANCEL_BAND[0]) & (f <= CANCEL_BAND[1])
     return 10 * math.log10(integrate(f[inside], off[inside]) / integrate(f[inside], on[inside]))
 
@@ -588,12 +679,19 @@ def run(params, table, folder=None):
     densities, seq = sources(params, table, f)
     f0 = f_ref * N_LOCK
     total = math.sqrt(sum(jitter_ps(f, d, f0) ** 2 for d in densities.values()))
-    out.append(f"# jitter 10 kHz to 20 MHz at N = 19 + 1/1024 is an estimate from simulated sensitivities and "
-               f"device noise (model); trims after quantization: sink {100 * seq['trims']['sink']:+.2f}%, "
-               f"source {100 * seq['trims']['source']:+.2f}%")
+    out += residue_lines(params)
+    out.append("# jitter 10 kHz to 20 MHz at N = 19 + 1/1024 is an estimate from simulated sensitivities and "
+               "device noise (model); jitter_dac_residue_ps is the measured DAC residue above, and the "
+               "dac_residue_*_ps lines are its parts, each figured alone, so they do not add")
     out.append(f"jitter_ps = {total:.4f}")
     for name, d in densities.items():
         out.append(f"jitter_{name}_ps = {jitter_ps(f, d, f0):.4f}")
+    gain = loop_of(params, int(params["lock_band"]), table, f0, N_LOCK)(f)
+    closed = np.abs(gain / (1 + gain)) ** 2
+    for name, values in residue_parts(params, seq["code"], 1 / f0).items():
+        grid, power = cycle.density(values, f_ref)
+        density = (2 * np.pi * f0) ** 2 * np.interp(f, grid, power) * closed
+        out.append(f"dac_residue_{name}_ps = {jitter_ps(f, density, f0):.4f}")
     out.append(f"spur_dbc = {spur_dbc(params, table, seq):.3f}")
     out.append(f"cancellation_db = {cancellation_db(params, table, f, densities, seq):.3f}")
     if folder is not None:

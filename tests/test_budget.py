@@ -266,21 +266,3 @@ def test_line_amplitude_and_density_level():
     f, power = cycle.density(white, 40e6)
     assert np.median(power[10:-10]) == pytest.approx(2 * 1e-24 / 40e6, rel=0.1)
 
-
-def test_trim_leaves_at_most_half_a_step():
-    params = {"window_cycles": 4.0, "icp_up_ua_c8": 102.0, "icp_dn_ua_c8": 98.0,
-              "dac_sink_unit_ratio": 1 / 128 * 1.03, "dac_source_unit_ratio": 1 / 128 * 0.95,
-              "trim_sink_step_pct": 0.625, "trim_source_step_pct": 0.625}
-    table = [8] * 16
-    errors = budget.trimmed_errors(params, 0, table)
-    gain_sink = 1.03 * 100 / 102
-    k = round((1 / gain_sink - 1) / 0.00625)
-    assert errors["sink"] == pytest.approx(gain_sink * (1 + k * 0.00625) - 1)
-    assert abs(errors["sink"]) <= 0.00625 / 2 * 1.1
-    assert abs(errors["source"]) <= 0.00625 / 2 * 1.1
-    # a trim that does not move leaves the half at its own error
-    params["trim_sink_step_pct"] = 0.0
-    assert budget.trimmed_errors(params, 0, table)["sink"] == pytest.approx(gain_sink - 1)
-    # a trim that moves the wrong way is still used in the direction that helps
-    params["trim_sink_step_pct"] = -0.625
-    assert abs(budget.trimmed_errors(params, 0, table)["sink"]) <= 0.00625 / 2 * 1.1

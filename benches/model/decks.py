@@ -7,8 +7,12 @@ Every deck drives its block through kit buffers with real edges and loads it
 as coufrac_core does. The ring's decks take the bias cell's still output
 currents as sinks, from a bias deck run first. Decks write their waveforms
 with wrdata and the model bench measures them, so a deck holds no figure of
-its own.
+its own. The one exception is the pump_dac bench's deck, run as it stands,
+whose case lines give the DAC's residue.
 """
+
+import pathlib
+import re
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -586,3 +590,51 @@ def isf(header, vdd, band, vctrl, period, sinks, probe=False):
             f"tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p",
             f"wrdata {output} v(tap)"]
     return "\n".join(lines + control(body))
+
+
+# ------------------------------------------------------------------------------
+# DAC residue
+# ------------------------------------------------------------------------------
+
+PUMP_DAC_DECK = pathlib.Path(__file__).resolve().parent.parent / "pump_dac.sp"
+
+# The pump_dac deck carries numbers between its transients as strings, so it
+# runs with the digits that its own bench has.
+SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=10", "set norefvalue"]
+
+
+def residue(header, cells=(), deck=None):
+    """The pump_dac bench's own deck at this corner, without mismatch.
+
+    It solves each half's trim against the pump's slope and prints one line
+    for each case of code and vctrl at that trim. The header and any kit
+    cells that the header lacks go after its title line; a deck that loads
+    models or cells of its own is refused, since signoff drops those.
+    """
+    deck = PUMP_DAC_DECK if deck is None else deck
+    try:
+        lines = deck.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{deck}: cannot read ({error})") from None
+    own = [line for line in lines if re.match(r"\s*\.(lib|include|inc)\b", line, re.I)]
+    if not lines or own:
+        raise ValueError(f"{deck}: empty, or loads its own models or cells ({own[:1]})")
+    return "\n".join([lines[0], *header, *cells, *lines[1:]]) + "\n"
+
+
+def kit_cells(deck, defined, library):
+    """Subcircuits of the kit's cells that deck instantiates and defined lacks, from library."""
+    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", deck)) - set(defined))
+    if not wanted:
+        return []
+    try:
+        text = pathlib.Path(library).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{library}: cannot read ({error})") from None
+    blocks = []
+    for name in wanted:
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+        if not match:
+            raise ValueError(f"{library}: no subcircuit {name}")
+        blocks.append(match.group(0))
+    return blocks

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 """Each function takes arrays and returns figures, or raises ValueError."""
 
+import re
+
 import numpy as np
 
 # ------------------------------------------------------------------------------
@@ -319,3 +321,78 @@ def circular_harmonics(phases, values, count):
         b = 2 * np.trapezoid(v * np.sin(2 * np.pi * n * p), p)
         harmonics.append(float(np.hypot(a, b)))
     return mean, np.array(harmonics)
+
+
+# ------------------------------------------------------------------------------
+# DAC residue
+# ------------------------------------------------------------------------------
+
+RESIDUE_KEYS   = ("half", "code", "vctrl", "q_dac_fc", "q_pump_fc", "err_pct")
+RESIDUE_CODES  = (8, 24, 48)
+RESIDUE_POINTS = 3
+HALF_NAMES     = {"snk": "sink", "sink": "sink", "src": "source", "source": "source"}
+
+
+def residue_cases(text, codes=RESIDUE_CODES, points=RESIDUE_POINTS):
+    """Window charge of each DAC half against the pump's, from the pump_dac deck's case lines.
+
+    A case line holds half (snk or src), code, vctrl, q_dac_fc, q_pump_fc and
+    err_pct as key=value pairs, one case a line. The sink half cancels up
+    pulses (positive codes) and the source half down pulses (negative codes).
+    DAC and pump charge must have opposite signs, and err_pct must be their
+    sum, the net charge into vctrl, in per cent of the pump's. Each half must
+    give each code magnitude once at each of the same points of vctrl.
+    Returns, for each half, vctrl (V) and arrays [code, point] of the pump's
+    charge (C, magnitude) and the DAC's excess over it (C, positive when the
+    DAC delivers more than the pump).
+    """
+    found = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        if "q_dac_fc" not in raw:
+            continue
+        pairs = dict(re.findall(r"(\w+)\s*=\s*([^\s,;]+)", raw))
+        missing = [key for key in RESIDUE_KEYS if key not in pairs]
+        if missing:
+            raise ValueError(f"case line {number}: no {', '.join(missing)}")
+        half = HALF_NAMES.get(pairs["half"].lower())
+        if half is None:
+            raise ValueError(f"case line {number}: half '{pairs['half']}' is neither snk nor src")
+        try:
+            code = int(pairs["code"])
+            values = [float(pairs[key]) for key in RESIDUE_KEYS[2:]]
+        except ValueError:
+            raise ValueError(f"case line {number}: a value that is not a number") from None
+        if not all(np.isfinite(values)):
+            raise ValueError(f"case line {number}: a value that is not finite")
+        vctrl, q_dac, q_pump, error = values
+        if code < 0 and half == "sink" or code > 0 and half == "source":
+            raise ValueError(f"case line {number}: code {code} does not belong to the {half} half")
+        if abs(code) not in codes:
+            raise ValueError(f"case line {number}: code {code} is not one of +-{codes}")
+        if q_pump == 0 or q_dac * q_pump >= 0:
+            raise ValueError(f"case line {number}: DAC charge {q_dac} fC does not oppose pump charge {q_pump} fC")
+        net = 100 * (q_dac + q_pump) / abs(q_pump)
+        if abs(net - error) > max(0.02, 0.002 * abs(error)):
+            raise ValueError(f"case line {number}: err_pct {error} is not the net charge over the pump's, {net:.4f}%")
+        excess = abs(q_dac) - abs(q_pump)
+        key = (half, abs(code), round(vctrl, 3))
+        if key in found:
+            raise ValueError(f"case line {number}: {half} code {abs(code)} at {vctrl} V given twice")
+        found[key] = (abs(q_pump) * 1e-15, excess * 1e-15)
+
+    results = {}
+    for half in ("sink", "source"):
+        controls = sorted({v for h, _, v in found if h == half})
+        if len(controls) != points:
+            raise ValueError(f"{half} half: cases at {len(controls)} control voltages, need {points}")
+        pump = np.full((len(codes), points), np.nan)
+        excess = np.full((len(codes), points), np.nan)
+        for i, code in enumerate(codes):
+            for j, v in enumerate(controls):
+                if (half, code, v) not in found:
+                    raise ValueError(f"{half} half: no case at code {code} and {v} V")
+                pump[i, j], excess[i, j] = found[(half, code, v)]
+        results[half] = {"vctrl": np.array(controls), "codes": np.array(codes), "pump": pump, "excess": excess}
+    if not np.allclose(results["sink"]["vctrl"], results["source"]["vctrl"]):
+        raise ValueError("the halves' cases lie at different control voltages")
+    return results

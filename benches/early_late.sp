@@ -1,6 +1,6 @@
-early_late bench: decisions on 20 ps and 1 ns leads and lags
+early_late bench: decisions on 20 ps and 1 ns leads and lags, decision offset
 * ------------------------------------------------------------------------------
-* early_late.sp    decisions and clock-to-output delay of early_late
+* early_late.sp    decisions, clock-to-output delay and offset of early_late
 * ------------------------------------------------------------------------------
 
 .options method=trap
@@ -197,6 +197,72 @@ if failed = 0
   echo "wrong_decisions = $&wrong_decisions"
 else
   echo "early_late bench: a measure failed, no figures"
+end
+
+* Decision threshold by bisection of cycle 1's skew, early low from cycle 0,
+* seven trials from 20 ps each way. offset_ps is the fb lead at the pins at
+* which early flips, as the model's early_offset_ps. Each trial is a new
+* plot, so the bracket is carried in variables.
+set search_failed = "$&failed"
+set late_skew  = 20e-12
+set early_skew = -20e-12
+set late_lag   = 1e30
+set early_lag  = 1e30
+repeat 7
+  let skew_value = ($late_skew + $early_skew)/2
+  set skew_text = "$&skew_value"
+  alterparam skew1 = $skew_text
+  reset
+  tran 1p 45n 0 4p
+  let half     = v(vdd)[0]/2
+  let missing  = 1e30
+  let ref_rise = missing
+  let ref_fall = missing
+  let fb_rise  = missing
+  let read     = missing
+  meas tran ref_rise when v(ref)=$&half rise=1 td=27n
+  meas tran ref_fall when v(ref)=$&half fall=1 td=27n
+  meas tran fb_rise  when v(fb)=$&half  rise=1 td=27n
+  let read_time = ref_fall
+  meas tran read find v(early) at=$&read_time
+  let found = ref_rise
+  if ref_fall > found
+    let found = ref_fall
+  end
+  if fb_rise > found
+    let found = fb_rise
+  end
+  if read > found
+    let found = read
+  end
+  if found >= missing
+    set search_failed = 1
+  end
+  let lag = fb_rise - ref_rise
+  if read > half
+    set early_skew = $skew_text
+    set early_lag  = "$&lag"
+  else
+    set late_skew = $skew_text
+    set late_lag  = "$&lag"
+  end
+end
+
+* both sides must have been seen at the pins
+let late_lag  = $late_lag
+let early_lag = $early_lag
+let failed    = $search_failed
+if late_lag >= 1e30
+  let failed = 1
+end
+if early_lag >= 1e30
+  let failed = 1
+end
+if failed = 0
+  let offset_ps = -(late_lag + early_lag)/2*1e12
+  echo "offset_ps = $&offset_ps"
+else
+  echo "early_late bench: the threshold search failed, no offset"
 end
 .endc
 

@@ -326,6 +326,19 @@ module loop_model;
     end
   end
 
+  // Trims valid and the trim at the nearby word, from the logic's own nets
+  real trims_valid_ps = -1.0;
+  real nearby_ps      = -1.0;
+  real kept_ps        = -1.0;
+
+  always @(negedge ref_clock) begin
+    if (!reset) begin
+      if (ctrl.trims_valid && trims_valid_ps < 0.0) trims_valid_ps = $realtime;
+      if (ctrl.nearby && nearby_ps < 0.0)           nearby_ps      = $realtime;
+      if (ctrl.trims_kept && kept_ps < 0.0)         kept_ps        = $realtime;
+    end
+  end
+
   // A code that moves inside the DAC window breaks the pump_dac's timing.
   bit fault_applied = 0;
 
@@ -489,6 +502,10 @@ module loop_model;
     $display("state = %0d", status[7:5]);
     $display("band = %0d", band);
     $display("icp_code = %0d", icp_code);
+    $display("trims_valid = %0d", ctrl.trims_valid);
+    $display("trims_valid_us = %s", us(trims_valid_ps));
+    $display("nearby_us = %s", us(nearby_ps));
+    $display("kept_us = %s", us(kept_ps));
     $display("trim_src = %0d", ts);
     $display("trim_snk = %0d", tk);
     $display("trim_src_mean = %.3f", trim_src_sum / trim_samples);

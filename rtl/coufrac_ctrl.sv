@@ -77,7 +77,7 @@ module coufrac_ctrl (
   logic [23:0] host_read;
   logic [5:0]  trim_source;
   logic [5:0]  trim_sink;
-  logic [7:0]  status;
+  logic [8:0]  status;
 
   regs registers (
     .ref_clock       (ref_clock),
@@ -130,6 +130,12 @@ module coufrac_ctrl (
   logic       timeout_flag;
   logic       alarm;
   logic       dither_request;
+  logic       trims_valid;
+  logic       sum_quiet;
+  logic       nearby;
+  logic       average;
+  logic       averaged;
+  logic       trims_kept;
 
   sequencer control (
     .ref_clock     (ref_clock),
@@ -144,6 +150,9 @@ module coufrac_ctrl (
     .loss          (loss),
     .band_done     (band_done),
     .band_count    (band_count),
+    .trims_valid   (trims_valid),
+    .sum_quiet     (sum_quiet),
+    .averaged      (averaged),
     .state         (state),
     .en            (en),
     .hold          (hold),
@@ -156,12 +165,17 @@ module coufrac_ctrl (
     .detect_mode   (detect_mode),
     .band_measure  (band_measure),
     .band_long     (band_long),
+    .nearby        (nearby),
+    .average       (average),
+    .trims_kept    (trims_kept),
     .locked        (locked),
     .loss_flag     (loss_flag),
     .timeout_flag  (timeout_flag)
   );
 
-  assign status = {state, timeout_flag, range_error, alarm, loss_flag, locked};
+  // The host reads trims valid as status bit 8. The co-simulation vector
+  // keeps bits 7 to 0.
+  assign status = {trims_valid, state, timeout_flag, range_error, alarm, loss_flag, locked};
 
   band_search counter (
     .ref_clock   (ref_clock),
@@ -192,10 +206,17 @@ module coufrac_ctrl (
   logic                    acknowledge;
   logic                    dither_en;
   logic [4:0]              n_int_used;
+  logic [23:0]             frac_used;
+  logic [28:0]             word_nearby;
 
-  assign n_int_used   = round_n ? n_int + 5'(frac[23]) : n_int;
+  // The nearby word is the word plus 2^-10, or less 2^-10 at 20.
+  localparam logic [28:0] NEARBY_STEP = 29'd16384;
+
+  assign word_nearby  = (n_int == 5'd20) ? {n_int, frac} - NEARBY_STEP : {n_int, frac} + NEARBY_STEP;
+  assign n_int_used   = round_n ? n_int + 5'(frac[23]) : nearby ? word_nearby[28:24] : n_int;
+  assign frac_used    = nearby ? word_nearby[23:0] : frac;
   assign dither_en    = dac_enable && dither_request;
-  assign setting_live = {n_int_used, frac, modulator_en, dither_en};
+  assign setting_live = {n_int_used, frac_used, modulator_en, dither_en};
 
   always_ff @(posedge ref_clock or posedge reset_ref) begin
     if (reset_ref) begin
@@ -283,7 +304,7 @@ module coufrac_ctrl (
     .ref_clock      (ref_clock),
     .reset          (reset_fall),
     .enable         (lms_enable),
-    .hold           (trim_hold),
+    .hold           (trim_hold || trims_kept),
     .clear_alarm    (start_rise),
     .modulator_on   (modulator_en),
     .d_mash         (d_mash),
@@ -294,9 +315,13 @@ module coufrac_ctrl (
     .load_source    (trim_src_load),
     .load_sink      (trim_snk_load),
     .preset         (trim_preset),
+    .average        (average),
     .trim_source    (trim_source),
     .trim_sink      (trim_sink),
     .dither_request (dither_request),
+    .trims_valid    (trims_valid),
+    .sum_quiet      (sum_quiet),
+    .averaged       (averaged),
     .alarm          (alarm)
   );
 
@@ -319,7 +344,7 @@ module coufrac_ctrl (
   assign out_vec[75]      = en;
   assign out_vec[76]      = hold;
   assign out_vec[100:77]  = host_read;
-  assign out_vec[108:101] = status;
+  assign out_vec[108:101] = status[7:0];
   assign out_vec[109]     = p;
 
 endmodule

@@ -17,9 +17,13 @@ module lms_trim (
   input  logic               load_source,
   input  logic               load_sink,
   input  logic        [5:0]  preset,
+  input  logic               average,
   output logic        [5:0]  trim_source,
   output logic        [5:0]  trim_sink,
   output logic               dither_request,
+  output logic               trims_valid,
+  output logic               sum_quiet,
+  output logic               averaged,
   output logic               alarm
 );
 
@@ -39,6 +43,8 @@ module lms_trim (
   localparam int CARRY_LIMIT  = 409;   // 10% of SILENT_SPAN
   localparam int DITHER_SPAN  = 4096;
   localparam int DITHER_WAIT  = 7;   // hand-over to fb and two history stages
+  localparam int QUIET_SPAN   = 65536; // cycles without a sum sample
+  localparam int AVERAGE_BITS = 16;    // 2^16 cycles a mean
 
   // ---------------------------------------------------------------------------
   // History
@@ -133,6 +139,9 @@ module lms_trim (
   logic              near_source;
   logic              near_sink;
   logic              near;
+  logic        [1:0] fast;
+  logic        [1:0] fast_last;
+  logic              rate_change;
 
   // A trim near a rail steps at the fast rate, so that one which cannot
   // converge reaches the alarm's count in milliseconds, not tens of them.
@@ -145,13 +154,17 @@ module lms_trim (
   assign vote[0] = agreement;
   assign vote[1] = offset_vote;
 
+  // A step falls due at its sample bound or beyond it, and a change of rate
+  // clears both counters, so that neither runs on past a bound just lowered.
   always_comb begin
     for (int index = 0; index < 2; index++) begin
       total_next[index] = total[index] + 9'(vote[index]);
-      due[index]        = samples[index] == ((steps[index] < 7'(FAST_STEPS) || near)
-                                             ? 7'(FAST_SAMPLES - 1) : 7'(SLOW_SAMPLES - 1));
+      fast[index]       = steps[index] < 7'(FAST_STEPS) || near;
+      due[index]        = samples[index] >= (fast[index] ? 7'(FAST_SAMPLES - 1) : 7'(SLOW_SAMPLES - 1));
     end
   end
+
+  assign rate_change = fast != fast_last;
 
   always_ff @(negedge ref_clock or posedge reset) begin
     if (reset) begin
@@ -161,15 +174,20 @@ module lms_trim (
         steps[index]   <= '0;
         step[index]    <= '0;
       end
-      decided <= '0;
+      decided   <= '0;
+      fast_last <= '1;
     end else begin
-      decided <= '0;
+      decided   <= '0;
+      fast_last <= fast;
       for (int index = 0; index < 2; index++) begin
         step[index] <= '0;
         if (!enable) begin
           total[index]   <= '0;
           samples[index] <= '0;
           steps[index]   <= '0;
+        end else if (rate_change) begin
+          total[index]   <= '0;
+          samples[index] <= '0;
         end else if (taken[index] && !hold) begin
           if (due[index]) begin
             decided[index] <= 1'b1;
@@ -210,6 +228,47 @@ module lms_trim (
   assign next_sink       = $signed({2'b00, trim_sink}) + 8'(move_sink);
 
   // ---------------------------------------------------------------------------
+  // Means for a hold
+  // ---------------------------------------------------------------------------
+  // The trims wander by a few steps over milliseconds, so a trim to be held
+  // is the mean of the last 2^16 cycles, rounded, not the last value.
+
+  logic [AVERAGE_BITS-1:0]   average_cycle;
+  logic [AVERAGE_BITS+5:0]   source_total;
+  logic [AVERAGE_BITS+5:0]   sink_total;
+  logic [AVERAGE_BITS+5:0]   source_total_next;
+  logic [AVERAGE_BITS+5:0]   sink_total_next;
+  logic [6:0]                source_mean;
+  logic [6:0]                sink_mean;
+  logic                      average_end;
+
+  assign source_total_next = source_total + (AVERAGE_BITS + 6)'(trim_source);
+  assign sink_total_next   = sink_total + (AVERAGE_BITS + 6)'(trim_sink);
+  assign source_mean       = 7'(source_total_next >> (AVERAGE_BITS - 1)) + 7'd1;
+  assign sink_mean         = 7'(sink_total_next >> (AVERAGE_BITS - 1)) + 7'd1;
+  assign average_end       = average && average_cycle == '1;
+
+  always_ff @(negedge ref_clock or posedge reset) begin
+    if (reset) begin
+      average_cycle <= '0;
+      source_total  <= '0;
+      sink_total    <= '0;
+      averaged      <= 1'b0;
+    end else begin
+      averaged <= average_end;
+      if (!average || average_end) begin
+        average_cycle <= '0;
+        source_total  <= '0;
+        sink_total    <= '0;
+      end else begin
+        average_cycle <= average_cycle + 1'b1;
+        source_total  <= source_total_next;
+        sink_total    <= sink_total_next;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // Alarm bookkeeping
   // ---------------------------------------------------------------------------
 
@@ -242,7 +301,17 @@ module lms_trim (
   logic [11:0] carried_sink;
   logic        heard_source;
   logic        heard_sink;
+  logic        heard_any;
+  logic        code_source;
+  logic        code_sink;
+  logic        open_edge;
+  logic        code_valid;
   logic [11:0] quiet_cycles;
+  logic [15:0] sum_quiet_cycles;
+
+  // Any edge with abs(c) <= 1, dithered or not, after a code of the half
+  assign open_edge = code_valid && code >= -7'sd1 && code <= 7'sd1;
+  assign sum_quiet = sum_quiet_cycles == 16'(QUIET_SPAN - 1);
 
   always_ff @(negedge ref_clock or posedge reset) begin
     if (reset) begin
@@ -262,8 +331,14 @@ module lms_trim (
       carried_sink   <= '0;
       heard_source   <= 1'b0;
       heard_sink     <= 1'b0;
+      heard_any      <= 1'b0;
+      code_source    <= 1'b0;
+      code_sink      <= 1'b0;
+      code_valid     <= 1'b0;
       quiet_cycles   <= 12'(DITHER_SPAN - 1);
+      sum_quiet_cycles <= '0;
       dither_request <= 1'b0;
+      trims_valid    <= 1'b0;
       alarm          <= 1'b0;
     end else begin
       d_mash_next   <= d_mash;
@@ -286,14 +361,31 @@ module lms_trim (
         quiet_cycles <= quiet_cycles + 12'd1;
       end
 
-      // Steps, clamped at the rails
+      // Trims valid once both accumulators have made their fast steps since
+      // the last start or preset
+      if (clear_alarm || load_source || load_sink)
+        trims_valid <= 1'b0;
+      else if (enable && steps[0] == 7'(FAST_STEPS) && steps[1] == 7'(FAST_STEPS))
+        trims_valid <= 1'b1;
+
+      // Cycles since the last sample of the sum
+      if (frozen || taken[0])
+        sum_quiet_cycles <= '0;
+      else if (!sum_quiet)
+        sum_quiet_cycles <= sum_quiet_cycles + 16'd1;
+
+      // Steps, clamped at the rails, and the means at the end of a span
       if (load_source)
         trim_source <= preset;
+      else if (average_end)
+        trim_source <= source_mean[6:1];
       else if (!frozen && stepped_source)
         trim_source <= (next_source < 0) ? 6'd0 : (next_source > 8'sd63) ? 6'd63 : next_source[5:0];
 
       if (load_sink)
         trim_sink <= preset;
+      else if (average_end)
+        trim_sink <= sink_mean[6:1];
       else if (!frozen && stepped_sink)
         trim_sink <= (next_sink < 0) ? 6'd0 : (next_sink > 8'sd63) ? 6'd63 : next_sink[5:0];
 
@@ -320,27 +412,37 @@ module lms_trim (
           alarm <= 1'b1;
       end
 
-      // Half carrying code without samples
-      if (!enable) begin
+      // Half carrying code without samples. A half is heard when an edge
+      // with abs(c) <= 1 follows one of its codes, whether the dither runs
+      // or not. A span without any such edge is not judged, because the word
+      // then gives no sample to either half (near an integer N, or at a
+      // short odd-denominator fraction before the trims move away to trim).
+      code_valid  <= enable;
+      code_source <= enable && code < 0;
+      code_sink   <= enable && code > 0;
+      if (frozen) begin
         span_cycle     <= '0;
         carried_source <= '0;
         carried_sink   <= '0;
         heard_source   <= 1'b0;
         heard_sink     <= 1'b0;
-      end else if (!hold && dithered) begin
+        heard_any      <= 1'b0;
+      end else begin
         span_cycle     <= span_cycle + 12'd1;
         carried_source <= carried_source + 12'(code < 0);
         carried_sink   <= carried_sink + 12'(code > 0);
-        heard_source   <= heard_source || sample_source || sample_sum;
-        heard_sink     <= heard_sink || sample_sink || sample_sum;
+        heard_source   <= heard_source || (open_edge && code_source);
+        heard_sink     <= heard_sink || (open_edge && code_sink);
+        heard_any      <= heard_any || open_edge;
         if (span_cycle == 12'(SILENT_SPAN - 1)) begin
-          if ((carried_source > 12'(CARRY_LIMIT) && !heard_source)
-              || (carried_sink > 12'(CARRY_LIMIT) && !heard_sink))
+          if (heard_any && ((carried_source > 12'(CARRY_LIMIT) && !heard_source)
+                            || (carried_sink > 12'(CARRY_LIMIT) && !heard_sink)))
             alarm <= 1'b1;
           carried_source <= '0;
           carried_sink   <= '0;
           heard_source   <= 1'b0;
           heard_sink     <= 1'b0;
+          heard_any      <= 1'b0;
         end
       end
 

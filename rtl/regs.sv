@@ -10,7 +10,7 @@ module regs (
   input  logic [23:0] host_data,
   input  logic [5:0]  trim_src_in_use,
   input  logic [5:0]  trim_snk_in_use,
-  input  logic [7:0]  status,
+  input  logic [8:0]  status,
   output logic [1:0]  mode,
   output logic        start,
   output logic        trim_hold,

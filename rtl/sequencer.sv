@@ -15,6 +15,9 @@ module sequencer (
   input  logic        loss,
   input  logic        band_done,
   input  logic [7:0]  band_count,
+  input  logic        trims_valid,
+  input  logic        sum_quiet,
+  input  logic        averaged,
   output logic [2:0]  state,
   output logic        en,
   output logic        hold,
@@ -27,6 +30,9 @@ module sequencer (
   output logic [1:0]  detect_mode,
   output logic        band_measure,
   output logic        band_long,
+  output logic        nearby,
+  output logic        average,
+  output logic        trims_kept,
   output logic        locked,
   output logic        loss_flag,
   output logic        timeout_flag
@@ -231,6 +237,36 @@ module sequencer (
       measuring <= 1'b1;
   end
 
+
+  // ---------------------------------------------------------------------------
+  // Trim at a nearby word
+  // ---------------------------------------------------------------------------
+  // A word whose predicted errors never come close to zero gives the trim no
+  // sample of the sum. With the trims not yet valid, CANCEL then runs the
+  // modulator at the word plus 2^-10 until they are and for one span of
+  // means after that, and returns to the word with the means held until the
+  // word, the mode or a trim changes.
+
+  assign average = nearby && trims_valid;
+
+  always_ff @(posedge ref_clock or posedge reset) begin
+    if (reset) begin
+      nearby     <= 1'b0;
+      trims_kept <= 1'b0;
+    end else if (!start || start_rise || restart || !trims_valid && trims_kept) begin
+      nearby     <= 1'b0;
+      trims_kept <= 1'b0;
+    end else if (state != CANCEL) begin
+      nearby <= 1'b0;
+    end else if (nearby) begin
+      if (averaged) begin
+        nearby     <= 1'b0;
+        trims_kept <= 1'b1;
+      end
+    end else if (!trims_valid && !trims_kept && sum_quiet) begin
+      nearby <= 1'b1;
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Outputs

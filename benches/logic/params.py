@@ -43,6 +43,15 @@ class Parameters:
     def get(self, name):
         return self.values[name]
 
+    def with_values(self, overrides):
+        """A copy with the named values replaced, each name already present."""
+        unknown = [name for name in overrides if name not in self.values]
+        if unknown:
+            raise ValueError(f"{self.source}: {', '.join(unknown)} unknown")
+        values = dict(self.values)
+        values.update({name: float(value) for name, value in overrides.items()})
+        return Parameters(values, self.source)
+
     def vco_mhz(self, band, vctrl):
         """Linear between the five points, flat outside them, as the model."""
         curve = [self.values[f"vco_mhz_b{band}_v{point}"] for point in range(POINTS)]

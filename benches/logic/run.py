@@ -7,10 +7,15 @@
 Builds model/loop_model.sv with the logic under rtl/ in Verilator, runs every
 case with the typical parameters and prints one line a case, then
 
-    failures = N            cases that failed, listed misses included
+    failures = N            cases that failed, other than the listed misses
+    listed_misses = N       listed cases that failed
     trim_alarm_cases = N    cases whose trim cannot converge and the logic says so
 
     python3 benches/logic/run.py [--only NAME ...] [--jobs 2]
+
+A case in LISTED_MISSES that fails prints as a listed miss with its figures
+and is counted in listed_misses = N, not in failures. Every other case that
+fails is counted in failures.
 """
 
 import argparse
@@ -52,11 +57,28 @@ TIMEOUT_US      = 8.0                   # INTEGER and FRACTION time-out
 TRIM_TOLERANCE  = 3                     # steps of 0.625%, within 2% of the ideal
 LOSS_WINDOW_US  = 6.5                   # about 200 cycles for two counts at 1%
 TRIM_LOCK_US    = 40.0                  # trim cases judge the trims, not the lock time
+STACKED_OFFSET_PS = 10                 # early/late offset, both signs
+STACKED_DOWN    = 1.026                 # down current against up
+STACKED_RESET_PS = 262                  # PFD reset
+STACKED_RUN_US  = 4000.0
+STACKED_LIMIT_PCT = 2.0                 # each half against its match
+ODD_RUN_US      = 12000.0               # 2^16 cycles without a sum sample, then the trim
 STATE_INTEGER   = 3
 STATE_FRACTION  = 4
 STATE_CANCEL    = 5
 
 RUNNING_STATE = {0: STATE_INTEGER, 1: STATE_FRACTION, 2: STATE_CANCEL}
+
+
+# Cases that are known to fail, with the finding they belong to
+LISTED_MISSES = {
+    "trim_odd_18+1/7":                    "DR-22, both trims held high",
+    "trim_odd_19+1/33":                   "DR-22, source trim held high",
+    "trim_odd_19+1/9":                    "DR-22, both trims held high",
+    "trim_odd_19+1/15":                   "DR-22, both trims held high",
+    "trim_stacked_19+1/1024_offset_+10":  "DR-23, the difference carries the static offsets",
+    "trim_stacked_19.3719_offset_+10":    "DR-23, the difference carries the static offsets",
+}
 
 
 def frac_of(fraction):
@@ -91,7 +113,11 @@ def run_case(binary, case):
     folder.mkdir(parents=True, exist_ok=True)
     # Long runs keep no residual file, which would reach tens of MB.
     residual = folder / "residual.txt" if float(case.settings["run_us"]) <= 200 else "none"
-    arguments = [str(binary), f"+params={PARAMS}", f"+residual={residual}"]
+    parameters = PARAMS
+    if case.overrides:
+        parameters = folder / "params.txt"
+        parameters.write_text(overridden(PARAMS.read_text(), case.overrides))
+    arguments = [str(binary), f"+params={parameters}", f"+residual={residual}"]
     if case.commands:
         commands = folder / "commands.txt"
         commands.write_text("".join(f"{at} {address} {data}\n" for at, address, data in case.commands))
@@ -122,19 +148,39 @@ def run_case(binary, case):
 # Checks
 # ------------------------------------------------------------------------------
 
-SHOWN = ("lock_us", "band_at_lock", "trim_src_mean", "trim_snk_mean", "loss_us", "timeout_us",
+SHOWN = ("lock_us", "band_at_lock", "trim_src_mean", "trim_snk_mean", "trims_valid_us", "nearby_us",
+         "kept_us", "source_error_pct", "sink_error_pct", "loss_us", "timeout_us",
          "alarm_us", "lock_longest_cycles", "range_error_us", "correlation_source",
          "correlation_sink")
 
 
 class Case:
-    def __init__(self, name, about, settings, checks, commands=(), alarm_case=False):
+    def __init__(self, name, about, settings, checks, commands=(), alarm_case=False, overrides=None):
         self.name = name
         self.about = about
         self.settings = settings
         self.checks = checks
         self.commands = list(commands)
         self.alarm_case = alarm_case
+        self.overrides = dict(overrides or {})
+
+
+def overridden(text, overrides):
+    """The parameter file with each named value replaced, every name required once."""
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        name = line.split("#", 1)[0].split("=", 1)[0].strip()
+        if "=" in line.split("#", 1)[0] and name in overrides:
+            if name in found:
+                raise ValueError(f"parameter {name} appears twice")
+            found.add(name)
+            line = f"{name} = {overrides[name]}"
+        lines.append(line)
+    missing = sorted(set(overrides) - found)
+    if missing:
+        raise ValueError(f"parameters {', '.join(missing)} not in {PARAMS.name}")
+    return "\n".join(lines) + "\n"
 
 
 def need(condition, reason):
@@ -214,6 +260,23 @@ def trims_converge(table, gain_src, gain_snk, halves):
     return check
 
 
+def halves_within(table, gain_src, gain_snk, limit_pct):
+    """Each half's mean gain over the last quarter against the pump current it opposes."""
+    def check(figures):
+        source, sink = ideal_trims(table, gain_src, gain_snk, int(figures["icp_code"]))
+        step = table.get("trim_step_pct")
+        reasons = []
+        for half, found, ideal in (("source", figures["trim_src_mean"], source),
+                                   ("sink", figures["trim_snk_mean"], sink)):
+            error = (found - ideal) * step
+            figures[f"{half}_error_pct"] = error
+            if abs(error) > limit_pct:
+                reasons.append(f"{half} half {error:+.2f}% from its match (trim {found:.1f}, "
+                               f"match {ideal:.1f}), limit {limit_pct}%")
+        return "; ".join(reasons) or None
+    return check
+
+
 def trims_hold(source, sink):
     def check(figures):
         return need(figures["trim_src"] == source and figures["trim_snk"] == sink,
@@ -262,6 +325,12 @@ def cases(table):
         "19+2^-24":     (19, 1),
         "20-2^-24":     (19, FRAC_ONE - 1),
         "16+2^-24":     (16, 1),
+        "19.2":         (19, frac_of(0.2)),
+        "19+1/3":       (19, frac_of(1 / 3)),
+        "18+1/7":       (18, frac_of(1 / 7)),
+        "19+1/33":      (19, frac_of(1 / 33)),
+        "19+1/9":       (19, frac_of(1 / 9)),
+        "19+1/15":      (19, frac_of(1 / 15)),
     }
     listed = []
 
@@ -363,6 +432,36 @@ def cases(table):
                                               no_flag("alarm_us", "trim alarm")],
             commands=[(0, 3, 20), (0, 4, 44)]))
 
+    # Short odd-denominator fractions: no edge comes close enough for a sample
+    # of the sum, so the trims are made at the word plus 2^-10 and then held
+    gain_src_odd, gain_snk_odd = 0.96, 1.10
+    for name in ("19.2", "19+1/3", "18+1/7", "19+1/33", "19+1/9", "19+1/15"):
+        listed.append(Case(
+            f"trim_odd_{name}",
+            f"trims from 32 at {name}, source half x {gain_src_odd}, sink half x {gain_snk_odd}",
+            settings(name, 2, ODD_RUN_US, noise=1, gain_src=gain_src_odd, gain_snk=gain_snk_odd),
+            [locks_in(2, TRIM_LOCK_US),
+             trims_converge(table, gain_src_odd, gain_snk_odd, ("source", "sink")),
+             no_flag("alarm_us", "trim alarm"), figure_equals("trims_valid", 1)]))
+
+    # The measured static extremes stacked: early/late offset of either sign,
+    # down current 2.6% above up at every pump code, PFD reset 262 ps
+    stacked = {"pfd_reset_ps": STACKED_RESET_PS}
+    stacked.update({f"icp_dn_ua_c{code}": f"{table.get(f'icp_up_ua_c{code}') * STACKED_DOWN:.4f}"
+                    for code in range(params.CODES)})
+    stacked_table = table.with_values(stacked)
+    for name in ("19+1/1024", "19.3719"):
+        for offset in (STACKED_OFFSET_PS, -STACKED_OFFSET_PS):
+            listed.append(Case(
+                f"trim_stacked_{name}_offset_{offset:+g}",
+                f"trims from 32 at {name} with early/late offset {offset:+g} ps, down x {STACKED_DOWN}, "
+                f"PFD reset {STACKED_RESET_PS} ps, source half x {gain_src}, sink half x {gain_snk}",
+                settings(name, 2, STACKED_RUN_US, noise=1, gain_src=gain_src, gain_snk=gain_snk),
+                [locks_in(2, TRIM_LOCK_US),
+                 halves_within(stacked_table, gain_src, gain_snk, STACKED_LIMIT_PCT),
+                 no_flag("alarm_us", "trim alarm")],
+                overrides={**stacked, "early_offset_ps": offset}))
+
     # The dither correlation of each half changes sign inside the trim range
     for half, figure in (("source", "gain_src"), ("sink", "gain_snk")):
         for gain, sign in ((0.8, 1), (1.2, -1)):
@@ -422,14 +521,27 @@ def main():
             raise SystemExit("no case matches --only")
 
     binary = build()
-    failures = 0
-    alarm_cases = 0
-    cpu_total = 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         results = list(pool.map(lambda case: run_case(binary, case), selected))
+    print("\n".join(report(results)))
+
+
+def report(results, listed=None):
+    """One line a case with its figures, then the totals.
+
+    A listed case whose checks fail is a listed miss. A run that stopped or
+    printed no figures fails whether it is listed or not.
+    """
+    listed = LISTED_MISSES if listed is None else listed
+    lines = []
+    failures = 0
+    misses = 0
+    alarm_cases = 0
+    cpu_total = 0.0
     for case, figures, problems, cpu in results:
         cpu_total += cpu
-        if problems is None:
+        ran = problems is None
+        if ran:
             problems = []
             for check in case.checks:
                 try:
@@ -440,20 +552,24 @@ def main():
                     problems.append(reason)
         shown = ", ".join(f"{name} {figures[name]:g}" for name in SHOWN
                           if figures and name in figures and figures[name] != -1)
-        if problems:
+        if problems and ran and case.name in listed:
+            misses += 1
+            lines.append(f"case {case.name}: listed miss ({listed[case.name]}), {'; '.join(problems)}")
+        elif problems:
             failures += 1
-            print(f"case {case.name}: failed, {'; '.join(problems)}")
+            lines.append(f"case {case.name}: failed, {'; '.join(problems)}")
         else:
             if case.alarm_case:
                 alarm_cases += 1
-            print(f"case {case.name}: passed")
-        print(f"    {case.about}; {shown}; {cpu:.1f} CPU s")
+            lines.append(f"case {case.name}: passed")
+        lines.append(f"    {case.about}; {shown}; {cpu:.1f} CPU s")
 
-    print(f"cases = {len(results)}")
-    print(f"cpu_s = {cpu_total:.1f}")
-    print(f"failures = {failures}")
-    print(f"trim_alarm_cases = {alarm_cases}")
-
+    lines.append(f"cases = {len(results)}")
+    lines.append(f"cpu_s = {cpu_total:.1f}")
+    lines.append(f"failures = {failures}")
+    lines.append(f"listed_misses = {misses}")
+    lines.append(f"trim_alarm_cases = {alarm_cases}")
+    return lines
 
 if __name__ == "__main__":
     main()

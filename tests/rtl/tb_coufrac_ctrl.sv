@@ -332,6 +332,9 @@ module tb_coufrac_ctrl;
     end
     check("no dither at 16 + 2^-24", dither_ones == 0, $sformatf("%0d ones", dither_ones));
     check("no trim alarm at 16 + 2^-24", !status[2] && status[0], $sformatf("status %b", status));
+    read(6, value);
+    check("status reads the trims not valid in bit 8", value[8] == 1'b0 && value[7:0] == status,
+          $sformatf("read %h, status %h", value, status));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -29,9 +29,13 @@ module tb_lms_trim;
   logic               load_source = 1'b0;
   logic               load_sink   = 1'b0;
   logic        [5:0]  preset      = 6'd32;
+  logic               average     = 1'b0;
   logic        [5:0]  trim_source;
   logic        [5:0]  trim_sink;
   logic               dither_request;
+  logic               trims_valid;
+  logic               sum_quiet;
+  logic               averaged;
   logic               alarm;
 
   always #(PERIOD / 2.0) ref_clock = !ref_clock;
@@ -257,6 +261,42 @@ module tb_lms_trim;
     gap = -1;
     wait_difference(130, gap);
     check("after 64 steps a step takes 64 samples", gap == 64, $sformatf("gap %0d samples", gap));
+    check("trims not valid while the common mode has made no step", !trims_valid,
+          $sformatf("steps %0d and %0d", trim.steps[0], trim.steps[1]));
+
+    // Trims valid: both accumulators through their fast steps
+    mode   = SHOWN;
+    d_mash = CANDIDATE;
+    fresh(6'd32, 6'd32);
+    for (int block = 0; block < 24; block++) begin
+      agree = block[0];
+      cycles(64);
+    end
+    check("trims valid once both accumulators have made their fast steps", trims_valid,
+          $sformatf("steps %0d and %0d", trim.steps[0], trim.steps[1]));
+    mode         = FORCED;
+    d_mash       = SINK_SIDE;
+    forced_early = 1'b1;
+
+    // A change of rate clears both counters. At the slow rate the difference
+    // counter holds 20 samples when a preset puts the source trim within
+    // three steps of its rail: the next step comes 8 samples later, not
+    // after the counter has wrapped.
+    wait_difference(130, gap);
+    cycles(20);
+    load(6'd2, trim_sink);
+    check("a preset clears trims valid", !trims_valid, "");
+    gap = -1;
+    wait_difference(130, gap);
+    check("rate change to fast: next step after 8 samples", gap >= 6 && gap <= 9,
+          $sformatf("gap %0d samples", gap));
+    wait_difference(20, gap);
+    cycles(5);
+    load(6'd32, 6'd32);
+    gap = -1;
+    wait_difference(130, gap);
+    check("rate change to slow: next step after 64 samples", gap >= 62 && gap <= 65,
+          $sformatf("gap %0d samples", gap));
 
     // Rails hold
     load(6'd1, 6'd62);
@@ -302,16 +342,40 @@ module tb_lms_trim;
           $sformatf("source %0d, sink %0d", trim_source, trim_sink));
     mode = SHOWN;
 
-    // Silent alarm: the source half carries code in every cycle, no sample
-    d_mash = NEITHER;
-    code   = -7'sd5;
+    // Silent alarm: the source half carries code in most cycles, and the
+    // edges with abs(c) <= 1 follow sink codes alone
+    d_mash    = NEITHER;
+    dither_on = 1'b0;
     fresh(6'd32, 6'd32);
-    cycles(4050);
+    for (int cycle = 0; cycle < 4050; cycle++) begin
+      code = (cycle % 8 == 6) ? 7'sd3 : (cycle % 8 == 7) ? 7'sd0 : -7'sd5;
+      cycles(1);
+    end
     check("no silent alarm before 4096 cycles", !alarm, "");
-    cycles(100);
-    check("silent alarm for a half carrying code without samples", alarm,
+    for (int cycle = 0; cycle < 100; cycle++) begin
+      code = (cycle % 8 == 6) ? 7'sd3 : (cycle % 8 == 7) ? 7'sd0 : -7'sd5;
+      cycles(1);
+    end
+    check("silent alarm without the dither for a half carrying code without samples", alarm,
           $sformatf("span %0d, carried %0d, heard %0d", trim.span_cycle, trim.carried_source,
                     trim.heard_source));
+
+    // A word on which no edge comes within abs(c) <= 1 is not judged
+    clear_alarm = 1'b1;
+    cycles(1);
+    clear_alarm = 1'b0;
+    restart();
+    code = -7'sd5;
+    cycles(9000);
+    check("no silent alarm where no edge comes within one code", !alarm, "");
+
+    // The same with the source code following now and then
+    for (int cycle = 0; cycle < 4200; cycle++) begin
+      code = (cycle % 8 == 6) ? -7'sd3 : (cycle % 8 == 7) ? 7'sd0 : -7'sd5;
+      cycles(1);
+    end
+    check("no silent alarm for a half whose codes are followed by edges within one code", !alarm, "");
+    dither_on = 1'b1;
 
     // The same with code in 5% of cycles raises none
     clear_alarm = 1'b1;
@@ -342,6 +406,33 @@ module tb_lms_trim;
     modulator_on = 1'b1;
     cycles(3);
     check("modulator off drops the request at once", !dither_request, "");
+
+    // No sample of the sum for 2^16 cycles
+    d_mash = NEITHER;
+    code   = 7'sd3;
+    restart();
+    cycles(65530);
+    check("sum not quiet before 2^16 cycles", !sum_quiet, $sformatf("%0d", trim.sum_quiet_cycles));
+    cycles(10);
+    check("sum quiet after 2^16 cycles without a sample", sum_quiet, "");
+    d_mash = CANDIDATE;
+    code   = '0;
+    agree  = 1'b1;
+    cycles(8);
+    check("a sample of the sum ends the quiet", !sum_quiet, "");
+
+    // Means: half the span at one preset, half at the next
+    hold = 1'b1;
+    load(6'd20, 6'd40);
+    average = 1'b1;
+    cycles(32768 - 3);
+    load(6'd23, 6'd45);
+    while (!averaged) cycles(1);
+    average = 1'b0;
+    cycles(1);
+    check("means of 20 and 23, and of 40 and 45, rounded", trim_source == 22 && trim_sink == 43,
+          $sformatf("source %0d, sink %0d", trim_source, trim_sink));
+    hold = 1'b0;
 
     // Disabled: no steps
     enable = 1'b0;

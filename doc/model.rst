@@ -757,3 +757,35 @@ Measured again with the operating-point currents in place of the deck's,
 the sign-off run's decks at ss give bandwidths 0.6% to 1.0% higher, with the
 other figures within 0.1%. The deck is kept as it was, because no faster way
 to the settled currents was found (section 9.1).
+
+9.4 DAC residue deck
+~~~~~~~~~~~~~~~~~~~~
+
+The model bench now runs the pump_dac bench's own deck at its corner and
+takes the DAC's residue from its case lines, each half's window charge
+against the pump's at codes 8, 24 and 48 at vctrl 0.5 V, vmid and
+vdd - 0.5 V at the trim of matched slope (Model bench, sections 2.1, 4 and
+11). The budget assumes no trim accuracy. Before this change it took the
+residue as a DAC gain 1% off on both halves.
+
+The runs of Model bench section 11 (``signoff sim signoff/coufrac.toml model
+--corner C --out DIR`` of commit d86e20d for before, and its decks measured
+again with the residue of the present pump_dac cell for after, 2026-12-21,
+schematic blocks, model figures, jitter an estimate) give the figures in the
+next table, as before to after.
+
+=================  ================  ================  ================
+figure             tt                ss                ff
+=================  ================  ================  ================
+jitter_ps          6.42 to 7.75      6.34 to 10.47     7.50 to 8.08
+spur_dbc           -61.56 to -38.24  -62.22 to -34.08  -61.46 to -43.61
+cancellation_db    22.85 to 22.85    23.14 to 22.55    22.36 to 22.27
+CPU time (s)       153 to 277        132 to 241        166 to 337
+=================  ================  ================  ================
+
+The spur row misses its -35 dBc at ss with the measured residue, set by the
+static charges of the two halves (Model bench, section 11). The residue
+deck costs 108 to 170 CPU s a corner, about as much as the bench's other
+decks together, because it is the pump_dac bench's whole deck: a trim solve
+and three transients of six cases each, every one from its own operating
+point.

@@ -20,7 +20,9 @@ Nothing is shared with other benches and nothing is cached. Every run
 simulates every block again. The decks (benches/model/decks.py) write
 waveforms and noise spectra with wrdata, and the bench measures them in
 Python (benches/model/measure.py), so each measurement is tested on signals
-with a known answer (tests/test_model_bench.py). Each ngspice run uses one
+with a known answer (tests/test_model_bench.py). The one exception is the
+DAC residue, for which the bench runs the pump_dac bench's own deck at its
+corner and reads the deck's case lines (section 2.1). Each ngspice run uses one
 thread, and the runs follow one another, because signoff already runs one job
 a core.
 
@@ -74,6 +76,9 @@ ring_noise  .noise of bias and vco with rp and rn clamped through noiseless     
 isf         vco at the lock point with the bias deck's sinks, 20 differential       impulse sensitivity, its mean and its
             kicks (2 fC into rp and out of rn) at phases spread over the cycle,      first nine harmonics
             100 steps a cycle
+residue     benches/pump_dac.sp as it stands, with the corner's header and no        DAC charge against the pump's at codes
+            mismatch: each half's trim matched to the pump's slope, then both        8, 24 and 48 of each half at vctrl
+            halves at codes 8, 24 and 48 at vctrl 0.5 V, vmid and vdd - 0.5 V        0.5 V, vmid and vdd - 0.5 V
 ==========  =======================================================================  ==========================================
 
 The bias deck, the sinks of the ring decks, the pfd deck's step limit and the
@@ -81,12 +86,55 @@ noise decks' operating points cut the bench's CPU time by 11% to 22% with its
 figures kept; the runs that show it are in section 9 of Real-number model and logic
 bench.
 
+2.1 DAC residue
+---------------
+
+The residue deck is the pump_dac bench's deck (benches/pump_dac.sp), run
+unchanged at the bench's corner without mismatch, so the model takes the
+DAC's residue from the same measurement that judges charge_match. The deck
+solves each half's trim from two codes, so that the half's slope matches the
+pump's as the LMS trim does with its dither, and then runs each half at
+codes 8, 24 and 48 at vctrl 0.5 V, vmid and vdd - 0.5 V at that trim, each
+window with the pump pulses of the same phase error. For each case it
+prints one line, for example::
+
+    case half=snk code=24 vctrl=0.855 q_dac_fc=-49.37 q_pump_fc=50.40 err_pct=2.04
+
+where q_pump_fc is the pump's charge for the phase error of the code,
+q_dac_fc the DAC's window charge, and err_pct their sum, the net charge into
+vctrl, in per cent of the pump's. The bench puts the corner's header after
+the deck's title line, adds the kit cells that $SIGNOFF_NETLIST lacks
+(sky130_fd_sc_hd__inv_1 and inv_2) from the kit's cell library, and runs it
+with the kit's ngspice settings and ten digits, because the deck passes
+numbers between its transients as strings. A deck that loads models or
+cells of its own is refused. The bench fails on a missing, repeated or
+garbled case line, a code that is not 8, 24 or 48 of its half (positive for
+the sink half, which cancels up pulses, negative for the source half), a DAC
+charge that does not oppose the pump's, or an err_pct that is not the net
+charge of its line. tests/test_model_bench_residue.py checks this on case
+files in tests/cases/model_residue.
+
+For each half the excess of the DAC over the pump, |q_dac| - |q_pump|, is
+fitted over its nine cases as a gain error times the pump's charge plus a
+static charge that does not scale with the code, by least squares. What
+remains at each case is the dependence on code and vctrl that neither
+explains. The bench prints, for each half, dac_HALF_gain_error_pct,
+dac_HALF_static_fc and dac_HALF_code_residue_pct (the largest remainder in
+per cent of the case's pump charge), then dac_halves_gain_difference_pct
+(sink less source) and dac_residue_worst_pct (the largest excess of any
+case), with every case on '#' lines. No row judges these figures.
+
+2.2 Window and divider figures
+------------------------------
+
 The window width is the time between the half-height crossings of the DAC
 current pulse, and its centre is taken against the fb edge that the window
 belongs to. dac_unit_ratio is the window's charge over 32 units and over the
 window's width, divided by Icp of the same code, averaged over both halves.
 trim_step_pct is half the charge change of one trim code (from 16 codes),
-averaged over the magnitudes of both halves. The trims hold from the
+averaged over the magnitudes of both halves. These two go to the
+real-number loop model for its trims, and the noise budget does not use
+them. The trims hold from the
 operating point because their mirrors settle far more slowly than a reference
 cycle, and the loop moves them only every eight samples or more. The divider
 delays run from the last tap edge before each fb or pre edge. The pfd's minimum pulse is the width of up and down at equal edges, and
@@ -245,28 +293,50 @@ next table.
 source             output density
 =================  ===========================================================================
 vco                S_phi(f) of section 2, times |1 / (1 + G)|^2
-modulator_residue  residue of a DAC gain 1% off (trim within 1%): x = 0.01 c T / 32
+dac_residue        the measured residue of section 2.1: x = -sign(c) r(|c|) T / 32, with r the acting
+                   half's excess (sink for c > 0, source for c < 0) at the lock point's vctrl, in units
+                   of one code's pump charge; nothing for c = 0
 timing_kick        pump charge Icp e on C2 until the DAC's, whose centre lies e/2 + w T later
                    (w the window centre): step Kvco Icp e (e/2 + w T) / (C2 f0) at the oscillator
 requantization     x = e - c T / 32
 pump_dac_noise     pump density with both on, white part times the duty (t_min f_ref +
                    mean abs(e) f_ref / 2 for the pump, and dac_unit_ratio mean abs(c) 4 T f_ref / 2 for
                    the DAC), flicker part times the duty squared; times (2 pi N / Icp)^2 abs(G/(1+G))^2
-mismatch           DAC halves after trim: the trim that best matches each half to the pump
-                   current it opposes (sink to up, source to down) from the measured unit
-                   currents and trim steps; x = (eps_sink - eps_source) / 2 abs(c) T / 32
 filter_resistor    4 k T R through the filter's divider (1 / s C2) / (R + 1 / s C1 + 1 / s C2),
                    times (Kvco / f)^2 |1 / (1 + G)|^2, at the corner's temperature
 reference          an assumed crystal floor of -150 dBc/Hz, times N^2 abs(G / (1 + G))^2
 =================  ===========================================================================
 
+The budget assumes no trim accuracy. The DAC's residue is the one that the
+residue deck measures at the trim of matched slope, which stands for the
+trim that the LMS reaches. At the lock point's vctrl each half's excess at
+codes 8, 24 and 48 is interpolated linearly between the three measured
+control voltages (and held beyond them). Between those codes r is the fit
+of section 2.1, gain times code plus the static charge, plus its remainder
+interpolated linearly in the code magnitude and held below 8 and above 48, so
+r returns every measured case exactly. A cycle with code 0 steers no unit
+and is given no residue. The figures dac_residue_gain_common_ps (the mean
+gain error of the two halves on every code), dac_residue_gain_difference_ps
+(half their difference, on the magnitude of the code),
+dac_residue_static_ps and dac_residue_code_ps (the remainder) are the jitter
+of each part of dac_residue figured alone. The parts add up to dac_residue
+as sequences, but they are correlated, so their jitters do not add.
+
 spur_dbc is the line at f_ref / 1024 (39.06 kHz) of the residue after trim
-(requantization plus each half's measured error after trim, by the sign of
-c) through G / (1 + G), added as a phasor to the timing kick's line through
-1 / (1 + G), as 20 log10 of half the phase amplitude. cancellation_db compares
-the output density from 8 to 12 MHz of fractional mode without the DAC
-(x = D_mash T, no dither) with the sum of the modulator-driven sources of
-cancelled mode (modulator_residue, timing_kick, requantization and mismatch).
+(requantization plus dac_residue) through G / (1 + G), added as a phasor to
+the timing kick's line through 1 / (1 + G), as 20 log10 of half the phase
+amplitude. A static charge that differs between the halves follows the sign
+of c, and so the modulator's phase error, which has the fraction's period,
+so it reaches this line. cancellation_db compares the output density from 8
+to 12 MHz of fractional mode without the DAC (x = D_mash T, no dither) with
+the sum of the modulator-driven sources of cancelled mode (dac_residue,
+timing_kick and requantization).
+
+Up to this change the budget took the residue as a DAC gain 1% off on both
+halves (x = 0.01 c T / 32) and each half's error after trim from its static
+unit current and trim step (the trim code nearest the pump current it
+opposes). The pump_dac bench measures window charges far from both (DR-32),
+so section 11 replaces those figures.
 
 lock_us comes from the real-number loop model (build/model/loop_model, see
 the model datasheet) run with the corner's params.txt from power-up at
@@ -790,3 +860,101 @@ with three noise seeds each at every corner, with each corner's parameters of
 the clean-clone sign-off run (by hand, a scratch script). The test
 tests/test_model_loop.py repeats this at seven frequencies and two seeds with
 model/typical_params.txt.
+
+11 Measured DAC residue
+=======================
+
+The budget took the DAC's residue as a gain 1% off on both halves until the
+residue deck of section 2.1 replaced it (DR-32). The runs below compare the
+two at each corner on the schematic. Block figures come from the schematic
+and loop figures from the model, and jitter is an estimate from simulated
+sensitivities and device noise. All runs were made on 2026-12-21 on a
+machine shared with two other workers' simulations.
+
+Before is the bench of commit d86e20d, run as
+``signoff sim signoff/coufrac.toml model --corner C --out DIR`` at tt, ss and
+ff. With the present pump_dac cell (that of commit d86e20d) the residue was
+measured by a deck made for these runs outside the project: the pump_dac
+deck of that commit, with each half's trim solved from codes 8 and 40 so
+that its slope matches the pump's, and the cases at codes 8, 24 and 48 of
+each half at the three control voltages, printing the case lines of section
+2.1. It ran with the same header and cells as the before run of its corner,
+and the bench then measured the whole run again (``--measure-only``). The
+other decks are those of the before run, because the change touches none of
+them. At ss the whole bench of commit f08f2b9 also ran under signoff in a
+copy of the tree with that deck in place of benches/pump_dac.sp, and gave
+the same figures to every printed digit in 244 CPU s.
+
+The residue at the slope-matched trim is given in the next table (schematic,
+present cell, no mismatch; excess of the DAC over the pump in per cent of
+the pump's charge, with the fit of section 2.1).
+
+===================================  ==================  ==================  ==================
+figure                               tt                  ss                  ff
+===================================  ==================  ==================  ==================
+trims, sink and source               26, 44              30, 49              19, 33
+lock point vctrl (V)                 0.976               0.774               0.856
+sink, code 8 at the three vctrl      -5.38, -3.44, -1.75 -9.22, -7.39, -6.27 -4.71, -2.95, -1.98
+sink, code 48                        -0.29, -0.07, +2.15 -1.59, -1.28, +0.83 -2.25, -1.34, -0.11
+source, code 8                       +6.18, -1.64, -4.33 +5.42, -6.60, -9.28 +0.18, -2.04, -4.96
+source, code 48                      +4.20, +2.12, +0.80 +4.05, +1.58, +0.60 +1.11, -0.34, -1.71
+dac_sink_gain_error_pct              1.42                0.71                -0.81
+dac_source_gain_error_pct            2.86                3.20                0.04
+dac_sink_static_fc                   -0.81               -1.41               -0.47
+dac_source_static_fc                 -0.53               -1.17               -0.29
+dac_sink_code_residue_pct            1.84                1.55                1.70
+dac_source_code_residue_pct          6.49                9.09                3.20
+dac_halves_gain_difference_pct       -1.44               -2.49               -0.85
+dac_residue_worst_pct                6.18                9.28                4.96
+===================================  ==================  ==================  ==================
+
+The rows that the residue carries are given in the next table, as before
+(gain 1% off on both halves) to after (the measured residue, present cell).
+
+====================================  ==================  ==================  ==================
+figure                                tt                  ss                  ff
+====================================  ==================  ==================  ==================
+jitter_ps (limit 15, stretch 11)      6.42 to 7.75        6.34 to 10.47       7.50 to 8.08
+modulator residue or dac_residue      2.44 to 4.98        2.30 to 8.64        2.67 to 4.02
+mismatch after trim (before only)     0.14                0.01                0.12
+dac_residue_gain_common_ps            5.23                4.51                1.02
+dac_residue_gain_difference_ps        1.19                1.95                0.76
+dac_residue_static_ps                 5.57                10.13               3.36
+dac_residue_code_ps                   1.30                0.82                0.87
+spur_dbc (limit -35)                  -61.56 to -38.24    -62.22 to -34.08    -61.46 to -43.61
+cancellation_db (stretch 16)          22.85 to 22.85      23.14 to 22.55      22.36 to 22.27
+====================================  ==================  ==================  ==================
+
+These runs show the following.
+
+* The jitter row holds at ss with the measured residue, 10.47 ps against
+  15 ps, and the 11 ps stretch is met by 0.5 ps. The DAC residue becomes
+  the largest source at ss (8.64 ps, against 4.71 ps from the ring).
+* The spur row is missed at ss, -34.08 dBc against -35 dBc, and it carried
+  about 27 dB of margin on the assumed 1%. The static charges cause it:
+  the sink half's window leaves 1.41 fC and the source half's 1.17 fC that
+  do not scale with the code, a net charge that changes sign with the half
+  that acts and so follows the sign of the phase error, whose pattern
+  repeats with the fraction. Each fC is about half a code, 20 ps of phase
+  error at the pfd. Alone the static part gives 10.1 ps of jitter and a
+  line of -34.7 dBc at ss, where the common gain error (4.5 ps, -69.1 dBc)
+  and the remainder (0.8 ps, -60.5 dBc) stay far below the row.
+* The gain error after the slope-matched trim is at most 3.2% in
+  magnitude, and the source half's remainder reaches 9.1% of its charge at
+  code 8 at ss (its excess at code 8 moves from +5.4% at 0.5 V to -9.3% at
+  1.21 V). The static charges and the dependence on vctrl, not the trim's
+  resolution, set the residue.
+* Cancellation hardly moves, because the timing kick dominates near 10 MHz
+  (at tt 1.67e-5 against 1.26e-6 rad^2 of dac_residue from 8 to 12 MHz).
+
+The residue deck adds about 105 to 170 CPU s a corner on this machine.
+The bench's CPU time is given in the next table (model_cpu_s before, and the
+residue deck's time measured on the same day).
+
+======================  ========  ========  ========
+run                     tt        ss        ff
+======================  ========  ========  ========
+before (CPU s)          153       132       166
+residue deck (CPU s)    124       108       170
+after (CPU s)           277       241       337
+======================  ========  ========  ========

@@ -48,7 +48,7 @@ out[74:71]      pump code of the band in use
 out[75]         en, bias and oscillator enable
 out[76]         hold, vctrl held at vmid in BAND
 out[100:77]     read data of the host address, registered one ref edge after it
-out[108:101]    status
+out[108:101]    status bits 7 to 0 (bit 8 is read through the host port)
 out[109]        dither bit p now applied
 ==============  =====================================================================
 
@@ -69,7 +69,7 @@ address    name       width   reset        content
 3          trim_src   6       32           source trim preset, reads the trim in use
 4          trim_snk   6       32           sink trim preset, reads the trim in use
 5          band       5       0            [4] override enable, [3:0] band
-6          status     8       0            read only
+6          status     9       0            read only
 16 to 31   icp        4 each  ICP_TABLE    pump code of band (address - 16)
 =========  =========  ======  ===========  ==============================================
 
@@ -94,7 +94,14 @@ bit    meaning
 3      range error, a refused write since the last start (sticky)
 4      time-out error, the sequence stopped after three time-outs
 7:5    sequencer state
+8      trims valid (section 7)
 =====  ================================================================
+
+The status register is nine bits wide, one more than in the register map of
+the architecture (section 5), because the trims-valid bit of DR-22 was
+added above the eight bits listed there. The co-simulation vector carries
+bits 7 to 0 only, so that its width stays 110 bits for every bench that
+uses it, and the host reads all nine.
 
 Icarus accepts no array parameter, so under Icarus regs includes a flat copy
 of the pump code table (icp_table_flat.svh), which
@@ -128,6 +135,18 @@ STOPPED with the time-out bit. CANCEL also times out, which the architecture
 does not ask for, so that a cancelled loop that never settles cannot wait
 for ever. Loss of lock after lock sets the sticky loss bit and returns to
 BAND.
+
+A word whose predicted errors never come close to zero (19.2, 19 + 1/3 or
+18 + 1/7, where D - 1/2 stays on a grid that never reaches zero) gives the
+trim no sample of the sum of the halves (DR-22). In CANCEL with the trims
+not valid and no such sample in 2^16 ref cycles (1.64 ms), the sequencer
+runs the modulator at the word plus 2^-10 (less 2^-10 at 20), a step of
+39 kHz at the output that the loop follows in lock. It stays there until the
+trims are valid and for one further span of 2^16 cycles, at whose end each
+trim is loaded with its mean over that span, rounded. It then returns to the
+requested word with the trims held. The hold is released by a start, by an
+accepted write of the word or the mode, and by a trim preset, which also
+clears trims valid, so that the trim at the nearby word starts again.
 
 With the band override set, start runs BIAS and then goes to the mode's
 running state with the override band, the stored pump code and the stored
@@ -241,7 +260,17 @@ Each accumulator steps by the sign of its sum, every 8 samples for its first
 64 steps and every 64 samples after that. Both step every 8 samples at all
 times while either trim is within 3 steps of a rail (0 to 3 or 60 to 63), so
 that a half that cannot converge is judged within milliseconds. Decisions of
-both accumulators in one cycle add.
+both accumulators in one cycle add. A step falls due when the sample count
+reaches its bound or passes it, and both counters and sums clear whenever
+the rate of either accumulator changes (DR-24). An equality test with the
+counter of the other accumulator left standing made that counter run past
+its new bound of 8 to 127 and wrap, so that the next step came 113 samples
+late in the unit test of the rate change (tests/rtl/tb_lms_trim.sv, against
+9 samples with the rule above).
+
+The trims are valid (status bit 8) once both accumulators have made their
+64 fast steps since the last start or trim preset. A later return to BAND
+does not clear the bit.
 
 The common-mode and difference rule is a design change that the
 architecture does not describe (it asks for an accumulator for each half).
@@ -269,11 +298,24 @@ of abs(D_mash) = 1/2 has been seen in the last 4096 ref cycles, because no
 other edge can qualify. The record of edges starts afresh whenever the
 modulator is off (INTEGER comes between every band search and FRACTION), so
 that a candidate of an earlier word does not count. Near an integer N the
-dither therefore stays off and the trims hold.
+dither therefore stays off and the trims hold, and at a short
+odd-denominator fraction they hold until the trim moves to the nearby word
+(section 4).
 
 The alarm is raised for a trim that sits at a rail, or for a half that
-carries code in more than 409 of 4096 ref cycles and gets no class sample in
-them (the middle class counts for both halves). A trim sits at a rail when,
+carries code in more than 409 of 4096 ref cycles and is never followed in
+them by an edge with a code within -1 to +1. That count runs whether the
+dither runs or not (DR-22), and it runs only while the trims are neither
+held by the host nor kept after a trim at the nearby word. A span in which
+no edge comes within one code of zero is not judged, because such a word
+gives no sample to either half (near an integer N, and at a short
+odd-denominator fraction before the trim moves to the nearby word). The
+earlier count, kept only while the dither ran and satisfied only by a class
+sample of the half, raised the alarm at about 115 us at 19 + 1/9 and
+19 + 1/15 in the design review. The first code after CANCEL's entry is the
+0 left from the disabled DAC, so the first cycle is not counted as an edge
+within one code. Counted, it raised the alarm at 114 to 116 us at 19.2,
+19 + 1/3 and 18 + 1/7 in the logic bench. A trim sits at a rail when,
 of 256 decisions taken while it is within 3 steps of that rail, those whose
 net move of that trim goes towards the rail outnumber those going away from
 it by at least 16. Decisions taken further away are not counted, and a
@@ -281,9 +323,9 @@ preset write restarts the count. A half beyond the trim range does not hold
 its trim on the rail, because noise steps it off now and then. A rule that
 cleared its count on every step off the rail never fired, and 256 steps at
 the slow rate would have taken about 60 ms. In the logic bench the alarm
-rose at 1.69 ms for the sink half at 1.4 and at 1.28 ms for the source half
-at 0.7 (model, typical parameters, with noise, 19 + 1/1024), where the rule
-for each half took 5.2 and 4.3 ms.
+rose at 1.43 ms for the sink half at 1.4 and at 1.35 ms for the source half
+at 0.7 (model, typical parameters, with noise, 19 + 1/1024; run of section
+7.4), where the rule for each half took 5.2 and 4.3 ms.
 
 7.1 Cycle model
 ~~~~~~~~~~~~~~~
@@ -320,6 +362,11 @@ word             kick   from (0, 0)         from (63, 63)       from (0, 63)    
 Every start passes. At 19.3719 no edge before a qualifying edge lies near
 D_mash = -1/2, so the source half has no class of its own, and the
 difference accumulator carries it.
+
+The cycle model now also clears both counters when the rate of either
+changes and counts the carry alarm as the logic does (section 7), and its
+tests (tests/test_logic_cycle_model.py) pass with those rules. The tables
+above were made before those changes and were not run again.
 
 Four rules were tried before and dropped, each with the model's figures in
 runs of the same length. A guard band of 1/32 outside plus and minus 1/2 kept
@@ -386,7 +433,9 @@ bit. The mean of the last quarter then fell 3.5 steps high on each half. The
 third rule keeps the edges within 1/128 cycle (about 10 ps), which are a
 sixth of the qualifying edges at 19 + 1/1024. Both starts end on the same
 trims at each word because the trims meet and follow the same sequence from
-then on.
+then on. With the step rule of DR-24 and the carry count of DR-22 the third
+rule ended at 40.3 and 26.2 at 19 + 1/1024 and at 38.4 and 24.3 at 19.3719
+from both starts (the run of section 7.4).
 
 The third rule was also run with other seeds of the harness, which change
 the oscillator noise. The table gives the mean trims (source, sink) of the
@@ -493,6 +542,123 @@ and the middle class then lifted both trims by 12 steps in 2 to 8 ms to
 raise the source half, which carried the sink trim 10 steps past its match. The split is the difference of the
 halves left where each start's path put it, because the one class that saw
 it was slow, weak and biased by the kick.
+
+7.4 Trims at short odd-denominator fractions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Six cases of the logic bench run the words of DR-22 in cancelled mode from
+the reset trims of 32, with the source half at 0.96 and the sink half at
+1.10 of nominal gain and oscillator noise, for 12 ms. Their charge match is
+a source trim of 38.7 and a sink trim of 17.5. A case passes when the trims
+over the last quarter of the run are within 3 steps of their match, no alarm
+has been raised, and at the end the trims are valid and the modulator runs
+the requested word. The next table gives the
+times at which the trim moved to the nearby word, at which the trims became
+valid and at which the held means were loaded, with the held trims (model,
+typical parameters, seed 1, ``python3 benches/logic/run.py``, 2026-12-21,
+2 jobs).
+
+===========  ==========  ===========  ==========  ==============  ===========  =======
+word         nearby      valid        held        trims held      result       CPU
+             from (ms)   from (ms)    from (ms)   (source, sink)
+===========  ==========  ===========  ==========  ==============  ===========  =======
+19.2         1.650       7.239        8.877       41, 20          passed       12.5 s
+19 + 1/3     1.652       3.337        4.976       40, 19          passed       12.4 s
+18 + 1/7     1.650       6.743        8.381       45, 23          listed miss  12.6 s
+19 + 1/33    1.651       3.814        5.452       42, 20          listed miss  12.9 s
+19 + 1/9     1.651       5.996        7.634       45, 23          listed miss  12.6 s
+19 + 1/15    1.650       5.256        6.894       44, 23          listed miss  12.6 s
+===========  ==========  ===========  ==========  ==============  ===========  =======
+
+No case raised the alarm, and every case held valid trims at its word, so
+DR-22's status and alarm faults are gone. A seventh case runs 20 from the
+trims of 32 with the halves at 0.96 and 1.05 for 9 ms, where the nearby word
+is 20 - 2^-10. The trim moved there at 1.650 ms, the trims were valid at
+3.198 ms and held at 39 and 25 from 4.837 ms (match 38.7 and 24.4), with no
+alarm, and it passed (9.6 CPU s). The trims of four words are not
+within 3 steps. At 18 + 1/7, 19 + 1/9 and 19 + 1/15 both trims are held 5.3
+to 6.3 steps high, and at 19 + 1/33 the source trim 3.3 steps high, so the
+sum of the halves settles high at those nearby words. The means remove the
+wander of the trims, not that bias. The same halves at 19 + 1/1024 itself
+ended at 41.0 and 19.7 (2.3 and 2.2 steps high, mean of the last quarter of
+7 ms, model run by hand on the bench's binary). At 19 + 1/9 + 2^-10 asked for
+directly they ended at 41.7 and 20.1 over the last quarter of 7 ms, but lay
+at 43 to 45 and 21 to 23 from 1.5 to 4.5 ms, which is where the trim at the
+nearby word takes its means. The fast steps themselves are slow at these
+words (1.7 to 5.6 ms after the move), because few edges come within 1/128
+cycle of their own predicted error.
+
+Two changes of the common-mode samples were run on the whole bench and not
+kept. With the middle class alone, the sum got no sample in 2^16 cycles even
+at 19 + 1/1024, so the trims moved to the nearby word there too, and they
+never became valid within 12 ms at 19.2, 18 + 1/7, 19 + 1/33, 19 + 1/9 and
+19 + 1/15. With sink and source samples taken only in turn (so that the
+kick, which they read with opposite signs, would cancel), 19 + 1/33 passed
+at 37 and 16, but the trims never became valid within 12 ms at the other
+four words of the table that miss, and lay 4.1 to 4.3 steps high on the
+source half and 3.5 to 3.7 on the sink half over the last quarter. Under
+both changes neither alarm case raised the alarm within 10 ms.
+
+7.5 Static offsets
+~~~~~~~~~~~~~~~~~~
+
+The difference of the halves is still stepped by the static phase offset, so
+it carries the early/late flop's offset and the pump's up/down mismatch over
+the reset overlap (DR-23). Four cases of the logic bench stack the measured
+extremes: an early/late offset of +10 or -10 ps, the down current 2.6% above
+the up current at every pump code and a PFD reset of 262 ps, in a copy of
+the typical parameters that the bench writes into the case's folder. The
+halves are at 0.96 and 1.05 of nominal gain, and the trims run from 32 for
+4 ms with noise. With the down current raised the match is a source trim of
+40.8 and a sink trim of 22.4. A case passes when the mean of each trim over
+the last quarter is within 2% of its match. The figures are given in the
+next table (model, the run of section 7.4).
+
+============  ======  ===============  ===============  ===========  ======
+word          offset  source half      sink half        result       CPU
+============  ======  ===============  ===============  ===========  ======
+19 + 1/1024   +10 ps  42.2, +0.86%     16.5, -3.72%     listed miss  4.0 s
+19 + 1/1024   -10 ps  39.1, -1.06%     22.0, -0.28%     passed       4.1 s
+19.3719       +10 ps  44.5, +2.28%     18.4, -2.52%     listed miss  4.1 s
+19.3719       -10 ps  40.3, -0.32%     23.4, +0.60%     passed       4.3 s
+============  ======  ===============  ===============  ===========  ======
+
+The pump's terms alone (offset 0) left 44.1 and 22.1 (+2.05% and -0.20%) at
+19 + 1/1024 and 42.5 and 20.7 (+1.09% and -1.08%) at 19.3719. At the
+largest offset that the early_late cell shows under mismatch (+5.5 ps, eight
+samples at the slow corner, its datasheet) the halves ended at 41.5 and 17.0
+(+0.46% and -3.37%) and at 44.4 and 20.1 (+2.23% and -1.45%), and at
+-5.5 ps at 41.4 and 22.0 and at 41.4 and 22.4, within 2% (model runs by hand
+on the bench's binary with the same parameter copies, 4 ms each).
+
+Three rules were tried for the difference and not kept.
+
+* The balance learned in FRACTION, as the architecture asks, was not built.
+  FRACTION lasts about 2 us (80 reference cycles) of the 13.7 us lock at
+  19 + 1/1024 in the logic bench, and on about one edge in twelve D lies
+  within 3/64 cycle of zero, so FRACTION gives about 7 samples. Holding it
+  for enough samples would take the lock time past its 20 us limit. A 10 ps offset makes a vote other than zero on about one
+  sample in twelve, so those samples cannot resolve it. The pump's pulses in
+  FRACTION also widen with D, and the up/down mismatch over them adds about
+  6 ps of static offset (2.6% of a mean half pulse of about 0.25 ns) that
+  CANCEL, where each half cancels its own pump direction, does not have.
+* A balance learned in integer lock, where every edge is due on time, with a
+  dwell of 64 cycles after INTEGER's lock and sign steps of 1/1024 and then
+  1/4096 cycle. The early bit there gives only the sign of the static phase,
+  because nothing spreads the edges across the threshold, and the balance ran
+  to -30, -49 and +49 ps while the phase was still settling from band search.
+  The trims ended 3% to 12.7% off their match in the stacked cases, the four
+  trim cases of section 7.2 failed (source trims of 46.1 and 47.8), and lock
+  came 1.5 to 2.1 us later.
+* The difference from the dither correlation two edges back, on edges whose
+  edge two back was a sink or a source sample. The runs at +10 and -10 ps
+  ended on the same trims, so the static offsets did not move it, but at
+  19.3719 the halves ended at -12.0% and +5.5% from 32, and from (63, 0) at
+  trims of 56.4 and 5.7. At 19 + 1/1024 they ended at +2.1% and +1.0%.
+
+The early_late cell's offset under mismatch is held within plus and minus
+10 ps, the offset that these cases stack, by a row of its own with eight
+mismatch samples.
 
 8 Modulator and DAC code
 ------------------------
@@ -684,9 +850,10 @@ them is a circuit figure.
   cycles with its sticky flag and relock, a restart on a write of n_int, the
   third time-out into STOPPED, a manual start with the band override,
   round(N) in integer mode, loss of lock when the early bit disagrees with
-  the predicted error at 19 + 1/1024, and lock on the counts alone at
-  16 + 2^-24 in cancelled mode with the dither off and no alarm (38 of 38
-  checks pass). In its last run BAND took 266 cycles, lock came 502 ref
+  the predicted error at 19 + 1/1024, lock on the counts alone at
+  16 + 2^-24 in cancelled mode with the dither off and no alarm, and the
+  status register's bit 8 low with bits 7 to 0 equal to the vector's status
+  (40 of 40 checks pass, 2026-12-21). In its last run BAND took 266 cycles, lock came 502 ref
   cycles (12.6 us) after start, and loss of lock at 1% came in 185 cycles.
 * tests/rtl/tb_lms_trim.sv drives lms_trim alone, with the early bit set
   from the trim's own history registers. It checks the common mode from sink
@@ -697,17 +864,29 @@ them is a circuit figure.
   samples after 64 steps, the clamps at 0 and 63, the rail alarm after 256
   decisions at the rails, an alarm for trims that step off their rails one
   decision in four and none for balanced decisions near the rails, the alarm
-  for a half that carries code without samples and none below 10%, the
-  dither request and the preset loads (26 of 26 checks pass).
+  for a half that carries code while the edges within one code follow the
+  other half's codes alone (with the dither off), none where no edge comes
+  within one code, none where the half's codes are followed by such edges
+  and none below 10%, trims valid after the fast steps of both accumulators
+  and cleared by a preset, the rate change in both directions (the next step
+  9 samples after a change to the fast rate, where an equality test with the
+  counter left standing gave 113, and 65 after a change to the slow rate),
+  the quiet of the sum after 2^16 cycles, the rounded means of a span, the
+  dither request and the preset loads (37 of 37 checks pass, 2026-12-21).
 * benches/reset/reset.py compiles coufrac_ctrl alone with
   benches/reset/reset_tb.sv. Reset rises while every other input is
   unknown, ref and fb then run for four cycles under reset and eight after
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4141 cells, of which 782 are flip-flops, with the common-mode and
-  difference trim (4264 and 820 with the rule for each half), by the
-  command of make build/rtl/synth.ok.
+  latch: 4631 cells, of which 866 are flip-flops, with the trims-valid bit,
+  the trim at the nearby word and its means (4141 and 782 before them), by
+  the command of make build/rtl/synth.ok (2026-12-21).
+* The logic bench (``python3 benches/logic/run.py``, 2 jobs, 2026-12-21)
+  ran 47 cases: 41 passed, none failed, and 6 are listed misses (sections
+  7.4 and 7.5), with trim_alarm_cases = 2, in 166.9 CPU s of runs after the
+  Verilator build (84 s of wall time on two cores). The 36 cases that it
+  ran before DR-22 all pass.
 
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and

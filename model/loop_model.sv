@@ -503,6 +503,7 @@ module loop_model;
     $display("band = %0d", band);
     $display("icp_code = %0d", icp_code);
     $display("trims_valid = %0d", ctrl.trims_valid);
+    $display("nearby = %0d", ctrl.nearby);
     $display("trims_valid_us = %s", us(trims_valid_ps));
     $display("nearby_us = %s", us(nearby_ps));
     $display("kept_us = %s", us(kept_ps));

@@ -126,15 +126,20 @@ class Accumulator:
         self.samples = 0
         self.steps = 0
 
-    def take(self, product, near=False):
-        """Add one sign product, return the step (-1, 0, +1) when one is due.
+    def fast(self, near=False):
+        """Near a rail the fast rate holds, so that a trim that cannot converge
+        is judged in milliseconds."""
+        return self.steps < FAST_STEPS or near
 
-        Near a rail the fast rate holds, so that a trim that cannot converge
-        is judged in milliseconds.
-        """
+    def clear(self):
+        self.total = self.samples = 0
+
+    def take(self, product, near=False):
+        """Add one sign product, return the step (-1, 0, +1) when one is due,
+        at the sample bound or beyond it."""
         self.total += product
         self.samples += 1
-        due = FAST_SAMPLES if self.steps < FAST_STEPS or near else SLOW_SAMPLES
+        due = FAST_SAMPLES if self.fast(near) else SLOW_SAMPLES
         if self.samples < due:
             return None
         step = (self.total > 0) - (self.total < 0)
@@ -177,8 +182,10 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
     difference = Accumulator()
     rail_decisions = {"source": 0, "sink": 0}
     rail_push = {"source": 0, "sink": 0}
-    silent = {"source": 0, "sink": 0}
+    heard = {"source": False, "sink": False}
+    heard_any = False
     carried = {"source": 0, "sink": 0}
+    rates = (True, True)
     window = 0
     alarm = False
     counts = {"source": 0, "sink": 0, "sum": 0, "qualifying": 0, "common": 0}
@@ -224,18 +231,23 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
         # sink samples and a strong source half on source samples, so it
         # cancels only in the sum, and the loop's integrator takes up its
         # mean without a static phase offset.
+        # A change of rate of either accumulator clears both counters.
+        near_any = near("source") or near("sink")
+        now = (common.fast(near_any), difference.fast(near_any))
+        if lms and now != rates:
+            common.clear()
+            difference.clear()
+        rates = now
+
         if lms and dither and n > 0 and abs(c) <= 1:
             counts["qualifying"] += 1
             own_error = int(d[n]) - HALF
-            near_any = near("source") or near("sink")
             moves = []
             kind = sample_class(int(d_mash[n - 1]))
             if kind is not None:
                 counts[kind] += 1
                 product = (1 if early else -1) * (1 if p[n - 1] else -1)
                 products[kind].append(product)
-                for half in ("source", "sink") if kind == "sum" else (kind,):
-                    silent[half] = 0
                 if abs(own_error) <= OWN_SPAN:
                     counts["common"] += 1
                     step = common.take(product, near_any)
@@ -251,18 +263,25 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
                     alarm |= judge_rail(half, move)
                     trim[half] = min(max(trim[half] + move, 0), TRIM_MAX)
 
-        # no-sample alarm, only for a half that carries code
-        if lms and dither:
+        # no-sample alarm, only for a half that carries code, with or without
+        # the dither: a half is heard when an edge within one code follows one
+        # of its codes, and a span with no such edge is not judged
+        if lms:
             window += 1
             carried["sink"] += c > 0
             carried["source"] += c < 0
-            for half in silent:
-                silent[half] += 1
+            if n > 0 and abs(c) <= 1:
+                heard_any = True
+                before = int(code[n - 1])
+                if before:
+                    heard["sink" if before > 0 else "source"] = True
             if window == SILENT_SPAN:
-                for half in silent:
-                    if carried[half] > CARRY_SHARE * SILENT_SPAN and silent[half] >= SILENT_SPAN:
+                for half in carried:
+                    if heard_any and carried[half] > CARRY_SHARE * SILENT_SPAN and not heard[half]:
                         alarm = True
                     carried[half] = 0
+                    heard[half] = False
+                heard_any = False
                 window = 0
 
         # loop

@@ -62,6 +62,7 @@ STACKED_DOWN    = 1.026                 # down current against up
 STACKED_RESET_PS = 262                  # PFD reset
 STACKED_RUN_US  = 4000.0
 STACKED_LIMIT_PCT = 2.0                 # each half against its match
+NEARBY_20_RUN_US = 9000.0
 ODD_RUN_US      = 12000.0               # 2^16 cycles without a sum sample, then the trim
 STATE_INTEGER   = 3
 STATE_FRACTION  = 4
@@ -442,7 +443,18 @@ def cases(table):
             settings(name, 2, ODD_RUN_US, noise=1, gain_src=gain_src_odd, gain_snk=gain_snk_odd),
             [locks_in(2, TRIM_LOCK_US),
              trims_converge(table, gain_src_odd, gain_snk_odd, ("source", "sink")),
-             no_flag("alarm_us", "trim alarm"), figure_equals("trims_valid", 1)]))
+             no_flag("alarm_us", "trim alarm"), figure_equals("trims_valid", 1),
+             figure_equals("nearby", 0)]))
+
+    # At 20 the nearby word lies below it
+    listed.append(Case(
+        "trim_nearby_20", f"trims from 32 at 20, trimmed at 20 - 2^-10, source half x {gain_src}, "
+        f"sink half x {gain_snk}",
+        settings("20", 2, NEARBY_20_RUN_US, noise=1, gain_src=gain_src, gain_snk=gain_snk),
+        [locks_in(2, TRIM_LOCK_US), trims_converge(table, gain_src, gain_snk, ("source", "sink")),
+         no_flag("alarm_us", "trim alarm"), figure_equals("trims_valid", 1),
+         figure_equals("nearby", 0), figure_equals("register_n_int", 20),
+         figure_equals("register_frac", 0)]))
 
     # The measured static extremes stacked: early/late offset of either sign,
     # down current 2.6% above up at every pump code, PFD reset 262 ps

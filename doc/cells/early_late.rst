@@ -70,8 +70,24 @@ Delay, fb leading by 20 ps           675 ps     903 ps     517 ps
 Delay, fb lagging by 20 ps           612 ps     814 ps     471 ps
 Delay, fb leading by 1 ns            357 ps     493 ps     272 ps
 Delay, fb lagging by 1 ns            549 ps     719 ps     429 ps
-CPU time of the run                  89 s       94 s       96 s
+Offset (offset_ps)                   +0.15 ps   -0.17 ps   +0.46 ps
+CPU time before the offset search    89 s       94 s       96 s
+CPU time with the offset search      52 s       45 s       45 s
 ===================================  =========  =========  =========
+
+After the decision cycles the testbench searches the decision threshold in
+seven more transients of 45 ns. In each, cycle 0 leaves early low (fb 1 ns
+late) and the skew of cycle 1 is the middle of the bracket, which starts at
+20 ps each way and halves with every trial, and early is read at the falling
+ref edge. The offset (offset_ps) is the middle of the last early and late
+skews as measured at the pins, expressed as the lead of fb at which early
+flips, so a positive offset needs fb that far ahead to read early, as the
+model's early_offset_ps. The last bracket is 0.31 ps wide. A trial whose
+measure fails, or a search that never sees one of the two decisions (an
+offset beyond 20 ps), prints no offset, so its row fails. The offsets and the
+CPU times with the search come from runs of 2026-12-21 (the tt run alone, the
+ss and ff runs of nine runs each on one core, the nominal and eight samples,
+405 and 407 CPU s in all). The delays of those runs equal the figures above.
 
 The decision threshold was found by a sweep of skews of 10, 5, 2, 1 and 0.5 ps
 each way, on a copy of the testbench with those skews and with the kit loaded
@@ -109,6 +125,40 @@ Delay, fb lagging by 1 ns            717 ps        523 ps
 CPU time of the run                  97 s          78 s
 ===================================  ============  ============
 
+3.1 Offset under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row early_late_offset holds the offset within plus and minus 10 ps in
+eight mismatch samples. The logic bench stacks an early/late offset of
+plus and minus 10 ps, the extreme taken for DR-23, with the pump's measured
+up/down mismatch and reset, so the trim has been run up to that offset and
+the cell is held inside it (Control logic datasheet, section 7.5). The
+offsets of the eight samples at each corner are given in the next table
+(schematic, ``signoff sim signoff/coufrac.toml early_late --corner tt`` and
+``ss``, ``ff``, 2026-12-21).
+
+======  =========  =========  =========
+Sample  tt         ss         ff
+======  =========  =========  =========
+1       -2.35 ps   -3.91 ps   -1.73 ps
+2       +3.91 ps   +5.46 ps   +2.96 ps
+3       -3.29 ps   -5.17 ps   -2.32 ps
+4       +2.96 ps   +3.90 ps   +2.35 ps
+5       +1.73 ps   +1.72 ps   +1.71 ps
+6       +2.96 ps   +3.60 ps   +2.35 ps
+7       +3.58 ps   +4.22 ps   +2.99 ps
+8       +0.48 ps   +0.14 ps   +0.47 ps
+======  =========  =========  =========
+
+The largest offset is +5.46 ps (sample 2 at ss), so the cell meets the row
+with about 4.5 ps to spare. The stacked case of the logic bench misses its
+2% at +10 ps, and also at +5.5 ps (Control logic datasheet, section 7.5), so
+the positive offsets that the cell shows under mismatch are not yet covered
+by the trim.
+The offsets of samples 1 to 4 at tt and ss lie inside the threshold ranges
+of the hand runs in section 3, with the opposite sign, because those ranges
+are given as fb lag.
+
 4 Limitations
 -------------
 
@@ -117,10 +167,10 @@ at the typical corner, against 0.36 to 0.55 ns at 1 ns, and it grows slowly as
 the skew shrinks, to about 0.9 ns at 0.5 ps in the threshold sweep. That is
 still far inside the half reference period before the logic reads early.
 
-Mismatch was run on four samples at the typical and slow corners only, and not
-through signoff, because no row samples this bench. The threshold moved by up to
-10 ps, half of the 20 ps that must be resolved, so a larger sample could find a
-part that fails. With the transistors of the input, request and arbiter paths
+Mismatch was first run by hand on four samples at the typical and slow
+corners, before a row sampled this bench. The threshold moved by up to 10 ps,
+half of the 20 ps that must be resolved, so a larger sample could find a part
+that fails. The row of section 3.1 now samples this bench through signoff. With the transistors of the input, request and arbiter paths
 at half their present width, four samples with the same seeds gave thresholds
 up to 15 ps from zero at the typical corner, which is why those paths are sized
 up.

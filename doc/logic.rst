@@ -879,7 +879,7 @@ them is a circuit figure.
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4631 cells, of which 866 are flip-flops, with the trims-valid bit,
+  latch: 4623 cells, of which 866 are flip-flops, with the trims-valid bit,
   the trim at the nearby word and its means (4141 and 782 before them), by
   the command of make build/rtl/synth.ok (2026-12-21).
 * The logic bench (``python3 benches/logic/run.py``, 2 jobs, 2026-12-21)

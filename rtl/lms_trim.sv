@@ -238,14 +238,14 @@ module lms_trim (
   logic [AVERAGE_BITS+5:0]   sink_total;
   logic [AVERAGE_BITS+5:0]   source_total_next;
   logic [AVERAGE_BITS+5:0]   sink_total_next;
-  logic [6:0]                source_mean;
-  logic [6:0]                sink_mean;
+  logic [AVERAGE_BITS+5:0]   source_rounded;
+  logic [AVERAGE_BITS+5:0]   sink_rounded;
   logic                      average_end;
 
   assign source_total_next = source_total + (AVERAGE_BITS + 6)'(trim_source);
   assign sink_total_next   = sink_total + (AVERAGE_BITS + 6)'(trim_sink);
-  assign source_mean       = 7'(source_total_next >> (AVERAGE_BITS - 1)) + 7'd1;
-  assign sink_mean         = 7'(sink_total_next >> (AVERAGE_BITS - 1)) + 7'd1;
+  assign source_rounded    = source_total_next + (AVERAGE_BITS + 6)'(1 << (AVERAGE_BITS - 1));
+  assign sink_rounded      = sink_total_next + (AVERAGE_BITS + 6)'(1 << (AVERAGE_BITS - 1));
   assign average_end       = average && average_cycle == '1;
 
   always_ff @(negedge ref_clock or posedge reset) begin
@@ -378,14 +378,14 @@ module lms_trim (
       if (load_source)
         trim_source <= preset;
       else if (average_end)
-        trim_source <= source_mean[6:1];
+        trim_source <= source_rounded[AVERAGE_BITS +: 6];
       else if (!frozen && stepped_source)
         trim_source <= (next_source < 0) ? 6'd0 : (next_source > 8'sd63) ? 6'd63 : next_source[5:0];
 
       if (load_sink)
         trim_sink <= preset;
       else if (average_end)
-        trim_sink <= sink_mean[6:1];
+        trim_sink <= sink_rounded[AVERAGE_BITS +: 6];
       else if (!frozen && stepped_sink)
         trim_sink <= (next_sink < 0) ? 6'd0 : (next_sink > 8'sd63) ? 6'd63 : next_sink[5:0];
 

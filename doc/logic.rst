@@ -223,14 +223,14 @@ the difference accumulator raises one and lowers the other. Neither steps a
 half on its own.
 
 The common-mode accumulator takes the early bit of a qualifying edge,
-multiplied (as plus and minus one) by the dither p of the edge before. The
-edge before must belong to one of the classes in the table below by its
-D_mash (m), and the qualifying edge's own predicted error D - 1/2 must lie
-within 1/128 cycle. Elsewhere the early bit is set by that error, so the
-product carries noise and no gain information.
+multiplied (as plus and minus one) by the dither p of the edge two back. That
+edge must belong to one of the classes in the table below by its D_mash (m),
+and the qualifying edge's own predicted error D - 1/2 must lie within 1/128
+cycle. Elsewhere the early bit is set by that error, so the product carries
+noise and no gain information.
 
 ======================  ===========  ===========================================
-m of the edge before    class        reason
+m of the edge two back  class        reason
 ======================  ===========  ===========================================
 m >= 1/2 - 1/32         sink         p moves that code between about 0 and +32
 m <= -1/2 + 1/32        source       p moves that code between about -32 and 0
@@ -241,9 +241,14 @@ otherwise               none         p mixes the halves at unequal weights
 Every class steps both trims, because the pump's charge rests on C2 before
 the DAC's (architecture, quantization-error cancellation). The phase kick
 that this gives is quadratic in the code, so on the sampled edges the dither
-moves it exactly as it moves a gain error of the half that acts. It reads as
-a weak sink half on sink samples and as a strong source half on source
-samples, and only the sum of the halves is free of it (section 7.3).
+moves it exactly as it moves a gain error of the half that acts. One edge
+back it reads as a weak sink half on sink samples and as a strong source
+half on source samples, and only the sum of the halves is free of it
+(section 7.3). Two edges back the kick on C2 has mostly decayed, while the
+charge that a gain error leaves reaches the edge through the filter's
+integrator. With the dither of the edge before, the sum settled 5.3 to 6.3
+steps high at three of the words of section 7.4, where the word's codes
+weigh the classes unequally, and it is taken two edges back since.
 
 The difference accumulator takes every qualifying edge. The loop nulls the
 mean charge that the halves leave in each reference cycle through a static
@@ -323,7 +328,7 @@ preset write restarts the count. A half beyond the trim range does not hold
 its trim on the rail, because noise steps it off now and then. A rule that
 cleared its count on every step off the rail never fired, and 256 steps at
 the slow rate would have taken about 60 ms. In the logic bench the alarm
-rose at 1.43 ms for the sink half at 1.4 and at 1.35 ms for the source half
+rose at 1.33 ms for the sink half at 1.4 and at 1.18 ms for the source half
 at 0.7 (model, typical parameters, with noise, 19 + 1/1024; run of section
 7.4), where the rule for each half took 5.2 and 4.3 ms.
 
@@ -363,10 +368,12 @@ Every start passes. At 19.3719 no edge before a qualifying edge lies near
 D_mash = -1/2, so the source half has no class of its own, and the
 difference accumulator carries it.
 
-The cycle model now also clears both counters when the rate of either
-changes and counts the carry alarm as the logic does (section 7), and its
-tests (tests/test_logic_cycle_model.py) pass with those rules. The tables
-above were made before those changes and were not run again.
+The cycle model now also takes the common mode from the dither two edges
+back, clears both counters when the rate of either changes and counts the
+carry alarm as the logic does (section 7), and its tests
+(tests/test_logic_cycle_model.py) pass with those rules. The tables above
+were made before those changes, with the dither of the edge before, and
+were not run again.
 
 Four rules were tried before and dropped, each with the model's figures in
 runs of the same length. A guard band of 1/32 outside plus and minus 1/2 kept
@@ -410,8 +417,10 @@ models with the typical parameters, the source half at 0.96 and the sink
 half at 1.05 of nominal gain, and oscillator noise. Its charge match is a
 source trim of 38.7 and a sink trim of 24.4. A case passes when the mean of
 each trim over the last quarter of 8 ms is within 3 steps of its match. The
-table gives the three rules that were run, with the mean trims (source,
-sink) from each rail (model, typical parameters, seed 1).
+table gives the four rules that were run, with the mean trims (source,
+sink) from each rail (model, typical parameters, seed 1). The last row is
+the rule in use, run with the rest of this section's changes (the run of
+section 7.4).
 
 ===============================  ==============  ==============  ==============  ==============  ========
 rule                             19 + 1/1024     19 + 1/1024     19.3719         19.3719         failures
@@ -423,6 +432,8 @@ sample, difference by offset
 the same, common mode within     39.7, 25.3      39.7, 25.3      38.5, 23.9      38.5, 23.9      0
 1/128 cycle of the edge's own
 predicted error
+the same, common mode from the   39.7, 25.5      39.7, 25.5      38.8, 24.7      38.8, 24.7      0
+dither two edges back
 ===============================  ==============  ==============  ==============  ==============  ========
 
 Under the second rule the trims wandered by up to 9 steps from the match
@@ -435,7 +446,7 @@ sixth of the qualifying edges at 19 + 1/1024. Both starts end on the same
 trims at each word because the trims meet and follow the same sequence from
 then on. With the step rule of DR-24 and the carry count of DR-22 the third
 rule ended at 40.3 and 26.2 at 19 + 1/1024 and at 38.4 and 24.3 at 19.3719
-from both starts (the run of section 7.4).
+from both starts.
 
 The third rule was also run with other seeds of the harness, which change
 the oscillator noise. The table gives the mean trims (source, sink) of the
@@ -483,7 +494,9 @@ early/late offset at +10 and -10 ps they lay within 2.7 steps (source trim
 40.3 and sink trim 27.1 at worst), where the adopted rule left the source
 trim 5.6 steps off at +10 ps. The cause of the smaller bias two edges back
 is not found, and the cycle model, whose filter has no memory on C2, cannot
-show it, so the variant stays a lead for the next change of the rule.
+show it, so the variant stays a lead for the next change of the rule. The
+common mode now takes the dither two edges back (section 7), and the
+difference is still stepped by the static offset (section 7.5).
 
 7.3 Trims for each half at 19 + 1/1024 and 19.3719
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -552,52 +565,45 @@ the reset trims of 32, with the source half at 0.96 and the sink half at
 a source trim of 38.7 and a sink trim of 17.5. A case passes when the trims
 over the last quarter of the run are within 3 steps of their match, no alarm
 has been raised, and at the end the trims are valid and the modulator runs
-the requested word. The next table gives the
-times at which the trim moved to the nearby word, at which the trims became
-valid and at which the held means were loaded, with the held trims (model,
-typical parameters, seed 1, ``python3 benches/logic/run.py``, 2026-12-21,
-2 jobs).
+the requested word. The next table gives the times at which the trim moved
+to the nearby word, at which the trims became valid and at which the held
+means were loaded, with the trims over the last quarter (model, typical
+parameters, seed 1, ``python3 benches/logic/run.py``, 2026-12-21, 2 jobs).
 
-===========  ==========  ===========  ==========  ==============  ===========  =======
-word         nearby      valid        held        trims held      result       CPU
+===========  ==========  ===========  ==========  ==============  ========  =======
+word         nearby      valid        held        trims           result    CPU
              from (ms)   from (ms)    from (ms)   (source, sink)
-===========  ==========  ===========  ==========  ==============  ===========  =======
-19.2         1.650       7.239        8.877       41, 20          passed       12.5 s
-19 + 1/3     1.652       3.337        4.976       40, 19          passed       12.4 s
-18 + 1/7     1.650       6.743        8.381       45, 23          listed miss  12.6 s
-19 + 1/33    1.651       3.814        5.452       42, 20          listed miss  12.9 s
-19 + 1/9     1.651       5.996        7.634       45, 23          listed miss  12.6 s
-19 + 1/15    1.650       5.256        6.894       44, 23          listed miss  12.6 s
-===========  ==========  ===========  ==========  ==============  ===========  =======
+===========  ==========  ===========  ==========  ==============  ========  =======
+19.2         1.650       3.240        4.879       37, 16          passed    15.1 s
+19 + 1/3     1.652       3.337        4.976       39, 17          passed    15.3 s
+18 + 1/7     1.650       3.356        4.995       39, 18          passed    12.8 s
+19 + 1/33    1.651       5.364        7.002       40, 18          passed    12.7 s
+19 + 1/9     1.651       7.719        9.358       40.9, 19.8      passed    12.9 s
+19 + 1/15    1.650       6.208        7.846       39, 17          passed    13.8 s
+===========  ==========  ===========  ==========  ==============  ========  =======
 
-No case raised the alarm, and every case held valid trims at its word, so
-DR-22's status and alarm faults are gone. A seventh case runs 20 from the
-trims of 32 with the halves at 0.96 and 1.05 for 9 ms, where the nearby word
-is 20 - 2^-10. The trim moved there at 1.650 ms, the trims were valid at
-3.198 ms and held at 39 and 25 from 4.837 ms (match 38.7 and 24.4), with no
-alarm, and it passed (9.6 CPU s). The trims of four words are not
-within 3 steps. At 18 + 1/7, 19 + 1/9 and 19 + 1/15 both trims are held 5.3
-to 6.3 steps high, and at 19 + 1/33 the source trim 3.3 steps high, so the
-sum of the halves settles high at those nearby words. The means remove the
-wander of the trims, not that bias. The same halves at 19 + 1/1024 itself
-ended at 41.0 and 19.7 (2.3 and 2.2 steps high, mean of the last quarter of
-7 ms, model run by hand on the bench's binary). At 19 + 1/9 + 2^-10 asked for
-directly they ended at 41.7 and 20.1 over the last quarter of 7 ms, but lay
-at 43 to 45 and 21 to 23 from 1.5 to 4.5 ms, which is where the trim at the
-nearby word takes its means. The fast steps themselves are slow at these
-words (1.7 to 5.6 ms after the move), because few edges come within 1/128
-cycle of their own predicted error.
+At 19 + 1/9 the means were loaded after the last quarter began, so its
+figure mixes the trim at the nearby word with the held means. A seventh case
+runs 20 from the trims of 32 with the halves at 0.96 and 1.05 for 9 ms,
+where the nearby word is 20 - 2^-10. The trim moved there at 1.650 ms, the
+trims were valid at 3.198 ms and held at 39 and 25 from 4.837 ms (match 38.7
+and 24.4), with no alarm, and it passed (10.5 CPU s). The fast steps take
+1.6 to 6.1 ms after the move at these words, because few edges come within
+1/128 cycle of their own predicted error there.
 
-Two changes of the common-mode samples were run on the whole bench and not
-kept. With the middle class alone, the sum got no sample in 2^16 cycles even
-at 19 + 1/1024, so the trims moved to the nearby word there too, and they
-never became valid within 12 ms at 19.2, 18 + 1/7, 19 + 1/33, 19 + 1/9 and
-19 + 1/15. With sink and source samples taken only in turn (so that the
-kick, which they read with opposite signs, would cancel), 19 + 1/33 passed
-at 37 and 16, but the trims never became valid within 12 ms at the other
-four words of the table that miss, and lay 4.1 to 4.3 steps high on the
-source half and 3.5 to 3.7 on the sink half over the last quarter. Under
-both changes neither alarm case raised the alarm within 10 ms.
+With the common mode taken from the dither of the edge before (section 7),
+the same six cases held no alarm and valid trims, but the trims held at
+18 + 1/7, 19 + 1/9 and 19 + 1/15 were 44 or 45 and 23 (5.3 to 6.3 steps
+high), and at 19 + 1/33 42 and 20, so those four cases failed. Without the
+means, the trims held were the last values of the fast steps, which wander
+by a few steps over milliseconds. Two other changes of the common-mode
+samples were run on the whole bench with the dither of the edge before and
+not kept. With the middle class alone, the sum got no sample in 2^16 cycles
+even at 19 + 1/1024, so the trims moved to the nearby word there too, and
+they never became valid within 12 ms at five of the six words. With sink and
+source samples taken only in turn (so that the kick, which they read with
+opposite signs, would cancel), the trims never became valid within 12 ms at
+four of them. Under both neither alarm case raised the alarm within 10 ms.
 
 7.5 Static offsets
 ~~~~~~~~~~~~~~~~~~
@@ -617,28 +623,36 @@ next table (model, the run of section 7.4).
 ============  ======  ===============  ===============  ===========  ======
 word          offset  source half      sink half        result       CPU
 ============  ======  ===============  ===============  ===========  ======
-19 + 1/1024   +10 ps  42.2, +0.86%     16.5, -3.72%     listed miss  4.0 s
-19 + 1/1024   -10 ps  39.1, -1.06%     22.0, -0.28%     passed       4.1 s
-19.3719       +10 ps  44.5, +2.28%     18.4, -2.52%     listed miss  4.1 s
-19.3719       -10 ps  40.3, -0.32%     23.4, +0.60%     passed       4.3 s
+19 + 1/1024   +10 ps  46.8, +3.73%     20.5, -1.18%     listed miss  4.3 s
+19 + 1/1024   -10 ps  40.5, -0.18%     22.9, +0.30%     passed       4.3 s
+19.3719       +10 ps  45.1, +2.70%     19.1, -2.07%     listed miss  4.3 s
+19.3719       -10 ps  40.5, -0.17%     23.5, +0.67%     passed       4.5 s
 ============  ======  ===============  ===============  ===========  ======
 
-The pump's terms alone (offset 0) left 44.1 and 22.1 (+2.05% and -0.20%) at
-19 + 1/1024 and 42.5 and 20.7 (+1.09% and -1.08%) at 19.3719. At the
+With the common mode from the dither of the edge before, the same cases
+ended at +0.86% and -3.72%, -1.06% and -0.28%, +2.28% and -2.52%, and
+-0.32% and +0.60% (source and sink, in the order of the table). The pump's
+terms alone (offset 0) left 44.1 and 22.1 (+2.06% and -0.20%) at
+19 + 1/1024 and 42.1 and 20.5 (+0.82% and -1.21%) at 19.3719. At the
 largest offset that the early_late cell shows under mismatch (+5.5 ps, eight
-samples at the slow corner, its datasheet) the halves ended at 41.5 and 17.0
-(+0.46% and -3.37%) and at 44.4 and 20.1 (+2.23% and -1.45%), and at
--5.5 ps at 41.4 and 22.0 and at 41.4 and 22.4, within 2% (model runs by hand
-on the bench's binary with the same parameter copies, 4 ms each).
+samples at the slow corner, its datasheet) the halves ended at 45.1 and 20.7
+(+2.65% and -1.10%) and at 44.4 and 19.9 (+2.24% and -1.60%), and at
+-5.5 ps at 42.7 and 23.2 (+1.19% and +0.46%) and at 40.2 and 21.2 (-0.37%
+and -0.76%) (model runs by hand on the bench's binary with the same
+parameter copies, 4 ms each). The stacked offsets therefore raise the sum
+of the halves by 3 to 4 steps as well as moving their difference, and the
+source half carries most of the miss.
 
-Three rules were tried for the difference and not kept.
+Three rules were tried for the difference, with the common mode from the
+dither of the edge before, and not kept.
 
 * The balance learned in FRACTION, as the architecture asks, was not built.
   FRACTION lasts about 2 us (80 reference cycles) of the 13.7 us lock at
   19 + 1/1024 in the logic bench, and on about one edge in twelve D lies
-  within 3/64 cycle of zero, so FRACTION gives about 7 samples. Holding it
-  for enough samples would take the lock time past its 20 us limit. A 10 ps offset makes a vote other than zero on about one
-  sample in twelve, so those samples cannot resolve it. The pump's pulses in
+  within 3/64 cycle of zero, so FRACTION gives about 7 samples. A 10 ps
+  offset makes a vote other than zero on about one sample in twelve, so
+  those samples cannot resolve it, and holding FRACTION for enough samples
+  would take the lock time past its 20 us limit. The pump's pulses in
   FRACTION also widen with D, and the up/down mismatch over them adds about
   6 ps of static offset (2.6% of a mean half pulse of about 0.25 ns) that
   CANCEL, where each half cancels its own pump direction, does not have.
@@ -655,6 +669,9 @@ Three rules were tried for the difference and not kept.
   ended on the same trims, so the static offsets did not move it, but at
   19.3719 the halves ended at -12.0% and +5.5% from 32, and from (63, 0) at
   trims of 56.4 and 5.7. At 19 + 1/1024 they ended at +2.1% and +1.0%.
+  Run again with the common mode two edges back as well, it drove the
+  trims towards opposite rails at both words and failed 11 cases of the
+  bench, both alarm cases among them.
 
 The early_late cell's offset under mismatch is held within plus and minus
 10 ps, the offset that these cases stack, by a row of its own with eight
@@ -879,14 +896,15 @@ them is a circuit figure.
   it, and the test prints the number of out_vec bits that are x or z. It
   prints unknown_outputs = 0, and 35 when reset is never applied.
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4623 cells, of which 866 are flip-flops, with the trims-valid bit,
-  the trim at the nearby word and its means (4141 and 782 before them), by
+  latch: 4666 cells, of which 895 are flip-flops, with the trims-valid bit,
+  the trim at the nearby word and its means and the common mode two edges
+  back (4141 and 782 before them), by
   the command of make build/rtl/synth.ok (2026-12-21).
 * The logic bench (``python3 benches/logic/run.py``, 2 jobs, 2026-12-21)
-  ran 47 cases: 41 passed, none failed, and 6 are listed misses (sections
-  7.4 and 7.5), with trim_alarm_cases = 2, in 166.9 CPU s of runs after the
-  Verilator build (84 s of wall time on two cores). The 36 cases that it
-  ran before DR-22 all pass.
+  ran 47 cases: 45 passed, none failed, and 2 are listed misses (section
+  7.5), with trim_alarm_cases = 2, in 183.6 CPU s of runs after the
+  Verilator build (102 s of wall time on two cores, beside other jobs on
+  the machine). The 36 cases that it ran before DR-22 all pass.
 
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and

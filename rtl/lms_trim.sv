@@ -42,7 +42,7 @@ module lms_trim (
   localparam int SILENT_SPAN  = 4096;
   localparam int CARRY_LIMIT  = 409;   // 10% of SILENT_SPAN
   localparam int DITHER_SPAN  = 4096;
-  localparam int DITHER_WAIT  = 7;   // hand-over to fb and two history stages
+  localparam int DITHER_WAIT  = 8;   // hand-over to fb and three history stages
   localparam int QUIET_SPAN   = 65536; // cycles without a sum sample
   localparam int AVERAGE_BITS = 16;    // 2^16 cycles a mean
 
@@ -51,25 +51,28 @@ module lms_trim (
   // ---------------------------------------------------------------------------
 
   // On a falling edge the modulator already shows the edge after next, the
-  // code and the early bit belong to the edge just passed, and the dither
-  // that edge follows was shown two falling edges ago.
+  // code and the early bit belong to the edge just passed, the dither of the
+  // edge before it was shown two falling edges ago, and that of the edge two
+  // back three.
   logic signed [26:0] d_mash_next;
   logic signed [26:0] d_mash_before;
+  logic signed [26:0] d_mash_earlier;
   logic               p_next;
   logic               p_before;
-  logic [2:0]         dither_age;
+  logic               p_earlier;
+  logic [3:0]         dither_age;
   logic               dithered;
 
-  assign dithered = dither_age == 3'(DITHER_WAIT);
+  assign dithered = dither_age == 4'(DITHER_WAIT);
 
   // ---------------------------------------------------------------------------
   // Sample classes
   // ---------------------------------------------------------------------------
 
-  // Near D_mash = +1/2 the dither moves the previous code between about 0
-  // and +32, so the sink half alone carries it, and near -1/2 the source
-  // half. Near 0 it moves the code from about -16 to +16 and the sample sees
-  // both halves at nearly equal weights.
+  // Classes by D_mash two edges back. Near +1/2 the dither moves that code
+  // between about 0 and +32, so the sink half alone carries it, and near
+  // -1/2 the source half. Near 0 it moves the code from about -16 to +16 and
+  // the sample sees both halves at nearly equal weights.
   logic qualifies;
   logic sample_sink;
   logic sample_source;
@@ -79,9 +82,9 @@ module lms_trim (
   logic signed [26:0] magnitude;
 
   assign qualifies     = enable && dithered && code >= -7'sd1 && code <= 7'sd1;
-  assign sample_sink   = qualifies && d_mash_before >= HALF_CYCLE - SPILL;
-  assign sample_source = qualifies && d_mash_before <= -HALF_CYCLE + SPILL;
-  assign sample_sum    = qualifies && d_mash_before >= -SUM_SPAN && d_mash_before <= SUM_SPAN;
+  assign sample_sink   = qualifies && d_mash_earlier >= HALF_CYCLE - SPILL;
+  assign sample_source = qualifies && d_mash_earlier <= -HALF_CYCLE + SPILL;
+  assign sample_sum    = qualifies && d_mash_earlier >= -SUM_SPAN && d_mash_earlier <= SUM_SPAN;
   assign sampled       = sample_sink || sample_source || sample_sum;
 
   assign magnitude = d_mash_next < 0 ? -d_mash_next : d_mash_next;
@@ -91,13 +94,13 @@ module lms_trim (
   // Votes
   // ---------------------------------------------------------------------------
 
-  // Common mode: the early bit against the dither of the edge before, +1
-  // when they agree (both halves weak), taken only where the edge's own
-  // predicted error leaves the early bit free. The pump's charge rests on
-  // C2 before the DAC's, and that kick is quadratic in the code, so it reads
-  // as a weak sink half on sink samples and as a strong source half on
-  // source samples. It cancels only in the sum of the halves, so the dither
-  // steps the sum alone.
+  // Common mode: the early bit against the dither two edges back, +1 when
+  // they agree (both halves weak), taken only where the edge's own predicted
+  // error leaves the early bit free. The charge that a gain error leaves
+  // there reaches this edge through the filter's integrator. The kick of the
+  // pump's charge resting on C2 before the DAC's is quadratic in the code
+  // and has mostly decayed by then, while one edge back it biased the sum
+  // by the mix of codes that the word gives. The dither steps the sum alone.
   //
   // Difference: the loop nulls the mean charge left by the halves through a
   // static phase offset, late when the sink half is the stronger, while the
@@ -111,7 +114,7 @@ module lms_trim (
 
   assign own_error   = d_mash_next + (p_next ? ONE_CYCLE : 27'sd0) - HALF_CYCLE;
   assign close       = own_error >= -OWN_SPAN && own_error <= OWN_SPAN;
-  assign agreement   = (early == p_before) ? 3'sd1 : -3'sd1;
+  assign agreement   = (early == p_earlier) ? 3'sd1 : -3'sd1;
   assign offset_vote = (early ? -3'sd1 : 3'sd1)
                      - ((own_error > 0) ? 3'sd1 : (own_error < 0) ? -3'sd1 : 3'sd0);
 
@@ -317,8 +320,10 @@ module lms_trim (
     if (reset) begin
       d_mash_next    <= '0;
       d_mash_before  <= '0;
+      d_mash_earlier <= '0;
       p_next         <= 1'b0;
       p_before       <= 1'b0;
+      p_earlier      <= 1'b0;
       dither_age     <= '0;
       trim_source    <= 6'd32;
       trim_sink      <= 6'd32;
@@ -341,11 +346,13 @@ module lms_trim (
       trims_valid    <= 1'b0;
       alarm          <= 1'b0;
     end else begin
-      d_mash_next   <= d_mash;
-      d_mash_before <= d_mash_next;
-      p_next        <= p;
-      p_before      <= p_next;
-      dither_age    <= !dither_on ? '0 : dithered ? dither_age : dither_age + 3'd1;
+      d_mash_next    <= d_mash;
+      d_mash_before  <= d_mash_next;
+      d_mash_earlier <= d_mash_before;
+      p_next         <= p;
+      p_before       <= p_next;
+      p_earlier      <= p_before;
+      dither_age     <= !dither_on ? '0 : dithered ? dither_age : dither_age + 4'd1;
 
       // Dither only where some edge can qualify. The modulator restarts
       // from zero after it has been off, so earlier candidates no longer count.

@@ -96,9 +96,9 @@ def modulator(fraction, cycles, dither):
 
 
 def sample_class(d_mash):
-    """Which accumulator a sample whose previous edge had this D_mash feeds.
+    """Which accumulator a sample whose edge two back had this D_mash feeds.
 
-    Near D_mash = +1/2 the dither moves the previous code between about 0
+    Near D_mash = +1/2 the dither moves that code between about 0
     and +32, so the sink half alone carries it (the source half at most one
     unit), and near -1/2 the source half. Near 0 it moves the code from about
     -16 to +16, so the sample sees both halves at nearly equal weights.
@@ -226,11 +226,6 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
         c = int(code[n])
         early = theta + offset + flop_offset < 0
 
-        # The dither steps the sum of the halves, the static offset their
-        # difference: the pump-before-DAC kick reads as a weak sink half on
-        # sink samples and a strong source half on source samples, so it
-        # cancels only in the sum, and the loop's integrator takes up its
-        # mean without a static phase offset.
         # A change of rate of either accumulator clears both counters.
         near_any = near("source") or near("sink")
         now = (common.fast(near_any), difference.fast(near_any))
@@ -239,14 +234,20 @@ def run(integer, fraction, cycles, trims, seed, f_vco=None, lms=True, fixed_erro
             difference.clear()
         rates = now
 
-        if lms and dither and n > 0 and abs(c) <= 1:
+        # The dither two edges back steps the sum of the halves, the static
+        # offset their difference. One edge back the pump-before-DAC kick
+        # read as a weak sink half on sink samples and a strong source half
+        # on source samples, and the loop's integrator takes up its mean
+        # without a static phase offset.
+
+        if lms and dither and n > 1 and abs(c) <= 1:
             counts["qualifying"] += 1
             own_error = int(d[n]) - HALF
             moves = []
-            kind = sample_class(int(d_mash[n - 1]))
+            kind = sample_class(int(d_mash[n - 2]))
             if kind is not None:
                 counts[kind] += 1
-                product = (1 if early else -1) * (1 if p[n - 1] else -1)
+                product = (1 if early else -1) * (1 if p[n - 2] else -1)
                 products[kind].append(product)
                 if abs(own_error) <= OWN_SPAN:
                     counts["common"] += 1

@@ -73,10 +73,6 @@ RUNNING_STATE = {0: STATE_INTEGER, 1: STATE_FRACTION, 2: STATE_CANCEL}
 
 # Cases that are known to fail, with the finding they belong to
 LISTED_MISSES = {
-    "trim_odd_18+1/7":                    "DR-22, both trims held high",
-    "trim_odd_19+1/33":                   "DR-22, source trim held high",
-    "trim_odd_19+1/9":                    "DR-22, both trims held high",
-    "trim_odd_19+1/15":                   "DR-22, both trims held high",
     "trim_stacked_19+1/1024_offset_+10":  "DR-23, the difference carries the static offsets",
     "trim_stacked_19.3719_offset_+10":    "DR-23, the difference carries the static offsets",
 }

@@ -62,7 +62,7 @@ module tb_lms_trim;
   // The early bit follows a mode. SHOWN puts every edge on the side that its
   // own predicted error gives and, on an edge close enough for the common
   // mode, sets the product: agree 1 makes it +1 (early equals the dither of
-  // the edge before), agree 0 makes it -1. FORCED holds the early bit at
+  // the edge two back), agree 0 makes it -1. FORCED holds the early bit at
   // forced_early. The trim's own history registers give the predicted error
   // and that dither.
   typedef enum {SHOWN, FORCED} early_mode_t;
@@ -85,7 +85,7 @@ module tb_lms_trim;
       if (mode == FORCED)
         early = forced_early;
       else if (own >= -OWN_SPAN && own <= OWN_SPAN)
-        early = agree ? trim.p_before : !trim.p_before;
+        early = agree ? trim.p_earlier : !trim.p_earlier;
       else
         early = own < 0;
     end
@@ -189,15 +189,16 @@ module tb_lms_trim;
           $sformatf("sum %0d to %0d, difference %0d to %0d", before_sum, trim_sum(),
                     before_difference, trim_difference()));
 
-    // Neither class: D_mash of the edge before 0.35, on time at 1/2 after it
+    // Neither class: D_mash two edges back 0.35, the edge itself on time
     d_mash = NEITHER;
     cycles(4);
     before_sum = trim_sum();
     for (int cycle = 0; cycle < 8 * 12; cycle++) begin
-      d_mash = cycle[0] ? NEITHER : CANDIDATE;
+      d_mash = cycle[1] ? NEITHER : CANDIDATE;
       cycles(1);
     end
-    check("D_mash 0.35 before an edge on time gives no common sample", trim_sum() == before_sum,
+    check("D_mash 0.35 two edges before an edge on time gives no common sample",
+          trim_sum() == before_sum,
           $sformatf("sum %0d to %0d", before_sum, trim_sum()));
 
     // A code of 2 does not qualify, a code of 1 does

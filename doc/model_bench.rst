@@ -619,6 +619,17 @@ figures should know.
   fully settled from. --loop-only holds its one code from the operating point
   and for a second slot, and reads code 7 at tt as 51.56 and 53.22 uA (up,
   down) against the whole bench's 50.58 and 52.82 uA, 1.9% and 0.8% more.
+* The DAC residue is measured without mismatch, at the bench's corner, and
+  the trim is solved once at vmid. The loop's LMS trims at its own lock
+  point, so where a half's slope changes with vctrl the LMS comes nearer
+  there than the deck's trim, and where the trim wanders (up to 4.3 steps in
+  the logic bench) the residue is larger. Neither is in the budget.
+* The residue is the net charge of each case, which the deck measures
+  directly. The pump's charge that divides it is the deck's pump charge for
+  that code, and the budget converts the excess to time with it, so an
+  error in that charge scales the residue's time by the same fraction.
+* A cycle with code 0 is given no residue, and codes between the measured
+  8, 24 and 48 are interpolated.
 
 8 Reference phase step
 ======================

@@ -671,7 +671,13 @@ dither of the edge before, and not kept.
   trims of 56.4 and 5.7. At 19 + 1/1024 they ended at +2.1% and +1.0%.
   Run again with the common mode two edges back as well, it drove the
   trims towards opposite rails at both words and failed 11 cases of the
-  bench, both alarm cases among them.
+  bench, both alarm cases among them. With a tracked static phase added
+  (the offset votes stepping a digital threshold by 1/4096 cycle, against
+  which each edge's side and closeness were judged), the four stacked cases
+  ended within 1.6% of their match on both halves, but the trims still ran
+  to opposite rails from (0, 63) at 19 + 1/1024, from both rails at 19.3719
+  and at 19 + 1/15, the trims did not become valid at 19.2 and 19 + 1/3, and
+  13 cases failed, both alarm cases among them.
 
 The early_late cell's offset under mismatch is held within plus and minus
 10 ps, the offset that these cases stack, by a row of its own with eight

@@ -475,6 +475,16 @@ not meet. From the rails both trims first came within 3 steps of their match
 19 + 1/1024, and 0.43 and 0.25 ms at 19.3719 (seed 1, trims read every
 10 us, lock at about 14 us included, model).
 
+The rule in use (common mode from the dither two edges back) was run from
+(63, 0) with the same seeds (model, typical parameters, 8 ms, trims read
+every 10 us, by hand on the bench's binary, 2026-12-21). Its mean trims over
+the last quarter lay at 39.7 to 41.0 and 25.1 to 26.6 at 19 + 1/1024 and at
+38.0 to 39.5 and 24.0 to 25.0 at 19.3719, within 2.3 steps of the match.
+The trims in that quarter came up to 3.3 to 5.3 steps from the match at
+19 + 1/1024 and 2.7 to 4.3 steps at 19.3719, and both first came within
+3 steps of their match 0.21 to 0.44 ms (19 + 1/1024) and 0.13 ms (19.3719)
+after the start, lock at about 14 us included.
+
 A variant with an accumulator for each half was also run in the logic bench
 and is not adopted. Its classes and products use the dither of the edge two
 before the qualifying edge, with the 1/128 cycle limit, and the difference

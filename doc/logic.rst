@@ -654,7 +654,8 @@ of the halves by 3 to 4 steps as well as moving their difference, and the
 source half carries most of the miss.
 
 Three rules were tried for the difference, with the common mode from the
-dither of the edge before, and not kept.
+dither of the edge before, and not kept, and two more with the common mode
+two edges back.
 
 * The balance learned in FRACTION, as the architecture asks, was not built.
   FRACTION lasts about 2 us (80 reference cycles) of the 13.7 us lock at
@@ -688,6 +689,17 @@ dither of the edge before, and not kept.
   to opposite rails from (0, 63) at 19 + 1/1024, from both rails at 19.3719
   and at 19 + 1/15, the trims did not become valid at 19.2 and 19 + 1/3, and
   13 cases failed, both alarm cases among them.
+* The same tracked static phase and difference two edges back, but only
+  once the trims are valid, with the difference stepped by the static
+  offset before that so that the fast steps converge from the rails. All
+  four stacked cases then ended within 1.7% of their match on both halves
+  (+0.61% and +1.35%, +0.51% and +0.94%, +1.55% and -1.66%, -1.68% and
+  +1.05% in the order of the table), and the cases of section 7.4 and the
+  trim cases at 19 + 1/1024 and 19.3719 passed (the sink trim 3.0 steps high
+  at 19 + 1/1024). At 19.5, where only the sum of the halves is observable,
+  the difference took the source trim to 7 and 8 and both cases there
+  failed, so it is not kept. It is the lead for the next change of the
+  rule, which needs a difference that holds where it cannot be observed.
 
 The early_late cell's offset under mismatch is held within plus and minus
 10 ps, the offset that these cases stack, by a row of its own with eight

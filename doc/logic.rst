@@ -698,8 +698,12 @@ two edges back.
   trim cases at 19 + 1/1024 and 19.3719 passed (the sink trim 3.0 steps high
   at 19 + 1/1024). At 19.5, where only the sum of the halves is observable,
   the difference took the source trim to 7 and 8 and both cases there
-  failed, so it is not kept. It is the lead for the next change of the
-  rule, which needs a difference that holds where it cannot be observed.
+  failed, so it is not kept. Taking the sink and source samples of that
+  difference in turn, so that an error of the sum would cancel in it, did
+  not help: at 19.5 the trims ran to opposite rails and raised the alarm,
+  and the stacked case at 19.3719 and +10 ps missed with the source half at
+  +3.34%. It is the lead for the next change of the rule, which needs a
+  difference that holds where it cannot be observed.
 
 The early_late cell's offset under mismatch is held within plus and minus
 10 ps, the offset that these cases stack, by a row of its own with eight

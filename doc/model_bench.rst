@@ -629,7 +629,14 @@ figures should know.
   that code, and the budget converts the excess to time with it, so an
   error in that charge scales the residue's time by the same fraction.
 * A cycle with code 0 is given no residue, and codes between the measured
-  8, 24 and 48 are interpolated.
+  8, 24 and 48 are interpolated. Codes 1 to 7, about 22% of the cycles at
+  N = 19 + 1/1024, are not measured: the budget holds the remainder of the
+  fit there at its value at code 8. With that remainder scaled to zero at
+  code 0 instead, the present cell's runs of section 11 give spur_dbc of
+  -38.56, -34.14 and -43.30 dBc and jitter_ps of 7.52, 10.40 and 8.12 ps at
+  tt, ss and ff (model, by hand on the same measured.txt), where its static
+  charges dominate. A residue whose remainder at code 8 is larger moves
+  more.
 
 8 Reference phase step
 ======================

@@ -308,7 +308,15 @@ rtk5      tk5s     tk5      1k
 + v(xdut.nb)=0.605              v(xdut.nbdac)=0.632
 + v(xdut.nref)=0.318            v(xdut.pbdac)=0.69
 + v(xdut.pcopy)=1.492           v(xdut.pref)=1.493
-+ v(xdut.snkout)={startdummy}   v(xdut.srcout)={startdummy}
++ v(xdut.snkout)=0.27            v(xdut.srcout)={vdd - 0.33}
++ v(xdut.snkc)={startdummy}     v(xdut.srcc)={startdummy}
++ v(xdut.vbkc)=0.9              v(xdut.vbsc)={vdd - 1.3}
++ v(xdut.rbk)=0.27              v(xdut.rbs)={vdd - 0.33}
++ v(xdut.srckn)=0.27            v(xdut.snkkp)={vdd - 0.33}
++ v(xdut.snkdmp)=0.27           v(xdut.srcdmp)={vdd - 0.33}
++ v(xdut.srckq)={vdd - 0.33}    v(xdut.snkkq)=0.27
++ v(xdut.srckr)=0.27            v(xdut.snkkr)={vdd - 0.33}
++ v(xdut.srckg)=0.7             v(xdut.snkkg)={vdd - 0.8}
 + v(xdut.upcom)={startupcom}    v(xdut.upm)=1.495
 + v(xdut.vbnc)=0.976            v(xdut.vbpc)=0.477
 + v(xdut.nu)=0.592              v(xdut.pu)=0.710
@@ -351,23 +359,25 @@ set width      = 250e-12
 set reach      = 3.6e-9
 set codelead   = 12.5e-9
 set sinkstep   = 1.13
-set sourcestep = 0.8
+set sourcestep = 0.74
 
 * ------------------------------------------------------------------------------
 * Run 1: trim solve at vmid
 * ------------------------------------------------------------------------------
 * Three pump cases come before the first pre: a phase error of -24 and of
 * +24 codes, then equal pulses, which disturb dummy least. The code steps to
-* 24 at the start. The first window then carries the source half at -24 and
-* the second the sink half at +24, each with its pump pulses, both at trim
-* 32. One trim code moves a half by a step of its own (sinkstep and
-* sourcestep, in 1/160 of the current at code 32, from the cell's trim sweep
-* at tt), so the residual of each window and its DAC share fix the code at
-* which the half cancels the pump.
+* 8 at the start. Four windows follow at trim 32, each with its pump pulses:
+* the source half at -8 and -40, then the sink half at +8 and +40, each
+* code taking over 12.5 ns before its window. The solve matches each half's
+* slope to the pump's over those 32 codes, as the loop's sign-sign LMS does
+* with its dither, so a charge that does not scale with the code is not
+* read as a gain error. One trim code moves a half by a step of its own
+* (sinkstep and sourcestep, in 1/160 of the current at code 32, from the
+* cell's trim sweep at tt).
 alter vts5 dc = $vhi
 alter vtk5 dc = $vhi
 let line = 0
-while line lt 24
+while line lt 8
   alter vth$&line pwl = [ 0 0 0.1e-9 0 0.2e-9 $vhi ]
   let line = line + 1
 end
@@ -418,9 +428,9 @@ alter vdacen pwl = [ 0 0 ]
 * pre, which leads its fb edge by three tap cycles, and only then places
 * the windows' pump pulses and enables the DAC. A pre before 12 ns would
 * put the first window among the pump cases, so the windows then take the
-* next two fb edges.
+* next four fb edges.
 stop when v(pre) > $half
-tran 10p 62e-9 0 50p
+tran 10p 110e-9 0 50p
 if length(time) lt 3
   * pre high from the operating point: wait for it to fall and rise again
   delete all
@@ -446,41 +456,53 @@ end
 set fbguess = "$&fn"
 let enableb = enable + 0.1e-9
 alter vdacen pwl = [ 0 0 $&enable 0 $&enableb $vhi ]
-let signa = fn + 6.15e-9
-let signb = signa + 0.1e-9
-alter vsign pwl = [ 0 0 $&signa 0 $&signb $vhi ]
+* codes -8, -40, +8 and +40, each 12.5 ns before its window
+let c1 = fn + $fbperiod - $codelead
+let c2 = c1 + $fbperiod
+let c3 = c2 + $fbperiod
+let c1b = c1 + 0.1e-9
+let c2b = c2 + 0.1e-9
+let c3b = c3 + 0.1e-9
+alter vsign pwl = [ 0 0 $&c2 0 $&c2b $vhi ]
+let line = 8
+while line lt 40
+  alter vth$&line pwl = [ 0 0 $&c1 0 $&c1b $vhi $&c2 $vhi $&c2b 0 $&c3 0 $&c3b $vhi ]
+  let line = line + 1
+end
 
-* window pump pulses, -24 and then +24
-let ua = fn + shift
-let ub = fn + shift + $width
-let da = fn
-let db = ub
-let pa = ua + $edge
-let pb = ub - $edge
-set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
-set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
-let pa = da + $edge
-let pb = db - $edge
-set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
-set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
-let fn = fn + $fbperiod
-let ua = fn - shift
-let ub = fn + $width
-let da = fn
-let db = ub
-let pa = ua + $edge
-let pb = ub - $edge
-set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
-set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
-let pa = da + $edge
-let pb = db - $edge
-set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
-set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
+* window pump pulses: -8, -40, +8, +40
+compose solvesizes values 8 40 8 40
+compose solvesenses values 0 0 1 1
+let solvecodes = solvesizes*(2*solvesenses - 1)
+let n = 0
+while n lt 4
+  let shift = abs(solvecodes[n])/32*$tvco
+  let ua = fn - shift
+  let ub = fn + $width
+  if solvecodes[n] lt 0
+    let ua = fn + shift
+    let ub = fn + shift + $width
+  end
+  let da = fn
+  let db = ub
+  let pa = ua + $edge
+  let pb = ub - $edge
+  set pwup = "$pwup $&ua $vhi $&pa 0 $&pb 0 $&ub $vhi"
+  set pwupb = "$pwupb $&ua 0 $&pa $vhi $&pb $vhi $&ub 0"
+  let pa = da + $edge
+  let pb = db - $edge
+  set pwdn = "$pwdn $&da $vhi $&pa 0 $&pb 0 $&db $vhi"
+  set pwdnb = "$pwdnb $&da 0 $&pa $vhi $&pb $vhi $&db 0"
+  let n = n + 1
+  if n lt 4
+    let fn = fn + $fbperiod
+  end
+end
 alter vupsrc pwl = [ $pwup ]
 alter vupbsrc pwl = [ $pwupb ]
 alter vdnsrc pwl = [ $pwdn ]
 alter vdnbsrc pwl = [ $pwdnb ]
-let tsolve = fn + 3.7e-9
+let tsolve = fn + $reach + 0.1e-9
 delete all
 stop when time > $&tsolve
 resume
@@ -499,9 +521,11 @@ let f1 = -1
 let f2 = -1
 let f0 = -1
 meas tran f1 when v(fb)=$half rise=1 td=$&tfrom
+let f4 = -1
 meas tran f2 when v(fb)=$half rise=2 td=$&tfrom
+meas tran f4 when v(fb)=$half rise=4 td=$&tfrom
 meas tran f0 when v(fb)=$half rise=1
-let fbgap = abs(f2 - f1 - $fbperiod)
+let fbgap = abs(f2 - f1 - $fbperiod) + abs(f4 - f1 - 3*$fbperiod)
 let bad = (abs(f1 - $fbguess) gt 0.5e-9) + (fbgap gt 50e-12)
 if bad gt 0
   echo "Error: fb edges at $&f1 and $&f2, expected one fb period apart from $fbguess"
@@ -525,20 +549,26 @@ meas tran qpos  integ i(vctl) from=4.7e-9 to=8.9e-9
 meas tran qbase integ i(vctl) from=8.9e-9 to=13.1e-9
 let ta = f1 - $reach
 let tb = f1 + $reach
-meas tran qsource integ i(vctl) from=$&ta to=$&tb
-let ta = f2 - $reach
-let tb = f2 + $reach
-meas tran qsink integ i(vctl) from=$&ta to=$&tb
+meas tran qsource8 integ i(vctl) from=$&ta to=$&tb
+let ta = f1 + $fbperiod - $reach
+let tb = f1 + $fbperiod + $reach
+meas tran qsource40 integ i(vctl) from=$&ta to=$&tb
+let ta = f1 + 2*$fbperiod - $reach
+let tb = f1 + 2*$fbperiod + $reach
+meas tran qsink8 integ i(vctl) from=$&ta to=$&tb
+let ta = f1 + 3*$fbperiod - $reach
+let tb = f1 + 3*$fbperiod + $reach
+meas tran qsink40 integ i(vctl) from=$&ta to=$&tb
 
-* residual and DAC share of each window at trim 32
+* slope of each half against the pump's over 32 codes, at trim 32
 let pumppos = qpos - qbase
 let pumpneg = qneg - qbase
-let residualsink = qsink - qbase
-let residualsource = qsource - qbase
-let dacsink = residualsink - pumppos
-let dacsource = residualsource - pumpneg
-let sinkcode = floor(32 - 160*residualsink/(dacsink*$sinkstep) + 0.5)
-let sourcecode = floor(32 - 160*residualsource/(dacsource*$sourcestep) + 0.5)
+let pumpslopesink = 32/24*pumppos
+let pumpslopesource = 32/24*pumpneg
+let dacslopesink = (qsink40 - qsink8) - pumpslopesink
+let dacslopesource = (qsource40 - qsource8) - pumpslopesource
+let sinkcode = floor(32 - 160*(pumpslopesink + dacslopesink)/(dacslopesink*$sinkstep) + 0.5)
+let sourcecode = floor(32 - 160*(pumpslopesource + dacslopesource)/(dacslopesource*$sourcestep) + 0.5)
 let sinkcode = (sinkcode gt 0)*sinkcode
 let sourcecode = (sourcecode gt 0)*sourcecode
 let sinkcode = sinkcode - (sinkcode gt 63)*(sinkcode - 63)
@@ -555,10 +585,11 @@ destroy all
 * Runs 2 to 4: cases at the trimmed codes
 * ------------------------------------------------------------------------------
 * One run at each control voltage, each from its own operating point. The
-* lead-in carries equal pulses (the base charge). Four fb periods follow,
-* each code taking over on the falling ref edge 12.5 ns before its window
-* from the code before it, so the runs hold steps from 0 and from the
-* opposite full scale for both halves. The pfd pulses carry the phase error
+* lead-in carries equal pulses (the base charge). Six fb periods follow
+* with codes 8, 24 and 48 of both halves, each code taking over on the
+* falling ref edge 12.5 ns before its window from the code before it, so
+* the runs hold steps from 0 and from the opposite full scale for both
+* halves. The pfd pulses carry the phase error
 * of the code around fb. Up and then dn are held on after the last case for
 * the static currents, where they cannot disturb dummy before a case.
 set reportdelays = 1
@@ -588,7 +619,7 @@ foreach vpoint $vlow $half $vtop
     alterparam startupcom=1.34
   end
   reset
-  save vctl#branch vdut#branch v(vctrl) v(tap) v(pre) v(fb) v(xdut.win) v(xdut.dummy)
+  save vctl#branch vdut#branch v(vctrl) v(tap) v(pre) v(fb) v(xdut.win) v(xdut.dummy) v(xdut.srcout) v(xdut.srcc) v(xdut.snkout) v(xdut.snkc)
 
   * trims, enable and idle code; reset drops every earlier alter
   set bitindex = 0
@@ -625,16 +656,16 @@ foreach vpoint $vlow $half $vtop
     * The base pulse and its charge end before the first code step.
     let baseend = $runfirst - $codelead - 0.1e-9
     set baseend = "$&baseend"
-    let tend = $runfirst + 3*$fbperiod + 12e-9
+    let tend = $runfirst + 5*$fbperiod + 12e-9
     set tstop = "$&tend"
 
     * compose reads "8 -8" as one expression, so codes are built from sizes
     * and signs
-    compose sizes values 8 8 48 48
-    compose senses values 1 0 1 0
+    compose sizes values 8 48 48 24 24 8
+    compose senses values 1 0 1 0 1 0
     if $pointindex eq 1
-      compose sizes values 48 48 8 8
-      compose senses values 0 1 0 1
+      compose sizes values 8 48 48 24 24 8
+      compose senses values 0 1 0 1 0 1
     end
     let codes = sizes*(2*senses - 1)
 
@@ -644,7 +675,7 @@ foreach vpoint $vlow $half $vtop
       set pw = "0 0"
       let level = 0
       let n = 0
-      while n lt 4
+      while n lt 6
         let newlevel = abs(codes[n]) gt line
         if newlevel ne level
           let tc = $runfirst + n*$fbperiod - $codelead
@@ -662,7 +693,7 @@ foreach vpoint $vlow $half $vtop
     set pw = "0 0"
     let level = 0
     let n = 0
-    while n lt 4
+    while n lt 6
       let newlevel = codes[n] gt 0
       if newlevel ne level
         let tc = $runfirst + n*$fbperiod - $codelead
@@ -688,7 +719,7 @@ foreach vpoint $vlow $half $vtop
 
     * pfd pulses of each case
     let n = 0
-    while n lt 4
+    while n lt 6
       let fn = $runfirst + n*$fbperiod
       let shift = abs(codes[n])/32*$tvco
       let ua = fn - shift
@@ -712,7 +743,7 @@ foreach vpoint $vlow $half $vtop
     end
 
     * up and then dn held on after the last case, for the static currents
-    let fn = $runfirst + 3*$fbperiod
+    let fn = $runfirst + 5*$fbperiod
     let ua = fn + 4.5e-9
     let ub = fn + 8.0e-9
     let pa = ua + $edge
@@ -775,11 +806,11 @@ foreach vpoint $vlow $half $vtop
     echo "Error: the run at vctrl $vpoint starts away from its operating point"
     quit 1
   end
-  compose sizes values 8 8 48 48
-  compose senses values 1 0 1 0
+  compose sizes values 8 48 48 24 24 8
+  compose senses values 1 0 1 0 1 0
   if $pointindex eq 1
-    compose sizes values 48 48 8 8
-    compose senses values 0 1 0 1
+    compose sizes values 8 48 48 24 24 8
+    compose senses values 0 1 0 1 0 1
   end
   let codes = sizes*(2*senses - 1)
 
@@ -811,7 +842,7 @@ foreach vpoint $vlow $half $vtop
   meas tran vctrlidle avg v(vctrl) from=$&ta to=$baseend
   let offsetmv = 1e3*(dummyidle - vctrlidle)
   echo "dummy_offset_mv = $&offsetmv"
-  let fn = $runfirst + 3*$fbperiod
+  let fn = $runfirst + 5*$fbperiod
   let ta = fn + 7.0e-9
   let tb = fn + 8.0e-9
   meas tran iup avg i(vctl) from=$&ta to=$&tb
@@ -824,7 +855,7 @@ foreach vpoint $vlow $half $vtop
 
   * each case, against the base and the pump's own charge
   let n = 0
-  while n lt 4
+  while n lt 6
     let fn = $runfirst + n*$fbperiod
     let ta = fn - 1e-9
     let fbnow = -1
@@ -851,12 +882,52 @@ foreach vpoint $vlow $half $vtop
     end
     let error = 100*abs(qcase - qb)/abs(pumppart)
     echo "charge_error_pct = $&error"
+
+    * one line a case for scripts: charges in fC, error signed
+    let qdacfc = 1e15*(qcase - qb - pumppart)
+    let qpumpfc = 1e15*pumppart
+    let errsigned = 100*(qcase - qb)/abs(pumppart)
+    let dmin = -1
+    let dmax = -1
+    meas tran dmin min v(xdut.dummy) from=$&ta to=$&tb
+    meas tran dmax max v(xdut.dummy) from=$&ta to=$&tb
+    let dminmv = 1e3*(dmin - $vpoint)
+    let dmaxmv = 1e3*(dmax - $vpoint)
+    let casecode = codes[n]
+    set halfname = snk
+    if casecode lt 0
+      set halfname = src
+    end
+    echo "case half=$halfname code=$&casecode vctrl=$vpoint q_dac_fc=$&qdacfc q_pump_fc=$&qpumpfc err_pct=$&errsigned dummy_min_mv=$&dminmv dummy_max_mv=$&dmaxmv"
+
+    * each output node and cascode drain less vctrl, 20 ps before each
+    * window edge
+    let edgeflag = 0
+    foreach edgename start end
+      let te = wr - 20e-12 + edgeflag*(wf - wr)
+      let edgeflag = 1
+      let vso = -1
+      let vsc = -1
+      let vko = -1
+      let vkc = -1
+      let vce = -1
+      meas tran vso find v(xdut.srcout) at=$&te
+      meas tran vsc find v(xdut.srcc) at=$&te
+      meas tran vko find v(xdut.snkout) at=$&te
+      meas tran vkc find v(xdut.snkc) at=$&te
+      meas tran vce find v(vctrl) at=$&te
+      let srcoutmv = 1e3*(vso - vce)
+      let snkoutmv = 1e3*(vko - vce)
+      let srccmv = 1e3*(vsc - vce)
+      let snkcmv = 1e3*(vkc - vce)
+      echo "edge code=$&casecode vctrl=$vpoint at=$edgename srcout_mv=$&srcoutmv snkout_mv=$&snkoutmv srcc_mv=$&srccmv snkc_mv=$&snkcmv"
+    end
     let n = n + 1
   end
 
   * average power of the cell over the cases
   let ta = $runfirst - $reach
-  let tb = $runfirst + 3*$fbperiod + $reach
+  let tb = $runfirst + 5*$fbperiod + $reach
   meas tran idut avg i(vdut) from=$&ta to=$&tb
   let power = 1e6*vhigh*idut
   echo "pump_dac_uw = $&power"

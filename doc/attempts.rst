@@ -96,6 +96,9 @@ Attempt  Commit      Change                                       Figure
                                                                   bench of d67ad12
 3        f3ac513     pump references through 4 um pairs, dummy    26.6% at tt, 22.3% at ss, 23.2% at ff;
                      buffer's tails and folding sources sized     8.9%, 8.4% and 4.7% nominal at tt, ss and ff
+4        8c08133     output and idle cascodes on each half's      12.4% at tt, 16.8% at ss, 9.4% at ff;
+                     nodes, keep-alive units matched by mirrors,  5.45%, 9.2% and 4.5% nominal at tt, ss and ff;
+                     slope trim solve, 18 cases a run             codes 24 and 48 within 6.9% in every sample
 =======  ==========  ===========================================  ==============================================
 
 The third attempt began with a split of the worst sample's error at tt
@@ -132,3 +135,49 @@ drive by more than the time grid alone moves it, which fits the pulse
 counter's window gates as the source of the unexplained charge. The bench
 keeps the pulse. Which of the two drives gives edges nearer those of the
 core's tap was not measured.
+
+The fourth attempt answers DR-30: each half's output node sits on a cascode
+in weak inversion and the window steers only the cascode's drain, idle
+units go through a copy of that cascode, twelve units keep each output
+cascode on and a mirror of twelve more of the same kind takes their current
+off the drain, and the bench solves each trim on the slope between codes 8
+and 40 and runs codes 8, 24 and 48 of both halves at each control voltage
+(pump_dac datasheet, sections 1 and 3). The output nodes now move by less
+than 1 mV through a window, against the 25 mV and 7.6 fC a window that
+DR-30 found, and the trims land between 15 and 42 in every sample. The
+next table gives the parts of the residual, in fC, before (DR-30's split
+of the third attempt's source window at code 24 and vmid, tt nominal, by
+its own method, with the output node's part taken as the rest) and after
+(this attempt's split, pump_dac datasheet, section 4: scratch copies of
+the sample's deck with every DAC code at 0, schematic, 21 December 2026).
+
+==============================  ========  ===========  ===========  ========  ==========
+Case (schematic)                residual  output node  pump in the  DAC gain  gates and
+                                          and DAC      window                 keep-alive
+                                          offset
+==============================  ========  ===========  ===========  ========  ==========
+before, tt nominal, source      -3.92     0.35         -1.67        -1.66     -0.94
+window at code 24
+before, tt sample 3, the same   not       8.6          not split    not       not split
+window                          given                               split
+after, tt nominal, -24 at vmid  -0.57     0.65         0.16         -1.65     0.26
+after, tt nominal, -8 at vmid   -0.91     0.20         -0.82        -0.55     0.26
+after, tt sample 1, -8 at vmid  -2.06     -0.55        -0.88        -0.50     -0.13
+after, ss sample 8, -8 at vmid  -2.84     -0.20        -1.35        -0.97     -0.32
+==============================  ========  ===========  ===========  ========  ==========
+
+The output node's part, 8.6 fC in the third attempt's worst split sample, is
+under 0.7 fC in every split case. What is left is the pump's own charge,
+which does not scale with the phase error while the DAC does: against the
+pump-alone charge at code 24 scaled by the code, the pump in the window is
+2.4 to 3.2 fC short at code -48 and up to 1.5 fC off at code 8. The slope
+solve cancels most of it at codes 24 and 48 (every sample within 6.9%), and
+the code-8 cases keep 0.9 to 2.8 fC in the split cases, above 5% of their
+16.8 fC in 22 to 29 of the 48 code-8 values at tt and ss. Dummy's excursion
+during the pump's pulse is not the cause: a reservoir four times larger cut
+it from 5.3 to 1.4 mV (tt nominal) and from 7.6 to 3.8 mV (ss sample 8) and
+moved the worst cases by at most 1.1 points (scratch copies, schematic, not
+kept). The pump's charge against the width of its pulses, at the three
+control voltages, is the next thing to measure. The row stays in
+signoff/pending with this attempt's figures, its best in the present bench:
+12.4% at tt, 16.8% at ss and 9.4% at ff.

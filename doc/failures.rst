@@ -233,6 +233,49 @@ block.
        device's gate voltage is near zero and its gain is low.
      - Kept the NMOS and PMOS followers in parallel, each on a tail of
        1.5 Icp, with loads 2 um long.
+   * - pump_dac
+     - The source half's output node, about 0.3 pF with the steered drains,
+       sat about 100 mV above its destination through a 10 to 14 kOhm
+       transmission gate and did not settle in the 5.3 ns window, so each
+       window moved about 7.6 fC into vctrl, growing with the code and
+       following vctrl (DR-30). charge_match read 9% nominal and 26.6%
+       under mismatch at tt.
+     - Each half's output node sits on a cascode in weak inversion and the
+       window steers only the cascode's drain. The output nodes now move by
+       less than 1 mV through a window (pump_dac datasheet, section 3.2).
+   * - pump_dac
+     - With the output cascodes in place, idle units still dumped into
+       dummy, so a unit's drain jumped about 0.6 V when its code line
+       steered it, and the cascode gates had no reservoir. srcout still
+       moved 25 to 40 mV through the window after a code step, the trims
+       came out at 36 and 63 and code -48 at 0.5 V read -46.6% (tt,
+       nominal). Reservoirs on the biases alone left 13 to 16 mV and trims
+       of 53 and 63.
+     - Idle units go through a copy of the output cascode, and each cascode
+       bias holds a 1.7 pF MOS reservoir.
+   * - pump_dac
+     - A fixed weak diode as the output cascode's gate bias moved srcout by
+       240 mV between -40 C and 125 C, which left the cascode in triode when
+       hot at vdd - 0.5 V.
+     - A replica of the cascode above a device in triode sets each gate, so
+       the output node follows vdd and the cascode's threshold.
+   * - pump_dac
+     - The keep-alive current taken off the output cascode's drain by units
+       of the other half's kind left about 1 fC a window at ss: the trims
+       match each half to its own pump polarity and left the two kinds of
+       unit 3.8% apart, so code 8 read +9 to +11% (nominal).
+     - A mirror of twelve units of the half's own kind takes the keep-alive
+       current off the drain, which leaves only the units' and the mirror's
+       mismatch.
+   * - pump_dac
+     - After the output cascodes, code 8 still missed 5% by 1 to 3 fC, and
+       dummy moved by up to 8 mV while the pump's phase-error current left
+       it, so dummy's excursion was taken for the cause. Reservoir devices
+       four times wider cut the excursion to 1.4 mV (tt) and 3.8 mV (ss
+       sample 8) but moved the worst cases by at most 1.1 points.
+     - Open. The reservoir keeps its size. The split shows the pump's own
+       charge not scaling with the phase error (pump_dac datasheet,
+       section 4).
    * - pump_dac bench
      - The first pre came 31 ns after the operating point, because tap started
        low and the divider rested mid-period with pre high.

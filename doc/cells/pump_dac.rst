@@ -348,3 +348,12 @@ more than an operating point and the 16 ns lead-in to the first case cost.
 The figures still carry the time grid's noise of a few tenths of a
 femtocoulomb, found when a 2% change of the step limit moved a code-8 case
 by 1.4 points.
+
+The loop bench ran once at ss and once at tt with this cell and the trims of
+section 3.2 in benches/loop_presets.toml (``signoff sim signoff/coufrac.toml
+loop --corner ss`` and ``--corner tt``, schematic, 21 December 2026, on a
+copy of the committed project). Every loop row held: settle_ns 1391.6 ns at
+ss and 1266.5 ns at tt (at most 3000), residual_pp_ps 124.67 ps at ss and
+56.2 ps at tt (at most 150; 139.95 and 60.54 ps with the earlier cell),
+step_error_pct 2.95% and 2.56%, power_mw 3.834 and 4.644 mW, and no count or
+sign errors.

@@ -676,3 +676,22 @@ block.
        with gmin stepping, twice the deck's time for the 32, and a DC sweep
        fell back to gmin stepping at nearly every point (real-number model
        datasheet, section 9.3).
+   * - lms_trim
+     - In CANCEL the carry count took the DAC's first code after entry, the
+       zero left from the disabled state, for an edge within one code, so
+       the source half raised false alarms at 114 to 116 us at 19.2,
+       19 + 1/3 and 18 + 1/7 (logic bench, model).
+     - The first enabled cycle is not counted.
+   * - lms_trim
+     - At a short odd-denominator fraction the trims found at the nearby
+       word kept wandering after their fast steps, so holding their last
+       values left 19.2 untrimmed after 7 ms (logic bench, model).
+     - The trims held are the rounded means over one span of 2^16 cycles.
+   * - lms_trim
+     - With the common mode stepped by the dither of the edge before, the
+       trims held at the nearby word ended 5.3 to 6.3 steps high at
+       18 + 1/7, 19 + 1/9 and 19 + 1/15, and 3.3 high at 19 + 1/33. The
+       DAC's kick on C2 from the edge before had not decayed (logic bench,
+       model).
+     - The common mode takes the dither two edges back. All six words end
+       within 3 steps of their match.

@@ -770,7 +770,7 @@ residue as a DAC gain 1% off on both halves.
 
 The runs of Model bench section 11 (``signoff sim signoff/coufrac.toml model
 --corner C --out DIR`` of commit d86e20d for before, and its decks measured
-again with the residue of the present pump_dac cell for after, 2026-12-21,
+again with the residue of the pump_dac cell of that commit for after, 2026-12-21,
 schematic blocks, model figures, jitter an estimate) give the figures in the
 next table, as before to after.
 
@@ -789,3 +789,21 @@ deck costs 108 to 170 CPU s a corner, about as much as the bench's other
 decks together, because it is the pump_dac bench's whole deck: a trim solve
 and three transients of six cases each, every one from its own operating
 point.
+
+With the pump_dac cell of commit 8c08133, which puts output and idle
+cascodes on each half, and its bench as the residue deck, the whole bench of
+commit a76a715 (``signoff sim signoff/coufrac.toml model --corner C --out
+DIR``, 2026-12-21, schematic blocks, model figures, jitter an estimate)
+gives the figures in the next table.
+
+=================  ==========  ==========  ==========
+figure             tt          ss          ff
+=================  ==========  ==========  ==========
+jitter_ps          8.45        10.73       8.45
+spur_dbc           -34.72      -32.39      -37.71
+cancellation_db    22.94       22.67       22.33
+CPU time (s)       343         298         446
+=================  ==========  ==========  ==========
+
+The spur row is missed at tt and ss with that cell, set by the dependence of
+the residue on the code, chiefly at code 8 (Model bench, section 11).

@@ -632,11 +632,12 @@ figures should know.
   8, 24 and 48 are interpolated. Codes 1 to 7, about 22% of the cycles at
   N = 19 + 1/1024, are not measured: the budget holds the remainder of the
   fit there at its value at code 8. With that remainder scaled to zero at
-  code 0 instead, the present cell's runs of section 11 give spur_dbc of
-  -38.56, -34.14 and -43.30 dBc and jitter_ps of 7.52, 10.40 and 8.12 ps at
-  tt, ss and ff (model, by hand on the same measured.txt), where its static
-  charges dominate. A residue whose remainder at code 8 is larger moves
-  more.
+  code 0 instead, the runs of section 11 with the cell of commit d86e20d
+  give spur_dbc of -38.56, -34.14 and -43.30 dBc and jitter_ps of 7.52,
+  10.40 and 8.12 ps at tt, ss and ff (model, by hand on the same
+  measured.txt), where its static charges dominate, and those with the cell
+  of commit 8c08133 give -35.95, -33.18 and -39.37 dBc, where the remainder
+  at code 8 sets the line.
 
 8 Reference phase step
 ======================
@@ -891,21 +892,21 @@ machine shared with two other workers' simulations.
 
 Before is the bench of commit d86e20d, run as
 ``signoff sim signoff/coufrac.toml model --corner C --out DIR`` at tt, ss and
-ff. With the present pump_dac cell (that of commit d86e20d) the residue was
-measured by a deck made for these runs outside the project: the pump_dac
-deck of that commit, with each half's trim solved from codes 8 and 40 so
-that its slope matches the pump's, and the cases at codes 8, 24 and 48 of
-each half at the three control voltages, printing the case lines of section
-2.1. It ran with the same header and cells as the before run of its corner,
-and the bench then measured the whole run again (``--measure-only``). The
-other decks are those of the before run, because the change touches none of
-them. At ss the whole bench of commit f08f2b9 also ran under signoff in a
-copy of the tree with that deck in place of benches/pump_dac.sp, and gave
-the same figures to every printed digit in 244 CPU s.
+ff. With the pump_dac cell of commit d86e20d the residue was measured by a
+deck made for these runs outside the project: the pump_dac deck of that
+commit, with each half's trim solved from codes 8 and 40 so that its slope
+matches the pump's, and the cases at codes 8, 24 and 48 of each half at the
+three control voltages, printing the case lines of section 2.1. It ran with
+the same header and cells as the before run of its corner, and the bench
+then measured the whole run again (``--measure-only``). The other decks are
+those of the before run, because the change touches none of them. At ss the
+whole bench of commit f08f2b9 also ran under signoff in a copy of the tree
+with that deck in place of benches/pump_dac.sp, and gave the same figures to
+every printed digit in 244 CPU s.
 
 The residue at the slope-matched trim is given in the next table (schematic,
-present cell, no mismatch; excess of the DAC over the pump in per cent of
-the pump's charge, with the fit of section 2.1).
+cell of commit d86e20d, no mismatch; excess of the DAC over the pump in per
+cent of the pump's charge, with the fit of section 2.1).
 
 ===================================  ==================  ==================  ==================
 figure                               tt                  ss                  ff
@@ -927,7 +928,8 @@ dac_residue_worst_pct                6.18                9.28                4.9
 ===================================  ==================  ==================  ==================
 
 The rows that the residue carries are given in the next table, as before
-(gain 1% off on both halves) to after (the measured residue, present cell).
+(gain 1% off on both halves) to after (the measured residue, cell of commit
+d86e20d).
 
 ====================================  ==================  ==================  ==================
 figure                                tt                  ss                  ff
@@ -976,3 +978,79 @@ before (CPU s)          153       132       166
 residue deck (CPU s)    124       108       170
 after (CPU s)           277       241       337
 ======================  ========  ========  ========
+
+The pump_dac cell with output and idle cascodes on each half (commit
+8c08133) and its bench, whose deck is the residue deck as the model bench
+runs it, were then run with the whole bench of commit a76a715 as
+``signoff sim signoff/coufrac.toml model --corner C --out DIR`` at tt, ss
+and ff (2026-12-21, schematic blocks, model figures, jitter an estimate).
+The residue is given in the next table (no mismatch, excess of the DAC over
+the pump in per cent of the pump's charge).
+
+===================================  ==================  ==================  ==================
+figure                               tt                  ss                  ff
+===================================  ==================  ==================  ==================
+trims, sink and source               29, 31              32, 38              25, 19
+lock point vctrl (V)                 0.976               0.774               0.856
+sink, code 8 at the three vctrl      -1.90, -3.00, -0.62 -7.18, -6.44, -5.69 +1.07, -1.01, +1.00
+sink, code 24                        +0.99, +0.87, +1.21 -1.43, -1.21, -1.38 +1.62, +1.52, +0.58
+sink, code 48                        +0.04, -0.63, +0.08 -1.39, -1.57, -1.28 -0.24, -0.82, -0.81
+source, code 8                       +0.31, -5.45, -3.86 +4.26, -9.21, -6.74 -3.07, -4.54, -3.71
+source, code 24                      +1.32, -1.14, +0.24 +3.20, -1.28, -0.18 -0.86, -2.26, -0.45
+source, code 48                      +0.41, -0.15, -0.51 +1.17, +0.29, -0.38 -2.25, -2.21, -1.97
+dac_sink_gain_error_pct              0.05                -0.50               -0.95
+dac_source_gain_error_pct            0.44                1.13                -1.92
+dac_sink_static_fc                   -0.01               -0.78               +0.53
+dac_source_static_fc                 -0.42               -0.64               -0.05
+dac_sink_code_residue_pct            2.96                2.02                3.34
+dac_source_code_residue_pct          3.40                6.89                2.29
+dac_halves_gain_difference_pct       -0.39               -1.62               +0.97
+dac_residue_worst_pct                5.45                9.21                4.54
+===================================  ==================  ==================  ==================
+
+The rows are given in the next table with that cell (model).
+
+====================================  ==========  ==========  ==========
+figure                                tt          ss          ff
+====================================  ==========  ==========  ==========
+jitter_ps (limit 15, stretch 11)      8.45        10.73       8.45
+jitter_vco_ps                         3.75        4.71        3.09
+jitter_dac_residue_ps                 6.02        8.96        4.72
+jitter_timing_kick_ps                 4.28        3.18        6.04
+dac_residue_gain_common_ps            0.59        0.72        3.84
+dac_residue_gain_difference_ps        0.32        1.27        0.87
+dac_residue_static_ps                 1.78        5.59        2.18
+dac_residue_code_ps                   4.71        4.17        5.04
+spur_dbc (limit -35)                  -34.72      -32.39      -37.71
+cancellation_db (stretch 16)          22.94       22.67       22.33
+lock_us                               13.70       12.90       12.88
+CPU time of the bench (s)             343         298         446
+residue deck (s)                      183         167         229
+====================================  ==========  ==========  ==========
+
+These runs show the following.
+
+* The jitter row holds at ss, 10.73 ps against 15 ps, and the 11 ps stretch
+  by 0.27 ps. The DAC residue is the largest source at tt and ss.
+* The spur row is missed at tt (-34.72 dBc) and ss (-32.39 dBc) and met at
+  ff (-37.71 dBc). The cascodes cut the static charges (0.01 to 0.78 fC
+  against 0.29 to 1.41 fC), and the remainder now sets the line: each part
+  alone gives -36.8 dBc from the remainder and -50.1 dBc from the static
+  charges at tt, and -37.7 and -39.8 dBc at ss. The remainder is largest
+  at code 8 (up to 6.9% of the pump's charge, source half at ss), while at
+  codes 24 and 48 it stays within 1.7%, but for 3.3% in the source half at
+  0.5 V at ss. With the remainder below code 8 scaled to zero at
+  code 0 in place of held (section 7), the line would read -35.95, -33.18
+  and -39.37 dBc at tt, ss and ff.
+* The gain errors after the slope-matched trim are within 2%, so the trim
+  itself is no longer what limits the residue.
+* The residue deck with the new cell takes 167 to 229 CPU s of the bench's
+  298 to 446 CPU s, on a machine that carried other simulations.
+
+With the source diode fault (tests/faults/pump_dac_source_diode_half.patch)
+applied to a copy of commit a76a715, the bench at ss stopped in the residue
+deck, whose first run found no true operating point ("run 1 starts away from
+its operating point"), so the model bench exited with an error and every row
+read not measured, jitter among them. With the cell of commit d86e20d the
+same fault gave jitter_ps = 77.69 at ss from the residue of the deck made
+for this section (trims 43 and 0, the source half 54% to 73% over the pump).

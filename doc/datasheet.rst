@@ -140,7 +140,7 @@ Address    Name       Width   Reset        Content
 3          trim_src   6       32           source trim preset, reads the trim in use
 4          trim_snk   6       32           sink trim preset, reads the trim in use
 5          band       5       0            [4] override enable, [3:0] band
-6          status     8       0            read only, see below
+6          status     9       0            read only, see below
 16 to 31   icp        4 each  table        pump code of band (address less 16)
 =========  =========  ======  ===========  ==============================================
 
@@ -164,6 +164,8 @@ Bit    Meaning
 3      range error, a refused write since the last start (sticky)
 4      time-out error, the sequence stopped after three time-outs
 7:5    sequencer state (codes in section 5)
+8      trims valid, set once both trim accumulators have ended their fast
+       steps after a start or a trim preset
 =====  ================================================================
 
 The pump code table resets to codes of 5 to 9, one for each band, chosen
@@ -216,6 +218,16 @@ few edges carry such an error, and lock comes from the counts alone. The
 dither, and with it the trim, runs only where some edge can qualify as a
 trim sample, so near an integer N the trims hold their stored values and no
 alarm is raised.
+
+A word whose predicted errors never come close to zero, such as 19.2,
+19 + 1/3 or 18 + 1/7, gives the trim no sample. In CANCEL with the trims not
+valid and no sample of the sum of the halves in 2^16 reference cycles
+(1.64 ms), the sequencer runs the modulator at the word plus 2^-10 (less
+2^-10 at 20) until the trims are valid and for one more span of 2^16
+cycles, loads each trim with its mean over that span, and returns to the
+requested word with the trims held. The trims-valid status bit tells the
+host when the trims have ended their fast steps. A start, a write of the
+word or the mode, or a trim preset releases the hold.
 
 The architecture's lock-time budget is 15.6 us at the slow corner against
 the specification's 20 us. In the last run of the control logic's own
@@ -423,34 +435,58 @@ The tuning curves at tt are shown in the next figure.
 --------------------
 
 The model bench's noise budget for 10 kHz to 20 MHz at N = 19 + 1/1024 is
-given by source in the next table, in ps rms, from the sign-off run (model
-estimate, from schematic blocks). The row judges ss alone. The budget column
-is the architecture's allocation at ss.
+given by source in the next table, in ps rms (model estimate, from
+schematic blocks). The figures come from ``signoff sim signoff/coufrac.toml
+model --corner X`` by hand at commit a76a715 (2026-12-21), with the pump_dac
+cell that holds each half's output node on a cascode. The row judges ss
+alone. The budget column is the architecture's allocation at ss.
 
 ==================================  ======  ======  ======  ======
 Source                              tt      ss      ff      Budget
 ==================================  ======  ======  ======  ======
-vco                                 3.73    4.70    4.21    6.0
-modulator residue, trim within 1%   2.45    2.31    2.60    3.0
-timing kick of pump against DAC     4.30    3.19    5.82    5.6
-requantization of D                 1.04    0.82    1.29    1.4
-pump and DAC noise                  1.14    1.14    1.11    4.0
-mismatch after trim                 0.35    0.09    0.16    2.0
-filter resistor                     0.86    0.91    0.80    0.6
-reference, assumed floor            0.29    0.28    0.31    2.0
-total, root sum of squares          6.46    6.37    7.87    10.1
+vco                                 3.75    4.71    3.09    6.0
+DAC residue, measured               6.02    8.96    4.72    3.0
+timing kick of pump against DAC     4.28    3.18    6.04    5.6
+requantization of D                 1.03    0.82    1.37    1.4
+pump and DAC noise                  0.99    1.03    0.85    4.0
+filter resistor                     0.86    0.92    0.68    0.6
+reference, assumed floor            0.29    0.27    0.31    2.0
+total, root sum of squares          8.45    10.73   8.45    10.1
 ==================================  ======  ======  ======  ======
 
-The filter resistor exceeds its allocation at every corner, and every other
-source is within its own at ss. At ff the timing kick, 5.82 ps, is above the
-5.6 ps allotted to it at ss. The ring's L(1 MHz) of -98.5 dBc/Hz at ss is
-above the -102 dBc/Hz on which the architecture based the vco's share, but
-its integrated jitter stays inside that share. The ring line comes from
-differential kicks and leaves out the ring's response to common-mode noise
-from its starving devices, so it may read low (doc/model_bench.rst). The
-modulator residue assumes a trim within 1%, which the trim has not shown
-(section 9). The reference line is an assumed crystal floor of
--150 dBc/Hz, not a simulation.
+The DAC residue is no longer an assumed trim accuracy. The model bench runs
+the pump_dac bench's deck at its corner without mismatch, which solves each
+half's trim on the slope between codes 8 and 40, as the LMS does, and
+measures each half's window charge against the pump's at codes 8, 24 and 48
+at vctrl 0.5 V, vmid and vdd - 0.5 V. The budget takes every case at the
+lock point, and the residue carries the halves' gain errors, their static
+charges and the code dependence. The next table gives the residue's fit at
+each corner from the same runs.
+
+===================================  ======  ======  ======
+Figure (model bench, schematic)      tt      ss      ff
+===================================  ======  ======  ======
+sink gain error after trim (%)       +0.05   -0.50   -0.95
+source gain error after trim (%)     +0.44   +1.13   -1.92
+sink static charge (fC)              -0.01   -0.78   +0.53
+source static charge (fC)            -0.42   -0.64   -0.05
+largest case off the fit (%)         3.40    6.89    3.34
+largest case error (%)               5.45    9.21    4.54
+===================================  ======  ======  ======
+
+The residue exceeds its allocation of 3.0 ps at every corner, and the
+total at ss, 10.73 ps, still meets the row's 15 ps and the 11 ps stretch.
+The code-8 cases off the fit and the static charges set it, not the gain
+after trim. The filter resistor exceeds its allocation at tt and ss, and the
+timing kick at ff. The ring line comes from differential kicks and leaves
+out the ring's response to common-mode noise from its starving devices, so
+it may read low (doc/model_bench.rst). The reference line is an assumed
+crystal floor of -150 dBc/Hz, not a simulation.
+
+The fractional spur follows from the same residue. It reads -34.72 dBc at
+tt, -32.39 dBc at ss and -37.71 dBc at ff, so the spur row is not met at tt
+and ss. Under the assumed 1% trim it read -61.8 dBc, which was never a
+measured figure. Cancellation at 10 MHz is 22.9, 22.7 and 22.3 dB.
 
 The phase noise by source is shown in the next figure.
 
@@ -458,9 +494,8 @@ The phase noise by source is shown in the next figure.
 
    Phase noise by source at N = 19 + 1/1024 and ss (model estimate from
    simulated sensitivities and device noise), with the timing kick drawn
-   heavy. benches/model/plots.py drew it from the model bench at ss of the
-   clean-clone sign-off run of d67ad12, whose integrated jitter is the
-   6.37 ps above.
+   heavy. benches/model/plots.py drew it from the model bench at ss by
+   hand at commit a76a715, whose integrated jitter is the 10.73 ps above.
 
 6.4 Figures of runs by hand
 ---------------------------
@@ -616,8 +651,8 @@ without an area rule and on a missing file.
 ----------------
 
 The next table gives the result of the command on the cells of commit
-415facc, which holds the pump_dac cell with its pump references through
-4 um pairs (commit f3ac513). Areas are in um2, and the tool took under 1 s
+a76a715, which holds the pump_dac cell with the output cascodes of each
+half. Areas are in um2, and the tool took under 1 s
 of CPU. The coufrac_core row counts only its kit buffers, and the last row
 adds every block.
 
@@ -630,15 +665,17 @@ divider                     186      102.8     0         0         0         0  
 early_late                  56       62.5      0         0         0         0         188
 loop_filter                 28       0         23,269.8  15.3      0         0         30,281
 pfd                         60       83.9      0         0         0         0         252
-pump_dac                    706      23,676.3  0         0         0         0         71,029
+pump_dac                    804      29,694.3  0         0         0         0         89,083
 vco                         84       371.6     0         8.4       0         0         1,132
 coufrac_core, buffers       81       0         0         0         0         309.0     386
-coufrac_core with blocks    1,474    25,787.1  24,569.8  393.7     404.0     309.0     110,961
+coufrac_core with blocks    1,572    31,805.1  24,569.8  393.7     404.0     309.0     129,015
 ==========================  =======  ========  ========  ========  ========  ========  ========
 
-The device area of the whole IP is 51,464 um2 and the estimate is about
-111,000 um2, or 0.111 mm2. The pump_dac (64% of the estimate) and the loop
-filter's MIM (27%) dominate. The pump_dac's device area doubled with its
+The device area of the whole IP is 57,482 um2 and the estimate is about
+129,000 um2, or 0.129 mm2. The pump_dac (69% of the estimate) and the loop
+filter's MIM (23%) dominate. The output and idle cascodes of each half,
+their keep-alive units and the reservoirs of their replica gate biases
+added 98 devices and 6,018 um2 of device area to the pump_dac. The pump_dac's device area doubled with its
 pump references (commit f3ac513): up against down now rests on two pairs of
 4 um devices at the current density of the 2 um devices they replaced, sized
 for matching, and that took the worst up against down figure under mismatch
@@ -654,28 +691,27 @@ would then couple to the circuits under it.
 9 Limitations
 =============
 
-The limitations below hold for the design of commit d67ad12, on the
-schematic.
+The limitations below hold for the present design on the schematic, each
+with the run that shows it.
 
-* The pump and DAC charges differ by up to 22.6% at tt, 17.3% at ss and 30.6%
-  at ff under mismatch against the 5% limit, with 36 to 39 of the 96 values a
-  corner above 5% (sign-off run), and by 10.3% at tt without mismatch (by
-  hand). Of the 114 values above 5% in the sign-off run, 76 are cases of code
-  8, and 58 lie at vctrl 0.5 V and 42 at vdd - 0.5 V against 14 at vmid. The
-  worst are code 8 at vdd - 0.5 V. The bench's single-code trim solve can
-  take a charge that does not scale with the code for a gain error, and the
-  source trim ends at its rail of 63 in five samples of the sign-off run. The
-  dummy node's offset from vctrl moves with the code, because the idle units
-  of both halves dump into it, and reached 14.9 mV at ff. The cause is not
-  settled (doc/cells/pump_dac.rst).
-* The pump's up and down currents differed by up to 2.07% at tt and 2.63% at
-  ff under mismatch in the sign-off run. With the up source mirroring a copy
-  of the down current (commit f3ac513) they differ by at most 0.98% at tt,
-  0.43% at ss and 1.74% at ff (8 mismatch samples a corner, by hand under
-  signoff sim), and the pump_dac cell's mean power over the cases fell to
-  0.92 to 1.08 mW at tt (doc/cells/pump_dac.rst). The charge figures of that
-  cell are 26.6% at tt, 22.3% at ss and 23.2% at ff, the third recorded
-  attempt on that row (doc/attempts.rst).
+* The pump and DAC charges differ by up to 12.4% at tt, 16.8% at ss and 9.4%
+  at ff under mismatch against the 5% limit, and by 5.45%, 9.2% and 4.5%
+  without mismatch (``signoff sim signoff/coufrac.toml pump_dac --corner X``,
+  8 samples, by hand at commit a76a715, schematic). This is the fourth
+  recorded attempt on that row (doc/attempts.rst). Each half's output node
+  now sits on a cascode, so the node's share of a window's charge is under
+  0.7 fC, and the trims land inside their range at every corner and
+  crossing. The misses are code-8 cases, set by the pump's own charge,
+  which does not scale with the phase error (2.4 to 3.2 fC short at code 48,
+  up to 1.5 fC at code 8). The pump's up and down currents differ by at
+  most 1.05% at tt, 0.61% at ss and 1.84% at ff in the same runs. The dummy
+  node moves 4.6 to 5.5 mV during a case against the 1 mV aimed at
+  (doc/cells/pump_dac.rst).
+* The fractional spur row is not met at tt and ss (-34.72 and -32.39 dBc,
+  model, section 6.3), now that the model takes the DAC's residue from the
+  pump_dac deck at the corner in place of an assumed 1% trim. The code-8
+  cases and the halves' static charges set it. Codes 1 to 7 are not
+  measured, and the model holds their residue at that of code 8.
 * The pump code table is indexed by band and written from the typical
   corner's Kvco, so it cannot follow the spread of Kvco between corners.
   The bandwidth of band 11 at ss, 1.515 MHz with the present pump_dac cell,
@@ -684,17 +720,16 @@ schematic.
 * Kvco at 760 MHz is 283, 266 and 328 MHz/V at tt, ss and ff in the vco bench
   (by hand, doc/cells/vco.rst), above the 150 to 250 MHz/V first planned, and
   over every band and corner it runs from 141 to 484 MHz/V.
-* The control logic's bench failed 4 of its 36 cases in the sign-off run
-  (model), where the trims settled 3 to 13 steps from the charge match from
-  the rails at 19 + 1/1024 and 19.3719. With the present trim rule, which
-  steps the sum of the halves and their difference by separate
-  accumulators, it fails none (``signoff sim``, model, by hand). The
-  difference now carries the early/late flop's offset, about 0.3% a
-  picosecond: a 10 ps offset left the source trim 5.6 steps off in the
-  logic bench, and four mismatch samples of the flop gave 2 to 10 ps. The
-  trims wander by up to 4.3 steps (2.7%) about their means against the 1%
-  that the jitter budget assumes. The trim rule and its rail alarm go
-  beyond the design review and have not been reviewed.
+* The control logic's bench runs 47 cases and fails none, with two listed
+  misses (``signoff sim signoff/coufrac.toml logic``, model, by hand,
+  doc/logic.rst). The two misses stack the static offsets of the design
+  review (early/late flop +10 ps, down 2.6% above up, pfd reset 262 ps):
+  the source half ends 3.73% and 2.70% from its match at 19 + 1/1024 and
+  19.3719 against 2%, because the difference of the halves still follows
+  the static phase offset. The early/late flop's offset under mismatch is
+  within 5.5 ps at every corner (8 samples, schematic). The trims wander by
+  up to 5.3 steps (3.3%) about their means, and the trim rules go beyond the
+  design review and have not been reviewed.
 * The flow script of the logic is not built, so setup slack, hold slack and
   routing are not measured.
 * No block is drawn. The jitter row holds on the schematic only, and the

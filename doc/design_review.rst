@@ -8,8 +8,9 @@ coufrac design review results
 The plan of coufrac was reviewed twice before circuit work, by reading and by
 hand calculation only. The first review worked concrete cases through the
 blocks, the loop, the cancellation and the start-up sequence. The second review
-added three cases on the trim and the lock detector. The plan carries every fix
-below. Each row names the test or run that covers the finding, or the open
+added three cases on the trim and the lock detector. Later reviews read the
+first transistor loop, the revised plan, and the landed logic, model and
+corners (sections 4 and 5). The plan carries every fix below. Each row names the test or run that covers the finding, or the open
 item in signoff/pending that stands for it until the part exists.
 
 2 Findings of the first review
@@ -210,7 +211,7 @@ fix taken into the design and the run that covers it.
        Icp times R holds.
      - bias bench rows bias_icp_r, bias_startup and bias_powerup at the
        corners, crossings run by hand (doc/cells/bias.rst); the model's
-       bandwidth row is still missed at ss and ff at the edge bands.
+       bandwidth row, met at every corner (doc/attempts.rst).
    * - DR-15
      - The pump's and the DAC's charges reach C2 at different times, a phase
        kick quadratic in D that neither cancellation nor the trim removes.
@@ -235,7 +236,7 @@ fix taken into the design and the run that covers it.
      - An accumulator takes only samples in which the dither cannot change
        the acting half, and where it does only the sum is stepped.
      - The trim cycle model (doc/logic.rst) and the logic bench's
-       convergence cases, four of which still miss (row logic_bench).
+       convergence cases, which pass (row logic_bench).
    * - DR-18
      - Near an integer N no edge qualifies, and both halves would alarm in
        ordinary use.
@@ -271,3 +272,142 @@ the static phase offset read against each edge's predicted side, and it
 judges the rail alarm over the decisions taken within three steps of a rail
 (doc/logic.rst). They stand in signoff/pending
 under the key ``logic`` until they are reviewed.
+
+5 Findings of the review of the logic, model and corners
+========================================================
+
+The landed cells, benches, logic, model and sign-off configuration were
+reviewed by reading them, by a split of the pump_dac cell's window charge by
+device (nominal tt and two mismatch samples), by the trim rule in the logic
+bench's model and a reference-cycle model, by a cycle model of the divider
+cell's flop equations, by single vco and buffer operating points, and by the
+noise budget on the sign-off run's parameters at ss. The table lists each
+finding, the fix taken into the design and the run that covers it. Where the
+part is not built yet, the row says so and names the key under which it
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - A fraction with a small odd denominator keeps D - 1/2 on a grid that
+       never reaches zero, so at 19.2, 19 + 1/3 and 18 + 1/7 the dither never
+       starts and both trims keep their presets with no status (the sink
+       half 9.1% off at 19.2). At 19 + 1/33 the sum never steps, and at
+       19 + 1/9 and 19 + 1/15 the source half alarms after about 115 us in
+       ordinary use.
+     - blocker
+     - A trims-valid status bit. In CANCEL with the trims not valid and no
+       sum sample in 2^16 cycles, the sequencer trims at the word plus
+       2^-10 and then moves to the requested word with the trims held. The
+       carry alarm does not depend on the dither.
+     - Logic bench cases at the six words with the halves at 0.96 and
+       1.10 of nominal, and a case at 20: every one ends within 3 steps of
+       its match with no alarm (model, doc/logic.rst).
+   * - DR-23
+     - The difference of the halves is stepped by the static phase offset,
+       which also carries the early/late flop's offset and the pump's
+       up/down mismatch over the PFD's reset overlap. The measured extremes
+       together left the halves 4.9% apart at 19 + 1/1024 with no alarm.
+     - serious
+     - Built in part. The early/late flop's offset gets a mismatch row
+       (early_late_offset, within 10 ps). The difference is still stepped
+       by the static phase offset, because FRACTION gives about seven usable
+       samples within the lock budget (rules tried in doc/logic.rst).
+     - Logic bench cases with the stacked extremes at 19 + 1/1024 and
+       19.3719: at -10 ps both halves hold within 0.7%, at +10 ps the source
+       half ends 3.73% and 2.70% off, two listed misses (pending key
+       ``dr23_static_offsets``). The early_late bench's offset under
+       mismatch, 8 samples a corner (row early_late_offset).
+   * - DR-24
+     - The step test was an equality and a step cleared only its own
+       counter, so a rate change could make the other counter wrap and
+       delay its step by 116 samples.
+     - minor
+     - A step is taken when the count reaches or passes its bound, and both
+       counters clear when the rate changes.
+     - Unit test in tests/rtl/tb_lms_trim.sv: after a change of rate the
+       next step comes after 9 samples, against 113 under the equality rule.
+   * - DR-25
+     - The divider has no reset, so the ten-cycle lock run's first count is
+       29 and the judged corrections come from a re-acquisition.
+     - serious
+     - The lock deck sets the divider's state by .ic and drives the ratio
+       lines at N_INT from the start, with a small known phase error.
+     - Not built yet (pending key ``loop_start``).
+   * - DR-26
+     - The vco bench lacks the core's 10 fF of route on rp and rn, so its
+       ring runs 5 to 6% faster than the core's.
+     - serious
+     - The route moves into the vco cell's wire loads, and range, pump table
+       and model are rerun.
+     - Not built yet (pending key ``vco_route_load``).
+   * - DR-27
+     - The settling run's stand-ins are numbers stored from runs made by
+       hand, never refitted at the corner.
+     - serious
+     - The loop bench measures the preset band's tuning curve and the
+       divider's delays at its corner in the same run and fits the
+       stand-ins from them.
+     - Not built yet (pending key ``loop_fitted_standins``).
+   * - DR-28
+     - The output buffer's tail is in triode at every corner, and its bench
+       is fed from ideal 20 uA sinks.
+     - serious
+     - The bench is biased by the bias cell, and the buffer is resized so
+       that its tail stays saturated at every corner and crossing.
+     - Not built yet (pending key ``buffer_tail``).
+   * - DR-29
+     - bias_icp_r computes the pump's current as four times the mirror's.
+     - minor
+     - The pump's current into a held vctrl at code 6 is measured.
+     - Not built yet (pending key ``bias_icp_measured``).
+   * - DR-30
+     - The source half's output node sits about 100 mV above vctrl behind
+       a 10 to 14 kOhm transmission gate and moves about 7.6 fC into vctrl
+       at each window, growing with the code and following vctrl.
+     - blocker
+     - Each half's output node sits on a cascode in weak inversion, kept
+       alive by 12 units whose current a cascoded mirror of 12 more takes
+       back off the cascode's drain, and only that drain is steered between
+       vctrl and dummy. Idle units reach dummy through an equal cascode. The
+       trim of each half is solved on the slope between codes 8 and 40.
+     - pump_dac bench, which prints each output node against vctrl at every
+       window edge (under 1 mV of movement between the edges, nominal) and
+       runs codes 8, 24 and 48 of both halves at three control voltages.
+       The node's share of a window is under 0.7 fC and the trims land
+       inside their range at every corner and crossing. charge_match is
+       still missed (12.4%, 16.8% and 9.4% at tt, ss and ff under
+       mismatch, fourth attempt, doc/attempts.rst), and dummy moves about
+       5 mV during a case against the 1 mV asked (pending keys
+       ``coufrac:spec:charge_match`` and ``dr30_dummy_excursion``).
+   * - DR-31
+     - CI took 37.7 minutes with the drawn cell's two extracted bench runs
+       still to come.
+     - minor
+     - The step run and its twin can give way to the model's comparison
+       with the settling run, and the pump_dac bench's cost is cut where its
+       figures allow.
+     - The pump_dac bench takes 141 to 222 CPU s a sample against about
+       300 s before, with 18 cases in place of 12. The step run and its twin
+       are kept, and CI's time stands open (pending key ``ci_time``).
+   * - DR-32
+     - The noise budget took the DAC residue as a 1% trim accuracy, while
+       the pump_dac bench measured window charges 9% off nominal and 27%
+       under mismatch.
+     - blocker
+     - The model bench measures each half's window charge against the
+       pump's over the code range at the slope-matched trim, and jitter,
+       spur and cancellation follow from that residue.
+     - Model bench at every corner: it runs the pump_dac bench's deck
+       without mismatch and prints each half's gain error, static charge and
+       code residue with jitter, spur and cancellation. Jitter meets its row
+       (10.73 ps at ss), the spur row is missed at tt and ss (pending row
+       ``coufrac:spec:fractional_spur``), and model/ assumes no trim
+       accuracy.

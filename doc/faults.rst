@@ -239,13 +239,26 @@ gain lies beyond the reach of its trim, which at ss spans 32 codes of
 0.50% (16%) on either side of its middle code. The sink half's devices do
 not change.
 
-The model bench measures each half's charge in its DAC window runs, at the
-middle trim code and 16 codes above it, and the noise budget takes for each
-half the trim code that leaves the smallest gain error. The error that
-remains in the source half enters the mismatch source of the jitter
-estimate, which follows the difference between the two halves. The
-specification's jitter row (at most 15 ps rms at the slow corner) runs at ss
-alone, so the fault reruns one model bench.
+The model bench runs the pump_dac bench's deck at its corner to take the
+DAC's residue, and that deck first checks that its operating point is a
+true one: no more than 1 uA into vctrl and dummy within 20 mV of vctrl.
+With the patch the source half's idle units carry about twice their
+current into dummy, and at ss the operating point puts dummy 21.9 mV above
+vctrl (0.877 V against 0.855 V, with 0.06 nA into vctrl), so the first run
+stops with "run 1 starts away from its operating point". The margin over
+the check's 20 mV is small, so a change of the dummy buffer can move it. The model bench
+then exits with an error, and every model row at ss, the jitter row among
+them, reads not measured and fails. The specification's jitter row runs
+at ss alone, so the fault reruns one model bench.
+
+With the pump_dac cell of commit a76a715, ``signoff sim
+signoff/coufrac.toml model --corner ss`` in a copy of the project with the
+patch applied stopped in that way after about 93 CPU s (by hand,
+2026-12-21, the operating point printed from the same deck), and the same bench without the patch gave 10.73 ps rms
+(model estimate from schematic blocks). The row therefore fails by the
+deck's own check and not by a jitter figure. On the earlier cells, whose
+deck had no such check, the same patch moved the jitter figure itself,
+as the next table gives.
 
 The figures in the next table come from the model bench (model, from
 schematic blocks; jitter is an estimate from simulated sensitivities and
@@ -253,6 +266,8 @@ device noise), run with ``signoff sim signoff/coufrac.toml model --corner
 ss`` in two copies of the project at commit ddf651a, one with the patch
 applied and one without, at the same time on a machine shared with other
 simulations. The CPU time is the sum over the bench's ngspice runs.
+That bench took the residue from an assumed trim accuracy and the halves'
+static currents, which the model no longer does.
 
 .. list-table::
    :header-rows: 1

@@ -469,8 +469,8 @@ that the cycle model does not show. The trims do not rest on their means. In
 the last quarter of the seed 1 runs from (63, 0), sampled every 20 us, the
 source trim spanned 38 to 43 and the sink trim 23 to 28 at 19 + 1/1024, and
 35 to 43 and 21 to 27 at 19.3719, up to 4.3 steps (about 2.7%) from the
-match. The jitter budget assumes a trim within 1%, which this wander does
-not meet. From the rails both trims first came within 3 steps of their match
+match. The jitter budget takes the DAC's residue at the trim of matched
+slope from the pump_dac deck and does not carry this wander. From the rails both trims first came within 3 steps of their match
 0.21 ms (from (63, 0)) and 0.31 ms (from (0, 63)) after the start at
 19 + 1/1024, and 0.43 and 0.25 ms at 19.3719 (seed 1, trims read every
 10 us, lock at about 14 us included, model).

@@ -33,38 +33,44 @@ signoff/pending lists what is not met yet.
 | lowest band frequency | 322.0 MHz at ss | at most 640 MHz | schematic, vco bench fed by the bias cell with the serializer's clock pins as their capacitance, `signoff sim ... vco --corner ss` (2026-12-21) |
 | highest band frequency | 910.2 MHz at ss | at least 800 MHz | same run |
 | adjacent band overlap | 15.9% least at ss | at least 3% | same run |
-| settling of the residual | 1266 ns at tt, 1418 ns at ss, 991 ns at ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, preset start with vctrl 50 mV high and the reference 0.5 ns early, 1900 ns), `signoff sim ... loop --corner X` with the settling form |
-| residual peak to peak, 20 cycles | 60.5 ps at tt, 140.0 ps at ss, 25.7 ps at ff | at most 150 ps | same runs, with the present pump_dac cell |
-| model against transistors, reference phase step | 3.55% at tt, 4.10% at ss, 9.43% at ff | at most 20% | schematic step run of the loop bench less its twin without the step, against model/step.py with the loop's parameters measured at the corner, in the clean-clone CI run of 2026-12-20 (`.ci/run`, the present bench and pump_dac cell) |
-| power of the loop | 4.59 mW at tt (3.78 at ss, 5.81 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), `signoff sim ... loop` with the lock form |
-| fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs, under signoff's corner sections with the presets refitted to them |
-| corrections of the wrong sign | 0 of 8 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
-| pump against DAC charge after trim | not met after three attempts (doc/attempts.rst): 26.6% at tt, 22.3% at ss, 23.2% at ff in 8 mismatch samples each (8.9% at tt nominal) | at most 5% | schematic, pump_dac bench, `signoff sim ... pump_dac --corner X --samples 8` |
-| pump up against down | 0.98% at tt, 0.43% at ss, 1.74% at ff, worst of 8 mismatch samples | within 2% | same runs |
-| DAC window width and centre | 3.993 to 4.032 tap cycles, centre -0.046 to -0.007 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
+| settling of the residual | 1267 ns at tt, 1392 ns at ss, 943 ns at ff | at most 3000 ns | schematic, settling run of the loop bench (oscillator and divider as fitted stand-ins, preset start with vctrl 50 mV high and the reference 0.5 ns early, 1900 ns), `signoff sim ... loop --corner X` by hand on the cells of commit ee88088 (2026-12-21) |
+| residual peak to peak, 20 cycles | 56.2 ps at tt, 124.7 ps at ss, 23.8 ps at ff | at most 150 ps | same runs, with the pump_dac cell whose output nodes sit on cascodes |
+| model against transistors, reference phase step | 2.56% at tt, 2.95% at ss, 7.07% at ff | at most 20% | schematic step run of the loop bench less its twin without the step, against model/step.py with the loop's parameters measured at the corner, same runs |
+| power of the loop | 4.64 mW at tt (3.83 at ss, 5.88 at ff) | at most 32 mW | schematic, lock run of the loop bench (all transistors), same runs |
+| fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs |
+| corrections of the wrong sign | 0 at tt, ss and ff | 0 | same runs, against the fitted static charge offset |
+| pump against DAC charge after trim | not met after four attempts (doc/attempts.rst): 12.4% at tt, 16.8% at ss, 9.4% at ff in 8 mismatch samples each, every value above 5% a code of 8 or 24 (5.45% at tt nominal) | at most 5% | schematic, pump_dac bench (trim solved on the slope between codes 8 and 40, codes 8, 24 and 48 of both halves at three control voltages), `signoff sim ... pump_dac --corner X --samples 8` by hand at commit a76a715 |
+| pump up against down | 1.05% at tt, 0.61% at ss, 1.84% at ff, worst of 8 mismatch samples | within 2% | same runs |
+| DAC window width and centre | 3.999 to 4.045 tap cycles, centre -0.041 to -0.013 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
 | Icp x R at code 6 | 0.539 to 0.550 V over corners and crossings | 0.55 V within 10% | schematic, bias bench |
 | output duty cycle | 48.7 to 51.4% | 47 to 53% | schematic, buffer bench, 8 samples a corner, the first round's sign-off run (cell unchanged) |
 | divider count over 14 to 23, pre three tap cycles ahead | 0 errors at tt, ss and ff | 0 errors | schematic, divider bench |
-| bandwidth, each band at the frequencies where band search keeps it | 1.83 to 1.99 MHz at tt, 1.51 to 1.81 at ss (with the present pump_dac cell), 2.12 to 2.23 at ff | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench following the sequencer's band search, `signoff sim ... model --corner X` |
-| phase margin | 61.6 degrees least at tt, 61.2 at ss, 61.0 at ff | at least 55 degrees | same runs |
-| integrated jitter, 10 kHz to 20 MHz, ss | 6.37 ps (estimate) | at most 15 ps rms | model estimate from simulated sensitivities and device noise, `signoff sim ... model --corner ss` |
-| fractional spur at 39.06 kHz | -61.8 dBc at ss | at most -35 dBc | same run |
-| lock from power-up | 12.9 us at ss | at most 20 us | model, real-number loop around coufrac_ctrl, same run |
-| logic bench | 0 of 36 cases fail, 2 trim alarm cases | 0 failures | model, `signoff sim ... logic` |
+| bandwidth, each band at the frequencies where band search keeps it | 1.82 to 1.98 MHz at tt, 1.52 to 1.81 at ss, 2.11 to 2.23 at ff | 1.5 to 2.5 MHz | model from the block benches at the corner, model bench following the sequencer's band search, `signoff sim ... model --corner X` by hand at commit a76a715 |
+| phase margin | 61.5 degrees least at tt, 61.2 at ss, 61.0 at ff | at least 55 degrees | same runs |
+| integrated jitter, 10 kHz to 20 MHz, ss | 10.73 ps (estimate), of which 8.96 ps is the DAC residue measured at the corner | at most 15 ps rms | model estimate from simulated sensitivities and device noise, with each half's window charge against the pump's from the pump_dac deck at the slope-matched trim, `signoff sim ... model --corner ss` by hand at commit a76a715 |
+| fractional spur at 39.06 kHz | not met: -34.72 dBc at tt, -32.39 dBc at ss (-37.71 at ff) with the measured DAC residue | at most -35 dBc | model, `signoff sim ... model --corner X`, same commit |
+| lock from power-up | 12.9 us at ss | at most 20 us | model, real-number loop around coufrac_ctrl, same run at ss |
+| logic bench | 0 of 47 cases fail, 2 listed misses (the stacked static offsets at +10 ps), 2 trim alarm cases | 0 failures | model, `signoff sim ... logic` by hand (2026-12-21) |
 | unknown outputs after reset | 0 | 0 | Icarus, benches/reset/reset.py |
-| estimated area | 111,000 um2 (device area 51,500 um2) | none | schematic device areas times layout factors, `make area` |
+| early/late flop offset | within 5.5 ps (-5.17 to +5.47 ps at ss) | within 10 ps | schematic, early_late bench, 8 mismatch samples a corner, `signoff sim ... early_late --corner X` |
+| estimated area | 129,000 um2 (device area 57,500 um2) | none | schematic device areas times layout factors, `make area` |
 
-The repaired pump_dac steers every DAC unit between the output and a dump
-instead of switching it, so a code step no longer starves the DAC, and the
-lock runs on transistors count and correct right at every corner. The
-settling run starts from the architecture's preset start (band, pump code
-and trims preset, the bias running, vctrl 50 mV from its lock value, the
-reference 0.5 ns early, cancelled mode) and settles within 1.5 us at every
-corner. The step run, started in lock, is compared with the model as its
-residual less that of a twin run without the step. The full transistor run
-(`make loop-full`) takes over four CPU hours a corner and has not been run.
-Layout and the flow of the logic are not built yet. Three planted faults
-(doc/faults.rst) are named in signoff/coufrac.toml.
+The pump_dac cell steers every DAC unit between its half's output and a
+dump, and each half's output node sits on a cascode kept alive by a current
+that a matched mirror takes back, so the window switches only the cascode's
+drain and the node shares no charge with vctrl. The model bench runs the
+pump_dac bench's deck at its corner and takes the DAC's residue from it, so
+jitter, spur and cancellation rest on measured window charges and no longer
+on an assumed trim accuracy. The logic trims at a nearby word where the
+requested word gives no trim sample, and reports trims valid in its status.
+The settling run starts from the architecture's preset start (band, pump
+code and trims preset, the bias running, vctrl 50 mV from its lock value,
+the reference 0.5 ns early, cancelled mode) and settles within 1.4 us at
+every corner. The step run, started in lock, is compared with the model as
+its residual less that of a twin run without the step. The full transistor
+run (`make loop-full`) takes over four CPU hours a corner and has not been
+run. Layout and the flow of the logic are not built yet. Three planted
+faults (doc/faults.rst) are named in signoff/coufrac.toml.
 
 ## 2 Set-up and use
 

@@ -35,7 +35,7 @@ The faults planted so far are listed in the next table.
      - logic (regs)
      - The pump code table is left out of the register reset.
      - logic_reset (reset test)
-   * - pump_dac_source_diode_half
+   * - pump_dac_source_diode_short
      - pump_dac
      - The source half's unit diode keeps four of its eight fingers.
      - jitter (model bench at ss)
@@ -231,34 +231,39 @@ copies of the project at commit 8ef7fc7 (about 2 CPU s each).
 The source half of the cancellation DAC mirrors its units from a PMOS diode
 of eight fingers, each the size of one source unit, so a unit carries an
 eighth of the current that the base and trim branches feed the diode. In
-tests/faults/pump_dac_source_diode_half.patch the diode keeps four fingers
-(xpdiode4 to xpdiode7 are left out), as if the list had been cut short when
+tests/faults/pump_dac_source_diode_short.patch the diode keeps five fingers
+(xpdiode5 to xpdiode7 are left out), as if the list had been cut short when
 it was copied, and the label on the first finger still reads 8 source units.
-Each source unit then carries about twice its current, and the source half's
-gain lies beyond the reach of its trim, which at ss spans 32 codes of
-0.50% (16%) on either side of its middle code. The sink half's devices do
-not change.
+Each source unit then carries about 1.6 times its current, and the source
+half's gain lies beyond the reach of its trim, which spans about 20% on
+either side of its middle code. The sink half's devices do not change.
 
 The model bench runs the pump_dac bench's deck at its corner to take the
-DAC's residue, and that deck first checks that its operating point is a
-true one: no more than 1 uA into vctrl and dummy within 20 mV of vctrl.
-With the patch the source half's idle units carry about twice their
-current into dummy, and at ss the operating point puts dummy 21.9 mV above
-vctrl (0.877 V against 0.855 V, with 0.06 nA into vctrl), so the first run
-stops with "run 1 starts away from its operating point". The margin over
-the check's 20 mV is small, so a change of the dummy buffer can move it. The model bench
-then exits with an error, and every model row at ss, the jitter row among
-them, reads not measured and fails. The specification's jitter row runs
-at ss alone, so the fault reruns one model bench.
+DAC's residue, and the budget's jitter follows from it. The specification's
+jitter row (at most 15 ps rms at the slow corner) runs at ss alone, so the
+fault reruns one model bench. With the cell of commit 135d6dd,
+``signoff sim signoff/coufrac.toml model --corner ss`` in a copy of the
+project with the patch applied gave 43.17 ps rms, the source half 31.5%
+over the pump after its trim, a cancellation of 10.4 dB and a spur of
+-31.7 dBc (by hand, 2026-12-22, model estimate from schematic blocks). The
+clean-clone CI run of the same commit gave 10.73 ps without the patch. The
+row therefore fails at 2.9 times its limit with the patch and passes
+without it. A patch that left out two fingers gave 15.22 ps, too close to
+the limit to serve.
 
-With the pump_dac cell of commit a76a715, ``signoff sim
-signoff/coufrac.toml model --corner ss`` in a copy of the project with the
-patch applied stopped in that way after about 93 CPU s (by hand,
-2026-12-21, the operating point printed from the same deck), and the same bench without the patch gave 10.73 ps rms
-(model estimate from schematic blocks). The row therefore fails by the
-deck's own check and not by a jitter figure. On the earlier cells, whose
-deck had no such check, the same patch moved the jitter figure itself,
-as the next table gives.
+The fault kept four of the eight fingers until this cell. The residue deck
+checks at its first operating point that dummy sits within 20 mV of vctrl,
+and with four fingers the doubled idle current of the source half put
+dummy 21.9 mV above vctrl at ss (0.877 V against 0.855 V, with 0.06 nA into
+vctrl, the operating point printed from the same deck), so the deck stopped
+("run 1 starts away from its operating point"), the model bench exited with
+an error and the jitter row gave no value. signoff counts a row without a
+value as not caught, so the clean-clone CI run of commit 135d6dd failed its
+fault check on that entry. The patch was therefore cut to three fingers,
+which the same check passes, so that the fault moves the jitter figure
+itself, as the specification asks of one circuit fault. On the earlier
+cells the four-finger patch moved the jitter figure, as the next table
+gives.
 
 The figures in the next table come from the model bench (model, from
 schematic blocks; jitter is an estimate from simulated sensitivities and

@@ -1047,10 +1047,16 @@ These runs show the following.
 * The residue deck with the new cell takes 167 to 229 CPU s of the bench's
   298 to 446 CPU s, on a machine that carried other simulations.
 
-With the source diode fault (tests/faults/pump_dac_source_diode_half.patch)
-applied to a copy of commit a76a715, the bench at ss stopped in the residue
-deck, whose first run found no true operating point ("run 1 starts away from
-its operating point"), so the model bench exited with an error and every row
-read not measured, jitter among them. With the cell of commit d86e20d the
-same fault gave jitter_ps = 77.69 at ss from the residue of the deck made
-for this section (trims 43 and 0, the source half 54% to 73% over the pump).
+With the diode left at four of its eight fingers, applied to a copy of
+commit a76a715, the bench at ss stopped in the residue deck, whose first run
+checks that dummy sits within 20 mV of vctrl and found it 21.9 mV above
+("run 1 starts away from its operating point"), so the model bench exited
+with an error and every row read not measured, jitter among them. The
+planted fault (tests/faults/pump_dac_source_diode_short.patch) therefore
+leaves the diode at five fingers. Applied to a copy of commit 135d6dd, it
+gave jitter_ps = 43.17 at ss, the source half 31.5% over the pump after its
+trim and a cancellation of 10.4 dB (``signoff sim signoff/coufrac.toml model
+--corner ss`` by hand, 2026-12-22, model). With the cell of commit d86e20d
+the four-finger fault gave jitter_ps = 77.69 at ss from the residue of the
+deck made for this section (trims 43 and 0, the source half 54% to 73% over
+the pump).

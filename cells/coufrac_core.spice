@@ -124,7 +124,8 @@ xbuffer   rp rn i_buf clk_p clk_n vdd vss buffer
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Long block-to-block routes only; short local nets are carried in the cells.
+* Long block-to-block routes only; short local nets, and the ring's route to
+* the buffer, are carried in the cells.
 cw_tap    tap    vss 20f
 cw_fb     fb     vss 20f
 cw_pre    pre    vss 20f
@@ -134,6 +135,4 @@ cw_up     up     vss 10f
 cw_upb    upb    vss 10f
 cw_dn     dn     vss 10f
 cw_dnb    dnb    vss 10f
-cw_rp     rp     vss 10f
-cw_rn     rn     vss 10f
 .ends coufrac_core

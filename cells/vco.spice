@@ -140,6 +140,11 @@ cwire_b2         ring_b2       vss   8f
 cwire_rp         rp            vss   8f
 cwire_rn         rn            vss   8f
 
+* Route to the output buffer, carried here so that bench and core load the
+* ring alike
+croute_rp        rp            vss   10f
+croute_rn        rn            vss   10f
+
 * Park the ring with ring_a1 low while disabled
 xpark        ring_a1       disable       vss           vss           sky130_fd_pr__nfet_01v8      w=0.42  l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
 

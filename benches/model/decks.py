@@ -202,8 +202,6 @@ def oscillator(vdd, band, vctrl_node="vctrl", band_lines=True):
         *serializer_load("clk_n"),
         "cw_tap    tap 0 20f",
         "cw_pins   tap 0 5f      $ divider and pump_dac counter clock inputs, estimate",
-        "cw_rp     rp  0 10f",
-        "cw_rn     rn  0 10f",
     ]
     return lines
 
@@ -546,7 +544,7 @@ def ring_noise(header, vdd, band, vctrl):
     lines += code_lines([(f"b{i}", b) for i, b in enumerate(bits(band, 4))], vdd)
     lines += ["xvco vctrl b0 b1 b2 b3 en i_vco rp rn tap vdd 0 vco",
               "xbuffer rp rn i_buf clk_p clk_n vdd 0 buffer",
-              "cw_rp rp 0 10f", "cw_rn rn 0 10f", "cw_tap tap 0 20f"]
+              "cw_tap tap 0 20f"]
     body = [f"noise v(rp) vclamp_p dec 20 1k {RING_NOISE_TOP:.4g}", "setplot noise1",
             "wrdata ring_noise_down.txt onoise_spectrum", "destroy all",
             "alter vclamp_p dc = 0", f"alter vclamp_n dc = {vdd:.4f}",

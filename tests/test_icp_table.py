@@ -103,6 +103,33 @@ def test_estimate_band_order_both_ways():
     assert second[5] / second[4] == pytest.approx(high / low)
 
 
+def test_end_bands_serve_to_their_reach():
+    # Band 15 at 770 MHz and band 14 at 735 MHz: band search keeps band 15
+    # from 752.5 MHz up, and it locks there up to its highest frequency.
+    mids = [770.0 - 35.0 * (15 - band) for band in range(16)]
+    low = [0.9 * mid for mid in mids]
+    high = [1.1 * mid for mid in mids]
+    band, code, start, stop, first, last = icp_table.estimate([300.0] * 16, mids, [6] * 16, 0.55, low, high)[-1]
+    assert (band, start, stop) == (15, 752.5, 800.0)
+    assert last == pytest.approx(1.993 * 760 / 800, rel=2e-3)
+    high[15] = 790.0
+    assert icp_table.estimate([300.0] * 16, mids, [6] * 16, 0.55, low, high)[-1][3] == 790.0
+    # Without its reach the end band serves as far again as halfway to band 14.
+    assert icp_table.estimate([300.0] * 16, mids, [6] * 16, 0.55)[-1][3] == pytest.approx(787.5)
+
+
+def test_bottom_band_serves_down_to_its_reach():
+    mids = [660.0 + 35.0 * band for band in range(16)]
+    low = [0.9 * mid for mid in mids]
+    high = [1.1 * mid for mid in mids]
+    band, code, start, stop, first, last = icp_table.estimate([300.0] * 16, mids, [6] * 16, 0.55, low, high)[0]
+    assert (band, start, stop) == (0, 640.0, 677.5)
+    assert first == pytest.approx(1.993 * 760 / 640, rel=2e-3)
+    low[0] = 650.0
+    assert icp_table.estimate([300.0] * 16, mids, [6] * 16, 0.55, low, high)[0][2] == 650.0
+    assert icp_table.estimate([300.0] * 16, mids, [6] * 16, 0.55)[0][2] == pytest.approx(642.5)
+
+
 def test_estimate_refuses_bad_input():
     with pytest.raises(ValueError, match="not positive"):
         icp_table.estimate([300.0] * 16, MIDS, [6] * 16, 0.0)

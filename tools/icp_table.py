@@ -96,20 +96,26 @@ def table_codes(path):
     return codes
 
 
-def estimate(kvco, mid, codes, icp_r_code6):
+def estimate(kvco, mid, codes, icp_r_code6, low=None, high=None):
     """Closed-loop bandwidth in MHz of each band that the loop locks in.
 
     Band search keeps the band whose frequency at vmid lies nearest the
     target, so a band serves from halfway to the band below to halfway to the
-    band above (as far again past the end bands), within 640 to 800 MHz. Returns (band, code, f_start, f_stop,
-    bandwidth at f_start, at f_stop) with the band's Kvco and N = f / f_ref.
+    band above, within 640 to 800 MHz. Band search keeps an end band for every
+    target past it, so band 0 serves down to its lowest frequency in the
+    window (low) and band 15 up to its highest (high); without those, as far
+    again past its mid-window frequency as halfway to its neighbour. Returns
+    (band, code, f_start, f_stop, bandwidth at f_start, at f_stop) with the
+    band's Kvco and N = f / f_ref.
     """
     if not icp_r_code6 > 0:
         raise ValueError(f"Icp x R of {icp_r_code6} V is not positive")
+    bottom = low[0] if low is not None else 1.5 * mid[0] - 0.5 * mid[1]
+    top = high[-1] if high is not None else 1.5 * mid[-1] - 0.5 * mid[-2]
     rows = []
     for band in range(BANDS):
-        below = (mid[band - 1] + mid[band]) / 2 if band > 0 else 1.5 * mid[0] - 0.5 * mid[1]
-        above = (mid[band] + mid[band + 1]) / 2 if band < BANDS - 1 else 1.5 * mid[-1] - 0.5 * mid[-2]
+        below = (mid[band - 1] + mid[band]) / 2 if band > 0 else bottom
+        above = (mid[band] + mid[band + 1]) / 2 if band < BANDS - 1 else top
         start = max(below, SPAN_MHZ[0])
         stop = min(above, SPAN_MHZ[1])
         if start >= stop:
@@ -142,9 +148,9 @@ def header(codes, source):
 
 def main(argv):
     if len(argv) in (4, 5) and argv[1] == "--estimate":
-        kvco, mid = load(argv[2])
+        kvco, mid, low, high = load(argv[2], ("kvco_mhz_per_v", "mid_mhz", "low_mhz", "high_mhz"))
         codes = table_codes(argv[4] if len(argv) == 5 else Path(__file__).parents[1] / "rtl" / "icp_table.svh")
-        rows = estimate(kvco, mid, codes, float(argv[3]))
+        rows = estimate(kvco, mid, codes, float(argv[3]), low, high)
         for band, code, start, stop, first, last in rows:
             print(f"band {band:2d}  code {code:2d}  {start:6.1f} to {stop:6.1f} MHz  "
                   f"bandwidth {first:4.2f} to {last:4.2f} MHz")

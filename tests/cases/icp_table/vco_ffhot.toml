@@ -1,12 +1,17 @@
 # ------------------------------------------------------------------------------
 # vco_ffhot.toml    vco figures for the bandwidth estimate
 # ------------------------------------------------------------------------------
-# Schematic, copy of the vco bench at ff, 125 C, 1.71 V with 19.67 uA on i_vco, as the bias cell sinks there (the bias bench gives 19.65 uA); its stop time allows a ring 1.8 times slower than the bench's estimate. Each band's frequencies at the five control points were
-# read from the tap periods of that run; Kvco is the slope between the second
-# and fourth points, mid is the third point (vdd/2), low and high are the least
-# and greatest of the five.
+# Schematic, a copy of the deck that signoff sim signoff/coufrac.toml vco
+# --corner ff wrote on 2026-12-22, with .temp 125 and vdd 1.71 V in place
+# of -40 C and 1.89 V (ff models, low resistor and capacitor sections),
+# run by ngspice with signoff's start-up file, the ring's route to the
+# output buffer in the vco cell and the bias cell feeding i_vco. Each
+# band's frequencies at the five control points were read from the tap
+# periods of that run; Kvco is the slope between the second and fourth
+# points, mid is the third point (vdd/2), low and high are the least and
+# greatest of the five.
 
-kvco_mhz_per_v = [181.1, 181.7, 179.8, 176.7, 224.0, 224.8, 222.0, 217.5, 275.2, 275.9, 272.2, 266.3, 335.8, 336.1, 331.1, 323.2]
-mid_mhz        = [480.0, 511.2, 540.6, 577.5, 608.1, 646.8, 683.0, 728.6, 764.1, 811.5, 855.8, 911.5, 952.2, 1009.9, 1063.8, 1131.4]
-low_mhz        = [426.5, 457.0, 486.5, 524.0, 541.8, 579.7, 616.2, 662.4, 682.5, 729.0, 773.8, 830.4, 852.4, 909.2, 963.8, 1032.8]
-high_mhz       = [544.5, 575.6, 603.8, 639.1, 688.3, 726.6, 760.6, 803.8, 862.0, 908.6, 950.8, 1003.4, 1071.4, 1128.1, 1179.1, 1242.6]
+kvco_mhz_per_v = [174.2, 175.3, 174.2, 170.9, 215.0, 216.1, 214.0, 209.9, 261.4, 263.6, 259.3, 256.5, 317.5, 318.7, 315.3, 308.6]
+mid_mhz        = [462.6, 492.5, 520.5, 556.3, 581.0, 617.8, 652.7, 696.4, 722.3, 767.5, 809.7, 862.9, 888.3, 943.1, 994.1, 1058.7]
+low_mhz        = [411.2, 440.3, 468.5, 504.1, 517.7, 553.7, 588.3, 632.7, 645.3, 689.0, 731.3, 785.3, 794.6, 847.7, 899.5, 964.8]
+high_mhz       = [524.7, 554.7, 581.5, 615.7, 657.8, 694.1, 727.4, 769.3, 815.7, 860.4, 900.9, 951.4, 1001.4, 1055.8, 1104.3, 1165.3]

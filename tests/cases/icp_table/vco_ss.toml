@@ -1,17 +1,15 @@
 # ------------------------------------------------------------------------------
 # vco_ss.toml    vco figures for the bandwidth estimate
 # ------------------------------------------------------------------------------
-# Schematic, copies of the vco bench at ss, 125 C, 1.71 V with 16.5 uA on i_vco,
-# as the bias cell sinks there. Bands 6 to 15 come from a run whose stop time
-# allows a ring 1.8 times slower than the bench's estimate (the bench's own
-# allowance of 1.3 let the seventh tap edge of bands 9 to 15 fall outside the
-# run at the lower control points); bands 0 to 5 come from a run with the
-# bench's own stop time, in which they measured in full. Each band's
-# frequencies at the five control points were read from the tap periods; Kvco
-# is the slope between the second and fourth points, mid is the third point
-# (vdd/2), low and high are the least and greatest of the five.
+# Schematic, signoff sim signoff/coufrac.toml vco --corner ss on 2026-12-22
+# (125 C, 1.71 V, high resistor and capacitor sections), with the ring's
+# route to the output buffer in the vco cell and the bias cell feeding
+# i_vco. Each band's frequencies at the five control points were read from
+# the tap periods of that run; Kvco is the slope between the second and
+# fourth points, mid is the third point (vdd/2), low and high are the
+# least and greatest of the five.
 
-kvco_mhz_per_v = [145.0, 146.9, 145.0, 144.5, 178.6, 180.5, 177.5, 176.4, 214.4, 216.7, 212.2, 210.1, 257.7, 259.4, 253.3, 250.7]
-mid_mhz        = [363.1, 380.6, 410.2, 430.6, 457.2, 478.5, 515.0, 540.4, 570.5, 596.4, 639.9, 670.6, 703.3, 734.2, 786.3, 822.8]
-low_mhz        = [322.0, 338.7, 368.3, 389.1, 406.9, 427.4, 464.3, 489.7, 509.5, 534.4, 578.6, 609.3, 629.9, 659.9, 712.9, 749.6]
-high_mhz       = [415.2, 432.9, 461.0, 481.2, 521.4, 543.0, 577.5, 602.0, 648.4, 674.4, 715.5, 743.9, 795.6, 826.4, 875.2, 910.1]
+kvco_mhz_per_v = [137.0, 139.9, 137.4, 136.2, 167.6, 169.3, 167.2, 167.9, 201.5, 203.8, 201.0, 200.6, 241.7, 243.2, 239.4, 237.2]
+mid_mhz        = [349.8, 366.8, 394.6, 414.9, 436.9, 457.6, 492.0, 516.3, 539.9, 564.5, 605.3, 635.3, 657.6, 687.1, 735.8, 770.9]
+low_mhz        = [311.4, 327.4, 355.2, 375.2, 390.2, 409.6, 443.3, 467.6, 482.4, 506.4, 547.6, 577.0, 589.1, 617.1, 667.0, 701.9]
+high_mhz       = [399.5, 416.5, 443.3, 462.6, 497.7, 518.2, 550.9, 574.5, 612.4, 637.5, 676.0, 704.6, 744.3, 774.2, 819.9, 853.2]

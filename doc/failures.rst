@@ -695,3 +695,18 @@ block.
        model).
      - The common mode takes the dither two edges back. All six words end
        within 3 steps of their match.
+   * - vco bench
+     - The bench loaded rp and rn with the output buffer alone, while
+       coufrac_core added 10 fF of route to each, so the bench's ring ran
+       3.4% (band 0) to 7.4% (band 12) faster than the core's at tt
+       (DR-26). Range, overlap, Kvco and the pump code table rested on it.
+     - The route moved into the vco cell, so every deck loads the ring
+       alike. The vco bench, the pump code table (bands 7 and 15 one code
+       lower) and the model bench were run again.
+   * - vco bench
+     - After the move the bench still read 1.2% (tt) to 2.5% (ff) below the
+       loop presets' curves of the same bands. The presets were run by
+       ngspice without signoff's start-up file, whose kit compatibility
+       mode (ngbehavior=hsa) slows the ring by 0.3% (ss) to 2.1% (ff).
+     - Open for the presets. Without that file the bench reads within 0.7%
+       of them, so the loads agree (vco datasheet, section 3.1).

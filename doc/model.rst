@@ -169,10 +169,13 @@ icp_noise_a_rthz                    pump noise density (read, not modelled)
 ==================================  ====================================================
 
 model/typical_params.txt is typed from the typical schematic figures of the
-block datasheets and the loop record, and each group in it says where it comes
-from. Band 10's tuning curve with every load of coufrac_core comes from the
-loop record (664.9 to 860.8 MHz over 0.5 to 1.3 V), and every other band is
-that curve scaled by its mid-window frequency in the vco datasheet. The pump
+block datasheets, the model bench and the loop record, and each group in it
+says where it comes from. Every band's tuning curve comes from the model
+bench's curves deck at tt, which loads the ring with every load of
+coufrac_core (band 10: 657.4 to 849.6 MHz over 0.5 to 1.3 V; Model bench,
+section 12). Before, band 10's curve came from the loop record (664.9 to
+860.8 MHz) and every other band was that curve scaled by its mid-window
+frequency in an earlier vco datasheet. The pump
 currents are the bias cell's design values, 3.125 (10 + code) uA, because its
 datasheet has no figures of the present cell yet. The window, the noise
 figures and the equal up and down currents are design values or estimates,
@@ -408,6 +411,32 @@ which one accumulator steps the sum of the halves and one their difference
 on its own samples, it printed failures = 4, and before the changes of the
 rail alarm, the lock judgement and the band requests failures = 7 and
 trim_alarm_cases = 0.
+
+With the tuning curves of the model bench at tt and the pump code table of
+commit 7846ff9 (bands 7 and 15 one code lower), the bench of commit a50153c
+printed failures = 0, listed_misses = 2 and trim_alarm_cases = 2 (``python3
+benches/logic/run.py --jobs 1`` in a copy of that commit with the new
+parameter file and table, 2026-12-22, 187 CPU s for the 48 cases, model).
+Every case gave the same verdict as with the earlier curves, and the
+figures that moved most are given in the next table (earlier curves to
+present ones, the table of commit 7846ff9 in both).
+
+==================================  ========================  ========================
+case                                figure                    earlier to present
+==================================  ========================  ========================
+lock_19+1/1024                      lock_us                   13.70 to 13.73
+lock_19.5                           lock_us                   15.48 to 16.33
+lock_16, lock_20                    lock_us                   12.90 to 13.70, 13.68
+lock_20                             band at lock              11 to 12
+band_fb_fast                        band at lock              3 to 2
+trim_19+1/1024_from_0_63            trims (source, sink)      39.7, 25.5 to 40.2, 26.4
+trim_19.3719_from_0_63              trims (source, sink)      38.8, 24.7 to 39.1, 24.4
+trim_stacked_19+1/1024_offset_+10   source half off match     +3.73% to +3.58%
+trim_stacked_19.3719_offset_+10     source, sink off match    +2.70%, -2.07% to
+                                                              +3.07%, -1.94%
+==================================  ========================  ========================
+
+The two stacked cases stay listed misses (DR-23).
 
 6 Findings
 ----------

@@ -348,7 +348,8 @@ an error before its first simulation; ``make model`` builds it, and CI runs
 =========
 
 Section 10 gives the bandwidth and margin rows as the bench now figures them,
-from signoff's runs at each corner.
+from signoff's runs at each corner, and section 12 the figures with the
+present pump code table.
 
 The figures below come from the bench's earlier form, before the changes of
 section 9, which compares that form with the present one at each corner. They
@@ -1060,3 +1061,81 @@ trim and a cancellation of 10.4 dB (``signoff sim signoff/coufrac.toml model
 the four-finger fault gave jitter_ps = 77.69 at ss from the residue of the
 deck made for this section (trims 43 and 0, the source half 54% to 73% over
 the pump).
+
+12 Ring load and pump code table
+================================
+
+The vco cell now carries the 10 fF of route on rp and rn that the curves,
+ISF and ring noise decks added themselves before (DR-26), so those decks
+load the ring as they did. The pump code table was written again from the
+vco bench at tt, which now loads the ring alike (vco datasheet, section
+3.1). Bands 7 and 15 moved one code down, from 8 to 7 and from 9 to 8, and
+every other band kept its code. The runs below are ``signoff sim
+signoff/coufrac.toml model --corner tt,ss,ff -j 2 --out DIR`` on 2026-12-22,
+in a copy of commit a50153c with the table of commit 7846ff9 (schematic
+blocks, model figures, jitter an estimate), on a machine that carried three
+long loop runs and other simulations. The figures are given in the next
+table.
+
+====================================  ==============  ==============  ==============
+figure                                tt              ss              ff
+====================================  ==============  ==============  ==============
+bands figured                         7 to 12         11 to 15        3 to 8
+bandwidth_mhz printed (MHz)           1.807 to 1.981  1.516 to 1.807  2.106 to 2.233
+phase_margin_deg (deg)                61.53 to 61.64  61.23 to 61.46  60.70 to 61.22
+margin less the pfd's delay (deg)     55.8 to 56.1    55.9 to 56.5    54.7 to 54.8
+lock band and code at 760.04 MHz      10, 7           15, 8           7, 7
+lock point vctrl (V)                  0.976           0.774           0.856
+Icp at the lock code (uA)             52.14           47.14           62.95
+jitter_ps (limit 15, stretch 11)      8.45            10.71           8.30
+jitter_vco_ps                         3.75            4.81            3.17
+jitter_dac_residue_ps                 6.02            8.91            4.67
+jitter_timing_kick_ps                 4.28            3.07            5.83
+spur_dbc (limit -35)                  -34.72          -32.39          -37.71
+cancellation_db (stretch 16)          22.94           22.67           22.33
+lock_us                               13.70           12.90           12.88
+CPU time of the bench (s)             689             593             550
+residue deck (s)                      401             324             325
+====================================  ==============  ==============  ==============
+
+The bands whose code changed are given in the next table, with the span of
+their bandwidth over the frequencies at which band search chooses them. The
+earlier code's figures come from the budget run again on the same measured
+parameters with the earlier table (``python3 model/budget.py DIR --table
+TABLE``, model).
+
+=======  ===========  ==============  =======================  =======================
+corner   band         chosen for      earlier code, MHz        present code, MHz
+=======  ===========  ==============  =======================  =======================
+tt       7            640 to 672 MHz  8: 1.914 to 2.001        7: 1.807 to 1.888
+ss       15           743 to 800 MHz  9: 1.654 to 1.810        8: 1.567 to 1.716
+ff       7            745 to 800 MHz  8: 2.095 to 2.224        7: 1.986 to 2.106
+=======  ===========  ==============  =======================  =======================
+
+These runs show the following.
+
+* The bandwidth row holds at every corner. Its least value is 1.516 MHz at
+  ss in band 11, whose code did not change (1.1% above the row). Band 15 at
+  ss, which serves 743 to 800 MHz, now gives 1.567 MHz at least.
+* The table's rule centres Icp Kvco / N at each band's mid-window point at
+  tt, with N that point's frequency over f_ref, while a band serves the
+  loop where band search chooses it. Band 7 at tt serves 640 to 672 MHz,
+  above its mid-window frequency of 635.5 MHz, at 0.92 to 1.06 V. Band 15
+  is chosen only at ss among the three corners, where its Kvco/f is 6% to
+  22% below its value at tt's mid-window point. Both present codes
+  therefore sit further from 2 MHz where the bands serve than the earlier
+  ones. At ff band 7 comes nearer 2 MHz.
+* Every deck loads the blocks as in section 11, so at tt, where the lock
+  band and its code are those of that section, the figures agree with it
+  to every printed digit. At ss and ff the lock band's code fell by one, Icp by about
+  5.3% and 5.6%, and the jitter estimate moved from 10.73 to 10.71 ps and
+  from 8.45 to 8.30 ps. The spur and cancellation moved by under 0.01 dB,
+  and the spur row is still missed at tt and ss.
+* The lock time from the real-number loop model holds at 12.9 to 13.7 us.
+
+The typical parameter file of the real-number model (model/typical_params.txt)
+takes every band's tuning curve from the tt run of this section, whose
+curves deck loads the ring with every load of coufrac_core. Before, it
+scaled band 10's curve from the loop record by each band's mid-window
+frequency in an earlier vco datasheet, which put bands 0 to 7 up to 6.1%
+low and bands 8 to 15 up to 6.3% high at tt.

@@ -32,6 +32,9 @@ draw opposite currents from each line, so the lines stay quiet.
 
 The tap buffer is two inverters driven from the first-stage a rail, with a
 matching dummy inverter on the b rail. rp and rn are the third-stage rails.
+Besides the wire loads of its own nodes, the cell carries the estimated
+route from rp and rn to the output buffer, 10 fF each, so that every
+testbench loads the ring as coufrac_core does.
 With en low the starvers are turned off, the fixed mirror is opened, and the
 ring is parked with its first-stage a rail low. The cell has 83 transistors and
 one resistor.
@@ -85,24 +88,155 @@ the slope of each band between the second and fourth control points. The
 bench prints each point's frequency as a comment line.
 
 The summary figures at each corner are given in the next table. They come
-from the schematic with estimated wire loads, each from ``signoff sim
-signoff/coufrac.toml vco --corner tt`` (and ``ss``, ``ff``) with signoff's
-corner sections, run while the machine carried a load average of 8 to 11.
+from the schematic with estimated wire loads, among them the 10 fF of route
+that the cell carries on rp and rn, from ``signoff sim signoff/coufrac.toml
+vco --corner tt,ss -j 2`` and ``signoff sim signoff/coufrac.toml vco --corner
+ff`` on 2026-12-22, with signoff's corner sections. The runs took 110 CPU s
+for tt and ss together and 77 CPU s for ff, on a machine that carried other
+simulations.
 
 =======================================  ===========  ===========  ===========
 Figure                                   tt           ss           ff
 =======================================  ===========  ===========  ===========
-Lowest frequency (low_mhz)               370.3 MHz    322.0 MHz    433.2 MHz
-Highest frequency (high_mhz)             1182.1 MHz   910.2 MHz    1542.6 MHz
-Least band overlap (overlap_pct)         19.8 %       15.9 %       22.7 %
-Largest band overlap                     26.6 %       22.2 %       35.1 %
-Least tuning of a band across window     26.5 %       21.4 %       31.1 %
-Kvco, band 0 to band 15 (MHz/V)          184 to 355   141 to 258   235 to 484
-Band and vctrl for 760.04 MHz            10, 0.82 V   13, 0.95 V   6, 0.96 V
-Kvco at 760.04 MHz (MHz/V)               283          266          328
-Power near 800 MHz (vco_mw)              1.91 mW      1.47 mW      2.46 mW
-CPU time of the run                      443 s        478 s        649 s
+Lowest frequency (low_mhz)               358.4 MHz    311.4 MHz    419.6 MHz
+Highest frequency (high_mhz)             1104.4 MHz   853.2 MHz    1437.8 MHz
+Least band overlap (overlap_pct)         19.9 %       16.1 %       23.0 %
+Largest band overlap                     27.8 %       22.0 %       36.0 %
+Least tuning of a band across window     26.7 %       21.6 %       31.5 %
+Kvco, band 0 to band 15 (MHz/V)          178 to 334   136 to 243   227 to 454
+Band and vctrl for 760.04 MHz            10, 0.97 V   15, 0.81 V   8, 0.86 V
+Kvco at 760.04 MHz (MHz/V)               286          234          331
+Band kept by band search, vctrl, Kvco    10, 0.97 V,  15, 0.81 V,  7, 0.85 V,
+                                         286          234          297
+Power near 800 MHz (vco_mw)              1.74 mW      1.55 mW      2.21 mW
 =======================================  ===========  ===========  ===========
+
+The band and vctrl for 760.04 MHz (N = 19 + 1/1024) are those of the band that
+reaches it nearest the middle of the window, with vctrl and Kvco interpolated
+between the two control points around it. Band search keeps the nearer at
+vmid of the two bands that bracket the target, which is the same band at tt
+and ss. At ff bands 7 and 8 run at 787.1 and 789.3 MHz at vmid and reach
+760.04 MHz within 3 mV of each other, and band search keeps band 7.
+
+3.1 Route to the output buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+coufrac_core carried 10 fF of estimated route on rp and rn that the bench
+lacked (DR-26), so the range, overlap, Kvco and the pump code table rested on
+a ring faster than the core's. The route is now part of the cell, so the
+bench, the core and the model bench's decks load the ring alike. The summary
+figures before the change (schematic, signoff sim at each corner, cell
+without the route, eight serializer flops) and after it are given in the next
+table.
+
+=======================================  ==============  ==============  ==============
+Figure                                   tt              ss              ff
+=======================================  ==============  ==============  ==============
+low_mhz                                  370.3 to 358.4  322.0 to 311.4  433.2 to 419.6
+high_mhz                                 1182.1 to       910.2 to        1542.6 to
+                                         1104.4          853.2           1437.8
+Least band overlap (%)                   19.8 to 19.9    15.9 to 16.1    22.7 to 23.0
+Least tuning of a band (%)               26.5 to 26.7    21.4 to 21.6    31.1 to 31.5
+Power near 800 MHz (mW)                  1.91 to 1.74    1.47 to 1.55    2.46 to 2.21
+=======================================  ==============  ==============  ==============
+
+At tt the mid-window frequency of each band fell by 3.3% (bands 0 to 3) to
+6.9% (band 12) and its Kvco by 3.0% to 6.1%, while Kvco/f moved by -0.3% to
++1.2%. The upper bands slow the most, because their bank is switched off and
+the fixed route is a larger share of the node's capacitance. Every range and
+overlap row stays met at every corner, with at least 53 MHz to spare above
+800 MHz (ss) and 220 MHz below 640 MHz (ff).
+
+The bench's tuning curve of each loop preset band was compared with the
+curve that benches/loop_presets.toml holds for it, which came from the whole
+core with vctrl held. The bench reads 1.2% to 1.3% below it at tt (band 10),
+0.5% to 0.7% at ss (band 15) and 1.9% to 2.5% at ff (band 7). The preset
+curves were run by ngspice without signoff's start-up file, which sets the
+kit's compatibility mode (ngbehavior=hsa). The same bench decks run without
+that file read 0.2% to 0.4% below the presets at tt, 0.3% to 0.7% at ss and
+0.2% at ff (band 7 at ff: 707.0, 737.3, 803.9, 873.7 and 939.6 MHz against
+708.7, 738.6, 805.1, 875.1 and 941.1 MHz), so the bench and the core now load
+the ring alike within 1%. The mode alone moves the ring by 0.3% (ss) to 2.1%
+(ff). These comparisons ran one band each from copies of the decks of the
+runs above, on 2026-12-22.
+
+3.2 Bands and corners
+~~~~~~~~~~~~~~~~~~~~~
+
+The frequency at the middle of the window, at the typical corner, is given for
+each band in the next table (the tt run above). The steps run from 1.4 to
+7.7 % with a mean of 5.9 %.
+
+====  =========  ====  =========  ====  =========  ====  =========
+Band  MHz        Band  MHz        Band  MHz        Band  MHz
+====  =========  ====  =========  ====  =========  ====  =========
+0     410.3      4     518.3      8     648.0      12    800.8
+1     437.4      5     551.5      9     688.9      13    850.5
+2     471.3      6     593.4      10    740.1      14    912.6
+3     505.4      7     635.0      11    790.2      15    972.6
+====  =========  ====  =========  ====  =========  ====  =========
+
+The slow corner runs at 0.85 (band 0) to 0.79 (band 15) of the typical
+frequency at mid-window, and the fast corner at 1.19 to 1.27. The ring is set
+by its starving current, whose fixed share comes from the bias cell's i_vco,
+so these factors are closer to one than the 0.7 and 1.35 for which the
+typical range of 430 to 1260 MHz was set.
+
+The outputs were checked in a separate transient run of the same loads in band
+8 at mid-window, started by a rising en. The next table gives the result. It
+comes from the earlier form of the bench, on the cell without the route on rp
+and rn, and was not repeated.
+
+=======================================  ===========  ===========  ===========
+Figure                                   tt           ss           ff
+=======================================  ===========  ===========  ===========
+Frequency                                741 MHz      676 MHz      826 MHz
+rp and rn, low and high level            0.00, 1.76   0.01, 1.67   0.00, 1.84
+rp and rn, mid-swing level               0.88 V       0.84 V       0.92 V
+Tap, 20 to 80 % rise time                66 ps        79 ps        58 ps
+First tap edge after en rises            5.7 ns       6.4 ns       4.4 ns
+=======================================  ===========  ===========  ===========
+
+3.3 Crossings
+~~~~~~~~~~~~~
+
+The crossings of the supply and temperature ranges were run once each on
+2026-12-22 from copies of the decks that the runs above wrote: the ss deck
+with .temp -40 (slow and cold at 1.71 V, high resistor and capacitor
+sections) and the ff deck with .temp 125 and vdd 1.71 V (fast and hot at low
+supply, low sections), each by ngspice with signoff's start-up file. Their
+figures, from the schematic, are given in the next table.
+
+=======================================  ============  ============
+Figure                                   ss, -40 C     ff, 125 C
+=======================================  ============  ============
+Lowest frequency (low_mhz)               301.9 MHz     411.2 MHz
+Highest frequency (high_mhz)             870.3 MHz     1165.3 MHz
+Least band overlap (overlap_pct)         15.8 %        14.5 %
+Least tuning of a band across window     22.4 %        20.8 %
+Kvco, band 0 to band 15 (MHz/V)          149 to 271    171 to 319
+Band and vctrl for 760.04 MHz            15, 0.82 V    9, 0.83 V
+Kvco at 760.04 MHz (MHz/V)               250           260
+Power near 800 MHz (vco_mw)              1.63 mW       1.57 mW
+CPU time of the run                      76 s          76 s
+=======================================  ============  ============
+
+Both crossings cover 640 to 800 MHz with every band overlapping its
+neighbour by 14.5% or more. Band search keeps the band of the table at both.
+Before the route moved into the cell the same crossings gave 333.8 to
+1019.8 MHz and 453.3 to 1373.8 MHz (``signoff sim ... --at temp=-40``, and
+``--at temp=125 --at vdd=1.71``, earlier form of the bench).
+
+The voltage at i_vco is 0.93, 0.86 and 1.02 V at the typical, slow and fast
+corners, and 0.69 and 1.01 V at the slow and cold and the fast and hot
+crossings, inside the 0.6 V to vdd - 0.4 V that the bias output needs. These
+come from the earlier runs. A capacitor does not move the operating point, so
+the route leaves them as they were.
+
+3.4 Earlier forms of the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparisons below were made on the cell without the route on rp and rn.
 
 The earlier form of the bench skipped three periods of an estimate
 (480 MHz times 1.07 to the band) and averaged four periods. The next table
@@ -128,7 +262,7 @@ with the same model files, without signoff's start-up settings) settle
 while the present form reads 0.1 to 0.3% below the settled frequency in
 bands 0, 2, 8 and 15 at the first, second, fourth and fifth control points.
 
-The summary table above was run with eight sky130_fd_sc_hd__dfxtp_1 flops on
+The earlier summary was run with eight sky130_fd_sc_hd__dfxtp_1 flops on
 the buffer's outputs. The flops held 192 of the bench's 365 transistors, more
 than the ring, the bias cell and the buffer together, and took over half of
 its CPU time. The present bench loads each output with the capacitance of
@@ -154,80 +288,20 @@ CPU time with pin capacitors             161 s        128 s        196 s
 The overlap changes are in percentage points. The 80 points moved by at most
 0.49, 0.34 and 1.3 MHz at tt, ss and ff (0.19% or less). The Kvco of each
 band comes from two points half the window apart (0.36 to 0.45 V), so it
-carries the largest relative change. The summary table above was not run
-again with the capacitors.
+carries the largest relative change.
 
-The band and vctrl for 760.04 MHz (N = 19 + 1/1024) are those of the band that
-reaches it nearest the middle of the window, with vctrl and Kvco interpolated
-between the two control points around it.
-
-The frequency at the middle of the window, at the typical corner, is given for
-each band in the next table (same run). The steps run from 3.0 to 7.9 % with a
-mean of 6.2 %.
-
-====  =========  ====  =========  ====  =========  ====  =========
-Band  MHz        Band  MHz        Band  MHz        Band  MHz
-====  =========  ====  =========  ====  =========  ====  =========
-0     424.3      4     541.1      8     684.6      12    859.9
-1     452.3      5     575.9      9     727.9      13    912.5
-2     487.9      6     619.5      10    781.8      14    977.6
-3     522.8      7     662.9      11    834.9      15    1041.8
-====  =========  ====  =========  ====  =========  ====  =========
-
-The slow corner runs at 0.85 (band 0) to 0.79 (band 15) of the typical
-frequency at mid-window, and the fast corner at 1.19 to 1.28. The ring is set
-by its starving current, whose fixed share comes from the bias cell's i_vco,
-so these factors are closer to one than the 0.7 and 1.35 for which the
-typical range of 430 to 1260 MHz was set.
-
-The outputs were checked in a separate transient run of the same loads in band
-8 at mid-window, started by a rising en. The next table gives the result.
-
-=======================================  ===========  ===========  ===========
-Figure                                   tt           ss           ff
-=======================================  ===========  ===========  ===========
-Frequency                                741 MHz      676 MHz      826 MHz
-rp and rn, low and high level            0.00, 1.76   0.01, 1.67   0.00, 1.84
-rp and rn, mid-swing level               0.88 V       0.84 V       0.92 V
-Tap, 20 to 80 % rise time                66 ps        79 ps        58 ps
-First tap edge after en rises            5.7 ns       6.4 ns       4.4 ns
-=======================================  ===========  ===========  ===========
-
-The crossings of the supply and temperature ranges were run once each with
-``signoff sim signoff/coufrac.toml vco --corner ss --at temp=-40`` (slow and
-cold at 1.71 V) and ``--corner ff --at temp=125 --at vdd=1.71`` (fast and hot
-at low supply). Their figures, from the schematic, are given in the next table.
-This table and the one before it come from the earlier form of the bench and
-were not repeated with the present one.
-
-=======================================  ============  ============
-Figure                                   ss, -40 C     ff, 125 C
-=======================================  ============  ============
-Lowest frequency (low_mhz)               333.8 MHz     453.3 MHz
-Highest frequency (high_mhz)             1019.8 MHz    1373.8 MHz
-Least band overlap (overlap_pct)         14.3 %        13.3 %
-Least tuning of a band across window     20.5 %        19.2 %
-Band and vctrl for 760.04 MHz            12, 0.85 V    7, 0.77 V
-Kvco at 760.04 MHz (MHz/V)               270           224
-Power near 800 MHz (vco_mw)              0.99 mW       1.19 mW
-Voltage at i_vco                         0.69 V        1.01 V
-CPU time of the run                      204 s         198 s
-=======================================  ============  ============
-
-The voltage at i_vco is 0.93, 0.86 and 1.02 V at the typical, slow and fast
-corners, inside the 0.6 V to vdd - 0.4 V that the bias output needs.
 
 4 Limitations
 -------------
 
-Kvco at the lock frequency is 283, 266 and 328 MHz/V at the typical, slow and
-fast corners, above the 150 to 250 MHz/V window, and over every band and
-corner it runs from 141 to 484 MHz/V. Three things move the relative tuning of the
+Kvco at the lock frequency is 286, 234 and 297 MHz/V at the typical, slow and
+fast corners, in the bands that band search keeps, and over every band and
+corner it runs from 136 to 454 MHz/V. Three things move the relative tuning of the
 starving current with the corner: the window width (0.71 to 0.89 V), the
 res_high_po degeneration (its high and low corners), and the ring's own
 response to its current, which falls as the temperature rises. The crossings
-show the temperature effect alone, with 270 MHz/V slow and cold against
-189 MHz/V slow and hot. The tuning share
+show the temperature effect alone, with 250 MHz/V slow and cold against
+234 MHz/V slow and hot, both in band 15 at 760.04 MHz. The tuning share
 was set so that every band tunes at least 15% across the window at the slow
 corner. A share that gives 250 MHz/V at the typical corner leaves the slowest
 corner's fast bands near 12%. The pump code table can scale Icp down for the
@@ -236,12 +310,17 @@ typical and fast corners' Kvco, but not the spread between corners.
 Band bits b1 and b0 step the starving current, not the capacitance. Equal
 capacitance ratios for the two low bits would need separate fine capacitors for
 each coarse level, about 100 more devices. The current steps follow the ring's
-response, so at mid-window the small steps are 6.1 to 7.9% at the typical
-corner, 4.4 to 7.6% at the slow corner and 7.1 to 9.0% at the fast corner,
+response, so at mid-window the small steps are 6.2 to 7.7% at the typical
+corner, 4.5 to 7.6% at the slow corner and 7.1 to 8.9% at the fast corner,
 while the capacitance steps stay fixed. The steps from band 3 to 4, 7 to 8 and
-11 to 12 are therefore 3.0 to 3.5% at the typical corner, 5.0 to 6.4% at the
-slow corner and 1.3 to 1.9% at the fast corner. The least overlap is 15.9%,
-at the slow corner.
+11 to 12 are therefore 1.4 to 2.6% at the typical corner, 3.5 to 5.3% at the
+slow corner and 0.07 to 0.56% at the fast corner. The route on rp and rn,
+which the bank does not switch, lowers the bank's capacitance ratio on those
+two nodes, so these steps were 3.0 to 3.5% and 1.3 to 1.9% at tt and ff
+before it moved into the cell. At ff bands 11 and 12 then run within 0.07%
+of each other at vmid, and band search may keep either. The overlap row does
+not depend on these steps, and its least value is 16.1%, at the slow corner.
+No range or overlap row misses, so the banks were not resized.
 
 Phase noise and supply pushing were not simulated. After en rises, the bias
 lines take about 15 ns to settle, because the starver gates load them with

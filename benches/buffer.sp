@@ -11,10 +11,20 @@ vring      vdd_ring  0  {vdd}
 vlogic     vlogic    0  {vdd}
 vbuffer    vdd_buf   0  {vdd}
 
-* Bias block outputs, 20 uA sinks
-ivco_main   i_vco_main   0  20u
-ivco_probe  i_vco_probe  0  20u
-ibuf        i_buf        0  20u
+* One bias cell at pump code 6 for each ring and its buffer, so i_vco and
+* i_buf follow the corner as in the loop. i_pd feeds a diode like the pump's
+* mirror and vmid its hold load.
+vbias_en    bias_en  0  {vdd}
+vcode0      icp0     0  0
+vcode1      icp1     0  {vdd}
+vcode2      icp2     0  {vdd}
+vcode3      icp3     0  0
+xbias_main   bias_en icp0 icp1 icp2 icp3 i_pd_main  i_vco_main  i_buf        vmid_main  vdd_ring 0 bias
+xbias_probe  bias_en icp0 icp1 icp2 icp3 i_pd_probe i_vco_probe i_buf_probe  vmid_probe vdd_ring 0 bias
+xpdload_m   i_pd_main   i_pd_main   vdd_ring  vdd_ring  sky130_fd_pr__pfet_01v8  w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpdload_p   i_pd_probe  i_pd_probe  vdd_ring  vdd_ring  sky130_fd_pr__pfet_01v8  w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cmid_m      vmid_main   0  2p
+cmid_p      vmid_probe  0  2p
 
 * The main ring stays off while the probe ring finds the band.
 vrun_main   run_main   0  0
@@ -53,12 +63,10 @@ cwire_tm tap_main   0  10f   $ wire estimate
 cwire_tp tap_probe  0  10f   $ wire estimate
 
 * The probe ring drives a copy of the buffer, so both rings see one load.
-ibuf_probe  i_buf_probe  0  20u
+* The ring's route to the buffer is in the vco cell, as in the core.
 xprobe_load  rp_probe  rn_probe  i_buf_probe  probe_p  probe_n  vdd_ring  0  buffer
 cwire_pp  probe_p  0  50f   $ wire estimate
 cwire_pn  probe_n  0  50f   $ wire estimate
-cwire_rpp rp_probe 0  2f    $ wire estimate
-cwire_rnp rn_probe 0  2f    $ wire estimate
 
 * Start each ring from one side, because the symmetric point is metastable.
 .ic v(rp)=0 v(rp_probe)=0
@@ -68,8 +76,6 @@ cwire_rnp rn_probe 0  2f    $ wire estimate
 * ------------------------------------------------------------------------------
 
 xdut  rp  rn  i_buf  clk_p  clk_n  vdd_buf  0  buffer
-cwire_rp  rp  0  2f   $ wire estimate
-cwire_rn  rn  0  2f   $ wire estimate
 
 cwire_p  clk_p  0  50f   $ wire estimate
 cwire_n  clk_n  0  50f   $ wire estimate
@@ -90,6 +96,7 @@ xflop_n3 clk_n 0 0 0 vlogic vlogic q_n3 sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
+save all @m.xdut.xmtail_p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmtail_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 setplot const
 let supply = op1.v(vdd_ring)
@@ -210,6 +217,72 @@ foreach node clk_p clk_n
   let duty = 100 * high_time / span
   echo "duty_pct = $&duty"
 end
+
+* Tail headroom at the first four rising and four falling crossings of rp
+* and rn from 2.5 ns. A comparator whose output is high has steered its
+* whole tail current into a node that is already at vdd, so its tail node
+* rises to vdd and the tail enters the next crossing starved whatever its
+* size. Each tail is therefore judged at the crossings that it enters
+* conducting (tail_p as rp rises, tail_n as rp falls), with its least Vsd
+* and least Vsd - Vdsat there, and its least Vsd at the other crossings is
+* printed apart. A failed measure keeps its marker and stops the run.
+let vsd_p = v(vdd_buf) - v(xdut.tail_p)
+let vsd_n = v(vdd_buf) - v(xdut.tail_n)
+let margin_p = vsd_p - @m.xdut.xmtail_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_n = vsd_n - @m.xdut.xmtail_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let level_sum = 0
+let side_index = 0
+foreach side p n
+  let least_vsd = 1e3
+  let least_margin = 1e3
+  let least_starved = 1e3
+  let crossing = 1
+  while crossing le 4
+    let direction_index = 0
+    foreach direction rise fall
+      let instant = -1
+      let level_found = -1
+      let vsd_found = -1e3
+      let margin_found = -1e3
+      meas tran instant when v(rp)=v(rn) $direction=$&crossing td=2.5n
+      if instant le 0
+        echo "buffer: crossing missing, no figures"
+        quit 1
+      end
+      meas tran level_found find v(rp) at=$&instant
+      meas tran vsd_found find vsd_$side at=$&instant
+      meas tran margin_found find margin_$side at=$&instant
+      if (level_found le 0) or (vsd_found le -1e3) or (margin_found le -1e3)
+        echo "buffer: tail $side not read at a crossing, no figures"
+        quit 1
+      end
+      let level_sum = level_sum + level_found
+      if side_index = direction_index
+        if vsd_found lt least_vsd
+          let least_vsd = vsd_found
+        end
+        if margin_found lt least_margin
+          let least_margin = margin_found
+        end
+      else
+        if vsd_found lt least_starved
+          let least_starved = vsd_found
+        end
+      end
+      let direction_index = direction_index + 1
+    end
+    let crossing = crossing + 1
+  end
+  let vsd_mv = 1e3 * least_vsd
+  let margin_mv = 1e3 * least_margin
+  let starved_mv = 1e3 * least_starved
+  echo "tail_vsd_mv = $&vsd_mv"
+  echo "tail_margin_mv = $&margin_mv"
+  echo "tail_starved_vsd_mv = $&starved_mv"
+  let side_index = side_index + 1
+end
+let crossing_level = level_sum / 16
+echo "crossing_v = $&crossing_level"
 
 * frequency and buffer power over the same whole cycles of clk_p
 let first = -1

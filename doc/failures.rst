@@ -710,3 +710,36 @@ block.
        mode (ngbehavior=hsa) slows the ring by 0.3% (ss) to 2.1% (ff).
      - Open for the presets. Without that file the bench reads within 0.7%
        of them, so the loads agree (vco datasheet, section 3.1).
+   * - buffer
+     - The tails sat in triode where rp and rn cross (DR-28). The 4 um by
+       1 um diode at 20 uA gave them 0.36 V of Vdsat, and the pair, sized
+       for 320 uA a tail, took 0.7 to 0.95 V of Vsg, so each tail kept 0.12
+       to 0.25 V and carried 137 uA at tt with rp = rn = vdd/2. Vsd - Vdsat
+       at the crossing was -79 to -211 mV over the three corners and both
+       crossings (buffer bench with the bias cell, nominal). The bench had
+       fed i_buf and both rings from ideal 20 uA sinks.
+     - Diode and tails at 0.5 uA a square and 160 uA a tail, with the
+       pair's gate area held: 109 to 289 mV above Vdsat. The bench takes
+       its currents from a bias cell for each ring and prints each tail's
+       headroom at the crossings.
+   * - buffer
+     - Read at every crossing, each tail showed 10 to 70 mV at half of them
+       whatever its size. A comparator whose output is high steers its tail
+       current into a node already near vdd, so its tail node rises to vdd
+       and the tail enters the next crossing starved.
+     - Each tail is judged at the crossings that it enters conducting, and
+       its least Vsd at the others is printed apart.
+   * - buffer
+     - With the 160 uA tails the duty cycle fell to 47.7% to 48.5% nominal
+       over the corners and crossings. The stage node now rises more slowly
+       than it falls, so the first inverters, at P/N 2, switched late on
+       its rising edge. 80 uA tails gave 43.5% to 45.2%, and 240 uA left
+       only 19 mV above Vdsat at ff, 125 C, 1.71 V.
+     - First inverters at P/N 1.5: 49.4% to 50.0% nominal, 48.10% to
+       51.98% under 8 mismatch samples at tt, ss and ff.
+   * - bias bench
+     - The pump's current read at each code over the last 100 ns of a
+       300 ns step did not settle after a step down: code 0 after code 6
+       read 34.0 uA against 31.2 uA, four times i_pd (tt).
+     - Only code 6 is read, after 900 ns at that code, for Icp x R. The
+       table of Icp at each code stays four times the measured i_pd.

@@ -38,16 +38,25 @@ xbuf_c3   c3_in   0 0 vlogic vlogic  icp3  sky130_fd_sc_hd__buf_2
 
 xdut en icp0 icp1 icp2 icp3 i_pd i_vco i_buf vmid vdd ground bias
 
-* Each port reaches its block through an ammeter. The pump_dac is idle and
-* held, so vmid carries the loop filter through the hold switch, and the vco
-* is parked with en low, its rails feeding the output buffer.
+* Each port reaches its block through an ammeter. The vco is parked with en
+* low, its rails feeding the output buffer.
 vmeter_pd   load_pd   i_pd   0
 vmeter_vco  load_vco  i_vco  0
 vmeter_buf  load_buf  i_buf  0
 
-xpump  0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vmid load_pd vctrl vdd 0 pump_dac
-xfilter vctrl 0 loop_filter
-xvco   vctrl 0 0 0 0 0 load_vco rp rn tap vdd 0 vco
+* The pump_dac runs with up held on, hold low and its DAC idle, into vctrl
+* held at vmid by a source that follows vmid and draws nothing from it. The
+* ammeter reads the pump's up current, which Icp x R takes.
+xpump  vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 vmid load_pd vctrl vdd 0 pump_dac
+vmeter_pump vctrl     held   0
+ehold       held      0      vmid  0  1
+
+* vmid carries the loop filter through a copy of the pump_dac hold switch,
+* closed, as it does while the loop is held.
+xpass_fn   vmid     vdd      filter  0    sky130_fd_pr__nfet_01v8     w=4   l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpass_fp   vmid     0        filter  vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15  nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+xfilter    filter   0        loop_filter
+xvco       filter 0 0 0 0 0 load_vco rp rn tap vdd 0 vco
 xbuffer rp rn load_buf clk_p clk_n vdd 0 buffer
 ctap   tap 0 5f
 
@@ -103,7 +112,7 @@ vforce_buf  port  port_buf  0
 .control
 set num_threads=1
 save v(vdd) v(en) v(vmid) v(bank_l) v(bank_h) i(vground) i(vmeter_pd) i(vmeter_vco) i(vmeter_buf) i(vrmeter) v(load_pd) v(load_vco) @m.xdut.xmref_p.msky130_fd_pr__pfet_01v8_lvt[id]
-save i(vforce_pd) i(vforce_vco) i(vforce_buf)
+save i(vforce_pd) i(vforce_vco) i(vforce_buf) i(vmeter_pump)
 tran 0.5n 10800n 0 4n
 
 let supply = v(vdd)[length(v(vdd)) - 1]
@@ -112,7 +121,8 @@ let ground_current = i(vground)
 let master = abs(@m.xdut.xmref_p.msky130_fd_pr__pfet_01v8_lvt[id])
 let resistance = -1 / i(vrmeter)
 
-* currents sunk by the bias, positive
+* currents sunk by the bias, and the pump's into vctrl, positive
+let pump = i(vmeter_pump)
 let sink_pd  = i(vmeter_pd)
 let sink_vco = i(vmeter_vco)
 let sink_buf = i(vmeter_buf)
@@ -120,6 +130,7 @@ let sink_buf = i(vmeter_buf)
 * a failed measure leaves its marker of -1, which stops the run below
 let ref = -1
 let pd6 = -1
+let pump6 = -1
 let vco = -1
 let buf = -1
 let mid = -1
@@ -138,6 +149,7 @@ let buf_ramp = -1
 
 meas tran ref      avg master       from=2900n to=3000n
 meas tran pd6      avg sink_pd      from=2900n to=3000n
+meas tran pump6    avg pump         from=2900n to=3000n
 meas tran vco      avg sink_vco     from=2900n to=3000n
 meas tran buf      avg sink_buf     from=2900n to=3000n
 meas tran mid      avg v(vmid)      from=2900n to=3000n
@@ -174,7 +186,7 @@ let high_window = (time gt 4500n) * (time lt 5490n)
 let settle_l = vecmax(low_window  * time * (abs(v(bank_l) - mid_l) gt 0.01)) - 3100n
 let settle_h = vecmax(high_window * time * (abs(v(bank_h) - mid_h) gt 0.01)) - 4500n
 
-if (ref le 0) or (pd6 le 0) or (vco le 0) or (buf le 0) or (mid le 0) or (ohms le 0) or (port_pd le 0) or (port_vco le 0)
+if (ref le 0) or (pd6 le 0) or (pump6 le 0) or (vco le 0) or (buf le 0) or (mid le 0) or (ohms le 0) or (port_pd le 0) or (port_vco le 0)
   echo "bias: measure missing, no figures"
   quit 1
 end
@@ -213,9 +225,10 @@ end
 
 let master_ua = ref * 1e6
 let pd6_ua = pd6 * 1e6
+let pump6_ua = pump6 * 1e6
 let vco_ua = vco * 1e6
 let buf_ua = buf * 1e6
-let icp_r = 4 * pd6 * ohms
+let icp_r = pump6 * ohms
 let startup_ns = startup * 1e9
 let powerup_ns = powerup * 1e9
 let settle_l_ns = settle_l * 1e9
@@ -232,6 +245,7 @@ while k < 16
   let k = k + 1
 end
 echo "i_pd_code6_ua = $&pd6_ua"
+echo "i_pump_code6_ua = $&pump6_ua"
 echo "icp_r_v = $&icp_r"
 echo "i_vco_ua = $&vco_ua"
 echo "i_buf_ua = $&buf_ua"

@@ -85,28 +85,35 @@ The testbench drives en and the code through kit buffers
 (sky130_fd_sc_hd__buf_2). The supply and the buffers' supply ramp from zero to
 vdd in 200 ns with en high, then en falls at 1.3 us and rises again at 2.0 us.
 Each output feeds the block that uses it through an ammeter. i_pd feeds the
-pump_dac cell, idle and held so that vmid carries the loop filter through its
-hold switch, i_vco feeds the vco cell parked with en low, and i_buf feeds the
-output buffer on the vco's rails. The code is 6 until 5.7 us, then steps from 0 to 15 every
-300 ns, then falls from 15 to 0. Each i_pd figure is the mean over the last
-100 ns of its step, and code settling is the longest time after a code change
-until i_pd stays within 1% of that mean. Start-up is the time from en crossing
-half the supply (or from the supply reaching 95% of its final value) until all
-three currents stay within 2% of their settled values. vmid is joined through a
+pump_dac cell, which runs with up held on, down steered to dummy, hold low and
+its DAC idle, into vctrl held at vmid by a voltage source that follows vmid
+and draws nothing from it. vmid carries the loop filter through a copy of the
+pump_dac hold switch, closed, as it does while the loop is held. i_vco feeds
+the vco cell parked with en low, and i_buf feeds the output buffer on the
+vco's rails. The code is 6 until 5.7 us, then steps from 0 to 15 every 300 ns,
+then falls from 15 to 0. Each i_pd figure is the mean over the last 100 ns of
+its step, and code settling is the longest time after a code change until i_pd
+stays within 1% of that mean. Start-up is the time from en crossing half the
+supply (or from the supply reaching 95% of its final value) until all three
+currents stay within 2% of their settled values. vmid is joined through a
 transmission gate (NMOS 10 um, PMOS 20 um, both 0.15 um long) to a 50.9 pF MIM
-bank precharged first to vss and then to vdd, and its settling time is the last
-instant the bank lies more than 10 mV from vmid. A second copy of the cell at
-code 15 has its three ports ramped together from 0.6 V to vdd - 0.4 V over
-9 us, and compliance is the largest change of each current over that span
-against its value at mid-ramp. Icp x R is four times i_pd at code 6 times the
-resistance of a res_high_po resistor drawn as the loop filter's R, at the same
-corner. Power is the supply voltage times the whole current returned through
-the cell's vss, which includes the three sunk output currents, at code 6.
-The time step is at most 4 ns, so each settling time is read to about 4 ns.
+bank precharged first to vss and then to vdd, and its settling time is the
+last instant the bank lies more than 10 mV from vmid. A second copy of the
+cell at code 15 has its three ports ramped together from 0.6 V to vdd - 0.4 V
+over 9 us, and compliance is the largest change of each current over that span
+against its value at mid-ramp. Icp x R is the pump's up current into the held
+vctrl at code 6, averaged from 2.9 to 3.0 us, times the resistance of a
+res_high_po resistor drawn as the loop filter's R, at the same corner, so the
+pump_dac cell's own mirror ratio is in it. Power is the supply voltage times
+the whole current returned through the cell's vss, which includes the three
+sunk output currents, at code 6. The time step is at most 4 ns, so each
+settling time is read to about 4 ns.
 
 The next table lists the figures from the schematic with estimated wire loads,
-each from ``signoff sim signoff/coufrac.toml bias --corner tt`` (and ``ss``,
-``ff``).
+from ``signoff sim signoff/coufrac.toml bias --corner tt,ss,ff -j 2`` (run on
+2026-12-22). The CPU times are those of the decks that it wrote, run again by
+hand with ``/usr/bin/time``, two at a time, on a machine with a load average
+of about 9.
 
 ==================================  ======  ======  ======
 Figure                              tt      ss      ff
@@ -115,32 +122,42 @@ master current (uA)                 12.49   10.53   14.78
 i_pd at code 0 (uA)                 7.81    6.59    9.24
 i_pd at code 6 (uA)                 12.49   10.54   14.78
 i_pd at code 15 (uA)                19.52   16.46   23.09
-Icp x R at code 6 (V)               0.5498  0.5501  0.5483
+pump current at code 6 (uA)         49.98   42.19   59.07
+Icp x R at code 6 (V)               0.5498  0.5506  0.5478
 filter-kind R (kOhm)                11.00   13.05   9.27
 i_vco (uA)                          20.00   16.53   23.42
-i_buf (uA)                          20.00   16.53   23.42
-vmid (V)                            0.897   0.851   0.943
+i_buf (uA)                          20.00   16.54   23.43
+vmid (V)                            0.897   0.850   0.943
 port voltage, i_pd at code 15 (V)   0.687   0.753   0.676
 port voltage, i_vco (V)             0.926   0.908   0.993
 compliance, worst output (%)        0.06    0.06    0.07
-start-up from en (ns)               174     256     122
-start-up from the supply ramp (ns)  147     228     94
-settling after a code step (ns)     37      50      29
-vmid settling from vss (ns)         345     493     226
-vmid settling from vdd (ns)         402     547     263
+start-up from en (ns)               174     253     119
+start-up from the supply ramp (ns)  144     225     90
+settling after a code step (ns)     37      48      29
+vmid settling from vss (ns)         343     492     223
+vmid settling from vdd (ns)         401     546     260
 power at code 6 (mW)                0.616   0.477   0.772
-power with en low (nW)              71      104     60
-CPU time of the run (s)             201     190     194
+power with en low (nW)              70      103     60
+CPU time of the run (s)             57.9    56.5    55.2
 ==================================  ======  ======  ======
 
-The CPU times at ss and ff, and at the crossings below, were read from the
-process table every 5 s, so each may be up to 5 s short. These figures were
-read with a time step of at most 2 ns. With 4 ns, the run at ss took 123 CPU
-seconds against 210 s for 2 ns in the same session (``signoff sim`` at ss,
-schematic, load average about 10). Every current and voltage moved by under
-0.2%, start-up and vmid settling by under 4 ns, code settling from 50.5 to
-48.1 ns, and the power with en low from 99.8 to 103.7 nW. Icp at each code,
-four times the measured i_pd, is given in the next table from the same runs.
+The pump's measured current at code 6 is 4.000, 4.004 and 3.997 times i_pd at
+tt, ss and ff, so the pump_dac cell mirrors i_pd by four within 0.1%, and Icp
+x R lies within 0.5% of 0.550 V. The pump's current has settled by then: in a
+scratch copy of the deck at tt it read 50.38, 49.99 and 49.98 uA over 100 ns
+windows from 2.5, 2.7 and 2.9 us, with dummy 61 mV below vctrl while it takes
+the down current. The pump's current is read at code 6 alone. In the code
+sweep its 300 ns steps are too short for the pump's mirror to settle after a
+step down (code 0 after code 6 read 34.0 uA at tt against four times i_pd,
+31.2 uA, in a version of the testbench that read the pump at every code), so
+Icp at each code, four times the measured i_pd, is given in the next table
+from the same runs.
+
+An earlier run of this testbench with a time step of at most 2 ns took 210 CPU
+seconds at ss against 123 s for 4 ns in the same session, and every current
+and voltage moved by under 0.2%, start-up and vmid settling by under 4 ns,
+code settling from 50.5 to 48.1 ns, and the power with en low from 99.8 to
+103.7 nW.
 
 ====  ==============  ==============  ==============
 Code  Icp at tt (uA)  Icp at ss (uA)  Icp at ff (uA)
@@ -166,38 +183,42 @@ Code  Icp at tt (uA)  Icp at ss (uA)  Icp at ff (uA)
 4 Over supply and temperature
 -----------------------------
 
-The crossings of the specification's ranges were run once each with
-``signoff sim signoff/coufrac.toml bias --corner ss --at temp=-40`` (slow and
-cold at 1.71 V, resistors high) and ``--corner ff --at temp=125 --at vdd=1.71``
-(fast and hot at low supply, resistors low). Their figures, from the
-schematic, are given in the next table.
+The crossings of the specification's ranges were run once each, by hand,
+from copies of the decks that ``signoff sim`` wrote at ss and ff with the
+temperature and supply changed: slow and cold (ss models, resistors and
+capacitors high, -40 C, 1.71 V) and fast and hot at low supply (ff models,
+resistors and capacitors low, 125 C, 1.71 V), with signoff's start-up file,
+on 2026-12-22. Their figures, from the schematic, are given in the next
+table.
 
 ==================================  =================  =================
 Figure                              ss, -40 C, 1.71 V  ff, 125 C, 1.71 V
 ==================================  =================  =================
 master current (uA)                 11.25              13.49
 i_pd at code 0 (uA)                 7.03               8.43
-i_pd at code 6 (uA)                 11.23              13.49
+i_pd at code 6 (uA)                 11.25              13.49
 i_pd at code 15 (uA)                17.55              21.08
-Icp x R at code 6 (V)               0.5393             0.5451
-filter-kind R (kOhm)                12.00              10.10
+pump current at code 6 (uA)         45.02              53.95
+Icp x R at code 6 (V)               0.5396             0.5449
+filter-kind R (kOhm)                11.98              10.10
 i_vco (uA)                          19.37              19.65
 i_buf (uA)                          19.37              19.65
 vmid (V)                            0.847              0.857
 port voltage, i_pd at code 15 (V)   0.490              0.755
 port voltage, i_vco (V)             0.696              1.016
 compliance, worst output (%)        0.21               0.06
-start-up from en (ns)               195                197
-start-up from the supply ramp (ns)  176                167
-settling after a code step (ns)     39                 41
-vmid settling from vss (ns)         592                340
-vmid settling from vdd (ns)         989                340
+start-up from en (ns)               193                195
+start-up from the supply ramp (ns)  172                163
+settling after a code step (ns)     37                 41
+vmid settling from vss (ns)         591                337
+vmid settling from vdd (ns)         989                339
 power at code 6 (mW)                0.589              0.549
-power with en low (nW)              53                 649
-CPU time of the run (s)             224                188
+power with en low (nW)              53                 647
+CPU time of the run (s)             59.1               65.6
 ==================================  =================  =================
 
-Icp x R holds within 2% of the typical value at both crossings. At ss and
+Icp x R holds within 2% of the typical value at both crossings, and the
+pump's current is 4.002 and 3.999 times i_pd there. At ss and
 -40 C the pump_dac's input holds the i_pd port at 0.49 V at code 15, below the
 0.6 V of the compliance window, and the step from code 7 to code 8 is 5%
 short of the mean step there and the next one 2.5% long, while every other
@@ -209,7 +230,8 @@ Operating-point runs of the schematic cell alone, outside the sign-off
 benches, with every port held at 0.9 V, covered process tt, ss and ff, each
 with the resistor corners it is signed off with and the opposite ones (ss with
 low resistors, ff with high), at 1.71, 1.80 and 1.89 V and at -40, 27 and
-125 C (45 points). Icp x R at code 6 lay between 0.531 V (ss, low resistors,
+125 C (45 points). Icp x R at code 6, taken there as four times i_pd times
+R, lay between 0.531 V (ss, low resistors,
 1.71 V, -40 C) and 0.556 V (ff, high resistors, 1.89 V, 27 C), which is -3.4%
 to +1.1% of the 0.550 V design value. The supply alone moves it by about 1.5%
 from 1.71 to 1.89 V. The master current itself follows 1/R, and i_vco ran from
@@ -283,7 +305,9 @@ benches, not the loop model, whose bandwidth row is still to be built.
 The estimate at each corner is given in the next table. The i_vco column is
 the sink current of the vco run, and the last column is the CPU time of the
 vco runs (two at ss, whose stop time had to be lengthened for bands 6 to
-15).
+15). Its Icp x R column is four times i_pd times R, from the bias bench
+before it measured the pump's current, which moves Icp x R by under 0.1% at
+every corner and crossing (sections 3 and 4).
 
 =================  ==========  ===========  ========  ===============  ==============  ============
 Corner             i_vco (uA)  Icp x R (V)  Bands     Bandwidth (MHz)  From 2 MHz (%)  vco CPU (s)

@@ -59,6 +59,13 @@ edges of 200 to 300 ps, and it switches on the crossing of the pair, so a
 wider swing (the vco delivers nearly rail to rail) only speeds it up. Each
 output drives four sky130_fd_sc_hd__dfxtp_1 clock pins and 50 fF of wire.
 
+The low-density diode holds i_buf at 1.29 V at tt, 1.29 V at ss, 1.34 V at ff,
+1.00 V at ss, -40 C, 1.71 V and 1.44 V at ff, 125 C, 1.71 V (operating points
+of section 4). The last is 0.27 V below vdd, above the bias cell's tested
+compliance window (0.6 V to vdd - 0.4 V). Its output is a cascoded NMOS sink,
+which only gains headroom there, and the bias testbench, which loads i_buf
+with this cell, reads 19.65 uA at that crossing, as with the earlier cell.
+
 The gate area on rp and rn is that of the earlier cell, but the pair now
 works at a lower current density with its tail saturated, and it loads the
 ring less. In the testbench, at the same band and control voltage, the ring

@@ -123,3 +123,15 @@ $(LOOP_MODEL): $(MODEL_SOURCES) model/loop_model.sv $(wildcard rtl/*.sv rtl/*.sv
 # Self-checking cases of the logic around the models, about 3.5 CPU minutes.
 logic-bench:
 	$(PYTHON) benches/logic/run.py
+
+# ------------------------------------------------------------------------------
+# Logic flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+# Stock OpenROAD flow of the logic into build/flow, its slack at the slow and
+# fast corners, and the logic bench and reset test on the routed netlist
+# (Logic flow document).
+flow:
+	$(PYTHON) flow/bench.py

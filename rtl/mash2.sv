@@ -27,12 +27,16 @@ module mash2 (
   logic [14:0] lfsr;
 
   logic [24:0] first_total;
-  logic [24:0] second_total;
+  logic [25:0] both_totals;
+  logic        second_carry_next;
   logic        dither_next;
 
-  assign first_total  = {1'b0, first_sum}  + {1'b0, frac};
-  assign second_total = {1'b0, second_sum} + {1'b0, first_total[23:0]};
-  assign dither_next  = dither_en & lfsr[14];
+  // The second sum is taken with the first in one three-input add, so the
+  // two carries (c1 + c2, its top bits) wait on one carry chain, not two.
+  assign first_total       = {1'b0, first_sum} + {1'b0, frac};
+  assign both_totals       = {2'b00, second_sum} + {2'b00, first_sum} + {2'b00, frac};
+  assign second_carry_next = 1'(both_totals[25:24] - 2'(first_total[24]));
+  assign dither_next       = dither_en & lfsr[14];
 
   // ---------------------------------------------------------------------------
   // Ratio offset and phase step
@@ -40,11 +44,15 @@ module mash2 (
 
   // c1[n] + c2[n] - c2[n-1] + p[n] - p[n-1], from -2 to +3
   logic signed [3:0]  offset;
-  logic signed [26:0] phase_step;
+  logic signed [26:0] d_less_frac;
+  logic signed [26:0] d_next;
 
-  assign offset     = 4'(first_total[24]) + 4'(second_total[24]) - 4'(second_carry)
-                    + 4'(dither_next) - 4'(p);
-  assign phase_step = $signed({offset[2:0], 24'd0}) - $signed({3'b000, frac});
+  assign offset = 4'(both_totals[25:24]) - 4'(second_carry) + 4'(dither_next) - 4'(p);
+
+  // d + offset - frac, with the fraction taken off beside the carry chain
+  // and the offset added to the integer bits alone
+  assign d_less_frac = d - $signed({3'b000, frac});
+  assign d_next      = {d_less_frac[26:24] + offset[2:0], d_less_frac[23:0]};
 
   // ---------------------------------------------------------------------------
   // Registers
@@ -62,10 +70,10 @@ module mash2 (
       ratio        <= n_int;
     end else begin
       first_sum    <= first_total[23:0];
-      second_sum   <= second_total[23:0];
-      second_carry <= second_total[24];
+      second_sum   <= both_totals[23:0];
+      second_carry <= second_carry_next;
       p            <= dither_next;
-      d            <= d + phase_step;
+      d            <= d_next;
       ratio        <= n_int + 5'(offset);
     end
   end

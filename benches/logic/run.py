@@ -11,7 +11,11 @@ case with the typical parameters and prints one line a case, then
     listed_misses = N       listed cases that failed
     trim_alarm_cases = N    cases whose trim cannot converge and the logic says so
 
-    python3 benches/logic/run.py [--only NAME ...] [--jobs 2]
+    python3 benches/logic/run.py [--only NAME ...] [--jobs 2] [--netlist FILE]
+
+--netlist builds the bench around a simulatable gate netlist of coufrac_ctrl
+(flow/bench.py writes one from the routed netlist) in place of rtl/*.sv, in
+build/logic-netlist.
 
 A case in LISTED_MISSES that fails prints as a listed miss with its figures
 and is counted in listed_misses = N, not in failures. Every other case that
@@ -86,27 +90,33 @@ def frac_of(fraction):
 # Build and run
 # ------------------------------------------------------------------------------
 
-def build():
-    rtl = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise SystemExit("no logic under rtl/")
-    BUILD.mkdir(parents=True, exist_ok=True)
+def build(netlist=None, build=BUILD):
+    if netlist is None:
+        logic = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+        if not logic:
+            raise SystemExit("no logic under rtl/")
+    else:
+        netlist = pathlib.Path(netlist).resolve()
+        if not netlist.is_file():
+            raise SystemExit(f"no netlist {netlist}")
+        logic = [str(netlist)]
+    build.mkdir(parents=True, exist_ok=True)
     command = [
         "verilator", "--binary", "--timing", "-O3", "--x-assign", "fast", "--x-initial", "fast",
         "-CFLAGS", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-j", "2",
-        "-Irtl", "--top-module", "loop_model", "-Mdir", str(BUILD / "obj"), "-o", "loop_model",
-        *MODEL_SOURCES, *rtl, HARNESS,
+        "-Irtl", "--top-module", "loop_model", "-Mdir", str(build / "obj"), "-o", "loop_model",
+        *MODEL_SOURCES, *logic, HARNESS,
     ]
     compiled = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / "build.log").write_text(compiled.stdout + compiled.stderr)
+    (build / "build.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         print(compiled.stdout[-4000:] + compiled.stderr[-4000:])
         raise SystemExit("build of the logic bench failed")
-    return BUILD / "obj" / "loop_model"
+    return build / "obj" / "loop_model"
 
 
-def run_case(binary, case):
-    folder = BUILD / case.name
+def run_case(binary, case, build=BUILD):
+    folder = build / case.name
     folder.mkdir(parents=True, exist_ok=True)
     # Long runs keep no residual file, which would reach tens of MB.
     residual = folder / "residual.txt" if float(case.settings["run_us"]) <= 200 else "none"
@@ -519,6 +529,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--only", nargs="*", default=None, help="case names to run")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--netlist", help="gate netlist of coufrac_ctrl in place of the RTL")
     options = parser.parse_args()
 
     table = params.read(PARAMS)
@@ -528,9 +539,10 @@ def main():
         if not selected:
             raise SystemExit("no case matches --only")
 
-    binary = build()
+    folder = BUILD if options.netlist is None else ROOT / "build" / "logic-netlist"
+    binary = build(options.netlist, folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        results = list(pool.map(lambda case: run_case(binary, case), selected))
+        results = list(pool.map(lambda case: run_case(binary, case, folder), selected))
     print("\n".join(report(results)))
 
 

@@ -24,9 +24,16 @@ def fail(message):
 
 def main(argv):
     plusargs = []
-    for argument in argv:
+    netlist = None
+    arguments = iter(argv)
+    for argument in arguments:
         if argument == "--no-reset":
             plusargs.append("+no_reset")
+        elif argument == "--netlist":
+            # A simulatable gate netlist of coufrac_ctrl in place of the RTL
+            netlist = Path(next(arguments, "")).resolve()
+            if not netlist.is_file():
+                return fail(f"no netlist {netlist}")
         else:
             return fail(f"unknown argument {argument}")
 
@@ -44,7 +51,10 @@ def main(argv):
             return fail("icp table: " + flat.stderr.strip())
 
         image = work / "reset_tb.vvp"
-        sources = [str(BENCH / "reset_tb.sv")] + [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
+        if netlist is None:
+            sources = [str(BENCH / "reset_tb.sv")] + [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
+        else:
+            sources = [str(BENCH / "reset_tb.sv"), str(netlist)]
         compiled = subprocess.run(
             ["iverilog", "-g2012", "-s", "reset_tb", "-I", str(ROOT / "rtl"), "-I", str(work),
              "-o", str(image), *sources],

@@ -4,17 +4,17 @@
 # ------------------------------------------------------------------------------
 """Closed-loop bench of coufrac.
 
-Four forms of the run, all in cancelled mode at N = 19 + 1/1024:
+Three forms of the run, all in cancelled mode at N = 19 + 1/1024:
 
   full      every block as transistors, 4 us from the host's writes and a
             manual start, with a phase step
-  settle    the preset start, without the phase step, with the oscillator
-            and divider as stand-ins fitted to their benches at the corner
-  step      the same stand-ins, started in lock, with the reference phase
-            step of 100 ps; its residual less that of its twin, the same
-            deck without the step, is compared with the model's
+  settle    the preset start, with the oscillator and divider as stand-ins
+            fitted in the same run at the corner (fit decks of the whole
+            core, tools/loop_presets.py); its residual from that start, a
+            phase and a frequency step, is compared with the model's
   lock      every block as transistors, ten reference cycles from the lock
-            control voltage, judged for the fb count and the sign of each
+            control voltage and a known phase error, with the divider's
+            state set, judged for the fb count and the sign of each
             correction
 
 The full run co-simulates the control logic, coufrac_ctrl, which the host
@@ -22,27 +22,28 @@ presets through its registers (band override, the band's pump code, both
 trims, the word) before a manual start in cancelled mode. Its sequencer then
 spends 40 reference cycles in BIAS, and the loop runs there in integer mode
 from whatever phase the oscillator has reached, so that run cannot start
-from a preset phase error. The settling, step and lock runs start from the
-preset start instead: the band, pump code and trims on kit tie cells, the
-bias running from the operating point, and the parts of the logic that act
-in a running cancelled loop co-simulated, the modulator and the DAC code.
-The settling run starts 50 mV above the lock control voltage with the
-reference 0.5 ns early; the step and lock runs start at the lock control
-voltage.
+from a preset phase error. The settling and lock runs start from the preset
+start instead: the band, pump code and trims on kit tie cells, the bias
+running from the operating point, and the parts of the logic that act in a
+running cancelled loop co-simulated, the modulator and the DAC code. The
+settling run starts 50 mV above the lock control voltage with the reference
+0.5 ns early; the lock run starts at the lock control voltage with the
+reference LOCK_PHASE_PS early.
 
 The full run takes longer than 30 minutes a corner, so signoff runs
-`--form two-run` (the settling and step run, here as two runs, and the lock
-run, all three side by side), as `make loop` does, and the full run is
-`make loop-full`. --smoke runs each deck of the form for a few
-nanoseconds and measures nothing, to show that the decks start.
+`--form two-run` (the fit decks, the settling run, the lock run and the
+model's loop parameters, at most CORES at once), as `make loop` does, and
+the full run is `make loop-full`. --smoke runs each deck of the form for a
+few nanoseconds and measures nothing, to show that the decks start.
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CORNER; by hand it loads the kit itself:
 
-    python3 benches/loop.py --corner tt --out build/loop/tt --form full
+    python3 benches/loop.py --corner tt --out build/loop/tt --form two-run
     python3 benches/loop.py --corner tt --out build/dev --behavioural all
 """
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -73,15 +74,15 @@ N_TOTAL          = N_INT + FRAC / 2**24
 RUN_NS           = 4000.0
 STEP_NS          = 2800.0                  # reference phase step
 SETTLE_RUN_NS    = 1900.0                  # unsettled ends report above the limit
-STEP_RUN_NS      = 750.0                   # step run and its twin
-STEP_AT_NS       = 200.0                   # step run: reference phase step
-STEP_SPAN_NS     = 500.0                   # step run: compared with the model
-STEP_PS          = 100.0
+STEP_PS          = 100.0                   # full run's reference phase step
 FIRST_REF_NS     = 24.5                    # 0.5 ns ahead of the first nominal fb edge
 REF_EARLY_NS     = 0.5                     # preset start: reference ahead of lock
 RESET_NS         = 60.0                    # mash2 resets on fb, so this spans two fb edges
 LOCK_RUN_NS      = 360.0                   # ten reference cycles after the reset
-LOCK_PROBE_NS    = 8.0                     # lock run: the divider's start-up fb edges
+LOCK_PROBE_NS    = 12.0                    # lock run: spans the divider's first fb edge, near 5 ns
+LOCK_PHASE_PS    = 300.0                   # lock run: reference early at the PFD, so fb is late
+PROBE_REF_NS     = 9.0                     # lock probe: one reference edge, after the first fb
+CORES            = 3                       # ngspice runs at once
 SMOKE_RUN_NS     = 5.0
 SETTLE_TMAX_PS   = 100.0                   # stand-in oscillator: edges are breakpoints
 SETTLING_TMAX_PS = 250.0                   # settling run alone, with SETTLING_OPTIONS
@@ -110,22 +111,27 @@ class BenchError(RuntimeError):
 # Corner and presets
 # ------------------------------------------------------------------------------
 
+PRESET_KEYS = ("band", "vctrl_lock", "icp_code", "trim_src", "trim_snk")
+
+
 def presets(corner):
     table = tomllib.loads((ROOT / "benches/loop_presets.toml").read_text())
     if corner not in table:
         raise BenchError(f"benches/loop_presets.toml has no corner {corner}")
     entry = table[corner]
-    for key in ("band", "vctrl_lock", "icp_code", "trim_src", "trim_snk",
-                "vco_vctrl", "vco_mhz", "fb_delay_ps", "pre_delay_ps", "tap_rise_ps", "tap_fall_ps"):
+    for key in PRESET_KEYS:
         if key not in entry:
             raise BenchError(f"benches/loop_presets.toml [{corner}] has no {key}")
+    # A fit is measured in the run, never stored (fit_stand_ins).
+    stored = sorted(set(entry) - set(PRESET_KEYS))
+    if stored:
+        raise BenchError(f"benches/loop_presets.toml [{corner}] holds {', '.join(stored)}, which the run fits")
     for key, top in (("band", 15), ("icp_code", 15), ("trim_src", 63), ("trim_snk", 63)):
         if not 0 <= int(entry[key]) <= top:
             raise BenchError(f"preset {key} = {entry[key]} at {corner} is outside 0 to {top}")
-    curve_v, curve_f = entry["vco_vctrl"], entry["vco_mhz"]
-    if len(curve_v) != len(curve_f) or len(curve_v) < 2 or sorted(curve_v) != list(curve_v):
-        raise BenchError(f"preset vco curve at {corner} must be two equal, rising lists")
-    return entry
+    if not 0 < float(entry["vctrl_lock"]) < CORNERS[corner][0]:
+        raise BenchError(f"preset vctrl_lock = {entry['vctrl_lock']} at {corner} is outside the supply")
+    return dict(entry)
 
 
 def bits(value, width):
@@ -165,11 +171,6 @@ def form(name, behavioural=()):
     if name == "settle":
         return Form("settle", {"vco", "divider"}, SETTLE_RUN_NS, None, VCTRL_OFFSET, SETTLING_TMAX_PS,
                     SETTLING_OPTIONS)
-    if name in ("step", "twin"):
-        # The twin is the step run's deck without the step. Both keep trtol
-        # 1 and the 100 ps limit: the settling run's numerics moved
-        # step_error_pct by 3 points at tt (doc/loop.rst, section 3).
-        return Form(name, {"vco", "divider"} | set(behavioural), STEP_RUN_NS, STEP_AT_NS, 0.0, SETTLE_TMAX_PS)
     if name == "lock":
         # Keeps trtol 1: the settling run's options left 7 corrections
         # judged at ff, not 8 (doc/loop.rst, section 3).
@@ -204,19 +205,24 @@ def reference_pwl(vdd, run_ns, step_ns, step_ps, first_ns=FIRST_REF_NS, edge_ps=
     return f"pwl({body})"
 
 
+DAC_START_NS = RESET_NS + 0.1 + 0.5e9 / F_REF
+
+
 def dac_start_ns(run):
     """Reference edges before this time meet fb edges that the DAC does not serve.
 
-    The step run's logic holds the DAC code at zero in reset, and dac_code
-    latches its first code on the first falling reference edge after it, for
-    the fb edge of the next cycle. A reference edge half a VCO cycle after fb
-    would give each earlier edge a down pulse of that width with nothing to
-    cancel it, about 40 fC, which moved vctrl by 14 mV and the loop's phase
-    by 250 ps at tt before the DAC acted.
+    The logic holds the DAC code at zero in reset, and dac_code latches its
+    first code on the first falling reference edge after it, for the fb edge
+    of the next cycle. A reference edge half a VCO cycle after fb would give
+    each earlier edge a down pulse of that width with nothing to cancel it,
+    about 40 fC, which moved vctrl by 14 mV and the loop's phase by 250 ps at
+    tt before the DAC acted, so the lock run's edges sit on fb until then.
+    The settling run keeps those pulses, and its model counts them
+    (settle_model).
     """
-    if run.name not in ("step", "twin", "lock"):
+    if run.name != "lock":
         return None
-    return RESET_NS + 0.1 + 0.5e9 / F_REF
+    return DAC_START_NS
 
 
 def first_ref_ns(run, preset):
@@ -228,15 +234,15 @@ def first_ref_ns(run, preset):
     (the stand-in oscillator's first rising edge comes half a cycle in). The
     full run's transistor divider has no such fitted edge, so its reference
     starts 0.5 ns ahead of the first nominal fb edge. The lock run's is
-    placed on its own divider's fb edges (lock_start).
+    placed on its own divider's first fb edge (lock_start).
     """
     if run.first_ref_ns is not None:
         return run.first_ref_ns
-    if run.name not in ("step", "twin", "settle"):
+    if run.name != "settle":
         return FIRST_REF_NS
     t_vco_ns = 1e9 / (F_REF * N_TOTAL)
     lock_ns = 13.0 * t_vco_ns + (preset["fb_delay_ps"] + tap_lag_ps(run, preset)) * 1e-3
-    return lock_ns - REF_EARLY_NS if run.name == "settle" else lock_ns
+    return lock_ns - REF_EARLY_NS
 
 
 # ------------------------------------------------------------------------------
@@ -314,11 +320,27 @@ def logic_delays_ps(run, preset):
 
 def bridge_models(vdd):
     # An unknown logic output drives 0 V, not mid-rail, before the first reset.
+    # A ratio line of the lock run drives its bit of N_INT instead.
+    edges = f"t_rise={BRIDGE_EDGE_PS:g}p t_fall={BRIDGE_EDGE_PS:g}p"
     return [
         f".model to_logic   adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 "
-        f"t_rise={BRIDGE_EDGE_PS:g}p t_fall={BRIDGE_EDGE_PS:g}p",
+        f".model from_logic   dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 {edges}",
+        f".model from_ratio_0 dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 {edges}",
+        f".model from_ratio_1 dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd:.4f} {edges}",
     ]
+
+
+def divider_idle(vdd):
+    """Node voltages of the divider cell idle between periods, for .ic.
+
+    The cell has no reset. Left to the operating point, pre and the fb shift
+    register came out high, so the chain's first start was swallowed and the
+    first period counted 29 tap cycles (DR-25).
+    """
+    low = ["pre_state", "pre_late", "divided0", "divided1", "divided2", "window0", "window1", "window2",
+           "extension_window", "extension_wait"]
+    high = ["pre_late_b", "fb_state"]
+    return {**{name: 0.0 for name in low}, **{name: vdd for name in high}}
 
 
 def preset_nets(preset):
@@ -332,6 +354,8 @@ def preset_nets(preset):
 
 
 WAVES = ["ref", "fb", "vctrl", "tap", "c1"]
+RATIO_LINES = [f"p{i}" for i in range(5)]
+DAC_LSB_CYCLES = 1 / 32                    # DAC step in VCO cycles
 C1_NOMINAL = 44e-12
 C2_NOMINAL = 3e-12
 TIE_CELL = "xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1"
@@ -364,6 +388,10 @@ def transistor_body(preset, controller):
         logic_lines = [TIE_CELL,
                        "alogic [reset_d fb_d ref_d] ["
                        + " ".join(f"{n}_d" for n in reversed(outputs)) + "] logic"]
+    # The modulator's ratio is unknown until its first fb edge, so each ratio
+    # line reads its bit of N_INT until then (ratio_models).
+    ratio_lines = [n for n in outputs if n in RATIO_LINES] if not controller else []
+    driven = [n for n in outputs if n not in ratio_lines]
     lines = [
         "* ------------------------------------------------------------------------------",
         "* Loop",
@@ -377,7 +405,8 @@ def transistor_body(preset, controller):
         "aref_in   [ref_out]   [ref_d]   to_logic",
         "afb_in    [fb_out]    [fb_d]    to_logic",
         *logic_lines,
-        "aout [" + " ".join(f"{n}_d" for n in outputs) + "] [" + " ".join(outputs) + "] from_logic",
+        "aout [" + " ".join(f"{n}_d" for n in driven) + "] [" + " ".join(driven) + "] from_logic",
+        *[f"aout_{n} [{n}_d] [{n}] from_ratio_{(N_INT >> RATIO_LINES.index(n)) & 1}" for n in ratio_lines],
         "",
         "* serializer",
         *serializer_load("clk_p"),
@@ -385,6 +414,8 @@ def transistor_body(preset, controller):
     ]
     probes = {"ref": "xcore.ref", "fb": "xcore.fb", "vctrl": "vctrl", "tap": "xcore.tap",
               "c1": "xcore.xfilter.zero", "ring": "xcore.xvco.ring_a1", "pfd": "xcore.xpfd"}
+    if not controller:
+        probes["divider"] = "xcore.xdivider"
     return lines, probes
 
 
@@ -508,7 +539,7 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
     saved = [probes[name] for name in WAVES]
     run_ns = SMOKE_RUN_NS if run.smoke else run.run_ns
     window_end = run.step_ns if run.step_ns is not None else run.run_ns
-    step_ps = 0.0 if run.name == "twin" else STEP_PS
+    step_ps = STEP_PS
     initial = [f"v({probes['vctrl']})={preset['vctrl_lock'] + run.vctrl_offset:.4f}"]
     if "ring" in probes:
         # The symmetric operating point of the ring is metastable, so one node starts low.
@@ -518,6 +549,8 @@ def write_deck(run_dir, corner, vdd, preset, run, vvp, header):
         # starts idle, as a reset leaves it: left free, the run's step sizes
         # decided which flop won, and a won up held the pump on until fb.
         initial += [f"v({probes['pfd']}.state_up)={vdd:.4f}", f"v({probes['pfd']}.state_dn)={vdd:.4f}"]
+    if "divider" in probes:
+        initial += [f"v({probes['divider']}.{node})={value:.4f}" for node, value in divider_idle(vdd).items()]
     lines = [
         f"coufrac closed loop at {corner}, N = 19 + 1/1024, cancelled mode, {run.name} form",
         *header,
@@ -668,94 +701,195 @@ def measure_settling(run_dir, vdd, run):
     return result
 
 
-def measure_lock(run_dir, vdd):
-    """fb counts against the logged ratios, and the sign of each cycle's correction.
+def measure_lock(run_dir, vdd, preset):
+    """fb counts against the logged ratios, the sign of each cycle's correction, the first count.
 
     The error that the pump and DAC act on is the residual plus half a VCO
-    cycle, because the DAC code carries a constant half cycle.
+    cycle, because the DAC code carries a constant half cycle, plus the
+    code's own rounding, D - 1/2 - c/32 cycles of the code c that serves the
+    edge (DAC_LSB_CYCLES a step). Left out, that rounding, up to about
+    40 ps, scattered the cycles' charge by twice as much. The first
+    count is that of the run's first fb interval, from the divider's state
+    set by .ic, under reset, where the modulator's ratio is N_INT.
     """
     data, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
-    tap_edges = residual.rising_edges(data["time"], data["tap"], vdd / 2)
+    tap_edges = residual.rising_edges(data["time"], data["tap"], vdd / 2, "tap")
+    every_fb = residual.rising_edges(data["time"], data["fb"], vdd / 2, "fb")
     _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
     if len(fb_edges) < 11:
         raise BenchError(f"lock run gave {len(fb_edges)} fb edges after reset, fewer than 11")
     counted_errors, intervals = lock_checks.count_errors(fb_edges, tap_edges, ratios)
+    first = lock_checks.first_count(every_fb, tap_edges)
     times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
     t_vco = float(np.median(np.diff(tap_edges)))
     charge = lock_checks.filter_charge(data["time"], data["c1"], data["vctrl"], C1_NOMINAL, C2_NOMINAL)
-    wrong, judged = lock_checks.sign_errors(times, values + t_vco / 2, ref_edges, data["time"], charge)
-    return {"count_errors": counted_errors, "sign_errors": wrong, "sign_cycles": judged,
-            "count_cycles": intervals}
+    # residual k belongs to fb edge k + 1, which D and the code of line k serve
+    codes = residual.read_dac_codes(run_dir / "logic.log")
+    index = np.searchsorted(fb_edges, times)
+    if index.max() > codes.size:
+        raise BenchError(f"lock run: {codes.size} DAC codes in the log for fb edges up to {index.max()}")
+    rounding = d_values[index - 1] - 0.5 - codes[index - 1] * DAC_LSB_CYCLES
+    errors = values + t_vco / 2 + rounding * t_vco
+    # A sign check that cannot judge leaves its figure out and the others in.
+    try:
+        wrong, judged = lock_checks.sign_errors(times, errors, ref_edges, data["time"], charge)
+        failure = None
+    except ValueError as error:
+        wrong, judged, failure = None, 0, str(error)
+    # vctrl from the first reference edge on
+    after = data["time"] >= ref_edges[0]
+    swing = data["vctrl"][after] - preset["vctrl_lock"]
+    return {"count_errors": counted_errors, "sign_errors": wrong, "sign_cycles": judged, "sign_failure": failure,
+            "count_cycles": intervals, "first_count": first, "first_fb_ns": every_fb[0] * 1e9,
+            "vctrl_low_mv": swing.min() * 1e3, "vctrl_high_mv": swing.max() * 1e3,
+            "vctrl_end_mv": swing[-1] * 1e3, "error_first_ps": errors[0] * 1e12,
+            "error_last_ps": errors[-1] * 1e12}
 
 
-def measure_step(run_dir, twin_dir, vdd, run, preset):
-    """Residual after the reference phase step less the twin's, in step.txt (model/step.py)."""
-    # The first reference edge that carries the step, and the fb edges
-    # paired with it and after it (fb lies within half a period of its edge).
-    period = 1 / F_REF
-    start = first_ref_ns(run, preset)
-    first = (start + np.ceil((run.step_ns - start) / (period * 1e9) - 1e-9) * period * 1e9) * 1e-9
-    _, twin_ref, twin_fb = edges_after_reset(twin_dir, vdd)
-    _, ratios, d_values = residual.read_logic_log(twin_dir / "logic.log")
-    twin_times, twin_values = residual.residuals(twin_ref, twin_fb, ratios, d_values)
-    # Reference edges read off the saved waveform scatter by a few ps, so the
-    # step run's are the twin's plus the step.
+def settle_model(run_dir, vdd, run, preset, loop, fit):
+    """The model's residual from the settling run's start against the run's (model/step.py).
+
+    The model starts from the deck's own state: the reference as far ahead
+    of lock at the PFD as the run's first reference edge shows, and vctrl
+    the preset start above the voltage where the fitted curve gives N f_ref,
+    on C1 and C2. Its edges are the deck's
+    reference edges, and those before DAC_START_NS carry the pump's half
+    cycle that the DAC does not cancel yet.
+    """
     _, ref_edges, fb_edges = edges_after_reset(run_dir, vdd)
-    ref_edges = step_model.stepped_reference(twin_ref, ref_edges, STEP_PS * 1e-12, first)
     _, ratios, d_values = residual.read_logic_log(run_dir / "logic.log")
     times, values = residual.residuals(ref_edges, fb_edges, ratios, d_values)
-    result = step_model.twin_response(times, values, twin_times, twin_values, first - period / 2)
-    if result["times"].size < 8:
-        raise BenchError(f"step run: {result['times'].size} fb edges after the step, too few")
-    with open(run_dir / "step.txt", "w") as out:
-        out.write("# fb edge time after the first stepped reference edge (ns), "
-                  "residual less the twin's (ps)\n")
-        for t, r in zip(result["times"] - first, result["response"]):
-            out.write(f"{t * 1e9:.4f} {r * 1e12:.3f}\n")
-    before = values[times < first - period / 2]
-    return {"times": result["times"] - first, "response": result["response"],
-            "before_ps": result["before"] * 1e12, "start_pp_ps": np.ptp(before) * 1e12}
+    # The deck places its source REF_EARLY_NS ahead of lock; the reference
+    # path's delay to the PFD, read off the first edge, takes part of that.
+    lock = (first_ref_ns(run, preset) + REF_EARLY_NS) * 1e-9
+    phase = ref_edges[0] - lock
+    if not -2 * REF_EARLY_NS * 1e-9 < phase < 0:
+        raise BenchError(f"settling run: first reference edge at {ref_edges[0] * 1e9:.3f} ns, "
+                         f"{phase * 1e9:+.3f} ns from lock, not early")
+    refs = ref_edges[0] + np.arange(int((run.run_ns * 1e-9 - ref_edges[0]) * F_REF) + 1) / F_REF
+    offset = preset["vctrl_lock"] + run.vctrl_offset - fit["vctrl_fit"]
+    model = step_model.settle_residual(refs, phase, offset, loop, uncancelled_until=DAC_START_NS * 1e-9)
+    error, paired = step_model.settle_error_pct(times, values, refs, model)
+    mean = values[-step_model.SETTLE_WINDOW:].mean()
+    with open(run_dir / "settle_model.txt", "w") as out:
+        out.write(f"# fb edge time (ns), settling run's and model's residual less their means (ps); model of "
+                  f"band {loop['band']}, code {loop['code']}, Icp {loop['icp'] * 1e6:.2f} uA, "
+                  f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, vctrl {offset * 1e3:.1f} mV above lock\n")
+        for t, r, m in zip(times, values - mean, paired):
+            out.write(f"{t * 1e9:.4f} {r * 1e12:.3f} {m * 1e12:.3f}\n")
+    worst = int(np.argmax(np.abs(values - mean - paired)))
+    return {"error_pct": error, "offset_mv": offset * 1e3, "phase_ps": phase * 1e12, "worst_ns": times[worst] * 1e9,
+            "worst_ps": (values[worst] - mean - paired[worst]) * 1e12,
+            "excursion_ps": np.max(np.abs(values - mean)) * 1e12}
 
 
-def lock_start(run_dir, corner, vdd, preset, run, vvp, header):
-    """The lock run's first reference edge, half a VCO cycle after its divider's fb.
-
-    The transistor divider gives fb edges about 1 and 3.5 ns after the start
-    and then every ratio. A reference that began at the nominal 24.5 ns met
-    those edges some 23 ns late, and the down pulse that long pulled vctrl
-    over 200 mV from its lock value before the first reference edge. A
-    probe run of the same deck, its reference held low, finds the last fb
-    edge within LOCK_PROBE_NS, and the reference then starts on it: its
-    edges sit on fb until the DAC acts (dac_start_ns) and half a VCO cycle
-    after fb from then on, as in the step run.
-    """
+def probe_deck(run_dir, corner, vdd, preset, run, vvp, header):
+    """The lock deck for LOCK_PROBE_NS with one reference edge at PROBE_REF_NS (lock_start)."""
     probe = Form("lock", run.behavioural, LOCK_PROBE_NS, None, run.vctrl_offset, run.tmax_ps, run.options)
-    probe.first_ref_ns = 10 * LOCK_PROBE_NS
+    probe.first_ref_ns = PROBE_REF_NS
     folder = run_dir / "probe"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(folder, corner, vdd, preset, probe, vvp, header)
-    process = start_ngspice(folder, deck)
-    code = process.wait()
-    if code != 0:
-        raise BenchError(f"lock probe: ngspice exited with {code}; see {folder / 'ngspice.log'}")
+    return folder, write_deck(folder, corner, vdd, preset, probe, vvp, header)
+
+
+def lock_start(folder, vdd):
+    """The lock run's first reference edge, its reference path's delay and its first fb edge (ns).
+
+    The divider's state is set by .ic, so its first fb edge ends a whole
+    count of the ratio after the start. A probe run of the same deck finds
+    that edge and, from one later reference edge, the delay from the source
+    to the PFD's input. The reference then reaches the PFD half a VCO cycle
+    after fb, where lock holds it, less LOCK_PHASE_PS: fb is late by that
+    much, which must add charge. Until the DAC acts its edges sit on fb, less
+    the same LOCK_PHASE_PS (dac_start_ns).
+    """
     data = residual.read_wrdata(folder / "edges.txt", WAVES)
-    fb = residual.rising_edges(data["time"], data["fb"], vdd / 2, "fb")
-    fb = fb[fb < LOCK_PROBE_NS * 1e-9]
+    half = 0.5e9 / (F_REF * N_TOTAL)
+    source = PROBE_REF_NS - half                 # the probe's edge comes before the DAC acts
+    fb = residual.rising_edges(data["time"], data["fb"], vdd / 2, "fb") * 1e9
+    ref = residual.rising_edges(data["time"], data["ref"], vdd / 2, "ref") * 1e9
+    fb = fb[fb < source]
     if fb.size == 0:
-        raise BenchError(f"lock probe: no fb edge within {LOCK_PROBE_NS:g} ns; see {folder}")
-    return fb[-1] * 1e9 + 0.5e9 / (F_REF * N_TOTAL)
-
-
-def prepare(run_dir, corner, vdd, preset, run, header):
-    run_dir.mkdir(parents=True, exist_ok=True)
-    vvp = compile_logic(run_dir, run, preset)
-    if run.name == "lock" and not run.smoke:
-        run.first_ref_ns = lock_start(run_dir, corner, vdd, preset, run, vvp, header)
-    return write_deck(run_dir, corner, vdd, preset, run, vvp, header)
+        raise BenchError(f"lock probe: no fb edge before its reference edge at {source:.2f} ns; see {folder}")
+    ref = ref[ref > source]
+    if ref.size == 0 or ref[0] > source + 2.0:
+        raise BenchError(f"lock probe: no reference edge within 2 ns of its source's at {source:.2f} ns")
+    delay = ref[0] - source
+    return fb[0] + half - LOCK_PHASE_PS * 1e-3 - delay, delay, fb[0]
 
 
 def steps_per_cycle(figures, run):
     return figures["time_points"] / (run.run_ns * 1e-9 * F_REF * N_TOTAL)
+
+
+def smoke_stand_ins(preset):
+    """Stand-ins of a smoke run, which measures nothing: a line through lock, round delays."""
+    lock = preset["vctrl_lock"]
+    return {"vco_vctrl": [lock - 0.1, lock + 0.1], "vco_mhz": [732.0, 788.0], "fb_delay_ps": 500.0,
+            "pre_delay_ps": 500.0, "tap_rise_ps": 120.0, "tap_fall_ps": 100.0, "vctrl_fit": lock}
+
+
+def fit_decks(base, vdd, preset, header, smoke):
+    """The fit decks of the whole core, one a control voltage (tools/loop_presets.py)."""
+    ties = presets_tool().tie_nets(preset["band"], preset["icp_code"], preset["trim_src"], preset["trim_snk"])
+    decks = []
+    for k, vctrl in enumerate(presets_tool().fit_points(preset["vctrl_lock"])):
+        folder = base / "fit" / f"v{k}"
+        folder.mkdir(parents=True, exist_ok=True)
+        text = presets_tool().deck("coufrac core oscillator, fit of the loop bench's stand-ins", header, vdd,
+                                 vctrl, ties, SMOKE_RUN_NS if smoke else presets_tool().RUN_NS)
+        (folder / "core.sp").write_text(text)
+        decks.append((folder, vctrl))
+    return decks
+
+
+def finish_fit_deck(folder, process, status, usage):
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    if code != 0:
+        raise BenchError(f"fit deck: ngspice exited with {code}; see {folder / 'ngspice.log'}")
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if marker in text:
+            raise BenchError(f"fit deck: ngspice reported '{marker}'; see {folder / 'ngspice.log'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_tasks(tasks, cores=CORES):
+    """Run tasks at most cores at once, each when those it waits for have ended well.
+
+    A task is (name, after, start, finish): start returns a process, and
+    finish takes it with its status and usage. A task fails when its start
+    or finish raises or when one it waits for failed. Returns the failures
+    by name; the tasks start in list order as cores free.
+    """
+    done, failed, running = set(), {}, {}
+    waiting = list(tasks)
+    while waiting or running:
+        for task in list(waiting):
+            name, after, start, finish = task
+            lost = [other for other in after if other in failed]
+            if lost:
+                failed[name] = f"not run: {lost[0]} failed"
+                waiting.remove(task)
+            elif len(running) < cores and all(other in done for other in after):
+                waiting.remove(task)
+                try:
+                    running[name] = (start(), finish)
+                except (BenchError, ValueError, OSError) as error:
+                    failed[name] = str(error)
+        if not running:
+            for name, *_ in waiting:
+                failed[name] = "not run: waits for a task that never ran"
+            break
+        name, status, usage = wait_first({key: value[0] for key, value in running.items()})
+        process, finish = running.pop(name)
+        try:
+            finish(process, status, usage)
+            done.add(name)
+        except (BenchError, ValueError, OSError) as error:
+            failed[name] = str(error)
+    return failed
 
 
 # ------------------------------------------------------------------------------
@@ -791,7 +925,7 @@ def corner_setup(args):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--form", choices=["full", "settle", "step", "lock", "two-run"], default="full")
+    parser.add_argument("--form", choices=["full", "settle", "lock", "two-run"], default="full")
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--out", type=pathlib.Path, help="run folder (by hand)")
     parser.add_argument("--measure-only", action="store_true",
@@ -806,14 +940,12 @@ def main():
     unknown = behavioural - set(SWAPPABLE)
     if unknown:
         raise BenchError(f"cannot replace {sorted(unknown)}; choose from {SWAPPABLE}")
-    if behavioural and args.form not in ("full", "step"):
-        raise BenchError("--behavioural goes with --form full or --form step")
+    if behavioural and args.form != "full":
+        raise BenchError("--behavioural goes with --form full")
     if behavioural and "SIGNOFF_DIR" in os.environ:
         raise BenchError("development variants never run under signoff")
 
-    names = ["settle", "step", "lock"] if args.form == "two-run" else [args.form]
-    if "step" in names:
-        names.insert(names.index("step") + 1, "twin")
+    names = ["settle", "lock"] if args.form == "two-run" else [args.form]
     runs = [form(name, behavioural) for name in names]
     for run in runs:
         run.smoke = args.smoke
@@ -821,66 +953,148 @@ def main():
         raise BenchError("--smoke goes with a run by hand")
     base, corner, vdd, header_for = corner_setup(args)
     preset = presets(corner)
-
     folders = {run.name: base / run.name if len(runs) > 1 else base for run in runs}
+    # The stand-ins need the fit, and the settling and lock runs start from
+    # the voltage where it gives N f_ref, measured in the same run: the
+    # preset only centres the fit.
+    fitted = [run for run in runs if run.behavioural & {"vco", "divider"} or run.name == "lock"]
+    with_model = "settle" in names and not args.smoke
+    fit_file = base / "fit" / "fit.txt"
 
-    # The runs of the two-run form are independent, so they run side by side.
-    results = {}
+    # Fit decks, the settling run after them, the lock probe, the lock run
+    # after it and the model's loop parameters, at most CORES at once.
+    results, cpu = {}, {}
+    stand_ins = {}
     if args.measure_only:
         for run in runs:
-            figures = read_log(folders[run.name])
             cpu_file = folders[run.name] / "cpu_s.txt"
-            results[run.name] = (figures, float(cpu_file.read_text()) if cpu_file.exists() else float("nan"))
+            results[run.name] = read_log(folders[run.name])
+            cpu[run.name] = float(cpu_file.read_text()) if cpu_file.exists() else float("nan")
+        if fitted:
+            stand_ins = read_fit(fit_file)
+        failures = {}
     else:
-        # The settling run, the step run and its twin take a core each, and
-        # the lock run and the model's loop parameters follow one another on
-        # a fourth.
-        jobs = {run.name: (lambda r=run, d=prepare(folders[run.name], corner, vdd, preset, run, header_for(run)):
-                           start_ngspice(folders[r.name], d)) for run in runs}
-        if "step" in names and not args.smoke and "pfd" not in behavioural:
-            jobs["model"] = lambda: start_model(base / "model_loop", corner, preset)
-        alone = [name for name in ("settle", "step", "twin") if name in jobs]
-        queued = [name for name in jobs if name not in alone]
-        running = {name: jobs[name]() for name in alone + queued[:1]}
-        queue = queued[1:]
-        failures = []
-        model_failure = None
-        while running:
-            name, status, usage = wait_first(running)
-            process = running.pop(name)
-            try:
-                if name == "model":
-                    try:
-                        finish_model(base / "model_loop", process, status)
-                    except BenchError as error:
-                        model_failure = str(error)
+        tasks = []
+        fit_names = []
+        if fitted:
+            points = []
+
+            def fit_task(folder, index):
+                def finish(process, status, usage):
+                    cpu[f"fit{index}"] = finish_fit_deck(folder, process, status, usage)
+                    if not args.smoke:
+                        points.append((index, presets_tool().read_point(folder, vdd)))
+                return (f"fit{index}", (), lambda: start_ngspice(folder, folder / "core.sp"), finish)
+
+            header = header_for(form("lock"))
+            decks = fit_decks(base, vdd, preset, header, args.smoke)
+            for index, (folder, _) in enumerate(decks):
+                tasks.append(fit_task(folder, index))
+                fit_names.append(f"fit{index}")
+
+            def make_fit():
+                if args.smoke:
+                    stand_ins.update(smoke_stand_ins(preset))
+                    return
+                ordered = [value for _, value in sorted(points)]
+                stand_ins.update(presets_tool().fit([v for _, v in decks], ordered))
+                write_fit(fit_file, stand_ins)
+
+        for run in runs:
+            folder = folders[run.name]
+            folder.mkdir(parents=True, exist_ok=True)
+            vvp = compile_logic(folder, run, preset) if run not in fitted else None
+
+            def start_run(run=run, folder=folder, vvp=vvp):
+                if run in fitted:
+                    if not stand_ins:
+                        make_fit()
+                    deck_preset = started(preset, stand_ins)
+                    image = compile_logic(folder, run, deck_preset)
                 else:
-                    figures, cpu = finish_ngspice(folders[name], process, status, usage)
-                    (folders[name] / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
-                    results[name] = (figures, cpu)
-            except BenchError as error:
-                failures.append(str(error))
-            if name not in alone and queue:
-                following = queue.pop(0)
-                running[following] = jobs[following]()
-        if failures:
-            raise BenchError("; ".join(failures))
+                    deck_preset, image = preset, vvp
+                deck = write_deck(folder, corner, vdd, deck_preset, run, image, header_for(run))
+                return start_ngspice(folder, deck)
+
+            def finish_run(process, status, usage, run=run, folder=folder):
+                results[run.name], cpu[run.name] = finish_ngspice(folder, process, status, usage)
+                (folder / "cpu_s.txt").write_text(f"{cpu[run.name]:.1f}\n")
+
+            after = tuple(fit_names) if run in fitted else ()
+            if run.name == "lock" and not args.smoke:
+                def start_probe(run=run, folder=folder):
+                    if not stand_ins:
+                        make_fit()
+                    deck_preset = started(preset, stand_ins)
+                    image = compile_logic(folder, run, deck_preset)
+                    probe, deck = probe_deck(folder, corner, vdd, deck_preset, run, image, header_for(run))
+                    return start_ngspice(probe, deck)
+
+                def finish_probe(process, status, usage, run=run, folder=folder):
+                    code = os.waitstatus_to_exitcode(status)
+                    process.returncode = code
+                    if code != 0:
+                        raise BenchError(f"lock probe: ngspice exited with {code}; see {folder / 'probe'}")
+                    cpu["probe"] = usage.ru_utime + usage.ru_stime
+                    run.first_ref_ns, delay, first_fb = lock_start(folder / "probe", vdd)
+                    print(f"# lock probe at {corner}: first fb edge at {first_fb:.3f} ns, reference path "
+                          f"{delay * 1e3:.0f} ps from source to PFD; the lock run's reference source starts "
+                          f"at {run.first_ref_ns:.3f} ns")
+
+                tasks.append(("probe", tuple(fit_names), start_probe, finish_probe))
+                after = ("probe",)
+            tasks.append((run.name, after, start_run, finish_run))
+        if with_model:
+            def finish_model_task(process, status, usage):
+                finish_model(base / "model_loop", process, status)
+                cpu["model"] = usage.ru_utime + usage.ru_stime
+
+            tasks.append(("model", (), lambda: start_model(base / "model_loop", corner, preset), finish_model_task))
+        # The fit decks and the settling run lie on the longest path, so they come first.
+        order = {name: rank for rank, name in enumerate(fit_names + ["settle", "full", "probe", "lock", "model"])}
+        tasks.sort(key=lambda task: order[task[0]])
+        failures = run_tasks(tasks)
+        run_failures = {name: text for name, text in failures.items() if name in folders}
+        if run_failures and len(run_failures) == len(runs):
+            raise BenchError("; ".join(f"{name}: {text}" for name, text in failures.items()))
 
     if args.smoke:
         for run in runs:
-            figures, cpu = results[run.name]
-            print(f"# smoke run of the {run.name} deck at {corner}: {SMOKE_RUN_NS:g} ns, "
-                  f"{figures['time_points']:.0f} time points, {cpu:.0f} CPU s, folder {folders[run.name]}")
+            if run.name in results:
+                print(f"# smoke run of the {run.name} deck at {corner}: {SMOKE_RUN_NS:g} ns, "
+                      f"{results[run.name]['time_points']:.0f} time points, {cpu[run.name]:.0f} CPU s, "
+                      f"folder {folders[run.name]}")
+        for name in sorted(cpu):
+            if name.startswith("fit"):
+                print(f"# smoke run of the {name} deck at {corner}: {cpu[name]:.0f} CPU s, folder {base / 'fit'}")
+        if failures:
+            raise BenchError("; ".join(f"{name}: {text}" for name, text in failures.items()))
         return
 
-    # A measurement that fails leaves its own figures out, so that signoff
-    # reports those rows as unmeasured, and the other runs' rows stay judged.
+    if stand_ins:
+        fit_cpu = sum(value for name, value in cpu.items() if name.startswith("fit"))
+        print(f"# fit decks of the whole core at {corner}, band {preset['band']}, vctrl held at "
+              f"{', '.join(f'{v:.3f}' for v in stand_ins['vco_vctrl'])} V ({fit_cpu:.0f} CPU s in all), "
+              f"fitting the settling run's stand-ins:")
+        for line in presets_tool().describe(stand_ins):
+            print(f"#   {line}")
+        print(f"# the preset vctrl_lock is {preset['vctrl_lock']:.3f} V; the settling and lock runs start from "
+              f"the fitted {stand_ins['vctrl_fit']:.4f} V")
+        print(f"fit_cpu_s = {fit_cpu:.1f}")
+    if "model" in cpu:
+        print(f"model_cpu_s = {cpu['model']:.1f}")
+
+    # A run that failed or whose measurement fails leaves its own figures
+    # out, so that signoff reports those rows as unmeasured, and the other
+    # runs' rows stay judged.
     unmeasured = []
     for run in runs:
         try:
-            report_run(run, folders, results[run.name], corner, vdd, preset, base,
-                       None if args.measure_only else model_failure)
-        except (BenchError, ValueError) as error:
+            if run.name in failures:
+                raise BenchError(failures[run.name])
+            report_run(run, folders, (results[run.name], cpu[run.name]), corner, vdd, started(preset, stand_ins),
+                       base, failures.get("model"), cpu.get("probe"))
+        except (BenchError, ValueError, OSError) as error:
             unmeasured.append(run.name)
             print(f"# {run.name} run at {corner}: measurement failed: {error}")
             print(f"loop bench: {run.name} run at {corner}: measurement failed: {error}", file=sys.stderr)
@@ -888,62 +1102,54 @@ def main():
         print(f"# runs without figures: {', '.join(unmeasured)}")
 
 
-def development_loop(preset):
-    """Loop parameters of the stand-ins: pump of 12.5 uA a code, the ideal filter, the fitted curve."""
-    curve_v, curve_f = np.array(preset["vco_vctrl"]), np.array(preset["vco_mhz"]) * 1e6
-    f0 = F_REF * N_TOTAL
-    i = int(np.clip(np.searchsorted(curve_f, f0), 1, curve_f.size - 1))
-    return {"icp": 12.5e-6 * preset["icp_code"], "kvco": (curve_f[i] - curve_f[i - 1]) / (curve_v[i] - curve_v[i - 1]),
-            "n": N_TOTAL, "r": 11e3, "c1": C1_NOMINAL, "c2": C2_NOMINAL, "f_ref": F_REF,
-            "band": preset["band"], "code": preset["icp_code"]}
+def started(preset, stand_ins):
+    """The presets with the fit, and vctrl_lock where the fit gives N f_ref, as the decks start."""
+    if not stand_ins:
+        return dict(preset)
+    return preset | stand_ins | {"vctrl_preset": preset["vctrl_lock"], "vctrl_lock": stand_ins["vctrl_fit"]}
 
 
-def report_run(run, folders, result_and_cpu, corner, vdd, preset, base, model_failure):
+FIT_KEYS = ("vco_vctrl", "vco_mhz", "fb_delay_ps", "pre_delay_ps", "tap_rise_ps", "tap_fall_ps", "vctrl_fit")
+
+
+def write_fit(path, fit):
+    """The run's own fit, in its folder, for --measure-only."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(fit, indent=1) + "\n")
+
+
+def read_fit(path):
+    """The fit that write_fit wrote."""
+    try:
+        fit = json.loads(path.read_text())
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read the run's fit ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path}: garbled fit ({error.msg})") from None
+    missing = [key for key in FIT_KEYS if key not in fit]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return fit
+
+
+def presets_tool():
+    """tools/loop_presets.py, which imports this bench, so it is loaded once this one is."""
+    import loop_presets
+    return loop_presets
+
+
+def report_run(run, folders, result_and_cpu, corner, vdd, preset, base, model_failure, probe_cpu):
     """Measure one finished run and print its figures."""
     folder = folders[run.name]
     figures, cpu = result_and_cpu
     steps = steps_per_cycle(figures, run)
     label = {"full": "full transistor run", "lock": "lock run on transistors",
-             "settle": "settling run, oscillator and divider as fitted stand-ins",
-             "step": "step run from lock, oscillator and divider as fitted stand-ins",
-             "twin": "twin of the step run without the step"}[run.name]
+             "settle": "settling run with fitted stand-ins"}[run.name]
     if run.behavioural - {"vco", "divider"} or (run.behavioural and run.name == "full"):
         label = "development run, stand-ins for " + ", ".join(sorted(run.behavioural))
     (folder / "label.txt").write_text(f"{label}, {corner}\n")
     print(f"# {label} at {corner}: {cpu:.0f} CPU s, {steps:.1f} steps a VCO cycle, "
           f"{figures['cosim_reversals']:.0f} co-simulation time reversals, folder {folder}")
-    if run.name == "twin":
-        print(f"twin_cpu_s = {cpu:.1f}")
-        return
-    if run.name == "step":
-        result = measure_step(folder, folders["twin"], vdd, run, preset)
-        print(f"# step run: residual {result['start_pp_ps']:.1f} ps peak to peak from the DAC's start to the "
-              f"step, {result['before_ps']:.3f} ps from the twin's before the step; less the twin's, least "
-              f"{result['response'].min() * 1e12:.1f} ps and last {result['response'][-1] * 1e12:.1f} ps "
-              f"after it (step.txt)")
-        print(f"step_cpu_s = {cpu:.1f}")
-        if model_failure:
-            raise BenchError(f"the model's loop parameters failed: {model_failure}")
-        source = "benches/model.py --loop-only, schematic"
-        if "pfd" in run.behavioural:
-            loop = development_loop(preset)
-            source = "the stand-ins' own values"
-        else:
-            loop = step_model.read_loop(base / "model_loop" / "params.txt", preset["band"], code=preset["icp_code"])
-        model = step_model.step_residual(result["times"], STEP_PS * 1e-12, loop)
-        error = step_model.step_error_pct(result["times"], result["response"], model, STEP_PS * 1e-12,
-                                          span=STEP_SPAN_NS * 1e-9)
-        with open(folder / "step_model.txt", "w") as out:
-            out.write(f"# fb edge time after the first stepped reference edge (ns), measured and model "
-                      f"residual (ps); model of band {loop['band']}, code {loop['code']}, "
-                      f"Icp {loop['icp'] * 1e6:.2f} uA, Kvco {loop['kvco'] / 1e6:.1f} MHz/V\n")
-            for t, r, m in zip(result["times"], result["response"], model):
-                out.write(f"{t * 1e9:.4f} {r * 1e12:.3f} {m * 1e12:.3f}\n")
-        print(f"# model of the step: band {loop['band']}, Icp {loop['icp'] * 1e6:.2f} uA, "
-              f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, R {loop['r'] / 1e3:.2f} kOhm, C1 {loop['c1'] * 1e12:.2f} pF, "
-              f"C2 {loop['c2'] * 1e12:.2f} pF ({source}), step_model.txt")
-        print(f"step_error_pct = {error:.2f}")
-        return
     if run.name in ("full", "settle"):
         result = measure_settling(folder, vdd, run)
         print(f"settle_ns = {result['settle_ns']:.1f}")
@@ -952,14 +1158,38 @@ def report_run(run, folders, result_and_cpu, corner, vdd, preset, base, model_fa
         print(f"{run.name}_steps_per_vco_cycle = {steps:.1f}")
         if run.name == "full":
             print(f"power_mw = {figures['power_mw']:.3f}")
-    else:
-        result = measure_lock(folder, vdd)
-        print(f"power_mw = {figures['power_mw']:.3f}")
-        print(f"count_errors = {result['count_errors']}")
+            return
+        if model_failure:
+            raise BenchError(f"the model's loop parameters failed: {model_failure}")
+        loop = step_model.read_loop(base / "model_loop" / "params.txt", preset["band"], code=preset["icp_code"])
+        agreement = settle_model(folder, vdd, run, preset, loop, preset)
+        print(f"# model from the settling run's start (reference {-agreement['phase_ps']:.0f} ps early at the PFD, "
+              f"vctrl {agreement['offset_mv']:.1f} mV above the fitted lock voltage on C1 and C2): band {loop['band']}, "
+              f"Icp {loop['icp'] * 1e6:.2f} uA, Kvco {loop['kvco'] / 1e6:.1f} MHz/V, R {loop['r'] / 1e3:.2f} kOhm, "
+              f"C1 {loop['c1'] * 1e12:.2f} pF, C2 {loop['c2'] * 1e12:.2f} pF (benches/model.py --loop-only)")
+        print(f"# settling run against the model: largest difference {agreement['worst_ps']:.1f} ps at "
+              f"{agreement['worst_ns']:.1f} ns, of an excursion of {agreement['excursion_ps']:.1f} ps "
+              f"(settle_model.txt)")
+        print(f"step_error_pct = {agreement['error_pct']:.2f}")
+        return
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    result = measure_lock(folder, vdd, preset)
+    print(f"# lock run: divider state set by .ic, ratio lines at {N_INT} from the start, reference "
+          f"{LOCK_PHASE_PS:g} ps early at the PFD; first fb edge at {result['first_fb_ns']:.2f} ns; error at the first "
+          f"edge after reset {result['error_first_ps']:.1f} ps, at the last {result['error_last_ps']:.1f} ps")
+    print(f"# lock run: vctrl from {result['vctrl_low_mv']:+.1f} to {result['vctrl_high_mv']:+.1f} mV about "
+          f"the fitted lock voltage, {result['vctrl_end_mv']:+.1f} mV at the end")
+    print(f"first_count = {result['first_count']}")
+    print(f"count_errors = {result['count_errors']}")
+    if result["sign_failure"] is None:
         print(f"sign_errors = {result['sign_errors']}")
-        print(f"lock_cpu_s = {cpu:.1f}")
-        print(f"lock_steps_per_vco_cycle = {steps:.1f}")
-        print(f"# {result['count_cycles']} intervals counted, {result['sign_cycles']} corrections judged")
+    print(f"lock_cpu_s = {cpu:.1f}")
+    if probe_cpu is not None:
+        print(f"lock_probe_cpu_s = {probe_cpu:.1f}")
+    print(f"lock_steps_per_vco_cycle = {steps:.1f}")
+    print(f"# {result['count_cycles']} intervals counted, {result['sign_cycles']} corrections judged")
+    if result["sign_failure"] is not None:
+        raise BenchError(f"lock run: the sign of its corrections was not judged: {result['sign_failure']}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# step.py    loop model's response to a reference phase step
+# step.py    loop model's response to a phase or frequency step
 # ------------------------------------------------------------------------------
-"""Residual of the linear loop model after a reference phase step.
+"""Residual of the linear loop model after a reference phase step, or from a start off lock.
 
-The loop bench steps the reference phase in its step run and compares the
+The loop bench compares its settling run, which starts with the reference
+early and the control voltage 50 mV high, with settle_residual through
+settle_error_pct (last section).
+
+The step run of earlier rounds stepped the reference phase and compared the
 residual at each fb edge after the step with this model's. The measured
 response is the step run's residual less that of its twin, the same deck
 without the step, so that what the start and the modulator leave in the
@@ -324,3 +328,87 @@ def step_error_pct(measured_times, measured_residual, model_residual, step, span
                          f"short of {span * 1e9:.0f} ns")
     inside = times <= times[0] + span
     return float(100 * np.max(np.abs(measured[inside] - model[inside])) / abs(step))
+
+
+# ------------------------------------------------------------------------------
+# Settling from a phase and frequency step
+# ------------------------------------------------------------------------------
+
+SETTLE_PAIR   = 0.25                    # a measured edge lies within this many periods of its reference edge
+SETTLE_WINDOW = 20                      # last edges whose mean centres both residuals
+
+
+def settle_residual(ref_times, phase, offset, loop, uncancelled_until=None):
+    """Model residual (s) at each reference edge of a run started off lock.
+
+    The oscillator starts at t = 0 at its lock phase with the control voltage
+    offset volts above its lock value on C1 and C2, and the reference comes
+    phase seconds late against lock (negative when early). The offset alone
+    draws fb ahead by Kvco offset t / f0, a frequency step, and the phase is
+    a phase step. Each reference edge k then leaves a time error
+
+        e_k = phase - a_k + u_k,
+        a_k = -Kvco offset t_k / f0 + sum over j < k of e_j g(t_k - t_j),
+
+    where u_k is half a VCO cycle for an edge before uncancelled_until (the
+    DAC has no code yet and the pump's half cycle goes uncancelled) and zero
+    after it. The residual less its lock value is a_k - phase.
+    """
+    times = edge_times(ref_times, "reference edge times")
+    for name, value in (("phase", phase), ("offset", offset)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} {value} is not finite")
+    check_loop(loop)
+    if uncancelled_until is not None and not np.isfinite(uncancelled_until):
+        raise ValueError(f"uncancelled_until {uncancelled_until} is not finite")
+    until = -np.inf if uncancelled_until is None else uncancelled_until
+    f0 = loop["n"] * loop["f_ref"]
+    half = 0.5 / f0
+    terms = impulse_terms(loop)
+    response = impulse_response(times[:, None] - times[None, :], terms)
+    drift = -loop["kvco"] * offset * times / f0
+    delay = np.empty(times.size)
+    error = np.empty(times.size)
+    for k in range(times.size):
+        delay[k] = drift[k] + response[k, :k] @ error[:k]
+        error[k] = phase - delay[k] + (half if times[k] < until else 0.0)
+    return delay - phase
+
+
+def settle_error_pct(measured_times, measured_residual, ref_times, model_residual, window=SETTLE_WINDOW):
+    """Largest difference of measured and model residual, in percent of the run's excursion.
+
+    measured_times and measured_residual are the settling run's fb edges and
+    residuals (s), ref_times and model_residual the model's reference edges
+    and residuals (settle_residual). Each measured edge is paired with the
+    nearest reference edge, within a quarter period. Both residuals are
+    taken less their mean over the last window measured edges, as the
+    settling figures are, and the largest magnitude of their difference over
+    every measured edge is given in percent of the largest magnitude of the
+    measured one. Returns the figure and the model residual at the measured
+    edges, centred.
+    """
+    times = edge_times(measured_times, "measured times", least=window + 1)
+    refs = edge_times(ref_times, "reference edge times", least=2)
+    measured = np.asarray(measured_residual, dtype=float) if measured_residual is not None else np.array([])
+    model = np.asarray(model_residual, dtype=float) if model_residual is not None else np.array([])
+    if measured.shape != times.shape or model.shape != refs.shape:
+        raise ValueError(f"{times.size} measured times for {measured.size} residuals, "
+                         f"{refs.size} reference edges for {model.size} model residuals")
+    if not np.isfinite(measured).all() or not np.isfinite(model).all():
+        raise ValueError("a residual is not finite")
+    period = float(np.median(np.diff(refs)))
+    index = np.clip(np.rint((times - refs[0]) / period).astype(int), 0, refs.size - 1)
+    apart = np.abs(times - refs[index])
+    if apart.max() > SETTLE_PAIR * period:
+        at = int(np.argmax(apart))
+        raise ValueError(f"fb edge at {times[at] * 1e9:.3f} ns has no reference edge within "
+                         f"{SETTLE_PAIR * period * 1e9:.2f} ns")
+    if np.unique(index).size != index.size:
+        raise ValueError("two measured edges pair with one reference edge")
+    measured = measured - measured[-window:].mean()
+    paired = model[index] - model[index][-window:].mean()
+    excursion = np.max(np.abs(measured))
+    if excursion == 0:
+        raise ValueError("the measured residual never leaves its mean")
+    return float(100 * np.max(np.abs(measured - paired)) / excursion), paired

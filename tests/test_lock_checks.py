@@ -73,6 +73,28 @@ def test_count_refuses_short_or_bad_input():
         lock_checks.count_errors(fb, bad, [19, 20])
 
 
+def test_first_count_is_the_ratio():
+    fb, taps = divider_edges([19, 18, 20])
+    assert lock_checks.first_count(fb, taps) == 19
+
+
+def test_first_count_of_a_swallowed_start():
+    # a start lost after two early edges: 10 + 19 tap cycles to the next fb
+    fb, taps = divider_edges([29, 19])
+    assert lock_checks.first_count(fb, taps) == 29
+    fb, taps = divider_edges([18, 29])
+    assert lock_checks.first_count(fb, taps) == 18
+
+
+def test_first_count_refuses_short_or_bad_input():
+    fb, taps = divider_edges([19, 19])
+    for fb_edges, tap_edges in [(fb[:1], taps), (fb, taps[:1]), (fb[::-1], taps), (fb, taps[::-1]),
+                                (fb, taps[taps > fb[0] + 1e-9]), (fb, taps[taps < fb[1] - 1e-9]),
+                                (np.where(fb > fb[0], np.nan, fb), taps), (None, taps)]:
+        with pytest.raises((ValueError, TypeError)):
+            lock_checks.first_count(fb_edges, tap_edges)
+
+
 # ------------------------------------------------------------------------------
 # Sign
 # ------------------------------------------------------------------------------

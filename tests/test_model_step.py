@@ -308,3 +308,157 @@ def test_error_fails_on_missing_or_garbled_input():
     for arguments in bad_inputs:
         with pytest.raises(ValueError):
             step.step_error_pct(*arguments)
+
+# ------------------------------------------------------------------------------
+# Settling from a phase and frequency step
+# ------------------------------------------------------------------------------
+
+FIRST   = 17.2e-9                       # the settling run's first reference edge
+EARLY   = -0.5e-9                       # reference 0.5 ns early
+OFFSET  = 0.05                          # vctrl 50 mV high on C1 and C2
+DAC_ON  = 72.6e-9                       # edges before this carry an uncancelled half cycle
+
+
+def settle_node_equations(loop, refs, phase, offset, until, substeps=400):
+    """Residuals from the filter's node equations from t = 0, with the state the model starts from."""
+    r, c1, c2 = loop["r"], loop["c1"], loop["c2"]
+    matrix = np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+    rate = loop["kvco"] / (loop["n"] * loop["f_ref"])
+    half = 0.5 / (loop["n"] * loop["f_ref"])
+    v = np.array([-offset, -offset])     # a high vctrl draws fb ahead
+    delay, now, out = 0.0, 0.0, []
+    for edge in refs:
+        dt = (edge - now) / substeps
+        for _ in range(substeps):
+            k1 = matrix @ v
+            k2 = matrix @ (v + dt / 2 * k1)
+            k3 = matrix @ (v + dt / 2 * k2)
+            k4 = matrix @ (v + dt * k3)
+            following = v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            delay += rate * dt * (v[0] + 4 * (v[0] + following[0]) / 2 + following[0]) / 6
+            v = following
+        now = edge
+        out.append(delay - phase)
+        v[0] += loop["icp"] * (phase - delay + (half if edge < until else 0.0)) / c2
+    return np.array(out)
+
+
+def settle_refs(count=76):
+    return FIRST + np.arange(count) * T_REF
+
+
+def test_settling_matches_the_filter_node_equations():
+    refs = settle_refs(30)
+    model = step.settle_residual(refs, EARLY, OFFSET, LOOP, uncancelled_until=DAC_ON)
+    assert np.max(np.abs(model - settle_node_equations(LOOP, refs, EARLY, OFFSET, DAC_ON))) < 1e-15
+
+
+def test_settling_first_edge_by_hand():
+    # the first edge sees the drift of the offset alone, 12.6 VCO cycles' worth
+    model = step.settle_residual(settle_refs(2), EARLY, OFFSET, LOOP)
+    drift = LOOP["kvco"] * OFFSET * FIRST / (LOOP["n"] * LOOP["f_ref"])
+    assert model[0] == pytest.approx(-drift - EARLY, rel=1e-12)
+    # from lock the model stays there
+    assert np.all(step.settle_residual(settle_refs(), 0.0, 0.0, LOOP) == 0.0)
+
+
+def test_settling_phase_and_offset_are_linear_and_signed():
+    refs = settle_refs()
+    phase_only = step.settle_residual(refs, EARLY, 0.0, LOOP)
+    offset_only = step.settle_residual(refs, 0.0, OFFSET, LOOP)
+    both = step.settle_residual(refs, EARLY, OFFSET, LOOP)
+    assert np.allclose(both, phase_only + offset_only, rtol=0, atol=1e-18)
+    assert np.allclose(step.settle_residual(refs, -EARLY, -OFFSET, LOOP), -both, rtol=0, atol=1e-18)
+    # a high vctrl draws fb ahead: the residual falls first and returns
+    assert offset_only[3] < offset_only[0] < 0
+    assert abs(offset_only[-1]) < 0.1 * np.max(np.abs(offset_only))
+
+
+def test_settling_uncancelled_edges_draw_fb_back():
+    refs = settle_refs()
+    base = step.settle_residual(refs, EARLY, OFFSET, LOOP)
+    kept = step.settle_residual(refs, EARLY, OFFSET, LOOP, uncancelled_until=DAC_ON)
+    assert np.all(kept[:1] == base[:1])
+    assert kept[3] > base[3]
+
+
+def measured_settling(loop=LOOP):
+    """A settling run made by the model itself: fb edges after the reset, 0.3 ns after their reference edges."""
+    refs = settle_refs()
+    model = step.settle_residual(refs, EARLY, OFFSET, loop, uncancelled_until=DAC_ON)
+    after = refs > 80e-9
+    return refs[after] + 0.3e-9, model[after], refs
+
+
+def test_settling_error_of_a_known_difference_in_both_orders():
+    times, measured, refs = measured_settling()
+    model = step.settle_residual(refs, EARLY, OFFSET, LOOP, uncancelled_until=DAC_ON)
+    excursion = np.max(np.abs(measured - measured[-20:].mean()))
+    for first, second in ((30e-12, -10e-12), (10e-12, -30e-12)):
+        changed = measured.copy()
+        changed[5] += first
+        changed[9] += second
+        figure, _ = step.settle_error_pct(times, changed, refs, model)
+        # the change moves the excursion by up to 30 ps as well
+        assert figure == pytest.approx(100 * 30e-12 / excursion, rel=0.03)
+    figure, paired = step.settle_error_pct(times, measured, refs, model)
+    assert figure == pytest.approx(0.0, abs=1e-9)
+    assert np.allclose(paired, measured - measured[-20:].mean(), rtol=0, atol=1e-18)
+
+
+def test_settling_error_is_blind_to_a_static_offset():
+    times, measured, refs = measured_settling()
+    model = step.settle_residual(refs, EARLY, OFFSET, LOOP, uncancelled_until=DAC_ON)
+    figure, _ = step.settle_error_pct(times, measured - 658e-12, refs, model)
+    assert figure == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, least", [
+    ({"icp": 2 * LOOP["icp"]}, 50),
+    ({"icp": LOOP["icp"] / 2}, 100),
+    ({"kvco": 2 * LOOP["kvco"]}, 40),
+    ({"r": 2 * LOOP["r"]}, 50),               # the zero at half its frequency
+    ({"r": LOOP["r"] / 2}, 50),
+])
+def test_settling_error_catches_a_factor_of_two(change, least):
+    # the trajectory of the true loop against a model that is wrong by a factor of 2
+    times, measured, refs = measured_settling()
+    wrong = step.settle_residual(refs, EARLY, OFFSET, {**LOOP, **change}, uncancelled_until=DAC_ON)
+    figure, _ = step.settle_error_pct(times, measured, refs, wrong)
+    assert figure > least
+    # and the other way round
+    times, measured, refs = measured_settling({**LOOP, **change})
+    right = step.settle_residual(refs, EARLY, OFFSET, LOOP, uncancelled_until=DAC_ON)
+    assert step.settle_error_pct(times, measured, refs, right)[0] > 20
+
+
+def test_settling_error_catches_a_swapped_sign():
+    times, measured, refs = measured_settling()
+    model = step.settle_residual(refs, EARLY, OFFSET, LOOP, uncancelled_until=DAC_ON)
+    assert step.settle_error_pct(times, -measured, refs, model)[0] == pytest.approx(200.0)
+    wrong = step.settle_residual(refs, EARLY, -OFFSET, LOOP, uncancelled_until=DAC_ON)
+    assert step.settle_error_pct(times, measured, refs, wrong)[0] > 100
+
+
+def test_settling_error_fails_on_missing_or_garbled_input():
+    times, measured, refs = measured_settling()
+    model = step.settle_residual(refs, EARLY, OFFSET, LOOP, uncancelled_until=DAC_ON)
+    bad_inputs = [
+        (None, measured, refs, model),
+        (times, None, refs, model),
+        (times, measured, refs, model[:-1]),
+        (times, measured[:-1], refs, model),
+        (times[::-1], measured, refs, model),
+        (times, np.where(times > 1e-6, np.nan, measured), refs, model),
+        (times[:15], measured[:15], refs, model),                     # shorter than the mean's window
+        (times + 8e-9, measured, refs, model),                        # no reference edge near
+        (np.sort(np.append(times, times[4] + 1e-9)), np.append(measured, 0.0), refs, model),
+        (times, np.zeros_like(measured), refs, model),                # never leaves its mean
+    ]
+    for arguments in bad_inputs:
+        with pytest.raises(ValueError):
+            step.settle_error_pct(*arguments)
+    for arguments in [([], EARLY, OFFSET, LOOP), (refs, float("nan"), OFFSET, LOOP),
+                      (refs, EARLY, float("inf"), LOOP), (refs, EARLY, OFFSET, {**LOOP, "icp": -1.0})]:
+        with pytest.raises(ValueError):
+            step.settle_residual(*arguments)

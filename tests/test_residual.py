@@ -400,3 +400,32 @@ def test_command_line_fails_on_wrong_run_length(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "run's length" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# DAC codes
+# ------------------------------------------------------------------------------
+
+def test_dac_codes_follow_their_fb_lines(tmp_path):
+    # the settling run logs a code after each fb line, the lock run one before the first
+    after = tmp_path / "after.log"
+    after.write_text("fb 0 19 -0.0010\ncode 0 -16\nfb 1 20 0.9980\ncode 1 16\nfb 2 18 -0.0029\n")
+    assert list(tool.read_dac_codes(after)) == [-16, 16]
+    before = tmp_path / "before.log"
+    before.write_text("code 0 -16\nfb 0 19 -0.0010\ncode 1 -15\nfb 1 20 0.9980\ncode 2 16\n")
+    assert list(tool.read_dac_codes(before)) == [-15, 16]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("fb 0 19 0.1\ncode 0 x\n", "garbled"),
+    ("fb 0 19 0.1\ncode 0\n", "garbled"),
+    ("fb 0 19 0.1\nfb 1 19 0.1\ncode 0 3\n", "two fb lines"),
+    ("fb 0 19 0.1\n", "no code"),
+    ("fb 0 19 0.1\nnoise\n", "garbled"),
+    ("", "empty"),
+])
+def test_dac_codes_refuse_a_bad_log(tmp_path, text, message):
+    path = tmp_path / "logic.log"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        tool.read_dac_codes(path)

@@ -49,6 +49,21 @@ def count_errors(fb_edges, tap_edges, ratios):
     return errors, intervals
 
 
+def first_count(fb_edges, tap_edges):
+    """Tap edges in the first fb interval of a run, counted as count_errors does.
+
+    fb_edges are every fb edge from the run's start, so this is the count
+    that the divider makes from the state it starts in.
+    """
+    fb_edges = _array("fb edges", fb_edges, 2)
+    tap_edges = _array("tap edges", tap_edges, 2)
+    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(tap_edges) <= 0):
+        raise ValueError("edges must rise in time")
+    if tap_edges[0] > fb_edges[0] or tap_edges[-1] < fb_edges[1]:
+        raise ValueError("tap edges do not span the first fb interval")
+    return int(np.count_nonzero((tap_edges > fb_edges[0]) & (tap_edges <= fb_edges[1])))
+
+
 # ------------------------------------------------------------------------------
 # Sign of each correction
 # ------------------------------------------------------------------------------

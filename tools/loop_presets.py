@@ -5,15 +5,15 @@
 """Measure the preset band's tuning curve and the divider's delays in coufrac_core.
 
 The loop bench's settling run replaces the oscillator and the divider by
-stand-ins. This script fits them to the transistor core at one corner: it
-holds vctrl at five points across the window, runs the whole core with every
-load it has in the loop, and reads the tap frequency, the delays from a tap
-edge to fb and to pre, and tap's 10 to 90% edges. The models are those of
-signoff's corner, with its resistor and capacitor sections. It prints the
-lines of benches/loop_presets.toml for the corner; band, pump code and trims
-are given on the command line.
+stand-ins, which the bench fits in the same run, at its corner, from decks
+that this module writes and reads (benches/loop.py, fit_stand_ins). Each deck
+holds vctrl at one point about the preset lock voltage and runs the whole
+core with every load it has in the loop, and the bench reads the tap
+frequency, the delays from a tap edge to fb and to pre, and tap's 10 to 90%
+edges. By hand, the same decks run with the model sections that signoff
+loads at the corner and print the fit:
 
-    python3 tools/loop_presets.py --corner tt --band 10 --out build/presets/tt
+    python3 tools/loop_presets.py --corner tt --band 10 --vctrl 0.936 --out build/presets/tt
 """
 
 import argparse
@@ -41,8 +41,8 @@ RATIO     = 19
 TARGET    = 760.04e6                 # 40 MHz times 19 + 1/1024
 RUN_NS    = 70.0
 SKIP_NS   = 20.0                     # bias start and ring start-up
-STEP_PS   = 10.0
-POINTS    = 5
+STEPS     = 50                       # time steps a VCO cycle at most, as in the lock run
+SPAN_V    = 0.1                      # fit points below and above the preset lock voltage
 
 
 # Model sections of each corner, as signoff loads them: transistor process,
@@ -87,23 +87,30 @@ def tie_nets(band, icp_code, trim_src, trim_snk):
     return {name: "tie_hi" if value else "tie_lo" for name, value in values}
 
 
-def deck(corner, vctrl, ties):
+def fit_points(vctrl_lock):
+    """Control voltages of the fit: the preset lock voltage and SPAN_V either side."""
+    return [vctrl_lock - SPAN_V, vctrl_lock, vctrl_lock + SPAN_V]
+
+
+def hand_header(corner):
+    """Deck header of a run by hand: signoff's model sections, the kit cells and the blocks."""
     vdd, temp = CORNERS[corner]
+    return [*model_header(corner), f".temp {temp}", f".param vdd={vdd}", f".include {loop.STD_CELLS}",
+            *[f".include {ROOT / 'cells' / (b + '.spice')}" for b in loop.BLOCKS]]
+
+
+def deck(title, header, vdd, vctrl, ties, run_ns=RUN_NS):
+    """The whole core with vctrl held, saving tap, fb and pre."""
     ports = loop.core_ports(ties)
     serializer = loop.serializer_load("clk_p") + loop.serializer_load("clk_n")
+    step_ps = 1e12 / (TARGET * STEPS)
     return "\n".join([
-        f"coufrac core oscillator at {corner}, vctrl {vctrl:.4f} V",
-        *model_header(corner),
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        f".include {loop.STD_CELLS}",
-        *[f".include {ROOT / 'cells' / (b + '.spice')}" for b in loop.BLOCKS],
+        f"{title}, vctrl {vctrl:.4f} V",
+        *header,
         f".include {ROOT / 'cells/coufrac_core.spice'}",
         ".option method=trap klu reltol=3e-3",
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vdd_ser vdd_ser 0 {vdd}",
-        "vser_d ser_d 0 0",
         "vref ref_in 0 0",
         # vctrl is held by the bench, as the filter holds it in lock
         f"vctl vctrl 0 {vctrl:.4f}",
@@ -113,13 +120,14 @@ def deck(corner, vctrl, ties):
         *serializer,
         ".ic v(xcore.xvco.ring_a1)=0",
         ".save v(xcore.tap) v(xcore.fb) v(xcore.pre)",
-        f".tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p",
+        f".tran {step_ps:.2f}p {run_ns:.0f}n 0 {step_ps:.2f}p",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
         "run",
         "wrdata waves.txt v(xcore.tap) v(xcore.fb) v(xcore.pre)",
+        "rusage all",
         ".endc",
         ".end",
     ]) + "\n"
@@ -166,21 +174,66 @@ def tap_edges(folder, vdd):
     return edges[0], edges[1]
 
 
+def read_point(folder, vdd):
+    """Frequency, fb and pre delays and tap's rise and fall of one finished deck (s, Hz)."""
+    return measure(folder, vdd) + tap_edges(folder, vdd)
+
+
+def fit(points, results, target=TARGET):
+    """Stand-in fit from the decks at points: curve, delays and edges at the lock voltage.
+
+    results holds read_point's values for each point. The curve must rise
+    and reach target, and the delays are the means over the points; tap's
+    edges are interpolated at the voltage where the curve gives target.
+    """
+    points = np.asarray(points, dtype=float)
+    if len(results) != points.size or points.size < 2 or np.any(np.diff(points) <= 0):
+        raise ValueError(f"{len(results)} results for {points.size} rising fit points")
+    values = np.asarray(results, dtype=float)
+    if values.shape != (points.size, 5) or not np.isfinite(values).all():
+        raise ValueError("each fit point needs five finite values")
+    frequency = values[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"the tuning curve does not rise: {np.round(frequency / 1e6, 2)} MHz")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"the curve spans {frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz "
+                         f"from {points[0]:.3f} to {points[-1]:.3f} V, without {target / 1e6:.2f} MHz")
+    lock = float(np.interp(target, frequency, points))
+    return {"vco_vctrl": [float(v) for v in points], "vco_mhz": [float(f) / 1e6 for f in frequency],
+            "fb_delay_ps": float(np.mean(values[:, 1])) * 1e12, "pre_delay_ps": float(np.mean(values[:, 2])) * 1e12,
+            "tap_rise_ps": float(np.interp(lock, points, values[:, 3])) * 1e12,
+            "tap_fall_ps": float(np.interp(lock, points, values[:, 4])) * 1e12,
+            "vctrl_fit": lock}
+
+
+def describe(result):
+    """Lines that print a fit."""
+    return [f"vco_vctrl    = [{', '.join(f'{v:.4f}' for v in result['vco_vctrl'])}]",
+            f"vco_mhz      = [{', '.join(f'{f:.2f}' for f in result['vco_mhz'])}]",
+            f"fb_delay_ps  = {result['fb_delay_ps']:.0f}",
+            f"pre_delay_ps = {result['pre_delay_ps']:.0f}",
+            f"tap_rise_ps  = {result['tap_rise_ps']:.0f}",
+            f"tap_fall_ps  = {result['tap_fall_ps']:.0f}",
+            f"vctrl at {TARGET / 1e6:.2f} MHz = {result['vctrl_fit']:.4f}"]
+
+
 def run_point(folder, corner, vctrl, ties):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "core.sp").write_text(deck(corner, vctrl, ties))
+    vdd = CORNERS[corner][0]
+    (folder / "core.sp").write_text(deck(f"coufrac core oscillator at {corner}", hand_header(corner), vdd, vctrl, ties))
     with open(folder / "ngspice.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     if code != 0:
         raise RuntimeError(f"ngspice exited with {code}; see {folder / 'ngspice.log'}")
-    return measure(folder, CORNERS[corner][0]) + tap_edges(folder, CORNERS[corner][0])
+    return read_point(folder, vdd)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
     parser.add_argument("--band", required=True, type=int)
+    parser.add_argument("--vctrl", required=True, type=float, help="preset lock voltage")
     parser.add_argument("--icp-code", type=int, default=6)
     parser.add_argument("--trim-src", type=int, default=32)
     parser.add_argument("--trim-snk", type=int, default=32)
@@ -190,38 +243,18 @@ def main():
     if not 0 <= args.band <= 15:
         parser.error("--band must lie within 0 to 15")
 
-    vdd = CORNERS[args.corner][0]
-    points = [0.5 + k * (vdd - 1.0) / (POINTS - 1) for k in range(POINTS)]
+    points = fit_points(args.vctrl)
     ties = tie_nets(args.band, args.icp_code, args.trim_src, args.trim_snk)
     out = args.out.resolve()
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda item: run_point(out / f"v{item[0]}", args.corner, item[1], ties),
                                 enumerate(points)))
-
-    frequency = np.array([r[0] for r in results])
-    if np.any(np.diff(frequency) <= 0):
-        sys.exit(f"loop_presets: the tuning curve does not rise: {frequency / 1e6}")
-    if not frequency[0] <= TARGET <= frequency[-1]:
-        sys.exit(f"loop_presets: band {args.band} spans {frequency[0] / 1e6:.1f} to "
-                 f"{frequency[-1] / 1e6:.1f} MHz, without {TARGET / 1e6:.2f} MHz")
-    lock = float(np.interp(TARGET, frequency, points))
-    fb_delay = np.mean([r[1] for r in results])
-    pre_delay = np.mean([r[2] for r in results])
-    tap_rise = np.interp(lock, points, [r[3] for r in results])
-    tap_fall = np.interp(lock, points, [r[4] for r in results])
-
-    print(f"# written by tools/loop_presets.py at {args.corner}, band {args.band}, ratio {RATIO}")
-    print(f"band         = {args.band}")
-    print(f"vctrl_lock   = {lock:.3f}")
-    print(f"icp_code     = {args.icp_code}")
-    print(f"trim_src     = {args.trim_src}")
-    print(f"trim_snk     = {args.trim_snk}")
-    print("vco_vctrl    = [" + ", ".join(f"{v:.4f}" for v in points) + "]")
-    print("vco_mhz      = [" + ", ".join(f"{f / 1e6:.1f}" for f in frequency) + "]")
-    print(f"fb_delay_ps  = {fb_delay * 1e12:.0f}")
-    print(f"pre_delay_ps = {pre_delay * 1e12:.0f}")
-    print(f"tap_rise_ps  = {tap_rise * 1e12:.0f}")
-    print(f"tap_fall_ps  = {tap_fall * 1e12:.0f}")
+    try:
+        result = fit(points, results)
+    except ValueError as error:
+        sys.exit(f"loop_presets: {error}")
+    print(f"# fit of the core at {args.corner}, band {args.band}, ratio {RATIO} (schematic, tools/loop_presets.py)")
+    print("\n".join(describe(result)))
 
 
 if __name__ == "__main__":

@@ -39,7 +39,15 @@ def main():
     top.grid(alpha=0.3)
     top.set_title(label, fontsize=9)
 
-    bottom.plot(table[:, 0] * 1e-3, table[:, 1], marker=".", markersize=3, linewidth=0.6)
+    bottom.plot(table[:, 0] * 1e-3, table[:, 1], marker=".", markersize=3, linewidth=0.6, label="run")
+    # the settling run's model from the same start, where the bench wrote it
+    model_file = run / "settle_model.txt"
+    if model_file.exists():
+        model = np.loadtxt(model_file, comments="#", ndmin=2)
+        if model.shape[1] != 3 or len(model) == 0:
+            sys.exit(f"{model_file}: expected three columns of data")
+        bottom.plot(model[:, 0] * 1e-3, model[:, 2], linewidth=0.8, label="model")
+        bottom.legend(fontsize=8)
     bottom.axhspan(-75, 75, color="green", alpha=0.1)
     bottom.set_ylabel("residual (ps)")
     bottom.set_xlabel("time (us)")

@@ -168,6 +168,40 @@ def read_logic_log(path):
     return np.array(indices), np.array(ratios), np.array(d_values)
 
 
+def read_dac_codes(path):
+    """DAC code that serves each fb edge's next edge, from the logic's log.
+
+    dac_code latches a code on each falling reference edge and the DAC
+    delivers it at the next fb edge, so the code that follows fb line k in
+    the log serves fb edge k + 1, the edge that D of line k predicts. The
+    log may put a code before the first fb line; the last fb line may have
+    none after it. Returns one code for each fb line that has one after it.
+    """
+    path, lines = _lines(path)
+    codes, waiting = [], 0
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if fields[0] == "fb":
+            waiting += 1
+        elif fields[0] == "code":
+            try:
+                if len(fields) != 3:
+                    raise ValueError
+                code = int(fields[2])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: garbled line '{line.strip()}'") from None
+            if waiting > 1:
+                raise ValueError(f"{path}:{number}: two fb lines without a code between them")
+            if waiting == 1:
+                codes.append(code)
+            waiting = 0
+        else:
+            raise ValueError(f"{path}:{number}: garbled line '{line.strip()}'")
+    if not codes:
+        raise ValueError(f"{path}: no code after an fb line")
+    return np.array(codes)
+
+
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------

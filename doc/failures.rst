@@ -743,3 +743,44 @@ block.
        read 34.0 uA against 31.2 uA, four times i_pd (tt).
      - Only code 6 is read, after 900 ns at that code, for Icp x R. The
        table of Icp at each code stays four times the measured i_pd.
+   * - flow
+     - The platform maps adders to the kit's full-adder cells, which ripple,
+       and mash2's two accumulator carry chains in series with the phase
+       step took 16.9 ns at the slow corner against a 9 ns fb period
+       (logic flow, slow Liberty corner).
+     - Yosys's own Brent-Kung adders, and mash2 forms both carries from one
+       three-input sum with the fraction taken off beside the carry chain
+       (proved equal by Yosys's equivalence check). The fb paths then took
+       10.7 ns.
+   * - flow
+     - A delay target for ABC (ABC_CLOCK_PERIOD_IN_PS of 4500 ps) left the
+       mapped accumulator adder unchanged, instance for instance (logic
+       flow).
+     - Dropped.
+   * - flow
+     - The status outputs were given half a period after the rising ref
+       edge, but the alarm bit leaves on the falling edge, so the path had
+       no time at all (-2.73 ns), and the repair after global routing ran
+       for minutes on it (logic flow, slow Liberty corner).
+     - Outputs that leave on the falling edge take the DAC code's bound of
+       6 ns, and the others share it with 18.5 ns to spare.
+   * - flow
+     - One fb period for both corners, from the fast oscillator, held the
+       slow logic to a frequency that the slow oscillator never reaches: the
+       fb paths missed by 0.53 ns at the floorplan (logic flow).
+     - Each Liberty corner takes the fb period of the oscillator of the same
+       process (13.7 ns slow, 9.0 ns fast).
+   * - flow
+     - The flow's final report reads back its own SPEF, whose reader finds
+       no name with brackets (``clkbuf_leaf_3_in_vec[0]``, ``modulator.d\[13\]``):
+       1,102 warnings, and most of the clock tree and many data nets went
+       without parasitics (logic flow, final report).
+     - The timing at each corner comes from a session of its own that
+       renames those instances and nets, extracts, and reads the SPEF back.
+       The flow bench fails on any such warning.
+   * - flow
+     - With the renaming in place, names that Yosys had escaped
+       (``acknowledge_sync\[0\]``) kept their backslashes, and the SPEF written
+       from them stopped the reader with a syntax error (logic flow, corner
+       report).
+     - The escaped brackets are replaced before the plain ones.

@@ -941,3 +941,52 @@ them is a circuit figure.
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and
 trim is left to the logic bench around the block models.
+
+15 Routed netlist
+-----------------
+
+The logic is routed on sky130hd by the stock OpenROAD flow (Logic flow
+document), and the flow bench runs the logic bench and the reset test again
+on the routed netlist in place of the RTL. Yosys reads the flow's final
+netlist (6_final.v) with each cell's function and flip-flop from the kit's
+typical Liberty file, flattens it, and writes a netlist of its own gates and
+registers, which Verilator and Icarus both take. Nothing is optimised on the
+way beyond removing unused wires. The logic bench's harness reads three
+inner nets of coufrac_ctrl (trims_valid, nearby and trims_kept), which the
+flow keeps under their hierarchical names (control.nearby), so the bench
+gives each its plain name and fails if one is missing. Both benches take the
+netlist by a --netlist option, and the logic bench then builds in
+build/logic-netlist.
+
+The runs are zero-delay, so they check the routed block's function, and its
+timing rests on the flow's static analysis. The next table compares the
+logic bench on the RTL (``python3 benches/logic/run.py --jobs 2``) with the
+same bench on the routed netlist (``python3 flow/bench.py --no-flow`` on a
+flow run whose routed netlist is identical, byte for byte, to that of the
+signoff run below), both on 2026-12-22 minutes apart with the same
+parameters and pump code table.
+
+=====================================  ==================  ==================
+figure                                 RTL                 routed netlist
+=====================================  ==================  ==================
+cases                                  47                  47
+passed                                 45                  45
+failures                               0                   0
+listed misses (section 7.5)            2                   2
+trim_alarm_cases                       2                   2
+CPU time of the case runs              242.2 s             481.0 s
+unknown outputs after reset            0                   0
+=====================================  ==================  ==================
+
+Every case printed the same figures on the routed netlist as on the RTL
+(every line of each case's log but its file names). In the signoff run
+(``signoff sim signoff/coufrac.toml flow``, 2026-12-22) the routed netlist
+again passed 45 of 47 cases with the same 2 listed misses and no failure,
+in 410.2 CPU s of case runs, and the reset test printed no unknown output.
+Both runs used two jobs beside other work on the machine. The routed
+netlist has 895 flip-flops, as the RTL's synthesis.
+
+mash2 forms its two carries from one three-input sum and takes the fraction
+off D beside the carry chain, for the fb domain's timing (Logic flow
+document, section 5). Yosys proved the new module equal to the old one, and
+the RTL runs above are of the new module.

@@ -1,4 +1,7 @@
-// tiny_routed.v    deliberate four-flop netlist of known behaviour
+// -----------------------------------------------------------------------------
+// tiny_routed.v    gate netlist of four flops of known behaviour
+// -----------------------------------------------------------------------------
+
 module coufrac_ctrl (in_vec, out_vec);
   input  [3:0] in_vec;
   output [4:0] out_vec;

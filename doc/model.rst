@@ -172,10 +172,12 @@ model/typical_params.txt is typed from the typical schematic figures of the
 block datasheets, the model bench and the loop record, and each group in it
 says where it comes from. Every band's tuning curve comes from the model
 bench's curves deck at tt, which loads the ring with every load of
-coufrac_core (band 10: 657.4 to 849.6 MHz over 0.5 to 1.3 V; Model bench,
-section 12). Before, band 10's curve came from the loop record (664.9 to
-860.8 MHz) and every other band was that curve scaled by its mid-window
-frequency in an earlier vco datasheet. The pump
+coufrac_core, and the output buffer with its 160 uA tails (band 10: 663.4 to
+857.8 MHz over 0.5 to 1.3 V; Model bench, section 13). With the earlier
+buffer the same deck gave 657.4 to 849.6 MHz (Model bench, section 12).
+Before that, band 10's curve came from the loop record (664.9 to 860.8 MHz)
+and every other band was that curve scaled by its mid-window frequency in
+an earlier vco datasheet. The pump
 currents are the bias cell's design values, 3.125 (10 + code) uA, because its
 datasheet has no figures of the present cell yet. The window, the noise
 figures and the equal up and down currents are design values or estimates,
@@ -434,6 +436,37 @@ trim_19.3719_from_0_63              trims (source, sink)      38.8, 24.7 to 39.1
 trim_stacked_19+1/1024_offset_+10   source half off match     +3.73% to +3.58%
 trim_stacked_19.3719_offset_+10     source, sink off match    +2.70%, -2.07% to
                                                               +3.07%, -1.94%
+==================================  ========================  ========================
+
+The two stacked cases stay listed misses (DR-23).
+
+With the tuning curves of the model bench at tt and the pump code table
+after the output buffer's change (Model bench, section 13: bands 5, 6 and 12
+one code lower), the bench printed failures = 0, listed_misses = 2 and
+trim_alarm_cases = 2 (``python3 benches/logic/run.py --jobs 1`` in a copy of
+commit 792f2ab with the new parameter file and table, 2026-12-22, 207 CPU s
+for the 47 cases, model). A run with ``--jobs 2`` in a copy of commit 6ff2e32,
+whose mash2 forms its carries anew, with the same file and table printed the
+same line for every case (186 CPU s). Every case gave the same verdict as
+with the earlier curves and table, and the figures that moved most are given
+in the next table (the run above to the present one).
+
+==================================  ========================  ========================
+case                                figure                    earlier to present
+==================================  ========================  ========================
+lock_19+1/1024                      lock_us                   13.73 to 12.88
+lock_16+1023/1024                   lock_us                   12.88 to 13.68
+lock_19.5                           lock_us                   16.33 to 15.50
+lock_integer_19                     lock_us                   10.40 to 9.55
+lock_20                             band at lock              12 to 11
+trim_odd_18+1/7                     band at lock              10 to 9
+trim_19+1/1024_from_0_63            trims (source, sink)      40.2, 26.4 to 40.0, 25.4
+trim_19.3719_from_0_63              trims (source, sink)      39.1, 24.4 to 38.9, 24.7
+trim_odd_19+1/15                    trims (source, sink)      36, 15 to 40, 18
+trim_alarm_sink_strong              alarm_us                  1330 to 1380
+trim_stacked_19+1/1024_offset_+10   source half off match     +3.58% to +3.38%
+trim_stacked_19.3719_offset_+10     source, sink off match    +3.07%, -1.94% to
+                                                              +2.79%, -2.15%
 ==================================  ========================  ========================
 
 The two stacked cases stay listed misses (DR-23).

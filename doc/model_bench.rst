@@ -1139,3 +1139,93 @@ curves deck loads the ring with every load of coufrac_core. Before, it
 scaled band 10's curve from the loop record by each band's mid-window
 frequency in an earlier vco datasheet, which put bands 0 to 7 up to 6.1%
 low and bands 8 to 15 up to 6.3% high at tt.
+
+13 Output buffer and pump code table
+====================================
+
+The output buffer now runs 160 uA tails that stay saturated where rp and rn
+cross (commit 992a88b). It takes 1.0 to 1.5 fF less from each ring node, so
+the ring runs 0.4% to 1.9% faster at the same band and control voltage (vco
+datasheet, section 3.2). The pump code table was written again from the vco
+bench at tt with this buffer. Bands 5, 6 and 12 moved one code down, from 6
+to 5, from 7 to 6 and from 6 to 5, and every other band kept its code. The
+pump, DAC window and pump noise decks now load the bias cell's i_buf with a
+copy of the buffer's bias diode, in place of a 20 kOhm resistor that
+dropped 0.40 V against the diode's 0.51 V at tt. The pump deck's currents
+moved by under 0.001 uA with it at every code at tt, ss and ff.
+
+The runs below are ``signoff sim signoff/coufrac.toml model --corner tt,ss
+-j 2 --out DIR`` and ``signoff sim signoff/coufrac.toml model --corner ff
+--out DIR`` on 2026-12-22, in a copy of commit 792f2ab with the new table
+and decks (schematic blocks, model figures, jitter an estimate), on a
+machine that carried three long loop runs and other simulations. The
+figures are given in the next table, with those of section 12 beside them.
+
+====================================  ==============  ==============  ==============
+figure                                tt              ss              ff
+====================================  ==============  ==============  ==============
+bands figured                         7 to 12         11 to 15        3 to 8
+bandwidth_mhz printed (MHz)           1.799 to 1.939  1.502 to 1.683  2.087 to 2.156
+section 12                            1.807 to 1.981  1.516 to 1.807  2.106 to 2.233
+phase_margin_deg (deg)                61.52 to 61.63  61.41 to 61.50  60.84 to 61.13
+margin less the pfd's delay (deg)     55.8 to 56.1    56.4 to 56.6    54.7 to 54.8
+lock band and code at 760.04 MHz      10, 7           14, 7           6, 6
+section 12                            10, 7           15, 8           7, 7
+lock point vctrl (V)                  0.951           0.950           1.042
+Icp at the lock code (uA)             52.14           44.43           59.19
+jitter_ps (limit 15, stretch 11)      8.57            11.76           8.26
+section 12                            8.45            10.71           8.30
+jitter_vco_ps                         3.78            4.73            3.19
+jitter_dac_residue_ps                 6.15            10.17           4.60
+jitter_timing_kick_ps                 4.30            3.09            5.81
+dac_residue_static_ps                 1.79            5.53            2.15
+dac_residue_code_ps                   4.83            5.26            4.97
+spur_dbc (limit -35)                  -34.63          -31.58          -37.78
+section 12                            -34.72          -32.39          -37.71
+cancellation_db (stretch 16)          22.92           22.35           22.34
+lock_us                               12.88           12.93           12.93
+CPU time of the bench (s)             531             469             530
+residue deck (s)                      300             251             310
+====================================  ==============  ==============  ==============
+
+The bands whose code changed and that band search chooses are given in the
+next table, with the span of their bandwidth over the frequencies at which
+it chooses them. The earlier code's figures come from the budget run again
+on the same measured parameters with the earlier table (``python3
+model/budget.py DIR --table TABLE``, model). Bands 5 and 6 are never
+chosen at tt and do not reach the range at ss, and band 12 does not reach
+it at ff.
+
+=======  ===========  ==============  =======================  =======================
+corner   band         chosen for      earlier code, MHz        present code, MHz
+=======  ===========  ==============  =======================  =======================
+tt       12           798 to 800 MHz  6: 1.991 to 1.992        5: 1.866
+ss       12           648 to 685 MHz  6: 1.794 to 1.807        5: 1.679 to 1.691
+ff       5            646 to 713 MHz  6: 2.210 to 2.219        5: 2.078 to 2.087
+ff       6            698 to 767 MHz  7: 2.209 to 2.277        6: 2.084 to 2.148
+=======  ===========  ==============  =======================  =======================
+
+These runs show the following.
+
+* The bandwidth row holds at every corner, but its least value is now
+  1.5018 MHz, at ss in band 11, 0.1% above the row (1.516 MHz in section
+  12). Band 11 kept its code 8. It is chosen for 640 to 685 MHz, and its
+  least bandwidth is at 685 MHz, where it locks at 1.073 V near the top of
+  the window with a local Kvco of 182 MHz/V.
+* At ss band search now keeps band 14 for 760.04 MHz, in place of band 15.
+  The model's curves put bands 14 and 15 at 736.5 and 785.3 MHz at vmid,
+  23.6 and 25.2 MHz from the target (729.8 and 778.8 MHz in section 12). The
+  lock point moved from 0.774 to 0.950 V, where the measured residue's code
+  part is larger (dac_residue_code_ps from 4.17 to 5.26 ps), so the jitter
+  estimate at ss rose from 10.71 to 11.76 ps. It holds the 15 ps row and
+  misses the 11 ps stretch, which it met in section 12. The spur at ss moved
+  from -32.39 to -31.58 dBc, and the spur row is still missed at tt and ss.
+* At ff band search now keeps band 6 at code 6 for 760.04 MHz, in place of
+  band 7 at code 7, as the vco bench also shows. The jitter estimate there
+  is 8.26 ps, 8.42 ps with the earlier code on the same parameters.
+* With the same lock band and code at tt, the jitter estimate moved from
+  8.45 to 8.57 ps, because the lock point moved from 0.976 to 0.951 V.
+* The lock time from the real-number loop model is 12.9 us at every corner.
+
+The typical parameter file of the real-number model (model/typical_params.txt)
+takes every band's tuning curve from the tt run of this section.

@@ -317,7 +317,8 @@ def pump_currents(header, vdd, codes=range(16)):
     lines += pwl_line("dnb", invert(edges_pwl(dn_rises, half - 20e-9)), vdd)
     lines += ["xbias en icp0 icp1 icp2 icp3 i_pd i_vco i_buf vmid vdd 0 bias",
               "rvco_load i_vco vdd 20k   $ vco diode, estimate",
-              "rbuf_load i_buf vdd 20k   $ buffer diode, estimate",
+              "xbuf_load i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 "
+              "pd=8.58 ps=8.58 m=5 mult=5   $ buffer's own diode, i_buf as in the core",
               f"vclamp vctrl 0 {vdd / 2:.4f}",
               code_line("pre", 0, vdd)[0], code_line("pre", 0, vdd)[1],
               code_line("tap", 0, vdd)[0], code_line("tap", 0, vdd)[1]]
@@ -419,7 +420,8 @@ def dac_window(header, vdd, icp_code, windows, runs=None):
     lines = title_and_header("model bench: DAC window, charge and divider delays", header, vdd, klu=True)
     lines += bias_block(icp_code=icp_code, vdd=vdd)
     lines += ["rvco_load i_vco vdd 20k   $ vco diode, estimate",
-              "rbuf_load i_buf vdd 20k   $ buffer diode, estimate"]
+              "xbuf_load i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 "
+              "pd=8.58 ps=8.58 m=5 mult=5   $ buffer's own diode, i_buf as in the core"]
     lines += tap_and_divider(vdd, stop)
     lines += [f"vclamp vctrl 0 {vdd / 2:.4f}"]
     lines += code_lines([("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)], vdd)
@@ -518,7 +520,8 @@ def pump_noise(header, vdd, icp_code):
     lines = title_and_header("model bench: pump output noise", header, vdd)
     lines += bias_block(icp_code=icp_code, vdd=vdd)
     lines += ["rvco_load i_vco vdd 20k   $ vco diode, estimate",
-              "rbuf_load i_buf vdd 20k   $ buffer diode, estimate",
+              "xbuf_load i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 "
+              "pd=8.58 ps=8.58 m=5 mult=5   $ buffer's own diode, i_buf as in the core",
               f"vclamp clamp 0 dc {vdd / 2:.4f} ac 1",
               f"rclamp clamp vctrl {NOISE_CLAMP:.0f} noisy=0"]
     lines += code_lines([("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0), ("pre", 0), ("tap", 0)], vdd)

@@ -89,34 +89,38 @@ bench prints each point's frequency as a comment line.
 
 The summary figures at each corner are given in the next table. They come
 from the schematic with estimated wire loads, among them the 10 fF of route
-that the cell carries on rp and rn, from ``signoff sim signoff/coufrac.toml
-vco --corner tt,ss -j 2`` and ``signoff sim signoff/coufrac.toml vco --corner
-ff`` on 2026-12-22, with signoff's corner sections. The runs took 110 CPU s
-for tt and ss together and 77 CPU s for ff, on a machine that carried other
+that the cell carries on rp and rn, with the output buffer of 160 uA tails
+(commit 992a88b), from ``signoff sim signoff/coufrac.toml vco --corner tt,ss
+-j 2`` and ``signoff sim signoff/coufrac.toml vco --corner ff`` on
+2026-12-22, with signoff's corner sections. The runs took 128 CPU s for tt
+and ss together and 90 CPU s for ff, on a machine that carried other
 simulations.
 
 =======================================  ===========  ===========  ===========
 Figure                                   tt           ss           ff
 =======================================  ===========  ===========  ===========
-Lowest frequency (low_mhz)               358.4 MHz    311.4 MHz    419.6 MHz
-Highest frequency (high_mhz)             1104.4 MHz   853.2 MHz    1437.8 MHz
-Least band overlap (overlap_pct)         19.9 %       16.1 %       23.0 %
-Largest band overlap                     27.8 %       22.0 %       36.0 %
-Least tuning of a band across window     26.7 %       21.6 %       31.5 %
-Kvco, band 0 to band 15 (MHz/V)          178 to 334   136 to 243   227 to 454
-Band and vctrl for 760.04 MHz            10, 0.97 V   15, 0.81 V   8, 0.86 V
-Kvco at 760.04 MHz (MHz/V)               286          234          331
-Band kept by band search, vctrl, Kvco    10, 0.97 V,  15, 0.81 V,  7, 0.85 V,
-                                         286          234          297
-Power near 800 MHz (vco_mw)              1.74 mW      1.55 mW      2.21 mW
+Lowest frequency (low_mhz)               359.8 MHz    312.4 MHz    421.1 MHz
+Highest frequency (high_mhz)             1119.4 MHz   860.1 MHz    1464.8 MHz
+Least band overlap (overlap_pct)         20.1 %       16.1 %       23.0 %
+Largest band overlap                     27.6 %       22.1 %       35.9 %
+Least tuning of a band across window     26.9 %       21.6 %       31.5 %
+Kvco, band 0 to band 15 (MHz/V)          179 to 340   138 to 246   229 to 463
+Band and vctrl for 760.04 MHz            10, 0.95 V   15, 0.78 V   6, 1.04 V
+Kvco at 760.04 MHz (MHz/V)               291          236          317
+Band kept by band search, vctrl, Kvco    10, 0.95 V,  15, 0.78 V,  6, 1.04 V,
+                                         291          236          317
+Power near 800 MHz (vco_mw)              1.93 mW      1.50 mW      2.53 mW
 =======================================  ===========  ===========  ===========
 
 The band and vctrl for 760.04 MHz (N = 19 + 1/1024) are those of the band that
 reaches it nearest the middle of the window, with vctrl and Kvco interpolated
 between the two control points around it. Band search keeps the nearer at
-vmid of the two bands that bracket the target, which is the same band at tt
-and ss. At ff bands 7 and 8 run at 787.1 and 789.3 MHz at vmid and reach
-760.04 MHz within 3 mV of each other, and band search keeps band 7.
+vmid of the two bands that bracket the target, which is the same band at
+every corner. At ff bands 6 and 7 run at 729.4 and 793.5 MHz at vmid (band 8
+at 798.1 MHz) and reach 760.04 MHz at 1.04 and 0.83 V, and band search keeps
+band 6. The power is that of the point nearest 800 MHz, which is band 11 at
+the third point at tt, band 14 at the fourth at ss and band 6 at the fourth
+at ff, so it compares between runs only where that point is the same.
 
 3.1 Route to the output buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -126,8 +130,8 @@ lacked (DR-26), so the range, overlap, Kvco and the pump code table rested on
 a ring faster than the core's. The route is now part of the cell, so the
 bench, the core and the model bench's decks load the ring alike. The summary
 figures before the change (schematic, signoff sim at each corner, cell
-without the route, eight serializer flops) and after it are given in the next
-table.
+without the route, eight serializer flops) and after it (the earlier output
+buffer, section 3.2) are given in the next table.
 
 =======================================  ==============  ==============  ==============
 Figure                                   tt              ss              ff
@@ -147,37 +151,72 @@ the fixed route is a larger share of the node's capacitance. Every range and
 overlap row stays met at every corner, with at least 53 MHz to spare above
 800 MHz (ss) and 220 MHz below 640 MHz (ff).
 
-The bench's tuning curve of each loop preset band was compared with the
-curve that benches/loop_presets.toml holds for it, which came from the whole
-core with vctrl held. The bench reads 1.2% to 1.3% below it at tt (band 10),
-0.5% to 0.7% at ss (band 15) and 1.9% to 2.5% at ff (band 7). The preset
-curves were run by ngspice without signoff's start-up file, which sets the
-kit's compatibility mode (ngbehavior=hsa). The same bench decks run without
-that file read 0.2% to 0.4% below the presets at tt, 0.3% to 0.7% at ss and
-0.2% at ff (band 7 at ff: 707.0, 737.3, 803.9, 873.7 and 939.6 MHz against
-708.7, 738.6, 805.1, 875.1 and 941.1 MHz), so the bench and the core now load
-the ring alike within 1%. The mode alone moves the ring by 0.3% (ss) to 2.1%
-(ff). These comparisons ran one band each from copies of the decks of the
-runs above, on 2026-12-22.
+The bench's tuning curve of each loop preset band was compared with the curve
+that benches/loop_presets.toml holds for it, which came from the whole core
+with vctrl held. With the earlier output buffer the bench read 1.2% to 1.3%
+below it at tt (band 10), 0.5% to 0.7% at ss (band 15) and 1.9% to 2.5% at ff
+(band 7). The preset curves were run by ngspice without signoff's start-up
+file, which sets the kit's compatibility mode (ngbehavior=hsa). The same bench
+decks run without that file read 0.2% to 0.4% below the presets at tt, 0.3% to
+0.7% at ss and 0.2% at ff (band 7 at ff: 707.0, 737.3, 803.9, 873.7 and 939.6
+MHz against 708.7, 738.6, 805.1, 875.1 and 941.1 MHz), so the bench and the
+core then loaded the ring alike within 1%. The mode alone moves the ring by
+0.3% (ss) to 2.1% (ff). These comparisons ran one band each from copies of the
+decks of the earlier runs, on 2026-12-22, and were not repeated with the
+present buffer.
 
-3.2 Bands and corners
+3.2 Output buffer
+~~~~~~~~~~~~~~~~~
+
+The output buffer now runs its tails at 160 uA, saturated where rp and rn
+cross, with its first inverters at P/N 1.5 (DR-28, commit 992a88b). Its
+input pair keeps its gate area, but the cell takes 1.0 to 1.5 fF less from
+each of rp and rn (buffer datasheet), so the ring runs faster at the same
+band and control voltage. The change of the mid-window frequency of each
+band from the runs of section 3.1 to those of section 3 is given in the next
+table (schematic, the same commands, corners and loads, both on 2026-12-22).
+
+=======================================  ===========  ===========  ===========
+Figure                                   tt           ss           ff
+=======================================  ===========  ===========  ===========
+Mid-window frequency, bands 0 to 3       +0.41 to     +0.28 to     +0.43 to
+                                         +0.49 %      +0.39 %      +0.58 %
+Mid-window frequency, bands 12 to 15     +1.24 to     +0.76 to     +1.74 to
+                                         +1.33 %      +0.80 %      +1.89 %
+Kvco, every band                         +0.45 to     -0.95 to     +0.43 to
+                                         +2.25 %      +1.21 %      +3.04 %
+Kvco/f, every band                       -0.05 to     -1.41 to     -0.15 to
+                                         +1.19 %      +0.92 %      +1.73 %
+=======================================  ===========  ===========  ===========
+
+The upper bands move the most, as with the route, because their bank is
+switched off and the buffer's input is a larger share of the node's
+capacitance. Range and overlap hardly move, and the band that band search
+keeps for 760.04 MHz by the frequencies at vmid stays at tt and ss. At ff it
+moves from band 7 to band 6: band 7 now runs at 793.5 MHz at vmid, 33.5 MHz
+above the target, while band 6 runs 30.6 MHz below it. The model bench's
+curves, which carry the core's loads on tap, put ss in band 14 (model bench
+datasheet, section 13). The pump code table was written again from
+the tt run (model bench datasheet, section 13).
+
+3.3 Bands and corners
 ~~~~~~~~~~~~~~~~~~~~~
 
 The frequency at the middle of the window, at the typical corner, is given for
-each band in the next table (the tt run above). The steps run from 1.4 to
-7.7 % with a mean of 5.9 %.
+each band in the next table (the tt run of section 3). The steps run from 1.6
+to 7.8 % with a mean of 6.0 %.
 
 ====  =========  ====  =========  ====  =========  ====  =========
 Band  MHz        Band  MHz        Band  MHz        Band  MHz
 ====  =========  ====  =========  ====  =========  ====  =========
-0     410.3      4     518.3      8     648.0      12    800.8
-1     437.4      5     551.5      9     688.9      13    850.5
-2     471.3      6     593.4      10    740.1      14    912.6
-3     505.4      7     635.0      11    790.2      15    972.6
+0     412.0      4     521.3      8     653.5      12    810.8
+1     439.4      5     554.8      9     694.9      13    861.0
+2     473.6      6     597.3      10    746.3      14    923.9
+3     507.5      7     639.5      11    797.8      15    985.5
 ====  =========  ====  =========  ====  =========  ====  =========
 
 The slow corner runs at 0.85 (band 0) to 0.79 (band 15) of the typical
-frequency at mid-window, and the fast corner at 1.19 to 1.27. The ring is set
+frequency at mid-window, and the fast corner at 1.19 to 1.28. The ring is set
 by its starving current, whose fixed share comes from the bias cell's i_vco,
 so these factors are closer to one than the 0.7 and 1.35 for which the
 typical range of 430 to 1260 MHz was set.
@@ -197,12 +236,12 @@ Tap, 20 to 80 % rise time                66 ps        79 ps        58 ps
 First tap edge after en rises            5.7 ns       6.4 ns       4.4 ns
 =======================================  ===========  ===========  ===========
 
-3.3 Crossings
+3.4 Crossings
 ~~~~~~~~~~~~~
 
 The crossings of the supply and temperature ranges were run once each on
-2026-12-22 from copies of the decks that the runs above wrote: the ss deck
-with .temp -40 (slow and cold at 1.71 V, high resistor and capacitor
+2026-12-22 from copies of the decks that the runs of section 3 wrote: the ss
+deck with .temp -40 (slow and cold at 1.71 V, high resistor and capacitor
 sections) and the ff deck with .temp 125 and vdd 1.71 V (fast and hot at low
 supply, low sections), each by ngspice with signoff's start-up file. Their
 figures, from the schematic, are given in the next table.
@@ -210,20 +249,21 @@ figures, from the schematic, are given in the next table.
 =======================================  ============  ============
 Figure                                   ss, -40 C     ff, 125 C
 =======================================  ============  ============
-Lowest frequency (low_mhz)               301.9 MHz     411.2 MHz
-Highest frequency (high_mhz)             870.3 MHz     1165.3 MHz
-Least band overlap (overlap_pct)         15.8 %        14.5 %
-Least tuning of a band across window     22.4 %        20.8 %
-Kvco, band 0 to band 15 (MHz/V)          149 to 271    171 to 319
-Band and vctrl for 760.04 MHz            15, 0.82 V    9, 0.83 V
-Kvco at 760.04 MHz (MHz/V)               250           260
-Power near 800 MHz (vco_mw)              1.63 mW       1.57 mW
-CPU time of the run                      76 s          76 s
+Lowest frequency (low_mhz)               303.2 MHz     412.1 MHz
+Highest frequency (high_mhz)             883.0 MHz     1171.8 MHz
+Least band overlap (overlap_pct)         16.0 %        14.5 %
+Least tuning of a band across window     22.7 %        20.8 %
+Kvco, band 0 to band 15 (MHz/V)          154 to 277    172 to 321
+Band and vctrl for 760.04 MHz            15, 0.78 V    9, 0.82 V
+Kvco at 760.04 MHz (MHz/V)               256           261
+Power near 800 MHz (vco_mw)              1.58 mW       1.58 mW
+CPU time of the run                      81 s          71 s
 =======================================  ============  ============
 
 Both crossings cover 640 to 800 MHz with every band overlapping its
 neighbour by 14.5% or more. Band search keeps the band of the table at both.
-Before the route moved into the cell the same crossings gave 333.8 to
+With the earlier output buffer the same decks gave 301.9 to 870.3 MHz and
+411.2 to 1165.3 MHz, and before the route moved into the cell 333.8 to
 1019.8 MHz and 453.3 to 1373.8 MHz (``signoff sim ... --at temp=-40``, and
 ``--at temp=125 --at vdd=1.71``, earlier form of the bench).
 
@@ -233,7 +273,7 @@ crossings, inside the 0.6 V to vdd - 0.4 V that the bias output needs. These
 come from the earlier runs. A capacitor does not move the operating point, so
 the route leaves them as they were.
 
-3.4 Earlier forms of the bench
+3.5 Earlier forms of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The comparisons below were made on the cell without the route on rp and rn.
@@ -294,14 +334,14 @@ carries the largest relative change.
 4 Limitations
 -------------
 
-Kvco at the lock frequency is 286, 234 and 297 MHz/V at the typical, slow and
+Kvco at the lock frequency is 291, 236 and 317 MHz/V at the typical, slow and
 fast corners, in the bands that band search keeps, and over every band and
-corner it runs from 136 to 454 MHz/V. Three things move the relative tuning of the
+corner it runs from 138 to 463 MHz/V. Three things move the relative tuning of the
 starving current with the corner: the window width (0.71 to 0.89 V), the
 res_high_po degeneration (its high and low corners), and the ring's own
 response to its current, which falls as the temperature rises. The crossings
-show the temperature effect alone, with 250 MHz/V slow and cold against
-234 MHz/V slow and hot, both in band 15 at 760.04 MHz. The tuning share
+show the temperature effect alone, with 256 MHz/V slow and cold against
+236 MHz/V slow and hot, both in band 15 at 760.04 MHz. The tuning share
 was set so that every band tunes at least 15% across the window at the slow
 corner. A share that gives 250 MHz/V at the typical corner leaves the slowest
 corner's fast bands near 12%. The pump code table can scale Icp down for the
@@ -310,16 +350,17 @@ typical and fast corners' Kvco, but not the spread between corners.
 Band bits b1 and b0 step the starving current, not the capacitance. Equal
 capacitance ratios for the two low bits would need separate fine capacitors for
 each coarse level, about 100 more devices. The current steps follow the ring's
-response, so at mid-window the small steps are 6.2 to 7.7% at the typical
-corner, 4.5 to 7.6% at the slow corner and 7.1 to 8.9% at the fast corner,
+response, so at mid-window the small steps are 6.2 to 7.8% at the typical
+corner, 4.5 to 7.7% at the slow corner and 7.2 to 8.9% at the fast corner,
 while the capacitance steps stay fixed. The steps from band 3 to 4, 7 to 8 and
-11 to 12 are therefore 1.4 to 2.6% at the typical corner, 3.5 to 5.3% at the
-slow corner and 0.07 to 0.56% at the fast corner. The route on rp and rn,
+11 to 12 are therefore 1.6 to 2.7% at the typical corner, 3.7 to 5.5% at the
+slow corner and 0.55 to 0.61% at the fast corner. The route on rp and rn,
 which the bank does not switch, lowers the bank's capacitance ratio on those
 two nodes, so these steps were 3.0 to 3.5% and 1.3 to 1.9% at tt and ff
-before it moved into the cell. At ff bands 11 and 12 then run within 0.07%
-of each other at vmid, and band search may keep either. The overlap row does
-not depend on these steps, and its least value is 16.1%, at the slow corner.
+before it moved into the cell. At ff bands 3 and 4, 7 and 8, and 11 and 12
+run within 0.61% of each other at vmid, and band search may keep either of a
+pair. The overlap row does not depend on these steps, and its least value is
+16.1%, at the slow corner.
 No range or overlap row misses, so the banks were not resized.
 
 Phase noise and supply pushing were not simulated. After en rises, the bias

@@ -3,13 +3,13 @@
 # ------------------------------------------------------------------------------
 # Schematic, signoff sim signoff/coufrac.toml vco --corner ff on 2026-12-22
 # (-40 C, 1.89 V, low resistor and capacitor sections), with the ring's
-# route to the output buffer in the vco cell and the bias cell feeding
-# i_vco. Each band's frequencies at the five control points were read from
-# the tap periods of that run; Kvco is the slope between the second and
-# fourth points, mid is the third point (vdd/2), low and high are the
-# least and greatest of the five.
+# route to the output buffer in the vco cell and the output buffer with its
+# 160 uA tails, the bias cell feeding i_vco. Each band's frequencies at the
+# five control points were read from the tap periods of that run; Kvco is
+# the slope between the second and fourth points, mid is the third point
+# (vdd/2), low and high are the least and greatest of the five.
 
-kvco_mhz_per_v = [226.5, 236.4, 241.6, 248.0, 282.2, 291.4, 299.3, 306.3, 349.0, 361.6, 370.0, 374.2, 427.5, 440.2, 447.9, 453.8]
-mid_mhz        = [488.7, 529.0, 569.7, 620.3, 623.7, 673.6, 723.9, 787.1, 789.3, 851.2, 914.1, 990.8, 991.5, 1066.4, 1142.5, 1236.2]
-low_mhz        = [419.6, 456.5, 495.2, 543.3, 537.5, 583.5, 631.9, 691.2, 682.8, 739.9, 798.8, 873.2, 859.7, 930.2, 1002.9, 1093.3]
-high_mhz       = [593.9, 636.9, 679.6, 730.7, 754.5, 807.0, 860.0, 923.5, 951.2, 1015.5, 1080.1, 1156.8, 1187.6, 1267.0, 1344.2, 1437.8]
+kvco_mhz_per_v = [229.0, 238.3, 243.9, 249.1, 284.1, 296.4, 304.6, 309.4, 359.1, 369.3, 375.5, 380.7, 440.5, 452.4, 458.0, 462.9]
+mid_mhz        = [490.8, 531.5, 572.6, 623.8, 627.3, 678.1, 729.4, 793.5, 798.1, 861.9, 925.5, 1002.6, 1008.7, 1086.2, 1164.0, 1259.5]
+low_mhz        = [421.1, 458.5, 497.4, 546.1, 540.6, 586.9, 635.2, 695.7, 689.1, 747.5, 808.3, 883.4, 874.3, 946.4, 1021.0, 1114.0]
+high_mhz       = [597.4, 640.5, 683.3, 734.9, 760.2, 814.8, 867.2, 932.0, 963.1, 1029.2, 1093.8, 1173.8, 1210.1, 1291.1, 1370.3, 1464.8]

@@ -2,16 +2,16 @@
 # vco_ffhot.toml    vco figures for the bandwidth estimate
 # ------------------------------------------------------------------------------
 # Schematic, a copy of the deck that signoff sim signoff/coufrac.toml vco
-# --corner ff wrote on 2026-12-22, with .temp 125 and vdd 1.71 V in place
-# of -40 C and 1.89 V (ff models, low resistor and capacitor sections),
-# run by ngspice with signoff's start-up file, the ring's route to the
-# output buffer in the vco cell and the bias cell feeding i_vco. Each
-# band's frequencies at the five control points were read from the tap
-# periods of that run; Kvco is the slope between the second and fourth
-# points, mid is the third point (vdd/2), low and high are the least and
-# greatest of the five.
+# --corner ff wrote on 2026-12-22, with .temp 125 and vdd 1.71 V in place of
+# -40 C and 1.89 V (ff models, low resistor and capacitor sections), run by
+# ngspice with signoff's start-up file, with the ring's route to the output
+# buffer in the vco cell and the output buffer with its 160 uA tails, the
+# bias cell feeding i_vco. Each band's frequencies at the five control
+# points were read from the tap periods of that run; Kvco is the slope
+# between the second and fourth points, mid is the third point (vdd/2), low
+# and high are the least and greatest of the five.
 
-kvco_mhz_per_v = [174.2, 175.3, 174.2, 170.9, 215.0, 216.1, 214.0, 209.9, 261.4, 263.6, 259.3, 256.5, 317.5, 318.7, 315.3, 308.6]
-mid_mhz        = [462.6, 492.5, 520.5, 556.3, 581.0, 617.8, 652.7, 696.4, 722.3, 767.5, 809.7, 862.9, 888.3, 943.1, 994.1, 1058.7]
-low_mhz        = [411.2, 440.3, 468.5, 504.1, 517.7, 553.7, 588.3, 632.7, 645.3, 689.0, 731.3, 785.3, 794.6, 847.7, 899.5, 964.8]
-high_mhz       = [524.7, 554.7, 581.5, 615.7, 657.8, 694.1, 727.4, 769.3, 815.7, 860.4, 900.9, 951.4, 1001.4, 1055.8, 1104.3, 1165.3]
+kvco_mhz_per_v = [175.0, 176.5, 175.0, 171.7, 215.5, 217.7, 215.8, 210.8, 263.2, 265.5, 261.0, 258.2, 320.3, 321.2, 318.2, 311.2]
+mid_mhz        = [463.4, 493.4, 521.7, 557.5, 582.6, 619.1, 654.4, 698.2, 724.7, 770.2, 812.7, 866.2, 892.5, 947.7, 999.2, 1064.3]
+low_mhz        = [412.1, 440.8, 469.2, 505.4, 518.9, 554.7, 589.7, 634.3, 647.0, 691.1, 733.7, 788.1, 797.9, 851.6, 903.8, 969.7]
+high_mhz       = [525.7, 555.6, 582.9, 617.2, 659.4, 696.0, 729.4, 771.6, 818.7, 863.7, 904.6, 955.3, 1006.5, 1061.3, 1110.4, 1171.8]

@@ -784,3 +784,42 @@ block.
        from them stopped the reader with a syntax error (logic flow, corner
        report).
      - The escaped brackets are replaced before the plain ones.
+   * - loop bench
+     - The lock run's first fb interval counted 29 tap cycles rather than
+       19 at every corner, so its judged corrections came from a
+       re-acquisition of about 0.21 V (DR-25). The divider cell has no
+       reset: pre and the fb shift register (pre_late_b, pre_late,
+       fb_state) came out of the operating point high, the register's
+       emptying gave fb edges at about 1 and 3.5 ns, and the chain's first
+       start arrived while pre was still high and made no edge, so the next
+       fb came 10 + 19 tap cycles later. The ratio lines also sat at 0 V,
+       ratio 8, until the modulator's first fb edge, because the bridge
+       drives an unknown logic output low (lock run, schematic).
+     - The lock deck and its probe set the divider's state by .ic, idle
+       between periods, and each ratio line reads its bit of N_INT until
+       the modulator drives it. The first count is 19 at tt, ss and ff (sign-off runs, 2026-12-22).
+   * - loop bench
+     - The lock run's reference, placed 80 ps before lock on the divider's
+       first fb edge, reached the PFD 209 ps after that edge at ss, so fb
+       was 209 ps early rather than 80 ps late (first sign-off run at ss
+       with the divider's state set, 2026-12-22, schematic). The placement
+       took the source's time for the PFD's and left out the reference
+       path's delay, about 0.24 ns through the kit buffer and its load.
+     - The probe run also carries one reference edge and measures that
+       delay, and the source starts that much earlier. The settling run's
+       deck keeps its placement, and its model takes the phase at the PFD
+       from the run's first reference edge (0.30 ns early at ss rather
+       than 0.5 ns), which moved step_error_pct at ss from 10.3% to 3.1%.
+   * - loop bench
+     - With the reference path counted, a start 80 ps from lock left the
+       lock run at tt with the errors of its judged cycles only 46 ps apart,
+       because the run holds a static phase offset of its own, about 105 ps
+       with fb early, so the sign check gave no figure. At 300 ps one of four
+       judged cycles at ff came out wrong: an error of -36 ps near the
+       static point, where the DAC code's rounding, up to about 40 ps of
+       error a cycle, which the judged error left out, outweighed the
+       correction (sign-off runs, 2026-12-22, schematic).
+     - The reference starts 300 ps early at the PFD, and the judged error
+       includes the rounding, D - 1/2 - c/32 cycles of the code that serves
+       the edge. The charge's scatter about the fit fell by a third to a
+       half at each corner, and no judged cycle is wrong at tt, ss or ff.

@@ -27,91 +27,159 @@ until that start, and the loop acquires in integer mode during BIAS from
 whatever phase the oscillator has reached once the pump has its current, so
 the full run cannot begin from a preset phase error.
 
-The settling, step and lock runs begin from the preset start of the
-architecture's verification section: the band, pump code and trims on kit tie
-cells, the bias and pump running from the operating point, and the parts of
-the logic that act in a running cancelled loop co-simulated, the modulator
-and the DAC code (benches/lock_logic.sv). The trims hold their presets, so
-the LMS, whose first steps come every 8 of its samples, is left out of these
-runs. Lock holds the reference half a VCO cycle after the stand-in divider's
-fb edge, where the DAC's constant half cycle puts it. The step and lock runs
-start there at the lock control voltage. The settling run starts with the
-control voltage 50 mV above its lock value and the first reference edge
-0.5 ns before that position, so the fast oscillator first closes that lead
-and then builds a lag of up to about 1.7 ns, which the loop's integral path
-removes. The PFD's operating point has both state nodes near mid-rail, so
-every form starts them high by .ic, idle as a reset leaves them.
+The settling and lock runs begin from the preset start of the architecture's
+verification section: the band, pump code and trims on kit tie cells, the
+bias and pump running from the operating point, and the parts of the logic
+that act in a running cancelled loop co-simulated, the modulator and the DAC
+code (benches/lock_logic.sv). The trims hold their presets, so the LMS, whose
+first steps come every 8 of its samples, is left out of these runs. The PFD's
+operating point has both state nodes near mid-rail, so every form starts them
+high by .ic, idle as a reset leaves them.
 
-The lock run's transistor divider gives its first fb edges about 1 and 3.5
-ns after the start, and then one every ratio. A probe run of the same deck
-with the reference held low finds the last fb edge within its first 8 ns,
-and the reference starts on that edge. As in the step run, the reference
-edges sit on fb until the DAC acts and half a VCO cycle after it from then
-on. The first fb edge still meets no reference edge and leaves a down pulse
-of about 2.5 ns. The divider's first count after those two edges is 29 tap
-cycles rather than 19 (tt, schematic, lock run of section 4), so that fb
-edge comes about 13.5 ns after its reference edge and the lock run still
-re-acquires: at tt vctrl rose from 0.936 V to 1.15 V by 100 ns and was at
-1.00 V at the end. The cause of the long first count, the divider's state
-after its start or the ratio lines, which the modulator holds unknown until
-its first fb edge and the bridge drives low, was not found.
+1.1 Fit of the stand-ins in the run
+-----------------------------------
 
-The presets (benches/loop_presets.toml) come from the block benches at each
-corner. tools/loop_presets.py runs the whole core with vctrl held at five
-points across the window, with the model sections that signoff loads at the
-corner (resistors and capacitors high at ss, low at ff), and writes the
-preset band's tuning curve, the divider's delays from the launching tap edge
-to fb and pre, and tap's 10 to 90% edges, which fit the stand-ins of the
-settling and step runs. The stand-in oscillator's tap has the core's edges,
-because the pump_dac cell's clock gate reads tap on every cycle. Its slower
-edge crosses mid-rail later after the oscillator's event than a 50 ps bridge
-edge would, so the stand-in divider fires fb and pre that much later and the
-reference moves with them, and every analog edge keeps its fitted place. The
-pump code is the reset table's for the band, and the trims are the nominal
-codes that the pump_dac bench found for the present cell at each corner
-(doc/cells/pump_dac.rst). The table gives them (schematic). The tap edges
-were read from the lock runs of the sign-off run of the two-run form before
-this change (schematic), not yet from tools/loop_presets.py.
+The settling run replaces the oscillator and the divider by stand-ins, which
+the bench fits in the same run, at its corner, before the settling run
+starts. Three fit decks (tools/loop_presets.py) run the whole core through
+the netlist and models that the bench is given (under signoff,
+SIGNOFF_HEADER and SIGNOFF_NETLIST, as the settling run loads its cells),
+with every load it has in the loop and vctrl held at the preset lock voltage
+and 0.1 V either side, for 70 ns at a fiftieth of a VCO cycle a step. From
+each deck the bench reads the tap frequency after the first 20 ns, the
+delays from the launching tap edge to fb and to pre, and tap's 10 to 90%
+edges. The stand-in oscillator is an XSPICE d_osc whose frequency follows
+those three points, the stand-in divider fires fb and pre with the mean
+delays, and the stand-in's tap has the core's edges at the voltage where the
+curve gives N f_ref, because the pump_dac cell's clock gate reads tap on
+every cycle. Its slower edge crosses mid-rail later after the oscillator's
+event than a 50 ps bridge edge would, so the stand-in divider fires fb and
+pre that much later and the reference moves with them, and every analog edge
+keeps its fitted place. The log prints the fit at the corner, and the run's
+folder keeps it (fit/fit.txt); nothing of it is stored in the repository.
+
+The settling and lock runs start from the control voltage where the fitted
+curve gives 760.04 MHz, which the bench measures in the same run, and the
+preset vctrl_lock only centres the fit decks. The preset came from a curve
+of five points over the whole window, interpolated, and the ring's load
+changes with the output buffer's cell:
+in two sign-off runs at ss on 2026-12-22 (schematic) the fit put the lock
+voltage at 0.8044 V with the buffer as committed and at 0.7784 V with the
+resized buffer in the working copy (DR-28), against the preset's 0.789 V,
+and at ff at 0.8370 V against 0.794 V. Started from the preset, the
+settling run would have begun up to 43 mV from its intended start and the
+lock run as far from lock, where a few mV move fb by tens of ps a reference
+cycle.
+
+benches/loop_presets.toml holds only the preset codes and voltage that the
+host writes: the band that puts 760 MHz inside the window at the corner,
+that band's pump code from the reset table (rtl/icp_table.svh), the nominal
+trims that the pump_dac bench found for the present cell, and the lock
+voltage that centres the fit. The next table gives them with the fit of the
+sign-off runs of section 4 (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 34 22 22 22
 
-   * - Preset
+   * - Preset or fit (schematic)
      - tt
      - ss
      - ff
-   * - band
-     - 10
-     - 15
-     - 7
-   * - vctrl at 760.04 MHz
+   * - band, pump code
+     - 10, 7
+     - 15, 9
+     - 7, 8
+   * - source and sink trims (pump_dac bench, nominal)
+     - 31, 29
+     - 38, 32
+     - 19, 25
+   * - preset vctrl_lock, fit points 0.1 V either side
      - 0.936 V
      - 0.789 V
      - 0.794 V
-   * - pump code (Icp at the corner)
-     - 7 (53.1 uA)
-     - 9 (50.0 uA)
-     - 8 (66.5 uA)
-   * - source and sink trims (pump_dac bench, nominal)
-     - 49, 26
-     - 55, 32
-     - 39, 22
-   * - tap to fb and to pre in the core
-     - 530, 527 ps
-     - 686, 683 ps
-     - 428, 421 ps
-   * - tap's 10 to 90% rise and fall in the core
-     - 137, 102 ps
-     - 166, 134 ps
-     - 119, 85 ps
+   * - fitted curve at the three points (fit decks)
+     - 729.07, 757.71, 786.59 MHz
+     - 739.18, 762.36, 786.69 MHz
+     - 719.74, 746.82, 777.53 MHz
+   * - vctrl at 760.04 MHz (fit decks), where the runs start
+     - 0.9441 V
+     - 0.7790 V
+     - 0.8370 V
+   * - tap to fb and to pre (fit decks)
+     - 533, 530 ps
+     - 690, 686 ps
+     - 427, 423 ps
+   * - tap's 10 to 90% rise and fall at lock (fit decks)
+     - 137, 104 ps
+     - 166, 135 ps
+     - 119, 87 ps
+
+1.2 The settling run's start
+----------------------------
+
+Lock holds the reference half a VCO cycle after the stand-in divider's fb
+edge, where the DAC's constant half cycle puts it. The settling run starts
+with the control voltage 50 mV above its fitted lock value, on C1 and C2,
+and the reference source's first edge 0.5 ns before that position: a phase
+and a frequency step. The deck places the source and does not count the
+reference path's delay to the PFD (the kit buffer and its load), so at the
+PFD the reference is 299 to 354 ps early (settling runs of section 4). The
+model starts from that measured phase. The fast oscillator first closes the
+lead and then builds a lag of up to about 1.6 to 1.7 ns, which the loop's
+integral path removes. During the logic's reset the DAC code is zero, so the
+three reference edges before 72.6 ns also carry the pump's half-cycle charge
+uncancelled.
+
+1.3 The lock run's start
+------------------------
+
+The divider cell has no reset. Left to the operating point, pre and the fb
+shift register came out high, so the chain's first start was swallowed and
+the first count was 29 tap cycles, and the ratio lines sat at 0 V, ratio 8,
+until the modulator's first fb edge (DR-25). The lock deck and its probe now
+set the divider's state by .ic, idle between periods (pre_state, pre_late,
+divided0 to 2, window0 to 2, extension_window and extension_wait low,
+pre_late_b and fb_state high), and each ratio line reads its bit of N_INT
+until the modulator drives it (a dac_bridge whose unknown level is the bit's).
+The divider then gives its first fb edge about 5 ns after the start and
+counts 19 tap cycles to the next. A probe run of the same deck for 12 ns,
+with one reference edge at about 8.3 ns, finds that first fb edge and the
+reference path's delay from the source to the PFD (241 ps at tt by hand, a
+probe of the final deck with the kit's corner, 2026-12-22). The reference
+then reaches the PFD half a VCO cycle after fb, where lock holds it, less
+300 ps: fb is 300 ps late, which must add charge, and the corrections have
+a sign to judge. The reference edges sit on fb, less the same 300 ps, until the
+DAC acts, because the logic holds the DAC code at zero in reset, and half a
+VCO cycle after fb from then on. The run prints its
+first count (first_count), which must equal the ratio, and the excursion of
+vctrl about its lock value.
+
+A start 80 ps from lock was tried first. The lock run holds a static phase
+offset of its own, about 105 ps with fb early at tt, so the errors of the
+cycles after the reset ran only from -45 to -108 ps, 46 ps apart among those
+used, and the sign check could not tell the static charge offset from the
+gain and gave no figure (sign-off run at tt, 2026-12-22, schematic). At 300
+ps the errors of those cycles span the static offset at every corner
+(section 4).
+
+At ff that start left one of four judged cycles with the wrong sign: a cycle
+with an error of -36 ps, near the loop's static point, whose charge less the
+fitted offset came out +0.2 fC against about -2.4 fC expected (sign-off run
+at ff, 2026-12-22, schematic). The error judged was then the residual plus
+half a VCO cycle, without the DAC code's rounding, which moves the charge of
+a cycle by up to about 40 ps of error. With the rounding in the error the
+scatter of the cycles' charge about the fit fell from 1.69 to 0.94 fC at ff,
+1.73 to 1.16 fC at tt and 1.06 to 0.58 fC at ss (the same runs measured
+again, and the first runs at tt and ss), and that run judged five cycles,
+none wrong.
 
 2 Residual and figures
 ======================
 
 The residual of each fb edge is the fb edge less its reference edge, less the
-phase error D times tVCO that the logic predicted for that edge (doc/residual.rst).
-The figures are these.
+phase error D times tVCO that the logic predicted for that edge
+(doc/residual.rst). The figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -136,13 +204,46 @@ The figures are these.
        ratio that the logic chose (lock run).
    * - sign_errors
      - Reference cycles whose correction has the wrong sign (lock run). The
-       net filter charge of each cycle is fitted as a gain times the error
-       plus a static offset, the charge that the loop delivers at zero error
-       (leakage, pump and DAC imbalance and the static phase offset they set).
-       A cycle with at least 30 ps of error is wrong when its charge less
-       that offset does not have the sign of its error, and a fitted gain
-       that is not positive makes every judged cycle wrong
-       (tools/lock_checks.py).
+       error of each cycle is the one that the pump and DAC act on: the
+       residual plus half a VCO cycle, plus the rounding of the DAC code c
+       that serves the edge, D - 1/2 - c/32 cycles (the code logged after
+       the fb edge before it). The net filter charge of each cycle is
+       fitted as a gain times the error plus a static offset, the charge
+       that the loop delivers at zero error (leakage, pump and DAC
+       imbalance and the static phase offset they set). A cycle with at
+       least 30 ps of error is wrong when its charge less that offset does
+       not have the sign of its error, and a fitted gain that is not
+       positive makes every judged cycle wrong (tools/lock_checks.py).
+   * - step_error_pct
+     - Agreement of the model with the settling run (model_agreement row).
+       The model (model/step.py, settle_residual) starts from the settling
+       run's own state: the reference as far ahead of lock at the PFD as the
+       run's first reference edge shows and vctrl 50 mV above the fitted
+       lock voltage on C1 and C2, with the pump's half cycle uncancelled on
+       the reference edges before the DAC acts. It takes the loop's
+       parameters from benches/model.py --loop-only at the corner. Each
+       measured fb edge is paired with its reference edge, both residuals
+       are taken less their mean over the last 20 edges, and the figure is
+       the largest difference over every edge from the first after the
+       reset to the end of the run, in percent of the largest magnitude of
+       the measured residual (settle_error_pct).
+   * - first_count
+     - Tap edges in the lock run's first fb interval, from the divider's
+       state set by .ic. It must equal N_INT, 19; it has no row.
+
+The figure keeps the name step_error_pct, which the model_agreement row
+reads. The model is linear: the largest error in the settling run is about
+1.7 ns, far inside the PFD's range, and vctrl stays within about 60 mV of
+lock, inside the fitted curve. The agreement is a fair test of the loop's
+dynamics. Against a trajectory made by the model itself, a model with the
+pump current doubled reads 56%, halved 109%, Kvco doubled 44%, R doubled
+(the zero at half its frequency) 54%, R halved 58%, and a pump current 20%
+high 19%; a model that left out the uncancelled half cycles read 17%
+(tests/test_model_step.py: Icp 50 uA, Kvco 280 MHz/V, R 11 kOhm, C1 44 pF,
+C2 3 pF, from the settling run's nominal start).
+The step run and its twin, a 100 ps reference step from lock compared with
+the model, which took about 1,000 CPU s a corner in the last clean-clone CI
+run and up to 1,900 on a busier machine, are no longer run (DR-31).
 
 3 Forms of the run
 ==================
@@ -151,10 +252,9 @@ The whole transistor loop runs at about 0.25 ns of loop time a CPU second
 (lock run at tt, 1,156 CPU s for 360 ns), so a 4 us run would take over four
 CPU hours a corner. The specification's two-run form therefore serves in CI
 and in ``make loop``, and the full run is ``make loop-full``. The bench runs
-the settling and step run of the two-run form as two runs, so that neither
-is longer than it needs. The settling and step runs take a core each, and the
-lock run and the model's loop parameters (``benches/model.py --loop-only``)
-follow one another on a third.
+at most three ngspice runs at once: the three fit decks first, then the
+settling run, the lock probe and the model's loop parameters
+(``benches/model.py --loop-only``), and the lock run after its probe.
 
 .. list-table::
    :header-rows: 1
@@ -163,33 +263,25 @@ follow one another on a third.
    * - Form
      - Circuit and length
      - Figures it gives
+   * - fit decks
+     - The whole core with vctrl held at three voltages, 70 ns each
+       (section 1.1).
+     - the stand-ins' fit and the lock voltage, printed
    * - settle
-     - Every block as transistors except the oscillator and the divider.
-       The oscillator is an XSPICE d_osc whose frequency follows the preset
-       band's tuning curve in the core at the corner, and the divider counts
-       tap edges in the logic's Icarus instance with the core's delays.
-       Modulator and DAC code with tie-cell presets, 1900 ns from the
-       preset start, at most 250 ps a step, trtol 2, vntol 1e-5 and abstol
-       1e-10.
-     - settle_ns, residual_pp_ps
-   * - step
-     - The settling run's circuit and stand-ins, modulator and DAC code with
-       tie-cell presets, started in lock, with the reference phase stepped
-       by 100 ps at 200 ns, 750 ns in all. A twin run, the same deck without
-       the step, runs beside it, and the response is the step run's residual
-       less the twin's, compared with the model over the 500 ns after the
-       step (model/step.py, twin_response). The reference edges sit on fb
-       until the DAC acts, because the logic holds the DAC code at zero in
-       reset, and half a VCO cycle after it from then on. The model's
-       residual after the same step comes from the linear loop of
-       model/step.py with the loop's parameters measured at the corner.
-     - step_error_pct
+     - Every block as transistors except the oscillator and the divider,
+       which are stand-ins fitted in the same run. Modulator and DAC code
+       with tie-cell presets, 1900 ns from the preset start (section 1.2),
+       at most 250 ps a step, trtol 2, vntol 1e-5 and abstol 1e-10. Its
+       residual is compared with the model from the same start.
+     - settle_ns, residual_pp_ps, step_error_pct
    * - lock
      - Every block as transistors, modulator and DAC code with tie-cell
-       presets. Ten reference cycles after the reset, from the lock control
-       voltage with the reference placed on the divider's fb edges, at
-       least 50 steps a VCO cycle.
-     - power_mw, count_errors, sign_errors
+       presets, the divider's state set and the ratio lines at 19 from the
+       start. Ten reference cycles after the reset, from the fitted lock
+       voltage with the reference 300 ps early on the divider's first fb edge
+       (section 1.3), at least 50 steps a VCO cycle, after a probe run of
+       12 ns.
+     - first_count, power_mw, count_errors, sign_errors
    * - full
      - Every block as transistors, coufrac_ctrl with its host writes, 4 us
        from the preset start with a 100 ps phase step at 2.8 us
@@ -200,17 +292,16 @@ The decks use trapezoidal integration, the KLU solver and reltol 3e-3, and
 save only the vectors that the bench reads. ngspice 45 sets trtol to 1 in a
 deck with XSPICE parts, whatever ``.option trtol`` says, and takes another
 value only from ``.option xtrtol``. The settling run uses xtrtol 2, a step
-limit of 250 ps, vntol 1e-5 and abstol 1e-10. The step and lock runs keep
-trtol 1, the default tolerances and their step limits of 100 ps and a
-fiftieth of a VCO cycle: the settling run's numerics moved step_error_pct by
-3 points, and its options left the lock run at ff with 7 corrections judged
-rather than 8 (the last table of this section). In a
-150 ns segment of the settling run at tt (by hand, schematic) 76% of the
-transient's time goes to evaluating devices, and the 77 code-line buffers
-and the 96 DAC units cost about a third each, although they change once a
-reference cycle. The pump_dac cell's pulse counter is clocked only around
-its window (doc/cells/pump_dac.rst), but its clock gate, the tap inverter
-and the latch before it, switches on every tap edge.
+limit of 250 ps, vntol 1e-5 and abstol 1e-10. The lock run and the fit decks
+keep trtol 1, the default tolerances and a step limit of a fiftieth of a VCO
+cycle: the settling run's options left an earlier lock run at ff with 7
+corrections judged rather than 8 (sign-off run of the lock form at ff,
+2026-12-21, schematic). In a 150 ns segment of the settling run at tt (by
+hand, schematic) 76% of the transient's time goes to evaluating devices, and
+the 77 code-line buffers and the 96 DAC units cost about a third each,
+although they change once a reference cycle. The pump_dac cell's pulse counter
+is clocked only around its window (doc/cells/pump_dac.rst), but its clock
+gate, the tap inverter and the latch before it, switches on every tap edge.
 
 The next table compares 150 ns segments of the settling deck at tt
 (schematic, ngspice by hand, with the PFD started idle and the earlier trims
@@ -303,132 +394,6 @@ cut the rejected steps by 30% and the iterations by 16%. Neither removes the
 cost of the clock gate's switching, which is the transistors' own. bypass
 and interpolation moved fb edges by up to 26 ps and are not used.
 
-The next table gives the runs that tried the settling run's numerics and a
-shorter start on the step and lock runs at tt (schematic, 2026-12-21, on a
-machine with six to ten runs at once), and the lock run's sign-off runs at
-ss and ff. Runs by hand used ``python3 benches/loop.py --form step`` or
-``--form lock`` with the kit's corner, and sign-off runs used ``signoff sim
-signoff/coufrac.toml loop --corner X -j 1`` in a working copy whose loop
-bench ran the step or the lock form, with signoff's corner sections. The
-two kinds give different step_error_pct for the same deck (1.96% by hand
-against 3.55% in the last CI run), so each row is compared with the bench's
-own row of its kind. Time points are the accepted ones, and the CPU seconds
-are those of the step run and its twin, or of the one deck run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 10 10 11 17
-
-   * - Run (schematic, tt unless named)
-     - CPU s
-     - time points
-     - rejected
-     - iterations
-     - figures
-   * - step run as the bench has it (100 ps, trtol 1, step at 200 ns,
-       750 ns), by hand
-     - 795, 805
-     - 18,446
-     - 4,738
-     - 91,489
-     - step_error_pct 1.96
-   * - step run with the settling run's numerics (250 ps, trtol 2, vntol
-       1e-5, abstol 1e-10), sign-off run
-     - 662, 666
-     - 14,286
-     - 3,501
-     - 72,611
-     - step_error_pct 6.55 (CI 3.55)
-   * - the same with the step at 175 ns and 700 ns in all, sign-off run
-     - 577, 604
-     - 13,325
-     - 3,272
-     - 67,880
-     - step_error_pct 9.18
-   * - the bench's numerics with the step at 175 ns, against the first
-       row's twin, by hand
-     - 783
-     - 18,443
-     - 4,731
-     - 91,484
-     - step_error_pct 2.88
-   * - the first row's twin with the 18 buffers of the tie-cell lines
-       replaced by shorts, by hand
-     - 669
-     - 18,427
-     - 4,697
-     - 91,384
-     - fb edges up to 13 ps from the first row's twin
-   * - the first row's twin with all 68 code-line buffers replaced by
-       shorts, by hand
-     - 568
-     - 18,400
-     - 4,663
-     - 91,060
-     - fb edges up to 10 ps from the first row's twin
-   * - lock run as the bench has it (trtol 1, default tolerances), by hand
-     - 971
-     - 15,515
-     - 2,459
-     - 76,853
-     - power_mw 4.539, 0 count and 0 of 8 sign errors
-   * - lock run with the settling run's options, by hand
-     - 883
-     - 14,210
-     - 520
-     - 63,822
-     - power_mw 4.540, 0 count and 0 of 8 sign errors
-   * - the same, sign-off run at tt
-     - 906
-     - 14,223
-     - 542
-     - 63,925
-     - power_mw 4.586, 0 count and 0 of 8 sign errors
-   * - the same, sign-off run at ss
-     - 830
-     - 14,023
-     - 7
-     - 57,500
-     - power_mw 3.782, 0 count and 0 of 8 sign errors
-   * - the same, sign-off run at ff
-     - 1,066
-     - 14,766
-     - 1,177
-     - 79,186
-     - power_mw 5.810, 0 count and 0 of 7 sign errors
-
-With the settling run's numerics the step run took 21% fewer iterations and
-17% less CPU, but its response less the twin's drifted from the model's by
-6.6 ps in the last 100 ns of the span, where the bench's numerics stayed
-within 2 ps by hand, and step_error_pct rose by 3.0 points at tt, past the
-1.5 points that the figure may move. The step run therefore keeps its
-numerics. With the bench's numerics, a step at 175 ns, which leaves four fb
-edges after the logic's reset to show that the twins agree (the fewest that
-model/step.py accepts), moved step_error_pct by 0.9 points at tt. A run of
-700 ns would save about 7% of the step run's time points. It was not taken,
-because the ss and ff corners were not run with it. A step at 150 ns leaves
-three such edges, and the measurement fails. The lock run's step limit holds
-it near 50 time points a VCO cycle, but with the settling run's options it
-rejected a fifth as many steps and took 17% fewer iterations at tt by hand.
-Its sign-off runs with those options gave power_mw within 0.02% of the last
-CI run's 4.586, 3.782 and 5.809 mW, no count or sign error, and 906, 830 and
-1,066 CPU s, where the last CI run's lock runs took 860 to 1,350 CPU s. At
-ff, however, one cycle of the re-acquisition had an error of 4 ps, below
-the 30 ps at which a correction is judged, so 7 corrections were judged
-rather than 8. The errors of the re-acquisition are nanoseconds wide, and
-the options moved them by 20 to 35 ps at tt, enough to move a cycle across
-that floor. The lock run therefore keeps its numerics.
-
-The bench's step run, its twin and its lock run are therefore those of the
-last CI run, and no change here cut their CPU time. The code-line buffers
-were tried on the twin's deck alone: with the 68 buffers replaced by shorts
-it took 29% less CPU for the same iterations, because each iteration
-evaluated fewer devices, and with the 18 of the tie-cell lines alone 17%,
-though CPU seconds on this machine vary with its load. Both moved fb edges
-by 10 to 13 ps from the twin's, as other small changes of the deck do, and
-neither was run as a step run, so their step_error_pct is not known, and
-the buffers are part of the core that the step run mirrors.
-
 The serializer's eight flops on the buffer outputs of the lock run, 192
 devices on a supply of their own that toggle on every VCO cycle, were then
 replaced by their clock pins' capacitance, 1.33 fF a pin, as the vco bench
@@ -448,149 +413,145 @@ now drives the same serializer load.
 4 Results
 =========
 
-The runs below are on the schematic. Each was made with ``signoff sim
-signoff/coufrac.toml loop --corner X`` in a working copy whose loop bench
-ran one form (``--form settle``, ``--form step`` or ``--form lock``), so
-they use signoff's corner sections and the presets refitted with them, on a
-machine with about ten runs at once. The next table gives the figures of
-the bench as it stands, with the present pump_dac cell and its trims
-(section 1). Where a run of the present cell is missing, the figure of this
-bench with the earlier cell follows in parentheses.
+The runs below are on the schematic, each made with ``signoff sim
+signoff/coufrac.toml loop --corner X`` on 2026-12-22, with signoff's corner
+sections, on a machine that also ran three full transistor runs and the
+other benches of the round (eight cores, about ten runs at once). The next
+table gives the bench's figures and each run's CPU seconds.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure (schematic)
+   * - Figure (schematic, run)
      - tt
      - ss
      - ff
    * - settle_ns (settling run, 1900 ns)
      - 1266.5
-     - 1417.9
-     - 991.4
+     - 1391.6
+     - 967.7
    * - residual_pp_ps (settling run)
-     - 60.54
-     - 139.95
-     - 25.67
-   * - settling run, CPU seconds and steps a VCO cycle
-     - 1,843 and 25.1
-     - 1,597 and 23.1
-     - 2,189 and 27.8
-   * - step_error_pct (step run less its twin, against the model)
-     - 3.55
-     - not run
-     - not run
-   * - step run and twin, CPU seconds
-     - 830 and 842
-     - not run
-     - not run
+     - 58.01
+     - 119.92
+     - 18.12
+   * - step_error_pct (settling run against the model)
+     - 2.72
+     - 2.76
+     - 5.13
+   * - reference ahead of lock at the PFD, largest difference from the
+       model (settling run)
+     - 334 ps, 47.2 ps at 617.1 ns
+     - 299 ps, 42.9 ps at 792.5 ns
+     - 354 ps, -82.5 ps at 291.3 ns
+   * - first_count (lock run)
+     - 19
+     - 19
+     - 19
    * - power_mw (lock run)
-     - 4.586
-     - 3.782
-     - 5.809
+     - 4.442
+     - 3.703
+     - 5.578
    * - count_errors (lock run)
-     - 0
-     - 0
-     - 0
+     - 0 of 11 intervals
+     - 0 of 11 intervals
+     - 0 of 11 intervals
    * - sign_errors (lock run)
-     - 0 of 8
-     - 0 of 8
-     - 0 of 8
-   * - lock run, CPU seconds
-     - not recorded
-     - not recorded
-     - not recorded
+     - 0 of 8 judged
+     - 0 of 7 judged
+     - 0 of 5 judged
+   * - lock run: error at the first and last edge after the reset
+     - 46.4, -167.2 ps
+     - 156.2, -84.7 ps
+     - 115.9, -55.0 ps
+   * - lock run: vctrl about the fitted lock voltage, lowest, highest, end
+     - -6.2, +10.6, -2.9 mV
+     - -3.0, +10.7, +0.1 mV
+     - -4.5, +12.1, +0.6 mV
+   * - CPU s: fit decks (three)
+     - 264
+     - 306
+     - 386
+   * - CPU s: settling run
+     - 833
+     - 752
+     - 1,186
+   * - CPU s: lock probe, lock run
+     - 29, 437
+     - 28, 377
+     - 41, 673
+   * - CPU s: model's loop parameters
+     - 14
+     - 11
+     - 20
+   * - CPU s in all, wall time of the bench
+     - 1,577, 15.4 min
+     - 1,475, 14.8 min
+     - 2,305, 22.4 min
 
-The next table compares the settling run of the previous round (100 ps
-step limit, trtol 1, 50 ps tap edges, the PFD left to its operating point,
-the earlier cell and trims 46 and 26, 52 and 31, 38 and 20) with this
-bench on the earlier cell (trims 49 and 25, 56 and 31, 39 and 22) and on
-the present cell.
+All eight rows that the bench covers are met at the three corners. The ff
+run's lock figures are those of its own run measured again by hand with the
+bench's final measurement (``benches/loop.py --form two-run --corner ff
+--out RUN --measure-only``, 2026-12-22): the sign-off run itself judged the
+correction against the error without the DAC code's rounding and read 1
+wrong of 4 judged (section 1.3). The runs at tt and ss are sign-off runs of
+the final bench. The cells were those of the working copy at the time of
+each run, with the output buffer's resized tail and first inverters (DR-28),
+which other work of this round changed between the runs, so the fit differs
+a little from run to run (at ss the lock voltage read 0.7784 V in an earlier
+run that morning and 0.7790 V in the final run).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
+Against the clean-clone CI run of f368d68 (section 5), settle_ns is the same
+at tt and ss and 25 ns later at ff (967.7 against 942.7 ns), and
+residual_pp_ps moved by less than 6 ps at every corner, with the settling run
+now started from the fitted lock voltage and fitted stand-ins. The model
+follows the settling run within 2.7 to 5.1% of its excursion of about 1.6 to
+1.7 ns; the largest differences are 43 to 83 ps, near the largest lag at ff
+and in the slow return at tt and ss (settle_model.txt of each run, plotted
+over the residual by ``make loop``).
 
-   * - Settling run (schematic, 1900 ns)
-     - tt
-     - ss
-     - ff
-   * - previous round: settle_ns, residual_pp_ps
-     - 1266.4, 63.47
-     - 1417.9, 135.85
-     - 991.4, 11.52
-   * - previous round: CPU s, steps a VCO cycle
-     - 2,460, 34.9
-     - 2,230, 32.5
-     - 2,768, 37.2
-   * - this bench, earlier cell: settle_ns, residual_pp_ps
-     - 1266.5, 62.16
-     - 1417.9, 135.36
-     - 991.4, 22.61
-   * - this bench, earlier cell: CPU s, steps a VCO cycle
-     - 1,809, 25.1
-     - 1,588, 23.1
-     - 2,181, 27.9
-   * - this bench, present cell: settle_ns, residual_pp_ps
-     - 1266.5, 60.54
-     - 1417.9, 139.95
-     - 991.4, 25.67
-   * - this bench, present cell: CPU s, steps a VCO cycle
-     - 1,843, 25.1
-     - 1,597, 23.1
-     - 2,189, 27.8
+The lock run's first count is 19 at every corner. vctrl stays within -6.2 to
++12.1 mV of its fitted lock voltage over the run, where the earlier lock run
+rose from 0.936 V to 1.15 V at tt by 100 ns. power_mw fell from 4.644, 3.834
+and 5.881 mW in the CI run to 4.442, 3.703 and 5.578 mW: the lock run now
+holds lock at 760 MHz instead of re-acquiring with vctrl up to 0.21 V high,
+and the output buffer's tails carry 160 uA rather than 320 uA in the working
+copy (DR-28). The two causes were not run apart. The error at the first edge
+after the reset is +46, +156 and +116 ps at tt, ss and ff, and the errors fall
+through the loop's static point to -167, -85 and -55 ps at the last edge;
+every judged correction has the right sign.
 
-The settling run's time steps fell by a quarter to a third and its CPU time
-by 21% to 29%, but tt and ff still take more than the 1,500 CPU s that 25
-CPU minutes allow, on this busy machine: 1,843 and 2,189 CPU s with the
-present cell. With the present cell settle_ns is the same and residual_pp_ps
-moved by at most 5 ps, and 25.67 ps at ff against the previous round's 11.52
-ps is still far inside the 150 ps row. Against the previous round the
-residual of every fb edge moved by at most 14 ps at tt and ss (during the
-first 0.3 us, where it reaches 1.7 ns) and by at most 5 ps over the last 20
-edges, with the trims, the tap edge and the numerics changed together.
+The bench's CPU seconds at a corner are 1,475 to 2,305 in all, against 2,651,
+2,257 and 3,052 at tt, ss and ff in the CI run of f368d68 (settling, step,
+twin and lock runs and the model). The step run and its twin took 921 to
+1,175 CPU s a corner there; the fit decks add 264 to 386 and the probe 28 to
+41. CPU seconds vary with the machine's load, which was lower in the final
+runs at tt and ss than at ff. The settling run
+now waits for the fit decks, so the bench's wall time at a corner grew by
+the fit decks' time, about 3 to 5 minutes on this machine. The slowest
+corner took 22.4 minutes (ff), and the bench's limit in signoff/coufrac.toml
+is 90 minutes, about four times that.
 
-The settling run stays 1900 ns long. At ss the residual's tail still rises
-by about 8 ps a cycle from 1.2 to 1.7 us, so the 20 cycles before the end
-of a shorter run span more: taken from the ss run of the previous round, a
-run of 1850 ns reads 151 ps peak to peak and one of 1800 ns or less leaves
-the band within its last cycles and reports unsettled (10,000 ns), where
-1900 ns gives 136 ps. A run 300 ns beyond the latest settle_ns (1,718 ns)
-would therefore fail the residual row at ss. settle_ns itself follows the
-run's length where the tail is that slow, because the band is taken about
-the mean of the last 20 cycles: at tt it reads 1141 ns for a 1600 ns run
-and 1266 ns for 1900 ns.
+5 Earlier forms
+===============
 
-In the settling run at tt (doc/plots/lock_transient_tt.png, this bench on
-the present cell) the oscillator starts 50 mV fast, which moves fb about
-0.46 ns earlier each reference cycle, so the reference's 0.5 ns lead is gone
-within the first two cycles and the first edge measured after the logic's
-reset already reads about -0.85 ns. The residual reaches about -1.7 ns at
-0.27 us, while the pump removes the control voltage's excess from C1. It
-returns through the slow tail of the loop's zero (R times C1 is 0.48 us) and
-leaves the 75 ps band for the last time at 1.27 us. During the reset the
-DAC code is zero, so those first edges also carry the pump's half-cycle
-charge uncancelled. The step run's start with reference edges on fb until
-the DAC acts (section 3) was not applied to the settling run.
+Until this round the two-run form also ran a step run and its twin: the
+settling run's stand-ins started in lock, with the reference stepped by 100 ps
+at 200 ns, 750 ns in all, the response being the step run's residual less the
+twin's, compared with the model over the 500 ns after the step (model/step.py,
+twin_response). The clean-clone CI run of f368d68 (schematic, 2026-12-22) gave
+step_error_pct 2.56, 2.95 and 7.07 at tt, ss and ff, with the step run and its
+twin taking 531 and 524 CPU s at tt, 461 and 460 at ss and 589 and 586 at ff.
+The same run gave settle_ns 1266.5, 1391.6 and 942.7, residual_pp_ps 56.20,
+124.67 and 23.80, and power_mw 4.644, 3.834 and 5.881, with no count or sign
+error and 7, 8 and 8 corrections judged, in settling runs of 1,027, 883 and
+1,214 CPU s and lock runs of 556, 438 and 651 CPU s. The stand-ins' curve,
+delays and tap edges were then numbers stored in benches/loop_presets.toml
+from runs made by hand (DR-27), and the lock run came out of the operating
+point with the divider's first count at 29 (DR-25), so that its eight judged
+corrections came from a re-acquisition of about 0.21 V.
 
-The step run and its twin agree before the step, so the twin removes the
-drift of the start and the modulator's pattern from the response. At tt the
-step run with the core's tap edges, the PFD started idle and the present
-cell gave 3.55% against the previous round's 3.84%, in 830 and 842 CPU s
-against 993 and 988. The step runs at ss and ff were not repeated. The cause
-of the earlier 45.2% at tt, a step run that was not in lock and a response
-taken against the residual's mean before the step, is given in
-doc/model.rst.
-
-The lock runs start the reference on the divider's second fb edge (section
-1), and still re-acquire after the divider's first count of 29 tap cycles.
-They judged the sign of 8 corrections each, where the previous round's
-judged 10, and counted 12 intervals, all right. The present cell draws less
-than the earlier one (doc/cells/pump_dac.rst), and power_mw at tt fell from
-5.304 mW with the earlier cell and this bench to 4.586 mW.
-
-5 Development loop
+6 Development loop
 ==================
 
 The loop was first closed with stand-ins for every block, and blocks were then

@@ -97,6 +97,9 @@ STD_CELLS        = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODELS           = KIT / "libs.tech/combined/sky130.lib.spice"
 CORNERS          = {"tt": (1.80, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
 
+SPICE_INIT       = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                    "set ngbehavior=hsa"]
+
 BLOCKS = ["bias", "pfd", "early_late", "pump_dac", "loop_filter", "vco", "divider", "buffer"]
 
 # Development variants: blocks that may run behavioural, in swap order.
@@ -896,6 +899,26 @@ def run_tasks(tasks, cores=CORES):
 # Main
 # ------------------------------------------------------------------------------
 
+def corner_header(corner):
+    """The kit's sections at a corner, with the resistor and capacitor sections signoff loads there.
+
+    The kit's own .lib section of a corner keeps typical resistors and
+    capacitors, where signoff's ss and ff corners take the high and low ones.
+    """
+    fet, rescap = {"tt": ("tt", "nom"), "ss": ("ss", "high"), "ff": ("ff", "low")}[corner]
+    mixed = "typical" if rescap == "nom" else rescap
+    models = MODELS.parent
+    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    files = [f"continuous/parameters_fet_{fet}.spice", f"continuous/parameters_res_{rescap}.spice",
+             f"continuous/parameters_cap_{rescap}.spice"]
+    files += [f"continuous/models_{name}.spice"
+              for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
+              f"rescap/res_{mixed}__cap_{mixed}.spice", f"rescap/res_{mixed}__cap_{mixed}__lin.spice"]
+    return lines + [f".include {models / name}" for name in files]
+
+
 def corner_setup(args):
     """Run folder, corner, supply and a deck header for each run, from signoff or by hand."""
     if "SIGNOFF_DIR" in os.environ:
@@ -912,7 +935,13 @@ def corner_setup(args):
     # ngspice runs inside the run folder, so every path it sees is absolute.
     args.out = args.out.resolve()
     vdd, temp = CORNERS[args.corner]
-    header = [f".lib {MODELS} {args.corner}", f".temp {temp}", f".param vdd={vdd}", f".include {STD_CELLS}"]
+    header = corner_header(args.corner) + [f".temp {temp}", f".param vdd={vdd}", f".include {STD_CELLS}"]
+    # The kit's compatibility mode, as signoff's start-up file sets it: without
+    # it the ring ran 1 to 2.5% faster than under signoff.
+    init = args.out / "spice"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
 
     # A stand-in takes the place of its block, so its cell stays out.
     def header_for(run):

@@ -69,7 +69,7 @@ loop-corners:
 	$(MAKE) loop CORNER=ss
 	$(MAKE) loop CORNER=ff
 
-# Whole transistor loop, 4 us, about 2.3 CPU hours a corner.
+# Whole transistor loop, 4 us, about 1.2 to 1.5 CPU hours a corner.
 loop-full: rtl
 	mkdir -p $(BUILD)/loop-full doc/plots
 	$(PYTHON) benches/loop.py --form full --corner $(CORNER) --out $(BUILD)/loop-full/$(CORNER) $(LOOP_FLAGS) | tee $(BUILD)/loop-full/$(CORNER).txt

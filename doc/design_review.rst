@@ -340,14 +340,22 @@ stands in signoff/pending.
      - serious
      - The lock deck sets the divider's state by .ic and drives the ratio
        lines at N_INT from the start, with a small known phase error.
-     - Not built yet (pending key ``loop_start``).
+     - Loop bench's lock run at tt, ss and ff (signoff sim, 2026-12-22,
+       doc/loop.rst): its first count is 19 at every corner, vctrl stays
+       within 13 mV of the fitted lock voltage, and the count and sign rows
+       are judged on 11 counted intervals and 5 to 8 corrections in lock,
+       with the reference 300 ps early at the PFD.
    * - DR-26
      - The vco bench lacks the core's 10 fF of route on rp and rn, so its
        ring runs 5 to 6% faster than the core's.
      - serious
      - The route moves into the vco cell's wire loads, and range, pump table
        and model are rerun.
-     - Not built yet (pending key ``vco_route_load``).
+     - vco bench at tt, ss, ff and both crossings with the route in the
+       cell (signoff sim and hand copies of its decks, 2026-12-22,
+       doc/cells/vco.rst), the pump code table regenerated from it, and the
+       model bench rerun at every corner (doc/model_bench.rst): least
+       bandwidth 1.502 MHz at ss against 1.5.
    * - DR-27
      - The settling run's stand-ins are numbers stored from runs made by
        hand, never refitted at the corner.
@@ -355,19 +363,29 @@ stands in signoff/pending.
      - The loop bench measures the preset band's tuning curve and the
        divider's delays at its corner in the same run and fits the
        stand-ins from them.
-     - Not built yet (pending key ``loop_fitted_standins``).
+     - The loop bench's log at every corner prints the curve, the fb and
+       pre delays and the tap edges that its three fit decks of the whole
+       core measured through the sign-off netlist, and the lock voltage
+       they give; benches/loop_presets.toml keeps only codes and the
+       voltage that centres the decks.
    * - DR-28
      - The output buffer's tail is in triode at every corner, and its bench
        is fed from ideal 20 uA sinks.
      - serious
      - The bench is biased by the bias cell, and the buffer is resized so
        that its tail stays saturated at every corner and crossing.
-     - Not built yet (pending key ``buffer_tail``).
+     - buffer bench biased by a bias cell for each ring, 8 mismatch
+       samples at tt, ss and ff (signoff sim, 2026-12-22,
+       doc/cells/buffer.rst): duty 48.10 to 51.98%, each tail 80 to 340 mV
+       above Vdsat at the crossings it enters conducting, with the new row
+       buffer_tail_margin; 109 and 177 mV at the two crossings.
    * - DR-29
      - bias_icp_r computes the pump's current as four times the mirror's.
      - minor
      - The pump's current into a held vctrl at code 6 is measured.
-     - Not built yet (pending key ``bias_icp_measured``).
+     - bias bench at tt, ss, ff and both crossings (doc/cells/bias.rst):
+       the pump's up current into vctrl held at vmid reads 3.997 to 4.004
+       times i_pd, and Icp x R 0.540 to 0.551 V.
    * - DR-30
      - The source half's output node sits about 100 mV above vctrl behind
        a 10 to 14 kOhm transmission gate and moves about 7.6 fC into vctrl
@@ -396,7 +414,13 @@ stands in signoff/pending.
        figures allow.
      - The pump_dac bench takes 141 to 222 CPU s a sample against about
        300 s before, with 18 cases in place of 12. The step run and its twin
-       are kept, and CI's time stands open (pending key ``ci_time``).
+       are gone: model_agreement compares the model with the settling run
+       from its own phase and frequency start, and a model with Icp or R
+       doubled or halved, or Kvco doubled, reads 44 to 109% against the
+       true model's trajectory (tests/test_model_step.py). The loop bench
+       takes 1,475 to 2,305 CPU s a corner against 2,257 to 3,052 before
+       (doc/loop.rst). The flow bench adds about 2,100 CPU s, and CI's time
+       stands open (pending key ``ci_time``).
    * - DR-32
      - The noise budget took the DAC residue as a 1% trim accuracy, while
        the pump_dac bench measured window charges 9% off nominal and 27%

@@ -501,6 +501,44 @@ which other work of this round changed between the runs, so the fit differs
 a little from run to run (at ss the lock voltage read 0.7784 V in an earlier
 run that morning and 0.7790 V in the final run).
 
+After these runs the presets took the pump table's codes at ss (8 for band
+15) and ff (7 for band 7) and the fitted lock voltages (0.944, 0.779 and
+0.837 V), and the bench ran again at ss and ff with the cells of commit
+891f127 (``signoff sim signoff/coufrac.toml loop --corner ss,ff -j 2``,
+2026-12-22, schematic). The next table gives that run's figures, which are
+the present ones at ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure (schematic, run)
+     - ss, code 8
+     - ff, code 7
+   * - settle_ns (settling run)
+     - 1417.9
+     - 967.8
+   * - residual_pp_ps (settling run)
+     - 133.55
+     - 18.15
+   * - step_error_pct (settling run against the model)
+     - 3.80
+     - 6.16
+   * - first_count, count_errors, sign_errors (lock run)
+     - 19, 0, 0
+     - 19, 0, 0
+   * - power_mw (lock run)
+     - 3.659
+     - 5.508
+   * - CPU s: fit decks, settling run, lock probe, lock run, model
+     - 252, 684, 25, 335, 10
+     - 294, 971, 36, 500, 13
+
+The lower pump code at ss lowers the bandwidth by about 11%, and the
+residual over the last 20 cycles rose from 119.9 to 133.6 ps against the
+150 ps limit. The ff run judged every correction with the final
+measurement in its own sign-off run.
+
 Against the clean-clone CI run of f368d68 (section 5), settle_ns is the same
 at tt and ss and 25 ns later at ff (967.7 against 942.7 ns), and
 residual_pp_ps moved by less than 6 ps at every corner, with the settling run

@@ -59,9 +59,11 @@ The logic also holds the host registers, runs the start-up sequence (bias,
 binary band search, integer lock, fractional lock, cancellation) and detects
 lock and loss of lock. It is synthesisable SystemVerilog in three clock
 domains (the rising and falling edges of the reference and fb). The analog
-blocks are hand-written SPICE subcircuits at transistor level, and no block
-is drawn yet, so every circuit figure in this datasheet is from the
-schematic with estimated wire loads.
+blocks are hand-written SPICE subcircuits at transistor level, and no analog
+block is drawn yet, so every circuit figure in this datasheet is from the
+schematic with estimated wire loads. The logic is placed and routed on
+sky130hd by the stock OpenROAD flow, and its timing comes from that routed
+layout.
 
 2 Block diagram
 ===============
@@ -168,10 +170,11 @@ Bit    Meaning
        steps after a start or a trim preset
 =====  ================================================================
 
-The pump code table resets to codes of 5 to 9, one for each band, chosen
-from the typical corner's Kvco so that Icp times Kvco over N lies nearest
-15,000 uA MHz/V at N = 19 (tools/icp_table.py). The table is indexed by band
-only and cannot follow the spread of Kvco between corners.
+The pump code table resets to codes of 5 to 8, one for each band, chosen
+from the vco bench at the typical corner so that Icp times Kvco over N lies
+nearest 15,000 uA MHz/V, with N the band's own frequency at vmid over
+40 MHz (tools/icp_table.py). The table is indexed by band only and cannot
+follow the spread of Kvco between corners.
 
 5 Operating modes and start-up
 ==============================
@@ -241,7 +244,7 @@ model bench (section 6.1).
 ===================
 
 The three sign-off corners are given in the next table. Every circuit bench
-of the sign-off run runs at all three, and the logic's bench and reset test
+runs at all three, and the logic's bench and reset test and the logic flow
 run once.
 
 ======  =======  ==========  ===========  ===================
@@ -252,175 +255,207 @@ ss      ss       1.71        125          high
 ff      ff       1.89        -40          low
 ======  =======  ==========  ===========  ===================
 
-Most figures in this section come from the sign-off run, which is ``signoff
-run signoff/coufrac.toml`` in a clean clone of commit d67ad12. It ran every
-bench at the three corners, with 8 mismatch samples a corner for the buffer
-and pump_dac benches. The other figures come from runs by hand, each named
-where it is given, either
-``signoff sim signoff/coufrac.toml BENCH --corner X`` of one bench or a
-plain ngspice or Icarus run, as the block's own datasheet records it. No
-block is drawn, so every circuit figure is from the schematic with
-estimated wire loads and none is from an extracted layout. Bandwidth,
-phase margin, jitter, spur, cancellation and lock time are model figures,
-computed from simulations of the schematic blocks at the same corner. Jitter
-and phase noise are estimates from simulated sensitivities and device noise,
-because ngspice has no periodic noise analysis and its devices are silent in
-a transient.
+The figures in this section come from the newest run of each bench on the
+present cells, listed in the next table. No whole sign-off run has been made
+of the present design, so the rows were not judged in one run. Each run is
+``signoff sim signoff/coufrac.toml`` with the arguments given, unless the
+table says otherwise, and the block's own datasheet records it. No analog
+block is drawn, so every circuit figure is from the schematic with estimated
+wire loads and none is from an extracted layout. The logic's timing alone
+comes from a layout, the routed block with the parasitics that OpenROAD
+extracted from it. Bandwidth, phase margin, jitter, spur, cancellation and
+lock time are model figures, computed from simulations of the schematic
+blocks at the same corner. Jitter and phase noise are estimates from
+simulated sensitivities and device noise, because ngspice has no periodic
+noise analysis and its devices are silent in a transient.
 
-6.1 Rows of the sign-off run
-----------------------------
+==========  ==================================================  ==========  ==============================================
+Bench       Arguments                                           Date        Cells and record
+==========  ==================================================  ==========  ==============================================
+vco         ``vco --corner tt,ss -j 2``, ``vco --corner ff``    2026-12-22  ring with its route, output buffer of commit
+                                                                            992a88b (vco datasheet, section 3)
+buffer      ``buffer --corner tt,ss,ff --samples 8 -j 2``       2026-12-22  commit 992a88b (buffer datasheet, section 3)
+bias        ``bias --corner tt,ss,ff -j 2``                     2026-12-22  bench of commit 4b52a71 (bias datasheet,
+                                                                            section 3)
+model       ``model --corner tt,ss -j 2``,                      2026-12-22  a copy of commit 792f2ab with the pump code
+            ``model --corner ff``                                           table and decks of commit 85da8a6 (model
+                                                                            bench datasheet, section 13)
+loop        ``loop --corner tt``                                2026-12-22  closed loop document, section 4
+loop        ``loop --corner ss,ff -j 2``                        2026-12-22  cells and presets of commit 891f127, pump codes
+                                                                            8 at ss and 7 at ff (closed loop document,
+                                                                            section 4)
+flow        ``flow``                                            2026-12-22  Logic flow document, section 4
+logic,      ``python3 benches/logic/run.py --jobs 2`` and the   2026-12-22  RTL (control logic document, section 15)
+reset       reset test, by hand
+pump_dac    ``pump_dac --corner X --samples 8 -j 4``            2026-12-21  cell of commit a76a715 (pump_dac datasheet,
+                                                                            section 3.4)
+early_late  ``early_late --corner X``, 8 samples                2026-12-21  early_late datasheet, section 3
+divider     ``signoff run signoff/coufrac.toml``                2026-12-21  clean clone of commit d67ad12, the present
+                                                                            divider cell (divider datasheet, section 3)
+==========  ==================================================  ==========  ==============================================
 
-The next table gives every row of the sign-off run at each corner. Where a
+6.1 Rows by corner
+------------------
+
+The next table gives every row at each corner from the runs above. Where a
 row prints one value for each band, pair, sample or case, the table gives
-the range. A blank cell is a corner that the row does not judge, and a
-figure in parentheses was printed by the same run at a corner that the row
-does not judge. A row marked not met misses its limit in this run. The
-verdict of the run is open, because 8 of its 34 rows are not met.
+the range, and for the charge match the worst value. A blank cell is a
+corner that the row does not judge, and a figure in parentheses was printed
+by the same run at a corner that the row does not judge. A row marked not
+met misses its limit.
 
 =====================================  ================  ================  ================  ================  =======  ==============================
 Row                                    tt                ss                ff                Limit             Result   Bench and basis
 =====================================  ================  ================  ================  ================  =======  ==============================
-Lowest band frequency (MHz)            370.3             322.0             433.2             at most 640       met      vco, schematic
-Highest band frequency (MHz)           1182.1            910.2             1542.6            at least 800      met      vco, schematic
-Adjacent band overlap (%)              19.8 to 26.6      15.9 to 22.2      22.7 to 35.1      at least 3        met      vco, schematic
-Closed-loop bandwidth (MHz)            1.69 to 2.01      1.69 to 1.84      1.17 to 2.22      1.5 to 2.5        not met  model bench, model
-Phase margin (degrees)                 61.3 to 61.6      61.2 to 61.5      54.1 to 61.3      at least 55       not met  model bench, model
-Lock from power-up (us)                12.93             12.90             12.88             at most 20        met      model bench, model
-Integrated jitter (ps rms)             (6.46)            6.37              (7.87)            at most 15        met      model bench, model estimate
-Integrated jitter, stretch (ps rms)                      6.37                                at most 11        met      model bench, model estimate
-Fractional spur (dBc)                  -61.8             -61.8             -62.2             at most -35       met      model bench, model
-Cancellation at 10 MHz, stretch (dB)   22.8              23.1              22.4              at least 16       met      model bench, model
-Model against transistors (%)          3.84              5.98              6.35              at most 20        met      loop step run, schematic
-Pump against DAC charge (%)            0.20 to 22.6      0.01 to 17.3      0.04 to 30.6      at most 5         not met  pump_dac, 8 samples, schematic
-Output duty cycle (%)                  48.69 to 50.55    48.81 to 51.38    48.84 to 50.31    47 to 53          met      buffer, 8 samples, schematic
-Settling of the residual (ns)          1266.4            1417.9            991.4             at most 3000      met      loop settling run, schematic
-Residual over 20 cycles, p-p (ps)      63.47             135.85            11.52             at most 150       met      loop settling run, schematic
-Power of the locked loop (mW)          5.310             (4.474)           (6.826)           at most 32        met      loop lock run, schematic
-Logic bench, failed cases              4                                                     at most 0         not met  logic bench, model
-Logic bench, trim alarm cases          2                                                     at least 1        met      logic bench, model
+Lowest band frequency (MHz)            359.8             312.4             421.1             at most 640       met      vco, schematic
+Highest band frequency (MHz)           1119.4            860.1             1464.8            at least 800      met      vco, schematic
+Adjacent band overlap (%)              20.1 to 27.6      16.1 to 22.1      23.0 to 35.9      at least 3        met      vco, schematic
+Closed-loop bandwidth (MHz)            1.799 to 1.939    1.502 to 1.683    2.087 to 2.156    1.5 to 2.5        met      model bench, model
+Phase margin (degrees)                 61.52 to 61.63    61.41 to 61.50    60.84 to 61.13    at least 55       met      model bench, model
+Lock from power-up (us)                12.88             12.93             12.93             at most 20        met      model bench, model
+Integrated jitter (ps rms)             (8.57)            11.76             (8.26)            at most 15        met      model bench, model estimate
+Integrated jitter, stretch (ps rms)                      11.76                               at most 11        not met  model bench, model estimate
+Fractional spur (dBc)                  -34.63            -31.58            -37.78            at most -35       not met  model bench, model
+Cancellation at 10 MHz, stretch (dB)   22.92             22.35             22.34             at least 16       met      model bench, model
+Model against transistors (%)          2.72              3.80              6.16              at most 20        met      loop settling run, schematic
+Pump against DAC charge (%)            12.4 worst        16.8 worst        9.4 worst         at most 5         not met  pump_dac, 8 samples, schematic
+Output duty cycle (%)                  48.10 to 50.95    48.40 to 51.98    48.50 to 50.74    47 to 53          met      buffer, 8 samples, schematic
+Settling of the residual (ns)          1266.5            1417.9            967.8             at most 3000      met      loop settling run, schematic
+Residual over 20 cycles, p-p (ps)      58.01             133.55            18.15             at most 150       met      loop settling run, schematic
+Power of the locked loop (mW)          4.442             (3.659)           (5.508)           at most 32        met      loop lock run, schematic
+Logic bench, failed cases              0                                                     at most 0         met      logic bench, RTL, model
+Logic bench, trim alarm cases          2                                                     at least 1        met      logic bench, RTL, model
 Unknown outputs after reset            0                                                     at most 0         met      reset test, RTL in Icarus
-Setup slack, hold slack (ns)           no bench                                              at least 0        not met  flow, not built
-Violations after routing               no bench                                              at most 0         not met  flow, not built
+Setup slack (ns)                       0.4341                                                at least 0        met      flow, slow Liberty corner,
+                                                                                                                        routed and extracted
+Hold slack (ns)                        0.1199                                                at least 0        met      flow, fast Liberty corner,
+                                                                                                                        routed and extracted
+Violations after routing               0                                                     at most 0         met      flow, detailed routing
 Divider wrong period counts            0                 0                 0                 at most 0         met      divider, schematic
 fb edges without pre 3 cycles ahead    0                 0                 0                 at most 0         met      divider, schematic
 Shortest fb high time (tap cycles)     7.00              7.01              7.00              at least 6        met      divider, schematic
-Pump up against down (%)               0.02 to 2.07      (0.07 to 1.70)    (0.07 to 2.63)    at most 2         not met  pump_dac, 8 samples, schematic
-DAC window width (tap cycles)          4.003 to 4.030    (4.014 to 4.047)  (3.994 to 4.022)  3.9 to 4.1        met      pump_dac, 8 samples, schematic
-DAC window centre (tap cycles)         -0.036 to -0.016  (-0.046 to        (-0.032 to        -0.25 to 0.25     met      pump_dac, 8 samples, schematic
-                                                         -0.026)           -0.011)
-Icp x R at code 6 (V)                  0.550             0.550             0.548             0.495 to 0.605    met      bias, schematic
-Bias start-up from en (ns)             170               252               120               at most 1000      met      bias, schematic
-Bias start-up from the supply (ns)     146               226               92                at most 1000      met      bias, schematic
+Pump up against down (%)               0.005 to 1.05     (0.01 to 0.61)    (0.02 to 1.84)    at most 2         met      pump_dac, 8 samples, schematic
+DAC window width (tap cycles)          4.007 to 4.027    (4.016 to 4.045)  (3.998 to 4.020)  3.9 to 4.1        met      pump_dac, 8 samples, schematic
+DAC window centre (tap cycles)         -0.035 to -0.020  (-0.041 to        (-0.033 to        -0.25 to 0.25     met      pump_dac, 8 samples, schematic
+                                                         -0.032)           -0.013)
+Icp x R at code 6 (V)                  0.550             0.551             0.548             0.495 to 0.605    met      bias, pump current, schematic
+Bias start-up from en (ns)             174               253               119               at most 1000      met      bias, schematic
+Bias start-up from the supply (ns)     144               225               90                at most 1000      met      bias, schematic
 Early/late wrong decisions             0                 0                 0                 at most 0         met      early_late, schematic
+Early/late offset (ps)                 -3.29 to +3.91    (-5.17 to +5.46)  (-2.32 to +2.99)  -10 to 10         met      early_late, 8 samples,
+                                                                                                                        schematic
 Loop fb count errors                   0                 0                 0                 at most 0         met      loop lock run, schematic
-Loop corrections of the wrong sign     0 of 10           0 of 9            0 of 10           at most 0         met      loop lock run, schematic
+Loop corrections of the wrong sign     0 of 8            0 of 6            0 of 5            at most 0         met      loop lock run, schematic
+Routed logic bench, failed cases       0                                                     at most 0         met      flow, routed netlist, model
+Routed reset, unknown outputs          0                                                     at most 0         met      flow, routed netlist in Icarus
+Buffer tail Vsd less Vdsat (mV)        172 to 258        (80 to 167)       (262 to 340)      at least 0        met      buffer, 8 samples, schematic
 =====================================  ================  ================  ================  ================  =======  ==============================
 
-The rows down to the routing violations are the specification's, and the rows
-below them are the project's own. The settling and residual rows stand twice
-in the run, once at tt alone as the first lock rows and once at every corner,
-with the same figures. The setup slack, hold slack and routing rows fail
-because the flow script of the logic is not built. The project's sampled rows
-on the pump_dac bench judge the typical corner's samples, and the same run
-printed the figures in parentheses at ss and ff.
+The rows down to the routing violations are the specification's, and the
+rows below them are the project's own. The settling and residual rows stand
+twice in the configuration, once at tt alone as the first lock rows and once
+at every corner, with the same figures. The project's sampled rows judge the
+typical corner's samples, and the same runs printed the figures in
+parentheses at ss and ff. Three rows are not met: the charge match at every
+corner, the fractional spur at tt and ss and the jitter stretch at ss
+(section 9). The setup slack is the worse of the two Liberty corners, at the
+slow one (2.0796 ns at the fast), and the hold slack the worse, at the fast
+one (0.1744 ns at the slow).
 
-In the sign-off run the model bench gave bandwidth and phase margin for each
-band that could reach 640 to 800 MHz at the corner, at the frequency where
-it locks nearest the middle of the control window. Both rows were missed by
-one band at ff. Band 10 reaches the range only at 800 MHz with vctrl at
-0.511 V, where its Kvco is 157 MHz/V, and gave 1.173 MHz and 54.1 degrees.
-Band search never keeps band 10 at ff, because at vmid it runs at 912.5 MHz
-and bands 7 and 8 lie nearer every frequency up to 800 MHz. The model bench
-now follows the sequencer's band search on the measured tuning curves and
-figures each band at every frequency where the search keeps it (section 3 of
-the model bench's datasheet). Run by hand with that bench
-(``signoff sim signoff/coufrac.toml model --corner X``, model from the
-schematic blocks), the rows are met at every corner, as the next table gives.
-
-====================  ==============  ==============  ==============  ==============
-Figure (model)        tt              ss              ff              Limit
-====================  ==============  ==============  ==============  ==============
-Bands figured         7 to 12         11 to 15        3 to 8          none
-Bandwidth (MHz)       1.83 to 1.99    1.53 to 1.83    2.12 to 2.23    1.5 to 2.5
-Phase margin (deg)    61.6 least      61.2 least      61.0 least      at least 55
-Jitter (ps rms)       (6.46)          6.37            (7.54)          at most 15
-====================  ==============  ==============  ==============  ==============
-
-The least bandwidth is band 11 at ss, which band search keeps up to 679 MHz,
-where it locks at vctrl 1.062 V with 182 MHz/V and gives 1.525 MHz, 1.7%
-inside the limit. With the pump_dac cell of commit f3ac513 the same bench at
-ss gives 1.515 to 1.813 MHz, 1.0% inside the limit, at least 61.2 degrees
-and 6.35 ps (``signoff sim signoff/coufrac.toml model --corner ss``, by
-hand, model). The pump code table is indexed by band and written from
-the typical corner's Kvco, so it cannot centre band 11 at both tt and ss. The
-margin less the pfd's half-cycle sampling delay, which the bench prints
-without judging it, is 54.7 degrees at ff.
+The model bench follows the sequencer's band search on the measured tuning
+curves and figures each band at every frequency where the search keeps it
+(model bench datasheet, section 10), bands 7 to 12 at tt, 11 to 15 at ss and
+3 to 8 at ff. The least bandwidth is band 11 at ss, which band search keeps
+from 640 to 685 MHz. At 685 MHz it locks at 1.073 V, near the top of the
+window, with a local Kvco of 182 MHz/V and gives 1.502 MHz, 0.1% above the
+row. The pump code table is indexed by band and written from the typical
+corner's Kvco, so it cannot centre band 11 at both tt and ss. The margin
+less the pfd's half-cycle sampling delay, which the bench prints without
+judging it, is 54.7 to 54.8 degrees at ff.
 
 The jitter row is judged at ss alone, as the specification sets it, and asks
-for the pump_dac cell extracted. That cell is not drawn yet, so the 6.37 ps
-holds for the schematic only. Section 6.3 gives the jitter by source.
+for the pump_dac cell extracted. That cell is not drawn yet, so the 11.76 ps
+holds for the schematic only. At ss band search keeps band 14 for
+760.04 MHz, where it kept band 15 with the earlier output buffer. Band 14
+locks at 0.950 V, where the code part of the DAC residue is larger than at
+band 15's 0.774 V, so the estimate misses the 11 ps stretch (model bench
+datasheet, section 13). Section 6.3 gives the jitter by source.
 
 The loop bench runs the specification's two-run form, because the whole
-transistor loop takes over four CPU hours a corner. The settling run has
-every block as transistors except the oscillator and the divider, which are
-behavioural stand-ins fitted to the core's own tuning curve and delays at
-the corner. It runs 1900 ns from the preset start (band, pump code and trims
-preset, vctrl 50 mV above its lock value, the reference 0.5 ns early,
-cancelled mode). The step run and a twin without the step use the same
-stand-ins, and the model agreement compares the step run's residual less the
-twin's with the linear model at the loop parameters measured at the corner.
-The lock run has every block as transistors for ten reference cycles from
-the lock control voltage and gives the power and the count and sign rows. A
-cycle enters the sign test when its phase error is at least 30 ps, which
-left nine cycles at ss. The full transistor run (``make loop-full``) has not
-been run to its end and gives no figure.
+transistor loop takes over four CPU hours a corner. It first runs three fit
+decks of the whole core, with vctrl held at the preset lock voltage and
+0.1 V either side, and fits the settling run's stand-ins for the oscillator
+and the divider to them at the corner (DR-27). The settling run has every
+other block as transistors and runs 1900 ns from the preset start (band,
+pump code and trims preset, vctrl 50 mV above the fitted lock voltage, the
+reference 0.5 ns early at its source, cancelled mode). The model agreement
+compares its residual with the linear model started from the same phase and
+frequency step, at the loop parameters measured at the corner (DR-31). The
+lock run has every block as transistors for ten reference cycles and starts
+in lock: the divider's state is set, its first count is 19 at every corner,
+and the reference reaches the PFD 300 ps before its place in lock (DR-25).
+It gives the power and the count and sign rows. A cycle enters the sign test
+when its error, with the DAC code's rounding, is at least 30 ps, which left
+8, 6 and 5 cycles at tt, ss and ff. The residual at ss, 133.55 ps with
+pump code 8, lies 16 ps inside its limit. The full transistor run
+(``make loop-full``) has not been run to its end and gives no figure
+(closed loop document, section 6).
 
-The settling run at tt of the sign-off run is shown in the figure below.
+A settling run at tt is shown in the figure below. It is that of the
+sign-off run of commit d67ad12, whose stand-ins took stored numbers in place
+of the fit and whose cells predate the present pump_dac, ring and output
+buffer. It has not been drawn again.
 
 .. figure:: plots/lock_transient_tt.png
 
    Settling run of the loop bench at tt (schematic, oscillator and divider as
-   fitted stand-ins), with vctrl above and the residual of each fb edge
-   below, inside the band of plus and minus 75 ps. tools/plot_lock.py draws
-   this plot from the sign-off run's settling run at tt pixel for pixel.
+   stand-ins, sign-off run of a clean clone of commit d67ad12, 2026-12-21),
+   with vctrl above and the residual of each fb edge below, inside the band
+   of plus and minus 75 ps. tools/plot_lock.py draws this plot from that
+   run's settling run at tt pixel for pixel.
 
-The sign-off run also applied the three planted faults named in
-signoff/coufrac.toml (doc/faults.rst), and each made its row fail. Its spec
-check took 5255 s and its fault check 661 s of wall time on 8 cores. The CPU
-time of each loop run was 2511, 2245 and 2918 s for the settling run at tt,
-ss and ff, 983, 868 and 1176 s for the step run, 988, 875 and 1171 s for its
-twin and 1114, 882 and 1364 s for the lock run. The model bench took 629, 615
-and 708 CPU s.
+The last clean-clone CI run, of commit f368d68 on 2026-12-22, applied the
+three planted faults named in signoff/coufrac.toml (planted faults document),
+and each made its row fail. Its spec check took 2362 s and its fault check
+348 s of wall time on 8 cores. That run still held the step run and its
+twin, and not the flow bench. The loop bench took 1,577 CPU s in all at tt
+(fit decks 264, settling run 833, lock probe and lock run 29 and 437, the
+model's loop parameters 14), 1,306 at ss and 1,814 at ff. The model
+bench took 531, 469 and 530 CPU s, and the flow bench 2,116 CPU s and 1,192 s
+of wall time.
 
-6.2 Other figures of the sign-off run
--------------------------------------
+6.2 Other figures of the same runs
+----------------------------------
 
-The benches of the sign-off run print more figures than its rows judge. The
-next table gives those that describe the design, from the same run.
+The benches print more figures than their rows judge. The next table gives
+those that describe the design, from the same runs.
 
 =========================================  ===============  ===============  ===============  ====================================
 Figure                                     tt               ss               ff               Bench and basis
 =========================================  ===============  ===============  ===============  ====================================
-Kvco over the 16 bands (MHz/V)             184 to 355       141 to 258       235 to 484       vco, schematic
-Bands the band search can choose           5 to 13          10 to 15         2 to 10          model bench, schematic curves
-Band for 760.04 MHz, vctrl (V)             10, 0.975        15, 0.774        8, 0.859         model bench, schematic
-Icp at that band's code (uA)               52.36            50.10            55.60            model bench pump deck, schematic
+Kvco over the 16 bands (MHz/V)             179 to 340       138 to 246       229 to 463       vco, schematic
+Bands the band search keeps in range       7 to 12          11 to 15         3 to 8           model bench, schematic curves
+Band for 760.04 MHz, vctrl (V)             10, 0.951        14, 0.950        6, 1.042         model bench, schematic
+Icp at that band's code (uA)               52.14            44.43            59.19            model bench pump deck, schematic
 R (kOhm), C1 (pF), C2 (pF)                 11.00, 44.02,    13.05, 49.39,    9.27, 38.92,     model bench filter deck, schematic
                                            3.00             3.37             2.65
-pfd minimum pulse (ps)                     211              275              162              model bench pfd deck, schematic
+pfd minimum pulse (ps)                     209              274              157              model bench pfd deck, schematic
 Tap to fb, divider into pump_dac (ps)      544              711              434              model bench DAC deck, schematic
-DAC window (tap cycles), centre after fb   4.005, +0.025    4.021, +0.038    4.011, +0.011    model bench DAC deck, schematic
-Ring L(1 MHz) (dBc/Hz)                     -100.0           -98.5            -98.5            model bench, model estimate
+DAC window (tap cycles), centre after fb   4.007, +0.024    4.026, +0.038    4.010, +0.012    model bench DAC deck, schematic
+Ring L(1 MHz) (dBc/Hz)                     -99.9            -98.7            -100.9           model bench, model estimate
 Master current (uA)                        12.49            10.53            14.78            bias, schematic
-i_vco and i_buf (uA)                       20.00            16.53            23.42            bias, schematic
-vmid (V)                                   0.897            0.851            0.943            bias, schematic
+Pump current at code 6 (uA)                49.98            42.19            59.07            bias, schematic
+i_vco, i_buf (uA)                          20.00, 20.00     16.53, 16.54     23.42, 23.43     bias, schematic
+vmid (V)                                   0.897            0.850            0.943            bias, schematic
 Early decision delay, worst case (ps)      675              903              517              early_late, schematic
-Step run, residual before the step (ps)    53.3             874.5            1302.1           loop step run, schematic
+Loop preset band and pump code             10, 7            15, 8            7, 7             loop presets of commit 891f127
+Lock run's first count (tap cycles)        19               19               19               loop lock run, schematic
 =========================================  ===============  ===============  ===============  ====================================
 
 The pfd minimum pulse here is the model bench's, with the pump_dac switch
-gates as capacitors. The step run's figure is the residual's peak to peak
-from the DAC's start to the step (section 9).
+gates as capacitors. The loop bench's preset bands put 760.04 MHz inside the
+window at their corner, and their codes are the reset table's, but at ss and
+ff they are not the bands that band search keeps on the model bench's curves.
 
 The tuning curves at tt are shown in the next figure.
 
@@ -429,33 +464,36 @@ The tuning curves at tt are shown in the next figure.
    Tuning curves of the 16 bands at tt across the control window, with 640
    to 800 MHz shaded (schematic, the model bench's curves deck with the
    core's loads). benches/model/plots.py drew it from the model bench at tt
-   of the clean-clone sign-off run of d67ad12.
+   of the clean-clone sign-off run of d67ad12, with the earlier output
+   buffer, with which the ring ran 0.4% to 1.3% slower at tt (vco
+   datasheet, section 3.2).
 
 6.3 Jitter by source
 --------------------
 
 The model bench's noise budget for 10 kHz to 20 MHz at N = 19 + 1/1024 is
 given by source in the next table, in ps rms (model estimate, from
-schematic blocks). The figures come from ``signoff sim signoff/coufrac.toml
-model --corner X`` by hand at commit a76a715 (2026-12-21), with the pump_dac
-cell that holds each half's output node on a cascode. The row judges ss
-alone. The budget column is the architecture's allocation at ss.
+schematic blocks). The figures come from the model bench runs of the table
+at the head of section 6, on 2026-12-22, with the pump_dac cell that holds
+each half's output node on a cascode, the present output buffer and the
+present pump code table. The row judges ss alone. The budget column is the
+architecture's allocation at ss.
 
 ==================================  ======  ======  ======  ======
 Source                              tt      ss      ff      Budget
 ==================================  ======  ======  ======  ======
-vco                                 3.75    4.71    3.09    6.0
-DAC residue, measured               6.02    8.96    4.72    3.0
-timing kick of pump against DAC     4.28    3.18    6.04    5.6
-requantization of D                 1.03    0.82    1.37    1.4
-pump and DAC noise                  0.99    1.03    0.85    4.0
-filter resistor                     0.86    0.92    0.68    0.6
+vco                                 3.78    4.73    3.19    6.0
+DAC residue, measured               6.15    10.17   4.60    3.0
+timing kick of pump against DAC     4.30    3.09    5.81    5.6
+requantization of D                 1.04    0.78    1.29    1.4
+pump and DAC noise                  0.99    1.07    0.89    4.0
+filter resistor                     0.86    1.00    0.75    0.6
 reference, assumed floor            0.29    0.27    0.31    2.0
-total, root sum of squares          8.45    10.73   8.45    10.1
+total, root sum of squares          8.57    11.76   8.26    10.1
 ==================================  ======  ======  ======  ======
 
-The DAC residue is no longer an assumed trim accuracy. The model bench runs
-the pump_dac bench's deck at its corner without mismatch, which solves each
+The DAC residue is not an assumed trim accuracy. The model bench runs the
+pump_dac bench's deck at its corner without mismatch, which solves each
 half's trim on the slope between codes 8 and 40, as the LMS does, and
 measures each half's window charge against the pump's at codes 8, 24 and 48
 at vctrl 0.5 V, vmid and vdd - 0.5 V. The budget takes every case at the
@@ -474,19 +512,20 @@ largest case off the fit (%)         3.40    6.89    3.34
 largest case error (%)               5.45    9.21    4.54
 ===================================  ======  ======  ======
 
-The residue exceeds its allocation of 3.0 ps at every corner, and the
-total at ss, 10.73 ps, still meets the row's 15 ps and the 11 ps stretch.
-The code-8 cases off the fit and the static charges set it, not the gain
-after trim. The filter resistor exceeds its allocation at tt and ss, and the
-timing kick at ff. The ring line comes from differential kicks and leaves
-out the ring's response to common-mode noise from its starving devices, so
-it may read low (doc/model_bench.rst). The reference line is an assumed
-crystal floor of -150 dBc/Hz, not a simulation.
+The residue exceeds its allocation of 3.0 ps at every corner. The total at
+ss, 11.76 ps, meets the row's 15 ps and misses the 11 ps stretch. The
+code-dependent part off the fit and the static charges set the residue, not
+the gain after trim, and at ss its code part is larger at band 14's lock
+point, 0.950 V, than at 0.774 V (section 6.1). The filter resistor exceeds
+its allocation at every corner, and the timing kick at ff. The ring line
+comes from differential kicks and leaves out the ring's response to
+common-mode noise from its starving devices, so it may read low (model bench
+datasheet, section 7). The reference line is an assumed crystal floor of -150 dBc/Hz,
+not a simulation.
 
-The fractional spur follows from the same residue. It reads -34.72 dBc at
-tt, -32.39 dBc at ss and -37.71 dBc at ff, so the spur row is not met at tt
-and ss. Under the assumed 1% trim it read -61.8 dBc, which was never a
-measured figure. Cancellation at 10 MHz is 22.9, 22.7 and 22.3 dB.
+The fractional spur follows from the same residue. It reads -34.63 dBc at
+tt, -31.58 dBc at ss and -37.78 dBc at ff, so the spur row is not met at tt
+and ss. Cancellation at 10 MHz is 22.92, 22.35 and 22.34 dB.
 
 The phase noise by source is shown in the next figure.
 
@@ -495,59 +534,58 @@ The phase noise by source is shown in the next figure.
    Phase noise by source at N = 19 + 1/1024 and ss (model estimate from
    simulated sensitivities and device noise), with the timing kick drawn
    heavy. benches/model/plots.py drew it from the model bench at ss by
-   hand at commit a76a715, whose integrated jitter is the 10.73 ps above.
+   hand at commit a76a715, with the earlier output buffer and lock band 15,
+   whose integrated jitter was 10.73 ps against the 11.76 ps above.
 
 6.4 Figures of runs by hand
 ---------------------------
 
-The next table gives figures that the sign-off run does not print, each
-with the run by hand that gave it. The pfd bench has no row, so the sign-off
-run did not run it.
+The next table gives figures that no row judges, each with the run by hand
+that gave it. The pfd bench has no row. The crossings are slow and cold at
+1.71 V (ss at -40 C, resistors and capacitors high) and fast and hot at low
+supply (ff at 125 C and 1.71 V, resistors and capacitors low).
 
 ==========================================  ===================================  ===============  ===============================================
 Figure                                      Value                                Limit            Run
 ==========================================  ===================================  ===============  ===============================================
 pfd minimum pulse (ps)                      193, 247, 147 at tt, ss, ff          150 to 250,      pfd bench, signoff sim at each corner,
                                                                                  design only      schematic
-pump_dac charge, worst, nominal tt (%)      not met, 10.3                        at most 5        pump_dac deck of signoff sim --samples 0 in
-                                                                                                  ngspice, schematic
-pump_dac up against down, nominal tt (%)    0.30 to 0.65                         at most 2        same run
-pump_dac charge, tt, second draw (%)        not met, 28.3                        at most 5        pump_dac bench, signoff sim --seed 2, 8 samples,
-                                                                                                  schematic
-pump_dac up against down, second draw (%)   not met, 0.00 to 2.19                at most 2        same run
-Icp x R at code 6, crossings (V)            0.539 slow and cold, 0.545 fast      0.495 to 0.605   bias bench, signoff sim --at, schematic
-                                            and hot at 1.71 V
-Band range at the crossings (MHz)           333.8 to 1019.8 slow and cold,       at most 640,     vco bench in its earlier form, signoff sim --at,
-                                            453.3 to 1373.8 fast and hot         at least 800     schematic
-Least band overlap at the crossings (%)     14.3 and 13.3                        at least 3       same runs
-Duty cycle at the crossings (%)             50.14 to 50.17 and 49.57             47 to 53         buffer bench, signoff sim --samples 0 --at,
-                                                                                                  schematic
 pfd minimum pulse at the crossings (ps)     262 and 173                          150 to 250,      pfd bench, signoff sim --at, schematic
                                                                                  design only
-Early/late threshold under mismatch (ps)    within 10 of zero                    20 to resolve    4 samples at tt and ss, ngspice, schematic
+pump_dac charge, worst, nominal (%)         not met, 5.45, 9.2 and 4.5 at tt,    at most 5        pump_dac bench, signoff sim --samples 0,
+                                            ss and ff, 10.9 and 4.1 at the                        2026-12-21, cell of commit a76a715,
+                                            crossings                                             schematic
+pump_dac up against down, nominal (%)       0.03 to 1.47 over the corners and    at most 2        same runs
+                                            crossings
+Icp x R at code 6, crossings (V)            0.5396 slow and cold, 0.5449 fast    0.495 to 0.605   bias bench, ngspice on copies of signoff's
+                                            and hot                                               decks, 2026-12-22, schematic
+Band range at the crossings (MHz)           303.2 to 883.0 slow and cold,        at most 640,     vco bench, ngspice on copies of signoff's
+                                            412.1 to 1171.8 fast and hot         at least 800     decks, 2026-12-22, schematic
+Least band overlap at the crossings (%)     16.0 and 14.5                        at least 3       same runs
+Duty cycle at the crossings (%)             49.77 to 49.79 and 49.94 to 49.95    47 to 53         buffer bench, ngspice on copies of signoff's
+                                                                                                  decks, nominal, 2026-12-22, schematic
+Buffer tail Vsd less Vdsat, crossings (mV)  177 and 109                          at least 0       same runs
+Divider at the crossings                    no wrong count, pre 3 cycles ahead,  as the rows      divider bench, signoff sim --at, 2026-12-21,
+                                            fb high 7.00 cycles at both                           schematic
 Modulator and code testbench                61 of 61 checks pass                 all              RTL in Icarus 13
-Control logic testbench                     38 of 38 checks pass                 all              RTL in Icarus 13, stub loop
-Trim testbench                              28 of 28 checks pass                 all              RTL in Icarus 13
-Synthesis of coufrac_ctrl                   4275 cells, 820 flops, no latch      none             Yosys with read_slang
-Project tests                               338 pass, 1 expected failure         all              make test (pytest), 2026-12-21, the failure a
-                                                                                                  listed miss; CI runs it beside the sign-off
+Control logic testbench                     40 of 40 checks pass                 all              RTL in Icarus 13, stub loop, 2026-12-21
+Trim testbench                              37 of 37 checks pass                 all              RTL in Icarus 13, 2026-12-21
+Synthesis of coufrac_ctrl                   4661 cells, 895 flip-flops, no       none             Yosys 0.69 with read_slang, make rtl in a clone
+                                            latch                                                 of commit f368c5f, 2026-12-22
+Routed coufrac_ctrl                         5,517 cells, 895 flip-flops,         none             flow bench, signoff sim flow, 2026-12-22,
+                                            56,200 um2 of cells at 43%                            stock OpenROAD flow on sky130hd
+Project tests                               436 pass, 1 expected failure         all              make test (pytest) in a clone of commit
+                                                                                                  f368c5f, 2026-12-22, the failure a listed
+                                                                                                  miss; CI runs it beside the sign-off
 ==========================================  ===================================  ===============  ===============================================
 
-The crossings are slow and cold at 1.71 V (ss at -40 C) and fast and hot at
-low supply (ff at 125 C and 1.71 V). At both crossings the early/late cell
-made no wrong decision. The repaired divider, with fb three tap flops after
-pre, and the repaired pump_dac cell were run again at both crossings on
-2026-12-21 (signoff sim with --at, nominal, schematic). The divider counted
-every period right with pre three tap cycles ahead and a shortest fb high
-time of 7.00 cycles at both. The pump_dac cell held up against down (0.07%
-to 0.90% and 0.03% to 0.20%) and its window (4.013 to 4.026 cycles, centre
-within 0.054 of fb), and missed its charge match as at the sign-off corners
-(9.0% slow and cold with the source trim at its rail of 63, 9.5% fast and
-hot). The pfd's 150 to 250 ps is a design window and
-not a limit of the specification. The stub loop of the control logic
-testbench has an ideal early bit, so its band search of 266 reference cycles
-and its lock 502 reference cycles (12.6 us) after start check the sequences
-and not the loop.
+At both crossings the early/late cell made no wrong decision, and the
+pump_dac cell held its window (4.013 to 4.026 cycles, centre within 0.055 of
+fb) and its trims inside their range (28 and 46 slow and cold, 30 and 20
+fast and hot). The pfd's 150 to 250 ps is a design window and not a limit of
+the specification. The stub loop of the control logic testbench has an ideal
+early bit, so its band search of 266 reference cycles and its lock 502
+reference cycles (12.6 us) after start check the sequences and not the loop.
 
 6.5 Figures not measured yet
 ----------------------------
@@ -558,55 +596,62 @@ will give it.
 ======================================  ===============================================================
 Figure                                  Run that will give it
 ======================================  ===============================================================
-Setup and hold slack, routing           stock OpenROAD flow of the logic at the slow and fast corners
 Extracted pump_dac figures and jitter   pump_dac layout, extraction and its configuration of kind analog
 Whole transistor loop to its end        ``make loop-full``, over four CPU hours a corner
 Hold settling of vctrl                  pump_dac bench, vctrl on the filter through the hold switch
-Crossings of the repaired cells         divider and pump_dac benches slow and cold, fast and hot at 1.71 V
 Trim settling time                      model of the LMS trim from the rails, as a model bench figure
 Power of the pfd and early_late cells   no bench prints it, the loop's lock run includes it
 Supply pushing and a supply step        no bench yet
+Design rule and layout checks of the    the flow's KLayout DRC and LVS, not run
+routed logic
+Logic timing at the typical corner      a Liberty view between the slow and fast ones in the flow
+and slow at 1.71 V
 ======================================  ===============================================================
 
 7 Power by block
 ================
 
 The power of each block is given in the next table, from each block's own
-bench in the sign-off run (schematic), against the architecture's budget at
-the typical corner. Each figure is the one that the bench printed in that
-run, and the block datasheets give the same figures. The block benches run
-their blocks alone at their own settings, so their sum is a guide and not
-the loop's figure.
+bench in the runs of section 6 (schematic), against the architecture's
+budget at the typical corner. Each figure is the one that the bench printed
+in that run, and the block datasheets give the same figures. The block
+benches run their blocks alone at their own settings, so their sum is a
+guide and not the loop's figure.
 
 ==========================  =============  =============  =============  ===========  ==========================================
 Block                       tt (mW)        ss (mW)        ff (mW)        Budget (mW)  Bench and setting
 ==========================  =============  =============  =============  ===========  ==========================================
-vco, with the bias cell     1.91           1.47           2.46           9            vco, the point nearest 800 MHz
-divider                     0.29           0.27           0.32           3            divider, 800 MHz, ratios 14 to 23
-buffer with its load        1.14 to 1.22   0.95 to 1.01   1.32 to 1.43   5            buffer, 8 samples, 747 to 849 MHz at tt
-pump_dac                    1.39 to 1.91   1.36 to 1.76   1.48 to 2.11   1, with pfd  pump_dac, 8 samples, mean over the cases
-                                                                         and          with DAC windows, Icp of 50 uA
-                                                                         early_late
+vco, with the bias cell     1.93           1.50           2.53           9            vco, the point nearest 800 MHz, 2026-12-22
+divider                     0.29           0.27           0.32           3            divider, 800 MHz, ratios 14 to 23,
+                                                                                      2026-12-21
+buffer with its load        0.97 to 1.11   0.83 to 0.92   1.11 to 1.30   5            buffer, 8 samples, 748 to 878 MHz at tt,
+                                                                                      2026-12-22
+pump_dac                    0.98 to 1.13   0.93 to 1.03   1.06 to 1.25   1, with pfd  pump_dac, 8 samples, mean over the cases
+                                                                         and          with DAC windows, Icp of 50 uA,
+                                                                         early_late   2026-12-21
 pfd and early_late          not measured   not measured   not measured   with         no bench prints it
                                                                          pump_dac
-bias                        0.616          0.477          0.772          1            bias, code 6, with its three outputs
+bias                        0.616          0.477          0.772          1            bias, code 6, with its three outputs,
+                                                                                      2026-12-22
 loop_filter                 none           none           none           none         passive
-whole loop, in lock         5.310          4.474          6.826          19, limit    loop lock run, all transistors,
-                                                                         32 at tt     760.04 MHz
+whole loop, in lock         4.442          3.659          5.508          19, limit    loop lock run, all transistors,
+                                                                         32 at tt     760.04 MHz, 2026-12-22
 ==========================  =============  =============  =============  ===========  ==========================================
 
 The vco bench's supply feeds the bias cell as well as the ring, so the vco
 line includes the bias cell's own current and overlaps the bias line. The
-pump_dac line is over its budget share. Its figure includes the folded
-cascode amplifier that holds the dummy node at vctrl, whose tails were
-shortened to 0.5 um so that the pump has its current within BIAS
-(doc/cells/pump_dac.rst), and it is the mean over the bench's cases, which
-include full-scale DAC windows. The whole loop locks at 760.04 MHz in band 10
-at pump code 7 at tt (band 15 at code 9 at ss, band 7 at code 8 at ff), and
-its figure is the mean supply power of coufrac_core over the lock run. The
-serializer's clock pins load the buffer as capacitance, and the serializer's
-own power is not counted. The whole
-loop uses 17% of the 32 mW limit at tt.
+buffer's tails carry 160 uA (DR-28), and its supply current at tt is 72 uA
+below that of the earlier cell with 320 uA tails (buffer datasheet, section
+4). The pump_dac line alone reaches or passes the budget share that it
+shares with the pfd and early_late at every corner. Its figure
+includes the folded cascode amplifier that holds the dummy node at vctrl and
+the cascodes and keep-alive units of each half (pump_dac datasheet), and it
+is the mean over the bench's cases, which include full-scale DAC windows.
+The whole loop locks at 760.04 MHz in band 10 at pump code 7 at tt (band 15
+at code 8 at ss, band 7 at code 7 at ff), and its figure is the mean supply
+power of coufrac_core over the lock run. The serializer's clock pins load
+the buffer as capacitance, and the serializer's own power is not counted.
+The whole loop uses 14% of the 32 mW limit at tt.
 
 8 Area
 ======
@@ -650,17 +695,18 @@ without an area rule and on a missing file.
 8.2 Area by cell
 ----------------
 
-The next table gives the result of the command on the cells of commit
-a76a715, which holds the pump_dac cell with the output cascodes of each
-half. Areas are in um2, and the tool took under 1 s
-of CPU. The coufrac_core row counts only its kit buffers, and the last row
-adds every block.
+The next table gives the result of ``make area``, which runs the command,
+on the cells of commit f368c5f (2026-12-22), which hold the pump_dac cell
+with the output cascodes of each half and the output buffer with its 160 uA
+tails. Areas are in um2, and the tool took under 1 s of CPU. The
+coufrac_core row counts only its kit buffers, and the last row adds every
+block.
 
 ==========================  =======  ========  ========  ========  ========  ========  ========
 Cell                        Devices  MOS       MIM       Resistor  Bipolar   Std cell  Estimate
 ==========================  =======  ========  ========  ========  ========  ========  ========
 bias                        220      1,226.3   1,300.0   370.0     404.0     0         6,594
-buffer                      53       263.8     0         0         0         0         791
+buffer                      105      421.7     0         0         0         0         1,265
 divider                     186      102.8     0         0         0         0         308
 early_late                  56       62.5      0         0         0         0         188
 loop_filter                 28       0         23,269.8  15.3      0         0         30,281
@@ -668,25 +714,30 @@ pfd                         60       83.9      0         0         0         0  
 pump_dac                    804      29,694.3  0         0         0         0         89,083
 vco                         84       371.6     0         8.4       0         0         1,132
 coufrac_core, buffers       81       0         0         0         0         309.0     386
-coufrac_core with blocks    1,572    31,805.1  24,569.8  393.7     404.0     309.0     129,015
+coufrac_core with blocks    1,624    31,963.0  24,569.8  393.7     404.0     309.0     129,488
 ==========================  =======  ========  ========  ========  ========  ========  ========
 
-The device area of the whole IP is 57,482 um2 and the estimate is about
-129,000 um2, or 0.129 mm2. The pump_dac (69% of the estimate) and the loop
-filter's MIM (23%) dominate. The output and idle cascodes of each half,
-their keep-alive units and the reservoirs of their replica gate biases
-added 98 devices and 6,018 um2 of device area to the pump_dac. The pump_dac's device area doubled with its
-pump references (commit f3ac513): up against down now rests on two pairs of
-4 um devices at the current density of the 2 um devices they replaced, sized
-for matching, and that took the worst up against down figure under mismatch
-from 2.63% to 1.74%. The rest is the 96 DAC units and their bias diodes, all
-8 um long for matching, the folded cascode amplifier that holds the dummy
-node and its two MOS reservoir capacitors of 80 um by 10 um. At the cells of
-commit d67ad12 the estimate was 77,700 um2. The bias's share comes from its nine pnp devices of the kit's fixed 6.7 um
-square layout, its MIM compensation and its long resistors. MIM capacitors
-sit between metal 3 and metal 4, so part of the filter could be placed over
-the transistors. The estimate does not assume this, because the filter node
-would then couple to the circuits under it.
+The device area of the analog part is 57,640 um2 and the estimate is about
+129,500 um2, or 0.129 mm2. The pump_dac (69% of the estimate) and the loop
+filter's MIM (23%) dominate. The pump_dac holds two pairs of 4 um pump
+reference devices sized for matching, the 96 DAC units and their bias
+diodes, all 8 um long for matching, the output and idle cascodes of each
+half with their keep-alive units and replica gate biases, and the folded
+cascode amplifier that holds the dummy node with its two MOS reservoir
+capacitors of 80 um by 10 um. The output buffer's diode and tails are units
+of 4 um by 0.5 um at 0.5 uA a square (DR-28), which took it from 53 to 105
+devices and from 264 to 422 um2 of device area. The bias's share comes from
+its nine pnp devices of the kit's fixed 6.7 um square layout, its MIM
+compensation and its long resistors. MIM capacitors sit between metal 3 and
+metal 4, so part of the filter could be placed over the transistors. The
+estimate does not assume this, because the filter node would then couple to
+the circuits under it.
+
+The control logic is not in the table. Routed on sky130hd by the stock
+OpenROAD flow, it holds 5,517 cells with 56,200 um2 of cell area at 43%
+utilisation of a 131,963 um2 core, in a die of 367.4 um by 367.4 um
+(``signoff sim signoff/coufrac.toml flow``, 2026-12-22, routed layout, Logic
+flow document, section 4).
 
 9 Limitations
 =============
@@ -697,60 +748,63 @@ with the run that shows it.
 * The pump and DAC charges differ by up to 12.4% at tt, 16.8% at ss and 9.4%
   at ff under mismatch against the 5% limit, and by 5.45%, 9.2% and 4.5%
   without mismatch (``signoff sim signoff/coufrac.toml pump_dac --corner X``,
-  8 samples, by hand at commit a76a715, schematic). This is the fourth
-  recorded attempt on that row (doc/attempts.rst). Each half's output node
-  now sits on a cascode, so the node's share of a window's charge is under
-  0.7 fC, and the trims land inside their range at every corner and
-  crossing. The misses are code-8 cases, set by the pump's own charge,
-  which does not scale with the phase error (2.4 to 3.2 fC short at code 48,
-  up to 1.5 fC at code 8). The pump's up and down currents differ by at
-  most 1.05% at tt, 0.61% at ss and 1.84% at ff in the same runs. The dummy
-  node moves 4.6 to 5.5 mV during a case against the 1 mV aimed at
-  (doc/cells/pump_dac.rst).
-* The fractional spur row is not met at tt and ss (-34.72 and -32.39 dBc,
-  model, section 6.3), now that the model takes the DAC's residue from the
-  pump_dac deck at the corner in place of an assumed 1% trim. The code-8
-  cases and the halves' static charges set it. Codes 1 to 7 are not
-  measured, and the model holds their residue at that of code 8.
+  8 samples, by hand at commit a76a715, 2026-12-21, schematic). This is the
+  fourth recorded attempt on that row (Attempts on the missed rows). Each
+  half's output node sits on a cascode, so the node's share of a window's
+  charge is under 0.7 fC, and the trims land inside their range at every
+  corner and crossing. The misses are code-8 cases, set by the pump's own
+  charge, which does not scale with the phase error (2.4 to 3.2 fC short at
+  code 48, up to 1.5 fC at code 8). The pump's up and down currents differ
+  by at most 1.05% at tt, 0.61% at ss and 1.84% at ff in the same runs. The
+  dummy node moves 4.6 to 5.5 mV during a case against the 1 mV aimed at
+  (pump_dac datasheet, section 3.2).
+* The fractional spur row is not met at tt and ss (-34.63 and -31.58 dBc,
+  model, section 6.3), with the DAC's residue taken from the pump_dac deck
+  at the corner. The code-8 cases and the halves' static charges set it.
+  Codes 1 to 7 are not measured, and the model holds their residue at that
+  of code 8. The same residue takes the jitter at ss to 11.76 ps, which
+  misses the 11 ps stretch.
 * The pump code table is indexed by band and written from the typical
   corner's Kvco, so it cannot follow the spread of Kvco between corners.
-  The bandwidth of band 11 at ss, 1.515 MHz with the present pump_dac cell,
-  lies 1.0% inside its limit (model, by hand), and with the pfd's sampling delay the margin at ff falls
-  to 54.7 degrees (model, not judged).
-* Kvco at 760 MHz is 283, 266 and 328 MHz/V at tt, ss and ff in the vco bench
-  (by hand, doc/cells/vco.rst), above the 150 to 250 MHz/V first planned, and
-  over every band and corner it runs from 141 to 484 MHz/V.
+  The bandwidth of band 11 at ss, 1.502 MHz, lies 0.1% above its lower
+  limit (model bench, section 6.1), and with the pfd's sampling delay the
+  margin at ff falls to 54.7 degrees (model, not judged).
+* Kvco at 760.04 MHz is 291, 236 and 317 MHz/V at tt, ss and ff in the
+  bands that band search keeps in the vco bench (2026-12-22, schematic, vco
+  datasheet, section 3), above the 150 to 250 MHz/V first planned, and over
+  every band and corner it runs from 138 to 463 MHz/V.
 * The control logic's bench runs 47 cases and fails none, with two listed
-  misses (``signoff sim signoff/coufrac.toml logic``, model, by hand,
-  doc/logic.rst). The two misses stack the static offsets of the design
-  review (early/late flop +10 ps, down 2.6% above up, pfd reset 262 ps):
-  the source half ends 3.73% and 2.70% from its match at 19 + 1/1024 and
-  19.3719 against 2%, because the difference of the halves still follows
-  the static phase offset. The early/late flop's offset under mismatch is
-  within 5.5 ps at every corner (8 samples, schematic). The trims wander by
-  up to 5.3 steps (3.3%) about their means, and the trim rules go beyond the
-  design review and have not been reviewed.
-* The flow script of the logic is not built, so setup slack, hold slack and
-  routing are not measured.
-* No block is drawn. The jitter row holds on the schematic only, and the
-  specification asks for it with the pump_dac cell extracted. An extracted
-  ring is expected to run at 0.45 to 0.8 of its schematic frequency. The
-  highest band reaches 910 MHz at ss, so a drawn ring that keeps less than
-  0.88 of its schematic frequency would not reach 800 MHz there, and the band
-  range must be reworked once the ring is drawn. The area in section 8 is an
-  estimate from device areas.
-* The whole transistor loop has not been run to its end. The lock run starts
-  in lock, but the transistor divider's first fb edges come about 23 ns
-  before the first reference edge, so vctrl falls from its lock value first
-  and the ten judged cycles are partly a reacquisition. The pfd's operating
-  point is metastable, with both state nodes near 0.8 V, and no deck sets
-  them yet. The full run's start through coufrac_ctrl runs BIAS in integer
-  mode from an arbitrary phase, so it cannot start from the preset phase
-  error.
-* In the step runs at ss and ff the residual moved by 874 and 1302 ps peak to
-  peak between the DAC's start and the step, against 53 ps at tt, so at those
-  corners the loop was still settling when the step came, and the model
-  agreement there rests on the twin run's subtraction of that drift.
+  misses, on the RTL and on the routed netlist alike (logic bench by hand and
+  ``signoff sim signoff/coufrac.toml flow``, 2026-12-22, model, control logic
+  document, section 15). The two misses stack the static offsets of the
+  design review (early/late flop +10 ps, down 2.6% above up, pfd reset
+  262 ps): the source half ends 3.38% and 2.79% from its match at
+  19 + 1/1024 and 19.3719 against 2%, with the typical tuning curves and
+  pump code table of commit 85da8a6 (Real-number model and logic bench,
+  section 5), because the difference of the halves still follows the static
+  phase offset. The early/late flop's offset under mismatch is within
+  5.5 ps at every corner (8 samples, schematic), and the same case missed
+  at +5.5 ps with the earlier curves. The trims wander by up to 5.3 steps
+  (3.3%) about their means, and the trim rules go beyond the design review
+  and have not been reviewed.
+* The routed logic meets setup and hold at the slow and fast Liberty
+  corners with the parasitics extracted from its layout, but its KLayout
+  DRC and LVS are not run and no GDS is written, the routed netlist is run
+  without delays (no SDF), and no Liberty corner between the slow and fast
+  ones is timed (Logic flow document, section 6). The kit's slowest view is
+  at 100 C, so 125 C is covered only by its low supply.
+* No analog block is drawn. The jitter row holds on the schematic only, and
+  the specification asks for it with the pump_dac cell extracted. An
+  extracted ring is expected to run at 0.45 to 0.8 of its schematic
+  frequency. The highest band reaches 860 MHz at ss, so a drawn ring that
+  keeps less than 0.93 of its schematic frequency would not reach 800 MHz
+  there, and the band range must be reworked once the ring is drawn. The
+  area in section 8 is an estimate from device areas.
+* The whole transistor loop (``make loop-full``) has not been run to its end
+  (closed loop document, section 6). Its start through coufrac_ctrl runs
+  BIAS in integer mode from an arbitrary phase, so it cannot start from the
+  preset phase error. The lock run covers ten reference cycles from lock,
+  with the divider's state set by .ic, because the divider has no reset.
 * The PFD's later output pulse shortens by 15 to 25 ps as the phase
   difference grows from zero to 100 ps, a kink of 1 to 9 ps near zero. Its
   minimum pulse (147 to 262 ps over the corners and crossings) leaves the 150
@@ -760,18 +814,16 @@ with the run that shows it.
   by leakage. The cell was run down to 400 MHz at ss and 125 C in its earlier
   form. The divider has no reset, its first fb period after power-up is not
   counted, and it was not run under mismatch.
-* The early/late threshold moved by up to 10 ps over four mismatch samples,
-  half of the 20 ps that must be resolved. A larger sample was not run.
-* The repaired divider and pump_dac cells have not been run at the crossings
-  of the supply and temperature ranges, and no crossing case is kept as a
-  row. Hold settling of vctrl through the pump_dac switch is not benched.
-  Supply pushing and the response to a supply step were not simulated.
-* The sign-off run is too long for CI. Its spec and fault checks alone took
-  5916 s (99 minutes) of wall time on 8 cores, against the 30 minutes
-  that CI aims at and the 45 minutes it must stay under. The loop bench's
-  settling run takes 2245 to 2918 CPU s a corner, and the pump_dac bench 5 to
-  8 CPU minutes a mismatch sample against the 2.5 minutes that CI needs
-  (signoff/pending).
+* No crossing of the supply and temperature ranges is kept as a row. Hold
+  settling of vctrl through the pump_dac switch is not benched. Supply
+  pushing and the response to a supply step were not simulated.
+* The last clean-clone CI run, of commit f368d68 (2026-12-22), took 2730 s
+  (45.5 minutes) of wall time on 8 cores, against the 30 minutes that CI aims
+  at and the 45 minutes it must stay under. The step run and its twin, about
+  1,000 CPU s a corner, have left the loop bench since, and the flow bench,
+  1,192 s of wall time and 2,116 CPU s by itself, has joined it. CI has not
+  been run with both changes. The pump_dac bench takes 141 to 222 CPU s a
+  mismatch sample (signoff/pending).
 
 10 Later work
 =============

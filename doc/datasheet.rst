@@ -401,18 +401,17 @@ pump code 8, lies 16 ps inside its limit. The full transistor run
 (``make loop-full``) has not been run to its end and gives no figure
 (closed loop document, section 6).
 
-A settling run at tt is shown in the figure below. It is that of the
-sign-off run of commit d67ad12, whose stand-ins took stored numbers in place
-of the fit and whose cells predate the present pump_dac, ring and output
-buffer. It has not been drawn again.
+A settling run at tt is shown in the figure below, with the model's
+settling from the same start drawn over the residual.
 
 .. figure:: plots/lock_transient_tt.png
 
    Settling run of the loop bench at tt (schematic, oscillator and divider as
-   stand-ins, sign-off run of a clean clone of commit d67ad12, 2026-12-21),
-   with vctrl above and the residual of each fb edge below, inside the band
-   of plus and minus 75 ps. tools/plot_lock.py draws this plot from that
-   run's settling run at tt pixel for pixel.
+   stand-ins fitted in the run, ``signoff sim signoff/coufrac.toml loop
+   --corner tt`` on the bench of commit 417773e, 2026-12-22), with vctrl
+   above and the residual of each fb edge below against the model, inside
+   the band of plus and minus 75 ps. tools/plot_lock.py drew it from that
+   run's settling run.
 
 The last clean-clone CI run, of commit f368d68 on 2026-12-22, applied the
 three planted faults named in signoff/coufrac.toml (planted faults document),
@@ -464,9 +463,7 @@ The tuning curves at tt are shown in the next figure.
    Tuning curves of the 16 bands at tt across the control window, with 640
    to 800 MHz shaded (schematic, the model bench's curves deck with the
    core's loads). benches/model/plots.py drew it from the model bench at tt
-   of the clean-clone sign-off run of d67ad12, with the earlier output
-   buffer, with which the ring ran 0.4% to 1.3% slower at tt (vco
-   datasheet, section 3.2).
+   under ``signoff sim`` on the cells of commit 85da8a6 (2026-12-22).
 
 6.3 Jitter by source
 --------------------
@@ -533,9 +530,9 @@ The phase noise by source is shown in the next figure.
 
    Phase noise by source at N = 19 + 1/1024 and ss (model estimate from
    simulated sensitivities and device noise), with the timing kick drawn
-   heavy. benches/model/plots.py drew it from the model bench at ss by
-   hand at commit a76a715, with the earlier output buffer and lock band 15,
-   whose integrated jitter was 10.73 ps against the 11.76 ps above.
+   heavy. benches/model/plots.py drew it from the model bench at ss under
+   ``signoff sim`` on the cells of commit 85da8a6 (2026-12-22), lock band 14,
+   11.76 ps integrated.
 
 6.4 Figures of runs by hand
 ---------------------------

@@ -823,3 +823,15 @@ block.
        includes the rounding, D - 1/2 - c/32 cycles of the code that serves
        the edge. The charge's scatter about the fit fell by a third to a
        half at each corner, and no judged cycle is wrong at tt, ss or ff.
+   * - loop bench
+     - The full transistor run by hand (``make loop-full``) loaded the kit's
+       own .lib section of its corner, which keeps typical resistors and
+       capacitors, and ran without the kit's compatibility mode that
+       signoff's start-up file sets. At ss it therefore locked at 0.57 V
+       against the fit decks' 0.78 V under signoff's sections, and its
+       figures could not be set beside the two-run form's (full run of
+       commit 169782c at ss, 2026-12-22, schematic).
+     - By hand the bench now builds the header from the same parameter,
+       model and resistor and capacitor sections that signoff loads at the
+       corner, and writes signoff's start-up lines for ngspice (commit
+       891f127); the runs at ss and ff were made again.

@@ -635,3 +635,85 @@ no row. The table lists each stage that was run, at tt.
 The oscillator and the divider were not swapped on their own. The CPU time of
 this round went to the two-run form and the full run instead.
 
+
+7 Full transistor run
+=====================
+
+The full run (``make loop-full``, every block as transistors and
+coufrac_ctrl co-simulated with its host writes, 4 us with a 100 ps reference
+step at 2.8 us, one ngspice thread) was run once at each corner by hand on
+2026-12-22, schematic. The run at tt is of commit 169782c, before the output
+buffer's tails were resized (DR-28), with the kit's tt sections, which are
+signoff's. The runs at ss and ff are of commit 891f127, with signoff's
+resistor and capacitor sections and its compatibility mode (an earlier pair
+without them is recorded in doc/failures.rst). The next table sets their
+figures beside those of the two-run form (section 4), measured the same way
+over the 20 reference cycles before the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (schematic)
+     - tt
+     - ss
+     - ff
+   * - settle_ns, full run
+     - not settled by 2.8 us
+     - 2124.6
+     - not settled by 2.8 us
+   * - settle_ns, two-run form's settling run
+     - 1266.5
+     - 1417.9
+     - 967.8
+   * - residual_pp_ps, full run
+     - 244.6
+     - 114.8
+     - 150.4
+   * - residual_pp_ps, settling run
+     - 58.0
+     - 133.6
+     - 18.2
+   * - power_mw, full run over 2.3 to 2.8 us
+     - 4.535
+     - 3.595
+     - 5.459
+   * - power_mw, lock run
+     - 4.442
+     - 3.659
+     - 5.508
+   * - vctrl at the end, full run, and the fitted lock voltage
+     - 0.966, 0.944 V
+     - 0.781, 0.779 V
+     - 0.839, 0.837 V
+   * - CPU s, full run
+     - 5,152
+     - 3,871
+     - 5,538
+
+The full run starts from the host's writes and a manual start, so its
+sequencer spends about 49 reference cycles in BIAS and integer mode with the
+DAC code at 0 from whatever phase the ring has reached, and the DAC code
+steps to about -16 (its constant half cycle) at about 1.2 us. The loop then
+pulls in from that step, so its settling time counts from a later and
+larger disturbance than the settling run's preset start, and settle_ns is
+not comparable between the forms: at ss the full run settles at 2.12 us,
+within the 3 us of the lock rows. At ff the residual before the step swings
+150 ps peak to peak and leaves the band on the window's last edge. At tt it
+swings 245 ps peak to peak, about +200 ps at 2.15 us back to -110 ps at
+2.75 us, a slow swing after the DAC's start that the settling run does not
+show, and the run at tt has the earlier buffer, with which the ring runs
+about 1.2% slower (its lock voltage 22 mV above the fitted one, as that
+predicts). That swing is larger than the residual band and its cause is not
+found: the residual was checked against the predicted error D of each edge
+and does not follow it (correlation under 0.14 at lags of up to three
+edges), which rules out a gain error of the DAC, and the trims' steps, the
+sequencer's states and the loop's response to the half cycle step were not
+run apart. Power agrees within 0.1 mW with the lock run at each corner; the
+tt difference is the earlier buffer's larger tail current.
+
+After the 100 ps reference step at 2.8 us the residual of the full run
+drifts to -395 ps at tt, -331 ps at ss and -294 ps at ff by 4 us, where
+the earlier step
+run from lock returned within 500 ns. That drift is not explained either,
+and it stands open in signoff/pending with the swings at tt and ff.

@@ -40,7 +40,7 @@ signoff/pending lists what is not met yet.
 | first fb count of the lock run | 19 at tt, ss and ff | the ratio, 19 | same runs |
 | fb count against the logged ratios | 0 errors at tt, ss and ff | 0 errors | same runs |
 | corrections of the wrong sign | 0 at tt, ss and ff | 0 | same runs, with the DAC code's rounding in the judged error |
-| whole transistor loop, 4 us | see doc/loop.rst section 6 | none | schematic, `make loop-full` by hand at tt, ss and ff (2026-12-22) |
+| whole transistor loop, 4 us, from the host's writes | residual 244.6 ps at tt (not settled before the step), 114.8 ps at ss (settled at 2125 ns), 150.4 ps at ff (not settled before the step); power 4.54, 3.60 and 5.46 mW | none, a record | schematic, `make loop-full` by hand at tt (commit 169782c) and at ss and ff (commit 891f127), 2026-12-22, doc/loop.rst section 7 |
 | pump against DAC charge after trim | not met after four attempts (doc/attempts.rst): 12.4% at tt, 16.8% at ss, 9.4% at ff in 8 mismatch samples each, every value above 5% a code of 8 or 24 (5.45% at tt nominal) | at most 5% | schematic, pump_dac bench (trim solved on the slope between codes 8 and 40, codes 8, 24 and 48 of both halves at three control voltages), `signoff sim ... pump_dac --corner X --samples 8` by hand at commit a76a715 |
 | pump up against down | 1.05% at tt, 0.61% at ss, 1.84% at ff, worst of 8 mismatch samples | within 2% | same runs |
 | DAC window width and centre | 3.999 to 4.045 tap cycles, centre -0.041 to -0.013 | 3.9 to 4.1, centre within 0.25 | same runs, pre from the divider cell |
@@ -76,7 +76,7 @@ stand-ins that the bench fits in the same run at its corner, and settles
 within 1.5 us at every corner. The model is compared with that run from the
 same start. The lock run starts in lock with the divider's state set and its
 ratio lines driven, and its first count is the ratio. The full transistor
-run (`make loop-full`) was run once at each corner (doc/loop.rst section 6).
+run (`make loop-full`) was run once at each corner (doc/loop.rst section 7).
 The control logic is placed and routed by the stock OpenROAD flow
 (doc/flow.rst), and its routed netlist passes the logic bench and the reset
 test. The pump_dac layout is not drawn yet. Three planted faults

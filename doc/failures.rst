@@ -835,3 +835,12 @@ block.
        model and resistor and capacitor sections that signoff loads at the
        corner, and writes signoff's start-up lines for ngspice (commit
        891f127); the runs at ss and ff were made again.
+   * - sign-off configuration
+     - The rows routed_logic and routed_reset were added without a corner,
+       so signoff ran the flow bench, which has no corner, at tt, ss and ff
+       at once, all three in one build/flow. The runs at ss and ff stopped
+       in global routing, the two rows had no value there, and the clean
+       clone's CI of commit d332bcb ended SIGNOFF FAIL (2676 s, every other
+       failed item on the pending list, the faults 3 of 3 caught).
+     - Both rows stand at tt with their reason, as the flow's own rows do.
+       CI was not run again after this change.

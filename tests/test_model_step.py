@@ -20,6 +20,15 @@ STEP = 100e-12
 T_REF = 25e-9
 
 
+def rk4_step(matrix, v, dt):
+    """One fourth-order Runge-Kutta step of dv/dt = matrix v."""
+    k1 = matrix @ v
+    k2 = matrix @ (v + dt / 2 * k1)
+    k3 = matrix @ (v + dt / 2 * k2)
+    k4 = matrix @ (v + dt * k3)
+    return v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+
 def node_equations(loop, count, size, substeps=400):
     """Residuals from the filter's node equations by Runge-Kutta, charge on each edge."""
     r, c1, c2 = loop["r"], loop["c1"], loop["c2"]
@@ -33,11 +42,7 @@ def node_equations(loop, count, size, substeps=400):
         out.append(-error)
         v[0] += loop["icp"] * error / c2
         for _ in range(substeps):
-            k1 = matrix @ v
-            k2 = matrix @ (v + dt / 2 * k1)
-            k3 = matrix @ (v + dt / 2 * k2)
-            k4 = matrix @ (v + dt * k3)
-            following = v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            following = rk4_step(matrix, v, dt)
             # Simpson on vctrl; fb is delayed by T_ref Kvco / N times its integral
             middle = (v[0] + following[0]) / 2
             delay += T_REF * loop["kvco"] / loop["n"] * dt * (v[0] + 4 * middle + following[0]) / 6
@@ -330,11 +335,7 @@ def settle_node_equations(loop, refs, phase, offset, until, substeps=400):
     for edge in refs:
         dt = (edge - now) / substeps
         for _ in range(substeps):
-            k1 = matrix @ v
-            k2 = matrix @ (v + dt / 2 * k1)
-            k3 = matrix @ (v + dt / 2 * k2)
-            k4 = matrix @ (v + dt * k3)
-            following = v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            following = rk4_step(matrix, v, dt)
             delay += rate * dt * (v[0] + 4 * (v[0] + following[0]) / 2 + following[0]) / 6
             v = following
         now = edge

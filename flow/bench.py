@@ -9,7 +9,7 @@
     route_violations = N           left by detailed routing
     routed_logic_failures = N      logic bench failures on the routed netlist
     routed_logic_listed_misses = N
-    routed_reset_unknown_outputs = N
+    routed_reset_unknown_outputs = N   both reset cases, fb running and fb still
 
     python3 flow/bench.py [--work DIR] [--no-flow] [--only CASE ...]
 
@@ -36,6 +36,9 @@ NUMBER    = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 # Nets that the logic bench's harness reads inside coufrac_ctrl
 OBSERVED  = ("trims_valid", "nearby", "trims_kept")
+
+# Cases of the reset test, whose counts add up to unknown_outputs
+RESET_CASES = ("fb_running", "fb_still")
 
 
 class ReportError(Exception):
@@ -235,7 +238,8 @@ def main(argv):
         raise ReportError(f"no routed netlist {routed}")
     simulation_netlist(routed, liberty, netlist)
     reset = run_bench([sys.executable, "benches/reset/reset.py", "--netlist", str(netlist)],
-                      ["unknown_outputs"], "the reset test", simulation / "reset.log")
+                      ["unknown_outputs", *(f"unknown_outputs_{case}" for case in RESET_CASES)],
+                      "the reset test", simulation / "reset.log")
     command = [sys.executable, "benches/logic/run.py", "--netlist", str(netlist), "--jobs", "2"]
     if options.only:
         command += ["--only", *options.only]
@@ -252,6 +256,7 @@ def main(argv):
     print(f"routed_logic_failures = {logic['failures']}")
     print(f"routed_logic_listed_misses = {logic['listed_misses']}")
     print(f"routed_reset_unknown_outputs = {reset['unknown_outputs']}")
+    print("# reset cases: " + ", ".join(f"{case} {reset['unknown_outputs_' + case]}" for case in RESET_CASES))
     print(f"# {time.monotonic() - start:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} CPU s")
     return 0
 

@@ -12,24 +12,48 @@ import pytest
 ROOT  = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "reset"
 CASES = ROOT / "tests" / "cases" / "logic"
-COUNT = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+COUNT = re.compile(r"^(unknown_outputs\w*) = (\d+)$", re.MULTILINE)
+
+sys.path.insert(0, str(BENCH))
+import reset  # noqa: E402
 
 
-def reset_count(*arguments):
+def reset_counts(*arguments):
     ran = subprocess.run([sys.executable, str(BENCH / "reset.py"), *arguments],
                          capture_output=True, text=True, timeout=600)
     assert ran.returncode == 0, ran.stdout + ran.stderr
-    counts = COUNT.findall(ran.stdout)
-    assert len(counts) == 1, ran.stdout
-    return int(counts[0])
+    counts = dict((name, int(value)) for name, value in COUNT.findall(ran.stdout))
+    assert sorted(counts) == ["unknown_outputs", "unknown_outputs_fb_running", "unknown_outputs_fb_still"]
+    assert counts["unknown_outputs"] == counts["unknown_outputs_fb_running"] + counts["unknown_outputs_fb_still"]
+    return counts
 
 
-def test_reset_leaves_no_unknown_output():
-    assert reset_count() == 0
+def test_reset_with_fb_running_leaves_no_unknown_output():
+    assert reset_counts()["unknown_outputs_fb_running"] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="mash2 takes its reset on fb edges, so with fb still the ratio and p stay unknown")
+def test_reset_with_fb_still_leaves_no_unknown_output():
+    assert reset_counts()["unknown_outputs_fb_still"] == 0
 
 
 def test_missing_reset_is_counted():
-    assert reset_count("--no-reset") > 8
+    counts = reset_counts("--no-reset")
+    assert counts["unknown_outputs_fb_running"] > 8
+    assert counts["unknown_outputs_fb_still"] > 8
+
+
+def test_count_is_read_once():
+    log = "unknown_outputs_fb_still = 6\nunknown_outputs = 6\n"
+    assert reset.count_of(log, "unknown_outputs") == 6
+    assert reset.count_of(log, "unknown_outputs_fb_still") == 6
+
+
+@pytest.mark.parametrize("log", ["", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 1\n",
+                                 "unknown_outputs = -1\n"])
+def test_missing_or_garbled_count_fails(log):
+    with pytest.raises(ValueError):
+        reset.count_of(log, "unknown_outputs")
 
 
 def test_unknown_argument_fails():

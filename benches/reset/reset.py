@@ -14,7 +14,7 @@ ROOT  = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 RTL   = ["coufrac_ctrl", "regs", "sequencer", "band_search", "lock_detect", "lms_trim",
          "mash2", "dac_code"]
-COUNT = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+CASES = ("fb_running", "fb_still")
 
 
 def fail(message):
@@ -65,14 +65,30 @@ def main(argv):
         ran = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=work, capture_output=True, text=True,
                              timeout=600)
     log = ran.stdout + ran.stderr
-    counts = COUNT.findall(log)
-    if ran.returncode != 0 or len(counts) != 1:
-        return fail("simulation gave no count\n" + log)
+    if ran.returncode != 0:
+        return fail(f"simulation stopped (exit {ran.returncode})\n" + log)
+    try:
+        counts = {case: count_of(log, f"unknown_outputs_{case}") for case in CASES}
+        total = count_of(log, "unknown_outputs")
+    except ValueError as error:
+        return fail(f"{error}\n" + log)
+    if total != sum(counts.values()):
+        return fail(f"unknown_outputs = {total} is not the sum of its cases {counts}\n" + log)
     for line in log.splitlines():
-        if line.startswith("unknown out_vec"):
+        if line.startswith("unknown ") and " out_vec[" in line:
             print(line)
-    print(f"unknown_outputs = {counts[0]}")
+    for case in CASES:
+        print(f"unknown_outputs_{case} = {counts[case]}")
+    print(f"unknown_outputs = {total}")
     return 0
+
+
+def count_of(log, name):
+    """The one count printed under name."""
+    found = re.findall(r"^" + name + r" = (\d+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"simulation printed {name} {len(found)} times")
+    return int(found[0])
 
 
 if __name__ == "__main__":

@@ -60,7 +60,9 @@ module lock_logic #(
   logic        [47:0] th;
   logic               dac_en;
 
-  mash2 modulator (
+  mash2 #(
+    .RESET_RATIO  (5'(N_INT))
+  ) modulator (
     .fb           (fb),
     .reset        (reset),
     .modulator_en (MODULATOR_EN),

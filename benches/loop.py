@@ -77,7 +77,7 @@ SETTLE_RUN_NS    = 1900.0                  # unsettled ends report above the lim
 STEP_PS          = 100.0                   # full run's reference phase step
 FIRST_REF_NS     = 24.5                    # 0.5 ns ahead of the first nominal fb edge
 REF_EARLY_NS     = 0.5                     # preset start: reference ahead of lock
-RESET_NS         = 60.0                    # mash2 resets on fb, so this spans two fb edges
+RESET_NS         = 60.0                    # spans a falling ref edge and two fb edges
 LOCK_RUN_NS      = 360.0                   # ten reference cycles after the reset
 LOCK_PROBE_NS    = 12.0                    # lock run: spans the divider's first fb edge, near 5 ns
 LOCK_PHASE_PS    = 300.0                   # lock run: reference early at the PFD, so fb is late
@@ -391,8 +391,8 @@ def transistor_body(preset, controller):
         logic_lines = [TIE_CELL,
                        "alogic [reset_d fb_d ref_d] ["
                        + " ".join(f"{n}_d" for n in reversed(outputs)) + "] logic"]
-    # The modulator's ratio is unknown until its first fb edge, so each ratio
-    # line reads its bit of N_INT until then (ratio_models).
+    # The modulator's ratio is unknown until reset reaches it at the start,
+    # so each ratio line reads its bit of N_INT until then (ratio_models).
     ratio_lines = [n for n in outputs if n in RATIO_LINES] if not controller else []
     driven = [n for n in outputs if n not in ratio_lines]
     lines = [

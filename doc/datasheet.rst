@@ -129,7 +129,9 @@ and 50 fF of wire, the serializer load of every bench. The supply range is
 The host reaches the logic over a synchronous port in the reference domain.
 It writes on the rising ref edge while the write strobe is high, with a
 5-bit address and 24 bits of data, and the read data shows the register at
-the host address one rising edge later. The registers are listed below
+the host address one rising edge later. Writes on the first two rising ref
+edges after reset falls are ignored, because the registers leave reset
+through a two-flop synchronizer. The registers are listed below
 (rtl/regs.sv).
 
 =========  =========  ======  ===========  ==============================================
@@ -280,6 +282,8 @@ bias        ``bias --corner tt,ss,ff -j 2``                     2026-12-22  benc
 model       ``model --corner tt,ss -j 2``,                      2026-12-22  a copy of commit 792f2ab with the pump code
             ``model --corner ff``                                           table and decks of commit 85da8a6 (model
                                                                             bench datasheet, section 13)
+model       ``model --corner tt,ss,ff -j 3``                    2026-12-22  lock time alone, on the present logic (model
+                                                                            bench datasheet, section 13)
 loop        ``loop --corner tt``                                2026-12-22  closed loop document, section 4
 loop        ``loop --corner ss,ff -j 2``                        2026-12-22  cells and presets of commit 891f127, pump codes
                                                                             8 at ss and 7 at ff (closed loop document,
@@ -312,7 +316,7 @@ Highest band frequency (MHz)           1119.4            860.1             1464.
 Adjacent band overlap (%)              20.1 to 27.6      16.1 to 22.1      23.0 to 35.9      at least 3        met      vco, schematic
 Closed-loop bandwidth (MHz)            1.799 to 1.939    1.502 to 1.683    2.087 to 2.156    1.5 to 2.5        met      model bench, model
 Phase margin (degrees)                 61.52 to 61.63    61.41 to 61.50    60.84 to 61.13    at least 55       met      model bench, model
-Lock from power-up (us)                12.88             12.93             12.93             at most 20        met      model bench, model
+Lock from power-up (us)                13.68             13.73             12.88             at most 20        met      model bench, model
 Integrated jitter (ps rms)             (8.57)            11.76             (8.26)            at most 15        met      model bench, model estimate
 Integrated jitter, stretch (ps rms)                      11.76                               at most 11        not met  model bench, model estimate
 Fractional spur (dBc)                  -34.63            -31.58            -37.78            at most -35       not met  model bench, model
@@ -325,10 +329,11 @@ Residual over 20 cycles, p-p (ps)      58.01             133.55            18.15
 Power of the locked loop (mW)          4.442             (3.659)           (5.508)           at most 32        met      loop lock run, schematic
 Logic bench, failed cases              0                                                     at most 0         met      logic bench, RTL, model
 Logic bench, trim alarm cases          2                                                     at least 1        met      logic bench, RTL, model
-Unknown outputs after reset            0                                                     at most 0         met      reset test, RTL in Icarus
-Setup slack (ns)                       0.4341                                                at least 0        met      flow, slow Liberty corner,
+Unknown outputs after reset            0                                                     at most 0         met      reset test, fb running and
+                                                                                                                        fb still, RTL in Icarus
+Setup slack (ns)                       0.2325                                                at least 0        met      flow, slow Liberty corner,
                                                                                                                         routed and extracted
-Hold slack (ns)                        0.1199                                                at least 0        met      flow, fast Liberty corner,
+Hold slack (ns)                        0.1069                                                at least 0        met      flow, fast Liberty corner,
                                                                                                                         routed and extracted
 Violations after routing               0                                                     at most 0         met      flow, detailed routing
 Divider wrong period counts            0                 0                 0                 at most 0         met      divider, schematic
@@ -347,7 +352,11 @@ Early/late offset (ps)                 -3.29 to +3.91    (-5.17 to +5.46)  (-2.3
 Loop fb count errors                   0                 0                 0                 at most 0         met      loop lock run, schematic
 Loop corrections of the wrong sign     0 of 8            0 of 6            0 of 5            at most 0         met      loop lock run, schematic
 Routed logic bench, failed cases       0                                                     at most 0         met      flow, routed netlist, model
-Routed reset, unknown outputs          0                                                     at most 0         met      flow, routed netlist in Icarus
+Routed reset, unknown outputs          0                                                     at most 0         met      flow, routed netlist in
+                                                                                                                        Icarus, fb running and fb
+                                                                                                                        still
+Reset with fb still, unknown outputs   0                                                     at most 0         met      reset test, fb still, RTL in
+                                                                                                                        Icarus
 Buffer tail Vsd less Vdsat (mV)        172 to 258        (80 to 167)       (262 to 340)      at least 0        met      buffer, 8 samples, schematic
 =====================================  ================  ================  ================  ================  =======  ==============================
 
@@ -359,8 +368,8 @@ typical corner's samples, and the same runs printed the figures in
 parentheses at ss and ff. Three rows are not met: the charge match at every
 corner, the fractional spur at tt and ss and the jitter stretch at ss
 (section 9). The setup slack is the worse of the two Liberty corners, at the
-slow one (2.0796 ns at the fast), and the hold slack the worse, at the fast
-one (0.1744 ns at the slow).
+slow one (2.0567 ns at the fast), and the hold slack the worse, at the fast
+one (0.2002 ns at the slow).
 
 The model bench follows the sequencer's band search on the measured tuning
 curves and figures each band at every frequency where the search keeps it
@@ -567,12 +576,12 @@ Divider at the crossings                    no wrong count, pre 3 cycles ahead, 
 Modulator and code testbench                61 of 61 checks pass                 all              RTL in Icarus 13
 Control logic testbench                     40 of 40 checks pass                 all              RTL in Icarus 13, stub loop, 2026-12-21
 Trim testbench                              37 of 37 checks pass                 all              RTL in Icarus 13, 2026-12-21
-Synthesis of coufrac_ctrl                   4661 cells, 895 flip-flops, no       none             Yosys 0.69 with read_slang, make rtl in a clone
-                                            latch                                                 of commit f368c5f, 2026-12-22
-Routed coufrac_ctrl                         5,517 cells, 895 flip-flops,         none             flow bench, signoff sim flow, 2026-12-22,
-                                            56,200 um2 of cells at 43%                            stock OpenROAD flow on sky130hd
-Project tests                               436 pass, 1 expected failure         all              make test (pytest) in a clone of commit
-                                                                                                  f368c5f, 2026-12-22, the failure a listed
+Synthesis of coufrac_ctrl                   4881 cells, 894 flip-flops, no       none             Yosys 0.69 with read_slang, make rtl on the
+                                            latch                                                 present logic, 2026-12-22
+Routed coufrac_ctrl                         5,545 cells, 894 flip-flops,         none             flow bench, signoff sim flow, 2026-12-22,
+                                            56,558 um2 of cells at 42%                            stock OpenROAD flow on sky130hd
+Project tests                               446 pass, 1 expected failure         all              make test (pytest) on the present tree,
+                                                                                                  2026-12-22, the failure a listed
                                                                                                   miss; CI runs it beside the sign-off
 ==========================================  ===================================  ===============  ===============================================
 
@@ -731,8 +740,8 @@ estimate does not assume this, because the filter node would then couple to
 the circuits under it.
 
 The control logic is not in the table. Routed on sky130hd by the stock
-OpenROAD flow, it holds 5,517 cells with 56,200 um2 of cell area at 43%
-utilisation of a 131,963 um2 core, in a die of 367.4 um by 367.4 um
+OpenROAD flow, it holds 5,545 cells with 56,558 um2 of cell area at 42%
+utilisation of a 133,626 um2 core, in a die of 369.1 um by 369.1 um
 (``signoff sim signoff/coufrac.toml flow``, 2026-12-22, routed layout, Logic
 flow document, section 4).
 

@@ -330,6 +330,30 @@ block.
        block started after settling and then for a window end.
      - Lock is judged on every cycle, and before lock a block restarts at its
        fifth disagreement. 15.5 us at typical.
+   * - mash2, reset test
+     - With fb held low through reset and after it, as at power-up, where
+       the sequencer keeps en low and the divider has no tap, the ratio
+       lines and the dither bit stayed unknown (6 outputs, reset test on
+       the RTL in Icarus). mash2 took its reset on fb edges alone, and the
+       reset test had passed because it ran fb under reset, which the chip
+       cannot do.
+     - mash2's registers take their reset without an fb edge, the ratio
+       to RESET_RATIO, which coufrac_ctrl sets from the same constant as
+       the setting word's reset. The reset test runs a second copy of the
+       logic with fb still, and its count covers both copies.
+   * - flow
+     - With mash2 reset without an fb edge the worst setup slack at the
+       slow corner fell from 0.36 to 0.43 ns to -0.18 ns, on the crossing
+       from D to the DAC code, which the change did not touch. With only
+       the ratio and p reset that way it was -0.83 ns, so the placement
+       and repair of this path vary by about a nanosecond with any change
+       of the netlist. A dac_code with one three-input sum gave -0.97 ns,
+       because synthesis built the sum as a ripple chain.
+     - dac_code keeps its error plus a half step in the register and forms
+       the code from one two-input sum of D and that register, whose top
+       bits every later test compares with constants. It is proven equal
+       to the direct form. The flow then gave 0.2325 ns at the slow corner
+       and no routing violation (signoff sim flow, 2026-12-22).
    * - pump_dac
      - At vctrl vdd - 0.5 V the sink half delivered 6% of its charge at code
        +8 (source half at 0.5 V likewise, less so). Each half's window

@@ -223,7 +223,10 @@ In tests/faults/icp_table_no_reset.patch the register block leaves the pump
 code table out of its reset, so the pump code in use is unknown after reset.
 The reset test in Icarus reports 4 unknown outputs with the patch and 0
 without it, both run with ``signoff sim signoff/coufrac.toml reset`` in
-copies of the project at commit 8ef7fc7 (about 2 CPU s each).
+copies of the project at commit 8ef7fc7 (about 2 CPU s each). With the
+test's second case, fb still through reset, the patched copy prints 4 in
+each case and unknown_outputs = 8 (``benches/reset/reset.py`` in a patched
+copy of the present project, 2026-12-22).
 
 5 Pump and DAC fault
 ====================

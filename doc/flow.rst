@@ -161,11 +161,11 @@ were met. The slack at each corner is listed in the next table.
 ======================  ====================  ====================  ==========================================
 figure                  slow corner           fast corner           worst path
 ======================  ====================  ====================  ==========================================
-setup slack             0.4341 ns             2.0796 ns             slow: modulator.d[10] (fb) to
-                                                                    requantizer.th[5] (falling ref), under the
+setup slack             0.2325 ns             2.0567 ns             slow: modulator.d[0] (fb) to
+                                                                    requantizer.th[44] (falling ref), under the
                                                                     8.5 ns crossing bound
-hold slack              0.1744 ns             0.1199 ns             fast: removal of trim.sum_quiet_cycles[10]
-                                                                    from the falling edge's reset synchronizer
+hold slack              0.2002 ns             0.1069 ns             fast: removal of trim.d_mash_next[16] from
+                                                                    the falling edge's reset synchronizer
 ======================  ====================  ====================  ==========================================
 
 The bench's figures are listed in the next table.
@@ -173,8 +173,8 @@ The bench's figures are listed in the next table.
 ==============================  ==========
 figure                          value
 ==============================  ==========
-setup_slack_ns                  0.4341
-hold_slack_ns                   0.1199
+setup_slack_ns                  0.2325
+hold_slack_ns                   0.1069
 route_violations                0
 routed_logic_cases              47
 routed_logic_failures           0
@@ -185,32 +185,34 @@ routed_reset_unknown_outputs    0
 The two listed misses are the logic bench's own (DR-23), and the logic
 bench printed the same figures on the routed netlist as on the RTL (control
 logic document, section 15). Detailed routing reached zero violations after
-its antenna repair, which placed 5 diodes.
+its antenna repair, which placed 4 diodes. The bench printed
+routed_reset_unknown_outputs = 0 over both of the reset test's cases, fb
+running and fb still.
 
 The block's size is given in the next table, from the flow's final report.
 
 ===============================================  =====================
 quantity                                         value
 ===============================================  =====================
-die                                              367.4 x 367.4 um
-core area                                        131,963 um^2
-cell area (without fill), utilisation            56,200 um^2, 43%
-cells (without fill and tap cells)               5,517
-flip-flops                                       895
-multi-input gates                                3,709
-inverters                                        124
-timing repair buffers                            501
-clock buffers and clock inverters                118 and 165
-antenna diodes                                   5
-tap and fill cells                               1,755 and 12,437
-synthesis alone (typical Liberty)                5,000 cells, 46,737 um^2
+die                                              369.1 x 369.1 um
+core area                                        133,626 um^2
+cell area (without fill), utilisation            56,558 um^2, 42%
+cells (without fill and tap cells)               5,545
+flip-flops                                       894
+multi-input gates                                3,713
+inverters                                        150
+timing repair buffers                            500
+clock buffers and clock inverters                119 and 165
+antenna diodes                                   4
+tap and fill cells                               1,768 and 12,671
+synthesis alone (typical Liberty)                5,034 cells, 47,159 um^2
 ===============================================  =====================
 
-The bench took 1,192 s of wall time and 2,116 CPU s, with other jobs on the
-machine. Detailed routing took 10.4 minutes of it, global routing with its
-repair 2.5 minutes, the rest of the flow 2.0 minutes, the two corner reports
-a few seconds each, and the logic bench on the routed netlist about 5 minutes
-(410 CPU s of case runs after its Verilator build).
+The bench took 1,933 s of wall time and 3,638 CPU s, with other jobs on the
+machine. Detailed routing took 14.3 minutes of it, because two violations
+held on through its stubborn-tile iterations before the last was cleared,
+and the logic bench on the routed netlist about 5 minutes (406 CPU s of case
+runs after its Verilator build).
 
 5 Timing changes
 ================
@@ -231,6 +233,17 @@ latency. It still missed a 9.0 ns period by 0.66 ns, which the slow
 oscillator never reaches, and the fb period became the corner's own (section
 3.1). A delay target for ABC (ABC_CLOCK_PERIOD_IN_PS of 4500 ps) left the
 mapped adders unchanged and was dropped.
+
+The crossing from D to the DAC code then set the worst setup slack at the
+slow corner, 0.36 to 0.43 ns in runs of the same logic. Making the
+modulator's ratio and registers known from reset without an fb edge moved
+nothing on that path, yet the next two runs gave -0.18 ns and, with only the
+ratio and p reset that way, -0.83 ns, so the placement and repair of this
+path vary by about a nanosecond with any change of the netlist. dac_code now
+forms the code from one two-input sum of D and a biased error register and
+compares its top bits with constants (control logic document, section 9).
+Its first run gave -0.97 ns, with a three-input sum that synthesis built as
+a ripple chain. With the two-input sum it gave 0.2325 ns (section 4).
 
 6 Not run
 =========

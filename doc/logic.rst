@@ -758,6 +758,19 @@ DAC pulse around edge n+1. Out of lock the two clocks are unrelated and a
 code can be taken from a D in transition, so the DAC is enabled only in
 cancelled mode.
 
+D crosses from fb to the falling ref edge within the 8.5 ns bound of the
+logic flow's constraints (Logic flow document, section 3). dac_code therefore
+keeps the error plus a half step in its register, from 0 to 2^19 - 1, and
+forms v + 1/2 as one two-input sum of D and that register. The sum's top
+nine bits are c + 16 before the limit and its low nineteen bits the next
+register value, so the limit, the sign and each thermometer line compare
+those top bits with constants, and the sum's carry chain is the only adder
+on the path. tests/test_dac_code_equivalence.py proves the block equal to
+the direct form of section 8 (tests/cases/logic/dac_code_direct.sv) by
+Yosys's temporal induction from reset over every input sequence, and shows
+that a thermometer line one step off or a wrong reset of the register
+fails the proof.
+
 10 Modulator and code ports
 ---------------------------
 
@@ -767,7 +780,7 @@ The modulator has the following ports.
 port          direction  width   function
 ============  =========  ======  ==================================================
 fb            in         1       clock, rising edge
-reset         in         1       synchronous reset, active high
+reset         in         1       reset, active high (section 11)
 modulator_en  in         1       0 gives ratio = n_int and D = 0
 dither_en     in         1       adds the LFSR dither to ratio and D
 n_int         in         5       integer part of N, 16 to 20
@@ -777,6 +790,11 @@ d             out        27      D, signed, 24 fractional bits
 d_mash        out        27      D less the dither, signed, 24 fractional bits
 p             out        1       dither bit p[n] included in D
 ============  =========  ======  ==================================================
+
+The parameter RESET_RATIO (19) is the ratio under reset. It must equal the
+n_int that the modulator is given under reset, so that the first fb edge
+keeps the ratio. coufrac_ctrl sets both from one constant, and the lock run's
+wrapper sets it to N_INT.
 
 The code logic has the following ports.
 
@@ -796,8 +814,15 @@ dac_en        out        1       enable, registered with the code
 11 Modulator and code registers
 -------------------------------
 
-Every register below is cleared by reset. The modulator's registers other
-than the LFSR are also cleared while modulator_en is low.
+Every register below takes its reset value while reset is high. The ratio
+and p are outputs of the logic, so they take it at once, without an fb
+edge, because fb stands still while the ring is parked in reset and in
+IDLE. The modulator's other registers take it on an fb edge. Its reset,
+reset_fb, holds for the first two fb edges after reset falls, so they are
+cleared on the ring's first edge in BIAS, before any state that reads them.
+The code logic's registers take their reset on the falling ref edge. The
+modulator's registers other than the LFSR are also cleared while
+modulator_en is low, when the ratio follows n_int.
 
 =============  ======  ============  =============================================
 register       width   reset         content
@@ -808,8 +833,8 @@ second_carry   1       0             c2[n-1]
 lfsr           15      0x2B6D        dither source, steps while dither_en is high
 p              1       0             p[n-1] for the next edge
 d              27      0             phase-error accumulator
-ratio          5       n_int         divider ratio
-error          20      0             requantization error, units of 2^-19
+ratio          5       RESET_RATIO   divider ratio
+error_biased   19      2^18          requantization error plus a half step, 2^-19
 code           7       0             code c
 sign           1       0             half select
 th             48      0             thermometer lines
@@ -922,21 +947,28 @@ them is a circuit figure.
   counter left standing gave 113, and 65 after a change to the slow rate),
   the quiet of the sum after 2^16 cycles, the rounded means of a span, the
   dither request and the preset loads (37 of 37 checks pass, 2026-12-21).
-* benches/reset/reset.py compiles coufrac_ctrl alone with
+* benches/reset/reset.py compiles two copies of coufrac_ctrl with
   benches/reset/reset_tb.sv. Reset rises while every other input is
-  unknown, ref and fb then run for four cycles under reset and eight after
-  it, and the test prints the number of out_vec bits that are x or z. It
-  prints unknown_outputs = 0, and 35 when reset is never applied.
+  unknown, ref then runs for four cycles under reset and eight after it,
+  and the test prints the number of out_vec bits that are x or z in each
+  copy and their sum. In the copy fb_running fb runs with ref throughout.
+  In the copy fb_still fb is held low throughout, as at power-up, where the
+  sequencer keeps en low and the divider has no tap. It prints
+  unknown_outputs = 0 (0 in each case), and 35 in each case when reset is
+  never applied (2026-12-22).
 * Yosys (read_slang, synth -top coufrac_ctrl) maps every module with no
-  latch: 4666 cells, of which 895 are flip-flops, with the trims-valid bit,
-  the trim at the nearby word and its means and the common mode two edges
-  back (4141 and 782 before them), by
-  the command of make build/rtl/synth.ok (2026-12-21).
-* The logic bench (``python3 benches/logic/run.py``, 2 jobs, 2026-12-21)
+  latch: 4881 cells, of which 894 are flip-flops, by the command of
+  make build/rtl/synth.ok (2026-12-22).
+* The logic bench (``python3 benches/logic/run.py``, 2 jobs, 2026-12-22)
   ran 47 cases: 45 passed, none failed, and 2 are listed misses (section
-  7.5), with trim_alarm_cases = 2, in 183.6 CPU s of runs after the
-  Verilator build (102 s of wall time on two cores, beside other jobs on
-  the machine). The 36 cases that it ran before DR-22 all pass.
+  7.5), with trim_alarm_cases = 2, in 217.8 CPU s of runs after the
+  Verilator build, beside other jobs on the machine. With the ratio known
+  from reset, the model's first divider period before the first fb edge is
+  19 tap cycles, where an unreset ratio read as 0 gave 8. That moves the
+  band search's windows, so lock times moved by up to one 32-cycle window
+  (0.8 us) either way and the listed misses' source half from +3.38% to
+  +3.52% and from +2.79% to +2.93%. The dac_code of section 9 left every
+  case's figures as they were with the direct form.
 
 The stub loop's early bit is ideal, so these runs check the logic's
 sequences only. The loop behaviour of the band search, lock detection and
@@ -960,11 +992,10 @@ build/logic-netlist.
 
 The runs are zero-delay, so they check the routed block's function, and its
 timing rests on the flow's static analysis. The next table compares the
-logic bench on the RTL (``python3 benches/logic/run.py --jobs 2``) with the
-same bench on the routed netlist (``python3 flow/bench.py --no-flow`` on a
-flow run whose routed netlist is identical, byte for byte, to that of the
-signoff run below), both on 2026-12-22 minutes apart with the same
-parameters and pump code table.
+logic bench on the RTL (``python3 benches/logic/run.py --jobs 3``) with the
+same bench on the routed netlist in the signoff run of the flow
+(``signoff sim signoff/coufrac.toml flow``), both on 2026-12-22 with the
+same parameters and pump code table, beside other work on the machine.
 
 =====================================  ==================  ==================
 figure                                 RTL                 routed netlist
@@ -974,17 +1005,16 @@ passed                                 45                  45
 failures                               0                   0
 listed misses (section 7.5)            2                   2
 trim_alarm_cases                       2                   2
-CPU time of the case runs              242.2 s             481.0 s
-unknown outputs after reset            0                   0
+CPU time of the case runs              186.7 s             405.9 s
+unknown outputs after reset, fb        0                   0
+running
+unknown outputs after reset, fb        0                   0
+still
 =====================================  ==================  ==================
 
 Every case printed the same figures on the routed netlist as on the RTL
-(every line of each case's log but its file names). In the signoff run
-(``signoff sim signoff/coufrac.toml flow``, 2026-12-22) the routed netlist
-again passed 45 of 47 cases with the same 2 listed misses and no failure,
-in 410.2 CPU s of case runs, and the reset test printed no unknown output.
-Both runs used two jobs beside other work on the machine. The routed
-netlist has 895 flip-flops, as the RTL's synthesis.
+(every line of each case's log but its CPU time). The routed netlist has
+894 flip-flops, as the RTL's synthesis.
 
 mash2 forms its two carries from one three-input sum and takes the fraction
 off D beside the carry chain, for the fb domain's timing (Logic flow

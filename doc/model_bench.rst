@@ -1226,6 +1226,10 @@ These runs show the following.
 * With the same lock band and code at tt, the jitter estimate moved from
   8.45 to 8.57 ps, because the lock point moved from 0.976 to 0.951 V.
 * The lock time from the real-number loop model is 12.9 us at every corner.
+  With the modulator's ratio known from reset (control logic document,
+  section 11), the same bench on the same cells (``model --corner
+  tt,ss,ff -j 3``, 2026-12-22) gave 13.68, 13.73 and 12.88 us at tt, ss
+  and ff, and every other figure of the table as above.
 
 The typical parameter file of the real-number model (model/typical_params.txt)
 takes every band's tuning curve from the tt run of this section.

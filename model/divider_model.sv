@@ -46,8 +46,9 @@ module divider_model
         $fatal(1, "divider: ratio unknown at %.0f ps", $realtime);
       ratio_read  = ratio;
       ratio_taken = int'(ratio);
-      // Before the first fb edge the logic has not yet taken its reset, so
-      // a low word there is counted as 8 without a flag.
+      // Before the first fb edge a word below 8 can only come from logic
+      // that has not yet taken its reset, so it is counted as 8 without a
+      // flag.
       if (ratio < 8) begin
         if (fb_seen)
           flag($sformatf("divider: ratio %0d below 8 at %.0f ps", ratio, $realtime));

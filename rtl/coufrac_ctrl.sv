@@ -195,7 +195,8 @@ module coufrac_ctrl (
   // The reference side holds the setting still until the fb side has taken
   // it, so a multi-bit word never crosses while it changes. A stopped fb
   // keeps the old setting, which is harmless because nothing then counts.
-  localparam int SETTING_BITS = 31;
+  localparam int          SETTING_BITS = 31;
+  localparam logic [4:0]  N_AT_RESET   = 5'd19;
 
   logic [SETTING_BITS-1:0] setting_live;
   logic [SETTING_BITS-1:0] setting_held;
@@ -220,7 +221,7 @@ module coufrac_ctrl (
 
   always_ff @(posedge ref_clock or posedge reset_ref) begin
     if (reset_ref) begin
-      setting_held     <= {5'd19, 24'd0, 1'b0, 1'b0};
+      setting_held     <= {N_AT_RESET, 24'd0, 1'b0, 1'b0};
       request          <= 1'b0;
       acknowledge_sync <= '0;
     end else begin
@@ -234,7 +235,7 @@ module coufrac_ctrl (
 
   always_ff @(posedge fb or posedge reset_fb) begin
     if (reset_fb) begin
-      setting_fb   <= {5'd19, 24'd0, 1'b0, 1'b0};
+      setting_fb   <= {N_AT_RESET, 24'd0, 1'b0, 1'b0};
       request_sync <= '0;
       acknowledge  <= 1'b0;
     end else begin
@@ -259,7 +260,9 @@ module coufrac_ctrl (
   logic        [47:0] th;
   logic               dac_en;
 
-  mash2 modulator (
+  mash2 #(
+    .RESET_RATIO  (N_AT_RESET)
+  ) modulator (
     .fb           (fb),
     .reset        (reset_fb),
     .modulator_en (setting_fb[1]),

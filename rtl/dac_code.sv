@@ -14,57 +14,61 @@ module dac_code (
 );
 
   // Units of 2^-19, so 32 D is d itself.
-  localparam logic signed [27:0] HALF_CYCLE = 28'sd16 <<< 19;
-  localparam logic signed [19:0] ERROR_HIGH = 20'sd262143;
-  localparam logic signed [19:0] ERROR_LOW  = -20'sd262144;
-  localparam logic signed [8:0]  CODE_HIGH  = 9'sd48;
-  localparam logic signed [8:0]  CODE_LOW   = -9'sd48;
+  localparam logic [18:0] HALF_STEP = 19'd262144;
 
   // ---------------------------------------------------------------------------
   // Requantizer
   // ---------------------------------------------------------------------------
 
-  logic signed [19:0] error;
-  logic signed [27:0] value;
-  logic signed [8:0]  rounded;
+  // c = round(32 D - 16 + e), held within +-48. The error register holds
+  // e plus a half step, 0 to 2^19 - 1, so that one two-input sum of D and
+  // that register carries the rounding. The sum's top nine bits are c + 16
+  // before the limit and its low nineteen bits the next biased error. Every
+  // later test compares the top bits with constants, so the sum's carry
+  // chain is the only adder between D, which crosses from fb, and the
+  // falling ref edge.
+  logic        [18:0] error_biased;
+  logic signed [27:0] sum;
+  logic signed [8:0]  level;
+  logic               over;
+  logic               under;
   logic signed [8:0]  limited;
-  logic signed [27:0] residue;
-  logic signed [19:0] error_next;
-  logic        [5:0]  magnitude;
+  logic        [18:0] error_biased_next;
   logic        [47:0] th_next;
 
-  assign value   = 28'(d) - HALF_CYCLE + 28'(error);
-  assign rounded = 9'((value + 28'sd262144) >>> 19);
-  assign residue = value - (28'(limited) <<< 19);
+  assign sum   = 28'(d) + $signed({9'd0, error_biased});
+  assign level = sum[27:19];
+  assign over  = level > 9'sd64;
+  assign under = level < -9'sd32;
 
   always_comb begin
-    if (rounded > CODE_HIGH)
-      limited = CODE_HIGH;
-    else if (rounded < CODE_LOW)
-      limited = CODE_LOW;
+    if (over)
+      limited = 9'sd48;
+    else if (under)
+      limited = -9'sd48;
     else
-      limited = rounded;
+      limited = level - 9'sd16;
   end
 
   // Clamp the error on overload so the feedback cannot wind up.
   always_comb begin
-    if (residue > 28'(ERROR_HIGH))
-      error_next = ERROR_HIGH;
-    else if (residue < 28'(ERROR_LOW))
-      error_next = ERROR_LOW;
+    if (over)
+      error_biased_next = '1;
+    else if (under)
+      error_biased_next = '0;
     else
-      error_next = 20'(residue);
+      error_biased_next = sum[18:0];
   end
 
   // ---------------------------------------------------------------------------
   // Thermometer
   // ---------------------------------------------------------------------------
 
-  assign magnitude = limited[8] ? 6'(-limited) : 6'(limited);
-
+  // Unit u carries code when c > u or c < -u, that is level > u + 16 or
+  // level < 16 - u, which also holds on overload.
   always_comb begin
     for (int unit = 0; unit < 48; unit++)
-      th_next[unit] = unit < magnitude;
+      th_next[unit] = (level > 9'(unit + 16)) || (level < 9'(16 - unit));
   end
 
   // ---------------------------------------------------------------------------
@@ -73,17 +77,17 @@ module dac_code (
 
   always_ff @(negedge ref_clock) begin
     if (reset || !enable) begin
-      error  <= '0;
-      code   <= '0;
-      sign   <= 1'b0;
-      th     <= '0;
-      dac_en <= 1'b0;
+      error_biased <= HALF_STEP;
+      code         <= '0;
+      sign         <= 1'b0;
+      th           <= '0;
+      dac_en       <= 1'b0;
     end else begin
-      error  <= error_next;
-      code   <= 7'(limited);
-      sign   <= limited > 0;
-      th     <= th_next;
-      dac_en <= 1'b1;
+      error_biased <= error_biased_next;
+      code         <= 7'(limited);
+      sign         <= limited > 0;
+      th           <= th_next;
+      dac_en       <= 1'b1;
     end
   end
 

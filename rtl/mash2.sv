@@ -2,7 +2,9 @@
 // mash2.sv    MASH 1-1 modulator with dither and phase accumulator
 // -----------------------------------------------------------------------------
 
-module mash2 (
+module mash2 #(
+  parameter logic [4:0] RESET_RATIO = 5'd19
+) (
   input  logic               fb,
   input  logic               reset,
   input  logic               modulator_en,
@@ -59,9 +61,18 @@ module mash2 (
   // ---------------------------------------------------------------------------
 
   // The ratio and D leave on the same fb edge, so D predicts the edge that
-  // this ratio ends.
-  always_ff @(posedge fb) begin
-    if (reset || !modulator_en) begin
+  // this ratio ends. Reset acts without an fb edge, because fb stands still
+  // while the ring is parked. RESET_RATIO must equal the n_int that the
+  // modulator sees under reset, so that the first fb edge keeps the ratio.
+  always_ff @(posedge fb or posedge reset) begin
+    if (reset) begin
+      first_sum    <= '0;
+      second_sum   <= '0;
+      second_carry <= 1'b0;
+      p            <= 1'b0;
+      d            <= '0;
+      ratio        <= RESET_RATIO;
+    end else if (!modulator_en) begin
       first_sum    <= '0;
       second_sum   <= '0;
       second_carry <= 1'b0;
@@ -79,7 +90,7 @@ module mash2 (
   end
 
   // x^15 + x^14 + 1
-  always_ff @(posedge fb) begin
+  always_ff @(posedge fb or posedge reset) begin
     if (reset)
       lfsr <= LFSR_SEED;
     else if (modulator_en && dither_en)

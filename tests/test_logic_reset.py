@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -32,7 +33,6 @@ def test_reset_with_fb_running_leaves_no_unknown_output():
     assert reset_counts()["unknown_outputs_fb_running"] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="mash2 takes its reset on fb edges, so with fb still the ratio and p stay unknown")
 def test_reset_with_fb_still_leaves_no_unknown_output():
     assert reset_counts()["unknown_outputs_fb_still"] == 0
 
@@ -41,6 +41,24 @@ def test_missing_reset_is_counted():
     counts = reset_counts("--no-reset")
     assert counts["unknown_outputs_fb_running"] > 8
     assert counts["unknown_outputs_fb_still"] > 8
+
+
+def test_reset_taken_on_fb_edges_is_caught(tmp_path):
+    # A copy of the logic with mash2's reset on fb edges alone
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    shutil.copytree(BENCH, tmp_path / "benches" / "reset")
+    patched = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i",
+                              str(CASES / "mash2_reset_on_fb.patch")], capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    ran = subprocess.run([sys.executable, str(tmp_path / "benches" / "reset" / "reset.py")],
+                         capture_output=True, text=True, timeout=600)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    assert "unknown_outputs_fb_running = 0" in ran.stdout
+    assert "unknown_outputs_fb_still = 6" in ran.stdout
+    assert "unknown_outputs = 6" in ran.stdout
+    # the ratio p0 to p4 and the dither bit p
+    unknown = re.findall(r"^unknown fb_still out_vec\[(\d+)\]", ran.stdout, re.MULTILINE)
+    assert sorted(int(index) for index in unknown) == [0, 1, 2, 3, 4, 109]
 
 
 def test_count_is_read_once():

@@ -52,12 +52,12 @@ signoff/pending lists what is not met yet.
 | phase margin | 61.5 degrees least at tt, 61.4 at ss, 60.8 at ff | at least 55 degrees | same runs |
 | integrated jitter, 10 kHz to 20 MHz, ss | 11.76 ps (estimate), of which 10.17 ps is the DAC residue measured at the corner | at most 15 ps rms (stretch 11 ps, missed) | model estimate from simulated sensitivities and device noise, with each half's window charge against the pump's from the pump_dac deck at the slope-matched trim, same run at ss |
 | fractional spur at 39.06 kHz | not met: -34.63 dBc at tt, -31.58 dBc at ss (-37.78 at ff) with the measured DAC residue | at most -35 dBc | model, same runs |
-| lock from power-up | 12.9 us at ss | at most 20 us | model, real-number loop around coufrac_ctrl, same run at ss |
+| lock from power-up | 13.7 us at ss (13.7 at tt, 12.9 at ff) | at most 20 us | model, real-number loop around coufrac_ctrl, `signoff sim ... model --corner tt,ss,ff` on the present logic (2026-12-22) |
 | logic bench | 0 of 47 cases fail, 2 listed misses (the stacked static offsets at +10 ps), 2 trim alarm cases | 0 failures | model, `python3 benches/logic/run.py` with the table and typical curves of commit 85da8a6 (2026-12-22) |
-| unknown outputs after reset | 0 | 0 | Icarus, benches/reset/reset.py |
-| logic setup and hold slack | 0.434 ns setup at the slow corner, 0.120 ns hold at the fast corner, 5% derate | at least 0 ns | extracted routed layout of coufrac_ctrl, stock OpenROAD flow on sky130hd, each Liberty corner timed in its own session, `signoff sim ... flow` (2026-12-22) |
+| unknown outputs after reset, with fb running and with fb held still as at power-up | 0 in each case | 0 | Icarus, benches/reset/reset.py |
+| logic setup and hold slack | 0.233 ns setup at the slow corner, 0.107 ns hold at the fast corner, 5% derate | at least 0 ns | extracted routed layout of coufrac_ctrl, stock OpenROAD flow on sky130hd, each Liberty corner timed in its own session, `signoff sim ... flow` (2026-12-22) |
 | violations after detailed routing | 0 | 0 | same run |
-| routed netlist, logic bench and reset test | 0 of 47 cases fail (2 listed misses), 0 unknown outputs | 0 | same run, the flow's final Verilog mapped with the kit's Liberty |
+| routed netlist, logic bench and reset test | 0 of 47 cases fail (2 listed misses), 0 unknown outputs with fb running and with fb still | 0 | same run, the flow's final Verilog mapped with the kit's Liberty |
 | early/late flop offset | within 5.5 ps (-5.17 to +5.47 ps at ss) | within 10 ps | schematic, early_late bench, 8 mismatch samples a corner, `signoff sim ... early_late --corner X` |
 | estimated area | 129,500 um2 (device area 57,640 um2) | none | schematic device areas times layout factors, `make area` |
 
